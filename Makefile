@@ -1,0 +1,31 @@
+# URMA make targets
+
+PYTHON ?= python3.11
+VENV := .venv
+JOBS ?= $(shell nproc)
+CORNERS := tt_1p20V_27C tt_1p20V_125C
+
+.PHONY: run test libraries downstream signoff clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+run: $(VENV)/installed
+	$(VENV)/bin/urma nominal --jobs $(JOBS)
+
+test: $(VENV)/installed
+	$(VENV)/bin/pytest -v
+
+libraries: $(VENV)/installed
+	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+downstream: $(VENV)/installed
+	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
+
+signoff:
+	signoff run signoff/urma.toml
+
+clean:
+	rm -rf build

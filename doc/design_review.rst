@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who saw only the requirements and the plan. They worked concrete cases through it on the kit, recomputed its budgets, and reported only faults that they could show with a failing case. The table below keeps the result, with the fix adopted for each case and the test or run that you can use to confirm it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 7 36 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In sg13g2_a21oi_1 with B1 low, A1 and A2 fall at 18.6 ps into 23.4 fF. Y rises 179 ps after the earlier input, so a delay taken from the later input comes out at -409 ps at the far skew. The far end of the A1/B1 sweep is 6.6 % away from the slowest ``when`` group.
+     - High
+     - Each delay is taken from the input that completes the switching condition. That is the later input on the series edge and the earlier input on the parallel edge. The far end is compared with the ``when`` group of the side state that then holds.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R2
+     - The stack-swap fault is patched into the MIS deck of sg13g2_a21oi_1 at 23.4 fF. Top and bottom arcs differ there by only 0.9 to 4.9 %, which is inside 5 %, so the swapped deck passes.
+     - High
+     - The far end must match within 1 % or 0.5 ps at the first grid load, where the rising top and bottom arcs differ by 14 to 33 %, and must lie nearer its own pin's arc than the other pin's. The rendered deck is also checked against the stack order of the flat netlist.
+     - Not built yet; listed on the pending list as ``study:mis`` and ``fault:mis_stack_swap``
+   * - R3
+     - Both inputs of sg13g2_xor2_1 rise together at 96.6 ps. The output peaks at 30 mV, no delay exists and the job fails.
+     - High
+     - A pair is swept only if switching both inputs together changes the output. XOR pairs get a glitch-window study and no derate, and "no transition" is a valid result.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R4
+     - sg13g2_a21oi_1 drives sg13g2_inv_1 with both inputs switching together. One factor taken at 23.4 fF and applied to the single-input delay misses ngspice by +31 % early and -12 % late at 1.26 ns, and by +77 % at 2.51 ns.
+     - High
+     - Sweeps cover the first two loads and several slews. Derates are written per instance from a two-pass OpenSTA run, and per-cell factors carry their stated slew and load. The path is timed at a fast and a slow slew, and every miss of the per-cell file is listed.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R5
+     - Building all 18 cells at both corners in CI takes about 28 minutes of nominal characterisation on 2 cores and about 66 minutes in all, before the fault runs of sign-off. That is over the 60-minute limit of the specification.
+     - High
+     - CI builds a fixed sample of the libraries. The full library is built by ``make release`` with its own sign-off configuration. Strike sweeps are coarse, with a fine window around the boundary.
+     - CI builds a fixed sample (the a21oi_1 pair and the base cells at both corners); the time of ``.ci/run`` with its core count is in the README
+   * - R6
+     - At the output of sg13g2_a21oi_1 in the fixture the critical charge is 50 to 85 fC, against a C times VDD/2 of about 8 fC. A check that they agree within a factor of three fails on a clean build and cannot catch a factor of 2.
+     - High
+     - A 1 ps strike must flip within 25 % of C times VDD/2 (9.9 fC was seen against 8.0 fC). The critical charge of the real pulse must not be below C times VDD/2. The integral of the injected current, measured in ngspice, is compared with a charge typed in the test.
+     - Not built yet; listed on the pending list as ``study:transient`` and ``fault:charge_scale``
+   * - R7
+     - In sg13g2_a21oi_1, net2 (p+ diffusion only) at 1.2 V is struck downward and net1 (n+ diffusion only) at 0 V is struck upward. Strikes that cannot happen are counted.
+     - Medium
+     - The strike polarity follows the diffusions on the node. The logic level decides it only where both types are present.
+     - Not built yet; listed on the pending list as ``study:transient``
+   * - R8
+     - With sigma patched to variance, a 4.59 mV shift becomes 21 uV, and a sensitivity run drawn from the same sigma shrinks with it. The two-seed gate on the regression estimate is then about 150 standard errors wide and cannot fail.
+     - Medium
+     - The drawn shifts and the one-device-at-a-time sigma are compared with figures typed in the test. The regression estimate uses the known shift variances, and the plain sample sigma must lie within three standard errors of it.
+     - Not built yet; listed on the pending list as ``study:variability`` and ``fault:sigma_as_variance``
+   * - R9
+     - For the 0.74/0.13 nFET, extrapolation at maximum transconductance gives 0.551 V and the PSP ``vth`` is 0.459 V. A gate comparing the two fails, and changing from one to the other moves every sigma by 20 %.
+     - Medium
+     - The extrapolated threshold is the base of the 3 % figure. A test repeats the extrapolation by hand from two points of the sweep, and the PSP value is printed for information only.
+     - Not built yet; listed on the pending list as ``study:variability``
+   * - R10
+     - A variability deck that loops 100 samples of n2_a221oi_1 without freeing its plots grows to about 6.7 GB per worker.
+     - Low
+     - The plots of each sample are destroyed before the next sample runs.
+     - Not built yet; listed on the pending list as ``study:variability``
+   * - R11
+     - In sg13g2_a21oi_1 with B1 low, A1 and A2 fall together and Y rises. Review probes measured the joint delay at 0.754 (18.6 ps) and 0.549 (2.51 ns) of the A1-alone delay at 23.4 fF, and at 0.800 (18.6 ps) at 1 fF. With A2 3 ns behind A1 the delay from A1 equals the A1-alone delay. A late factor of 1 or more, which far-apart arrivals need, times the joint first stage at 1.33 to 1.82 times ngspice, so the path check fails. A late factor set to the ratio passes it but times every A1-alone path 24.6 to 45.1 % too fast, and setup violations are missed. The probe confirms the case. Note that at 2.51 ns and 1 fF the joint delay is negative (-42.8 ps), which no early factor of zero or more can reproduce.
+     - High
+     - Every MIS SDC must satisfy early <= 1 <= late. The path check compares the early path with ngspice on the speed-up edge and the late path with ngspice on the slow-down edge, each within 10 %.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R12
+     - The fixture places two inverters ahead of each input and four after the output, and a power figure on one shared supply includes them. Review probes toggled A1 at 500 MHz with A2 high and B1 low. The gate alone drew 6.70 uW (sg13g2_a21oi_1) and 14.38 uW (NAND2-only), an increase of 115 %, while gate and fixture together drew 29.43 uW and 37.42 uW, an increase of 27 %. Toggling B1 with A1 and A2 low gave 194 % for the gates alone and 35 % on the shared supply. The case holds and is larger than the factor of two it assumed, because the reading changes the figure by a factor of 4.2 to 5.6 and the toggling pin moves the gate-only figure from 115 % to 194 %.
+     - High
+     - The gate under test has its own supply source and only its power is reported. The toggling pin and the side states are stated and are identical for both arrangements. One value is checked by a second simulation (the probe's integrated current agreed within 0.03 %).
+     - Not built yet; listed on the pending list as ``study:comparison``

@@ -1,0 +1,4 @@
+// Registered NAND2
+module with_flop (input wire clock, input wire a, input wire b, output reg y);
+    always @(posedge clock) y <= ~(a & b);
+endmodule

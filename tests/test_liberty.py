@@ -1,0 +1,125 @@
+"""Liberty writer tests"""
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from urma import kit
+from urma.corners import corner
+from urma.liberty import CellModel, InputPin, PowerGroup, TimingGroup, write_library
+
+SLEWS = [0.0186, 0.1, 2.5074]
+LOADS = [0.001, 0.01, 0.3]
+
+
+def grid(offset):
+    return np.arange(9, dtype=float).reshape(3, 3) / 100 + offset
+
+
+def sample_cell():
+    timing_tables = {kind: (SLEWS, LOADS, grid(index)) for index, kind in
+                     enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
+    power_tables = {"rise_power": (SLEWS, LOADS, grid(0.5)), "fall_power": (SLEWS, LOADS, grid(-0.5))}
+    return CellModel(
+        "x_nand2", 7.2576,
+        [InputPin("A", 0.003, 0.0031, 0.0029), InputPin("B", 0.0032, 0.0033, 0.0031)],
+        "Y", "!(A*B)",
+        [("!A&!B", 40.0), ("!A&B", 50.0), ("A&!B", 60.0), ("A&B", 70.0)],
+        [TimingGroup("A", "negative_unate", "B", "B == 1'b1", timing_tables),
+         TimingGroup("A", "negative_unate", None, None, timing_tables),
+         TimingGroup("B", "negative_unate", None, None, timing_tables)],
+        [PowerGroup("A", "B", power_tables), PowerGroup("A", None, power_tables), PowerGroup("B", None, power_tables)],
+    )
+
+
+@pytest.fixture
+def written(tmp_path):
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    path = tmp_path / "sample.lib"
+    write_library(path, "urma_sample", header, corner("tt_1p20V_125C"), [sample_cell()], "test_liberty")
+    return path
+
+
+def test_header_carries_corner_units_and_thresholds(written):
+    library = parse_liberty(written.read_text())
+    assert str(library.args[0]) == "urma_sample"
+    assert library["time_unit"] == "1ns"
+    assert library["nom_temperature"] == 125
+    assert library["slew_lower_threshold_pct_rise"] == 20
+    assert library["slew_upper_threshold_pct_fall"] == 80
+    conditions = library.get_group("operating_conditions", "tt_1p20V_125C")
+    assert conditions["temperature"] == 125 and conditions["voltage"] == 1.2
+    text = written.read_text()
+    assert "voltage_map (VDD, 1.2);" in text and "capacitive_load_unit (1,pf);" in text
+
+
+def test_cell_has_power_pins_function_and_area(written):
+    cell = parse_liberty(written.read_text()).get_group("cell", "x_nand2")
+    assert cell["area"] == pytest.approx(7.2576)
+    assert {str(group.args[0]) for group in cell.get_groups("pg_pin")} == {"VDD", "VSS"}
+    output = cell.get_group("pin", "Y")
+    assert output["function"] == "!(A*B)"
+    assert cell.get_group("pin", "A")["rise_capacitance"] == pytest.approx(0.0031)
+    assert cell["cell_leakage_power"] == pytest.approx(55.0)
+
+
+def test_timing_groups_keep_when_sense_and_own_axes(written):
+    output = parse_liberty(written.read_text()).get_group("cell", "x_nand2").get_group("pin", "Y")
+    groups = output.get_groups("timing")
+    assert [group["related_pin"] for group in groups] == ["A", "A", "B"]
+    assert groups[0]["when"] == "B" and groups[0]["sdf_cond"] == "B == 1'b1"
+    assert groups[1]["when"] is None
+    assert all(group["timing_sense"] == "negative_unate" for group in groups)
+    table = groups[0].get_group("cell_fall")
+    assert table.get_array("index_1").tolist() == [SLEWS]
+    assert table.get_array("index_2").tolist() == [LOADS]
+    assert np.allclose(table.get_array("values"), grid(1))
+
+
+def test_energy_tables_are_written(written):
+    output = parse_liberty(written.read_text()).get_group("cell", "x_nand2").get_group("pin", "Y")
+    power = output.get_groups("internal_power")
+    assert len(power) == 3
+    assert np.allclose(power[0].get_group("fall_power").get_array("values"), grid(-0.5))
+
+
+def test_a_table_of_the_wrong_shape_is_refused(tmp_path):
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    cell = sample_cell()
+    cell.timing[0].tables["cell_rise"] = (SLEWS, LOADS, np.zeros((2, 3)))
+    with pytest.raises(ValueError, match="cell_rise"):
+        write_library(tmp_path / "bad.lib", "bad", header, corner("tt_1p20V_27C"), [cell], "test")
+
+
+def test_a_value_that_is_not_finite_is_refused(tmp_path):
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    cell = sample_cell()
+    values = grid(0)
+    values[1, 1] = np.nan
+    cell.timing[1].tables["rise_transition"] = (SLEWS, LOADS, values)
+    with pytest.raises(ValueError, match="not finite"):
+        write_library(tmp_path / "bad.lib", "bad", header, corner("tt_1p20V_27C"), [cell], "test")
+
+
+def test_an_empty_library_is_refused(tmp_path):
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    with pytest.raises(ValueError, match="no cell"):
+        write_library(tmp_path / "empty.lib", "empty", header, corner("tt_1p20V_27C"), [], "test")
+
+
+def test_each_table_names_a_template_of_its_own_size(tmp_path):
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    cell = sample_cell()
+    wide_loads = [0.001, 0.005, 0.01, 0.3]
+    cell.timing[2].tables["cell_rise"] = (SLEWS, wide_loads, np.ones((3, 4)))
+    path = tmp_path / "sizes.lib"
+    write_library(path, "sizes", header, corner("tt_1p20V_27C"), [cell], "test")
+    library = parse_liberty(path.read_text())
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert set(templates) == {"delay_3x3", "delay_3x4"}
+    assert templates["delay_3x4"].get_array("index_2").tolist() == [wide_loads]
+    for group in library.get_group("cell", "x_nand2").get_group("pin", "Y").get_groups("timing"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            table = group.get_group(kind)
+            size = f"{len(table.get_array('index_1')[0])}x{len(table.get_array('index_2')[0])}"
+            assert str(table.args[0]) == f"delay_{size}"

@@ -1,0 +1,412 @@
+"""Netlist reader, flattener and audit."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from urma.netlist import (ARRANGEMENT_CELLS, AuditError, Device, Instance, NetlistError, Subckt, audit,
+                          build_netlists, find_kit_spice, flatten, parse_value, read_subckts, write_flat)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "netlist"
+CELLS = ROOT / "cells"
+PATCH = ROOT / "tests" / "faults" / "n2_stack_length.patch"
+ARRANGEMENTS = {"n2_a21oi_1": 12, "n2_buf_1": 4, "n2_inv_1": 2, "n2_nand2_1": 4}
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_subckts(find_kit_spice())
+
+
+def merged(kit, local):
+    return {**kit, **local}
+
+
+def audit_case(kit, name, top="case_top", allowed=ARRANGEMENT_CELLS):
+    return audit(top, read_subckts(CASES / name), kit, allowed=allowed)
+
+
+# Reading
+
+def test_kit_parses(kit):
+    assert len(kit) >= 80
+    cell = kit["sg13g2_a21oi_1"]
+    assert cell.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    assert len(cell.devices) == 6 and cell.instances == []
+    xn1 = next(d for d in cell.devices if d.name == "XN1")
+    assert xn1.nodes == ("Y", "A1", "net1", "VSS")
+    assert xn1.model == "sg13_lv_nmos"
+    assert list(xn1.params) == ["w", "l", "ng", "ad", "as", "pd", "ps", "m"]
+    assert xn1.params["l"] == "130.00n"
+
+
+def test_kit_antenna_is_an_instance(kit):
+    cells = [c for c in kit.values() if c.instances]
+    assert cells, "expected the antenna cell's diode instances"
+    for cell in cells:
+        assert all(isinstance(i, Instance) for i in cell.instances)
+
+
+def test_syntax_features():
+    cells = read_subckts(CASES / "syntax.spice")
+    assert list(cells) == ["Case_Syntax"]
+    cell = cells["Case_Syntax"]
+    assert cell.ports == ("Y", "A", "VDD", "VSS")
+    xn0, xp0 = cell.devices
+    assert xn0 == Device("XN0", ("Y", "A", "VSS", "VSS"), "sg13_lv_nmos",
+                         {"w": "740.00n", "l": "130.00n", "ng": "1", "m": "1"})
+    assert xp0.model == "SG13_LV_PMOS"
+    assert cell.instances == [Instance("XU1", ("Y", "A", "VDD", "VSS"), "Sg13g2_Inv_1")]
+
+
+def test_text_and_path_agree():
+    text = (CASES / "flat_helper.spice").read_text()
+    assert read_subckts(text) == read_subckts(CASES / "flat_helper.spice")
+    assert read_subckts(str(CASES / "flat_helper.spice")) == read_subckts(text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read_subckts(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_unterminated.spice", "case_top has no .ends"),
+    ("garbled_no_target.spice", "XNY has no target"),
+    ("garbled_duplicate.spice", "CASE_TOP defined again"),
+    ("garbled_element.spice", "only X lines"),
+    ("garbled_three_nodes.spice", "3 nodes"),
+])
+def test_garbled_spice_fails_to_read(name, message):
+    with pytest.raises(NetlistError, match=message):
+        read_subckts(CASES / name)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".ends\n", ".ends without .subckt"),
+    ("+ Y A\n", "nothing to continue"),
+    (".subckt a Y\n.subckt b Y\n.ends\n.ends\n", "inside a"),
+    (".subckt a Y A\n.ends b\n", "closes a"),
+    (".subckt a Y y\n.ends\n", "port twice"),
+    (".subckt a Y A\nXU1 Y A inv\nXU1 A Y inv\n.ends\n", "twice in a"),
+    (".subckt a Y A\nXU1 Y A inv\nXU2 y A inv\n.ends\n", "spells one net"),
+    (".subckt a Y A\nXN0 Y A 0 0 sg13_lv_nmos w=1u l=1u 0\n.ends\n", "after the parameters"),
+    (".subckt a Y A\nXN0 Y A 0 0 sg13_lv_nmos w= \n.ends\n", "garbled parameter"),
+    (".subckt a Y A params: n=1\n.ends\n", "parameters"),
+    (".include other.spice\n", "outside a subcircuit"),
+])
+def test_garbled_text_fails_to_read(text, message):
+    with pytest.raises(NetlistError, match=message):
+        read_subckts(text)
+
+
+# Flattening
+
+@pytest.mark.parametrize("name, top, message", [
+    ("garbled_port_count.spice", "case_top", "connects 4 nodes to the 5 ports"),
+    ("garbled_unknown_subckt.spice", "case_top", "unknown subckt case_missing_nand2"),
+    ("garbled_recursion.spice", "case_top", "calls case_ping inside itself"),
+    ("garbled_net_collision.spice", "case_top", "NY_net1 would join"),
+    ("garbled_instance_params.spice", "case_top", "passes parameters"),
+    ("flat_helper.spice", "case_absent", "unknown subckt case_absent"),
+])
+def test_bad_hierarchy_fails_to_flatten(kit, name, top, message):
+    local = read_subckts(CASES / name)
+    with pytest.raises(NetlistError, match=message):
+        flatten(top, merged(kit, local))
+    with pytest.raises(NetlistError, match=message):
+        audit(top, local, kit)
+
+
+def test_a21oi_flat_names(kit):
+    flat, devices = flatten("n2_a21oi_1", merged(kit, read_subckts(CELLS / "n2_a21oi_1.spice")))
+    assert flat.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    assert flat.instances == []
+    assert len(devices) == 12 and len(flat.devices) == 12
+    nodes = {d.device.name: d.device.nodes for d in devices}
+    assert nodes["XNA_N0"] == ("a12_n", "A1", "NA_net1", "VSS")
+    assert nodes["XNA_N1"] == ("NA_net1", "A2", "VSS", "VSS")
+    assert nodes["XNO_N0"] == ("y_n", "a12_n", "NO_net1", "VSS")
+    assert nodes["XIB_P0"] == ("b1_n", "B1", "VDD", "VDD")
+    assert nodes["XIY_N0"] == ("Y", "y_n", "VSS", "VSS")
+    origin = next(d for d in devices if d.device.name == "XNA_N0")
+    assert (origin.cell, origin.master, origin.path) == ("sg13g2_nand2_1", "XN0", ("XNA",))
+    inner = {n for d in devices for n in d.device.nodes} - set(flat.ports)
+    assert inner == {"a12_n", "b1_n", "y_n", "NA_net1", "NO_net1"}
+
+
+def test_nested_flat_names(kit):
+    local = read_subckts(CASES / "flat_helper.spice")
+    _, devices = flatten("case_and2", merged(kit, local))
+    byname = {d.device.name: d for d in devices}
+    assert sorted(byname) == ["XH1_IY_N0", "XH1_IY_P0", "XH1_NY_N0", "XH1_NY_N1", "XH1_NY_P0", "XH1_NY_P1"]
+    assert byname["XH1_NY_N0"].device.nodes == ("H1_mid", "A", "H1_NY_net1", "VSS")
+    assert byname["XH1_NY_N0"].path == ("XH1", "XNY")
+    assert byname["XH1_IY_P0"].device.nodes == ("Y", "H1_mid", "VDD", "VDD")
+
+    # a helper without transistors passes the audit
+    assert len(audit("case_and2", local, kit, allowed=ARRANGEMENT_CELLS)) == 6
+
+
+def test_kit_cell_flattens_to_itself(kit):
+    flat, devices = flatten("sg13g2_a21oi_1", kit)
+    assert flat.devices == kit["sg13g2_a21oi_1"].devices
+    assert {d.path for d in devices} == {()}
+
+
+# Audit
+
+@pytest.mark.parametrize("name, expected", [
+    ("n2_a21oi_1", 12), ("n2_buf_1", 4), ("n2_inv_1", 2), ("n2_nand2_1", 4),
+])
+def test_arrangement_audits_clean(kit, name, expected):
+    devices = audit(name, read_subckts(CELLS / f"{name}.spice"), kit, allowed=ARRANGEMENT_CELLS)
+    assert len(devices) == expected
+    assert {d.cell for d in devices} <= set(ARRANGEMENT_CELLS)
+
+
+def test_every_cells_file_audits_clean(kit):
+    sources = sorted(CELLS.glob("n2_*.spice"))
+    assert {s.stem for s in sources} >= set(ARRANGEMENTS)
+    for source in sources:
+        audit(source.stem, read_subckts(source), kit, allowed=ARRANGEMENT_CELLS)
+
+
+@pytest.mark.parametrize("name, count, expected", [
+    ("audit_same_copy.spice", 1, ["local subckt sg13g2_nand2_1 redefines the kit cell sg13g2_nand2_1"]),
+    ("audit_same_units.spice", 1, ["redefines the kit cell"]),
+    ("audit_l_131n.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): l=131.00n, kit l=130.00n"]),
+    ("audit_w_741n.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): w=741.00n, kit w=740.00n"]),
+    ("audit_ng_2.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): ng=2, kit ng=1"]),
+    ("audit_m_2.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): m=2, kit m=1"]),
+    ("audit_model.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): model sg13_lv_pmos, kit sg13_lv_nmos"]),
+    ("audit_drain_source.spice", 2,
+     ["XNY_N0 (sg13g2_nand2_1 XN0): connected d=NY_net1 g=A s=Y b=VSS, kit d=Y g=A s=NY_net1 b=VSS"]),
+    ("audit_gate.spice", 2, ["XNY_N0 (sg13g2_nand2_1 XN0): connected d=Y g=B s=NY_net1 b=VSS, kit d=Y g=A"]),
+    ("audit_port_order.spice", 5, ["XNY_P1 (sg13g2_nand2_1 XP1): connected d=Y g=A s=VDD b=VDD",
+                                   "XNY_P0", "XNY_N1", "XNY_N0"]),
+    ("audit_missing_device.spice", 2, ["XNY: kit device XN1 of sg13g2_nand2_1 is missing"]),
+    ("audit_extra_device.spice", 2, ["XNY_N2: sg13g2_nand2_1 has no device XN2"]),
+    ("audit_non_kit_leaf.spice", 2, ["XNY: leaf cell case_nand2 is not a kit cell",
+                                     "local subckt case_nand2 holds transistors (XP1, XP0, XN1, XN0)"]),
+    ("audit_unused_copy.spice", 1, ["local subckt case_nand2 holds transistors"]),
+    ("audit_not_allowed.spice", 1, ["XC: sg13g2_a21oi_1 is not one of the cells allowed here"]),
+])
+def test_audit_finds_each_difference(kit, name, count, expected):
+    with pytest.raises(AuditError) as caught:
+        audit_case(kit, name)
+    message = str(caught.value)
+    print(message)
+    assert f"{count} problem(s)" in message
+    for text in expected:
+        assert text in message
+
+
+def test_audit_allows_any_kit_cell_without_a_list(kit):
+    assert len(audit_case(kit, "audit_not_allowed.spice", allowed=None)) == 6
+
+
+def test_audit_sees_redefinition_in_other_case(kit):
+    local = read_subckts(CASES / "audit_l_131n.spice")
+    renamed = {n.upper(): Subckt(c.name.upper(), c.ports, c.devices, c.instances) for n, c in local.items()}
+    with pytest.raises(AuditError, match="l=131.00n, kit l=130.00n"):
+        audit("CASE_TOP", renamed, kit)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("130.00n", 130e-9), ("0.13u", 130e-9), ("2.16e-06", 2.16e-6), ("1.12u", 1.12e-6),
+    ("1meg", 1e6), ("1m", 1e-3), ("5f", 5e-15), ("-3.5", -3.5), ("1e3k", 1e6),
+])
+def test_parse_value(text, value):
+    assert parse_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n", "abc", "1.2.3", "u1"])
+def test_parse_value_refuses_garbage(text):
+    assert parse_value(text) is None
+
+
+# Writing
+
+def test_build_writes_flat_files(kit, tmp_path):
+    written = build_netlists(["n2_a21oi_1", "sg13g2_a21oi_1"], CELLS, find_kit_spice(), tmp_path / "out")
+    assert set(written) == {"n2_a21oi_1", "sg13g2_a21oi_1"}
+
+    text = written["n2_a21oi_1"].read_text()
+    lines = text.splitlines()
+    assert lines[0] == "* n2_a21oi_1, flattened by urma.netlist; generated file, do not edit"
+    assert lines[1] == "* sources: cells/n2_a21oi_1.spice, sg13g2_stdcell.spice"
+    assert [ln.split()[0].lower() for ln in lines if ln.startswith(".")] == [".subckt", ".ends"]
+    assert str(tmp_path) not in text and os.environ["PDK_ROOT"] not in text
+
+    # read back
+    again = read_subckts(written["n2_a21oi_1"])["n2_a21oi_1"]
+    flat, _ = flatten("n2_a21oi_1", merged(kit, read_subckts(CELLS / "n2_a21oi_1.spice")))
+    assert again == flat and len(again.devices) == 12
+    for device in again.devices:
+        assert list(device.params) == ["w", "l", "ng", "ad", "as", "pd", "ps", "m"]
+
+    kit_text = written["sg13g2_a21oi_1"].read_text().splitlines()
+    assert kit_text[1] == "* sources: sg13g2_stdcell.spice"
+    assert read_subckts(written["sg13g2_a21oi_1"])["sg13g2_a21oi_1"] == kit["sg13g2_a21oi_1"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("n2_absent_1", "cannot read"),
+    ("sg13g2_absent_1", "has no cell sg13g2_absent_1"),
+    ("case_top", "neither an arrangement"),
+])
+def test_build_refuses_unknown_names(tmp_path, name, message):
+    with pytest.raises(NetlistError, match=message):
+        build_netlists([name], CELLS, find_kit_spice(), tmp_path)
+    assert not (tmp_path / f"{name}.spice").exists()
+
+
+def test_build_refuses_file_without_its_cell(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CELLS / "n2_inv_1.spice", cells / "n2_other_1.spice")
+    with pytest.raises(NetlistError, match="does not define n2_other_1"):
+        build_netlists(["n2_other_1"], cells, find_kit_spice(), tmp_path / "out")
+
+
+def test_write_flat_refuses_absolute_source(kit, tmp_path):
+    with pytest.raises(ValueError, match="relative"):
+        write_flat(kit["sg13g2_inv_1"], tmp_path / "inv.spice", [str(tmp_path / "x.spice")])
+    assert not (tmp_path / "inv.spice").exists()
+
+
+def test_write_flat_refuses_hierarchy(tmp_path):
+    cell = read_subckts(CASES / "flat_helper.spice")["case_and2"]
+    with pytest.raises(NetlistError, match="not flat"):
+        write_flat(cell, tmp_path / "and2.spice", ["cells/case.spice"])
+
+
+def test_kit_lookup(tmp_path, monkeypatch):
+    assert find_kit_spice().name == "sg13g2_stdcell.spice"
+    with pytest.raises(NetlistError, match="kit nokit"):
+        find_kit_spice("nokit")
+    with pytest.raises(NetlistError, match="kit ihp-sg13g2"):
+        find_kit_spice(pdk_root=tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
+        find_kit_spice()
+
+
+# Planted stack-length fault
+
+def patched_copy(tmp_path):
+    assert shutil.which("patch"), "the patch command is needed"
+    shutil.copytree(CELLS, tmp_path / "cells")
+    shutil.copytree(ROOT / "urma", tmp_path / "urma", ignore=shutil.ignore_patterns("__pycache__"))
+    clean = tmp_path / "clean"
+    clean.mkdir()
+    shutil.copytree(tmp_path / "cells", clean / "cells")
+    shutil.copytree(tmp_path / "urma", clean / "urma")
+    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return tmp_path, clean
+
+
+def test_fault_patch_says_what_it_is():
+    head = PATCH.read_text().splitlines()[0]
+    assert "deliberate test bug" in head.lower()
+
+
+def test_stack_length_fault_fails_the_audit(tmp_path):
+    patched, _ = patched_copy(tmp_path)
+    local = read_subckts(patched / "cells" / "n2_a21oi_1.spice")
+    assert any(d.params.get("l") == "260.00n" for c in local.values() for d in c.devices)
+
+    out = tmp_path / "out"
+    with pytest.raises(AuditError) as caught:
+        build_netlists(["n2_a21oi_1"], patched / "cells", find_kit_spice(), out)
+    print(caught.value)
+    assert "n2_nand2_long is not a kit cell" in str(caught.value)
+    assert not (out / "n2_a21oi_1.spice").exists()
+
+
+def test_check_command_on_clean_and_patched_copies(tmp_path):
+    patched, clean = patched_copy(tmp_path)
+    command = [sys.executable, "-m", "urma.netlist", "--check"]
+
+    result = subprocess.run(command, cwd=clean, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "netlist audit: n2_a21oi_1 clean, 12 transistors in 4 kit cells" in result.stdout
+    assert "arrangements clean" in result.stdout
+
+    result = subprocess.run(command, cwd=patched, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "netlist audit: n2_a21oi_1 FAILED" in result.stdout
+
+
+def test_check_command_without_arrangements_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "urma.netlist", "--check", "--cells", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no arrangements" in result.stdout
+
+
+# ngspice
+
+DECK = """\
+* n2_a21oi_1 and sg13g2_a21oi_1, A1 pulsed with A2 high
+.lib cornerMOSlv.lib mos_tt
+.include n2_a21oi_1.spice
+.include sg13g2_a21oi_1.spice
+vdd vdd 0 {vdd}
+vss vss 0 0
+va1 a1 0 pulse(0 {vdd} 1n 50p 50p 2n 4n)
+va2 a2 0 {vdd}
+vb1 b1 0 0
+xarr y_arr a1 a2 b1 vdd vss n2_a21oi_1
+xkit y_kit a1 a2 b1 vdd vss sg13g2_a21oi_1
+carr y_arr 0 5f
+ckit y_kit 0 5f
+.control
+tran 5p 6n
+meas tran arr_b0_a1lo find v(y_arr) at=0.9n
+meas tran arr_b0_a1hi find v(y_arr) at=2.9n
+meas tran arr_b0_a1lo2 find v(y_arr) at=4.9n
+meas tran kit_b0_a1lo find v(y_kit) at=0.9n
+meas tran kit_b0_a1hi find v(y_kit) at=2.9n
+alter vb1 dc={vdd}
+tran 5p 6n
+meas tran arr_b1_a1lo find v(y_arr) at=0.9n
+meas tran arr_b1_a1hi find v(y_arr) at=2.9n
+.endc
+.end
+"""
+
+
+def test_flat_a21oi_simulates_its_function(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed"
+    build_netlists(["n2_a21oi_1", "sg13g2_a21oi_1"], CELLS, find_kit_spice(), tmp_path)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    (tmp_path / "deck.sp").write_text(DECK.format(vdd=VDD))
+
+    env = {**os.environ, "PDK": "ihp-sg13g2"}
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
+    values = {m.group(1): float(m.group(2))
+              for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.e]+)", output, re.MULTILINE)}
+    print(values)
+
+    # Y = !((A1 & A2) | B1), settled within 10 % of a rail
+    expected = {"arr_b0_a1lo": 1, "arr_b0_a1hi": 0, "arr_b0_a1lo2": 1,
+                "kit_b0_a1lo": 1, "kit_b0_a1hi": 0, "arr_b1_a1lo": 0, "arr_b1_a1hi": 0}
+    for name, level in expected.items():
+        assert name in values, f"{name} missing from the ngspice output"
+        assert abs(values[name] - level * VDD) <= 0.1 * VDD, f"{name} = {values[name]} V"

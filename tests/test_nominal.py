@@ -1,0 +1,256 @@
+"""Nominal characterisation tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urma import arcs, kit
+from urma.corners import corner
+from urma.nominal import (ArcCase, CharacterisationError, Characteriser, Measure, PinTables, TIMING_KINDS,
+                          bilinear, midpoint_limit, midpoints, point_key, slowest)
+
+XS = [0.0, 1.0, 4.0]
+YS = [0.0, 2.0, 3.0]
+# every corner differs, so a swapped axis or interval shows
+TABLE = np.array([
+    [1.0, 3.0, 7.0],
+    [2.0, 5.0, 11.0],
+    [4.0, 13.0, 17.0],
+])
+
+
+def hand_bilinear(x0, x1, y0, y1, f00, f10, f01, f11, x, y):
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return f00 * (1 - u) * (1 - v) + f10 * u * (1 - v) + f01 * (1 - u) * v + f11 * u * v
+
+
+# interpolation
+
+def test_bilinear_on_grid_points():
+    for i, x in enumerate(XS):
+        for j, y in enumerate(YS):
+            assert bilinear(XS, YS, TABLE, x, y) == pytest.approx(TABLE[i, j])
+
+
+def test_bilinear_off_grid_in_both_axes():
+    value = bilinear(XS, YS, TABLE, 0.25, 0.5)
+    assert value == pytest.approx(hand_bilinear(0, 1, 0, 2, 1.0, 2.0, 3.0, 5.0, 0.25, 0.5))
+    assert value == pytest.approx(1.0 * 0.75 * 0.75 + 2.0 * 0.25 * 0.75 + 3.0 * 0.75 * 0.25 + 5.0 * 0.25 * 0.25)
+
+
+def test_bilinear_in_the_last_interval_of_both_axes():
+    value = bilinear(XS, YS, TABLE, 3.0, 2.5)
+    assert value == pytest.approx(hand_bilinear(1, 4, 2, 3, 5.0, 13.0, 11.0, 17.0, 3.0, 2.5))
+
+
+def test_bilinear_at_the_far_corner_and_edges():
+    assert bilinear(XS, YS, TABLE, 4.0, 3.0) == pytest.approx(17.0)
+    assert bilinear(XS, YS, TABLE, 4.0, 2.5) == pytest.approx(15.0)
+    assert bilinear(XS, YS, TABLE, 2.5, 3.0) == pytest.approx(14.0)
+
+
+def test_bilinear_axes_are_not_swapped():
+    assert bilinear(XS, YS, TABLE, 1.0, 0.0) == pytest.approx(2.0)
+    assert bilinear(XS, YS, TABLE, 0.0, 2.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("x, y", [(-0.01, 1.0), (4.01, 1.0), (1.0, -0.01), (1.0, 3.01)])
+def test_bilinear_refuses_points_outside(x, y):
+    with pytest.raises(ValueError, match="outside"):
+        bilinear(XS, YS, TABLE, x, y)
+
+
+def test_bilinear_refuses_garbled_tables():
+    with pytest.raises(ValueError, match="table is"):
+        bilinear(XS, YS, TABLE[:2], 1.0, 1.0)
+    with pytest.raises(ValueError, match="rise"):
+        bilinear([0.0, 2.0, 1.0], YS, TABLE, 1.0, 1.0)
+    with pytest.raises(ValueError, match="two values"):
+        bilinear([0.0], [0.0], np.array([[1.0]]), 0.0, 0.0)
+
+
+# limits
+
+def test_midpoint_limit_is_half_of_five_percent():
+    assert midpoint_limit(0.100, 1e-9) == pytest.approx(0.0025)
+
+
+def test_midpoint_limit_floor_is_half_of_two_ps():
+    assert midpoint_limit(0.010, 1e-9) == pytest.approx(0.001)
+    assert midpoint_limit(-0.010, 1e-9) == pytest.approx(0.001)
+
+
+def test_midpoint_limit_changes_over_at_forty_ps():
+    assert midpoint_limit(0.040, 1e-9) == pytest.approx(0.001)
+    assert midpoint_limit(0.041, 1e-9) == pytest.approx(0.001025)
+
+
+# slowest side state
+
+def test_slowest_takes_the_larger_value_in_both_orders():
+    first = np.array([[1.0, 5.0], [3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [1.0, 6.0]])
+    expected = np.array([[2.0, 5.0], [3.0, 6.0]])
+    assert np.array_equal(slowest([first, second]), expected)
+    assert np.array_equal(slowest([second, first]), expected)
+
+
+def test_slowest_refuses_empty_or_mismatched():
+    with pytest.raises(ValueError, match="no side state"):
+        slowest([])
+    with pytest.raises(ValueError, match="differ in shape"):
+        slowest([np.zeros((2, 2)), np.zeros((2, 3))])
+
+
+def test_midpoints_cover_every_interval():
+    points = midpoints([0.0, 1.0, 3.0], [0.0, 2.0, 4.0])
+    kinds = [kind for _, _, kind, _, _ in points]
+    assert kinds.count("slew") == 6 and kinds.count("load") == 6 and kinds.count("centre") == 4
+    assert (2.0, 3.0, "centre", 1, 1) in points
+
+
+# refinement with a stand-in simulator
+
+class Analytic(Characteriser):
+    """Fills the store from formulas in place of ngspice."""
+
+    def __init__(self, formulas):
+        paths = kit.kit_paths()
+        super().__init__(corner("tt_1p20V_27C"), kit.read_liberty_header(paths.liberty), paths.spiceinit,
+                         Path("unused"), 1, progress=lambda text: None)
+        self.formulas = formulas
+
+    def simulate(self, requests):
+        for case, points in requests.items():
+            store = self.store.setdefault(case.label, {})
+            formula = self.formulas[case.arc.state]
+            for point in points:
+                key = point_key(*point)
+                if key in store:
+                    continue
+                delay = formula(*key)
+                store[key] = Measure({"rise": delay, "fall": delay}, {"rise": delay, "fall": delay},
+                                     {"rise": 0.0, "fall": 0.0}, {"rise": 0.003, "fall": 0.003})
+                self.transients += 1
+
+
+def nand_pin(characteriser, pin="A"):
+    view = kit.CellView("x_nand2", ("A", "B"), "Y", "!(A*B)")
+    cases = [ArcCase("x_nand2", view, arc, Path("unused")) for arc in arcs.arcs_of(view.function, view.inputs, "Y")[pin]]
+    header = characteriser.header
+    return PinTables("x_nand2", pin, cases,
+                     {kind: (list(header.slew_index), list(header.load_index)) for kind in TIMING_KINDS})
+
+
+def test_linear_tables_gain_no_points():
+    characteriser = Analytic({(("B", True),): lambda slew, load: 0.02 + 0.3 * slew + 4.0 * load})
+    pin = nand_pin(characteriser)
+    characteriser.refine([pin])
+    assert pin.added == {}
+    assert all(error < 0.01 for error in pin.worst_midpoint.values())
+
+
+def test_curved_tables_gain_points_where_they_bend():
+    # a square root in the load bends hardest at the smallest loads
+    characteriser = Analytic({(("B", True),): lambda slew, load: 0.01 + 0.1 * slew + 0.5 * math.sqrt(load + 0.005)})
+    pin = nand_pin(characteriser)
+    characteriser.refine([pin])
+    slews, loads = pin.added["cell_rise"]
+    assert slews == []
+    assert loads and min(loads) < 0.0234
+    assert pin.worst_midpoint["cell_rise"] <= 1.0
+    for slew, load, *_ in midpoints(*pin.axes["cell_rise"]):
+        table = pin.tables["cell_rise"][pin.cases[0].label]
+        truth = 0.01 + 0.1 * slew + 0.5 * math.sqrt(point_key(slew, load)[1] + 0.005)
+        assert abs(bilinear(*pin.axes["cell_rise"], table, slew, load) - truth) <= midpoint_limit(truth, 1e-9)
+
+
+def test_slowest_group_is_refined_too():
+    # each state is linear, but their maximum bends where they cross
+    characteriser = Analytic({
+        (("A", True),): lambda slew, load: 0.05 + 1.0 * load,
+        (("A", False),): lambda slew, load: 0.02 + 0.1 * slew,
+    })
+    view = kit.CellView("x_xor2", ("A", "B"), "X", "(A^B)")
+    cases = [ArcCase("x_xor2", view, arc, Path("unused")) for arc in arcs.arcs_of(view.function, view.inputs, "X")["B"]]
+    header = characteriser.header
+    pin = PinTables("x_xor2", "B", cases, {kind: (list(header.slew_index), list(header.load_index)) for kind in TIMING_KINDS})
+    characteriser.refine([pin])
+    assert pin.added, "the kink of the maximum needs points"
+    for label, table in pin.tables["cell_rise"].items():
+        assert table.shape == (len(pin.axes["cell_rise"][0]), len(pin.axes["cell_rise"][1]))
+
+
+# conversion of one point's values
+
+def converter():
+    paths = kit.kit_paths()
+    return Characteriser(corner("tt_1p20V_27C"), kit.read_liberty_header(paths.liberty), paths.spiceinit,
+                         Path("unused"), 1, progress=lambda text: None)
+
+
+def inverter_case():
+    view = kit.CellView("sg13g2_inv_1", ("A",), "Y", "!(A)")
+    return ArcCase("sg13g2_inv_1", view, arcs.arcs_of(view.function, view.inputs, "Y")["A"][0], Path("unused"))
+
+
+def raw_values(**changes):
+    values = {"d1_0": 20e-12, "s1_0": 10e-12, "d2_0": 25e-12, "s2_0": 12e-12,
+              "q1_0": -1e-15, "q2_0": -10e-15, "i1_0": -1e-10, "i2_0": -2e-10,
+              "c1_0": -3.6e-15, "c2_0": 3.0e-15, "v1_0": 0.0, "v2_0": 1.2}
+    values.update({f"{name}_0": value for name, value in changes.items()})
+    return values
+
+
+def test_conversion_matches_hand_calculation():
+    characteriser = converter()
+    case = inverter_case()
+    point = (0.0186, 0.001)
+    timing = characteriser._timing(*point)
+    measure = characteriser._convert(case, point, raw_values(), 0)
+
+    # inverter: a rising input gives a falling output
+    assert measure.delay == pytest.approx({"fall": 0.020, "rise": 0.025})
+    assert measure.transition == pytest.approx({"fall": 0.010, "rise": 0.012})
+
+    fall = (1e-15 * 1.2 - 1e-10 * 1.2 * (timing["t2"] - timing["t1"])) / 1e-12
+    rise = (10e-15 * 1.2 - 2e-10 * 1.2 * (timing["tstop"] - timing["t2"]) - 1e-15 * 1.2 ** 2) / 1e-12
+    assert measure.energy["fall"] == pytest.approx(fall)
+    assert measure.energy["rise"] == pytest.approx(rise)
+    assert measure.capacitance == pytest.approx({"rise": 0.003, "fall": 0.0025})
+
+
+def test_output_not_settled_just_past_one_percent_fails():
+    characteriser = converter()
+    case = inverter_case()
+    characteriser._convert(case, (0.0186, 0.001), raw_values(v1=0.0119), 0)
+    with pytest.raises(CharacterisationError, match="not within"):
+        characteriser._convert(case, (0.0186, 0.001), raw_values(v1=0.0121), 0)
+    with pytest.raises(CharacterisationError, match="not within"):
+        characteriser._convert(case, (0.0186, 0.001), raw_values(v2=1.1879), 0)
+
+
+def test_negative_transition_fails():
+    with pytest.raises(CharacterisationError, match="not positive"):
+        converter()._convert(inverter_case(), (0.0186, 0.001), raw_values(s2=-1e-12), 0)
+
+
+def test_ramp_and_step_follow_the_slew():
+    characteriser = converter()
+    fast = characteriser._timing(0.0186, 0.001)
+    slow = characteriser._timing(2.5074, 0.3)
+    assert fast["slew"] == pytest.approx(18.6e-12)
+    assert fast["tmax"] == pytest.approx(5e-12)
+    assert slow["tmax"] >= 2.5074e-9 / 150
+    assert slow["t2"] - slow["t1"] > 2.5074e-9 / 0.6
+
+
+def test_unequal_rise_and_fall_thresholds_are_refused():
+    characteriser = converter()
+    from dataclasses import replace
+    characteriser.header = replace(characteriser.header, input_threshold_pct_fall=40.0)
+    with pytest.raises(CharacterisationError, match="thresholds differ"):
+        characteriser._check_thresholds()

@@ -1,0 +1,139 @@
+"""ngspice runner tests"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from urma import kit
+from urma.spice import Job, SpiceError, check_output, parse_values, render, run, run_all
+
+RC_DECK = """* RC step against a hand calculation
+.param r=10k c=100f
+v1 in 0 pwl(0 0 1p 1)
+r1 in out 'r'
+c1 out 0 'c'
+.control
+set num_threads=1
+tran 1p 5n 0 2p
+meas tran m_half when v(out)=0.5 rise=1
+echo "half = $&m_half"
+.endc
+.end
+"""
+
+
+def spiceinit() -> Path:
+    return kit.kit_paths().spiceinit
+
+
+# parsing
+
+def test_values_are_read():
+    values = parse_values("junk line\nd1_0 = 1.5E-11\n  s1_0 =  2e-12 \nm_d1 = 3 targ= 4 trig= 1\n", ["d1_0", "s1_0"])
+    assert values == {"d1_0": 1.5e-11, "s1_0": 2e-12}
+
+
+def test_missing_value_fails():
+    with pytest.raises(SpiceError, match="missing"):
+        parse_values("d1_0 = 1\n", ["d1_0", "d2_0"])
+
+
+def test_empty_value_fails():
+    with pytest.raises(SpiceError, match="no numeric value"):
+        parse_values("bad_out = \n", ["bad_out"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(SpiceError, match="no numeric value"):
+        parse_values("d1_0 = 1.2.3\n", ["d1_0"])
+
+
+def test_not_finite_value_fails():
+    with pytest.raises(SpiceError, match="nan"):
+        parse_values("d1_0 = nan\n", ["d1_0"])
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(SpiceError, match="twice"):
+        parse_values("d1_0 = 1\nd1_0 = 2\n", ["d1_0"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  bad  trig(TARG) : out of interval",
+    " meas tran bad trig v(a) val=0.6 rise=1 targ v(y) val=0.6 rise=1 failed!",
+    "Warning from checkvalid: vector x is not available",
+    "doAnalyses: TRAN:  Timestep too small",
+])
+def test_trouble_in_output_fails(line):
+    with pytest.raises(SpiceError, match="ngspice said"):
+        check_output("", line)
+    with pytest.raises(SpiceError, match="ngspice said"):
+        check_output(line, "")
+
+
+def test_clean_output_passes():
+    check_output("No. of Data Rows : 820\nd1_0 = 1e-11\n", "")
+
+
+# templates
+
+def test_render_fills_values(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("* title ${cell}\necho \"x = $$&m_x\"\n")
+    assert render(template, {"cell": "inv"}) == "* title inv\necho \"x = $&m_x\"\n"
+
+
+def test_render_without_a_value_fails(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("* title ${cell} ${load}\n")
+    with pytest.raises(SpiceError, match="no value"):
+        render(template, {"cell": "inv"})
+
+
+def test_render_of_a_missing_template_fails(tmp_path):
+    with pytest.raises(SpiceError, match="missing.sp"):
+        render(tmp_path / "missing.sp", {})
+
+
+def test_every_project_template_renders_only_with_all_values():
+    for name in ("arc.sp", "arc_point.sp", "leakage.sp", "leakage_state.sp"):
+        with pytest.raises(SpiceError, match="no value"):
+            render(name, {})
+
+
+# runs
+
+def test_rc_step_matches_hand_calculation(tmp_path):
+    job = run(Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit()))
+    expected = 10e3 * 100e-15 * math.log(2)
+    print(f"RC half time {job.result['half']:.4e} s, hand {expected:.4e} s")
+    assert job.result["half"] == pytest.approx(expected, rel=0.01)
+    assert (tmp_path / "rc" / ".spiceinit").exists()
+
+
+def test_failed_measure_fails_the_job(tmp_path):
+    deck = RC_DECK.replace("v(out)=0.5", "v(out)=2.0")
+    with pytest.raises(SpiceError):
+        run(Job("rc", deck, tmp_path / "rc", ["half"], spiceinit()))
+
+
+def test_a_deck_that_does_not_parse_fails(tmp_path):
+    deck = RC_DECK.replace("r1 in out 'r'", "r1 in out")
+    with pytest.raises(SpiceError):
+        run(Job("rc", deck, tmp_path / "rc", ["half"], spiceinit()))
+
+
+def test_pool_rejects_zero_workers_and_shared_names(tmp_path):
+    job = Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit())
+    with pytest.raises(SpiceError, match="at least 1"):
+        run_all([job], 0)
+    with pytest.raises(SpiceError, match="share a name"):
+        run_all([job, Job("rc", RC_DECK, tmp_path / "rc2", ["half"], spiceinit())], 2)
+
+
+def test_pool_runs_each_job_in_its_own_folder(tmp_path):
+    jobs = [Job(f"rc{index}", RC_DECK, tmp_path / f"rc{index}", ["half"], spiceinit()) for index in range(3)]
+    done = run_all(jobs, 2)
+    assert [job.name for job in done] == ["rc0", "rc1", "rc2"]
+    assert len({job.folder for job in done}) == 3

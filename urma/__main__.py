@@ -1,0 +1,7 @@
+"""URMA entry"""
+
+import sys
+
+from urma.cli import main
+
+sys.exit(main())

@@ -1,0 +1,33 @@
+"""Cell pairs"""
+
+from __future__ import annotations
+
+# kit complex cell -> NAND2-only arrangement of the same function
+PAIRS = {
+    "sg13g2_a21oi_1": "n2_a21oi_1",
+    "sg13g2_buf_1": "n2_buf_1",
+    "sg13g2_inv_1": "n2_inv_1",
+    "sg13g2_nand2_1": "n2_nand2_1",
+}
+COUNTERPART = {arrangement: kit for kit, arrangement in PAIRS.items()}
+
+LIBRARIES = {
+    "complex": list(PAIRS),
+    "nand2": list(PAIRS.values()),
+}
+
+
+def library_of(cell: str) -> str:
+    for library, cells in LIBRARIES.items():
+        if cell in cells:
+            return library
+    raise ValueError(f"{cell} is in no library of this project")
+
+
+def kit_cell(cell: str) -> str:
+    """The kit cell whose Liberty function and pins a cell shares."""
+    if cell in PAIRS:
+        return cell
+    if cell in COUNTERPART:
+        return COUNTERPART[cell]
+    raise ValueError(f"{cell} is in no library of this project")

@@ -1,0 +1,104 @@
+"""URMA command line"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def commit() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def nominal(arguments: argparse.Namespace) -> int:
+    from urma.cells import LIBRARIES
+    from urma.corners import corner
+    from urma.nominal import report, run_nominal
+
+    cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
+    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    status = 0
+    for name in arguments.corner:
+        print(f"== nominal characterisation at {name}", flush=True)
+        run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, command,
+                          progress=lambda text: print(text, flush=True))
+        text = report(run, command, commit())
+        path = arguments.build / "reports" / f"nominal_{name}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"report: {path}")
+        for miss in run.misses:
+            print(f"left out: {miss.cell} at {name}: {miss.reason}")
+            status = 1
+    return status
+
+
+def netlists(arguments: argparse.Namespace) -> int:
+    from urma import kit, netlist
+    from urma.cells import LIBRARIES
+
+    paths = kit.kit_paths()
+    cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
+    written = netlist.build_netlists(cells, ROOT / "cells", paths.spice, arguments.build / "netlists")
+    for cell, path in written.items():
+        print(f"{cell}: {path}")
+    return 0
+
+
+def downstream(arguments: argparse.Namespace) -> int:
+    from urma.downstream import check_library
+
+    status = 0
+    for name in arguments.corner:
+        libraries = sorted((arguments.build / "lib" / name).glob("*.lib"))
+        if not libraries:
+            print(f"no Liberty in {arguments.build / 'lib' / name}")
+            return 1
+        for library in libraries:
+            summary = check_library(library, arguments.build / "downstream" / name / library.stem)
+            print(f"{library.name}: {summary}")
+    return status
+
+
+def main(argv: list[str] | None = None) -> int:
+    from urma.corners import CORNERS, DEFAULT_CORNER
+
+    parser = argparse.ArgumentParser(prog="urma", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def common(sub: argparse.ArgumentParser) -> None:
+        sub.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                         help=f"corner to run (repeat for more; default {DEFAULT_CORNER})")
+        sub.add_argument("--cells", nargs="+", help="cells to run (default: every cell of both libraries)")
+        sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder")
+        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+
+    for name, function, text in (
+        ("nominal", nominal, "characterise delay, slew, capacitance, leakage and energy; write Liberty"),
+        ("netlists", netlists, "flatten and audit the cell netlists"),
+        ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
+    ):
+        sub = commands.add_parser(name, help=text)
+        common(sub)
+        sub.set_defaults(function=function)
+
+    arguments = parser.parse_args(argv)
+    arguments.corner = arguments.corner or [DEFAULT_CORNER]
+    return arguments.function(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

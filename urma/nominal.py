@@ -1,0 +1,636 @@
+"""Nominal characterisation"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Sequence
+
+import numpy as np
+
+from urma import arcs as arcmodel
+from urma.corners import Corner
+from urma.kit import CellView, LibertyHeader
+from urma.spice import Job, SpiceError, render, run_all
+
+# the specification's arc limit, of which half is allowed between grid points
+ARC_LIMIT_PCT = 5.0
+ARC_LIMIT_PS = 2.0
+MIDPOINT_SHARE = 0.5
+
+MAX_ROUNDS = 3
+MAX_INDEX = 16
+SETTLE_SHARE = 0.01
+POINTS_PER_DECK = 40
+
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class ArcCase:
+    cell: str
+    view: CellView
+    arc: arcmodel.Arc
+    netlist: Path
+
+    @property
+    def label(self) -> str:
+        state = "_".join(f"{pin}{'hi' if value else 'lo'}" for pin, value in self.arc.state) or "none"
+        return f"{self.cell}.{self.arc.related_pin}.{state}"
+
+
+@dataclass
+class Measure:
+    """One grid point of one arc case, in library units."""
+    delay: dict[str, float]
+    transition: dict[str, float]
+    energy: dict[str, float]
+    capacitance: dict[str, float]
+
+
+@dataclass
+class PinTables:
+    cell: str
+    pin: str
+    cases: list[ArcCase]
+    axes: dict[str, tuple[list[float], list[float]]]
+    tables: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)
+    worst_midpoint: dict[str, float] = field(default_factory=dict)
+    added: dict[str, tuple[list[float], list[float]]] = field(default_factory=dict)
+
+
+def bilinear(xs: Sequence[float], ys: Sequence[float], table: np.ndarray, x: float, y: float) -> float:
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if table.shape != (len(xs), len(ys)):
+        raise ValueError(f"table is {table.shape}, axes are {len(xs)} by {len(ys)}")
+    if len(xs) < 2 or len(ys) < 2:
+        raise ValueError("each axis needs two values")
+    if np.any(np.diff(xs) <= 0) or np.any(np.diff(ys) <= 0):
+        raise ValueError("axis values must rise")
+    if not (xs[0] <= x <= xs[-1] and ys[0] <= y <= ys[-1]):
+        raise ValueError(f"({x}, {y}) lies outside the table")
+
+    i = min(int(np.searchsorted(xs, x, side="right")) - 1, len(xs) - 2)
+    j = min(int(np.searchsorted(ys, y, side="right")) - 1, len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float(
+        table[i, j] * (1 - u) * (1 - v)
+        + table[i + 1, j] * u * (1 - v)
+        + table[i, j + 1] * (1 - u) * v
+        + table[i + 1, j + 1] * u * v
+    )
+
+
+def midpoint_limit(value: float, time_scale: float) -> float:
+    """Half the arc limit for a simulated value, in library time units."""
+    floor = ARC_LIMIT_PS * 1e-12 / time_scale
+    return MIDPOINT_SHARE * max(ARC_LIMIT_PCT / 100 * abs(value), floor)
+
+
+def slowest(tables: Sequence[np.ndarray]) -> np.ndarray:
+    if not tables:
+        raise ValueError("no side state to take the slowest of")
+    shapes = {table.shape for table in tables}
+    if len(shapes) != 1:
+        raise ValueError(f"side-state tables differ in shape: {sorted(shapes)}")
+    return np.maximum.reduce([np.asarray(table, dtype=float) for table in tables])
+
+
+def midpoints(slews: Sequence[float], loads: Sequence[float]) -> list[tuple[float, float, str, int, int]]:
+    """Points between grid values: (slew, load, kind, i, j) with kind 'slew', 'load' or 'centre'."""
+    points = []
+    for i in range(len(slews) - 1):
+        slew_mid = (slews[i] + slews[i + 1]) / 2
+        for j, load in enumerate(loads):
+            points.append((slew_mid, load, "slew", i, j))
+    for j in range(len(loads) - 1):
+        load_mid = (loads[j] + loads[j + 1]) / 2
+        for i, slew in enumerate(slews):
+            points.append((slew, load_mid, "load", i, j))
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            points.append(((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, "centre", i, j))
+    return points
+
+
+def point_key(slew: float, load: float) -> tuple[float, float]:
+    return (round(slew, 9), round(load, 9))
+
+
+class Characteriser:
+    def __init__(self, corner: Corner, header: LibertyHeader, spiceinit: Path, work: Path, workers: int,
+                 progress: Callable[[str], None] = print):
+        self.corner = corner
+        self.header = header
+        self.spiceinit = spiceinit
+        self.work = work
+        self.workers = workers
+        self.progress = progress
+        self.store: dict[str, dict[tuple[float, float], Measure]] = {}
+        self.transients = 0
+        self.cpu_seconds = 0.0
+        self.job_costs: list[tuple[str, int, float]] = []
+        self.job_count = 0
+
+    # thresholds in volts
+
+    def _levels(self) -> dict[str, float]:
+        header = self.header
+        vdd = self.corner.vdd
+        return {
+            "vin_mid": vdd * header.input_threshold_pct_rise / 100,
+            "vout_mid": vdd * header.output_threshold_pct_rise / 100,
+            "low": vdd * header.slew_lower_threshold_pct_rise / 100,
+            "high": vdd * header.slew_upper_threshold_pct_rise / 100,
+        }
+
+    def _check_thresholds(self) -> None:
+        header = self.header
+        pairs = [
+            (header.input_threshold_pct_rise, header.input_threshold_pct_fall),
+            (header.output_threshold_pct_rise, header.output_threshold_pct_fall),
+            (header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall),
+            (header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall),
+        ]
+        for rise, fall in pairs:
+            if rise != fall:
+                raise CharacterisationError("rise and fall thresholds differ; the decks assume one threshold per kind")
+
+    # transient timing of one point
+
+    def _timing(self, slew: float, load: float) -> dict[str, float]:
+        header = self.header
+        share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+        slew_seconds = slew * header.time_scale * header.slew_derate_from_library
+        load_farads = load * header.cap_scale
+        ramp = slew_seconds / share
+        window = 1.5 * ramp + 200e-12 + 4e4 * load_farads
+        t1 = 50e-12
+        t2 = t1 + window
+        tstop = t2 + window
+        # a 400th of the window keeps long settles cheap and moved no delay by more than 0.1 %
+        tmax = max(5e-12, slew_seconds / 150, window / 400)
+        return {
+            "slew": slew_seconds,
+            "load": load_farads,
+            "t1": t1,
+            "t2": t2,
+            "tstop": tstop,
+            "tend": tstop + window / 50,
+            "tmax": tmax,
+            "t2_settle": t2 - 0.05 * window,
+            "tstop_settle": tstop - 0.05 * window,
+        }
+
+    def _deck(self, case: ArcCase, points: Sequence[tuple[float, float]]) -> str:
+        view = case.view
+        arc = case.arc
+        levels = self._levels()
+        vdd = self.corner.vdd
+        edge1 = arc.output_edge_for_rising_input
+        edge2 = "fall" if edge1 == "rise" else "rise"
+
+        def span(edge: str) -> tuple[float, float]:
+            return (levels["low"], levels["high"]) if edge == "rise" else (levels["high"], levels["low"])
+
+        blocks = []
+        for index, (slew, load) in enumerate(points):
+            timing = self._timing(slew, load)
+            from1, to1 = span(edge1)
+            from2, to2 = span(edge2)
+            blocks.append(render("arc_point.sp", {
+                "index": index,
+                "slew": f"{timing['slew']:.6e}",
+                "load": f"{timing['load']:.6e}",
+                "t1": f"{timing['t1']:.6e}",
+                "t2": f"{timing['t2']:.6e}",
+                "tstop": f"{timing['tstop']:.6e}",
+                "tend": f"{timing['tend']:.6e}",
+                "tstep": f"{timing['tmax']:.6e}",
+                "tmax": f"{timing['tmax']:.6e}",
+                "t2_settle": f"{timing['t2_settle']:.6e}",
+                "tstop_settle": f"{timing['tstop_settle']:.6e}",
+                "pin": arc.related_pin,
+                "output": view.output,
+                "vin_mid": f"{levels['vin_mid']:.6g}",
+                "vout_mid": f"{levels['vout_mid']:.6g}",
+                "vout_from1": f"{from1:.6g}",
+                "vout_to1": f"{to1:.6g}",
+                "vout_from2": f"{from2:.6g}",
+                "vout_to2": f"{to2:.6g}",
+                "edge1": edge1,
+                "edge2": edge2,
+            }))
+
+        sides = [f"vside_{pin} {pin} 0 {vdd if value else 0}" for pin, value in arc.state]
+        ports = " ".join([view.output, *view.inputs, "vdd", "vss"])
+        return render("arc.sp", {
+            "cell": case.cell,
+            "pin": arc.related_pin,
+            "state": arc.when or "no side inputs",
+            "corner": self.corner.name,
+            "models": self.corner.models,
+            "netlist": case.netlist.resolve(),
+            "temp": self.corner.temp,
+            "vdd": vdd,
+            "ramp_share": (self.header.slew_upper_threshold_pct_rise - self.header.slew_lower_threshold_pct_rise) / 100,
+            "side_sources": "\n".join(sides) or "* no side inputs",
+            "ports": ports,
+            "output": view.output,
+            "points": "\n".join(blocks),
+        })
+
+    def _convert(self, case: ArcCase, point: tuple[float, float], values: dict[str, float], index: int) -> Measure:
+        header = self.header
+        vdd = self.corner.vdd
+        timing = self._timing(*point)
+        edge1 = case.arc.output_edge_for_rising_input
+        edge2 = "fall" if edge1 == "rise" else "rise"
+        energy_scale = header.cap_scale * header.voltage_scale ** 2
+
+        def get(name: str) -> float:
+            return values[f"{name}_{index}"]
+
+        # settled output before each opposite edge
+        for name, edge, when in (("v1", edge1, "t2"), ("v2", edge2, "tstop")):
+            rail = vdd if edge == "rise" else 0.0
+            if abs(get(name) - rail) > SETTLE_SHARE * vdd:
+                raise CharacterisationError(
+                    f"{case.label} at slew {point[0]} load {point[1]}: output at {when} is {get(name):.4g} V, "
+                    f"not within {SETTLE_SHARE:.0%} of {rail} V")
+
+        delay = {edge1: get("d1") / header.time_scale, edge2: get("d2") / header.time_scale}
+        transition = {
+            edge1: get("s1") / header.time_scale / header.slew_derate_from_library,
+            edge2: get("s2") / header.time_scale / header.slew_derate_from_library,
+        }
+        for edge, value in transition.items():
+            if value <= 0:
+                raise CharacterisationError(f"{case.label}: {edge} transition {value} is not positive")
+
+        # supply energy less leakage, and less the load's CV^2 where the supply charges it
+        energy = {}
+        for edge, charge, current, start, stop in (
+            (edge1, get("q1"), get("i1"), timing["t1"], timing["t2"]),
+            (edge2, get("q2"), get("i2"), timing["t2"], timing["tstop"]),
+        ):
+            supplied = -charge * vdd
+            leaked = -current * vdd * (stop - start)
+            load_share = timing["load"] * vdd ** 2 if edge == "rise" else 0.0
+            energy[edge] = (supplied - leaked - load_share) / energy_scale
+
+        capacitance = {
+            "rise": -get("c1") / vdd / header.cap_scale,
+            "fall": get("c2") / vdd / header.cap_scale,
+        }
+        return Measure(delay, transition, energy, capacitance)
+
+    def simulate(self, requests: dict[ArcCase, list[tuple[float, float]]]) -> None:
+        jobs: list[tuple[Job, ArcCase, list[tuple[float, float]]]] = []
+        for case, points in requests.items():
+            have = self.store.setdefault(case.label, {})
+            missing = sorted({point_key(*point) for point in points} - set(have))
+            for start in range(0, len(missing), POINTS_PER_DECK):
+                chunk = missing[start:start + POINTS_PER_DECK]
+                self.job_count += 1
+                name = f"{case.label}.{self.job_count:04d}"
+                expect = [f"{quantity}_{index}" for index in range(len(chunk))
+                          for quantity in ("d1", "s1", "d2", "s2", "q1", "q2", "i1", "i2", "c1", "c2", "v1", "v2")]
+                job = Job(name, self._deck(case, chunk), self.work / name, expect, self.spiceinit)
+                jobs.append((job, case, chunk))
+        if not jobs:
+            return
+
+        total = sum(len(chunk) for _, _, chunk in jobs)
+        self.progress(f"  simulating {total} points in {len(jobs)} decks on {self.workers} workers")
+        lookup = {job.name: (case, chunk) for job, case, chunk in jobs}
+        for job in run_all([job for job, _, _ in jobs], self.workers):
+            case, chunk = lookup[job.name]
+            for index, point in enumerate(chunk):
+                self.store[case.label][point] = self._convert(case, point, job.result, index)
+            self.transients += len(chunk)
+            self.cpu_seconds += job.seconds
+            self.job_costs.append((case.cell, len(chunk), job.seconds))
+
+    # tables and refinement
+
+    def value(self, case: ArcCase, kind: str, point: tuple[float, float]) -> float:
+        measure = self.store[case.label][point_key(*point)]
+        if kind == "cell_rise":
+            return measure.delay["rise"]
+        if kind == "cell_fall":
+            return measure.delay["fall"]
+        if kind == "rise_transition":
+            return measure.transition["rise"]
+        if kind == "fall_transition":
+            return measure.transition["fall"]
+        if kind == "rise_power":
+            return measure.energy["rise"]
+        if kind == "fall_power":
+            return measure.energy["fall"]
+        raise KeyError(kind)
+
+    def table(self, case: ArcCase, kind: str, slews: Sequence[float], loads: Sequence[float]) -> np.ndarray:
+        return np.array([[self.value(case, kind, (slew, load)) for load in loads] for slew in slews])
+
+    def _pin_points(self, pin: PinTables) -> list[tuple[float, float]]:
+        wanted = set()
+        for slews, loads in pin.axes.values():
+            wanted.update(point_key(s, l) for s in slews for l in loads)
+            wanted.update(point_key(s, l) for s, l, *_ in midpoints(slews, loads))
+        return sorted(wanted)
+
+    def _midpoint_errors(self, pin: PinTables, kind: str) -> list[tuple[float, float, str, int, int, float]]:
+        """Every midpoint's worst error over side states and their slowest, as a share of half the limit."""
+        slews, loads = pin.axes[kind]
+        state_tables = [self.table(case, kind, slews, loads) for case in pin.cases]
+        groups = state_tables + ([slowest(state_tables)] if len(state_tables) > 1 else [])
+        results = []
+        for slew, load, where, i, j in midpoints(slews, loads):
+            simulated = [self.value(case, kind, (slew, load)) for case in pin.cases]
+            if len(simulated) > 1:
+                simulated.append(max(simulated))
+            worst = 0.0
+            for table, truth in zip(groups, simulated):
+                error = abs(bilinear(slews, loads, table, slew, load) - truth)
+                worst = max(worst, error / midpoint_limit(truth, self.header.time_scale))
+            results.append((slew, load, where, i, j, worst))
+        return results
+
+    def refine(self, pins: Sequence[PinTables]) -> None:
+        for round_number in range(MAX_ROUNDS + 1):
+            requests: dict[ArcCase, list[tuple[float, float]]] = {}
+            for pin in pins:
+                points = self._pin_points(pin)
+                for case in pin.cases:
+                    requests[case] = points
+            self.progress(f"round {round_number}: {len(requests)} arc cases")
+            self.simulate(requests)
+
+            grew = False
+            for pin in pins:
+                for kind in TIMING_KINDS:
+                    errors = self._midpoint_errors(pin, kind)
+                    pin.worst_midpoint[kind] = max(error for *_, error in errors)
+                    if round_number == MAX_ROUNDS:
+                        continue
+                    slews, loads = pin.axes[kind]
+                    failing = {(where, i, j) for _, _, where, i, j, error in errors if error > 1.0}
+                    new_slews, new_loads = set(), set()
+                    for where, i, j in failing:
+                        if where == "slew":
+                            new_slews.add((slews[i] + slews[i + 1]) / 2)
+                        elif where == "load":
+                            new_loads.add((loads[j] + loads[j + 1]) / 2)
+
+                    # a centre whose cell edges all pass bends in both axes at once
+                    for where, i, j in failing:
+                        edges = {("slew", i, j), ("slew", i, j + 1), ("load", i, j), ("load", i + 1, j)}
+                        if where == "centre" and not edges & failing:
+                            new_slews.add((slews[i] + slews[i + 1]) / 2)
+                            new_loads.add((loads[j] + loads[j + 1]) / 2)
+                    if len(slews) + len(new_slews) > MAX_INDEX:
+                        new_slews = set()
+                    if len(loads) + len(new_loads) > MAX_INDEX:
+                        new_loads = set()
+                    if new_slews or new_loads:
+                        grew = True
+                        pin.axes[kind] = (sorted(set(slews) | new_slews), sorted(set(loads) | new_loads))
+                        added_slews, added_loads = pin.added.setdefault(kind, ([], []))
+                        added_slews.extend(sorted(new_slews))
+                        added_loads.extend(sorted(new_loads))
+            if not grew:
+                break
+
+        for pin in pins:
+            for kind in TIMING_KINDS:
+                slews, loads = pin.axes[kind]
+                pin.tables[kind] = {case.label: self.table(case, kind, slews, loads) for case in pin.cases}
+            base = (list(self.header.slew_index), list(self.header.load_index))
+            pin.axes.update({kind: base for kind in POWER_KINDS})
+            for kind in POWER_KINDS:
+                pin.tables[kind] = {case.label: self.table(case, kind, *base) for case in pin.cases}
+
+    def capacitance(self, pin: PinTables) -> dict[str, float]:
+        """Charge over swing at the first grid slew and load, largest over side states."""
+        point = point_key(self.header.slew_index[0], self.header.load_index[0])
+        rise = max(self.store[case.label][point].capacitance["rise"] for case in pin.cases)
+        fall = max(self.store[case.label][point].capacitance["fall"] for case in pin.cases)
+        for name, value in (("rise", rise), ("fall", fall)):
+            if not 0 < value < 1:
+                raise CharacterisationError(f"{pin.cell}.{pin.pin}: {name} capacitance {value} pF is implausible")
+        return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+
+    # leakage
+
+    def leakage(self, cell: str, view: CellView, netlist: Path) -> dict[tuple[tuple[str, bool], ...], float]:
+        states = arcmodel.input_states(view.inputs)
+        vdd = self.corner.vdd
+        function = arcmodel.parse_function(view.function)
+        blocks = []
+        for index, state in enumerate(states):
+            alters = "\n".join(f"alterparam v_{pin}={vdd if value else 0}" for pin, value in state)
+            blocks.append(render("leakage_state.sp", {
+                "index": index, "when": arcmodel.when_of(state), "alters": alters, "output": view.output}))
+        deck = render("leakage.sp", {
+            "cell": cell,
+            "corner": self.corner.name,
+            "models": self.corner.models,
+            "netlist": netlist.resolve(),
+            "temp": self.corner.temp,
+            "vdd": vdd,
+            "state_params": " ".join(f"v_{pin}=0" for pin in view.inputs),
+            "input_sources": "\n".join(f"vin_{pin} {pin} 0 'v_{pin}'" for pin in view.inputs),
+            "ports": " ".join([view.output, *view.inputs, "vdd", "vss"]),
+            "states": "\n".join(blocks),
+        })
+        expect = [f"{name}_{index}" for index in range(len(states)) for name in ("leak", "out")]
+        self.job_count += 1
+        job = Job(f"{cell}.leakage", deck, self.work / f"{cell}.leakage", expect, self.spiceinit)
+        run_all([job], 1)
+        self.cpu_seconds += job.seconds
+
+        result = {}
+        for index, state in enumerate(states):
+            logic = arcmodel.evaluate(function, dict(state))
+            level = job.result[f"out_{index}"]
+            if abs(level - (vdd if logic else 0.0)) > 0.1 * vdd:
+                raise CharacterisationError(
+                    f"{cell}: output {level:.3g} V in state {arcmodel.when_of(state)} disagrees with {view.function}")
+            current = job.result[f"leak_{index}"]
+            if current <= 0:
+                raise CharacterisationError(f"{cell}: supply current {current} A in state {arcmodel.when_of(state)}")
+            result[state] = current * vdd / self.header.leakage_scale
+        return result
+
+
+# whole run
+
+@dataclass
+class Miss:
+    cell: str
+    reason: str
+
+
+@dataclass
+class NominalRun:
+    corner: Corner
+    libraries: dict[str, Path]
+    cells: dict[str, list[PinTables]]
+    misses: list[Miss]
+    characteriser: Characteriser
+    wall_seconds: float
+
+
+def arrangement_area(cell: str, cells_dir: Path, kit_subckts, areas: dict[str, float]) -> float:
+    from urma import netlist
+
+    if not cell.startswith("n2_"):
+        return areas[cell]
+    local = netlist.read_subckts(cells_dir / f"{cell}.spice")
+    flat = netlist.audit(cell, local, kit_subckts)
+    instances = {device.path: device.cell for device in flat}
+    return round(sum(areas[kit] for kit in instances.values()), 6)
+
+
+def pin_groups(characteriser: Characteriser, pin: PinTables):
+    from urma.liberty import PowerGroup, TimingGroup
+
+    cases = pin.cases
+    timing, power = [], []
+    for case in cases:
+        if case.arc.when is None:
+            continue
+        timing.append(TimingGroup(
+            pin.pin, case.arc.sense, case.arc.when, case.arc.sdf_cond,
+            {kind: (*pin.axes[kind], pin.tables[kind][case.label]) for kind in TIMING_KINDS}))
+        power.append(PowerGroup(
+            pin.pin, case.arc.when,
+            {kind: (*pin.axes[kind], pin.tables[kind][case.label]) for kind in POWER_KINDS}))
+    sense = arcmodel.group_sense([case.arc for case in cases])
+    timing.append(TimingGroup(
+        pin.pin, sense, None, None,
+        {kind: (*pin.axes[kind], slowest(list(pin.tables[kind].values()))) for kind in TIMING_KINDS}))
+    power.append(PowerGroup(
+        pin.pin, None,
+        {kind: (*pin.axes[kind], slowest(list(pin.tables[kind].values()))) for kind in POWER_KINDS}))
+    return timing, power
+
+
+def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int, root: Path,
+                generator: str, progress: Callable[[str], None] = print) -> NominalRun:
+    import time
+
+    from urma import kit, liberty, netlist
+    from urma.cells import LIBRARIES, kit_cell
+
+    start = time.perf_counter()
+    paths = kit.kit_paths(liberty=corner.kit_liberty)
+    header = kit.read_liberty_header(paths.liberty)
+    kit_names = sorted({kit_cell(cell) for cell in cells})
+    views = kit.read_cell_views(paths.liberty, paths.spice, kit_names)
+    areas = kit.read_lef_areas(paths.lef, kit_names)
+    kit_subckts = netlist.read_subckts(paths.spice)
+
+    progress(f"netlists for {len(cells)} cells")
+    netlists = netlist.build_netlists(cells, root / "cells", paths.spice, build / "netlists")
+
+    characteriser = Characteriser(corner, header, paths.spiceinit, build / "work" / corner.name, workers, progress)
+    characteriser._check_thresholds()
+    pins_by_cell: dict[str, list[PinTables]] = {}
+    for cell in cells:
+        base = views[kit_cell(cell)]
+        view = CellView(cell, base.inputs, base.output, base.function)
+        arcs = arcmodel.arcs_of(view.function, view.inputs, view.output)
+        pins_by_cell[cell] = [
+            PinTables(cell, pin, [ArcCase(cell, view, arc, netlists[cell]) for arc in arcs[pin]],
+                      {kind: (list(header.slew_index), list(header.load_index)) for kind in TIMING_KINDS})
+            for pin in view.inputs
+        ]
+    all_pins = [pin for pins in pins_by_cell.values() for pin in pins]
+    characteriser.refine(all_pins)
+
+    misses: list[Miss] = []
+    models: dict[str, list] = {name: [] for name in LIBRARIES}
+    for cell in cells:
+        view = views[kit_cell(cell)]
+        pins = pins_by_cell[cell]
+        over = [(pin.pin, kind, error) for pin in pins for kind, error in pin.worst_midpoint.items() if error > 2.0]
+        if over:
+            text = ", ".join(f"{pin} {kind} {error / 2:.2f} x the arc limit" for pin, kind, error in over)
+            misses.append(Miss(cell, f"between grid points: {text}"))
+            progress(f"  {cell} left out: {text}")
+            continue
+
+        leakage = characteriser.leakage(cell, view, netlists[cell])
+        inputs = [liberty.InputPin(pin.pin, **characteriser.capacitance(pin)) for pin in pins]
+        model = liberty.CellModel(
+            cell, arrangement_area(cell, root / "cells", kit_subckts, areas), inputs, view.output, view.function,
+            [(arcmodel.when_of(state), value) for state, value in leakage.items()])
+        for pin in pins:
+            timing, power = pin_groups(characteriser, pin)
+            model.timing += timing
+            model.power += power
+        for library, members in LIBRARIES.items():
+            if cell in members:
+                models[library].append(model)
+
+    libraries = {}
+    for library, members in models.items():
+        if not members:
+            continue
+        name = f"urma_{library}_{corner.name}"
+        path = build / "lib" / corner.name / f"{name}.lib"
+        liberty.write_library(path, name, header, corner, members, generator)
+        libraries[library] = path
+        progress(f"wrote {path}")
+
+    return NominalRun(corner, libraries, pins_by_cell, misses, characteriser, time.perf_counter() - start)
+
+
+def report(run: NominalRun, command: str, commit: str) -> str:
+    characteriser = run.characteriser
+    lines = [
+        f"# Nominal characterisation at {run.corner.name}",
+        "",
+        f"Generated by `{command}` at commit {commit}. "
+        f"{characteriser.transients} transients in {characteriser.cpu_seconds:.0f} CPU seconds "
+        f"({run.wall_seconds:.0f} s wall on {characteriser.workers} workers).",
+        "",
+        "## Grid points added between the kit's index values",
+        "",
+        "| Cell | Pin | Table | Slews added (ns) | Loads added (pF) | Worst midpoint error (share of half the arc limit) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell, pins in run.cells.items():
+        for pin in pins:
+            for kind in TIMING_KINDS:
+                slews, loads = pin.added.get(kind, ([], []))
+                shown_slews = ", ".join(f"{value:.6g}" for value in sorted(slews)) or "none"
+                shown_loads = ", ".join(f"{value:.6g}" for value in sorted(loads)) or "none"
+                worst = pin.worst_midpoint.get(kind, math.nan)
+                lines.append(f"| {cell} | {pin.pin} | {kind} | {shown_slews} | {shown_loads} | {worst:.2f} |")
+
+    lines += ["", "## Cost of one transient", "", "| Cell | Transients | CPU seconds | Seconds per transient |", "|---|---|---|---|"]
+    per_cell: dict[str, list[float]] = {}
+    for cell, count, seconds in characteriser.job_costs:
+        totals = per_cell.setdefault(cell, [0, 0.0])
+        totals[0] += count
+        totals[1] += seconds
+    for cell, (count, seconds) in per_cell.items():
+        lines.append(f"| {cell} | {count} | {seconds:.1f} | {seconds / count:.3f} |")
+
+    lines += ["", "## Cells left out", ""]
+    if run.misses:
+        lines += [f"- {miss.cell}: {miss.reason}" for miss in run.misses]
+    else:
+        lines.append("None.")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,71 @@
+# URMA
+
+URMA characterises the IHP SG13G2 standard cells the way a library and timing engineer would, and compares kit complex gates with NAND2-only arrangements of the same functions. Every figure comes from ngspice runs of the kit's transistor models. The results are NLDM Liberty files that OpenSTA and Yosys read, one per arrangement and corner.
+
+## Quick start
+
+On a fresh machine of this project's kind, from the repository root:
+
+| What | Command |
+|---|---|
+| Characterise both libraries at the default corner (tt_1p20V_27C) | `make run` |
+| Pass the tests | `make test` |
+
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode with one thread per run |
+| The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models (`cornerMOSlv.lib`), cell netlists, LEF areas, the typical Liberty header |
+| Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, and timing the mapped design |
+| `signoff` | the project's sign-off, `signoff run signoff/urma.toml` |
+| Python 3.11 with numpy, scipy, pandas, scikit-learn, matplotlib, liberty-parser and pytest | the package `urma` and its tests |
+
+`signoff` is a tool that the project needs, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+
+## Cells and corners
+
+| Library | Cells |
+|---|---|
+| urma_complex_CORNER | sg13g2_a21oi_1, sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1 (kit netlists) |
+| urma_nand2_CORNER | n2_a21oi_1, n2_buf_1, n2_inv_1, n2_nand2_1 (arrangements of sg13g2_nand2_1 and sg13g2_inv_1 in `cells/`) |
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| tt_1p20V_27C | mos_tt | 1.20 V | 27 C |
+| tt_1p20V_125C | mos_tt | 1.20 V | 125 C |
+
+The thresholds, slew derate, units and index grids of both corners are read from the header of the kit's `sg13g2_stdcell_typ_1p20V_25C` Liberty. No table value of the kit is read.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc and writes the libraries and the run report |
+| `urma netlists` | Flattens the arrangements into `build/netlists/` and audits every device against its kit master |
+| `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
+| `make libraries`, `make downstream`, `make signoff` | The same at both corners, as CI runs them |
+
+## How the tables are made
+
+Each arc and sensitising side state is one deck in its own run folder, with the kit's `.spiceinit` beside it. The models load once per deck, and a `.control` loop steps the slew and load with `alterparam` and `reset`. The input is a straight ramp whose 20 to 80 % time equals the slew index. Both output edges come from one transient. The maximum time step is the largest of 5 ps, a 150th of the slew and a 400th of the settle window.
+
+The kit's seven slews and seven loads are the starting grid. Every midpoint between grid values (along each axis and at each cell centre) is simulated too. Where bilinear interpolation misses a simulated midpoint by more than half the arc limit (5 % or 2 ps), the midpoint joins that table's index values. This repeats for at most three rounds. The index values added are listed in the run report. Each side state gets its own `when` group, and the group without `when` holds the slowest state at every point.
+
+| Liberty content | Measurement |
+|---|---|
+| cell_rise, cell_fall | 50 % to 50 % delay |
+| rise_transition, fall_transition | 20 % to 80 % output time |
+| rise_capacitance, fall_capacitance | input charge over the swing at the first grid slew and load, largest over side states |
+| leakage_power, cell_leakage_power | supply current in every static input state (operating point), and their mean |
+| rise_power, fall_power | supply energy of the edge, less leakage, and less C times VDD squared for a rising output |
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when sign-off fails.
+
+## Open items
+
+`signoff/pending` lists every part of the specification that is not built yet: the other four cell pairs, the comparison table, multiple-input switching, variability, transient faults, three of the four faults, and the next release.
