@@ -2,9 +2,9 @@
 .lib cornerMOSlv.lib ${models}
 .include ${netlist}
 .temp ${temp}
-.options reltol=1e-4
+.options reltol=1e-5 trtol=0.5
 
-.param vdd=${vdd} slew=100p load=1f t1=50p t2=1n
+.param vdd=${vdd} slew=100p load=1f t1=50p vstart=0 vend=${vdd}
 .param ramp='slew/${ramp_share}'
 
 * supplies and side inputs
@@ -12,8 +12,8 @@ vdd_dut vdd 0 'vdd'
 vss_dut vss 0 0
 ${side_sources}
 
-* the pin rises at t1 and falls at t2
-vin_dut ${pin} 0 pwl(0 0 't1' 0 't1+ramp' 'vdd' 't2' 'vdd' 't2+ramp' 0)
+* one edge of the pin per transient, from the operating point before it
+vin_dut ${pin} 0 pwl(0 'vstart' 't1' 'vstart' 't1+ramp' 'vend')
 
 xdut ${ports} ${cell}
 cload ${output} 0 'load'

@@ -134,7 +134,7 @@ class Analytic(Characteriser):
                 delay = formula(*key)
                 store[key] = Measure({"rise": delay, "fall": delay}, {"rise": delay, "fall": delay},
                                      {"rise": 0.0, "fall": 0.0}, {"rise": 0.003, "fall": 0.003})
-                self.transients += 1
+                self.points += 1
 
 
 def nand_pin(characteriser, pin="A"):
@@ -216,8 +216,9 @@ def test_conversion_matches_hand_calculation():
     assert measure.delay == pytest.approx({"fall": 0.020, "rise": 0.025})
     assert measure.transition == pytest.approx({"fall": 0.010, "rise": 0.012})
 
-    fall = (1e-15 * 1.2 - 1e-10 * 1.2 * (timing["t2"] - timing["t1"])) / 1e-12
-    rise = (10e-15 * 1.2 - 2e-10 * 1.2 * (timing["tstop"] - timing["t2"]) - 1e-15 * 1.2 ** 2) / 1e-12
+    window = timing["tstop"] - timing["t1"]
+    fall = (1e-15 * 1.2 - 1e-10 * 1.2 * window) / 1e-12
+    rise = (10e-15 * 1.2 - 2e-10 * 1.2 * window - 1e-15 * 1.2 ** 2) / 1e-12
     assert measure.energy["fall"] == pytest.approx(fall)
     assert measure.energy["rise"] == pytest.approx(rise)
     assert measure.capacitance == pytest.approx({"rise": 0.003, "fall": 0.0025})
@@ -245,7 +246,8 @@ def test_ramp_and_step_follow_the_slew():
     assert fast["slew"] == pytest.approx(18.6e-12)
     assert fast["tmax"] == pytest.approx(5e-12)
     assert slow["tmax"] >= 2.5074e-9 / 150
-    assert slow["t2"] - slow["t1"] > 2.5074e-9 / 0.6
+    assert slow["tstop"] - slow["t1"] > 2.5074e-9 / 0.6
+    assert slow["tend"] > slow["tstop"] > slow["settle"] > slow["t1"]
 
 
 def test_unequal_rise_and_fall_thresholds_are_refused():

@@ -1,0 +1,26 @@
+* sg13g2_a21oi_1 A1 falling alone from its operating point, 174 ps slew, 12.2 fF
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 27
+.options reltol=1e-5 trtol=0.5
+
+vdd vdd 0 1.2
+vss vss 0 0
+va2 a2 0 1.2
+vb1 b1 0 0
+
+* 20 to 80 % in 174 ps, so the full ramp takes 290 ps
+va1 a1 0 pwl(0 1.2 100p 1.2 390p 0)
+
+xdut y a1 a2 b1 vdd vss sg13g2_a21oi_1
+cload y 0 12.2f
+
+.control
+set num_threads=1
+tran 1p 2n 0 2p
+meas tran m_delay trig v(a1) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+meas tran m_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+echo "delay = $&m_delay"
+echo "slew = $&m_slew"
+.endc
+.end

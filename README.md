@@ -50,7 +50,9 @@ The thresholds, slew derate, units and index grids of both corners are read from
 
 ## How the tables are made
 
-Each arc and sensitising side state is one deck in its own run folder, with the kit's `.spiceinit` beside it. The models load once per deck, and a `.control` loop steps the slew and load with `alterparam` and `reset`. The input is a straight ramp whose 20 to 80 % time equals the slew index. Both output edges come from one transient. The maximum time step is the largest of 5 ps, a 150th of the slew and a 400th of the settle window.
+Each arc and sensitising side state is one deck in its own run folder, with the kit's `.spiceinit` beside it. The models load once per deck, and a `.control` loop steps the slew and load with `alterparam` and `reset`. The input is a straight ramp whose 20 to 80 % time equals the slew index. Each output edge is its own transient, started from the operating point of the input state before the edge. A preceding edge in the same transient leaves inner stack nodes away from their steady state, which moved one sg13g2_a21oi_1 delay by 3.8 ps (see Nominal method probes in `runs/probes/`).
+
+The solver runs with `reltol=1e-5` and `trtol=0.5`, and the maximum time step is the largest of 5 ps, a 150th of the slew and a 400th of the settle window. The arrangements switch their output through an inverter, so their output edge stays near 20 ps at any input slew. With the default tolerances that edge missed a 2 ps-step reference by 3.3 ps, and with these settings by 0.33 ps (same probes).
 
 The kit's seven slews and seven loads are the starting grid. Every midpoint between grid values (along each axis and at each cell centre) is simulated too. Where bilinear interpolation misses a simulated midpoint by more than half the arc limit (5 % or 2 ps), the midpoint joins that table's index values. This repeats for at most three rounds. The index values added are listed in the run report. Each side state gets its own `when` group, and the group without `when` holds the slowest state at every point.
 
