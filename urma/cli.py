@@ -11,6 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# errors that name their cause, printed without a traceback
+PROJECT_ERRORS = {
+    "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
+    "CharacterisationError", "DownstreamError",
+}
+
 
 def commit() -> str:
     try:
@@ -30,7 +36,6 @@ def nominal(arguments: argparse.Namespace) -> int:
 
     cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
     command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    status = 0
     for name in arguments.corner:
         print(f"== nominal characterisation at {name}", flush=True)
         run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, command,
@@ -40,10 +45,10 @@ def nominal(arguments: argparse.Namespace) -> int:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"report: {path}")
+        # a cell left out stays off the library, and sign-off fails it unless the pending list holds it
         for miss in run.misses:
             print(f"left out: {miss.cell} at {name}: {miss.reason}")
-            status = 1
-    return status
+    return 0
 
 
 def netlists(arguments: argparse.Namespace) -> int:
@@ -61,7 +66,6 @@ def netlists(arguments: argparse.Namespace) -> int:
 def downstream(arguments: argparse.Namespace) -> int:
     from urma.downstream import check_library
 
-    status = 0
     for name in arguments.corner:
         libraries = sorted((arguments.build / "lib" / name).glob("*.lib"))
         if not libraries:
@@ -70,7 +74,7 @@ def downstream(arguments: argparse.Namespace) -> int:
         for library in libraries:
             summary = check_library(library, arguments.build / "downstream" / name / library.stem)
             print(f"{library.name}: {summary}")
-    return status
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -97,7 +101,13 @@ def main(argv: list[str] | None = None) -> int:
 
     arguments = parser.parse_args(argv)
     arguments.corner = arguments.corner or [DEFAULT_CORNER]
-    return arguments.function(arguments)
+    try:
+        return arguments.function(arguments)
+    except Exception as error:
+        if type(error).__name__ not in PROJECT_ERRORS:
+            raise
+        print(f"urma {arguments.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -614,14 +614,19 @@ def report(run: NominalRun, command: str, commit: str) -> str:
                 worst = pin.worst_midpoint.get(kind, math.nan)
                 lines.append(f"| {cell} | {pin.pin} | {kind} | {shown_slews} | {shown_loads} | {worst:.2f} |")
 
-    lines += ["", "## Cost of one point (two transients)", "", "| Cell | Points | CPU seconds | Seconds per point |", "|---|---|---|---|"]
+    from urma import netlist
+
+    lines += ["", "## Cost of one point (two transients)", "",
+              "| Cell | Transistors | Points | CPU seconds | Seconds per point |", "|---|---|---|---|---|"]
     per_cell: dict[str, list[float]] = {}
     for cell, count, seconds in characteriser.job_costs:
         totals = per_cell.setdefault(cell, [0, 0.0])
         totals[0] += count
         totals[1] += seconds
     for cell, (count, seconds) in per_cell.items():
-        lines.append(f"| {cell} | {count} | {seconds:.1f} | {seconds / count:.3f} |")
+        path = run.cells[cell][0].cases[0].netlist
+        devices = len(netlist.read_subckts(path)[cell].devices)
+        lines.append(f"| {cell} | {devices} | {count} | {seconds:.1f} | {seconds / count:.3f} |")
 
     lines += ["", "## Cells left out", ""]
     if run.misses:
