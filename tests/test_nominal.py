@@ -256,3 +256,108 @@ def test_unequal_rise_and_fall_thresholds_are_refused():
     characteriser.header = replace(characteriser.header, input_threshold_pct_fall=40.0)
     with pytest.raises(CharacterisationError, match="thresholds differ"):
         characteriser._check_thresholds()
+
+
+# refinement decision at its limit
+
+def bumped(extra_share):
+    """A plane in slew and load, raised at one slew midpoint by a share of half the arc limit."""
+    characteriser = Analytic({})
+    slews = characteriser.header.slew_index
+    bump_at = point_key((slews[2] + slews[3]) / 2, characteriser.header.load_index[3])
+
+    def delay(slew, load):
+        plane = 0.05 + 0.2 * slew + 3.0 * load
+        if (slew, load) == bump_at:
+            # the limit is 2.5 % of the bumped value itself, which lies above 40 ps here
+            share = extra_share * 0.025
+            bump = share * plane / (1 - share)
+            assert bump / midpoint_limit(plane + bump, 1e-9) == pytest.approx(extra_share)
+            return plane + bump
+        return plane
+
+    characteriser.formulas = {(("B", True),): delay}
+    return characteriser, bump_at
+
+
+def test_midpoint_just_inside_half_the_limit_adds_nothing():
+    characteriser, _ = bumped(0.99)
+    pin = nand_pin(characteriser)
+    characteriser.refine([pin])
+    assert pin.added == {}
+
+
+def test_midpoint_just_past_half_the_limit_adds_its_slew():
+    characteriser, bump_at = bumped(1.02)
+    pin = nand_pin(characteriser)
+    characteriser.refine([pin])
+    slews, loads = pin.added["cell_rise"]
+    assert slews == pytest.approx([bump_at[0]]) and loads == []
+
+
+# leakage and capacitance checks
+
+class FakeLeakage(Characteriser):
+    def __init__(self, currents, levels):
+        paths = kit.kit_paths()
+        super().__init__(corner("tt_1p20V_27C"), kit.read_liberty_header(paths.liberty), paths.spiceinit,
+                         Path("unused"), 1, progress=lambda text: None)
+        self.fake = {**{f"leak_{i}": value for i, value in enumerate(currents)},
+                     **{f"out_{i}": value for i, value in enumerate(levels)}}
+
+
+def fake_leakage(monkeypatch, currents, levels):
+    import urma.nominal as nominal
+
+    def run_all(jobs, workers):
+        for job in jobs:
+            job.result = dict(characteriser.fake)
+        return jobs
+
+    monkeypatch.setattr(nominal, "run_all", run_all)
+    characteriser = FakeLeakage(currents, levels)
+    view = kit.CellView("x_inv", ("A",), "Y", "!A")
+    return characteriser.leakage("x_inv", view, Path("unused.spice"))
+
+
+def test_leakage_is_supply_current_times_vdd(monkeypatch):
+    result = fake_leakage(monkeypatch, [50e-12, 40e-12], [1.2, 0.0])
+    assert result[(("A", False),)] == pytest.approx(60.0)
+    assert result[(("A", True),)] == pytest.approx(48.0)
+
+
+def test_leakage_output_against_the_function_just_past_ten_percent_fails(monkeypatch):
+    fake_leakage(monkeypatch, [50e-12, 40e-12], [1.081, 0.119])
+    with pytest.raises(CharacterisationError, match="disagrees"):
+        fake_leakage(monkeypatch, [50e-12, 40e-12], [1.079, 0.0])
+    with pytest.raises(CharacterisationError, match="disagrees"):
+        fake_leakage(monkeypatch, [50e-12, 40e-12], [1.2, 0.121])
+
+
+def test_leakage_with_current_into_the_supply_fails(monkeypatch):
+    with pytest.raises(CharacterisationError, match="supply current"):
+        fake_leakage(monkeypatch, [50e-12, -1e-15], [1.2, 0.0])
+
+
+def test_capacitance_outside_its_bounds_fails():
+    characteriser = Analytic({(("B", True),): lambda slew, load: 0.1})
+    pin = nand_pin(characteriser)
+    characteriser.refine([pin])
+    assert characteriser.capacitance(pin)["capacitance"] == pytest.approx(0.003)
+    point = point_key(characteriser.header.slew_index[0], characteriser.header.load_index[0])
+    characteriser.store[pin.cases[0].label][point].capacitance["fall"] = -1e-6
+    with pytest.raises(CharacterisationError, match="implausible"):
+        characteriser.capacitance(pin)
+
+
+def test_arrangement_area_is_the_sum_of_its_kit_cells():
+    from urma import netlist
+    from urma.nominal import arrangement_area
+
+    paths = kit.kit_paths()
+    areas = kit.read_lef_areas(paths.lef, ["sg13g2_a21oi_1", "sg13g2_nand2_1", "sg13g2_inv_1"])
+    subckts = netlist.read_subckts(paths.spice)
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    # two NAND2 of 1.92 x 3.78 um and two inverters of 1.44 x 3.78 um
+    assert arrangement_area("n2_a21oi_1", cells, subckts, areas) == pytest.approx(2 * 7.2576 + 2 * 5.4432)
+    assert arrangement_area("sg13g2_a21oi_1", cells, subckts, areas) == pytest.approx(9.072)

@@ -36,11 +36,13 @@ def nominal(arguments: argparse.Namespace) -> int:
 
     cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
     command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    # the code that runs is the one checked out now, whatever changes later
+    revision = commit()
     for name in arguments.corner:
         print(f"== nominal characterisation at {name}", flush=True)
         run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, command,
                           progress=lambda text: print(text, flush=True))
-        text = report(run, command, commit())
+        text = report(run, command, revision)
         path = arguments.build / "reports" / f"nominal_{name}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -26,6 +26,14 @@ POINTS_PER_DECK = 40
 
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_KINDS = ("rise_power", "fall_power")
+KIND_FIELDS = {
+    "cell_rise": ("delay", "rise"),
+    "cell_fall": ("delay", "fall"),
+    "rise_transition": ("transition", "rise"),
+    "fall_transition": ("transition", "fall"),
+    "rise_power": ("energy", "rise"),
+    "fall_power": ("energy", "fall"),
+}
 
 
 class CharacterisationError(Exception):
@@ -318,19 +326,8 @@ class Characteriser:
 
     def value(self, case: ArcCase, kind: str, point: tuple[float, float]) -> float:
         measure = self.store[case.label][point_key(*point)]
-        if kind == "cell_rise":
-            return measure.delay["rise"]
-        if kind == "cell_fall":
-            return measure.delay["fall"]
-        if kind == "rise_transition":
-            return measure.transition["rise"]
-        if kind == "fall_transition":
-            return measure.transition["fall"]
-        if kind == "rise_power":
-            return measure.energy["rise"]
-        if kind == "fall_power":
-            return measure.energy["fall"]
-        raise KeyError(kind)
+        quantity, edge = KIND_FIELDS[kind]
+        return getattr(measure, quantity)[edge]
 
     def table(self, case: ArcCase, kind: str, slews: Sequence[float], loads: Sequence[float]) -> np.ndarray:
         return np.array([[self.value(case, kind, (slew, load)) for load in loads] for slew in slews])
