@@ -298,15 +298,16 @@ def test_midpoint_just_past_half_the_limit_adds_its_slew():
 # leakage and capacitance checks
 
 class FakeLeakage(Characteriser):
-    def __init__(self, currents, levels):
+    def __init__(self, currents, levels, gates=None):
         paths = kit.kit_paths()
         super().__init__(corner("tt_1p20V_27C"), kit.read_liberty_header(paths.liberty), paths.spiceinit,
                          Path("unused"), 1, progress=lambda text: None)
         self.fake = {**{f"leak_{i}": value for i, value in enumerate(currents)},
-                     **{f"out_{i}": value for i, value in enumerate(levels)}}
+                     **{f"out_{i}": value for i, value in enumerate(levels)},
+                     **{f"gate_A_{i}": value for i, value in enumerate(gates or [0.0] * len(currents))}}
 
 
-def fake_leakage(monkeypatch, currents, levels):
+def fake_leakage(monkeypatch, currents, levels, gates=None):
     import urma.nominal as nominal
 
     def run_all(jobs, workers):
@@ -315,7 +316,7 @@ def fake_leakage(monkeypatch, currents, levels):
         return jobs
 
     monkeypatch.setattr(nominal, "run_all", run_all)
-    characteriser = FakeLeakage(currents, levels)
+    characteriser = FakeLeakage(currents, levels, gates)
     view = kit.CellView("x_inv", ("A",), "Y", "!A")
     return characteriser.leakage("x_inv", view, Path("unused.spice"))
 
@@ -324,6 +325,13 @@ def test_leakage_is_supply_current_times_vdd(monkeypatch):
     result = fake_leakage(monkeypatch, [50e-12, 40e-12], [1.2, 0.0])
     assert result[(("A", False),)] == pytest.approx(60.0)
     assert result[(("A", True),)] == pytest.approx(48.0)
+
+
+def test_leakage_adds_the_gate_current_of_high_inputs_only(monkeypatch):
+    # 50 pA of gate current at a low input delivers no power, 30 pA at 1.2 V delivers 36 pW
+    result = fake_leakage(monkeypatch, [50e-12, 40e-12], [1.2, 0.0], gates=[50e-12, 30e-12])
+    assert result[(("A", False),)] == pytest.approx(60.0)
+    assert result[(("A", True),)] == pytest.approx(48.0 + 36.0)
 
 
 def test_leakage_output_against_the_function_just_past_ten_percent_fails(monkeypatch):

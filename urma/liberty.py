@@ -164,7 +164,6 @@ def cell_lines(cell: CellModel, header: LibertyHeader) -> list[str]:
             "    leakage_power () {",
             f'      when : "{when}";',
             f"      value : {number(value)};",
-            "      related_pg_pin : VDD;",
             "    }",
         ]
     lines += [

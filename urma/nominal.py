@@ -429,8 +429,12 @@ class Characteriser:
         blocks = []
         for index, state in enumerate(states):
             alters = "\n".join(f"alterparam v_{pin}={vdd if value else 0}" for pin, value in state)
+            gates = "\n".join(
+                f"let m_g_{pin}_{index} = -i(vin_{pin})\necho \"gate_{pin}_{index} = $&m_g_{pin}_{index}\""
+                for pin in view.inputs)
             blocks.append(render("leakage_state.sp", {
-                "index": index, "when": arcmodel.when_of(state), "alters": alters, "output": view.output}))
+                "index": index, "when": arcmodel.when_of(state), "alters": alters, "output": view.output,
+                "gate_lines": gates}))
         deck = render("leakage.sp", {
             "cell": cell,
             "corner": self.corner.name,
@@ -443,7 +447,8 @@ class Characteriser:
             "ports": " ".join([view.output, *view.inputs, "vdd", "vss"]),
             "states": "\n".join(blocks),
         })
-        expect = [f"{name}_{index}" for index in range(len(states)) for name in ("leak", "out")]
+        expect = [f"{name}_{index}" for index in range(len(states))
+                  for name in ("leak", "out", *(f"gate_{pin}" for pin in view.inputs))]
         self.job_count += 1
         job = Job(f"{cell}.leakage", deck, self.work / f"{cell}.leakage", expect, self.spiceinit)
         run_all([job], 1)
@@ -459,7 +464,10 @@ class Characteriser:
             current = job.result[f"leak_{index}"]
             if current <= 0:
                 raise CharacterisationError(f"{cell}: supply current {current} A in state {arcmodel.when_of(state)}")
-            result[state] = current * vdd / self.header.leakage_scale
+
+            # count the gate leakage that the inputs draw too, as the kit's tables do
+            gates = sum((vdd if value else 0.0) * job.result[f"gate_{pin}_{index}"] for pin, value in state)
+            result[state] = (current * vdd + gates) / self.header.leakage_scale
         return result
 
 

@@ -61,7 +61,7 @@ The kit's seven slews and seven loads are the starting grid. Every midpoint betw
 | cell_rise, cell_fall | 50 % to 50 % delay |
 | rise_transition, fall_transition | 20 % to 80 % output time |
 | rise_capacitance, fall_capacitance | input charge over the swing at the first grid slew and load, largest over side states |
-| leakage_power, cell_leakage_power | supply current in every static input state (operating point), and their mean |
+| leakage_power, cell_leakage_power | power delivered by every source in each static input state (operating point), so the gate leakage that high inputs draw is counted as in the kit's tables, and the mean over the states |
 | rise_power, fall_power | supply energy of the edge, less leakage, and less C times VDD squared for a rising output |
 
 ## Continuous integration
