@@ -68,6 +68,24 @@ The kit's seven slews and seven loads are the starting grid. Every midpoint betw
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when sign-off fails.
 
+On a clean clone at commit 819be31, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1967 s and ended in SIGNOFF PASS.
+
+| Step | Seconds on 2 cores |
+|---|---|
+| Virtual environment and `make test` | 102 |
+| Libraries at tt_1p20V_27C (9234 points, 1766 CPU seconds) | 901 |
+| Libraries at tt_1p20V_125C (9552 points, 1811 CPU seconds) | 925 |
+| Mapping, proof and timing of four libraries | 4 |
+| Sign-off | 34 |
+
+## Results
+
+The run reports of the committed libraries are `runs/nominal_tt_1p20V_27C.md` and `runs/nominal_tt_1p20V_125C.md`, made at commit 15cde6d. On those libraries `signoff run signoff/urma.toml` gave SIGNOFF PASS, and its report.json gives a kit median error of 4.37 % for the complex cells at tt_1p20V_27C, against the specification's 25 % for plain netlists.
+
+Sixteen delay and slew tables still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, and the A1 and B1 delays of sg13g2_a21oi_1. That is within the arc limit itself, and the run reports list every table with its worst midpoint.
+
+All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`.
+
 ## Open items
 
 `signoff/pending` lists every part of the specification that is not built yet: the other four cell pairs, the comparison table, multiple-input switching, variability, transient faults, three of the four faults, and the next release.
