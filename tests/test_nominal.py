@@ -255,7 +255,7 @@ def test_unequal_rise_and_fall_thresholds_are_refused():
     from dataclasses import replace
     characteriser.header = replace(characteriser.header, input_threshold_pct_fall=40.0)
     with pytest.raises(CharacterisationError, match="thresholds differ"):
-        characteriser._check_thresholds()
+        characteriser.check_thresholds()
 
 
 # refinement decision at its limit

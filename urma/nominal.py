@@ -12,7 +12,7 @@ import numpy as np
 from urma import arcs as arcmodel
 from urma.corners import Corner
 from urma.kit import CellView, LibertyHeader
-from urma.spice import Job, SpiceError, render, run_all
+from urma.spice import Job, render, run_all
 
 # the specification's arc limit, of which half is allowed between grid points
 ARC_LIMIT_PCT = 5.0
@@ -160,7 +160,7 @@ class Characteriser:
             "high": vdd * header.slew_upper_threshold_pct_rise / 100,
         }
 
-    def _check_thresholds(self) -> None:
+    def check_thresholds(self) -> None:
         header = self.header
         pairs = [
             (header.input_threshold_pct_rise, header.input_threshold_pct_fall),
@@ -543,7 +543,7 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
     netlists = netlist.build_netlists(cells, root / "cells", paths.spice, build / "netlists")
 
     characteriser = Characteriser(corner, header, paths.spiceinit, build / "work" / corner.name, workers, progress)
-    characteriser._check_thresholds()
+    characteriser.check_thresholds()
     pins_by_cell: dict[str, list[PinTables]] = {}
     for cell in cells:
         base = views[kit_cell(cell)]
