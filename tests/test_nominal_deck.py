@@ -28,8 +28,8 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     measure = characteriser.store[case.label][point_key(*point)]
 
     # a plain deck with one falling edge on A1
-    second = run(Job("second", (CASES / "single_edge.sp").read_text(), tmp_path / "second", ["delay", "slew"],
-                     paths.spiceinit))
+    second = run(Job("second", (CASES / "single_edge.sp").read_text(), tmp_path / "second",
+                     ["delay", "slew", "supply", "leak", "input"], paths.spiceinit))
     delay = second.result["delay"] * 1e12
     slew = second.result["slew"] * 1e12
     print(f"Y rise delay {measure.delay['rise'] * 1e3:.2f} ps in the arc deck, {delay:.2f} ps alone")
@@ -38,3 +38,11 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     # a preceding edge in the same transient moved this delay by 3.7 ps
     assert measure.delay["rise"] * 1e3 == pytest.approx(delay, abs=0.5)
     assert measure.transition["rise"] * 1e3 == pytest.approx(slew, abs=0.5)
+
+    # energy of the rising output: supply energy less leakage and the load's C times VDD squared
+    energy = (-second.result["supply"] * 1.2 + second.result["leak"] * 1.2 * 2.9e-9 - 12.2e-15 * 1.2 ** 2) / 1e-12
+    capacitance = second.result["input"] / 1.2 / 1e-12
+    print(f"rise energy {measure.energy['rise'] * 1e3:.4f} fJ in the arc deck, {energy * 1e3:.4f} fJ alone")
+    print(f"fall capacitance {measure.capacitance['fall'] * 1e3:.4f} fF in the arc deck, {capacitance * 1e3:.4f} fF alone")
+    assert measure.energy["rise"] == pytest.approx(energy, rel=0.02)
+    assert measure.capacitance["fall"] == pytest.approx(capacitance, rel=0.01)

@@ -17,10 +17,18 @@ cload y 0 12.2f
 
 .control
 set num_threads=1
-tran 1p 2n 0 2p
+tran 1p 3n 0 2p
 meas tran m_delay trig v(a1) val=0.6 fall=1 targ v(y) val=0.6 rise=1
 meas tran m_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+
+* charge from the supply and the input over a longer window than the arc deck's
+meas tran m_supply integ i(vdd) from=100p to=3n
+meas tran m_leak avg i(vdd) from=2.8n to=3n
+meas tran m_input integ i(va1) from=100p to=3n
 echo "delay = $&m_delay"
 echo "slew = $&m_slew"
+echo "supply = $&m_supply"
+echo "leak = $&m_leak"
+echo "input = $&m_input"
 .endc
 .end

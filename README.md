@@ -84,6 +84,8 @@ The run reports of the committed libraries are `runs/nominal_tt_1p20V_27C.md` an
 
 Sixteen delay and slew tables still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, and the A1 and B1 delays of sg13g2_a21oi_1. That is within the arc limit itself, and the run reports list every table with its worst midpoint.
 
+Sign-off compares capacitance, leakage and energy only roughly, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF) with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.01 % (the test allows 0.5 ps, 2 % and 1 %). Leakage agrees with the all-sources figure that sign-off prints for every state checked.
+
 All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`.
 
 ## Open items
