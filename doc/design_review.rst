@@ -73,7 +73,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The gate under test has its own supply source and only its power is reported. The toggling pin and the side states are stated and are identical for both arrangements. One value is checked by a second simulation (the probe's integrated current agreed within 0.03 %).
      - Not built yet; listed on the pending list as ``study:comparison``
    * - R13
-     - Found while building the nominal method. The plan puts both output edges of a point in one transient. On sg13g2_a21oi_1 (A1 falling, A2 high, B1 low, 174 ps, 12.2 fF) the preceding edge leaves the node between the pFET stack and XP2 away from its steady state, and the Y rise delay came out at 162.2 ps against 165.9 ps for the same edge started from its operating point. The arcs check of sign-off found 166.0 ps there.
+     - Found while building the nominal method. The plan puts both output edges of a point in one transient. On sg13g2_a21oi_1 (A1 falling, A2 high, B1 low, 174 ps, 12.2 fF) the preceding edge leaves the node between the pFET stack and XP2 away from its steady state, and the Y rise delay came out at 162.1 ps against 165.9 ps for the same edge started from its operating point (Nominal method probes). The arcs check of sign-off found 166.0 ps there.
      - High
      - Each output edge is its own transient, started from the operating point of the input state before the edge. The models still load once per deck.
      - ``tests/test_nominal_deck.py`` compares the arc deck with a plain single-edge deck at that point within 0.5 ps

@@ -9,14 +9,15 @@ from urma.corners import corner
 from urma.nominal import ArcCase, Characteriser, point_key
 from urma.spice import Job, run
 
-CASES = Path(__file__).parent / "cases" / "nominal"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "nominal"
 
 
 def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     paths = kit.kit_paths()
     header = kit.read_liberty_header(paths.liberty)
     view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
-    netlists = netlist.build_netlists(["sg13g2_a21oi_1"], Path("cells"), paths.spice, tmp_path / "netlists")
+    netlists = netlist.build_netlists(["sg13g2_a21oi_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
     arc = arcs.arcs_of(view.function, view.inputs, view.output)["A1"][0]
     case = ArcCase("sg13g2_a21oi_1", view, arc, netlists["sg13g2_a21oi_1"])
 
@@ -35,7 +36,7 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     print(f"Y rise delay {measure.delay['rise'] * 1e3:.2f} ps in the arc deck, {delay:.2f} ps alone")
     print(f"Y rise slew {measure.transition['rise'] * 1e3:.2f} ps in the arc deck, {slew:.2f} ps alone")
 
-    # a preceding edge in the same transient moved this delay by 3.7 ps
+    # a preceding edge in the same transient moved this delay by 3.8 ps
     assert measure.delay["rise"] * 1e3 == pytest.approx(delay, abs=0.5)
     assert measure.transition["rise"] * 1e3 == pytest.approx(slew, abs=0.5)
 

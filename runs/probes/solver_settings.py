@@ -3,14 +3,15 @@
 # Renders the project's arc deck for sg13g2_a21oi_1 and n2_a21oi_1 (pin B1, A1 and A2 low)
 # at seven grid points, swaps only the .options line and the maximum step, and prints the
 # worst delay and slew difference of each setting against a 2 ps maximum step.
-# Run from the repository root: .venv/bin/python runs/probes/solver_settings.py
+# Run with the project's venv: .venv/bin/python runs/probes/solver_settings.py
 
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
 from urma import arcs, kit, netlist  # noqa: E402
 from urma.corners import corner  # noqa: E402
@@ -47,7 +48,7 @@ def main():
     view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
-        netlists = netlist.build_netlists(["sg13g2_a21oi_1", "n2_a21oi_1"], Path("cells"), paths.spice, scratch)
+        netlists = netlist.build_netlists(["sg13g2_a21oi_1", "n2_a21oi_1"], ROOT / "cells", paths.spice, scratch)
         characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, scratch, 1)
         print("| Cell | Setting | Seconds | Worst difference (ps) | Worst share of the arc limit |")
         print("|---|---|---|---|---|")
