@@ -1,15 +1,18 @@
 """Tests of the kit views."""
 
+import os
 import re
 from pathlib import Path
 
 import pytest
 
+from urma import kit
 from urma.kit import (KIT, KitError, kit_paths, read_cell_views, read_lef_areas,
                       read_liberty_header)
 
 CASES = Path(__file__).parent / "cases" / "kit"
 OTHER = CASES / "header_other.lib"
+BOTH = CASES / "header_and_cells.lib"
 
 REQUIRED = (
     "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
@@ -285,16 +288,29 @@ def test_header_without_cells_needs_closing_brace(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "no library group"),
     ("cell (x) { }", "no library group"),
-    ('library (x) {\n  time_unit : "1ns;\n}\n', "line 2: unterminated string"),
-    ("library (x) {\n  index_1 (\"1, 2\";\n}\n", r"line 2: unmatched '\('"),
+    ('library (x) {\n  time_unit : "1ns;\n}\n', "line 3: unexpected end of file"),
+    ("library (x) {\n  index_1 (\"1, 2\";\n}\n", "line 2: unexpected ';' where ',' is expected"),
     ("library (x) {\n  = 3;\n}\n", "line 2: unexpected"),
-    ("library (x) {\n  time_unit 1ns;\n}\n", "line 2: time_unit is neither"),
+    ("library (x) {\n  time_unit 1ns;\n}\n", "line 2: unexpected '1ns'"),
+    ("library (x) {\n  a : 1;\n  b (1, 2 3);\n}\n", "line 3: unexpected '3'"),
+    ("library (x) {\n  pin (A[1:2:3]) {}\n}\n", "line 2: Invalid bus pins"),
+    ("library (x) {\n}\n}\n", "unexpected end of file"),
+    ("library (a) {\n}\nlibrary (b) {\n}\n", "2 top-level groups"),
 ])
 def test_garbled_liberty_syntax(tmp_path, text, message):
     path = tmp_path / "garbled.lib"
     path.write_text(text)
     with pytest.raises(KitError, match=f"garbled.lib.*{message}"):
         read_liberty_header(path)
+
+
+def test_header_ends_at_a_cell_group_only(tmp_path):
+    # "cell (" in a string or a comment does not end the header
+    path = edited(tmp_path, OTHER, "  delay_model : table_lookup;",
+                  '  delay_model : table_lookup;\n  comment : "cell (x) {";\n  /* cell (y) { */')
+    header = read_liberty_header(path)
+    assert header.slew_derate_from_library == 0.5
+    assert header.delay_template == "delay_3x4"
 
 
 def test_missing_header_file(tmp_path):
@@ -381,6 +397,14 @@ def test_cell_views_reject_duplicates(tmp_path):
         read_cell_views(liberty, CASES / "cells.spice", ["t_aoi"])
 
 
+def test_empty_function_is_no_function(tmp_path):
+    # liberty-parser reads the ';' of an empty simple attribute as its value
+    liberty = edited(tmp_path, CASES / "cells.lib", 'function : "!((A1 * A2) + B1)";',
+                     "function : ;")
+    with pytest.raises(KitError, match="edited.lib: cell t_aoi: output Y has no function"):
+        read_cell_views(liberty, CASES / "cells.spice", ["t_aoi"])
+
+
 def test_cell_views_missing_files(tmp_path):
     with pytest.raises(KitError, match="absent.lib"):
         read_cell_views(tmp_path / "absent.lib", CASES / "cells.spice", ["t_aoi"])
@@ -444,3 +468,47 @@ def test_truncated_and_missing_lef(tmp_path):
         read_lef_areas(path, ["t_wide"])
     with pytest.raises(KitError, match="absent.lef"):
         read_lef_areas(tmp_path / "absent.lef")
+
+
+# Liberty parsed once
+
+def test_one_parse_for_header_and_views(tmp_path, monkeypatch):
+    path = tmp_path / "both.lib"
+    path.write_text(BOTH.read_text())
+    parse = kit._parse_liberty
+    calls = []
+    monkeypatch.setattr(kit, "_parse_liberty", lambda *args: calls.append(args) or parse(*args))
+    header = read_liberty_header(path)
+    views = read_cell_views(path, CASES / "cells.spice", ["t_aoi"])
+    assert read_liberty_header(path) == header
+    assert read_cell_views(tmp_path / ".." / tmp_path.name / "both.lib", CASES / "cells.spice",
+                           ["t_aoi"]) == views
+    assert len(calls) == 1
+    assert header.delay_template == "delay_2x2"
+    assert views["t_aoi"].function == "!((A1 * A2) + B1)"
+
+
+def test_cache_follows_file_changes(tmp_path):
+    path = tmp_path / "both.lib"
+    text = BOTH.read_text()
+    path.write_text(text)
+    stat = path.stat()
+    assert read_liberty_header(path).time_unit == "1ps"
+    assert read_cell_views(path, CASES / "cells.spice", "t_aoi")["t_aoi"].inputs == \
+        ("B1", "A2", "A1")
+
+    # same size and modification time, as the kit's 1970 time stamps would give
+    path.write_text(text.replace('"1ps"', '"1us"').replace("(A1 * A2)", "(A2 * A1)"))
+    os.utime(path, ns=(stat.st_atime_ns, stat.st_mtime_ns))
+    assert path.stat().st_size == stat.st_size
+    assert read_liberty_header(path).time_unit == "1us"
+    assert read_cell_views(path, CASES / "cells.spice", "t_aoi")["t_aoi"].function == \
+        "!((A2 * A1) + B1)"
+
+    # a garbled or removed file fails instead of giving the parse held before
+    path.write_text(text[:text.index("  cell (t_aoi)")])
+    with pytest.raises(KitError, match="both.lib.*line 27: unexpected end of file"):
+        read_liberty_header(path)
+    path.unlink()
+    with pytest.raises(KitError, match="both.lib: cannot read"):
+        read_cell_views(path, CASES / "cells.spice", "t_aoi")

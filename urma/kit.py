@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Iterable, Iterator
+from typing import Iterable
 
 
 class KitError(Exception):
@@ -70,133 +71,153 @@ def _read_text(path) -> str:
         raise KitError(f"{path}: cannot read ({error.strerror or error})") from None
 
 
-# Liberty scanning
+# Liberty reading, with liberty-parser
+#
+# liberty-parser pulls in sympy, which takes about a second to import, so it is
+# imported where a Liberty file is read and not when this module is imported.
 
-_COMMENT = re.compile(r"/\*.*?\*/", re.S)
-_CONTINUATION = re.compile(r"\\[ \t]*(?=\r?\n)")
-_SPACE = re.compile(r"\s*")
-_WORD = re.compile(r"[A-Za-z_][\w.]*")
-_SIMPLE_END = re.compile(r'[;\n"]')
-_BRACES = re.compile(r'[{}"]')
-_PARENS = re.compile(r'[()"]')
-_LIBRARY = re.compile(r"\s*library\s*\(([^()]*)\)\s*\{")
-
-
-def _clean_liberty(text: str) -> str:
-    # Comments become their own newlines and continuations lose only the
-    # backslash, so offsets still map to the right line numbers.
-    text = _COMMENT.sub(lambda match: "\n" * match.group().count("\n"), text)
-    return _CONTINUATION.sub("", text)
+_CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
+_CACHE_SIZE = 4
 
 
 @dataclass(frozen=True)
-class _Statement:
-    kind: str          # simple, complex or group
-    name: str
-    value: str         # simple value, or the text between the parentheses
-    offset: int
-    body: tuple[int, int] | None = None
+class _Liberty:
+    library: object    # liberty.types.Group of the whole file
+    header: object     # the library group up to its first cell group
 
 
-class _Scanner:
-    def __init__(self, path, text: str):
-        self.path = path
-        self.text = _clean_liberty(text)
-
-    def error(self, offset: int, problem: str) -> KitError:
-        line = self.text.count("\n", 0, offset) + 1
-        return KitError(f"{self.path}: line {line}: {problem}")
-
-    def close(self, start: int, pattern: re.Pattern, opening: str) -> int:
-        text = self.text
-        depth = 0
-        position = start
-        while True:
-            match = pattern.search(text, position)
-            if match is None:
-                raise self.error(start, f"unmatched {opening!r}")
-            mark = match.group()
-            if mark == '"':
-                quote = text.find('"', match.end())
-                if quote < 0:
-                    raise self.error(match.start(), "unterminated string")
-                position = quote + 1
-                continue
-            depth += 1 if mark == opening else -1
-            if depth == 0:
-                return match.start()
-            position = match.end()
-
-    def library(self) -> tuple[str, int]:
-        """Library name and the offset of its body."""
-        match = _LIBRARY.match(self.text)
-        if match is None:
-            raise KitError(f"{self.path}: no library group at the start of the file")
-        return _unquote(match.group(1)), match.end()
-
-    def statements(self, start: int) -> Iterator[_Statement]:
-        """Statements of one group body, up to the brace that closes it."""
-        text = self.text
-        position = start
-        while True:
-            position = _SPACE.match(text, position).end()
-            if position >= len(text):
-                raise self.error(start, "group has no closing '}'")
-            if text[position] == "}":
-                return
-            if text[position] == ";":
-                position += 1
-                continue
-            word = _WORD.match(text, position)
-            if word is None:
-                raise self.error(position, f"unexpected {text[position:position + 20]!r}")
-            name = word.group()
-            after = _SPACE.match(text, word.end()).end()
-
-            # simple attribute
-            if text.startswith(":", after):
-                stop = after + 1
-                while True:
-                    mark = _SIMPLE_END.search(text, stop)
-                    if mark is None:
-                        stop = len(text)
-                        break
-                    if mark.group() != '"':
-                        stop = mark.start()
-                        break
-                    quote = text.find('"', mark.end())
-                    if quote < 0:
-                        raise self.error(mark.start(), f"unterminated string in {name}")
-                    stop = quote + 1
-                yield _Statement("simple", name, text[after + 1:stop].strip(), position)
-                position = stop + 1
-                continue
-
-            # complex attribute or group
-            if not text.startswith("(", after):
-                raise self.error(position, f"{name} is neither an attribute nor a group")
-            right = self.close(after, _PARENS, "(")
-            value = text[after + 1:right]
-            brace = _SPACE.match(text, right + 1).end()
-            if text.startswith("{", brace):
-                closing = self.close(brace, _BRACES, "{")
-                yield _Statement("group", name, value, position, (brace + 1, closing))
-                position = closing + 1
-            else:
-                yield _Statement("complex", name, value, position)
-                position = brace
+# resolved path -> (content digest, parsed file)
+_CACHE: dict[Path, tuple[str, _Liberty]] = {}
 
 
-def _unquote(value: str) -> str:
-    value = value.strip()
-    if len(value) >= 2 and value[0] == value[-1] == '"':
-        return value[1:-1]
-    return value
+def _liberty(path) -> _Liberty:
+    """The parsed Liberty file, parsed once per process while its content stays the same.
+
+    The key is the content, not the modification time: the kit's files all carry
+    1970-01-01 as their time, and a quick rewrite of the same size can keep it.
+    Reading and hashing the kit Liberty takes milliseconds; parsing it, seconds.
+    """
+    try:
+        data = Path(path).read_bytes()
+        key = Path(path).resolve()
+    except OSError as error:
+        raise KitError(f"{path}: cannot read ({error.strerror or error})") from None
+    digest = hashlib.blake2b(data, digest_size=20).hexdigest()
+    cached = _CACHE.pop(key, None)
+    if cached is None or cached[0] != digest:
+        cached = (digest, _parse_liberty(path, data.decode("utf-8", errors="replace")))
+    _CACHE[key] = cached
+    while len(_CACHE) > _CACHE_SIZE:
+        del _CACHE[next(iter(_CACHE))]
+    return cached[1]
 
 
-def _arguments(value: str) -> list[str]:
-    parts = re.findall(r'"[^"]*"|[^,"]+', value)
-    return [_unquote(part) for part in parts if part.strip()]
+def _parse_liberty(path, text: str) -> _Liberty:
+    from liberty.parser import LibertyParserError, parse_multi_liberty
+
+    if not text.strip():
+        raise KitError(f"{path}: empty file, no library group")
+    try:
+        tops = parse_multi_liberty(text)
+        if len(tops) != 1:
+            raise KitError(f"{path}: {len(tops)} top-level groups, expected one library group")
+        if tops[0].group_name != "library":
+            raise KitError(f"{path}: no library group at the start of the file "
+                           f"({tops[0].group_name} instead)")
+        end = _header_end(text)
+        header = tops[0] if end is None else parse_multi_liberty(text[:end] + "\n}\n")[0]
+    except LibertyParserError as error:
+        raise _syntax_error(path, text, error) from None
+    return _Liberty(tops[0], header)
+
+
+def _syntax_error(path, text: str, error: Exception) -> KitError:
+    from liberty.parser import ExceptionWithLineNum
+    from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+
+    if not isinstance(error, ExceptionWithLineNum):
+        return KitError(f"{path}: {str(error) or type(error).__name__}")
+    cause = error.e
+    # the parser counts lines from 0 and reaches past a last newline at the end
+    line = min(error.line_num + 1, max(len(text.splitlines()), 1))
+    if isinstance(cause, UnexpectedEndOfFile) or (
+            isinstance(cause, UnexpectedToken) and not cause.actual):
+        problem = ("unexpected end of file: a group, parenthesis or string has no closing "
+                   "mark, or text follows the library group")
+    elif isinstance(cause, UnexpectedToken):
+        def joined(token):
+            return "".join(token) if isinstance(token, list) else str(token)
+        expected = cause.expected if isinstance(cause.expected, str) else repr(joined(cause.expected))
+        problem = f"unexpected {joined(cause.actual)!r} where {expected} is expected"
+    else:
+        problem = str(cause) or type(cause).__name__
+    return KitError(f"{path}: line {line}: {problem}")
+
+
+class _Characters:
+    """Characters of a text for the liberty-parser lexer, counting those taken."""
+
+    def __init__(self, text: str):
+        self.text = text
+        self.position = 0
+
+    def __iter__(self):
+        return self
+
+    def __next__(self) -> str:
+        if self.position >= len(self.text):
+            raise StopIteration
+        self.position += 1
+        return self.text[self.position - 1]
+
+    def peek(self) -> str:
+        if self.position >= len(self.text):
+            raise StopIteration
+        return self.text[self.position]
+
+
+def _header_end(text: str) -> int | None:
+    """Where the statement ahead of the first library-level cell group ends.
+
+    liberty-parser keeps a group's attributes and subgroups in separate lists,
+    so its tree does not show which library attributes come before the first
+    cell. Its own lexer finds the place, reading only as far as that cell.
+    """
+    from liberty.lexer import LibertyLexer
+
+    lexer = LibertyLexer()
+    characters = _Characters(text)
+    depth = 0
+    last = None
+    ends = (0, 0)    # where the token before the last one and the last one end
+    while True:
+        token: list[str] = []
+        lexer.consume_next_token(characters, token.append)
+        if not token:
+            return None
+        word = "".join(token)
+        if word == "(" and last == "cell" and depth == 1:
+            return ends[0]
+        depth += (word == "{") - (word == "}")
+        last = word
+        ends = (ends[1], characters.position)
+
+
+def _text(value) -> str:
+    """A parsed Liberty value as text, without quotes or line continuations."""
+    from liberty.types import ArithExpression, EscapedString, WithUnit
+
+    if isinstance(value, list):
+        return ", ".join(_text(item) for item in value)
+    if isinstance(value, str) and value == ";":
+        return ""    # liberty-parser takes the ';' that ends an empty simple attribute as its value
+    if isinstance(value, float):
+        return str(int(value)) if value.is_integer() and abs(value) < 1e15 else repr(value)
+    if isinstance(value, WithUnit):
+        return _text(value.value) + value.unit
+    if isinstance(value, (EscapedString, ArithExpression)):
+        value = value.value
+    return _CONTINUATION.sub("", str(value))
 
 
 # Liberty header
@@ -293,50 +314,42 @@ def _capacitance_scale(value: float, unit: str) -> float:
     return value * _CAPACITANCE_UNITS[unit.lower()]
 
 
-def _number(text: str, what: str) -> float:
-    try:
-        value = float(_unquote(text))
-    except ValueError:
-        raise KitError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise KitError(f"{what} {text!r} is not a finite number")
-    return value
+def _number(value, what: str) -> float:
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        number = float(value)
+    else:
+        try:
+            number = float(_text(value))
+        except ValueError:
+            raise KitError(f"{what} {_text(value)!r} is not a number") from None
+    if not math.isfinite(number):
+        raise KitError(f"{what} {_text(value)!r} is not a finite number")
+    return number
 
 
-def _index(text: str, what: str) -> tuple[float, ...]:
-    fields = [field for argument in _arguments(text)
-              for field in re.split(r"[\s,]+", argument) if field]
+def _index(values: list, what: str) -> tuple[float, ...]:
+    fields = [field for value in values for field in re.split(r"[\s,]+", _text(value)) if field]
     if not fields:
         raise KitError(f"{what} is empty")
-    values = tuple(_number(field, what) for field in fields)
-    for low, high in zip(values, values[1:]):
+    numbers = tuple(_number(field, what) for field in fields)
+    for low, high in zip(numbers, numbers[1:]):
         if not high > low:
             raise KitError(f"{what} is not strictly increasing ({low} then {high})")
-    return values
+    return numbers
 
 
-def _header_statements(scanner: _Scanner) -> list[_Statement]:
-    """Library statements ahead of the first cell group."""
-    header = []
-    for statement in scanner.statements(scanner.library()[1]):
-        if statement.kind == "group" and statement.name == "cell":
-            break
-        header.append(statement)
-    return header
-
-
-def _delay_template(scanner: _Scanner, header: list[_Statement]):
+def _delay_template(header):
     found = []
-    for statement in header:
-        if statement.kind != "group" or statement.name != "lu_table_template":
+    for group in header.groups:
+        if group.group_name != "lu_table_template":
             continue
         fields = {}
-        for item in scanner.statements(statement.body[0]):
-            fields.setdefault(item.name, item)
-        variables = tuple(_unquote(fields[key].value) if key in fields else None
+        for item in group.attributes:
+            fields.setdefault(item.name, item.value)
+        variables = tuple(_text(fields[key]) if key in fields else None
                           for key in ("variable_1", "variable_2"))
         if variables == DELAY_VARIABLES and "variable_3" not in fields:
-            found.append((_unquote(statement.value), fields))
+            found.append((_text(group.args), fields))
     if not found:
         raise KitError("no lu_table_template has variable_1 input_net_transition "
                        "and variable_2 total_output_net_capacitance")
@@ -347,54 +360,48 @@ def _delay_template(scanner: _Scanner, header: list[_Statement]):
     name, fields = found[0]
     indexes = []
     for key in ("index_1", "index_2"):
-        if key not in fields or fields[key].kind != "complex":
+        if not isinstance(fields.get(key), list):
             raise KitError(f"lu_table_template {name} has no {key}")
-        indexes.append(_index(fields[key].value, f"lu_table_template {name} {key}"))
+        indexes.append(_index(fields[key], f"lu_table_template {name} {key}"))
     return name, indexes[0], indexes[1]
 
 
 def read_liberty_header(path) -> LibertyHeader:
-    scanner = _Scanner(path, _read_text(path))
+    liberty = _liberty(path)
     try:
-        return _parse_header(scanner)
+        return _parse_header(liberty.library, liberty.header)
     except KitError as error:
-        message = str(error)
-        if message.startswith(f"{path}:"):
-            raise
-        raise KitError(f"{path}: {message}") from None
+        raise KitError(f"{path}: {error}") from None
 
 
-def _parse_header(scanner: _Scanner) -> LibertyHeader:
-    library_name, _ = scanner.library()
-    header = _header_statements(scanner)
-
-    # collect top-level attributes
-    attributes: dict[str, _Statement] = {}
-    for statement in header:
-        if statement.kind == "group":
-            continue
-        if statement.name in attributes and statement.name in (
+def _parse_header(library, header) -> LibertyHeader:
+    # collect top-level attributes ahead of the first cell
+    attributes = {}
+    for item in header.attributes:
+        if item.name in attributes and item.name in (
                 *_UNIT_ATTRIBUTES, *_NUMBER_ATTRIBUTES, "capacitive_load_unit"):
-            raise scanner.error(statement.offset, f"{statement.name} is given twice")
-        attributes[statement.name] = statement
+            raise KitError(f"{item.name} is given twice")
+        attributes[item.name] = item.value
 
-    def attribute(name: str, kind: str) -> str:
+    def attribute(name: str, kind: str):
         if name not in attributes:
             raise KitError(f"{name} is missing from the library header")
-        statement = attributes[name]
-        if statement.kind != kind:
-            raise scanner.error(statement.offset, f"{name} is not a {kind} attribute")
-        return statement.value
+        value = attributes[name]
+        # liberty-parser gives a complex attribute as a list of its arguments
+        if isinstance(value, list) != (kind == "complex"):
+            raise KitError(f"{name} is not a {kind} attribute")
+        return value
 
     # units
     units = {}
     for name, table in _UNIT_ATTRIBUTES.items():
-        units[name] = _unquote(attribute(name, "simple"))
+        units[name] = _text(attribute(name, "simple"))
         _unit_scale(units[name], table, name)
-    load_unit = _arguments(attribute("capacitive_load_unit", "complex"))
+    load_unit = attribute("capacitive_load_unit", "complex")
     if len(load_unit) != 2:
-        raise KitError(f"capacitive_load_unit needs a number and a unit, got {load_unit}")
-    capacitive_load_unit = (_number(load_unit[0], "capacitive_load_unit"), load_unit[1])
+        raise KitError("capacitive_load_unit needs a number and a unit, got "
+                       f"{[_text(item) for item in load_unit]}")
+    capacitive_load_unit = (_number(load_unit[0], "capacitive_load_unit"), _text(load_unit[1]))
     _capacitance_scale(*capacitive_load_unit)
 
     # nominal conditions and thresholds
@@ -412,9 +419,9 @@ def _parse_header(scanner: _Scanner) -> LibertyHeader:
     if not 0 < derate <= 1:
         raise KitError(f"slew_derate_from_library {derate} is outside (0, 1]")
 
-    template, slew_index, load_index = _delay_template(scanner, header)
+    template, slew_index, load_index = _delay_template(header)
     return LibertyHeader(
-        name=library_name,
+        name=_text(library.args),
         capacitive_load_unit=capacitive_load_unit,
         delay_template=template,
         slew_index=slew_index,
@@ -434,43 +441,44 @@ class CellView:
     function: str
 
 
-def _liberty_cells(scanner: _Scanner, names: set[str]) -> dict[str, _Statement]:
-    cells: dict[str, _Statement] = {}
-    for statement in scanner.statements(scanner.library()[1]):
-        if statement.kind != "group" or statement.name != "cell":
+def _liberty_cells(path, library, names: set[str]) -> dict:
+    cells = {}
+    for group in library.groups:
+        if group.group_name != "cell" or not group.args:
             continue
-        name = _unquote(statement.value)
+        name = _text(group.args[0])
         if name not in names:
             continue
         if name in cells:
-            raise scanner.error(statement.offset, f"cell {name} is defined twice")
-        cells[name] = statement
+            raise KitError(f"{path}: cell {name} is defined twice")
+        cells[name] = group
     return cells
 
 
-def _liberty_pins(scanner: _Scanner, cell: _Statement) -> dict[str, tuple[str, str | None]]:
-    name = _unquote(cell.value)
+def _liberty_pins(path, cell) -> dict[str, tuple[str, str | None]]:
+    name = _text(cell.args[0])
     pins: dict[str, tuple[str, str | None]] = {}
-    for statement in scanner.statements(cell.body[0]):
-        if statement.kind == "group" and statement.name in ("bus", "bundle"):
-            raise scanner.error(statement.offset, f"cell {name}: {statement.name} pins "
-                                "are not supported")
-        if statement.kind != "group" or statement.name != "pin":
+    for group in cell.groups:
+        if group.group_name in ("bus", "bundle"):
+            raise KitError(f"{path}: cell {name}: {group.group_name} pins are not supported")
+        if group.group_name != "pin":
             continue
 
-        # keep direction and function, skip nested groups by brace matching
+        # keep the simple direction and function attributes, the last of each
         direction = function = None
-        for item in scanner.statements(statement.body[0]):
-            if item.kind == "simple" and item.name == "direction":
-                direction = _unquote(item.value)
-            elif item.kind == "simple" and item.name == "function":
-                function = _unquote(item.value)
+        for item in group.attributes:
+            if isinstance(item.value, list):
+                continue
+            if item.name == "direction":
+                direction = _text(item.value)
+            elif item.name == "function":
+                function = _text(item.value)
 
-        for pin in _arguments(statement.value):
+        for pin in (_text(argument) for argument in group.args):
             if pin in pins:
-                raise scanner.error(statement.offset, f"cell {name}: pin {pin} is defined twice")
+                raise KitError(f"{path}: cell {name}: pin {pin} is defined twice")
             if direction is None:
-                raise scanner.error(statement.offset, f"cell {name}: pin {pin} has no direction")
+                raise KitError(f"{path}: cell {name}: pin {pin} has no direction")
             pins[pin] = (direction, function)
     return pins
 
@@ -504,8 +512,7 @@ def _subckt_ports(path, names: set[str]) -> dict[str, list[str]]:
 
 def read_cell_views(liberty_path, spice_path, names: Iterable[str]) -> dict[str, CellView]:
     names = [names] if isinstance(names, str) else list(dict.fromkeys(names))
-    scanner = _Scanner(liberty_path, _read_text(liberty_path))
-    cells = _liberty_cells(scanner, set(names))
+    cells = _liberty_cells(liberty_path, _liberty(liberty_path).library, set(names))
     subckts = _subckt_ports(spice_path, set(names))
 
     views = {}
@@ -514,7 +521,7 @@ def read_cell_views(liberty_path, spice_path, names: Iterable[str]) -> dict[str,
             raise KitError(f"{liberty_path}: no cell ({name}) group")
         if name not in subckts:
             raise KitError(f"{spice_path}: no .subckt {name}")
-        pins = _liberty_pins(scanner, cells[name])
+        pins = _liberty_pins(liberty_path, cells[name])
 
         # directions
         outputs = [pin for pin, (direction, _) in pins.items() if direction == "output"]
