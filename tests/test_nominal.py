@@ -133,7 +133,8 @@ class Analytic(Characteriser):
                     continue
                 delay = formula(*key)
                 store[key] = Measure({"rise": delay, "fall": delay}, {"rise": delay, "fall": delay},
-                                     {"rise": 0.0, "fall": 0.0}, {"rise": 0.003, "fall": 0.003})
+                                     {"rise": 0.0, "fall": 0.0}, {"rise": 0.003, "fall": 0.003},
+                                     {"rise": 0.004, "fall": 0.004})
                 self.points += 1
 
 
@@ -200,7 +201,8 @@ def inverter_case():
 def raw_values(**changes):
     values = {"d1_0": 20e-12, "s1_0": 10e-12, "d2_0": 25e-12, "s2_0": 12e-12,
               "q1_0": -1e-15, "q2_0": -10e-15, "i1_0": -1e-10, "i2_0": -2e-10,
-              "c1_0": -3.6e-15, "c2_0": 3.0e-15, "v1_0": 0.0, "v2_0": 1.2}
+              "c1_0": -2.16e-15, "c2_0": 1.8e-15, "w1_0": -4.2e-15, "w2_0": 3.6e-15,
+              "v1_0": 0.0, "v2_0": 1.2}
     values.update({f"{name}_0": value for name, value in changes.items()})
     return values
 
@@ -221,7 +223,32 @@ def test_conversion_matches_hand_calculation():
     rise = (10e-15 * 1.2 - 2e-10 * 1.2 * window - 1e-15 * 1.2 ** 2) / 1e-12
     assert measure.energy["fall"] == pytest.approx(fall)
     assert measure.energy["rise"] == pytest.approx(rise)
+
+    # threshold charge over 0.6 VDD, whole-window charge over VDD
     assert measure.capacitance == pytest.approx({"rise": 0.003, "fall": 0.0025})
+    assert measure.window_capacitance == pytest.approx({"rise": 0.0035, "fall": 0.003})
+
+
+def test_input_charge_window_follows_the_slew_thresholds():
+    from dataclasses import replace
+
+    characteriser = converter()
+    timing = characteriser._timing(0.0186, 0.001)
+
+    # 18.6 ps from 20 to 80 % is a 31 ps ramp that starts at 50 ps
+    assert timing["cin_from1"] == pytest.approx(56.2e-12)
+    assert timing["cin_to1"] == pytest.approx(74.8e-12)
+    assert timing["cin_from2"] == pytest.approx(56.2e-12)
+    assert timing["cin_to2"] == pytest.approx(74.8e-12)
+
+    # unequal thresholds: a falling input crosses 70 % first and 10 % last
+    characteriser.header = replace(characteriser.header, slew_lower_threshold_pct_rise=10.0,
+                                   slew_upper_threshold_pct_rise=70.0)
+    timing = characteriser._timing(0.0186, 0.001)
+    assert timing["cin_from1"] == pytest.approx(53.1e-12)
+    assert timing["cin_to1"] == pytest.approx(71.7e-12)
+    assert timing["cin_from2"] == pytest.approx(59.3e-12)
+    assert timing["cin_to2"] == pytest.approx(77.9e-12)
 
 
 def test_output_not_settled_just_past_one_percent_fails():
@@ -356,6 +383,32 @@ def test_capacitance_outside_its_bounds_fails():
     characteriser.store[pin.cases[0].label][point].capacitance["fall"] = -1e-6
     with pytest.raises(CharacterisationError, match="implausible"):
         characteriser.capacitance(pin)
+
+    # 1 pF is the upper bound in any unit
+    characteriser.store[pin.cases[0].label][point].capacitance["fall"] = 0.999
+    characteriser.capacitance(pin)
+    characteriser.store[pin.cases[0].label][point].capacitance["fall"] = 1.001
+    with pytest.raises(CharacterisationError, match="implausible"):
+        characteriser.capacitance(pin)
+
+
+def test_capacitance_takes_the_largest_side_state_in_either_order():
+    characteriser = Analytic({(("A", False),): lambda slew, load: 0.1,
+                              (("A", True),): lambda slew, load: 0.1})
+    view = kit.CellView("x_xor2", ("A", "B"), "Y", "(A^B)")
+    cases = [ArcCase("x_xor2", view, arc, Path("unused"))
+             for arc in arcs.arcs_of(view.function, view.inputs, "Y")["B"]]
+    header = characteriser.header
+    pin = PinTables("x_xor2", "B", cases,
+                    {kind: (list(header.slew_index), list(header.load_index)) for kind in TIMING_KINDS})
+    characteriser.refine([pin])
+    point = point_key(header.slew_index[0], header.load_index[0])
+    first, second = (characteriser.store[case.label][point] for case in cases)
+    for larger, smaller in ((first, second), (second, first)):
+        larger.capacitance.update(rise=0.0031, fall=0.0024)
+        smaller.capacitance.update(rise=0.0027, fall=0.0029)
+        assert characteriser.capacitance(pin) == pytest.approx(
+            {"rise_capacitance": 0.0031, "fall_capacitance": 0.0029, "capacitance": 0.003})
 
 
 def test_arrangement_area_is_the_sum_of_its_kit_cells():

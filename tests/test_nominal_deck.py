@@ -6,7 +6,7 @@ import pytest
 
 from urma import arcs, kit, netlist
 from urma.corners import corner
-from urma.nominal import ArcCase, Characteriser, point_key
+from urma.nominal import ArcCase, Characteriser, PinTables, point_key
 from urma.spice import Job, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +30,7 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
 
     # a plain deck with one falling edge on A1
     second = run(Job("second", (CASES / "single_edge.sp").read_text(), tmp_path / "second",
-                     ["delay", "slew", "supply", "leak", "input"], paths.spiceinit))
+                     ["delay", "slew", "supply", "leak", "input", "edge"], paths.spiceinit))
     delay = second.result["delay"] * 1e12
     slew = second.result["slew"] * 1e12
     print(f"Y rise delay {measure.delay['rise'] * 1e3:.2f} ps in the arc deck, {delay:.2f} ps alone")
@@ -42,8 +42,41 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
 
     # energy of the rising output: supply energy less leakage and the load's C times VDD squared
     energy = (-second.result["supply"] * 1.2 + second.result["leak"] * 1.2 * 2.9e-9 - 12.2e-15 * 1.2 ** 2) / 1e-12
-    capacitance = second.result["input"] / 1.2 / 1e-12
     print(f"rise energy {measure.energy['rise'] * 1e3:.4f} fJ in the arc deck, {energy * 1e3:.4f} fJ alone")
-    print(f"fall capacitance {measure.capacitance['fall'] * 1e3:.4f} fF in the arc deck, {capacitance * 1e3:.4f} fF alone")
     assert measure.energy["rise"] == pytest.approx(energy, rel=0.02)
+
+    # pin charge between the input's 80 and 20 % points over 0.72 V, and over the whole window
+    capacitance = second.result["edge"] / 0.72 / 1e-12
+    window = second.result["input"] / 1.2 / 1e-12
+    print(f"fall capacitance {measure.capacitance['fall'] * 1e3:.4f} fF in the arc deck, {capacitance * 1e3:.4f} fF alone")
+    print(f"whole-window fall capacitance {measure.window_capacitance['fall'] * 1e3:.4f} fF in the arc deck, "
+          f"{window * 1e3:.4f} fF alone")
     assert measure.capacitance["fall"] == pytest.approx(capacitance, rel=0.01)
+    assert measure.window_capacitance["fall"] == pytest.approx(window, rel=0.01)
+
+
+def test_written_pin_capacitance_is_the_charge_between_the_slew_thresholds(tmp_path):
+    paths = kit.kit_paths()
+    header = kit.read_liberty_header(paths.liberty)
+    view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
+    netlists = netlist.build_netlists(["sg13g2_a21oi_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
+    arc = arcs.arcs_of(view.function, view.inputs, view.output)["A1"][0]
+    case = ArcCase("sg13g2_a21oi_1", view, arc, netlists["sg13g2_a21oi_1"])
+    pin = PinTables("sg13g2_a21oi_1", "A1", [case], {})
+
+    # the point at which the library takes its capacitance
+    characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, tmp_path / "work", 1,
+                                  progress=lambda text: None)
+    characteriser.simulate({case: [(header.slew_index[0], header.load_index[0])]})
+    written = characteriser.capacitance(pin)["rise_capacitance"] * 1e3
+
+    # a plain deck with a finer step, charge over 0.6 VDD by hand
+    second = run(Job("charge", (CASES / "pin_charge.sp").read_text(), tmp_path / "charge", ["edge", "input"],
+                     paths.spiceinit))
+    by_hand = -second.result["edge"] / 0.72 / 1e-15
+    window = -second.result["input"] / 1.2 / 1e-15
+    print(f"A1 rise capacitance {written:.4f} fF written, {by_hand:.4f} fF by hand, {window:.4f} fF whole window")
+    assert written == pytest.approx(by_hand, rel=0.01)
+
+    # the whole-window charge, which the libraries carried before, is far larger here
+    assert window > 1.2 * by_hand

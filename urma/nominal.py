@@ -60,6 +60,7 @@ class Measure:
     transition: dict[str, float]
     energy: dict[str, float]
     capacitance: dict[str, float]
+    window_capacitance: dict[str, float]
 
 
 @dataclass
@@ -133,6 +134,37 @@ def point_key(slew: float, load: float) -> tuple[float, float]:
     return (round(slew, 9), round(load, 9))
 
 
+def edge_timing(header: LibertyHeader, slew: float, load: float) -> dict[str, float]:
+    """Times of one input edge in seconds, for a slew and load in library units."""
+    share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+    slew_seconds = slew * header.time_scale * header.slew_derate_from_library
+    load_farads = load * header.cap_scale
+    ramp = slew_seconds / share
+    window = 1.5 * ramp + 200e-12 + 4e4 * load_farads
+    t1 = 50e-12
+    tstop = t1 + window
+
+    # times at which the input ramp crosses its own slew thresholds
+    low = header.slew_lower_threshold_pct_rise / 100
+    high = header.slew_upper_threshold_pct_rise / 100
+
+    # a 400th of the window keeps long settles cheap and moved no delay by more than 0.1 %
+    tmax = max(5e-12, slew_seconds / 150, window / 400)
+    return {
+        "slew": slew_seconds,
+        "load": load_farads,
+        "t1": t1,
+        "tstop": tstop,
+        "tend": tstop + window / 50,
+        "tmax": tmax,
+        "settle": tstop - 0.05 * window,
+        "cin_from1": t1 + low * ramp,
+        "cin_to1": t1 + high * ramp,
+        "cin_from2": t1 + (1 - high) * ramp,
+        "cin_to2": t1 + (1 - low) * ramp,
+    }
+
+
 class Characteriser:
     def __init__(self, corner: Corner, header: LibertyHeader, spiceinit: Path, work: Path, workers: int,
                  progress: Callable[[str], None] = print):
@@ -175,26 +207,7 @@ class Characteriser:
     # transient timing of one point
 
     def _timing(self, slew: float, load: float) -> dict[str, float]:
-        header = self.header
-        share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
-        slew_seconds = slew * header.time_scale * header.slew_derate_from_library
-        load_farads = load * header.cap_scale
-        ramp = slew_seconds / share
-        window = 1.5 * ramp + 200e-12 + 4e4 * load_farads
-        t1 = 50e-12
-        tstop = t1 + window
-
-        # a 400th of the window keeps long settles cheap and moved no delay by more than 0.1 %
-        tmax = max(5e-12, slew_seconds / 150, window / 400)
-        return {
-            "slew": slew_seconds,
-            "load": load_farads,
-            "t1": t1,
-            "tstop": tstop,
-            "tend": tstop + window / 50,
-            "tmax": tmax,
-            "settle": tstop - 0.05 * window,
-        }
+        return edge_timing(self.header, slew, load)
 
     def _deck(self, case: ArcCase, points: Sequence[tuple[float, float]]) -> str:
         view = case.view
@@ -223,6 +236,10 @@ class Characteriser:
                 "tstep": f"{timing['tmax']:.6e}",
                 "tmax": f"{timing['tmax']:.6e}",
                 "settle": f"{timing['settle']:.6e}",
+                "cin_from1": f"{timing['cin_from1']:.6e}",
+                "cin_to1": f"{timing['cin_to1']:.6e}",
+                "cin_from2": f"{timing['cin_from2']:.6e}",
+                "cin_to2": f"{timing['cin_to2']:.6e}",
                 "pin": arc.related_pin,
                 "output": view.output,
                 "vin_mid": f"{levels['vin_mid']:.6g}",
@@ -289,11 +306,17 @@ class Characteriser:
             load_share = timing["load"] * vdd ** 2 if edge == "rise" else 0.0
             energy[edge] = (supplied - leaked - load_share) / energy_scale
 
+        # charge into the pin while it crosses its own slew thresholds, over that voltage step
+        step = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100 * vdd
         capacitance = {
-            "rise": -get("c1") / vdd / header.cap_scale,
-            "fall": get("c2") / vdd / header.cap_scale,
+            "rise": -get("c1") / step / header.cap_scale,
+            "fall": get("c2") / step / header.cap_scale,
         }
-        return Measure(delay, transition, energy, capacitance)
+        window_capacitance = {
+            "rise": -get("w1") / vdd / header.cap_scale,
+            "fall": get("w2") / vdd / header.cap_scale,
+        }
+        return Measure(delay, transition, energy, capacitance, window_capacitance)
 
     def simulate(self, requests: dict[ArcCase, list[tuple[float, float]]]) -> None:
         jobs: list[tuple[Job, ArcCase, list[tuple[float, float]]]] = []
@@ -305,7 +328,8 @@ class Characteriser:
                 self.job_count += 1
                 name = f"{case.label}.{self.job_count:04d}"
                 expect = [f"{quantity}_{index}" for index in range(len(chunk))
-                          for quantity in ("d1", "s1", "d2", "s2", "q1", "q2", "i1", "i2", "c1", "c2", "v1", "v2")]
+                          for quantity in ("d1", "s1", "d2", "s2", "q1", "q2", "i1", "i2", "c1", "c2", "w1", "w2",
+                                                 "v1", "v2")]
                 job = Job(name, self._deck(case, chunk), self.work / name, expect, self.spiceinit)
                 jobs.append((job, case, chunk))
         if not jobs:
@@ -410,14 +434,15 @@ class Characteriser:
             for kind in POWER_KINDS:
                 pin.tables[kind] = {case.label: self.table(case, kind, *base) for case in pin.cases}
 
-    def capacitance(self, pin: PinTables) -> dict[str, float]:
-        """Charge over swing at the first grid slew and load, largest over side states."""
+    def capacitance(self, pin: PinTables, whole_window: bool = False) -> dict[str, float]:
+        """Pin capacitance at the first grid slew and load, largest over side states."""
         point = point_key(self.header.slew_index[0], self.header.load_index[0])
-        rise = max(self.store[case.label][point].capacitance["rise"] for case in pin.cases)
-        fall = max(self.store[case.label][point].capacitance["fall"] for case in pin.cases)
+        field = "window_capacitance" if whole_window else "capacitance"
+        rise = max(getattr(self.store[case.label][point], field)["rise"] for case in pin.cases)
+        fall = max(getattr(self.store[case.label][point], field)["fall"] for case in pin.cases)
         for name, value in (("rise", rise), ("fall", fall)):
-            if not 0 < value < 1:
-                raise CharacterisationError(f"{pin.cell}.{pin.pin}: {name} capacitance {value} pF is implausible")
+            if not 0 < value * self.header.cap_scale < 1e-12:
+                raise CharacterisationError(f"{pin.cell}.{pin.pin}: {name} capacitance {value} is implausible")
         return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
 
     # leakage
@@ -618,6 +643,25 @@ def report(run: NominalRun, command: str, commit: str) -> str:
                 shown_loads = ", ".join(f"{value:.6g}" for value in sorted(loads)) or "none"
                 worst = pin.worst_midpoint.get(kind, math.nan)
                 lines.append(f"| {cell} | {pin.pin} | {kind} | {shown_slews} | {shown_loads} | {worst:.2f} |")
+
+    lines += ["", "## Pin capacitance", "",
+              "The written capacitance is the charge into the pin while the input ramp crosses its own slew "
+              "thresholds, over that voltage step, at the first grid slew and load and largest over the side "
+              "states. The whole-window figure is the charge from the start of the edge to the end of the "
+              "transient over the full swing, which the libraries carried before and which includes the "
+              "Miller charge that flows after the input has settled.",
+              "",
+              "| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Whole-window rise (fF) "
+              "| Whole-window fall (fF) |",
+              "|---|---|---|---|---|---|"]
+    femto = characteriser.header.cap_scale / 1e-15
+    for cell, pins in run.cells.items():
+        for pin in pins:
+            written = characteriser.capacitance(pin)
+            window = characteriser.capacitance(pin, whole_window=True)
+            lines.append(f"| {cell} | {pin.pin} | {written['rise_capacitance'] * femto:.3f} "
+                         f"| {written['fall_capacitance'] * femto:.3f} | {window['rise_capacitance'] * femto:.3f} "
+                         f"| {window['fall_capacitance'] * femto:.3f} |")
 
     from urma import netlist
 

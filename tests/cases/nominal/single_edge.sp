@@ -25,10 +25,14 @@ meas tran m_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
 meas tran m_supply integ i(vdd) from=100p to=3n
 meas tran m_leak avg i(vdd) from=2.8n to=3n
 meas tran m_input integ i(va1) from=100p to=3n
+
+* charge while A1 falls from 80 % (158 ps) to 20 % (332 ps)
+meas tran m_edge integ i(va1) from=158p to=332p
 echo "delay = $&m_delay"
 echo "slew = $&m_slew"
 echo "supply = $&m_supply"
 echo "leak = $&m_leak"
 echo "input = $&m_input"
+echo "edge = $&m_edge"
 .endc
 .end
