@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # errors that name their cause, printed without a traceback
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
-    "CharacterisationError", "DownstreamError",
+    "CharacterisationError", "DownstreamError", "LoadError",
 }
 
 
@@ -79,6 +79,34 @@ def downstream(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def loads(arguments: argparse.Namespace) -> int:
+    from urma.corners import corner
+    from urma.loads import read_pending, report, run_loads, verdict
+
+    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    revision = commit()
+    pending = read_pending(ROOT / "signoff" / "pending")
+    failed = False
+    for name in arguments.corner:
+        run = run_loads(corner(name), arguments.build, ROOT, arguments.jobs,
+                        progress=lambda text: print(text, flush=True))
+        path = arguments.build / "reports" / f"loads_{name}.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report(run, command, revision))
+        print(f"report: {path}")
+
+        # a pin that misses must stand on the pending list, and a row must not outlive its miss
+        problems, listed = verdict(run, pending)
+        for line in listed:
+            print(f"pending: {line}")
+        for line in problems:
+            print(f"urma loads: {line}", file=sys.stderr)
+        failed = failed or bool(problems)
+        if not problems:
+            print(f"effective load at {name}: every pin within the limit or listed as pending")
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from urma.corners import CORNERS, DEFAULT_CORNER
 
@@ -96,6 +124,7 @@ def main(argv: list[str] | None = None) -> int:
         ("nominal", nominal, "characterise delay, slew, capacitance, leakage and energy; write Liberty"),
         ("netlists", netlists, "flatten and audit the cell netlists"),
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
+        ("loads", loads, "drive every input pin and a plain capacitor of its written value; compare the delays"),
     ):
         sub = commands.add_parser(name, help=text)
         common(sub)

@@ -1,0 +1,15 @@
+* point ${index}: driver slew ${slew}, output load ${load}, pin ${edge}
+alterparam slew=${slew}
+alterparam load=${load}
+alterparam plain=${plain}
+alterparam vstart=${vstart}
+alterparam vend=${vend}
+reset
+tran ${tstep} ${tend} 0 ${tmax}
+meas tran m_pin_${index} trig v(drive) val=${vin_mid} ${drive_edge}=1 targ v(${pin}) val=${vout_mid} ${edge}=1
+meas tran m_plain_${index} trig v(drive) val=${vin_mid} ${drive_edge}=1 targ v(plain) val=${vout_mid} ${edge}=1
+meas tran m_out_${index} find v(${output}) at=${tstop}
+echo "pin_${index} = $$&m_pin_${index}"
+echo "plain_${index} = $$&m_plain_${index}"
+echo "out_${index} = $$&m_out_${index}"
+destroy all
