@@ -38,7 +38,7 @@ class MapResult:
     cells: dict[str, int]
 
 
-def _run(tool: str, command: list[str], env_values: dict[str, str], workdir: Path,
+def run_tool(tool: str, command: list[str], env_values: dict[str, str], workdir: Path,
          log_name: str, bad_line: re.Pattern) -> str:
     env = dict(os.environ)
     env.update(env_values)
@@ -78,7 +78,7 @@ def _require_file(path: Path, what: str) -> Path:
 
 
 def _yosys(script: Path, env_values: dict[str, str], workdir: Path, log_name: str) -> str:
-    return _run("yosys", ["yosys", "-Q", "-c", str(script)], env_values, workdir, log_name,
+    return run_tool("yosys", ["yosys", "-Q", "-c", str(script)], env_values, workdir, log_name,
                 YOSYS_BAD_LINE)
 
 
@@ -200,7 +200,7 @@ def time_design(liberty: Path, netlist: Path, workdir: Path, top: str = TOP) -> 
     workdir.mkdir(parents=True, exist_ok=True)
     slew, load = operating_point(liberty)
 
-    output = _run("sta", ["sta", "-no_init", "-exit", str(STA_SCRIPT)],
+    output = run_tool("sta", ["sta", "-no_init", "-exit", str(STA_SCRIPT)],
                   {"URMA_LIBERTY": str(liberty), "URMA_NETLIST": str(netlist), "URMA_TOP": top,
                    "URMA_INPUT_SLEW": f"{slew:.6g}", "URMA_LOAD": f"{load:.6g}"},
                   workdir, "sta.log", STA_BAD_LINE)
