@@ -5,7 +5,7 @@ VENV := .venv
 JOBS ?= $(shell nproc)
 CORNERS := tt_1p20V_27C tt_1p20V_125C
 
-.PHONY: run test libraries downstream signoff clean
+.PHONY: run test libraries downstream loads paths signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,12 @@ libraries: $(VENV)/installed
 
 downstream: $(VENV)/installed
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
+
+loads: $(VENV)/installed
+	$(VENV)/bin/urma loads $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+paths: $(VENV)/installed
+	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 
 signoff:
 	signoff run signoff/urma.toml

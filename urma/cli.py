@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # errors that name their cause, printed without a traceback
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
-    "CharacterisationError", "DownstreamError", "LoadError",
+    "CharacterisationError", "DownstreamError", "LoadError", "PathError",
 }
 
 
@@ -107,6 +107,31 @@ def loads(arguments: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+def paths(arguments: argparse.Namespace) -> int:
+    from urma.paths import report, run_paths
+
+    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    revision = commit()
+    runs = []
+    for name in arguments.corner:
+        print(f"== timed paths at {name}", flush=True)
+        runs.append(run_paths(name, arguments.build, arguments.jobs, progress=lambda text: print(text, flush=True)))
+    path = arguments.build / "reports" / "paths.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report(runs, command, revision))
+    print(f"report: {path}")
+
+    # an accuracy gate, so a miss fails and never stands on the pending list
+    failures = [failure for run in runs for failure in run.failures()]
+    for failure in failures:
+        print(f"urma paths: {failure}", file=sys.stderr)
+    for run in runs:
+        for library, cases in run.cases.items():
+            print(f"{library} at {run.corner}: worst path error "
+                  f"{max((case.path_error_pct for case in cases), key=abs):+.2f} %")
+    return 1 if failures else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     from urma.corners import CORNERS, DEFAULT_CORNER
 
@@ -125,6 +150,7 @@ def main(argv: list[str] | None = None) -> int:
         ("netlists", netlists, "flatten and audit the cell netlists"),
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
         ("loads", loads, "drive every input pin and a plain capacitor of its written value; compare the delays"),
+        ("paths", paths, "time a fixed chain per library in OpenSTA and compare it with ngspice"),
     ):
         sub = commands.add_parser(name, help=text)
         common(sub)
