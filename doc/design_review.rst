@@ -77,3 +77,33 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - High
      - Each output edge is its own transient, started from the operating point of the input state before the edge. The models still load once per deck.
      - ``tests/test_nominal_deck.py`` compares the arc deck with a plain single-edge deck at that point within 0.5 ps
+   * - R14
+     - OpenSTA selects a cell-delay derate by the input edge of the arc. On one sg13g2_a21oi_1 at 18.6 ps and 23.4 fF, ``set_timing_derate -early -rise -cell_delay 0.5`` left the A1 to Y rise at 178.7 ps and cut the fall from 133.0 to 66.5 ps. A speed-up of the Y rise written as ``-rise`` lands on the Y fall.
+     - High
+     - Each factor is written under the input edge of its arc, found from the arc's sense (an output rise of a negative-unate arc is ``-fall``).
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R15
+     - At a far skew the earlier input's edge leaves an inner stack node away from its operating point, as in R13. On sg13g2_a21oi_1 at 1 fF the Y fall with A1 first is 42.1 ps against 43.6 ps (-3.5 %, still -1.8 % at a 10 ns skew), and the Y rise with B1 first is 44.5 ps against 47.7 ps (-6.7 %). The far-skew bound of 1 % or 0.5 ps from R2 fails on a correct build.
+     - High
+     - The far end must lie nearer its own pin's single-input arc than the other pin's, and within 10 % of it. The 1 % bound is dropped, and the check of the rendered deck against the stack order of the flat netlist is the main guard against swapped inputs.
+     - Not built yet; listed on the pending list as ``study:mis`` and ``fault:mis_stack_swap``
+   * - R16
+     - In n2_a21oi_1 the pairs A1/B1 and A2/B1 meet at the second NAND2, whose gates are driven by NAND(A1,A2) and INV(B1) and never by a pin. The pin that drives the top device is undefined there, so the stack order check cannot run on the CI sample.
+     - Medium
+     - Each pin is traced through the arrangement to the NAND2 input net that its path reaches, and the device on that net is checked.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R17
+     - The factor of sg13g2_a21oi_1 with A1 and A2 falling together at 1.263 ns is 0.274 at 1 fF, 0.404 at 2.87 fF and 0.653 at 23.4 fF. Linear interpolation between 1 and 23.4 fF gives 0.306 at an inverter's input, so the first stage is -24 % and the path -10.2 % against ngspice on a correct build.
+     - Medium
+     - Sweeps run at three loads (1, 3.8 and 23.4 fF), factors are interpolated in the logarithm of load and slew, and the path check runs at an inverter's input load.
+     - Not built yet; listed on the pending list as ``study:mis``
+   * - R18
+     - Transient faults in CI: three 201-point coarse sweeps with their fine windows (870 to 1,110 runs) and 72 node-state bisections at about 0.5 s a run are 550 to 750 CPU seconds, not 4 minutes on 2 cores.
+     - Medium
+     - CI keeps one sweep case and the bisections, and the other sweep cases run in ``make release``.
+     - Not built yet; listed on the pending list as ``study:transient``
+   * - R19
+     - The chain sg13g2_a21oi_1 (A1) into sg13g2_inv_1 into sg13g2_a21oi_1 (B1) into sg13g2_nand2_1 into 10 fF, timed in OpenSTA with the first CI libraries, was 2.8 to 7.2 % (4.6 to 28.6 ps) slower than ngspice in all eight cases. The tables agreed with ngspice into a plain capacitor within 0.2 ps, but the pin capacitances (about 3.75 fF) counted the Miller charge that flows after the input has settled, while an inverter's input loads its driver like 2.60 to 2.85 fF.
+     - High
+     - The written capacitance is the charge into the pin while the input crosses its own slew thresholds, over that voltage step. An effective-load check compares a driver into each pin with the same driver into the written value, and a timed-path gate in CI compares whole paths with ngspice.
+     - ``tests/test_nominal_deck.py`` (written capacitance against a plain deck), ``urma loads`` and ``urma paths`` in CI, and the run reports in ``runs/``
