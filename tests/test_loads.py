@@ -6,6 +6,7 @@ import pytest
 
 from urma import arcs, kit, netlist
 from urma.corners import corner
+from urma.liberty import LibertyError
 from urma.loads import (LibraryPin, LoadError, LoadPoint, LoadRun, PinCase, convert, deck, library_pins,
                         pending_key, pin_worst, read_pending, verdict, worst)
 from urma.spice import Job, run
@@ -130,14 +131,14 @@ def test_library_pins_in_farads_in_either_unit():
         assert found[("x_nand2", "B")] == pytest.approx((3.3e-15, 2.7e-15))
 
 
-@pytest.mark.parametrize("name, message", [
-    ("no_fall_capacitance.lib", "no number for fall_capacitance"),
-    ("garbled_capacitance.lib", "no number for rise_capacitance"),
-    ("truncated.lib", "cannot parse"),
-    ("missing.lib", "cannot read"),
+@pytest.mark.parametrize("name, error, message", [
+    ("no_fall_capacitance.lib", LoadError, "no number for fall_capacitance"),
+    ("garbled_capacitance.lib", LoadError, "no number for rise_capacitance"),
+    ("truncated.lib", LibertyError, "cannot parse"),
+    ("missing.lib", LibertyError, "cannot read"),
 ])
-def test_bad_libraries_fail(name, message):
-    with pytest.raises(LoadError, match=message):
+def test_bad_libraries_fail(name, error, message):
+    with pytest.raises(error, match=message):
         library_pins(CASES / name)
 
 

@@ -13,13 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "nominal"
 
 
-def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
+def a21oi_a1_case(tmp_path):
     paths = kit.kit_paths()
     header = kit.read_liberty_header(paths.liberty)
     view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
     netlists = netlist.build_netlists(["sg13g2_a21oi_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
     arc = arcs.arcs_of(view.function, view.inputs, view.output)["A1"][0]
-    case = ArcCase("sg13g2_a21oi_1", view, arc, netlists["sg13g2_a21oi_1"])
+    return paths, header, ArcCase("sg13g2_a21oi_1", view, arc, netlists["sg13g2_a21oi_1"])
+
+
+def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
+    paths, header, case = a21oi_a1_case(tmp_path)
 
     # the project's deck, as the characterisation runs it
     characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, tmp_path / "work", 1,
@@ -56,12 +60,7 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
 
 
 def test_written_pin_capacitance_is_the_charge_between_the_slew_thresholds(tmp_path):
-    paths = kit.kit_paths()
-    header = kit.read_liberty_header(paths.liberty)
-    view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
-    netlists = netlist.build_netlists(["sg13g2_a21oi_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
-    arc = arcs.arcs_of(view.function, view.inputs, view.output)["A1"][0]
-    case = ArcCase("sg13g2_a21oi_1", view, arc, netlists["sg13g2_a21oi_1"])
+    paths, header, case = a21oi_a1_case(tmp_path)
     pin = PinTables("sg13g2_a21oi_1", "A1", [case], {})
 
     # the point at which the library takes its capacitance

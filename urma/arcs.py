@@ -156,6 +156,11 @@ def when_of(state: State) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state)
 
 
+def state_tag(state: State) -> str:
+    """A side state as a file-name-safe word, such as A2hi_B1lo."""
+    return "_".join(f"{name}{'hi' if value else 'lo'}" for name, value in state) or "none"
+
+
 def input_states(inputs: Sequence[str]) -> list[State]:
     return [tuple(zip(inputs, values))
             for values in itertools.product((False, True), repeat=len(inputs))]

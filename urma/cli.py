@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # errors that name their cause, printed without a traceback
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
-    "CharacterisationError", "DownstreamError", "LoadError", "PathError",
+    "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError",
 }
 
 

@@ -7,8 +7,6 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 REPO = Path(__file__).resolve().parent.parent
 DESIGN = REPO / "yosys" / "design.v"
 TOP = "carry_lookahead"
@@ -145,11 +143,13 @@ def _unit_scale(text: str, scales: dict[str, float], what: str) -> float:
 
 def operating_point(liberty: Path) -> tuple[float, float]:
     """Input slew (ns) and output load (pF) at the middle of the library's own index grid."""
+    from urma.liberty import LibertyError, read_library
+
     liberty = _require_file(liberty, "Liberty file")
     try:
-        library = parse_liberty(liberty.read_text())
-    except Exception as error:
-        raise DownstreamError(f"cannot parse {liberty.name}: {error}") from error
+        library = read_library(liberty)
+    except LibertyError as error:
+        raise DownstreamError(str(error)) from error
 
     # Read the units
     try:

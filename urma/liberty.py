@@ -15,6 +15,24 @@ DELAY_TEMPLATE = "delay"
 POWER_TEMPLATE = "energy"
 
 
+class LibertyError(Exception):
+    pass
+
+
+def read_library(path: Path):
+    """A Liberty file parsed by liberty-parser."""
+    from liberty.parser import parse_liberty
+
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from error
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"cannot parse {Path(path).name}: {error}") from error
+
+
 @dataclass
 class TimingGroup:
     related_pin: str

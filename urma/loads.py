@@ -47,8 +47,7 @@ class PinCase:
 
     @property
     def label(self) -> str:
-        state = "_".join(f"{name}{'hi' if value else 'lo'}" for name, value in self.arc.state) or "none"
-        return f"{self.pin.cell}.{self.pin.pin}.{state}"
+        return f"{self.pin.cell}.{self.pin.pin}.{arcmodel.state_tag(self.arc.state)}"
 
 
 @dataclass
@@ -105,15 +104,9 @@ def _text(value) -> str:
 
 def library_pins(path: Path) -> tuple[dict[str, tuple[str, str, list[str]]], list[LibraryPin]]:
     """Function, output and inputs of every cell, and the written capacitance of every input pin in farads."""
-    from liberty.parser import parse_liberty
+    from urma.liberty import read_library
 
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise LoadError(f"cannot read {path}: {error.strerror}") from error
-    except Exception as error:
-        raise LoadError(f"cannot parse {path}: {error}") from error
-
+    library = read_library(path)
     try:
         value, unit = library["capacitive_load_unit"]
         scale = float(value) * CAPACITANCE_UNITS[_text(unit).lower()]

@@ -49,8 +49,7 @@ class ArcCase:
 
     @property
     def label(self) -> str:
-        state = "_".join(f"{pin}{'hi' if value else 'lo'}" for pin, value in self.arc.state) or "none"
-        return f"{self.cell}.{self.arc.related_pin}.{state}"
+        return f"{self.cell}.{self.arc.related_pin}.{arcmodel.state_tag(self.arc.state)}"
 
 
 @dataclass

@@ -128,15 +128,9 @@ class Levels:
 
 def read_levels(path: Path) -> Levels:
     """Thresholds and slew derate from the header of a Liberty file."""
-    from liberty.parser import parse_liberty
+    from urma.liberty import read_library
 
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise PathError(f"cannot read {path}: {error.strerror}") from error
-    except Exception as error:
-        raise PathError(f"cannot parse {Path(path).name}: {error}") from error
-
+    library = read_library(path)
     values = {}
     for name in LIBRARY_NUMBERS:
         found = [attribute.value for attribute in library.attributes if attribute.name == name]
