@@ -46,7 +46,9 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc and writes the libraries and the run report |
 | `urma netlists` | Flattens the arrangements into `build/netlists/` and audits every device against its kit master |
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
-| `make libraries`, `make downstream`, `make signoff` | The same at both corners, as CI runs them |
+| `urma loads [--corner C ...] [--jobs N]` | Drives every input pin of the written libraries and a plain capacitor of its written value, and compares the driver's delays (the effective-load check) |
+| `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
+| `make libraries`, `make downstream`, `make loads`, `make paths`, `make signoff` | The same at both corners, as CI runs them |
 
 ## How the tables are made
 
@@ -60,34 +62,81 @@ The kit's seven slews and seven loads are the starting grid. Every midpoint betw
 |---|---|
 | cell_rise, cell_fall | 50 % to 50 % delay |
 | rise_transition, fall_transition | 20 % to 80 % output time |
-| rise_capacitance, fall_capacitance | input charge over the swing at the first grid slew and load, largest over side states |
+| rise_capacitance, fall_capacitance | input charge while the input ramp crosses its own 20 % and 80 % points, over that voltage step (0.6 VDD), at the first grid slew and load, largest over side states; capacitance is their mean |
 | leakage_power, cell_leakage_power | power delivered by every source in each static input state (operating point), so the gate leakage that high inputs draw is counted as in the kit's tables, and the mean over the states |
 | rise_power, fall_power | supply energy of the edge, less leakage, and less C times VDD squared for a rising output |
 
+The pin capacitance is the load that a driver sees while it switches the pin. The charge that flows into the pin after the input has settled (the Miller charge of a switching output) does not slow the driver's edge, so it is left out. The libraries of earlier commits integrated the pin current over the whole transient and wrote about 3.6 to 3.75 fF on most pins. That timed a sg13g2_inv_1 driver 9 to 15 % slow, and whole chains 2.8 to 7.2 % slow in OpenSTA. Sign-off compares pin capacitance with the charge over the whole swing, so `signoff/urma.toml` declares capacitance under `differs` with the measured reason.
+
+## Checks of the written libraries
+
+Two checks hold the written libraries to ngspice beyond what sign-off compares. Both read the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, and write a report to `build/reports/`.
+
+The effective-load check (`urma loads`) places two equal sg13g2_inv_1 drivers on one straight input ramp. One drives an input pin of the cell with its side state held and its output loaded, and the other drives a plain capacitor of the pin's written rise_capacitance (pin rising) or fall_capacitance (pin falling). The two 50 % delays of the driver must agree within 5 % or 2 ps, whichever is larger. Every input pin and sensitising side state of every cell in the libraries is run at two driver slews (18.6 ps and 1.263 ns), two output loads (1 fF and 23.4 fF) and both edges. A pin that misses must stand on `signoff/pending` under `loads:CELL/PIN/CORNER` with its measured error, and a row for a pin that passes fails the check.
+
+The timed-path gate (`urma paths`) times one fixed chain per library and corner in OpenSTA and simulates the same transistors in ngspice:
+
+| Stage | Complex library | NAND2-only library | Switching pin | Side inputs |
+|---|---|---|---|---|
+| 1 | sg13g2_a21oi_1 | n2_a21oi_1 | A1 | A2 high, B1 low |
+| 2 | sg13g2_inv_1 | n2_inv_1 | A | none |
+| 3 | sg13g2_a21oi_1 | n2_a21oi_1 | B1 | A1 and A2 low |
+| 4 | sg13g2_nand2_1 | n2_nand2_1 | A | B high |
+
+The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the specification's bound for timed paths. This is an accuracy gate, so a miss fails CI and never stands on the pending list. The report also gives each stage's delay and slew error, because stage errors can cancel along a path.
+
+The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. On the rising output of sg13g2_a21oi_1 that slew is 38 to 54 % above ngspice (`runs/paths.md`). Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too. In the committed run that moved the complex path errors from -6.5 to -1.4 % (constants) to -3.4 to +0.2 % (case analysis), because the larger slews add pessimism. The libraries keep their group without `when`.
+
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when sign-off fails.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails.
 
-On a clean clone at commit 819be31, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1967 s and ended in SIGNOFF PASS.
+On a clean clone at commit 0a30799, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1937 s and ended in SIGNOFF PASS.
 
 | Step | Seconds on 2 cores |
 |---|---|
-| Virtual environment and `make test` | 102 |
-| Libraries at tt_1p20V_27C (9234 points, 1766 CPU seconds) | 901 |
-| Libraries at tt_1p20V_125C (9552 points, 1811 CPU seconds) | 925 |
+| Virtual environment and `make test` (428 tests) | 97 |
+| Libraries at both corners (9234 and 9552 points) | 1763 |
 | Mapping, proof and timing of four libraries | 4 |
-| Sign-off | 34 |
+| Effective load of every input pin at both corners (36 decks) | 31 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 11 |
+| Sign-off | 31 |
+
+The libraries take longer than the architecture's 20 minutes for this step, because every point is still two transients with a circuit re-load and the arrangements that equal kit cells are simulated again.
 
 ## Results
 
-The run reports of the committed libraries are `runs/nominal_tt_1p20V_27C.md` and `runs/nominal_tt_1p20V_125C.md`, made at commit 15cde6d. On those libraries `signoff run signoff/urma.toml` gave SIGNOFF PASS, and its report.json gives a kit median error of 4.37 % for the complex cells at tt_1p20V_27C, against the specification's 25 % for plain netlists.
+The run reports in `runs/` come from the CI run at commit 0a30799 above: `nominal_tt_1p20V_27C.md` and `nominal_tt_1p20V_125C.md` (grid points added and pin capacitances), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (effective load) and `paths.md` (timed paths). Sign-off gave SIGNOFF PASS on those libraries, and its report.json gives a kit median error of 4.37 % for the complex cells at tt_1p20V_27C, against the specification's 25 % for plain netlists.
+
+The pin capacitances at tt_1p20V_27C, written and over the whole window as earlier commits wrote them:
+
+| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Whole window, rise (fF) | Whole window, fall (fF) |
+|---|---|---|---|---|---|
+| sg13g2_a21oi_1 | A1 | 2.608 | 2.749 | 3.565 | 3.673 |
+| sg13g2_a21oi_1 | A2 | 2.851 | 2.746 | 3.512 | 3.518 |
+| sg13g2_a21oi_1 | B1 | 2.810 | 2.582 | 3.750 | 3.748 |
+| sg13g2_buf_1 | A | 2.068 | 2.034 | 2.798 | 2.797 |
+| sg13g2_inv_1 | A | 2.827 | 2.770 | 3.750 | 3.748 |
+| sg13g2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
+| sg13g2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
+| n2_a21oi_1 | A1 | 2.616 | 2.740 | 3.750 | 3.748 |
+| n2_a21oi_1 | A2 | 2.835 | 2.705 | 3.691 | 3.597 |
+| n2_a21oi_1 | B1 | 2.786 | 2.734 | 3.749 | 3.749 |
+| n2_buf_1 | A | 2.789 | 2.741 | 3.747 | 3.748 |
+| n2_inv_1 | A | 2.827 | 2.770 | 3.750 | 3.748 |
+| n2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
+| n2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
+
+Every pin passes the effective-load check at both corners. The worst pin uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns). With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 0a30799 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
+
+The timed paths are within the gate at both corners. OpenSTA is now 1.4 to 6.5 % fast on the complex chain and 2.5 to 4.8 % fast on the NAND2-only chain. On the libraries that commit 67b12aa builds, the same gate at commit 366f2d2 found OpenSTA 2.8 to 7.2 % slow on the complex chain and within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled. Note that the remaining error is now optimistic. The stage table of `runs/paths.md` shows where it comes from: where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is 12 to 31 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance that matches the 50 % delay cannot. The faster input slew then makes the next stage up to 18 % fast.
 
 Sixteen delay and slew tables still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, and the A1 and B1 delays of sg13g2_a21oi_1. That is within the arc limit itself, and the run reports list every table with its worst midpoint.
 
-Sign-off compares capacitance, leakage and energy only roughly, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF) with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.01 % (the test allows 0.5 ps, 2 % and 1 %). Leakage agrees with the all-sources figure that sign-off prints for every state checked.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF) with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.02 % (the test allows 0.5 ps, 2 % and 1 %). A second plain deck with a 0.2 ps step gives the written A1 rise capacitance by hand (2.6065 fF against 2.6077 fF, within the test's 1 %), while its whole-window charge gives 3.588 fF. `tests/test_loads.py` compares the check's delay into a plain 2.6 fF capacitor with a plain deck (24.22 ps against 24.21 ps, within 0.5 ps). These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit 366f2d2. Leakage agrees with the all-sources figure that sign-off prints for every state checked.
 
-All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`.
+All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`, and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the other four cell pairs, the comparison table, multiple-input switching, variability, transient faults, three of the four faults, and the next release.
+`signoff/pending` lists every part of the specification that is not built yet: the other five cell pairs, the comparison table, multiple-input switching, variability, transient faults, three of the four faults, and the next release.
