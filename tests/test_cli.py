@@ -52,3 +52,22 @@ def test_unknown_corner_is_refused():
     result = urma("nominal", "--corner", "ff_9V_0C")
     assert result.returncode == 2
     assert "invalid choice" in result.stderr
+
+
+def test_checks_without_built_libraries_fail_clearly(tmp_path):
+    for command in ("loads", "paths"):
+        result = urma(command, "--build", str(tmp_path / "build"), "--jobs", "1")
+        print(result.stderr)
+        assert result.returncode == 2
+        assert result.stderr.startswith(f"urma {command}: ")
+        assert "Traceback" not in result.stderr
+
+
+def test_garbled_library_fails_the_effective_load_check(tmp_path):
+    folder = tmp_path / "build" / "lib" / "tt_1p20V_27C"
+    folder.mkdir(parents=True)
+    (folder / "urma_complex_tt_1p20V_27C.lib").write_text("library (x) {\n  cell (a) {\n")
+    result = urma("loads", "--build", str(tmp_path / "build"), "--jobs", "1")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "cannot parse urma_complex_tt_1p20V_27C.lib" in result.stderr
