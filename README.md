@@ -127,7 +127,7 @@ The pin capacitances at tt_1p20V_27C, written and over the whole window as earli
 | n2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
 | n2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
 
-Every pin passes the effective-load check at both corners. The worst pin uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns). With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 0a30799 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
+Every pin passes the effective-load check at both corners. The worst pin uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns). With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 1afbff7 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
 
 The timed paths are within the gate at both corners. OpenSTA is now 1.4 to 6.5 % fast on the complex chain and 2.5 to 4.8 % fast on the NAND2-only chain. On the libraries that commit 67b12aa builds, the same gate at commit 366f2d2 found OpenSTA 2.8 to 7.2 % slow on the complex chain and within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled. Note that the remaining error is now optimistic. The stage table of `runs/paths.md` shows where it comes from: where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is 12 to 31 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance that matches the 50 % delay cannot. The faster input slew then makes the next stage up to 18 % fast.
 
