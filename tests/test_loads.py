@@ -134,6 +134,7 @@ def test_library_pins_in_farads_in_either_unit():
 @pytest.mark.parametrize("name, error, message", [
     ("no_fall_capacitance.lib", LoadError, "no number for fall_capacitance"),
     ("garbled_capacitance.lib", LoadError, "no number for rise_capacitance"),
+    ("unknown_unit.lib", LoadError, "no usable capacitive_load_unit"),
     ("truncated.lib", LibertyError, "cannot parse"),
     ("missing.lib", LibertyError, "cannot read"),
 ])

@@ -287,7 +287,7 @@ class LibertyHeader:
 
     @property
     def cap_scale(self) -> float:
-        return _capacitance_scale(*self.capacitive_load_unit)
+        return capacitance_scale(*self.capacitive_load_unit)
 
     @property
     def voltage_scale(self) -> float:
@@ -307,7 +307,7 @@ class LibertyHeader:
                            "pulling_resistance_unit")
 
 
-def _capacitance_scale(value: float, unit: str) -> float:
+def capacitance_scale(value: float, unit: str) -> float:
     if unit.lower() not in _CAPACITANCE_UNITS or not value > 0:
         raise KitError(f"capacitive_load_unit ({value}, {unit}) is not a positive number "
                        "with ff or pf")
@@ -402,7 +402,7 @@ def _parse_header(library, header) -> LibertyHeader:
         raise KitError("capacitive_load_unit needs a number and a unit, got "
                        f"{[_text(item) for item in load_unit]}")
     capacitive_load_unit = (_number(load_unit[0], "capacitive_load_unit"), _text(load_unit[1]))
-    _capacitance_scale(*capacitive_load_unit)
+    capacitance_scale(*capacitive_load_unit)
 
     # nominal conditions and thresholds
     numbers = {name: _number(attribute(name, "simple"), name) for name in _NUMBER_ATTRIBUTES}

@@ -21,7 +21,6 @@ SLOW_SLEW = 1.263
 PENDING_KEY = "loads"
 LOGIC_SHARE = 0.1
 
-CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
 class LoadError(Exception):
@@ -104,13 +103,14 @@ def _text(value) -> str:
 
 def library_pins(path: Path) -> tuple[dict[str, tuple[str, str, list[str]]], list[LibraryPin]]:
     """Function, output and inputs of every cell, and the written capacitance of every input pin in farads."""
+    from urma.kit import KitError, capacitance_scale
     from urma.liberty import read_library
 
     library = read_library(path)
     try:
         value, unit = library["capacitive_load_unit"]
-        scale = float(value) * CAPACITANCE_UNITS[_text(unit).lower()]
-    except (KeyError, TypeError, ValueError) as error:
+        scale = capacitance_scale(float(value), _text(unit))
+    except (KeyError, TypeError, ValueError, KitError) as error:
         raise LoadError(f"{path}: no usable capacitive_load_unit ({error})") from error
 
     cells: dict[str, tuple[str, str, list[str]]] = {}

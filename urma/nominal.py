@@ -133,6 +133,12 @@ def point_key(slew: float, load: float) -> tuple[float, float]:
     return (round(slew, 9), round(load, 9))
 
 
+def max_step(slew_seconds: float, window: float) -> float:
+    """Largest solver step for an input ramp of this slew over this window, in seconds."""
+    # a 400th of the window keeps long settles cheap and moved no delay by more than 0.1 %
+    return max(5e-12, slew_seconds / 150, window / 400)
+
+
 def edge_timing(header: LibertyHeader, slew: float, load: float) -> dict[str, float]:
     """Times of one input edge in seconds, for a slew and load in library units."""
     share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
@@ -147,8 +153,7 @@ def edge_timing(header: LibertyHeader, slew: float, load: float) -> dict[str, fl
     low = header.slew_lower_threshold_pct_rise / 100
     high = header.slew_upper_threshold_pct_rise / 100
 
-    # a 400th of the window keeps long settles cheap and moved no delay by more than 0.1 %
-    tmax = max(5e-12, slew_seconds / 150, window / 400)
+    tmax = max_step(slew_seconds, window)
     return {
         "slew": slew_seconds,
         "load": load_farads,

@@ -14,6 +14,7 @@ from urma import kit
 from urma.cells import PAIRS, kit_cell
 from urma.corners import Corner, corner as find_corner
 from urma.downstream import STA_BAD_LINE, run_tool
+from urma.nominal import max_step
 from urma.spice import Job, render, run_all
 
 REPO = Path(__file__).resolve().parent.parent
@@ -448,9 +449,7 @@ def window(slew_seconds: float, share: float, count: int, load_farads: float) ->
     span = 1.5 * ramp + count * (STAGE_WINDOW + 4e4 * load_farads)
     tstop = T1 + span
 
-    # the arc decks' rule for the largest step
-    tmax = max(5e-12, slew_seconds / 150, span / 400)
-    return Window(slew_seconds, tstop, tstop + span / 50, tmax)
+    return Window(slew_seconds, tstop, tstop + span / 50, max_step(slew_seconds, span))
 
 
 def path_deck(library: str, stages: Sequence[Stage], netlists: Mapping[str, Path], corner: Corner,
