@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Building all 18 cells at both corners in CI takes about 28 minutes of nominal characterisation on 2 cores and about 66 minutes in all, before the fault runs of sign-off. That is over the 60-minute limit of the specification.
      - High
      - CI builds a fixed sample of the libraries. The full library is built by ``make release`` with its own sign-off configuration. Strike sweeps are coarse, with a fine window around the boundary.
-     - CI builds a fixed sample (the a21oi_1 pair and the base cells at both corners). ``.ci/run`` on a clean clone pinned to two cores took 1702 s at commit 1afbff7, of which 1524 s were nominal characterisation, as the README gives
+     - CI builds a fixed sample (the a21oi_1 pair and the base cells at both corners). ``.ci/run`` on a clean clone pinned to two cores took 1416 s at commit 2ab357b, of which 1284 s were nominal characterisation, as the README gives
    * - R6
      - At the output of sg13g2_a21oi_1 in the fixture the critical charge is 50 to 85 fC, against a C times VDD/2 of about 8 fC. A check that they agree within a factor of three fails on a clean build and cannot catch a factor of 2.
      - High

@@ -91,16 +91,16 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails.
 
-On a clean clone at commit 1afbff7, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1702 s and ended in SIGNOFF PASS. The same command at commit 0a30799, which made the committed run reports, took 1937 s.
+On a clean clone at commit 2ab357b, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1416 s and ended in SIGNOFF PASS. The same command took 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The time of the library step varies with what else the machine runs.
 
 | Step | Seconds on 2 cores |
 |---|---|
-| Virtual environment and `make test` (430 tests) | 110 |
-| Libraries at both corners (9234 and 9552 points) | 1524 |
+| Virtual environment and `make test` (431 tests) | 81 |
+| Libraries at both corners (9234 and 9552 points) | 1284 |
 | Mapping, proof and timing of four libraries | 4 |
-| Effective load of every input pin at both corners (36 decks) | 27 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 10 |
-| Sign-off | 27 |
+| Effective load of every input pin at both corners (36 decks) | 21 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 6 |
+| Sign-off | 20 |
 
 The libraries take longer than the architecture's 20 minutes for this step, because every point is still two transients with a circuit re-load and the arrangements that equal kit cells are simulated again.
 
