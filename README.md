@@ -91,7 +91,7 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails.
 
-On a clean clone at commit 2ab357b, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1416 s and ended in SIGNOFF PASS. The same command took 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The time of the library step varies with what else the machine runs.
+On a clean clone at commit 2ab357b, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1416 s and ended in SIGNOFF PASS. The same command took 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The library step took 1284 to 1763 s over these three runs.
 
 | Step | Seconds on 2 cores |
 |---|---|
