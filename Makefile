@@ -8,6 +8,7 @@ CORNERS := tt_1p20V_27C tt_1p20V_125C
 .PHONY: run test libraries downstream loads paths signoff clean
 
 $(VENV)/installed: pyproject.toml
+	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 35 s)"
 	$(PYTHON) -m venv $(VENV)
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@

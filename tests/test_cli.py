@@ -1,8 +1,15 @@
 """Command line tests"""
 
+import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+import pytest
+
+from processes import running_in
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -71,3 +78,138 @@ def test_garbled_library_fails_the_effective_load_check(tmp_path):
     print(result.stderr)
     assert result.returncode == 2
     assert "cannot parse urma_complex_tt_1p20V_27C.lib" in result.stderr
+
+
+def one_line_refusal(result, command):
+    print(result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.startswith(f"urma {command}: ")
+    assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--cells", "sg13g2_nosuch_1"], "sg13g2_nosuch_1 is not a cell"),
+    (["--cells", "sg13g2_nor2_1"], "sg13g2_nor2_1 is not a cell"),
+    (["--cells", "sg13g2_inv_1", "sg13g2_inv_1"], "sg13g2_inv_1 is named more than once"),
+    (["--corner", "tt_1p20V_27C", "--corner", "tt_1p20V_27C"], "tt_1p20V_27C is named more than once"),
+    (["--corner", "nokit_tt"], "invalid choice"),
+    (["--jobs", "0"], "must be at least 1, not 0"),
+    (["--jobs", "two"], "not a whole number"),
+])
+def test_a_bad_argument_is_refused_in_one_line_and_nothing_is_written(tmp_path, words, says):
+    build = tmp_path / "build"
+    result = urma("nominal", "--build", str(build), *words)
+    one_line_refusal(result, "nominal")
+    assert says in result.stderr
+    assert not build.exists()
+
+
+def test_a_cell_outside_the_project_is_refused_by_the_netlist_command_too(tmp_path):
+    result = urma("netlists", "--build", str(tmp_path / "build"), "--cells", "sg13g2_nor2_1")
+    one_line_refusal(result, "netlists")
+    assert not (tmp_path / "build").exists()
+
+
+def test_an_option_a_command_does_not_use_is_refused(tmp_path):
+    result = urma("downstream", "--build", str(tmp_path / "build"), "--jobs", "2")
+    print(result.stderr)
+    assert result.returncode == 2 and "unrecognized arguments: --jobs 2" in result.stderr
+
+
+def tools_folder(tmp_path, *tools):
+    """A PATH folder that holds only the named tools."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    for tool in tools:
+        (folder / tool).symlink_to(shutil.which(tool))
+    return str(folder)
+
+
+@pytest.mark.parametrize("command, present, absent", [
+    ("nominal", (), "ngspice"),
+    ("loads", (), "ngspice"),
+    ("paths", ("ngspice",), "sta"),
+    ("downstream", ("sta",), "yosys"),
+    ("downstream", ("yosys",), "sta"),
+])
+def test_a_missing_tool_is_refused_before_anything_is_written(tmp_path, command, present, absent):
+    build = tmp_path / "build"
+    result = urma(command, "--build", str(build), env_changes={"PATH": tools_folder(tmp_path, *present)})
+    one_line_refusal(result, command)
+    assert f"{absent} is not on PATH" in result.stderr
+    assert not build.exists()
+
+
+def test_help_lists_every_cell_and_corner():
+    from urma.cells import LIBRARIES
+    from urma.corners import CORNERS
+
+    text = " ".join(urma("nominal", "--help").stdout.split())
+    for name in [*CORNERS, *(cell for cells in LIBRARIES.values() for cell in cells)]:
+        assert name in text
+
+
+def test_downstream_without_libraries_fails_in_one_line(tmp_path):
+    result = urma("downstream", "--build", str(tmp_path / "build"))
+    one_line_refusal(result, "downstream")
+    assert "no Liberty" in result.stderr
+
+
+# stops
+
+def earlier_outputs(build: Path) -> list[Path]:
+    """Files of an earlier run that a new run replaces."""
+    paths = [build / "lib" / "tt_1p20V_27C" / "urma_complex_tt_1p20V_27C.lib",
+             build / "reports" / "nominal_tt_1p20V_27C.md"]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("from an earlier run\n")
+    return paths
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+def test_a_stop_ends_the_ngspice_runs_and_leaves_no_library(tmp_path, number):
+    build = tmp_path / "build"
+    earlier = earlier_outputs(build)
+    process = subprocess.Popen([sys.executable, "-m", "urma", "nominal", "--cells", "sg13g2_inv_1", "--jobs", "2",
+                                "--build", str(build)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
+
+    # wait for the first round's decks, then for ngspice itself
+    for line in process.stdout:
+        print(line, end="")
+        if "simulating" in line:
+            break
+    for _ in range(500):
+        if running_in(build / "work"):
+            break
+        time.sleep(0.01)
+    assert running_in(build / "work"), "no ngspice run started"
+
+    process.send_signal(number)
+    stdout, stderr = process.communicate(timeout=120)
+    print(stdout, stderr)
+    assert process.returncode == 128 + number
+    assert f"stopped by {signal.Signals(number).name}" in stderr and "Traceback" not in stderr
+    assert not running_in(build)
+    assert not [path for path in earlier if path.exists()]
+    assert not list(build.rglob("*.lib")) and not list(build.rglob("*.md"))
+
+
+def test_two_runs_on_different_workers_and_folders_write_the_same_bytes(tmp_path):
+    runs = {jobs: tmp_path / f"build_{jobs}" for jobs in (1, 2)}
+    processes = [subprocess.Popen([sys.executable, "-m", "urma", "nominal", "--cells", "sg13g2_inv_1",
+                                   "--jobs", str(jobs), "--build", str(build)], cwd=ROOT, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True) for jobs, build in runs.items()]
+    for process in processes:
+        stdout, _ = process.communicate(timeout=600)
+        print(stdout)
+        assert process.returncode == 0
+
+    written = [(build / "lib" / "tt_1p20V_27C" / "urma_complex_tt_1p20V_27C.lib").read_bytes()
+               for build in runs.values()]
+    assert written[0] == written[1]
+    first = written[0].decode().splitlines()[0]
+    print(first)
+    assert "generated by `urma nominal --corner tt_1p20V_27C --cells sg13g2_inv_1` at commit " in first
+    assert "--jobs" not in first and str(tmp_path) not in first

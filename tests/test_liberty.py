@@ -123,3 +123,22 @@ def test_each_table_names_a_template_of_its_own_size(tmp_path):
             table = group.get_group(kind)
             size = f"{len(table.get_array('index_1')[0])}x{len(table.get_array('index_2')[0])}"
             assert str(table.args[0]) == f"delay_{size}"
+
+
+def test_a_write_stopped_before_the_rename_leaves_the_old_library(tmp_path, monkeypatch):
+    from urma import output
+    from urma.spice import Stopped
+
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    path = tmp_path / "urma_sample.lib"
+    path.write_text("old library\n")
+
+    # stop the write where a signal would land between the last line and the rename
+    def stop(source, target):
+        raise Stopped("SIGTERM", 15)
+
+    monkeypatch.setattr(output.os, "replace", stop)
+    with pytest.raises(Stopped):
+        write_library(path, "urma_sample", header, corner("tt_1p20V_27C"), [sample_cell()], "test")
+    assert path.read_text() == "old library\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["urma_sample.lib"]

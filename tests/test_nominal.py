@@ -123,7 +123,7 @@ class Analytic(Characteriser):
                          Path("unused"), 1, progress=lambda text: None)
         self.formulas = formulas
 
-    def simulate(self, requests):
+    def simulate(self, requests, label="simulation"):
         for case, points in requests.items():
             store = self.store.setdefault(case.label, {})
             formula = self.formulas[case.arc.state]

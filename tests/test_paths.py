@@ -84,7 +84,7 @@ def test_no_case_fails_the_gate():
 def test_failing_run_is_reported_and_not_passed():
     run = PathRun("tt_1p20V_27C", {"test": [path_case(4.0), path_case(10.5)]}, [], 1, 1.0, 1.0,
                   stages={"test": STAGES})
-    text = paths.report(run, "urma paths", "abc")
+    text = paths.report(run, "`urma paths` at commit abc")
     print(run.failures())
     assert not paths.passed(run)
     assert "| tt_1p20V_27C | test | +10.50 | 18.6 ps, input rise | FAIL |" in text

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from processes import running_in
 from urma import kit
 from urma.spice import Job, SpiceError, check_output, parse_values, render, run, run_all
 
@@ -137,3 +138,94 @@ def test_pool_runs_each_job_in_its_own_folder(tmp_path):
     done = run_all(jobs, 2)
     assert [job.name for job in done] == ["rc0", "rc1", "rc2"]
     assert len({job.folder for job in done}) == 3
+
+
+SLOW_DECK = """* RC deck that runs for about a minute unless it is ended
+v1 in 0 sin(0 1 10g)
+r1 in out 10k
+c1 out 0 100f
+.control
+set num_threads=1
+repeat 2000
+  tran 1f 10p 0 1f
+  destroy all
+end
+echo "half = 1"
+.endc
+.end
+"""
+
+
+def test_a_failed_deck_ends_the_decks_still_running(tmp_path):
+    slow = Job("slow", SLOW_DECK, tmp_path / "slow", ["half"], spiceinit())
+    broken = Job("broken", RC_DECK.replace("r1 in out 'r'", "r1 in out"), tmp_path / "broken", ["half"], spiceinit())
+    with pytest.raises(SpiceError, match="broken"):
+        run_all([slow, broken], 2)
+
+    # the slow deck writes its log only when ngspice returns by itself
+    assert not (tmp_path / "slow" / "ngspice.log").exists()
+    assert not running_in(tmp_path)
+
+    # a later pool still runs
+    assert run_all([Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit())], 1)[0].result["half"] > 0
+
+
+def test_a_stop_refuses_new_runs_until_the_process_ends(tmp_path, monkeypatch):
+    from urma import spice
+
+    monkeypatch.setattr(spice, "_stopping", spice.threading.Event())
+    assert spice.stop_children() == 0
+    with pytest.raises(spice.Stopped, match="not started"):
+        run(Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit()))
+
+
+# progress lines
+
+class Clock:
+    def __init__(self):
+        self.now = 100.0
+
+    def __call__(self):
+        return self.now
+
+
+def test_progress_prints_a_deck_only_after_the_interval_and_always_the_last():
+    from urma.spice import Progress
+
+    clock, lines = Clock(), []
+    progress = Progress("round 0", 4, 40, lines.append, every=5.0, clock=clock)
+    clock.now += 4.99
+    progress.deck_done(10)
+    assert lines == []
+    clock.now += 0.02
+    progress.deck_done(10)
+    assert lines == ["round 0: 2 of 4 decks, 20 of 40 points, 5 s elapsed, about 5 s left"]
+    clock.now += 1.0
+    progress.deck_done(5)
+    assert len(lines) == 1
+    clock.now += 1.0
+    progress.deck_done(15)
+    assert lines[-1] == "round 0: 4 of 4 decks, 40 of 40 points, 7 s elapsed, done"
+
+
+def test_progress_estimate_uses_points_not_decks():
+    from urma.spice import Progress
+
+    clock, lines = Clock(), []
+    progress = Progress("loads", 3, 100, lines.append, every=0.0, clock=clock)
+    clock.now += 60
+    progress.deck_done(25)
+    clock.now += 30
+    progress.deck_done(50)
+    assert lines == ["loads: 1 of 3 decks, 25 of 100 points, 1 min 00 s elapsed, about 3 min 00 s left",
+                     "loads: 2 of 3 decks, 75 of 100 points, 1 min 30 s elapsed, about 30 s left"]
+
+
+def test_progress_refuses_an_empty_plan_and_more_than_planned():
+    from urma.spice import Progress
+
+    with pytest.raises(ValueError, match="nothing to run"):
+        Progress("round 0", 0, 10, print)
+    progress = Progress("round 0", 1, 10, print, clock=Clock())
+    with pytest.raises(ValueError, match="more done"):
+        progress.deck_done(11)

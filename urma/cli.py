@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import argparse
 import os
-import shlex
+import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,33 @@ PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
     "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError",
 }
+
+# tools each command runs
+TOOLS = {
+    "nominal": ("ngspice",),
+    "netlists": (),
+    "downstream": ("yosys", "sta"),
+    "loads": ("ngspice",),
+    "paths": ("ngspice", "sta"),
+}
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument errors on one line, without the usage text."""
+
+    def error(self, message: str):
+        hint = f" (`{self.prog} --help` lists them)" if "invalid choice" in message else ""
+        self.exit(2, f"{self.prog}: {message}{hint}\n")
+
+
+def worker_count(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {value}")
+    return value
 
 
 def commit() -> str:
@@ -29,24 +57,53 @@ def commit() -> str:
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def nominal(arguments: argparse.Namespace) -> int:
+def generator(command: str, corners: list[str], cells: list[str] | None = None) -> str:
+    """The command that makes these files again, without worker count or machine paths."""
+    words = [f"urma {command}", *(f"--corner {name}" for name in corners)]
+    if cells:
+        words.append("--cells " + " ".join(cells))
+    return f"`{' '.join(words)}` at commit {commit()}"
+
+
+def all_cells() -> list[str]:
     from urma.cells import LIBRARIES
+
+    return [cell for members in LIBRARIES.values() for cell in members]
+
+
+def read_kit(corners: list[str]) -> None:
+    """Read the kit files of every corner before anything is written or removed."""
+    from urma import kit
+    from urma.corners import corner
+
+    for name in corners:
+        paths = kit.kit_paths(liberty=corner(name).kit_liberty)
+        kit.read_liberty_header(paths.liberty)
+
+
+def nominal(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.cells import library_of
     from urma.corners import corner
     from urma.nominal import report, run_nominal
 
-    cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
-    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    # the code that runs is the one checked out now, whatever changes later
-    revision = commit()
+    cells = arguments.cells or all_cells()
+    read_kit(arguments.corner)
+    libraries = sorted({library_of(cell) for cell in cells})
+    planned = [path for name in arguments.corner for path in (
+        *(arguments.build / "lib" / name / f"urma_{library}_{name}.lib" for library in libraries),
+        arguments.build / "reports" / f"nominal_{name}.md")]
+    for path in output.remove_earlier(planned):
+        print(f"removed the earlier {path}")
+
     for name in arguments.corner:
         print(f"== nominal characterisation at {name}", flush=True)
-        run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, command,
+        made_by = generator("nominal", [name], arguments.cells)
+        run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, made_by,
                           progress=lambda text: print(text, flush=True))
-        text = report(run, command, revision)
-        path = arguments.build / "reports" / f"nominal_{name}.md"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        path = output.write_text(arguments.build / "reports" / f"nominal_{name}.md", report(run, made_by))
         print(f"report: {path}")
+
         # a cell left out stays off the library, and sign-off fails it unless the pending list holds it
         for miss in run.misses:
             print(f"left out: {miss.cell} at {name}: {miss.reason}")
@@ -55,10 +112,9 @@ def nominal(arguments: argparse.Namespace) -> int:
 
 def netlists(arguments: argparse.Namespace) -> int:
     from urma import kit, netlist
-    from urma.cells import LIBRARIES
 
     paths = kit.kit_paths()
-    cells = arguments.cells or [cell for members in LIBRARIES.values() for cell in members]
+    cells = arguments.cells or all_cells()
     written = netlist.build_netlists(cells, ROOT / "cells", paths.spice, arguments.build / "netlists")
     for cell, path in written.items():
         print(f"{cell}: {path}")
@@ -66,33 +122,35 @@ def netlists(arguments: argparse.Namespace) -> int:
 
 
 def downstream(arguments: argparse.Namespace) -> int:
-    from urma.downstream import check_library
+    from urma.downstream import DownstreamError, check_library
 
     for name in arguments.corner:
-        libraries = sorted((arguments.build / "lib" / name).glob("*.lib"))
-        if not libraries:
-            print(f"no Liberty in {arguments.build / 'lib' / name}")
-            return 1
-        for library in libraries:
+        if not sorted((arguments.build / "lib" / name).glob("*.lib")):
+            raise DownstreamError(f"no Liberty in {arguments.build / 'lib' / name} (run urma nominal first)")
+    for name in arguments.corner:
+        for library in sorted((arguments.build / "lib" / name).glob("*.lib")):
             summary = check_library(library, arguments.build / "downstream" / name / library.stem)
-            print(f"{library.name}: {summary}")
+            print(f"{library.name}: {summary}", flush=True)
     return 0
 
 
 def loads(arguments: argparse.Namespace) -> int:
+    from urma import output
     from urma.corners import corner
     from urma.loads import read_pending, report, run_loads, verdict
 
-    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    revision = commit()
+    read_kit(arguments.corner)
     pending = read_pending(ROOT / "signoff" / "pending")
+    planned = [arguments.build / "reports" / f"loads_{name}.md" for name in arguments.corner]
+    for path in output.remove_earlier(planned):
+        print(f"removed the earlier {path}")
+
     failed = False
     for name in arguments.corner:
         run = run_loads(corner(name), arguments.build, ROOT, arguments.jobs,
                         progress=lambda text: print(text, flush=True))
-        path = arguments.build / "reports" / f"loads_{name}.md"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report(run, command, revision))
+        path = output.write_text(arguments.build / "reports" / f"loads_{name}.md",
+                                 report(run, generator("loads", [name])))
         print(f"report: {path}")
 
         # a pin that misses must stand on the pending list, and a row must not outlive its miss
@@ -108,17 +166,19 @@ def loads(arguments: argparse.Namespace) -> int:
 
 
 def paths(arguments: argparse.Namespace) -> int:
+    from urma import output
     from urma.paths import report, run_paths
 
-    command = "urma " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    revision = commit()
+    read_kit(arguments.corner)
+    planned = arguments.build / "reports" / "paths.md"
+    for path in output.remove_earlier([planned]):
+        print(f"removed the earlier {path}")
+
     runs = []
     for name in arguments.corner:
         print(f"== timed paths at {name}", flush=True)
         runs.append(run_paths(name, arguments.build, arguments.jobs, progress=lambda text: print(text, flush=True)))
-    path = arguments.build / "reports" / "paths.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(runs, command, revision))
+    path = output.write_text(planned, report(runs, generator("paths", arguments.corner)))
     print(f"report: {path}")
 
     # an accuracy gate, so a miss fails and never stands on the pending list
@@ -132,18 +192,38 @@ def paths(arguments: argparse.Namespace) -> int:
     return 1 if failures else 0
 
 
-def main(argv: list[str] | None = None) -> int:
+def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> None:
+    """Refuse a bad argument or a missing tool before any file is written."""
+    sub = parser.commands[arguments.command]
+    corners = getattr(arguments, "corner", None) or []
+    for name in sorted(set(corners)):
+        if corners.count(name) > 1:
+            sub.error(f"corner {name} is named more than once")
+
+    cells = getattr(arguments, "cells", None) or []
+    known = all_cells()
+    for name in cells:
+        if name not in known:
+            sub.error(f"{name} is not a cell of this project's libraries (`{sub.prog} --help` lists them)")
+    for name in sorted(set(cells)):
+        if cells.count(name) > 1:
+            sub.error(f"cell {name} is named more than once")
+
+    if arguments.build.exists() and not arguments.build.is_dir():
+        sub.error(f"--build {arguments.build} is a file, not a folder")
+    for tool in TOOLS[arguments.command]:
+        if shutil.which(tool) is None:
+            sub.exit(2, f"{sub.prog}: {tool} is not on PATH, and this command runs it\n")
+
+
+def parser() -> Parser:
     from urma.corners import CORNERS, DEFAULT_CORNER
 
-    parser = argparse.ArgumentParser(prog="urma", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    def common(sub: argparse.ArgumentParser) -> None:
-        sub.add_argument("--corner", action="append", choices=sorted(CORNERS),
-                         help=f"corner to run (repeat for more; default {DEFAULT_CORNER})")
-        sub.add_argument("--cells", nargs="+", help="cells to run (default: every cell of both libraries)")
-        sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder")
-        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    top = Parser(prog="urma", description=__doc__)
+    top.commands = {}
+    commands = top.add_subparsers(dest="command", required=True)
+    corners = ", ".join(sorted(CORNERS))
+    cells = ", ".join(all_cells())
 
     for name, function, text in (
         ("nominal", nominal, "characterise delay, slew, capacitance, leakage and energy; write Liberty"),
@@ -152,14 +232,53 @@ def main(argv: list[str] | None = None) -> int:
         ("loads", loads, "drive every input pin and a plain capacitor of its written value; compare the delays"),
         ("paths", paths, "time a fixed chain per library in OpenSTA and compare it with ngspice"),
     ):
-        sub = commands.add_parser(name, help=text)
-        common(sub)
+        sub = commands.add_parser(name, help=text, description=text)
+        top.commands[name] = sub
+        if name != "netlists":
+            sub.add_argument("--corner", action="append", choices=sorted(CORNERS), metavar="CORNER",
+                             help=f"corner to run, one of {corners} (repeat for more; default {DEFAULT_CORNER})")
+        if name in ("nominal", "netlists"):
+            sub.add_argument("--cells", nargs="+", metavar="CELL",
+                             help=f"cells to run, from {cells} (default: all of them)")
+        sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder (default: build)")
+        if "ngspice" in TOOLS[name]:
+            sub.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1,
+                             help="ngspice runs at once (default: the number of cores)")
         sub.set_defaults(function=function)
+    return top
 
-    arguments = parser.parse_args(argv)
-    arguments.corner = arguments.corner or [DEFAULT_CORNER]
+
+def stop(number: int, frame) -> None:
+    # ignore a second signal while the tools are ended
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    from urma.spice import Stopped
+    raise Stopped(signal.Signals(number).name, number)
+
+
+def main(argv: list[str] | None = None) -> int:
+    from urma.corners import DEFAULT_CORNER
+    from urma.spice import Stopped, stop_children
+
+    top = parser()
+    arguments = top.parse_args(argv)
+    if hasattr(arguments, "corner"):
+        arguments.corner = arguments.corner or [DEFAULT_CORNER]
+    check_arguments(top, arguments)
+
+    signal.signal(signal.SIGINT, stop)
+    signal.signal(signal.SIGTERM, stop)
     try:
         return arguments.function(arguments)
+    except Stopped as stopped:
+        from urma import output
+
+        stop_children()
+        written = ", ".join(str(path) for path in output.WRITTEN if path.suffix in (".lib", ".md", ".sdc"))
+        print(f"urma {arguments.command}: stopped by {stopped.args[0]}, its tool runs ended; "
+              f"{'written before the stop: ' + written if written else 'no library or report of this run written'}",
+              file=sys.stderr)
+        return 128 + (stopped.signal or signal.SIGTERM)
     except Exception as error:
         if type(error).__name__ not in PROJECT_ERRORS:
             raise

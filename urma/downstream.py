@@ -7,6 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from urma.spice import run_process
+
 REPO = Path(__file__).resolve().parent.parent
 DESIGN = REPO / "yosys" / "design.v"
 TOP = "carry_lookahead"
@@ -47,8 +49,7 @@ def run_tool(tool: str, command: list[str], env_values: dict[str, str], workdir:
 
     log = workdir / log_name
     try:
-        completed = subprocess.run(command, cwd=workdir, env=env, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT)
+        completed = run_process(command, workdir, env, merge_output=True, timeout=TOOL_TIMEOUT)
     except FileNotFoundError as error:
         raise DownstreamError(f"{tool} is not on PATH: {error}") from error
     except subprocess.TimeoutExpired as error:

@@ -8,6 +8,7 @@ from typing import Sequence
 
 import numpy as np
 
+from urma import output
 from urma.corners import Corner
 from urma.kit import LibertyHeader
 
@@ -248,5 +249,4 @@ def write_library(path: Path, name: str, header: LibertyHeader, corner: Corner,
     for cell in cells:
         lines += cell_lines(cell, header)
     lines.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    output.write_text(path, "\n".join(lines) + "\n")

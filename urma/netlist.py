@@ -10,6 +10,8 @@ from collections.abc import Collection, Iterable, Mapping, Sequence
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from urma import output
+
 KIT = "ihp-sg13g2"
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRANSISTOR_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -422,7 +424,7 @@ def write_flat(flat: Subckt, path: str | os.PathLike, sources: Sequence[str]) ->
         params = " ".join(f"{k}={v}" for k, v in device.params.items())
         lines.append(f"{device.name} {' '.join(device.nodes)} {device.model} {params}".rstrip())
     lines.append(".ends")
-    Path(path).write_text("\n".join(lines) + "\n")
+    output.write_text(path, "\n".join(lines) + "\n")
 
 
 def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_dir: Path) -> dict[str, Path]:

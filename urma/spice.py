@@ -8,8 +8,9 @@ import re
 import shutil
 import string
 import subprocess
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable, Sequence
@@ -24,6 +25,109 @@ TROUBLE = re.compile(r"error|warning|failed|fatal|abort|singular|too small", re.
 
 class SpiceError(Exception):
     pass
+
+
+class Stopped(Exception):
+    """The run was asked to stop, so no further tool run may start."""
+
+    def __init__(self, message: str, signal: int | None = None):
+        super().__init__(message)
+        self.signal = signal
+
+
+# tool processes of this run, so that a stop can end them
+_children: set[subprocess.Popen] = set()
+_children_lock = threading.Lock()
+_stopping = threading.Event()
+
+
+def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_output: bool = False,
+                timeout: float | None = None) -> subprocess.CompletedProcess:
+    """Run one tool to its end, unless the run is stopped first."""
+    with _children_lock:
+        if _stopping.is_set():
+            raise Stopped(f"{command[0]} not started, the run is stopping")
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT if merge_output else subprocess.PIPE, text=True)
+        _children.add(process)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        stdout, _ = process.communicate()
+        raise subprocess.TimeoutExpired(command, timeout, output=stdout) from None
+    except BaseException:
+        # a stop raised in this thread must not leave the tool running
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with _children_lock:
+            _children.discard(process)
+    if _stopping.is_set():
+        raise Stopped(f"{command[0]} ended by the stop")
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr or "")
+
+
+def stop_children() -> int:
+    """End every tool process of this run and refuse new ones; return how many were running."""
+    with _children_lock:
+        _stopping.set()
+        running = [process for process in _children if process.poll() is None]
+        for process in running:
+            process.kill()
+    for process in running:
+        process.wait()
+    return len(running)
+
+
+def clock_text(seconds: float) -> str:
+    seconds = int(round(seconds))
+    if seconds < 60:
+        return f"{seconds} s"
+    return f"{seconds // 60} min {seconds % 60:02d} s"
+
+
+class Progress:
+    """Decks and points done of all, elapsed time and an estimate of what is left."""
+
+    def __init__(self, label: str, decks: int, points: int, say: Callable[[str], None], every: float = 5.0,
+                 clock: Callable[[], float] = time.monotonic):
+        if decks < 1 or points < 1:
+            raise ValueError(f"{label}: nothing to run ({decks} decks, {points} points)")
+        self.label = label
+        self.decks = decks
+        self.points = points
+        self.say = say
+        self.every = every
+        self.clock = clock
+        self.start = clock()
+        self.last = self.start
+        self.decks_done = 0
+        self.points_done = 0
+
+    def line(self) -> str:
+        elapsed = self.clock() - self.start
+        text = (f"{self.label}: {self.decks_done} of {self.decks} decks, {self.points_done} of {self.points} "
+                f"points, {clock_text(elapsed)} elapsed")
+        if self.points_done == self.points:
+            return text + ", done"
+        if self.points_done:
+            left = elapsed * (self.points - self.points_done) / self.points_done
+            return text + f", about {clock_text(left)} left"
+        return text
+
+    def deck_done(self, points: int) -> None:
+        self.decks_done += 1
+        self.points_done += points
+        if self.decks_done > self.decks or self.points_done > self.points:
+            raise ValueError(f"{self.label}: more done than planned")
+
+        # a line a deck, but never more often than every few seconds, and always the last one
+        now = self.clock()
+        if self.decks_done == self.decks or now - self.last >= self.every:
+            self.last = now
+            self.say(self.line())
 
 
 @dataclass
@@ -92,14 +196,10 @@ def run(job: Job) -> Job:
     # pin the kit and one thread, whatever the caller's environment holds
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     start = time.perf_counter()
-    process = subprocess.run(
-        ["ngspice", "-b", "deck.sp"],
-        cwd=job.folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        stdin=subprocess.DEVNULL,
-    )
+    try:
+        process = run_process(["ngspice", "-b", "deck.sp"], job.folder, environment)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
     job.seconds = time.perf_counter() - start
     (job.folder / "ngspice.log").write_text(process.stdout + "\n" + process.stderr)
 
@@ -111,16 +211,28 @@ def run(job: Job) -> Job:
 
 
 def run_all(jobs: Sequence[Job], workers: int, progress: Callable[[Job], None] | None = None) -> list[Job]:
+    """Run the jobs on a pool of workers and return them in their own order."""
     if workers < 1:
         raise SpiceError(f"--jobs must be at least 1, not {workers}")
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise SpiceError("two jobs share a name")
 
-    done: list[Job] = []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for finished in pool.map(run, jobs):
-            done.append(finished)
-            if progress:
-                progress(finished)
-    return done
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        pending = {pool.submit(run, job) for job in jobs}
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            for future in finished:
+                job = future.result()
+                if progress:
+                    progress(job)
+    except BaseException as error:
+        # a failed deck or a stop ends the runs still going, so nothing waits for them
+        stop_children()
+        pool.shutdown(wait=True, cancel_futures=True)
+        if isinstance(error, Exception) and not isinstance(error, Stopped):
+            _stopping.clear()
+        raise
+    pool.shutdown(wait=True)
+    return list(jobs)
