@@ -229,3 +229,19 @@ def test_progress_refuses_an_empty_plan_and_more_than_planned():
     progress = Progress("round 0", 1, 10, print, clock=Clock())
     with pytest.raises(ValueError, match="more done"):
         progress.deck_done(11)
+
+
+def test_the_pool_reports_each_deck_as_it_finishes(tmp_path):
+    class Seen(Exception):
+        pass
+
+    # a report that stops the pool proves it came while the slow deck still ran
+    def report(job):
+        raise Seen(job.name)
+
+    slow = Job("slow", SLOW_DECK, tmp_path / "slow", ["half"], spiceinit())
+    fast = Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit())
+    with pytest.raises(Seen, match="rc"):
+        run_all([slow, fast], 2, report)
+    assert not (tmp_path / "slow" / "ngspice.log").exists()
+    assert not running_in(tmp_path)

@@ -10,7 +10,7 @@ import string
 import subprocess
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable, Sequence
@@ -222,7 +222,7 @@ def run_all(jobs: Sequence[Job], workers: int, progress: Callable[[Job], None] |
     try:
         pending = {pool.submit(run, job) for job in jobs}
         while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
             for future in finished:
                 job = future.result()
                 if progress:
