@@ -279,6 +279,9 @@ def main(argv: list[str] | None = None) -> int:
               f"{'written before the stop: ' + written if written else 'no library or report of this run written'}",
               file=sys.stderr)
         return 128 + (stopped.signal or signal.SIGTERM)
+    except OSError as error:
+        print(f"urma {arguments.command}: cannot use {error.filename}: {error.strerror or error}", file=sys.stderr)
+        return 2
     except Exception as error:
         if type(error).__name__ not in PROJECT_ERRORS:
             raise
