@@ -11,7 +11,11 @@ On a fresh machine of this project's kind, from the repository root:
 | Characterise both libraries at the default corner (tt_1p20V_27C) | `make run` |
 | Pass the tests | `make test` |
 
-Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`.
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which takes about 35 s. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`.
+
+`make run` runs one ngspice job per core. Set the count with `make run JOBS=2`. On a clean clone of commit 19fa0a8 pinned to two cores (`taskset -c 2,3 make run JOBS=2`), the run took 8 min 24 s including the install. On all eight cores of the machine that measured it (commit 1956292, `make run`), it took 2 min 40 s. The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left in that round of refinement.
+
+The flat netlists go to `build/netlists/`, and every ngspice deck runs in its own folder under `build/work/CORNER/`, with its `deck.sp`, the kit's `.spiceinit` and `ngspice.log`. Both can be deleted after a run, and `make clean` removes the whole of `build/`. To list the cells and corners that a command accepts, run `.venv/bin/urma nominal --help`.
 
 ## What you need
 
@@ -49,6 +53,14 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma loads [--corner C ...] [--jobs N]` | Drives every input pin of the written libraries and a plain capacitor of its written value, and compares the driver's delays (the effective-load check) |
 | `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
 | `make libraries`, `make downstream`, `make loads`, `make paths`, `make signoff` | The same at both corners, as CI runs them |
+
+## Errors and stops
+
+A command checks its arguments and the tools that it runs (ngspice, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a missing tool, or a kit that cannot be read ends the command with one line on standard error and exit status 2.
+
+Before it simulates, a run removes the libraries and reports of its own corners that an earlier run left in `build/`, so that a run which fails or is stopped leaves nothing that looks current. Every library, report and netlist is written to a temporary file beside it and then renamed, so a reader never sees half a file. On SIGINT or SIGTERM the command ends its ngspice, Yosys and OpenSTA runs, says which files it had written before the stop, and exits with 130 or 143.
+
+The first line of each library names the command that makes it again, without the worker count or the build folder, and the commit (for example `urma nominal --corner tt_1p20V_27C` at commit 29aa2df6bce8), so two runs of the same commit write the same bytes whatever their workers and folders.
 
 ## How the tables are made
 
@@ -91,18 +103,18 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails.
 
-On a clean clone at commit 2ab357b, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1416 s and ended in SIGNOFF PASS. The same command took 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The library step took 1284 to 1763 s over these three runs.
+On a clean clone at commit 19fa0a8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1104 s and ended in SIGNOFF PASS. The same command took 1416 s at commit 2ab357b, 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The library step took 950 to 1763 s over these four runs. The grid points added and the pin capacitances of the run at 19fa0a8 are those of the committed reports, line for line.
 
 | Step | Seconds on 2 cores |
 |---|---|
-| Virtual environment and `make test` (431 tests) | 81 |
-| Libraries at both corners (9234 and 9552 points) | 1284 |
-| Mapping, proof and timing of four libraries | 4 |
-| Effective load of every input pin at both corners (36 decks) | 21 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 6 |
-| Sign-off | 20 |
+| Virtual environment and `make test` (457 tests) | 106 |
+| Libraries at both corners (9234 and 9552 points) | 950 |
+| Mapping, proof and timing of four libraries | 3 |
+| Effective load of every input pin at both corners (36 decks) | 19 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 7 |
+| Sign-off | 19 |
 
-The libraries take longer than the architecture's 20 minutes for this step, because every point is still two transients with a circuit re-load and the arrangements that equal kit cells are simulated again.
+The library step is within the architecture's 20 minutes in this run but was not in the three before it. Every point is still two transients with a circuit re-load, and the arrangements that equal kit cells are simulated again.
 
 ## Results
 
