@@ -57,12 +57,12 @@ def commit() -> str:
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def generator(command: str, corners: list[str], cells: list[str] | None = None) -> str:
+def generator(command: str, corners: list[str], revision: str, cells: list[str] | None = None) -> str:
     """The command that makes these files again, without worker count or machine paths."""
     words = [f"urma {command}", *(f"--corner {name}" for name in corners)]
     if cells:
         words.append("--cells " + " ".join(cells))
-    return f"`{' '.join(words)}` at commit {commit()}"
+    return f"`{' '.join(words)}` at commit {revision}"
 
 
 def all_cells() -> list[str]:
@@ -87,6 +87,8 @@ def nominal(arguments: argparse.Namespace) -> int:
     from urma.corners import corner
     from urma.nominal import report, run_nominal
 
+    # name the code checked out now, whatever changes during the run
+    revision = commit()
     cells = arguments.cells or all_cells()
     read_kit(arguments.corner)
     libraries = sorted({library_of(cell) for cell in cells})
@@ -98,7 +100,7 @@ def nominal(arguments: argparse.Namespace) -> int:
 
     for name in arguments.corner:
         print(f"== nominal characterisation at {name}", flush=True)
-        made_by = generator("nominal", [name], arguments.cells)
+        made_by = generator("nominal", [name], revision, arguments.cells)
         run = run_nominal(corner(name), cells, arguments.build, arguments.jobs, ROOT, made_by,
                           progress=lambda text: print(text, flush=True))
         path = output.write_text(arguments.build / "reports" / f"nominal_{name}.md", report(run, made_by))
@@ -124,11 +126,12 @@ def netlists(arguments: argparse.Namespace) -> int:
 def downstream(arguments: argparse.Namespace) -> int:
     from urma.downstream import DownstreamError, check_library
 
-    for name in arguments.corner:
-        if not sorted((arguments.build / "lib" / name).glob("*.lib")):
+    libraries = {name: sorted((arguments.build / "lib" / name).glob("*.lib")) for name in arguments.corner}
+    for name, found in libraries.items():
+        if not found:
             raise DownstreamError(f"no Liberty in {arguments.build / 'lib' / name} (run urma nominal first)")
-    for name in arguments.corner:
-        for library in sorted((arguments.build / "lib" / name).glob("*.lib")):
+    for name, found in libraries.items():
+        for library in found:
             summary = check_library(library, arguments.build / "downstream" / name / library.stem)
             print(f"{library.name}: {summary}", flush=True)
     return 0
@@ -139,6 +142,7 @@ def loads(arguments: argparse.Namespace) -> int:
     from urma.corners import corner
     from urma.loads import read_pending, report, run_loads, verdict
 
+    revision = commit()
     read_kit(arguments.corner)
     pending = read_pending(ROOT / "signoff" / "pending")
     planned = [arguments.build / "reports" / f"loads_{name}.md" for name in arguments.corner]
@@ -150,7 +154,7 @@ def loads(arguments: argparse.Namespace) -> int:
         run = run_loads(corner(name), arguments.build, ROOT, arguments.jobs,
                         progress=lambda text: print(text, flush=True))
         path = output.write_text(arguments.build / "reports" / f"loads_{name}.md",
-                                 report(run, generator("loads", [name])))
+                                 report(run, generator("loads", [name], revision)))
         print(f"report: {path}")
 
         # a pin that misses must stand on the pending list, and a row must not outlive its miss
@@ -169,6 +173,7 @@ def paths(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.paths import report, run_paths
 
+    revision = commit()
     read_kit(arguments.corner)
     planned = arguments.build / "reports" / "paths.md"
     for path in output.remove_earlier([planned]):
@@ -178,7 +183,7 @@ def paths(arguments: argparse.Namespace) -> int:
     for name in arguments.corner:
         print(f"== timed paths at {name}", flush=True)
         runs.append(run_paths(name, arguments.build, arguments.jobs, progress=lambda text: print(text, flush=True)))
-    path = output.write_text(planned, report(runs, generator("paths", arguments.corner)))
+    path = output.write_text(planned, report(runs, generator("paths", arguments.corner, revision)))
     print(f"report: {path}")
 
     # an accuracy gate, so a miss fails and never stands on the pending list
