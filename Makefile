@@ -4,8 +4,10 @@ PYTHON ?= python3.11
 VENV := .venv
 JOBS ?= $(shell nproc)
 CORNERS := tt_1p20V_27C tt_1p20V_125C
+# the CI sample: the a21oi_1 pair and the base cells
+SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_buf_1 n2_inv_1 n2_nand2_1
 
-.PHONY: run test libraries downstream loads paths signoff clean
+.PHONY: run test libraries downstream loads paths signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 35 s)"
@@ -14,13 +16,13 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 run: $(VENV)/installed
-	$(VENV)/bin/urma nominal --jobs $(JOBS)
+	$(VENV)/bin/urma nominal --cells $(SAMPLE) --jobs $(JOBS)
 
 test: $(VENV)/installed
 	$(VENV)/bin/pytest -v
 
 libraries: $(VENV)/installed
-	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --cells $(SAMPLE) --jobs $(JOBS)
 
 downstream: $(VENV)/installed
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
@@ -33,6 +35,15 @@ paths: $(VENV)/installed
 
 signoff:
 	signoff run signoff/urma.toml
+
+# all 18 cells at both corners, every check, and sign-off of the whole library
+release: $(VENV)/installed
+	rm -rf build
+	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
+	$(VENV)/bin/urma loads $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	signoff run signoff/urma-release.toml
 
 clean:
 	rm -rf build

@@ -1,9 +1,6 @@
 * point ${index}: slew ${slew}, load ${load}, rising pin
-alterparam slew=${slew}
-alterparam load=${load}
-alterparam vstart=0
-alterparam vend=${vdd}
-reset
+alter cload = ${load}
+alter @vin_dut[pwl] = [ 0 0 ${t1} 0 ${t2} ${vdd} ]
 tran ${tstep} ${tend} 0 ${tmax}
 meas tran m_d1_${index} trig v(${pin}) val=${vin_mid} rise=1 targ v(${output}) val=${vout_mid} ${edge1}=1
 meas tran m_s1_${index} trig v(${output}) val=${vout_from1} ${edge1}=1 targ v(${output}) val=${vout_to1} ${edge1}=1
@@ -22,9 +19,7 @@ echo "v1_${index} = $$&m_v1_${index}"
 destroy all
 
 * point ${index}: falling pin
-alterparam vstart=${vdd}
-alterparam vend=0
-reset
+alter @vin_dut[pwl] = [ 0 ${vdd} ${t1} ${vdd} ${t2} 0 ]
 tran ${tstep} ${tend} 0 ${tmax}
 meas tran m_d2_${index} trig v(${pin}) val=${vin_mid} fall=1 targ v(${output}) val=${vout_mid} ${edge2}=1
 meas tran m_s2_${index} trig v(${output}) val=${vout_from2} ${edge2}=1 targ v(${output}) val=${vout_to2} ${edge2}=1

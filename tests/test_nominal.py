@@ -123,6 +123,10 @@ class Analytic(Characteriser):
                          Path("unused"), 1, progress=lambda text: None)
         self.formulas = formulas
 
+    def case_key(self, case):
+        # no netlist stands behind these cases, so the label stands in for the circuit
+        return case.label
+
     def simulate(self, requests, label="simulation"):
         for case, points in requests.items():
             store = self.store.setdefault(case.label, {})
@@ -332,6 +336,9 @@ class FakeLeakage(Characteriser):
         self.fake = {**{f"leak_{i}": value for i, value in enumerate(currents)},
                      **{f"out_{i}": value for i, value in enumerate(levels)},
                      **{f"gate_A_{i}": value for i, value in enumerate(gates or [0.0] * len(currents))}}
+
+    def circuit(self, cell, path):
+        return ("no netlist", ("y", "a", "vdd", "vss"))
 
 
 def fake_leakage(monkeypatch, currents, levels, gates=None):

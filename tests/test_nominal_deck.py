@@ -28,9 +28,10 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     # the project's deck, as the characterisation runs it
     characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, tmp_path / "work", 1,
                                   progress=lambda text: None)
+    # a point ahead of it in the same deck, so that this one runs after the ramp and load are altered
     point = (0.174, 0.0122)
-    characteriser.simulate({case: [point]})
-    measure = characteriser.store[case.label][point_key(*point)]
+    characteriser.simulate({case: [(0.0966, 0.0648), point]})
+    measure = characteriser.store[characteriser.case_key(case)][point_key(*point)]
 
     # a plain deck with one falling edge on A1
     second = run(Job("second", (CASES / "single_edge.sp").read_text(), tmp_path / "second",
@@ -79,3 +80,34 @@ def test_written_pin_capacitance_is_the_charge_between_the_slew_thresholds(tmp_p
 
     # the whole-window charge, which the libraries carried before, is far larger here
     assert window > 1.2 * by_hand
+
+
+def test_xor_arcs_of_both_senses_agree_with_plain_single_edges(tmp_path):
+    paths = kit.kit_paths()
+    header = kit.read_liberty_header(paths.liberty)
+    view = kit.read_cell_views(paths.liberty, paths.spice, ["sg13g2_xor2_1"])["sg13g2_xor2_1"]
+    netlists = netlist.build_netlists(["sg13g2_xor2_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
+    cases = {arc.state: ArcCase("sg13g2_xor2_1", view, arc, netlists["sg13g2_xor2_1"])
+             for arc in arcs.arcs_of(view.function, view.inputs, view.output)["A"]}
+    low, high = cases[(("B", False),)], cases[(("B", True),)]
+    assert (low.arc.sense, high.arc.sense) == ("positive_unate", "negative_unate")
+
+    # the arc decks, each with a point ahead of the one compared
+    characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, tmp_path / "work", 2,
+                                  progress=lambda text: None)
+    point = (0.174, 0.0234)
+    characteriser.simulate({low: [(0.0966, 0.0648), point], high: [(0.0966, 0.0648), point]})
+
+    # four plain copies of the cell, one edge each
+    second = run(Job("xor", (CASES / "xor_edges.sp").read_text(), tmp_path / "xor",
+                     [f"{kind}_{state}_{edge}" for kind in ("delay", "slew") for state in ("lo", "hi")
+                      for edge in ("rise", "fall")], paths.spiceinit))
+    for state, case in (("lo", low), ("hi", high)):
+        measure = characteriser.store[characteriser.case_key(case)][point_key(*point)]
+        for edge in ("rise", "fall"):
+            delay = second.result[f"delay_{state}_{edge}"] * 1e12
+            slew = second.result[f"slew_{state}_{edge}"] * 1e12
+            print(f"B {state}, X {edge}: delay {measure.delay[edge] * 1e3:.2f} ps in the arc deck, {delay:.2f} ps "
+                  f"alone; slew {measure.transition[edge] * 1e3:.2f} ps, {slew:.2f} ps alone")
+            assert measure.delay[edge] * 1e3 == pytest.approx(delay, abs=0.5)
+            assert measure.transition[edge] * 1e3 == pytest.approx(slew, abs=0.5)

@@ -5,6 +5,11 @@ from __future__ import annotations
 # kit complex cell -> NAND2-only arrangement of the same function
 PAIRS = {
     "sg13g2_a21oi_1": "n2_a21oi_1",
+    "sg13g2_a21oi_2": "n2_a21oi_2",
+    "sg13g2_o21ai_1": "n2_o21ai_1",
+    "sg13g2_a22oi_1": "n2_a22oi_1",
+    "sg13g2_a221oi_1": "n2_a221oi_1",
+    "sg13g2_xor2_1": "n2_xor2_1",
     "sg13g2_buf_1": "n2_buf_1",
     "sg13g2_inv_1": "n2_inv_1",
     "sg13g2_nand2_1": "n2_nand2_1",

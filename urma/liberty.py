@@ -172,7 +172,32 @@ def template_lines(cells: Sequence["CellModel"]) -> list[str]:
     return lines
 
 
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+def check_senses(cell: CellModel) -> None:
+    """Each group's sense is Liberty's, and a pin's group without `when` agrees with its `when` groups."""
+    for group in cell.timing:
+        if group.sense not in SENSES:
+            raise LibertyError(f"{cell.name} pin {group.related_pin}: timing_sense {group.sense!r} "
+                               f"is not one of {', '.join(SENSES)}")
+    for pin in dict.fromkeys(group.related_pin for group in cell.timing):
+        groups = [group for group in cell.timing if group.related_pin == pin]
+        plain = [group for group in groups if group.when is None]
+        states = {group.sense for group in groups if group.when is not None}
+        if len(plain) != 1:
+            raise LibertyError(f"{cell.name} pin {pin}: {len(plain)} timing groups without when, not one")
+        if "non_unate" in states:
+            raise LibertyError(f"{cell.name} pin {pin}: a when group is non_unate, but one side state "
+                               f"leaves the pin one sense")
+        expected = "non_unate" if len(states) > 1 else (states.pop() if states else plain[0].sense)
+        if plain[0].sense != expected:
+            raise LibertyError(f"{cell.name} pin {pin}: the group without when is {plain[0].sense}, "
+                               f"and its when groups make it {expected}")
+
+
 def cell_lines(cell: CellModel, header: LibertyHeader) -> list[str]:
+    check_senses(cell)
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {number(cell.area)};",

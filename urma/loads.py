@@ -284,7 +284,7 @@ def run_loads(corner: Corner, build: Path, root: Path, workers: int,
 
     def finished(job: Job) -> None:
         run.points[lookup[job.name].label] = convert(lookup[job.name], points, job.result, corner.vdd)
-        run.job_seconds += job.seconds
+        run.job_seconds += job.cpu_seconds
         done.deck_done(len(points))
 
     progress(f"effective load at {corner.name}: {len(cases)} pin states, {len(points)} points each, "
@@ -367,7 +367,7 @@ def report(run: LoadRun, generator: str) -> str:
         f"{', '.join(f'{value:g}' for value in driver_slews(header))} ns, output loads "
         f"{', '.join(f'{value:g}' for value in header.load_index[:2])} pF, both edges: "
         f"{sum(len(points) for points in run.points.values())} points in {len(run.cases)} decks, "
-        f"{run.job_seconds:.0f} s of ngspice run time summed over the decks.",
+        f"{run.job_seconds:.0f} CPU seconds of the ngspice processes.",
         "",
         "The error is the delay into the plain capacitor less the delay into the pin, so a positive error means "
         "that the written value loads the driver more than the pin does.",

@@ -3,6 +3,9 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
+import itertools
+import math
 import os
 import re
 import sys
@@ -319,6 +322,22 @@ def flatten(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
     return flat, devices
 
 
+def kit_instances(top: str, subckts: Mapping[str, Subckt], kit: Mapping[str, Subckt]) -> list[tuple[str, str, dict[str, str]]]:
+    """Each kit cell placed under top: its path, its kit name and its ports' flat nets."""
+    kit_index = _index(kit)
+    _, _, placements = _expand(top, {**kit_index, **_index(subckts)})
+    found = []
+    for placement in placements:
+        if not placement.path:
+            continue
+        master = kit_index.get(placement.cell.name.lower())
+        if master is None:
+            continue
+        ports = {port: net for port, net in zip(master.ports, placement.nodes)}
+        found.append(("/".join(placement.path), master.name, ports))
+    return found
+
+
 def _compare(flat: FlatDevice, master: Device, expected: tuple[str, ...] | None) -> list[str]:
     device = flat.device
     label = f"{device.name} ({flat.cell} {flat.master})"
@@ -409,6 +428,80 @@ def audit(top: str, local: Mapping[str, Subckt], kit: Mapping[str, Subckt],
     return devices
 
 
+# circuit identity, for sharing simulated points between cells
+
+MAX_ORDERINGS = 40320
+
+
+def _parameter_text(value: str) -> str:
+    number = parse_value(value)
+    return f"{number:.12g}" if number is not None else value.strip().lower()
+
+
+def _device_text(device: Device, labels: Mapping[str, str]) -> str:
+    params = " ".join(f"{key.lower()}={_parameter_text(value)}" for key, value in sorted(
+        device.params.items(), key=lambda item: item[0].lower()))
+    nodes = " ".join(labels[node.lower()] for node in device.nodes)
+    return f"{device.model.lower()} {nodes} {params}"
+
+
+def circuit_key(flat: Subckt) -> str:
+    """A name for a flat circuit that two netlists share only when they are the same circuit.
+
+    The key covers each device's model, parameters and connections, and the port order. It leaves out
+    the cell's name, the device names and the names of inner nets, so that an arrangement that flattens
+    to exactly a kit cell's devices shares that cell's key. Inner nets are told apart by their devices
+    (colour refinement); nets that refinement cannot tell apart are tried in every order and the
+    smallest text is kept, so the key never depends on the order of the lines.
+    """
+    if flat.instances:
+        raise NetlistError(f"{flat.name} is not flat: {', '.join(i.name for i in flat.instances)}")
+    if not flat.devices:
+        raise NetlistError(f"{flat.name} holds no device")
+    fixed = {port.lower(): f"p{index}" for index, port in enumerate(flat.ports)}
+    fixed.update({net: f"g{net}" for net in GLOBAL_NETS})
+    inner = sorted({node.lower() for device in flat.devices for node in device.nodes} - set(fixed))
+
+    # refine a colour per inner net from the devices on it, until the classes stop splitting
+    colour = {net: "n" for net in inner}
+    classes = 1 if inner else 0
+    for _ in range(len(inner) + 1):
+        labels = {**fixed, **colour}
+        touches: dict[str, list[str]] = {net: [] for net in inner}
+        for device in flat.devices:
+            text = _device_text(device, labels)
+            for terminal, node in enumerate(device.nodes):
+                if node.lower() in touches:
+                    touches[node.lower()].append(f"{terminal}:{text}")
+        refined = {net: colour[net] + "|" + "|".join(sorted(touches[net])) for net in inner}
+        names = {text: f"c{index}" for index, text in enumerate(sorted(set(refined.values())))}
+        colour = {net: names[refined[net]] for net in inner}
+        if len(names) == classes:
+            break
+        classes = len(names)
+
+    # order the nets within each colour every way, and keep the smallest text
+    groups: dict[str, list[str]] = {}
+    for net in inner:
+        groups.setdefault(colour[net], []).append(net)
+    ordered = [groups[name] for name in sorted(groups)]
+    orderings = 1
+    for group in ordered:
+        orderings *= math.factorial(len(group))
+    if orderings > MAX_ORDERINGS:
+        raise NetlistError(f"{flat.name}: {orderings} orderings of alike inner nets, more than {MAX_ORDERINGS}")
+    best = None
+    for choice in itertools.product(*(itertools.permutations(group) for group in ordered)):
+        labels = dict(fixed)
+        for position, net in enumerate(net for group in choice for net in group):
+            labels[net] = f"n{position}"
+        text = "\n".join(sorted(_device_text(device, labels) for device in flat.devices))
+        if best is None or text < best:
+            best = text
+    text = f"ports {len(flat.ports)}\n{best}"
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
 def write_flat(flat: Subckt, path: str | os.PathLike, sources: Sequence[str]) -> None:
     """Write one flat subcircuit with its header."""
     if flat.instances:
@@ -427,8 +520,25 @@ def write_flat(flat: Subckt, path: str | os.PathLike, sources: Sequence[str]) ->
     output.write_text(path, "\n".join(lines) + "\n")
 
 
-def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_dir: Path) -> dict[str, Path]:
-    """Audit and write the flat netlist of every named cell."""
+def check_logic(name: str, local: Mapping[str, Subckt], kit_spice: Path, kit_liberty: Path) -> int:
+    """Check an arrangement's ports and logic against its kit cell over every input vector; return the vectors."""
+    from urma import kit as kitviews
+    from urma.cells import kit_cell
+    from urma.logic import check_arrangement
+
+    target = kit_cell(name)
+    kit = read_subckts(kit_spice)
+    views = kitviews.read_cell_views(kit_liberty, kit_spice, [*ARRANGEMENT_CELLS, target])
+    ports = _index(local)[name.lower()].ports
+    kit_ports = _index(kit)[target.lower()].ports
+    if [port.lower() for port in ports] != [port.lower() for port in kit_ports]:
+        raise NetlistError(f"{name} has the ports {' '.join(ports)}, and {target} {' '.join(kit_ports)}")
+    return check_arrangement(name, local, kit, views, views[target])
+
+
+def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_dir: Path,
+                   kit_liberty: Path | None = None) -> dict[str, Path]:
+    """Audit, check the logic of, and write the flat netlist of every named cell."""
     cells_dir, kit_spice, out_dir = Path(cells_dir), Path(kit_spice), Path(out_dir)
     kit = read_subckts(kit_spice)
     kit_index = _index(kit)
@@ -443,6 +553,7 @@ def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_d
             if name.lower() not in _index(local):
                 raise NetlistError(f"{source} does not define {name}")
             audit(name, local, kit, allowed=ARRANGEMENT_CELLS)
+            check_logic(name, local, kit_spice, kit_liberty or kit_liberty_path())
             flat, _ = flatten(name, {**kit_index, **_index(local)})
             sources = [f"{cells_dir.name}/{source.name}", kit_spice.name]
 
@@ -458,6 +569,13 @@ def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_d
         write_flat(flat, target, sources)
         written[name] = target
     return written
+
+
+def kit_liberty_path() -> Path:
+    """The kit's typical Liberty, whose cell functions every corner shares."""
+    from urma import kit as kitviews
+
+    return kitviews.kit_paths().liberty
 
 
 def find_kit_spice(kit: str = KIT, pdk_root: str | os.PathLike | None = None) -> Path:
@@ -482,19 +600,25 @@ def _check(cells_dir: Path) -> int:
         print(f"netlist audit: no arrangements (n2_*.spice) in {cells_dir}")
         return 2
 
-    # audit every arrangement
+    # audit every arrangement, and check its logic against its kit cell
+    from urma.kit import KitError
+    from urma.logic import LogicError
+
     failed = 0
     for source in sources:
         name = source.stem
         try:
-            devices = audit(name, read_subckts(source), kit, allowed=ARRANGEMENT_CELLS)
-        except (AuditError, NetlistError) as error:
+            local = read_subckts(source)
+            devices = audit(name, local, kit, allowed=ARRANGEMENT_CELLS)
+            vectors = check_logic(name, local, find_kit_spice(), kit_liberty_path())
+        except (AuditError, NetlistError, LogicError, KitError, ValueError) as error:
             failed += 1
             print(f"netlist audit: {name} FAILED\n{error}")
             continue
         instances = len({d.path for d in devices})
         plural = "" if instances == 1 else "s"
-        print(f"netlist audit: {name} clean, {len(devices)} transistors in {instances} kit cell{plural}")
+        print(f"netlist audit: {name} clean, {len(devices)} transistors in {instances} kit cell{plural}, "
+              f"the logic of its kit cell in all {vectors} input vectors")
 
     if failed:
         print(f"netlist audit: {failed} of {len(sources)} arrangements FAILED")

@@ -22,6 +22,8 @@ MIDPOINT_SHARE = 0.5
 MAX_ROUNDS = 3
 MAX_INDEX = 16
 SETTLE_SHARE = 0.01
+# a point whose output has not settled runs again with its window doubled, at most this many times
+MAX_DOUBLINGS = 3
 POINTS_PER_DECK = 40
 
 TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -38,6 +40,10 @@ KIND_FIELDS = {
 
 class CharacterisationError(Exception):
     pass
+
+
+class NotSettled(CharacterisationError):
+    """The output had not reached its rail by the end of the transient."""
 
 
 @dataclass(frozen=True)
@@ -139,13 +145,18 @@ def max_step(slew_seconds: float, window: float) -> float:
     return max(5e-12, slew_seconds / 150, window / 400)
 
 
-def edge_timing(header: LibertyHeader, slew: float, load: float) -> dict[str, float]:
-    """Times of one input edge in seconds, for a slew and load in library units."""
+def edge_timing(header: LibertyHeader, slew: float, load: float, stretch: int = 1) -> dict[str, float]:
+    """Times of one input edge in seconds, for a slew and load in library units.
+
+    stretch multiplies the settle window, for a cell whose output tail is slower than the window's
+    estimate."""
+    if stretch < 1:
+        raise ValueError(f"window stretch {stretch} is below 1")
     share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
     slew_seconds = slew * header.time_scale * header.slew_derate_from_library
     load_farads = load * header.cap_scale
     ramp = slew_seconds / share
-    window = 1.5 * ramp + 200e-12 + 4e4 * load_farads
+    window = stretch * (1.5 * ramp + 200e-12 + 4e4 * load_farads)
     t1 = 50e-12
     tstop = t1 + window
 
@@ -158,6 +169,7 @@ def edge_timing(header: LibertyHeader, slew: float, load: float) -> dict[str, fl
         "slew": slew_seconds,
         "load": load_farads,
         "t1": t1,
+        "t2": t1 + ramp,
         "tstop": tstop,
         "tend": tstop + window / 50,
         "tmax": tmax,
@@ -178,11 +190,46 @@ class Characteriser:
         self.work = work
         self.workers = workers
         self.progress = progress
+        # points are kept by circuit, arc, side state and corner, never by the cell's name
         self.store: dict[str, dict[tuple[float, float], Measure]] = {}
+        self.owner: dict[str, dict[tuple[float, float], str]] = {}
+        self.reused: dict[str, dict[str, set[tuple[str, tuple[float, float]]]]] = {}
+        self.circuits: dict[Path, tuple[str, tuple[str, ...]]] = {}
+        self.leakage_store: dict[tuple, tuple[str, dict[tuple[tuple[str, bool], ...], float]]] = {}
+        self.leakage_reused: dict[str, str] = {}
+        self.stretch: dict[tuple[str, tuple[float, float]], int] = {}
         self.points = 0
         self.cpu_seconds = 0.0
         self.job_costs: list[tuple[str, int, float]] = []
         self.job_count = 0
+
+    # circuits shared between cells
+
+    def circuit(self, cell: str, path: Path) -> tuple[str, tuple[str, ...]]:
+        """The key of a flat netlist's circuit and its ports, in order."""
+        if path not in self.circuits:
+            from urma import netlist
+
+            subckts = {name.lower(): subckt for name, subckt in netlist.read_subckts(path).items()}
+            if cell.lower() not in subckts:
+                raise CharacterisationError(f"{path} does not define {cell}")
+            flat = subckts[cell.lower()]
+            self.circuits[path] = (netlist.circuit_key(flat), tuple(port.lower() for port in flat.ports))
+        return self.circuits[path]
+
+    def case_key(self, case: ArcCase) -> str:
+        """Circuit, arc, side state and corner, with pins named by their port position."""
+        key, ports = self.circuit(case.cell, case.netlist)
+
+        def position(pin: str) -> int:
+            if pin.lower() not in ports:
+                raise CharacterisationError(f"{case.cell}: pin {pin} is not a port of {case.netlist}")
+            return ports.index(pin.lower())
+
+        arc = case.arc
+        state = ",".join(f"p{position(pin)}={int(value)}" for pin, value in arc.state)
+        return (f"{key}:p{position(arc.related_pin)}>p{position(arc.output)}:{arc.sense}:[{state}]:"
+                f"{self.corner.name}")
 
     # thresholds in volts
 
@@ -210,10 +257,10 @@ class Characteriser:
 
     # transient timing of one point
 
-    def _timing(self, slew: float, load: float) -> dict[str, float]:
-        return edge_timing(self.header, slew, load)
+    def _timing(self, slew: float, load: float, stretch: int = 1) -> dict[str, float]:
+        return edge_timing(self.header, slew, load, stretch)
 
-    def _deck(self, case: ArcCase, points: Sequence[tuple[float, float]]) -> str:
+    def _deck(self, case: ArcCase, points: Sequence[tuple[float, float]], stretches: Sequence[int] | None = None) -> str:
         view = case.view
         arc = case.arc
         levels = self._levels()
@@ -225,8 +272,9 @@ class Characteriser:
             return (levels["low"], levels["high"]) if edge == "rise" else (levels["high"], levels["low"])
 
         blocks = []
-        for index, (slew, load) in enumerate(points):
-            timing = self._timing(slew, load)
+        stretches = stretches or [1] * len(points)
+        for index, ((slew, load), stretch) in enumerate(zip(points, stretches, strict=True)):
+            timing = self._timing(slew, load, stretch)
             from1, to1 = span(edge1)
             from2, to2 = span(edge2)
             blocks.append(render("arc_point.sp", {
@@ -235,6 +283,7 @@ class Characteriser:
                 "slew": f"{timing['slew']:.6e}",
                 "load": f"{timing['load']:.6e}",
                 "t1": f"{timing['t1']:.6e}",
+                "t2": f"{timing['t2']:.6e}",
                 "tstop": f"{timing['tstop']:.6e}",
                 "tend": f"{timing['tend']:.6e}",
                 "tstep": f"{timing['tmax']:.6e}",
@@ -267,17 +316,17 @@ class Characteriser:
             "netlist": case.netlist.resolve(),
             "temp": self.corner.temp,
             "vdd": vdd,
-            "ramp_share": (self.header.slew_upper_threshold_pct_rise - self.header.slew_lower_threshold_pct_rise) / 100,
             "side_sources": "\n".join(sides) or "* no side inputs",
             "ports": ports,
             "output": view.output,
             "points": "\n".join(blocks),
         })
 
-    def _convert(self, case: ArcCase, point: tuple[float, float], values: dict[str, float], index: int) -> Measure:
+    def _convert(self, case: ArcCase, point: tuple[float, float], values: dict[str, float], index: int,
+                 stretch: int = 1) -> Measure:
         header = self.header
         vdd = self.corner.vdd
-        timing = self._timing(*point)
+        timing = self._timing(*point, stretch)
         edge1 = case.arc.output_edge_for_rising_input
         edge2 = "fall" if edge1 == "rise" else "rise"
         energy_scale = header.cap_scale * header.voltage_scale ** 2
@@ -289,9 +338,9 @@ class Characteriser:
         for name, edge in (("v1", edge1), ("v2", edge2)):
             rail = vdd if edge == "rise" else 0.0
             if abs(get(name) - rail) > SETTLE_SHARE * vdd:
-                raise CharacterisationError(
+                raise NotSettled(
                     f"{case.label} at slew {point[0]} load {point[1]}: output at the end is {get(name):.4g} V, "
-                    f"not within {SETTLE_SHARE:.0%} of {rail} V")
+                    f"not within {SETTLE_SHARE:.0%} of {rail} V, with the window stretched {stretch} times")
 
         delay = {edge1: get("d1") / header.time_scale, edge2: get("d2") / header.time_scale}
         transition = {
@@ -323,42 +372,74 @@ class Characteriser:
         return Measure(delay, transition, energy, capacitance, window_capacitance)
 
     def simulate(self, requests: dict[ArcCase, list[tuple[float, float]]], label: str = "simulation") -> None:
-        jobs: list[tuple[Job, ArcCase, list[tuple[float, float]]]] = []
+        planned: list[tuple[ArcCase, str, list[tuple[float, float]]]] = []
         for case, points in requests.items():
-            have = self.store.setdefault(case.label, {})
-            missing = sorted({point_key(*point) for point in points} - set(have))
-            for start in range(0, len(missing), POINTS_PER_DECK):
-                chunk = missing[start:start + POINTS_PER_DECK]
+            key = self.case_key(case)
+            owners = self.owner.setdefault(key, {})
+            self.store.setdefault(key, {})
+            wanted = sorted({point_key(*point) for point in points})
+
+            # a point that another cell's identical circuit has simulated, or will in this round, is reused
+            for point in wanted:
+                owner = owners.get(point)
+                if owner is not None and owner != case.cell:
+                    self.reused.setdefault(case.cell, {}).setdefault(owner, set()).add((key, point))
+            missing = [point for point in wanted if point not in owners]
+            for point in missing:
+                owners[point] = case.cell
+            if missing:
+                planned.append((case, key, missing))
+
+        # points whose output had not settled run again with a window twice as long
+        while planned:
+            retry = self._run_points(planned, label)
+            planned = [(case, key, points) for (case, key), points in retry.items()]
+            label = f"{label}, longer windows"
+
+    def _run_points(self, planned: list[tuple[ArcCase, str, list[tuple[float, float]]]],
+                    label: str) -> dict[tuple[ArcCase, str], list[tuple[float, float]]]:
+        jobs: list[tuple[Job, ArcCase, str, list[tuple[float, float]], list[int]]] = []
+        for case, key, points in planned:
+            for start in range(0, len(points), POINTS_PER_DECK):
+                chunk = points[start:start + POINTS_PER_DECK]
+                stretches = [self.stretch.get((key, point), 1) for point in chunk]
                 self.job_count += 1
                 name = f"{case.label}.{self.job_count:04d}"
                 expect = [f"{quantity}_{index}" for index in range(len(chunk))
                           for quantity in ("d1", "s1", "d2", "s2", "q1", "q2", "i1", "i2", "c1", "c2", "w1", "w2",
-                                                 "v1", "v2")]
-                job = Job(name, self._deck(case, chunk), self.work / name, expect, self.spiceinit)
-                jobs.append((job, case, chunk))
-        if not jobs:
-            return
+                                           "v1", "v2")]
+                job = Job(name, self._deck(case, chunk, stretches), self.work / name, expect, self.spiceinit)
+                jobs.append((job, case, key, chunk, stretches))
 
-        total = sum(len(chunk) for _, _, chunk in jobs)
+        total = sum(len(chunk) for _, _, _, chunk, _ in jobs)
         self.progress(f"  {label}: simulating {total} points in {len(jobs)} decks on {self.workers} workers")
-        lookup = {job.name: (case, chunk) for job, case, chunk in jobs}
+        lookup = {job.name: (case, key, chunk, stretches) for job, case, key, chunk, stretches in jobs}
         progress = Progress(f"  {label}", len(jobs), total, self.progress)
+        retry: dict[tuple[ArcCase, str], list[tuple[float, float]]] = {}
 
         def finished(job: Job) -> None:
-            case, chunk = lookup[job.name]
-            for index, point in enumerate(chunk):
-                self.store[case.label][point] = self._convert(case, point, job.result, index)
-            self.points += len(chunk)
-            self.cpu_seconds += job.seconds
-            self.job_costs.append((case.cell, len(chunk), job.seconds))
+            case, key, chunk, stretches = lookup[job.name]
+            for index, (point, stretch) in enumerate(zip(chunk, stretches)):
+                try:
+                    self.store[key][point] = self._convert(case, point, job.result, index, stretch)
+                except NotSettled:
+                    if stretch >= 2 ** MAX_DOUBLINGS:
+                        raise
+                    self.stretch[(key, point)] = 2 * stretch
+                    retry.setdefault((case, key), []).append(point)
+                    continue
+                self.points += 1
+            self.cpu_seconds += job.cpu_seconds
+            self.job_costs.append((case.cell, len(chunk), job.cpu_seconds))
             progress.deck_done(len(chunk))
 
-        run_all([job for job, _, _ in jobs], self.workers, finished)
+        run_all([job for job, *_ in jobs], self.workers, finished)
+        return retry
 
     # tables and refinement
 
     def value(self, case: ArcCase, kind: str, point: tuple[float, float]) -> float:
-        measure = self.store[case.label][point_key(*point)]
+        measure = self.store[self.case_key(case)][point_key(*point)]
         quantity, edge = KIND_FIELDS[kind]
         return getattr(measure, quantity)[edge]
 
@@ -448,8 +529,9 @@ class Characteriser:
         """Pin capacitance at the first grid slew and load, largest over side states."""
         point = point_key(self.header.slew_index[0], self.header.load_index[0])
         field = "window_capacitance" if whole_window else "capacitance"
-        rise = max(getattr(self.store[case.label][point], field)["rise"] for case in pin.cases)
-        fall = max(getattr(self.store[case.label][point], field)["fall"] for case in pin.cases)
+        measures = [self.store[self.case_key(case)][point] for case in pin.cases]
+        rise = max(getattr(measure, field)["rise"] for measure in measures)
+        fall = max(getattr(measure, field)["fall"] for measure in measures)
         for name, value in (("rise", rise), ("fall", fall)):
             if not 0 < value * self.header.cap_scale < 1e-12:
                 raise CharacterisationError(f"{pin.cell}.{pin.pin}: {name} capacitance {value} is implausible")
@@ -458,6 +540,21 @@ class Characteriser:
     # leakage
 
     def leakage(self, cell: str, view: CellView, netlist: Path) -> dict[tuple[tuple[str, bool], ...], float]:
+        # one deck a circuit: the same devices, with the pins at the same ports, leak alike
+        key, ports = self.circuit(cell, netlist)
+        missing = [pin for pin in (*view.inputs, view.output) if pin.lower() not in ports]
+        if missing:
+            raise CharacterisationError(f"{cell}: pins {missing} are not ports of {netlist}")
+        shared = (key, tuple(ports.index(pin.lower()) for pin in (*view.inputs, view.output)), self.corner.name)
+        if shared in self.leakage_store:
+            owner, values = self.leakage_store[shared]
+            self.leakage_reused[cell] = owner
+            return dict(values)
+        values = self._leakage(cell, view, netlist)
+        self.leakage_store[shared] = (cell, values)
+        return dict(values)
+
+    def _leakage(self, cell: str, view: CellView, netlist: Path) -> dict[tuple[tuple[str, bool], ...], float]:
         states = arcmodel.input_states(view.inputs)
         vdd = self.corner.vdd
         function = arcmodel.parse_function(view.function)
@@ -487,7 +584,8 @@ class Characteriser:
         self.job_count += 1
         job = Job(f"{cell}.leakage", deck, self.work / f"{cell}.leakage", expect, self.spiceinit)
         run_all([job], 1)
-        self.cpu_seconds += job.seconds
+        self.cpu_seconds += job.cpu_seconds
+        self.job_costs.append((cell, 0, job.cpu_seconds))
 
         result = {}
         for index, state in enumerate(states):
@@ -630,14 +728,28 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
     return NominalRun(corner, libraries, pins_by_cell, misses, characteriser, time.perf_counter() - start)
 
 
+def reuse_lines(characteriser: Characteriser) -> list[str]:
+    """Which cells reused which cells' points and leakage."""
+    lines = []
+    for cell, owners in characteriser.reused.items():
+        for owner, points in owners.items():
+            cases = len({key for key, _ in points})
+            leakage = " and its leakage" if characteriser.leakage_reused.get(cell) == owner else ""
+            lines.append(f"- {cell} reused {len(points)} points in {cases} arc cases of {owner}{leakage}.")
+    for cell, owner in characteriser.leakage_reused.items():
+        if owner not in characteriser.reused.get(cell, {}):
+            lines.append(f"- {cell} reused the leakage of {owner}.")
+    return lines
+
+
 def report(run: NominalRun, generator: str) -> str:
     characteriser = run.characteriser
     lines = [
         f"# Nominal characterisation at {run.corner.name}",
         "",
         f"Generated by {generator}. "
-        f"{characteriser.points} grid and midpoint points, each a rising and a falling transient, "
-        f"in {characteriser.cpu_seconds:.0f} CPU seconds "
+        f"{characteriser.points} grid and midpoint points simulated, each a rising and a falling transient, "
+        f"in {characteriser.cpu_seconds:.0f} CPU seconds of the ngspice processes "
         f"({run.wall_seconds:.0f} s wall on {characteriser.workers} workers).",
         "",
         "## Grid points added between the kit's index values",
@@ -676,8 +788,14 @@ def report(run: NominalRun, generator: str) -> str:
     from urma import netlist
 
     lines += ["", "## Cost of one point (two transients)", "",
-              "| Cell | Transistors | Points | CPU seconds | Seconds per point |", "|---|---|---|---|---|"]
-    per_cell: dict[str, list[float]] = {}
+              "CPU seconds are the processor time that the kernel charged to each cell's ngspice processes, "
+              "arc decks and the leakage deck together. A cell whose circuit is another's (the same devices, "
+              "parameters and connections, with the same port order) reuses that cell's points and leakage "
+              "and simulates none of them again.",
+              "",
+              "| Cell | Transistors | Points run | Points reused | CPU seconds | CPU seconds a point run |",
+              "|---|---|---|---|---|---|"]
+    per_cell: dict[str, list[float]] = {cell: [0, 0.0] for cell in run.cells}
     for cell, count, seconds in characteriser.job_costs:
         totals = per_cell.setdefault(cell, [0, 0.0])
         totals[0] += count
@@ -685,7 +803,26 @@ def report(run: NominalRun, generator: str) -> str:
     for cell, (count, seconds) in per_cell.items():
         path = run.cells[cell][0].cases[0].netlist
         devices = len(netlist.read_subckts(path)[cell].devices)
-        lines.append(f"| {cell} | {devices} | {count} | {seconds:.1f} | {seconds / count:.3f} |")
+        reused = sum(len(points) for points in characteriser.reused.get(cell, {}).values())
+        each = f"{seconds / count:.3f}" if count else "none simulated"
+        lines.append(f"| {cell} | {devices} | {count} | {reused} | {seconds:.1f} | {each} |")
+
+    lines += ["", "## Longer windows", "",
+              "A point whose output was not within 1 % of its rail at the end of the transient ran again with "
+              f"the window doubled, at most {MAX_DOUBLINGS} times. Such runs count in the table above.", ""]
+    longer: dict[str, list[int]] = {}
+    for (key, point), stretch in characteriser.stretch.items():
+        cell = characteriser.owner[key][point]
+        longer.setdefault(cell, []).append(stretch)
+    if longer:
+        lines += ["| Cell | Points run again | Longest window (times the first) |", "|---|---|---|"]
+        lines += [f"| {cell} | {len(stretches)} | {max(stretches)} |" for cell, stretches in longer.items()]
+    else:
+        lines.append("No point needed a longer window.")
+
+    lines += ["", "## Circuits shared between cells", ""]
+    shared = reuse_lines(characteriser)
+    lines += shared or ["No cell reused another cell's points."]
 
     lines += ["", "## Cells left out", ""]
     if run.misses:

@@ -679,7 +679,7 @@ def run_paths(corner_name: str, build: Path, workers: int,
         if len(cases) != 2 * len(slews):
             raise PathError(f"{library}: {len(cases)} cases, expected {2 * len(slews)}")
 
-    return PathRun(corner.name, results, groups, len(jobs), sum(job.seconds for job in finished),
+    return PathRun(corner.name, results, groups, len(jobs), sum(job.cpu_seconds for job in finished),
                    time.perf_counter() - start, stages=dict(CHAINS))
 
 

@@ -41,8 +41,23 @@ _children_lock = threading.Lock()
 _stopping = threading.Event()
 
 
+@dataclass
+class Finished:
+    """A tool run that ended, with the processor time that the kernel charged to it."""
+    args: Sequence[str]
+    returncode: int
+    stdout: str
+    stderr: str
+    cpu_seconds: float
+
+
+def _read_all(stream, into: list[str]) -> None:
+    into.append(stream.read())
+    stream.close()
+
+
 def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_output: bool = False,
-                timeout: float | None = None) -> subprocess.CompletedProcess:
+                timeout: float | None = None) -> Finished:
     """Run one tool to its end, unless the run is stopped first."""
     with _children_lock:
         if _stopping.is_set():
@@ -51,22 +66,44 @@ def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_ou
                                    stderr=subprocess.STDOUT if merge_output else subprocess.PIPE, text=True)
         _children.add(process)
     try:
-        stdout, stderr = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        stdout, _ = process.communicate()
-        raise subprocess.TimeoutExpired(command, timeout, output=stdout) from None
+        # read both streams to their ends, then reap the process here so that its own usage is known
+        stdout: list[str] = []
+        stderr: list[str] = []
+        readers = [threading.Thread(target=_read_all, args=(process.stdout, stdout), daemon=True)]
+        if not merge_output:
+            readers.append(threading.Thread(target=_read_all, args=(process.stderr, stderr), daemon=True))
+        for reader in readers:
+            reader.start()
+        deadline = None if timeout is None else time.monotonic() + timeout
+        for reader in readers:
+            reader.join(None if deadline is None else max(0.0, deadline - time.monotonic()))
+        if any(reader.is_alive() for reader in readers):
+            process.kill()
+            for reader in readers:
+                reader.join()
+            process.wait()
+            raise subprocess.TimeoutExpired(command, timeout, output="".join(stdout))
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except ChildProcessError:
+            # only a stop reaps a process before this thread does
+            if _stopping.is_set():
+                raise Stopped(f"{command[0]} ended by the stop") from None
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
     except BaseException:
         # a stop raised in this thread must not leave the tool running
-        process.kill()
-        process.wait()
+        if process.returncode is None:
+            process.kill()
+            process.wait()
         raise
     finally:
         with _children_lock:
             _children.discard(process)
     if _stopping.is_set():
         raise Stopped(f"{command[0]} ended by the stop")
-    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr or "")
+    return Finished(command, process.returncode, "".join(stdout), "".join(stderr),
+                    usage.ru_utime + usage.ru_stime)
 
 
 def stop_children() -> int:
@@ -139,6 +176,7 @@ class Job:
     spiceinit: Path
     result: dict[str, float] = field(default_factory=dict)
     seconds: float = 0.0
+    cpu_seconds: float = 0.0
 
 
 def render(template: str | Path, values: dict[str, object]) -> str:
@@ -201,6 +239,7 @@ def run(job: Job) -> Job:
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     job.seconds = time.perf_counter() - start
+    job.cpu_seconds = process.cpu_seconds
     (job.folder / "ngspice.log").write_text(process.stdout + "\n" + process.stderr)
 
     if process.returncode != 0:
