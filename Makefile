@@ -44,6 +44,7 @@ release: $(VENV)/installed
 	$(VENV)/bin/urma loads $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	signoff run signoff/urma-release.toml
+	$(VENV)/bin/urma release-report $(addprefix --corner ,$(CORNERS))
 
 clean:
 	rm -rf build

@@ -4,22 +4,27 @@ ${includes}
 .temp ${temp}
 .options reltol=1e-5 trtol=0.5
 
-.param vdd=${vdd} slew=100p load=1f plain=1f t1=50p vstart=0 vend=${vdd}
-.param ramp='slew/${ramp_share}'
+.param vdd=${vdd}
 
 * supplies and side inputs
 vdd_dut vdd 0 'vdd'
 vss_dut vss 0 0
 ${side_sources}
 
-* one ramp drives two equal drivers, one into the pin and one into a plain capacitor
-vin_drv drive 0 pwl(0 'vstart' 't1' 'vstart' 't1+ramp' 'vend')
+* one ramp drives two equal drivers, one into the pin and one into a plain capacitor; each point
+* alters the ramp and both capacitors in place, so the circuit is not loaded again
+vin_drv drive 0 pwl(0 0 50p 0 100p ${vdd})
 xdriver_pin ${pin} drive vdd vss ${driver}
 xdriver_plain plain drive vdd vss ${driver}
 
+* a starting guess for the pin's operating point, released once it converges: without it the
+* first Newton step of n2_a21oi_2 met a singular matrix at xdut.a12_n, and ngspice fell back to
+* gmin stepping, which the run's output check refuses
+.nodeset v(${pin})=0
+
 xdut ${ports} ${cell}
-cload ${output} 0 'load'
-cplain plain 0 'plain'
+cload ${output} 0 1f
+cplain plain 0 1f
 
 .control
 set num_threads=1

@@ -1,10 +1,7 @@
 * point ${index}: driver slew ${slew}, output load ${load}, pin ${edge}
-alterparam slew=${slew}
-alterparam load=${load}
-alterparam plain=${plain}
-alterparam vstart=${vstart}
-alterparam vend=${vend}
-reset
+alter cload = ${load}
+alter cplain = ${plain}
+alter @vin_drv[pwl] = [ 0 ${vstart} ${t1} ${vstart} ${t2} ${vend} ]
 tran ${tstep} ${tend} 0 ${tmax}
 meas tran m_pin_${index} trig v(drive) val=${vin_mid} ${drive_edge}=1 targ v(${pin}) val=${vout_mid} ${edge}=1
 meas tran m_plain_${index} trig v(drive) val=${vin_mid} ${drive_edge}=1 targ v(plain) val=${vout_mid} ${edge}=1

@@ -107,3 +107,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - High
      - The written capacitance is the charge into the pin while the input crosses its own slew thresholds, over that voltage step. An effective-load check compares a driver into each pin with the same driver into the written value, and a timed-path gate in CI compares whole paths with ngspice.
      - ``tests/test_nominal_deck.py`` (written capacitance against a plain deck), ``urma loads`` and ``urma paths`` in CI, and the run reports in ``runs/``
+   * - R20
+     - Found while bringing the five other pairs through the nominal method. The settle window of a point is 1.5 ramps plus 200 ps plus 40 kOhm times the load. On sg13g2_a221oi_1 at 125 C (A1 falling with A2 and B1 high, B2 and C1 low, 18.6 ps, 1 fF) the output rises through three pFETs in series while the inner nodes of the stack charge, and reached 1.182 V at the end of the 286 ps window: 99 % of the swing came only after 305 ps, 99.5 % after 343 ps. The settle check failed the whole run there.
+     - High
+     - A point whose output is not within 1 % of its rail at the end runs again with its window doubled, at most three times, and fails after that. The 1 % bound stays. The run report lists the points that ran again, by cell.
+     - ``tests/test_nominal.py`` (a point that settles only in a doubled window, and one that never settles and fails after the third doubling), and the release run reports in ``runs/``
+   * - R21
+     - Found while building the logic check of the arrangements. The check reads each gate's function from the kit Liberty, which needs the project's Python packages, while the fault of the doubled stack length ran the audit as ``python3.11 -m urma.netlist --check`` outside the virtual environment. Run so, the command now crashes on the missing package in the logic check of the first arrangement that passes its audit: on a correct build it prints no verdict at all, and with the planted fault it prints the audit's failure and then crashes.
+     - Medium
+     - The fault's command in ``signoff/urma.toml`` and ``signoff/urma-release.toml`` runs ``.venv/bin/python -m urma.netlist --check``, which ``make test`` creates before sign-off runs.
+     - ``tests/test_logic.py`` runs the audit command on a copy of ``cells/`` with one arrangement one literal off, and the fault runs in every sign-off

@@ -142,3 +142,81 @@ def test_a_write_stopped_before_the_rename_leaves_the_old_library(tmp_path, monk
         write_library(path, "urma_sample", header, corner("tt_1p20V_27C"), [sample_cell()], "test")
     assert path.read_text() == "old library\n"
     assert sorted(item.name for item in tmp_path.iterdir()) == ["urma_sample.lib"]
+
+
+# XOR pins: a when group per side state with its own sense, and a non_unate group of the slower state
+
+def xor_cell():
+    from urma import arcs
+    from urma.nominal import ArcCase, PinTables, pin_groups
+
+    view = kit.CellView("x_xor2", ("A", "B"), "X", "(A^B)")
+    cases = {arc.state: ArcCase("x_xor2", view, arc, None)
+             for arc in arcs.arcs_of(view.function, view.inputs, view.output)["A"]}
+    low, high = cases[(("B", False),)], cases[(("B", True),)]
+
+    # B low is slower at the first point, B high at the last, in every table
+    slow_first = np.array([[0.9, 0.2, 0.3], [0.4, 0.5, 0.6], [0.7, 0.8, 0.1]])
+    slow_last = np.array([[0.1, 0.25, 0.35], [0.45, 0.55, 0.65], [0.75, 0.85, 0.95]])
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    pin = PinTables("x_xor2", "A", [low, high], {kind: (SLEWS, LOADS) for kind in kinds})
+    pin.tables = {kind: {low.label: slow_first + index, high.label: slow_last + index}
+                  for index, kind in enumerate(kinds)}
+    timing, power = pin_groups(pin)
+    tables = {kind: (SLEWS, LOADS, grid(0)) for kind in kinds[:4]}
+    cell = CellModel("x_xor2", 8.0, [InputPin("A", 0.003, 0.003, 0.003), InputPin("B", 0.003, 0.003, 0.003)],
+                     "X", "(A^B)", [("!A&!B", 40.0), ("!A&B", 50.0), ("A&!B", 60.0), ("A&B", 70.0)],
+                     timing + [TimingGroup("B", "non_unate", None, None, tables)],
+                     power + [PowerGroup("B", None, {kind: (SLEWS, LOADS, grid(0)) for kind in kinds[4:]})])
+    return cell, slow_first, slow_last
+
+
+def test_a_non_unate_pin_takes_each_points_own_slower_state(tmp_path):
+    cell, slow_first, slow_last = xor_cell()
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    path = tmp_path / "xor.lib"
+    write_library(path, "xor", header, corner("tt_1p20V_27C"), [cell], "test")
+    library = parse_liberty(path.read_text())
+    groups = [group for group in library.get_group("cell", "x_xor2").get_group("pin", "X").get_groups("timing")
+              if str(group["related_pin"]).strip('"') == "A"]
+    by_when = {str(group["when"]).strip('"') if group["when"] else None: group for group in groups}
+    assert set(by_when) == {"!B", "B", None}
+    assert str(by_when["!B"]["timing_sense"]) == "positive_unate"
+    assert str(by_when["B"]["timing_sense"]) == "negative_unate"
+    assert str(by_when[None]["timing_sense"]) == "non_unate"
+
+    # the first point is B low's, the last B high's, each table and each edge
+    for index, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        values = np.array(by_when[None].get_group(kind).get_array("values"))
+        assert values[0, 0] == pytest.approx(slow_first[0, 0] + index)
+        assert values[2, 2] == pytest.approx(slow_last[2, 2] + index)
+        assert values[1, 1] == pytest.approx(max(slow_first[1, 1], slow_last[1, 1]) + index)
+        assert np.array(by_when["!B"].get_group(kind).get_array("values"))[0, 0] == pytest.approx(
+            slow_first[0, 0] + index)
+
+
+@pytest.mark.parametrize("where, sense, message", [
+    (0, "non-unate", "is not one of"),
+    (2, "positive_unate", "its when groups make it non_unate"),
+    (0, "non_unate", "a when group is non_unate"),
+    (2, "Non_Unate", "is not one of"),
+])
+def test_a_garbled_sense_is_refused(tmp_path, where, sense, message):
+    from urma.liberty import LibertyError
+
+    cell, *_ = xor_cell()
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    assert cell.timing[where].related_pin == "A" and (cell.timing[where].when is None) == (where == 2)
+    cell.timing[where].sense = sense
+    with pytest.raises(LibertyError, match=message):
+        write_library(tmp_path / "bad.lib", "bad", header, corner("tt_1p20V_27C"), [cell], "test")
+
+
+def test_a_unate_pin_with_a_non_unate_plain_group_is_refused(tmp_path):
+    from urma.liberty import LibertyError
+
+    cell = sample_cell()
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    cell.timing[1].sense = "non_unate"
+    with pytest.raises(LibertyError, match="its when groups make it negative_unate"):
+        write_library(tmp_path / "bad.lib", "bad", header, corner("tt_1p20V_27C"), [cell], "test")

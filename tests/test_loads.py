@@ -112,6 +112,18 @@ def test_a_pending_row_for_a_pin_not_checked_fails():
     assert problems == [f"{key} is on the pending list but no such pin was checked"]
 
 
+def test_a_pending_row_for_a_cell_outside_this_runs_libraries_waits_for_its_run():
+    key = pending_key("sg13g2_xor2_1", "B", "tt_1p20V_27C")
+    problems, listed = verdict(run_with(1.0, 1.0), {key: "+8.8 % in the release run"})
+    assert problems == []
+    assert listed == [f"{key} not checked here, since no library of this run holds sg13g2_xor2_1"]
+
+    # a row that names no cell of the project is stale
+    key = pending_key("sg13g2_nosuch_1", "B", "tt_1p20V_27C")
+    problems, _ = verdict(run_with(1.0, 1.0), {key: "garbled"})
+    assert problems == [f"{key} is on the pending list but no such pin was checked"]
+
+
 def test_pending_list_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("study:mis      not built\n\nloads:x_nand2/A/tt_1p20V_27C  +6.1 % at 1.263 ns\n")

@@ -10,13 +10,14 @@ from pathlib import Path
 import pytest
 
 from urma.netlist import (ARRANGEMENT_CELLS, AuditError, Device, Instance, NetlistError, Subckt, audit,
-                          build_netlists, find_kit_spice, flatten, parse_value, read_subckts, write_flat)
+                          build_netlists, circuit_key, find_kit_spice, flatten, parse_value, read_subckts, write_flat)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 CELLS = ROOT / "cells"
 PATCH = ROOT / "tests" / "faults" / "n2_stack_length.patch"
-ARRANGEMENTS = {"n2_a21oi_1": 12, "n2_buf_1": 4, "n2_inv_1": 2, "n2_nand2_1": 4}
+ARRANGEMENTS = {"n2_a21oi_1": 12, "n2_a21oi_2": 14, "n2_o21ai_1": 12, "n2_a22oi_1": 14, "n2_a221oi_1": 22,
+                "n2_xor2_1": 16, "n2_buf_1": 4, "n2_inv_1": 2, "n2_nand2_1": 4}
 VDD = 1.2
 
 
@@ -163,9 +164,7 @@ def test_kit_cell_flattens_to_itself(kit):
 
 # Audit
 
-@pytest.mark.parametrize("name, expected", [
-    ("n2_a21oi_1", 12), ("n2_buf_1", 4), ("n2_inv_1", 2), ("n2_nand2_1", 4),
-])
+@pytest.mark.parametrize("name, expected", sorted(ARRANGEMENTS.items()))
 def test_arrangement_audits_clean(kit, name, expected):
     devices = audit(name, read_subckts(CELLS / f"{name}.spice"), kit, allowed=ARRANGEMENT_CELLS)
     assert len(devices) == expected
@@ -410,3 +409,72 @@ def test_flat_a21oi_simulates_its_function(tmp_path):
     for name, level in expected.items():
         assert name in values, f"{name} missing from the ngspice output"
         assert abs(values[name] - level * VDD) <= 0.1 * VDD, f"{name} = {values[name]} V"
+
+
+# circuit keys: points are shared between cells only when their flat circuits are the same
+
+def flat_of(path, name):
+    return read_subckts(path)[name]
+
+
+def test_two_names_for_one_circuit_share_a_key(kit, tmp_path):
+    written = build_netlists(["n2_inv_1", "sg13g2_inv_1", "n2_nand2_1", "sg13g2_nand2_1"], CELLS, find_kit_spice(),
+                             tmp_path)
+    keys = {name: circuit_key(flat_of(path, name)) for name, path in written.items()}
+    assert keys["n2_inv_1"] == keys["sg13g2_inv_1"]
+    assert keys["n2_nand2_1"] == keys["sg13g2_nand2_1"]
+    assert keys["n2_inv_1"] != keys["n2_nand2_1"]
+
+
+def test_the_key_ignores_line_order_and_the_names_of_devices_and_inner_nets(kit):
+    nand = kit["sg13g2_nand2_1"]
+    renamed = Subckt("other_name", nand.ports, [
+        Device(f"M{index}", tuple("inner" if node == "net1" else node for node in device.nodes), device.model,
+               dict(reversed(list(device.params.items()))))
+        for index, device in enumerate(reversed(nand.devices))], [])
+    assert circuit_key(renamed) == circuit_key(nand)
+
+
+def test_one_width_changed_makes_another_circuit(kit):
+    nand = kit["sg13g2_nand2_1"]
+    first = nand.devices[0]
+    wider = Device(first.name, first.nodes, first.model, {**first.params, "w": "741.00n"})
+    changed = Subckt(nand.name, nand.ports, [wider, *nand.devices[1:]], [])
+    assert first.params["w"] != "741.00n"
+    assert circuit_key(changed) != circuit_key(nand)
+
+
+def test_two_ports_swapped_make_another_circuit(kit):
+    nand = kit["sg13g2_nand2_1"]
+    ports = list(nand.ports)
+    a, b = ports.index("A"), ports.index("B")
+    ports[a], ports[b] = ports[b], ports[a]
+    swapped = Subckt(nand.name, tuple(ports), nand.devices, [])
+    assert circuit_key(swapped) != circuit_key(nand)
+
+
+def test_the_same_devices_wired_otherwise_make_another_circuit(kit):
+    # the stack of the NAND with its two gates exchanged is the same function but not the same circuit
+    nand = kit["sg13g2_nand2_1"]
+    exchanged = Subckt(nand.name, nand.ports, [
+        Device(device.name, tuple({"A": "B", "B": "A"}.get(node, node) for node in device.nodes), device.model,
+               device.params) for device in nand.devices], [])
+    assert circuit_key(exchanged) != circuit_key(nand)
+
+
+def test_every_cell_of_the_project_has_its_own_circuit_but_the_two_copied_kit_cells(tmp_path):
+    from urma.cells import LIBRARIES
+
+    names = [cell for cells in LIBRARIES.values() for cell in cells]
+    written = build_netlists(names, CELLS, find_kit_spice(), tmp_path)
+    keys = {name: circuit_key(flat_of(path, name)) for name, path in written.items()}
+    shared = {tuple(sorted(name for name in keys if keys[name] == key)) for key in keys.values()}
+    assert {group for group in shared if len(group) > 1} == {("n2_inv_1", "sg13g2_inv_1"),
+                                                             ("n2_nand2_1", "sg13g2_nand2_1")}
+
+
+def test_a_circuit_key_needs_a_flat_circuit_with_devices(kit):
+    with pytest.raises(NetlistError, match="not flat"):
+        circuit_key(Subckt("top", ("A",), [], [Instance("X1", ("A",), "sub")]))
+    with pytest.raises(NetlistError, match="no device"):
+        circuit_key(Subckt("top", ("A",), [], []))

@@ -11,6 +11,8 @@ from urma.corners import corner
 from urma.nominal import (ArcCase, CharacterisationError, Characteriser, Measure, PinTables, TIMING_KINDS,
                           bilinear, midpoint_limit, midpoints, point_key, slowest)
 
+ROOT = Path(__file__).resolve().parent.parent
+
 XS = [0.0, 1.0, 4.0]
 YS = [0.0, 2.0, 3.0]
 # every corner differs, so a swapped axis or interval shows
@@ -429,3 +431,139 @@ def test_arrangement_area_is_the_sum_of_its_kit_cells():
     # two NAND2 of 1.92 x 3.78 um and two inverters of 1.44 x 3.78 um
     assert arrangement_area("n2_a21oi_1", cells, subckts, areas) == pytest.approx(2 * 7.2576 + 2 * 5.4432)
     assert arrangement_area("sg13g2_a21oi_1", cells, subckts, areas) == pytest.approx(9.072)
+
+
+# one simulation a distinct circuit, and longer windows for outputs that have not settled
+
+class FakeDecks:
+    """Stands in for ngspice: every point of a deck settles, unless unsettled() says otherwise."""
+
+    def __init__(self, unsettled=lambda deck, index: False):
+        self.decks = []
+        self.unsettled = unsettled
+
+    def __call__(self, jobs, workers, progress=None):
+        import re
+
+        for job in jobs:
+            self.decks.append(job.deck)
+            windows = re.findall(r"^tran \S+ (\S+) ", job.deck, flags=re.MULTILINE)[::2]
+            job.result = {}
+            for index, end in enumerate(windows):
+                values = raw_values(v1=0.5) if self.unsettled(float(end), index) else raw_values()
+                job.result.update({name.replace("_0", f"_{index}"): value for name, value in values.items()})
+            job.cpu_seconds = 0.25
+            if progress:
+                progress(job)
+        return jobs
+
+
+def inverter_netlists(tmp_path):
+    from urma import netlist
+
+    paths = kit.kit_paths()
+    written = netlist.build_netlists(["sg13g2_inv_1", "n2_inv_1"], ROOT / "cells", paths.spice, tmp_path)
+
+    # the same inverter with its nFET one nanometre wider
+    text = written["sg13g2_inv_1"].read_text().replace("sg13g2_inv_1", "x_wide_inv")
+    nfet = next(line for line in text.splitlines() if "sg13_lv_nmos" in line)
+    width = nfet.split("w=")[1].split()[0]
+    assert width == "740.00n"
+    wide = tmp_path / "x_wide_inv.spice"
+    wide.write_text(text.replace(nfet, nfet.replace("w=740.00n", "w=741.00n")))
+    return {**written, "x_wide_inv": wide}
+
+
+def inverter_cases(netlists):
+    cases = {}
+    for cell, path in netlists.items():
+        view = kit.CellView(cell, ("A",), "Y", "!A")
+        cases[cell] = ArcCase(cell, view, arcs.arcs_of(view.function, view.inputs, "Y")["A"][0], path)
+    return cases
+
+
+def test_two_names_for_one_circuit_are_simulated_once(tmp_path, monkeypatch):
+    import urma.nominal as nominal
+
+    fake = FakeDecks()
+    monkeypatch.setattr(nominal, "run_all", fake)
+    cases = inverter_cases(inverter_netlists(tmp_path))
+    characteriser = converter()
+    points = [(0.0186, 0.001), (0.0966, 0.0234), (2.5074, 0.3)]
+    characteriser.simulate({case: points for case in cases.values()})
+
+    # the kit inverter and its copy share one deck, the wider inverter has its own
+    assert len(fake.decks) == 2
+    assert characteriser.points == 6
+    assert {cell: {owner: len(found) for owner, found in owners.items()}
+            for cell, owners in characteriser.reused.items()} == {"n2_inv_1": {"sg13g2_inv_1": 3}}
+    keys = {cell: characteriser.case_key(case) for cell, case in cases.items()}
+    assert keys["n2_inv_1"] == keys["sg13g2_inv_1"] != keys["x_wide_inv"]
+
+    # a later round asks again and runs nothing
+    characteriser.simulate({case: points for case in cases.values()})
+    assert len(fake.decks) == 2
+    assert characteriser.value(cases["n2_inv_1"], "cell_fall", points[1]) == \
+        characteriser.value(cases["sg13g2_inv_1"], "cell_fall", points[1])
+    assert "- n2_inv_1 reused 3 points in 1 arc cases of sg13g2_inv_1." in nominal.reuse_lines(characteriser)
+
+
+def test_the_leakage_of_one_circuit_is_simulated_once(tmp_path, monkeypatch):
+    import urma.nominal as nominal
+
+    runs = []
+
+    def fake(jobs, workers):
+        for job in jobs:
+            runs.append(job.name)
+            job.result = {"leak_0": 50e-12, "leak_1": 40e-12, "out_0": 1.2, "out_1": 0.0, "gate_A_0": 0.0,
+                          "gate_A_1": 0.0}
+        return jobs
+
+    monkeypatch.setattr(nominal, "run_all", fake)
+    netlists = inverter_netlists(tmp_path)
+    characteriser = converter()
+    results = {cell: characteriser.leakage(cell, kit.CellView(cell, ("A",), "Y", "!A"), path)
+               for cell, path in netlists.items()}
+    assert runs == ["sg13g2_inv_1.leakage", "x_wide_inv.leakage"]
+    assert results["n2_inv_1"] == results["sg13g2_inv_1"]
+    assert characteriser.leakage_reused == {"n2_inv_1": "sg13g2_inv_1"}
+
+
+def test_an_output_not_settled_runs_again_with_a_longer_window(tmp_path, monkeypatch):
+    import urma.nominal as nominal
+
+    characteriser = converter()
+    first = characteriser._timing(0.0966, 0.0234)["tend"]
+
+    # the second point settles only in a window twice as long
+    fake = FakeDecks(lambda end, index: index == 1 and end < 1.5 * first)
+    monkeypatch.setattr(nominal, "run_all", fake)
+    case = inverter_cases(inverter_netlists(tmp_path))["sg13g2_inv_1"]
+    characteriser.simulate({case: [(0.0186, 0.001), (0.0966, 0.0234)]})
+    assert len(fake.decks) == 2
+    assert characteriser.stretch == {(characteriser.case_key(case), point_key(0.0966, 0.0234)): 2}
+    assert characteriser.points == 2
+    assert f" {characteriser._timing(0.0966, 0.0234, 2)['tend']:.6e} 0 " in fake.decks[1]
+
+
+def test_an_output_that_never_settles_fails_after_the_last_doubling(tmp_path, monkeypatch):
+    import urma.nominal as nominal
+
+    fake = FakeDecks(lambda end, index: True)
+    monkeypatch.setattr(nominal, "run_all", fake)
+    case = inverter_cases(inverter_netlists(tmp_path))["sg13g2_inv_1"]
+    characteriser = converter()
+    with pytest.raises(nominal.NotSettled, match="window stretched 8 times"):
+        characteriser.simulate({case: [(0.0186, 0.001)]})
+    assert len(fake.decks) == 1 + nominal.MAX_DOUBLINGS
+
+
+def test_a_window_stretch_below_one_is_refused():
+    from urma.nominal import edge_timing
+
+    header = converter().header
+    assert edge_timing(header, 0.0966, 0.0234, 2)["tstop"] - 50e-12 == pytest.approx(
+        2 * (edge_timing(header, 0.0966, 0.0234)["tstop"] - 50e-12))
+    with pytest.raises(ValueError, match="below 1"):
+        edge_timing(header, 0.0966, 0.0234, 0)

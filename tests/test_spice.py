@@ -245,3 +245,50 @@ def test_the_pool_reports_each_deck_as_it_finishes(tmp_path):
         run_all([slow, fast], 2, report)
     assert not (tmp_path / "slow" / "ngspice.log").exists()
     assert not running_in(tmp_path)
+
+
+# processor time of each tool run
+
+def test_a_run_counts_its_own_processor_time_not_the_wall_clock(tmp_path):
+    import os
+    import sys
+
+    from urma.spice import run_process
+
+    environment = dict(os.environ)
+    idle = run_process([sys.executable, "-c", "import time; time.sleep(1.0)"], tmp_path, environment)
+    busy = run_process([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+                        "while time.process_time() < end: pass"], tmp_path, environment)
+    print(f"sleeping 1 s: {idle.cpu_seconds:.3f} CPU s; busy for 0.6 CPU s: {busy.cpu_seconds:.3f} CPU s")
+    assert idle.returncode == 0 and busy.returncode == 0
+    assert idle.cpu_seconds < 0.3
+    assert 0.6 <= busy.cpu_seconds < 1.2
+
+
+def test_a_run_keeps_its_exit_status_and_both_streams(tmp_path):
+    import os
+    import sys
+
+    from urma.spice import run_process
+
+    done = run_process([sys.executable, "-c", "import sys; print('out'); print('err', file=sys.stderr); sys.exit(3)"],
+                       tmp_path, dict(os.environ))
+    assert (done.returncode, done.stdout, done.stderr) == (3, "out\n", "err\n")
+
+
+def test_a_run_past_its_time_out_is_ended(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    from urma.spice import run_process
+
+    with pytest.raises(subprocess.TimeoutExpired):
+        run_process([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, dict(os.environ), timeout=0.5)
+    assert not running_in(tmp_path)
+
+
+def test_the_job_carries_the_processor_time_of_its_ngspice_run(tmp_path):
+    job = run(Job("rc", RC_DECK, tmp_path / "rc", ["half"], spiceinit()))
+    print(f"RC deck: {job.cpu_seconds:.3f} CPU s, {job.seconds:.3f} s wall")
+    assert 0 < job.cpu_seconds <= job.seconds + 0.05

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # errors that name their cause, printed without a traceback
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
-    "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError",
+    "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError", "LogicError",
+    "ReleaseError",
 }
 
 # tools each command runs
@@ -25,6 +26,7 @@ TOOLS = {
     "downstream": ("yosys", "sta"),
     "loads": ("ngspice",),
     "paths": ("ngspice", "sta"),
+    "release-report": (),
 }
 
 
@@ -197,6 +199,31 @@ def paths(arguments: argparse.Namespace) -> int:
     return 1 if failures else 0
 
 
+def release_report(arguments: argparse.Namespace) -> int:
+    import re
+
+    from urma import output
+    from urma.corners import corner
+    from urma.release import ReleaseError, release_report as make_report
+
+    revision = commit()
+    planned = [arguments.build / "reports" / f"release_{name}.md" for name in arguments.corner]
+    for path in output.remove_earlier(planned):
+        print(f"removed the earlier {path}")
+    for name, target in zip(arguments.corner, planned):
+        nominal = arguments.build / "reports" / f"nominal_{name}.md"
+        library = arguments.build / "lib" / name / f"urma_complex_{name}.lib"
+        for path in (nominal, library):
+            if not path.is_file():
+                raise ReleaseError(f"no {path} (run urma nominal at {name} first)")
+        cells = re.findall(r"^\s*cell \(([^)\s]+)\)", library.read_text(), flags=re.MULTILINE)
+        reference = arguments.signoff / "models" / f"reference.{name}.csv"
+        text = make_report(name, corner(name).kit_tables, nominal.read_text(), reference, cells,
+                           generator("release-report", [name], revision))
+        print(f"report: {output.write_text(target, text)}")
+    return 0
+
+
 def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> None:
     """Refuse a bad argument or a missing tool before any file is written."""
     sub = parser.commands[arguments.command]
@@ -236,6 +263,8 @@ def parser() -> Parser:
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
         ("loads", loads, "drive every input pin and a plain capacitor of its written value; compare the delays"),
         ("paths", paths, "time a fixed chain per library in OpenSTA and compare it with ngspice"),
+        ("release-report", release_report,
+         "write the release report of each corner: the nominal run and each complex cell's kit error"),
     ):
         sub = commands.add_parser(name, help=text, description=text)
         top.commands[name] = sub
@@ -246,6 +275,10 @@ def parser() -> Parser:
             sub.add_argument("--cells", nargs="+", metavar="CELL",
                              help=f"cells to run, from {cells} (default: all of them)")
         sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder (default: build)")
+        if name == "release-report":
+            sub.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "urma-release",
+                             help="output folder of `signoff run signoff/urma-release.toml` "
+                                  "(default: build/signoff/urma-release)")
         if "ngspice" in TOOLS[name]:
             sub.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1,
                              help="ngspice runs at once (default: the number of cores)")

@@ -187,7 +187,6 @@ def deck(case: PinCase, points: Sequence[tuple[float, float, str]], header: Libe
     from urma.nominal import edge_timing
 
     vdd = corner.vdd
-    share = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
     blocks = []
     for index, (slew, load, edge) in enumerate(points):
         timing = edge_timing(header, slew, load)
@@ -201,6 +200,8 @@ def deck(case: PinCase, points: Sequence[tuple[float, float, str]], header: Libe
             "drive_edge": "fall" if edge == "rise" else "rise",
             "vstart": vdd if edge == "rise" else 0,
             "vend": 0 if edge == "rise" else vdd,
+            "t1": f"{timing['t1']:.6e}",
+            "t2": f"{timing['t2']:.6e}",
             "tstep": f"{timing['tmax']:.6e}",
             "tend": f"{timing['tend']:.6e}",
             "tmax": f"{timing['tmax']:.6e}",
@@ -226,7 +227,6 @@ def deck(case: PinCase, points: Sequence[tuple[float, float, str]], header: Libe
         "includes": "\n".join(includes),
         "temp": corner.temp,
         "vdd": vdd,
-        "ramp_share": share,
         "side_sources": "\n".join(sides) or "* no side inputs",
         "driver": DRIVER,
         "ports": " ".join(nodes.get(port, port) for port in case.ports),
@@ -340,11 +340,21 @@ def verdict(run: LoadRun, pending: dict[str, str]) -> tuple[list[str], list[str]
         elif not point.passed:
             listed.append(f"{key} misses, listed as pending ({describe(point)})")
 
-    # a row for a pin that this run did not check is stale too
+    # a row for a pin of a checked cell that this run did not check is stale too; a row for another
+    # cell of the project waits for a run whose libraries hold that cell, such as the release run
+    from urma.cells import LIBRARIES
+
     checked = {pending_key(cell, pin, run.corner.name) for cell, pin in worst_by_pin}
+    cells = {cell for cell, _ in worst_by_pin}
+    project = {cell for members in LIBRARIES.values() for cell in members}
     for key in pending:
-        if key.startswith(f"{PENDING_KEY}:") and key.endswith(f"/{run.corner.name}") and key not in checked:
+        if not (key.startswith(f"{PENDING_KEY}:") and key.endswith(f"/{run.corner.name}")) or key in checked:
+            continue
+        cell = key[len(PENDING_KEY) + 1:].split("/")[0]
+        if cell in cells or cell not in project:
             problems.append(f"{key} is on the pending list but no such pin was checked")
+        else:
+            listed.append(f"{key} not checked here, since no library of this run holds {cell}")
     return problems, listed
 
 

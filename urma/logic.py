@@ -17,10 +17,13 @@ def evaluate_arrangement(top: str, local: Mapping[str, Subckt], kit: Mapping[str
                          gates: Mapping[str, CellView], inputs: Sequence[str], output: str,
                          vector: Mapping[str, bool]) -> bool:
     """The output of an arrangement of kit gates for one input vector, from each gate's Liberty function."""
+    if sorted(vector) != sorted(inputs):
+        raise LogicError(f"{top}: the vector sets {', '.join(sorted(vector))}, not the inputs {', '.join(inputs)}")
     placed = kit_instances(top, local, kit)
     if not placed:
         raise LogicError(f"{top} places no kit cell")
     known = {net.lower(): value for net, value in vector.items()}
+    input_nets = set(known)
     pending = []
     for path, cell, ports in placed:
         if cell not in gates:
@@ -44,7 +47,7 @@ def evaluate_arrangement(top: str, local: Mapping[str, Subckt], kit: Mapping[str
                 continue
             value = arcs.evaluate(function, {pin: known[net] for pin, net in nets.items()})
             net = ports[view.output].lower()
-            if net in vector:
+            if net in input_nets:
                 raise LogicError(f"{top}: {path} drives the input {ports[view.output]}")
             if net in known and known[net] != value:
                 raise LogicError(f"{top}: {path} and {drivers[net]} drive {ports[view.output]} to opposite levels")

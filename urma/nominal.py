@@ -633,7 +633,7 @@ def arrangement_area(cell: str, cells_dir: Path, kit_subckts, areas: dict[str, f
     return round(sum(areas[kit] for kit in instances.values()), 6)
 
 
-def pin_groups(characteriser: Characteriser, pin: PinTables):
+def pin_groups(pin: PinTables):
     from urma.liberty import PowerGroup, TimingGroup
 
     cases = pin.cases
@@ -708,7 +708,7 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
             cell, arrangement_area(cell, root / "cells", kit_subckts, areas), inputs, view.output, view.function,
             [(arcmodel.when_of(state), value) for state, value in leakage.items()])
         for pin in pins:
-            timing, power = pin_groups(characteriser, pin)
+            timing, power = pin_groups(pin)
             model.timing += timing
             model.power += power
         for library, members in LIBRARIES.items():

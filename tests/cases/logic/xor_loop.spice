@@ -1,0 +1,7 @@
+* n2_xor2_1 with the middle NAND fed back from the output, a loop that never settles in order
+.subckt n2_xor2_1 X A B VDD VSS
+XNM m A X VDD VSS sg13g2_nand2_1
+XNA a_m A m VDD VSS sg13g2_nand2_1
+XNB b_m B m VDD VSS sg13g2_nand2_1
+XNX X a_m b_m VDD VSS sg13g2_nand2_1
+.ends

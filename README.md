@@ -31,10 +31,19 @@ The flat netlists go to `build/netlists/`, and every ngspice deck runs in its ow
 
 ## Cells and corners
 
-| Library | Cells |
-|---|---|
-| urma_complex_CORNER | sg13g2_a21oi_1, sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1 (kit netlists) |
-| urma_nand2_CORNER | n2_a21oi_1, n2_buf_1, n2_inv_1, n2_nand2_1 (arrangements of sg13g2_nand2_1 and sg13g2_inv_1 in `cells/`) |
+| Kit complex cell | NAND2-only arrangement in `cells/` | Stages |
+|---|---|---|
+| sg13g2_a21oi_1 | n2_a21oi_1 = INV(NAND(NAND(A1,A2), INV(B1))) | 2 NAND2, 2 INV |
+| sg13g2_a21oi_2 | n2_a21oi_2, as n2_a21oi_1 with two sg13g2_inv_1 in parallel at the output | 2 NAND2, 3 INV |
+| sg13g2_o21ai_1 | n2_o21ai_1 = NAND(NAND(INV(A1),INV(A2)), B1) | 2 NAND2, 2 INV |
+| sg13g2_a22oi_1 | n2_a22oi_1 = INV(NAND(NAND(A1,A2), NAND(B1,B2))) | 3 NAND2, 1 INV |
+| sg13g2_a221oi_1 | n2_a221oi_1 = INV(NAND(INV(NAND(NAND(A1,A2),NAND(B1,B2))), INV(C1))) | 4 NAND2, 3 INV |
+| sg13g2_xor2_1 | n2_xor2_1 = NAND(NAND(A,M), NAND(B,M)) with M = NAND(A,B) | 4 NAND2 |
+| sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1 | n2_buf_1 (two sg13g2_inv_1), n2_inv_1, n2_nand2_1 | base cells that Yosys needs for mapping |
+
+The kit cells go into urma_complex_CORNER and the arrangements into urma_nand2_CORNER. Each arrangement instantiates the kit's sg13g2_nand2_1 and sg13g2_inv_1 unchanged and keeps its kit cell's ports, in the same order, and its Liberty function. Building the flat netlists audits every device against its kit master and evaluates the arrangement's gates, from their kit Liberty functions, over every input vector. Any vector in which the arrangement differs from its kit cell's function fails the build, as does a net that two gates drive to opposite levels, a net that no gate drives, or a gate on other supplies than the cell's.
+
+The CI sample (`make run`, `make libraries`) is the a21oi_1 pair and the base cells. `make release` characterises all 18 cells.
 
 | Corner | Models | VDD | Temperature |
 |---|---|---|---|
@@ -48,11 +57,13 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | Command | What it does |
 |---|---|
 | `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc and writes the libraries and the run report |
-| `urma netlists` | Flattens the arrangements into `build/netlists/` and audits every device against its kit master |
+| `urma netlists` | Flattens the arrangements into `build/netlists/`, audits every device against its kit master and checks each arrangement's logic against its kit cell over every input vector |
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
 | `urma loads [--corner C ...] [--jobs N]` | Drives every input pin of the written libraries and a plain capacitor of its written value, and compares the driver's delays (the effective-load check) |
 | `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
-| `make libraries`, `make downstream`, `make loads`, `make paths`, `make signoff` | The same at both corners, as CI runs them |
+| `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV |
+| `make libraries`, `make downstream`, `make loads`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
+| `make release` | All 18 cells at both corners: libraries, mapping and timing, effective load, timed paths, `signoff run signoff/urma-release.toml` and the release reports |
 
 ## Errors and stops
 
@@ -64,11 +75,17 @@ The first line of each library names the command that makes it again, without th
 
 ## How the tables are made
 
-Each arc and sensitising side state is one deck in its own run folder, with the kit's `.spiceinit` beside it. The models load once per deck, and a `.control` loop steps the slew and load with `alterparam` and `reset`. The input is a straight ramp whose 20 to 80 % time equals the slew index. Each output edge is its own transient, started from the operating point of the input state before the edge. A preceding edge in the same transient leaves inner stack nodes away from their steady state, which moved one sg13g2_a21oi_1 delay by 3.8 ps (see Nominal method probes in `runs/probes/`).
+Each arc and sensitising side state is one deck in its own run folder, with the kit's `.spiceinit` beside it. The models and the circuit load once per deck, and a `.control` loop changes the load and the input ramp of each point in place with `alter`, without re-loading the circuit. The input is a straight ramp whose 20 to 80 % time equals the slew index. Each output edge is its own transient, started from the operating point of the input state before the edge. A preceding edge in the same transient leaves inner stack nodes away from their steady state, which moved one sg13g2_a21oi_1 delay by 3.8 ps (see Nominal method probes in `runs/probes/`).
 
 The solver runs with `reltol=1e-5` and `trtol=0.5`, and the maximum time step is the largest of 5 ps, a 150th of the slew and a 400th of the settle window. The arrangements switch their output through an inverter, so their output edge stays near 20 ps at any input slew. With the default tolerances that edge missed a 2 ps-step reference by 3.3 ps, and with these settings by 0.33 ps (same probes).
 
 The kit's seven slews and seven loads are the starting grid. Every midpoint between grid values (along each axis and at each cell centre) is simulated too. Where bilinear interpolation misses a simulated midpoint by more than half the arc limit (5 % or 2 ps), the midpoint joins that table's index values. This repeats for at most three rounds. The index values added are listed in the run report. Each side state gets its own `when` group, and the group without `when` holds the slowest state at every point.
+
+An XOR pin is sensitised by two side states of opposite sense. On sg13g2_xor2_1 and n2_xor2_1 each `when` group carries its own sense (positive_unate with the other input low, negative_unate with it high, as the kit writes them), and the group without `when` is non_unate and holds, at every point and for each output edge, the slower of the two states. The Liberty writer refuses a sense that is not Liberty's, a `when` group that is non_unate, and a group without `when` whose sense disagrees with its `when` groups.
+
+A point whose output is not within 1 % of its rail at the end of the transient runs again with its settle window doubled, at most three times, and fails after that. The window is 1.5 ramps plus 200 ps plus 40 kOhm times the load, which the slow tail of a three-high pFET stack outlasts: sg13g2_a221oi_1 at 125 C, 18.6 ps and 1 fF, with A1 falling, reached 1.182 V at its end. The run report lists the points that ran again.
+
+A run simulates each distinct circuit once. Points are kept by the flat circuit (each device's model, parameters and connections, with the port order), the arc, the side state and the corner, never by the cell's name. Inner nets and devices may carry any name, so n2_inv_1 and n2_nand2_1, which flatten to exactly the devices of sg13g2_inv_1 and sg13g2_nand2_1, take their points and leakage from those cells. The run report says which cells reused which, and how many points each ran and reused.
 
 | Liberty content | Measurement |
 |---|---|

@@ -28,3 +28,17 @@ The node between the pFET stack and XP2 discharges through the subthreshold curr
 | n2_a21oi_1 | reltol=1e-5 trtol=0.5 | 3.7 | 0.325 | 0.087 |
 
 The largest differences with the default tolerances are output slews of n2_a21oi_1 at 1 fF and slow input slews, where the output inverter switches in about 20 ps. The decks run with `reltol=1e-5 trtol=0.5`. A fixed step of 1 ps, and of 2 ps with `reltol=1e-5` on n2_a21oi_1, stopped ngspice with "Timestep too small", so no finer reference was used.
+
+## Changing the point without re-loading the circuit
+
+`.venv/bin/python runs/probes/alter_against_reset.py CELL` runs one arc deck of 16 grid points (every other kit slew and load, the first arc of the cell's first pin, tt_1p20V_27C) twice on one core: with the templates of this commit, which `alter` the load capacitor and the PWL points of the input source before each transient, and with those of commit 37c8521, which set parameters with `alterparam` and re-load the circuit with `reset`. It was run at commit d43b4da, pinned to one core that a six-worker run shared, and printed:
+
+| Cell | CPU seconds with `alter` | CPU seconds with `reset` | Saved | Largest delay or slew difference (ps) |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 1.02 | 1.44 | 29 % | 0.0000 |
+| sg13g2_a21oi_1 | 1.82 | 2.61 | 30 % | 0.0000 |
+| n2_a21oi_1 | 4.75 | 6.10 | 22 % | 0.0000 |
+| sg13g2_a221oi_1 | 3.56 | 4.30 | 17 % | 0.0000 |
+| n2_a221oi_1 | 7.60 | 12.98 | 41 % | 0.0000 |
+
+The two decks give the same delays and slews to the printed digit at every point, because a transient without `uic` starts from a fresh operating point either way. The CPU figures vary from run to run on a shared machine: an earlier run of the same comparison on n2_a21oi_1 gave 5.51 and 5.48 CPU seconds, and one on sg13g2_a21oi_1 1.83 and 2.74. `tests/test_nominal_deck.py` holds the result: each point that it compares with a plain deck runs second in its arc deck, after the load and ramp were altered.
