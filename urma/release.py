@@ -103,6 +103,14 @@ def kit_error_lines(errors: Mapping[str, Mapping[str, KitError]], entries: Seque
         f"{float(np.median(every)):.2f} % and a largest of {max(every):.1f} %. The error of an entry is "
         "|ours - kit's| / kit's at the same slew and load, as sign-off's reference CSV gives both.",
         "",
+        "| Cell | Entries | Median error (%) | Largest error (%) |",
+        "|---|---|---|---|",
+    ]
+    for cell in errors:
+        own = [entry.error_pct for entry in entries if entry.cell == cell]
+        lines.append(f"| {cell} | {len(own)} | {float(np.median(own)):.2f} | {max(own):.1f} |")
+    lines += [
+        "",
         "| Cell | Table | Entries | Median error (%) | Largest error (%) | Largest at |",
         "|---|---|---|---|---|---|",
     ]
