@@ -8,12 +8,12 @@ On a fresh machine of this project's kind, from the repository root:
 
 | What | Command |
 |---|---|
-| Characterise both libraries at the default corner (tt_1p20V_27C) | `make run` |
+| Characterise both libraries of the CI sample (the a21oi_1 pair and the base cells) at the default corner (tt_1p20V_27C) | `make run` |
 | Pass the tests | `make test` |
 
-Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which takes about 35 s. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`.
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 35 to 85 s in the runs below. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
 
-`make run` runs one ngspice job per core. Set the count with `make run JOBS=2`. On a clean clone of commit 19fa0a8 pinned to two cores (`taskset -c 2,3 make run JOBS=2`), the run took 8 min 24 s including the install. On all eight cores of the machine that measured it (commit 1956292, `make run`), it took 2 min 40 s. The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left in that round of refinement.
+`make run` runs one ngspice job per core. Set the count with `make run JOBS=2`. On a clean clone of commit 504a25b on all eight cores of the machine that measured it, `make run` took 4 min 11 s: 85 s to install the packages and 165 s to characterise. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left in that round of refinement.
 
 The flat netlists go to `build/netlists/`, and every ngspice deck runs in its own folder under `build/work/CORNER/`, with its `deck.sp`, the kit's `.spiceinit` and `ngspice.log`. Both can be deleted after a run, and `make clean` removes the whole of `build/`. To list the cells and corners that a command accepts, run `.venv/bin/urma nominal --help`.
 
@@ -118,26 +118,62 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit 19fa0a8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took 1104 s and ended in SIGNOFF PASS. The same command took 1416 s at commit 2ab357b, 1702 s at commit 1afbff7 and 1937 s at commit 0a30799, which made the committed run reports. The library step took 950 to 1763 s over these four runs. The grid points added and the pin capacitances of the run at 19fa0a8 are those of the committed reports, line for line.
+On a clean clone at commit d43b4da, pinned to two cores with `taskset -c 0,1`, run with an empty HOME while a six-worker release run shared the other six cores, `.ci/run` took 1478 s and ended in SIGNOFF PASS.
 
-| Step | Seconds on 2 cores |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds on 2 cores |
+|---|---|---|
+| Virtual environment and `make test` (460 tests) | 180 | 199 |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) | 1200 | 1174 |
+| Mapping, proof and timing of four libraries | | 5 |
+| Effective load of every input pin at both corners (36 decks) | 120, with the timed paths | 36 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | | 11 |
+| Sign-off | 120 | 53 |
+
+Before circuits were shared and while every point re-loaded the circuit, the library step took 862 to 1827 s. At commit 0a30799 its tt_1p20V_27C half simulated 9234 points in 1724 s of job time (that report summed each job's wall seconds) and took 884 s on two workers. At commit d43b4da the same half ran 6989 points, reused 2245, used 1070 CPU seconds of the ngspice processes and took 555 s; the time of a point fell by 23 to 32 % on the cells that both runs simulated (0.199 to 0.148 s on sg13g2_a21oi_1, 0.418 to 0.323 s on n2_a21oi_1, 0.096 to 0.065 s on sg13g2_inv_1).
+
+## Release run
+
+`make release` characterises all 18 cells at both corners, maps and times a design with each of the four libraries, runs the effective-load check on every pin and the timed-path gate, runs `signoff run signoff/urma-release.toml` whole, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+
+At commit 504a25b, on a clean clone with all eight cores of the machine that measured it (`make release JOBS=8`), it took 53 min 28 s (3208 s) and ended in SIGNOFF PASS. The ngspice processes of its steps used 22,388 CPU seconds: 10,541 for the libraries at tt_1p20V_27C and 11,403 at tt_1p20V_125C, 432 for the effective-load check and 12 for the timed paths, as the run reports give them. The whole command, sign-off and the package install included, used 23,089 CPU seconds of user and system time (`/usr/bin/time -v`).
+
+| Step | Wall seconds on 8 cores |
 |---|---|
-| Virtual environment and `make test` (457 tests) | 106 |
-| Libraries at both corners (9234 and 9552 points) | 950 |
-| Mapping, proof and timing of four libraries | 3 |
-| Effective load of every input pin at both corners (36 decks) | 19 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 7 |
-| Sign-off | 19 |
+| Virtual environment (created on a clean clone) | 82 |
+| Libraries: tt_1p20V_27C (43891 points run, 2245 reused) and tt_1p20V_125C (45999 run, 2061 reused) | 2940 |
+| Mapping, proof and timing of four libraries | 7 |
+| Effective load of every input pin at both corners (224 decks) | 64 |
+| Timed paths at both corners | 13 |
+| Sign-off | 100 |
+| Release reports | 2 |
 
-The library step is within the architecture's 20 minutes in this run but was not in the three before it. Every point is still two transients with a circuit re-load, and the arrangements that equal kit cells are simulated again.
+Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (effective load) and `paths.md` (timed paths).
+
+Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of that run (its overall median, 4.35 %, is the figure that sign-off judges against the specification's 25 % for plain netlists):
+
+| Cell | Entries | Median error (%) | Largest error (%) | Median of cell_rise, cell_fall, rise_transition, fall_transition (%) |
+|---|---|---|---|---|
+| sg13g2_a21oi_1 | 3678 | 4.45 | 22.9 | 3.54, 5.69, 3.06, 6.10 |
+| sg13g2_a21oi_2 | 3796 | 5.01 | 26.0 | 4.44, 5.85, 4.46, 6.55 |
+| sg13g2_o21ai_1 | 3526 | 4.73 | 63.0 | 4.23, 5.21, 4.11, 5.69 |
+| sg13g2_a22oi_1 | 7040 | 4.86 | 45.0 | 5.34, 4.63, 4.51, 5.04 |
+| sg13g2_a221oi_1 | 11284 | 4.33 | 46.3 | 3.49, 4.92, 3.56, 5.34 |
+| sg13g2_xor2_1 | 2421 | 1.88 | 17.3 | 1.86, 2.51, 1.05, 2.25 |
+| sg13g2_buf_1 | 341 | 1.48 | 11.6 | 1.51, 1.38, 1.26, 1.68 |
+| sg13g2_inv_1 | 507 | 5.30 | 22.2 | 4.35, 6.40, 4.75, 7.45 |
+| sg13g2_nand2_1 | 2118 | 4.93 | 23.7 | 4.82, 4.39, 6.01, 4.58 |
+
+n2_inv_1 and n2_nand2_1 flatten to the devices of sg13g2_inv_1 and sg13g2_nand2_1, so they reused all their points and their leakage (725 and 1520 points at tt_1p20V_27C, 625 and 1436 at tt_1p20V_125C). No other pair of cells shares a circuit. sg13g2_a221oi_1 ran 5 points at tt_1p20V_27C and 19 at tt_1p20V_125C again with a doubled window, and no point needed more. No cell was left out.
+
+The effective-load check misses on three pins of the release, and each stands on `signoff/pending` with its error: B1 of sg13g2_a21oi_2 (+10.0 % at tt_1p20V_27C, +10.8 % at tt_1p20V_125C, 1.46 and 1.59 times the bound), B of sg13g2_xor2_1 (1.27 and 1.40 times) and B of n2_xor2_1 (1.14 and 1.26 times). In each the written capacitance loads the driver more than the pin does. The worst of them are at the fast driver slew and 1 fF, where the 2 ps floor sets the bound. B of both XOR cells takes the larger capacitance of its two side states, and the pin's output moves with the input in one state and against it in the other, so one NLDM value cannot fit both. The timed-path gate passed at both corners (worst path errors -6.51 % and -4.82 % for the complex and NAND2-only chains at tt_1p20V_27C, -5.13 % and -4.36 % at tt_1p20V_125C).
 
 ## Results
 
-The run reports in `runs/` come from the CI run at commit 0a30799 above: `nominal_tt_1p20V_27C.md` and `nominal_tt_1p20V_125C.md` (grid points added and pin capacitances), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (effective load) and `paths.md` (timed paths). Sign-off gave SIGNOFF PASS on those libraries, and its report.json gives a kit median error of 4.37 % for the complex cells at tt_1p20V_27C, against the specification's 25 % for plain netlists.
+Sign-off's report.json of the release run gives the same median (4.354 %) and names the same furthest cell (sg13g2_inv_1, at 5.3 %) as the release report, which reads the entries of sign-off's reference CSV on its own.
 
-The pin capacitances at tt_1p20V_27C, written and over the whole window as earlier commits wrote them:
+The pin capacitances of the CI sample at tt_1p20V_27C, written and over the whole window as earlier commits wrote them. They are the same in the release run and in the CI run, and `runs/release_tt_1p20V_27C.md` gives every pin of the release:
 
 | Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Whole window, rise (fF) | Whole window, fall (fF) |
 |---|---|---|---|---|---|
@@ -156,16 +192,16 @@ The pin capacitances at tt_1p20V_27C, written and over the whole window as earli
 | n2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
 | n2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
 
-Every pin passes the effective-load check at both corners. The worst pin uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns). With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 1afbff7 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
+Every pin of the CI sample passes the effective-load check at both corners. The worst uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns), the same figures as before the effective-load deck altered its points in place. With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 1afbff7 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
 
-The timed paths are within the gate at both corners. OpenSTA is now 1.4 to 6.5 % fast on the complex chain and 2.5 to 4.8 % fast on the NAND2-only chain. On the libraries that commit 67b12aa builds, the same gate at commit 366f2d2 found OpenSTA 2.8 to 7.2 % slow on the complex chain and within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled. Note that the remaining error is now optimistic. The stage table of `runs/paths.md` shows where it comes from: where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is 12 to 31 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance that matches the 50 % delay cannot. The faster input slew then makes the next stage up to 18 % fast.
+The timed paths are within the gate at both corners. OpenSTA is 1.4 to 6.5 % fast on the complex chain and 2.5 to 4.8 % fast on the NAND2-only chain. On the libraries that commit 67b12aa builds, the same gate at commit 366f2d2 found OpenSTA 2.8 to 7.2 % slow on the complex chain and within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled. Note that the remaining error is optimistic. The stage table of `runs/paths.md` shows where it comes from: where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is 12 to 31 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance that matches the 50 % delay cannot. The faster input slew then makes the next stage up to 18 % fast.
 
-Sixteen delay and slew tables still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, and the A1 and B1 delays of sg13g2_a21oi_1. That is within the arc limit itself, and the run reports list every table with its worst midpoint.
+In the release run, 13 delay and slew tables at tt_1p20V_27C and 9 at tt_1p20V_125C still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, B1 of sg13g2_a21oi_1 and sg13g2_a21oi_2, A2 and B1 of sg13g2_o21ai_1, and at tt_1p20V_125C also A1 of sg13g2_a21oi_1, C1 of sg13g2_a221oi_1 and B of sg13g2_xor2_1. That is within the arc limit itself, and the release reports list every table with its worst midpoint.
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF) with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.02 % (the test allows 0.5 ps, 2 % and 1 %). A second plain deck with a 0.2 ps step gives the written A1 rise capacitance by hand (2.6065 fF against 2.6077 fF, within the test's 1 %), while its whole-window charge gives 3.588 fF. `tests/test_loads.py` compares the check's delay into a plain 2.6 fF capacitor with a plain deck (24.22 ps against 24.21 ps, within 0.5 ps). These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit 366f2d2. Leakage agrees with the all-sources figure that sign-off prints for every state checked.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF), run second in its deck after the load and ramp were altered, with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.02 % (the test allows 0.5 ps, 2 % and 1 %). It compares one point of both XOR arcs of sg13g2_xor2_1 (A switching, 174 ps, 23.4 fF) with four plain copies of the cell, one edge each: every delay and slew of both senses agrees within 0.04 ps (262.04 against 262.04 ps for the X rise with B low, 195.86 against 195.86 ps for the X fall with B high). A second plain deck with a 0.2 ps step gives the written A1 rise capacitance by hand (2.6065 fF against 2.6077 fF, within the test's 1 %), while its whole-window charge gives 3.588 fF. `tests/test_loads.py` compares the check's delay into a plain 2.6 fF capacitor with a plain deck (24.22 ps against 24.21 ps, within 0.5 ps). These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit 504a25b. Leakage agrees with the all-sources figure that sign-off prints for every state checked.
 
 All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`, and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the other five cell pairs, the comparison table, multiple-input switching, variability, transient faults, three of the four faults, and the next release.
+`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the three pins of the release run that miss the effective-load check, at both corners. All six cell pairs are characterised and signed off in the release run.
