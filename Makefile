@@ -10,9 +10,9 @@ SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_
 .PHONY: run test libraries downstream loads paths signoff release clean
 
 $(VENV)/installed: pyproject.toml
-	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 35 s)"
+	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 25 s)"
 	$(PYTHON) -m venv $(VENV)
-	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --no-compile --disable-pip-version-check -e '.[test]'
 	touch $@
 
 run: $(VENV)/installed

@@ -228,3 +228,21 @@ def test_a_build_folder_that_is_a_file_is_refused(tmp_path):
     one_line_refusal(result, "nominal")
     assert "is a file, not a folder" in result.stderr
     assert build.read_text() == "not a folder\n"
+
+
+def test_a_release_report_without_its_runs_fails_in_one_line(tmp_path):
+    build = tmp_path / "build"
+    result = urma("release-report", "--build", str(build))
+    one_line_refusal(result, "release-report")
+    assert "nominal_tt_1p20V_27C.md (run urma nominal at tt_1p20V_27C first)" in result.stderr
+
+    # with the nominal report and library but no sign-off run, the reference table is missing
+    (build / "reports").mkdir(parents=True)
+    (build / "reports" / "nominal_tt_1p20V_27C.md").write_text("# Nominal characterisation at tt_1p20V_27C\n")
+    (build / "lib" / "tt_1p20V_27C").mkdir(parents=True)
+    library = ROOT / "tests" / "cases" / "loads" / "two_cells.lib"
+    (build / "lib" / "tt_1p20V_27C" / "urma_complex_tt_1p20V_27C.lib").write_text(library.read_text())
+    result = urma("release-report", "--build", str(build), "--signoff", str(tmp_path / "signoff"))
+    one_line_refusal(result, "release-report")
+    assert "cannot read sign-off's reference table" in result.stderr
+    assert not (build / "reports" / "release_tt_1p20V_27C.md").exists()

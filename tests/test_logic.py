@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 def check(path, name):
     paths = kitviews.kit_paths()
-    return check_logic(name, read_subckts(path), paths.spice, paths.liberty)
+    return check_logic(name, read_subckts(path), read_subckts(paths.spice), paths.spice, paths.liberty)
 
 
 @pytest.mark.parametrize("name", sorted(COUNTERPART))

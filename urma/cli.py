@@ -200,10 +200,9 @@ def paths(arguments: argparse.Namespace) -> int:
 
 
 def release_report(arguments: argparse.Namespace) -> int:
-    import re
-
     from urma import output
     from urma.corners import corner
+    from urma.loads import library_pins
     from urma.release import ReleaseError, release_report as make_report
 
     revision = commit()
@@ -216,7 +215,7 @@ def release_report(arguments: argparse.Namespace) -> int:
         for path in (nominal, library):
             if not path.is_file():
                 raise ReleaseError(f"no {path} (run urma nominal at {name} first)")
-        cells = re.findall(r"^\s*cell \(([^)\s]+)\)", library.read_text(), flags=re.MULTILINE)
+        cells = list(library_pins(library)[0])
         reference = arguments.signoff / "models" / f"reference.{name}.csv"
         text = make_report(name, corner(name).kit_tables, nominal.read_text(), reference, cells,
                            generator("release-report", [name], revision))

@@ -520,14 +520,14 @@ def write_flat(flat: Subckt, path: str | os.PathLike, sources: Sequence[str]) ->
     output.write_text(path, "\n".join(lines) + "\n")
 
 
-def check_logic(name: str, local: Mapping[str, Subckt], kit_spice: Path, kit_liberty: Path) -> int:
+def check_logic(name: str, local: Mapping[str, Subckt], kit: Mapping[str, Subckt], kit_spice: Path,
+                kit_liberty: Path) -> int:
     """Check an arrangement's ports and logic against its kit cell over every input vector; return the vectors."""
     from urma import kit as kitviews
     from urma.cells import kit_cell
     from urma.logic import check_arrangement
 
     target = kit_cell(name)
-    kit = read_subckts(kit_spice)
     views = kitviews.read_cell_views(kit_liberty, kit_spice, [*ARRANGEMENT_CELLS, target])
     ports = _index(local)[name.lower()].ports
     kit_ports = _index(kit)[target.lower()].ports
@@ -553,7 +553,7 @@ def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_d
             if name.lower() not in _index(local):
                 raise NetlistError(f"{source} does not define {name}")
             audit(name, local, kit, allowed=ARRANGEMENT_CELLS)
-            check_logic(name, local, kit_spice, kit_liberty or kit_liberty_path())
+            check_logic(name, local, kit, kit_spice, kit_liberty or kit_liberty_path())
             flat, _ = flatten(name, {**kit_index, **_index(local)})
             sources = [f"{cells_dir.name}/{source.name}", kit_spice.name]
 
@@ -610,7 +610,7 @@ def _check(cells_dir: Path) -> int:
         try:
             local = read_subckts(source)
             devices = audit(name, local, kit, allowed=ARRANGEMENT_CELLS)
-            vectors = check_logic(name, local, find_kit_spice(), kit_liberty_path())
+            vectors = check_logic(name, local, kit, find_kit_spice(), kit_liberty_path())
         except (AuditError, NetlistError, LogicError, KitError, ValueError) as error:
             failed += 1
             print(f"netlist audit: {name} FAILED\n{error}")

@@ -25,7 +25,7 @@ The flat netlists go to `build/netlists/`, and every ngspice deck runs in its ow
 | The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models (`cornerMOSlv.lib`), cell netlists, LEF areas, the typical Liberty header |
 | Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, and timing the mapped design |
 | `signoff` | the project's sign-off, `signoff run signoff/urma.toml` |
-| Python 3.11 with numpy, scipy, pandas, scikit-learn, matplotlib, liberty-parser and pytest | the package `urma` and its tests |
+| Python 3.11 with numpy, liberty-parser and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import (the specification names scipy, pandas, scikit-learn and matplotlib) |
 
 `signoff` is a tool that the project needs, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
@@ -200,7 +200,7 @@ In the release run, 13 delay and slew tables at tt_1p20V_27C and 9 at tt_1p20V_1
 
 Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF), run second in its deck after the load and ramp were altered, with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.02 % (the test allows 0.5 ps, 2 % and 1 %). It compares one point of both XOR arcs of sg13g2_xor2_1 (A switching, 174 ps, 23.4 fF) with four plain copies of the cell, one edge each: every delay and slew of both senses agrees within 0.04 ps (262.04 against 262.04 ps for the X rise with B low, 195.86 against 195.86 ps for the X fall with B high). A second plain deck with a 0.2 ps step gives the written A1 rise capacitance by hand (2.6065 fF against 2.6077 fF, within the test's 1 %), while its whole-window charge gives 3.588 fF. `tests/test_loads.py` compares the check's delay into a plain 2.6 fF capacitor with a plain deck (24.22 ps against 24.21 ps, within 0.5 ps). These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit 504a25b. Leakage agrees with the all-sources figure that sign-off prints for every state checked.
 
-All packages that the specification names are served by PyPI. liberty-parser provides the module `liberty`, and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
+All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
 ## Open items
 
