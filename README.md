@@ -120,16 +120,19 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit d43b4da, pinned to two cores with `taskset -c 0,1`, run with an empty HOME while a six-worker release run shared the other six cores, `.ci/run` took 1478 s and ended in SIGNOFF PASS.
+On a clean clone at commit cd8b28e, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, with nothing else running but a one-core gauge deck now and then, `.ci/run` took 1655 s and ended in SIGNOFF PASS. Two of its steps were over their budgets, and both stand on `signoff/pending`:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds on 2 cores |
-|---|---|---|
-| Virtual environment and `make test` (460 tests) | 180 | 199 |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) | 1200 | 1174 |
-| Mapping, proof and timing of four libraries | | 5 |
-| Effective load of every input pin at both corners (36 decks) | 120, with the timed paths | 36 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | | 11 |
-| Sign-off | 120 | 53 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at cd8b28e | Seconds at d43b4da |
+|---|---|---|---|
+| Virtual environment and `make test` (521 tests at cd8b28e, 460 at d43b4da) | 180 | 250 | 199 |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) | 1200 | 1292 | 1174 |
+| Mapping, proof and timing of four libraries | | 9 | 5 |
+| Effective load of every input pin at both corners (36 decks) | 120, with the timed paths | 35 | 36 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | | 16 | 11 |
+| Sign-off | 120 | 53 | 53 |
+| Total | 3180 (53 min) | 1655 | 1478 |
+
+The run at d43b4da shared the machine with a six-worker release run on the other six cores. The machine itself ran slower at cd8b28e: the gauge, one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`), took 1.82 CPU seconds at 07:30 that day and 2.87 to 3.17 CPU seconds around the run at cd8b28e, and the ngspice processes of the library step used 2493 CPU seconds against 2250 at d43b4da for the same points. A run at 1bf9012 between them, on the slow machine with the older packages, took 1642 s (tests 234 s, libraries 1320 s). The libraries of the CI sample at cd8b28e are those of the release run, table for table.
 
 Before circuits were shared and while every point re-loaded the circuit, the library step took 862 to 1827 s. At commit 0a30799 its tt_1p20V_27C half simulated 9234 points in 1724 s of job time (that report summed each job's wall seconds) and took 884 s on two workers. At commit d43b4da the same half ran 6989 points, reused 2245, used 1070 CPU seconds of the ngspice processes and took 555 s; the time of a point fell by 23 to 32 % on the cells that both runs simulated (0.199 to 0.148 s on sg13g2_a21oi_1, 0.418 to 0.323 s on n2_a21oi_1, 0.096 to 0.065 s on sg13g2_inv_1).
 
@@ -204,4 +207,4 @@ All packages that the specification names are served by PyPI. `pyproject.toml` i
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the three pins of the release run that miss the effective-load check, at both corners. All six cell pairs are characterised and signed off in the release run.
+`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the three pins of the release run that miss the effective-load check, at both corners, and the two CI steps that ran over their budgets in the last measurement (tests and libraries). All six cell pairs are characterised and signed off in the release run.
