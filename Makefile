@@ -7,7 +7,7 @@ CORNERS := tt_1p20V_27C tt_1p20V_125C
 # the CI sample: the a21oi_1 pair and the base cells
 SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_buf_1 n2_inv_1 n2_nand2_1
 
-.PHONY: run test libraries downstream loads paths signoff release clean
+.PHONY: run test libraries downstream paths signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 25 s)"
@@ -27,23 +27,20 @@ libraries: $(VENV)/installed
 downstream: $(VENV)/installed
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
 
-loads: $(VENV)/installed
-	$(VENV)/bin/urma loads $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
-
 paths: $(VENV)/installed
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 
+# sign-off runs Yosys, which keeps a history file under XDG_STATE_HOME, so keep it in build/
 signoff:
-	signoff run signoff/urma.toml
+	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma.toml
 
 # all 18 cells at both corners, every check, and sign-off of the whole library
 release: $(VENV)/installed
 	rm -rf build
 	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
-	$(VENV)/bin/urma loads $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
-	signoff run signoff/urma-release.toml
+	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma-release.toml
 	$(VENV)/bin/urma release-report $(addprefix --corner ,$(CORNERS))
 
 clean:

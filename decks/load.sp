@@ -11,11 +11,10 @@ vdd_dut vdd 0 'vdd'
 vss_dut vss 0 0
 ${side_sources}
 
-* one ramp drives two equal drivers, one into the pin and one into a plain capacitor; each point
-* alters the ramp and both capacitors in place, so the circuit is not loaded again
+* a sg13g2_inv_1 driver into the pin; each point alters the ramp and the cell's load in place, so
+* the circuit is not loaded again
 vin_drv drive 0 pwl(0 0 50p 0 100p ${vdd})
 xdriver_pin ${pin} drive vdd vss ${driver}
-xdriver_plain plain drive vdd vss ${driver}
 
 * a starting guess for the pin's operating point, released once it converges: without it the
 * first Newton step of n2_a21oi_2 met a singular matrix at xdut.a12_n, and ngspice fell back to
@@ -24,7 +23,6 @@ xdriver_plain plain drive vdd vss ${driver}
 
 xdut ${ports} ${cell}
 cload ${output} 0 1f
-cplain plain 0 1f
 
 .control
 set num_threads=1

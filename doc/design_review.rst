@@ -106,7 +106,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The chain sg13g2_a21oi_1 (A1) into sg13g2_inv_1 into sg13g2_a21oi_1 (B1) into sg13g2_nand2_1 into 10 fF, timed in OpenSTA with the first CI libraries, was 2.8 to 7.2 % (4.6 to 28.6 ps) slower than ngspice in all eight cases. The tables agreed with ngspice into a plain capacitor within 0.2 ps, but the pin capacitances (about 3.75 fF) counted the Miller charge that flows after the input has settled, while an inverter's input loads its driver like 2.60 to 2.85 fF.
      - High
      - The written capacitance is the charge into the pin while the input crosses its own slew thresholds, over that voltage step. An effective-load check compares a driver into each pin with the same driver into the written value, and a timed-path gate in CI compares whole paths with ngspice.
-     - ``tests/test_nominal_deck.py`` (written capacitance against a plain deck), ``urma loads`` and ``urma paths`` in CI, and the run reports in ``runs/``
+     - ``tests/test_nominal_deck.py`` (threshold charge against a plain deck), the effective-load step of ``urma nominal`` and ``urma paths`` in CI, and the run reports in ``runs/``. R22 and R23 replace the written capacitance
    * - R20
      - Found while bringing the five other pairs through the nominal method. The settle window of a point is 1.5 ramps plus 200 ps plus 40 kOhm times the load. On sg13g2_a221oi_1 at 125 C (A1 falling with A2 and B1 high, B2 and C1 low, 18.6 ps, 1 fF) the output rises through three pFETs in series while the inner nodes of the stack charge, and reached 1.182 V at the end of the 286 ps window: 99 % of the swing came only after 305 ps, 99.5 % after 343 ps. The settle check failed the whole run there.
      - High
@@ -117,3 +117,28 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - The fault's command in ``signoff/urma.toml`` and ``signoff/urma-release.toml`` runs ``.venv/bin/python -m urma.netlist --check``, which ``make test`` creates before sign-off runs.
      - ``tests/test_logic.py`` runs the audit command on a copy of ``cells/`` with one arrangement one literal off, and the fault runs in every sign-off
+   * - R22
+     - Release run at 504a25b. B1 of sg13g2_a21oi_2 at 125 C was written with rise_capacitance 5.386 fF, the largest over its side states, and timed a sg13g2_inv_1 driver 10.81 % (3.17 ps) slow at 18.6 ps and 1 fF against the driver into the pin with A2 high. That is 1.59 times the 5 % or 2 ps bound. B of sg13g2_xor2_1 and of n2_xor2_1 missed likewise (1.14 to 1.40 times), and the three cells were still written.
+     - High
+     - Each rise_capacitance and fall_capacitance is the minimax fit of the driver's delay over the pin's side states, the driver slews 18.6 ps and 1.263 ns and the loads 1 and 23.4 fF. A cell with a pin that still misses is left out of that corner's library and stands on the pending list by name with its error.
+     - ``tests/test_loads.py`` (the fit on two side states in both orders, and one fitted value against a deck of the test's own), and the effective-load reports of CI and of the release run in ``runs/``
+   * - R23
+     - B1 of sg13g2_a21oi_1 at 125 C, A1 low and A2 high, 1 fF, pin rising. A sg13g2_inv_1 driver into the pin takes 23.21 ps at 18.6 ps and 137.34 ps at 2.51 ns, and the effective capacitance runs from 2.30 to 3.28 fF with driver slew. The best single capacitor is still 1.01 to 1.04 times the bound between the two slews, which a fit checked only at its own points would not show.
+     - High
+     - Every pin carries rise_capacitance_range and fall_capacitance_range (the least and largest effective capacitance over its side states, the first and last grid slews and the first and last grid loads). At driver slews of 96.6 and 640.8 ps and loads of 3.8 and 64.8 fF, which neither the fit nor the range sees, the driver's delay into the pin must lie between its delays into the range's two ends, or outside them by no more than 5 % or 2 ps of the nearer end. No bound was widened.
+     - ``tests/test_loads.py`` (the range check just inside and outside either end, and one range end against a deck of the test's own), and the effective-load reports of CI and of the release run
+   * - R24
+     - Variability in CI as first planned takes 800 fixture samples at 1.8 to 3.3 s a sample, 2058 CPU seconds or 17.2 minutes on two cores against a 10-minute step.
+     - High
+     - The 100-sample run that also has seeds is the first half of the first seed, and the 125 C samples move to the report run.
+     - Not built yet; listed on the pending list as ``study:variability``
+   * - R25
+     - A cell left out by dropping it from the sign-off configuration fails ``CORNER/listed`` at the corner where it passes, because a configuration's cells are judged at every corner.
+     - Medium
+     - The cell stays in every configuration and leaves only that corner's library. The run prints the two pending rows that it needs, ``NAME:liberty:CELL/CORNER/present`` for sign-off and ``loads:CELL/PIN/CORNER`` with the measured error, and fails while a ``loads:`` row is missing or stands for a pin that passes.
+     - ``tests/test_loads.py`` (a pin just over the bound leaves its cell out with both rows, one just inside keeps it), and the release run, which leaves sg13g2_a21oi_2 and sg13g2_xor2_1 out at tt_1p20V_125C
+   * - R26
+     - A strike below the critical charge does not flip the output, so a crossing measurement fails and the runner fails the job. Bisection then cannot run.
+     - Medium
+     - Each strike measures the output's furthest excursion toward the other rail, which always exists, so a strike that does not flip is a result.
+     - Not built yet; listed on the pending list as ``study:transient``

@@ -1,5 +1,6 @@
 """Command line tests"""
 
+import os
 import shutil
 import signal
 import subprocess
@@ -14,10 +15,11 @@ from processes import running_in
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def urma(*words, env_changes=None, cwd=ROOT):
-    import os
+def urma(*words, env_changes=None, env_unset=(), cwd=ROOT):
     environment = dict(os.environ)
     environment.update(env_changes or {})
+    for name in env_unset:
+        environment.pop(name, None)
     return subprocess.run([sys.executable, "-m", "urma", *words], cwd=cwd, env=environment,
                           capture_output=True, text=True)
 
@@ -29,6 +31,19 @@ def test_missing_kit_gives_a_clear_error_and_writes_nothing(tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("urma nominal: ")
     assert "Traceback" not in result.stderr
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("command", ["nominal", "netlists"])
+@pytest.mark.parametrize("value, says", [(None, "PDK_ROOT is not set"), ("", "PDK_ROOT is set but empty")])
+def test_an_unset_or_empty_pdk_root_is_named_and_nothing_is_written(tmp_path, command, value, says):
+    build = tmp_path / "build"
+    if value is None:
+        result = urma(command, "--build", str(build), "--cells", "sg13g2_inv_1", env_unset=("PDK_ROOT",))
+    else:
+        result = urma(command, "--build", str(build), "--cells", "sg13g2_inv_1", env_changes={"PDK_ROOT": value})
+    one_line_refusal(result, command)
+    assert result.stderr == f"urma {command}: {says}, so the kit cannot be found\n"
     assert not build.exists()
 
 
@@ -62,22 +77,11 @@ def test_unknown_corner_is_refused():
 
 
 def test_checks_without_built_libraries_fail_clearly(tmp_path):
-    for command in ("loads", "paths"):
-        result = urma(command, "--build", str(tmp_path / "build"), "--jobs", "1")
-        print(result.stderr)
-        assert result.returncode == 2
-        assert result.stderr.startswith(f"urma {command}: ")
-        assert "Traceback" not in result.stderr
-
-
-def test_garbled_library_fails_the_effective_load_check(tmp_path):
-    folder = tmp_path / "build" / "lib" / "tt_1p20V_27C"
-    folder.mkdir(parents=True)
-    (folder / "urma_complex_tt_1p20V_27C.lib").write_text("library (x) {\n  cell (a) {\n")
-    result = urma("loads", "--build", str(tmp_path / "build"), "--jobs", "1")
+    result = urma("paths", "--build", str(tmp_path / "build"), "--jobs", "1")
     print(result.stderr)
     assert result.returncode == 2
-    assert "cannot parse urma_complex_tt_1p20V_27C.lib" in result.stderr
+    assert result.stderr.startswith("urma paths: ")
+    assert "Traceback" not in result.stderr
 
 
 def one_line_refusal(result, command):
@@ -127,7 +131,6 @@ def tools_folder(tmp_path, *tools):
 
 @pytest.mark.parametrize("command, present, absent", [
     ("nominal", (), "ngspice"),
-    ("loads", (), "ngspice"),
     ("paths", ("ngspice",), "sta"),
     ("downstream", ("sta",), "yosys"),
     ("downstream", ("yosys",), "sta"),
@@ -138,6 +141,33 @@ def test_a_missing_tool_is_refused_before_anything_is_written(tmp_path, command,
     one_line_refusal(result, command)
     assert f"{absent} is not on PATH" in result.stderr
     assert not build.exists()
+
+
+@pytest.mark.parametrize("cores, expected", [({5, 6}, 2), ({3}, 1), (set(range(64)), 64)])
+def test_the_worker_count_defaults_to_the_cores_this_process_may_use(monkeypatch, cores, expected):
+    from urma import cli
+
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cores))
+    for command in ("nominal", "paths"):
+        assert cli.parser().parse_args([command]).jobs == expected
+
+
+def test_the_worker_count_falls_back_to_the_core_count_without_affinity(monkeypatch):
+    from urma import cli
+
+    monkeypatch.delattr(os, "sched_getaffinity")
+    assert cli.parser().parse_args(["nominal"]).jobs == (os.cpu_count() or 1)
+
+
+def test_help_gives_the_worker_count_of_a_pinned_process():
+    # pinned to one core, as `taskset -c N` pins it
+    one = min(os.sched_getaffinity(0))
+    result = subprocess.run([sys.executable, "-m", "urma", "nominal", "--help"], cwd=ROOT, capture_output=True,
+                            text=True, preexec_fn=lambda: os.sched_setaffinity(0, {one}))
+    text = " ".join(result.stdout.split())
+    assert result.returncode == 0
+    assert "(default: the number of cores that this process may use, which taskset or a container can narrow; " \
+           "1 here)" in text
 
 
 def test_help_lists_every_cell_and_corner():
@@ -221,6 +251,80 @@ def test_a_build_folder_that_cannot_be_made_fails_in_one_line():
     assert "cannot use /proc/urma" in result.stderr
 
 
+def test_a_build_folder_in_a_place_that_cannot_be_written_is_refused_before_anything_runs(tmp_path):
+    # root may write almost anywhere, but not in /proc/sys
+    assert not os.access("/proc/sys", os.W_OK | os.X_OK), "this case needs a folder that the user cannot write in"
+    result = urma("netlists", "--build", "/proc/sys/urma/build", "--cells", "sg13g2_inv_1")
+    one_line_refusal(result, "netlists")
+    assert result.stderr == ("urma netlists: cannot use /proc/sys/urma/build as the build folder: it does not exist, "
+                             "and this user cannot write in /proc/sys, the nearest folder above it that exists\n")
+    assert not os.path.lexists("/proc/sys/urma")
+
+
+def refuse_access(monkeypatch, folder, bits):
+    """Make os.access say no to the given bits of one folder, as it does to a user without those rights."""
+    real = os.access
+
+    def access(path, mode, *rest, **options):
+        if os.path.abspath(path) == str(folder) and mode & bits:
+            return False
+        return real(path, mode, *rest, **options)
+
+    monkeypatch.setattr(os, "access", access)
+
+
+def refusal_in_process(capsys, words):
+    from urma import cli
+
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(words)
+    error = capsys.readouterr().err
+    assert stopped.value.code == 2
+    assert error.count("\n") == 1
+    return error
+
+
+@pytest.mark.parametrize("bits", [os.W_OK, os.X_OK], ids=["not writable", "not searchable"])
+@pytest.mark.parametrize("depth", [0, 1, 3])
+def test_a_build_folder_that_cannot_be_made_is_refused_before_anything_is_written(tmp_path, monkeypatch, capsys,
+                                                                                 bits, depth):
+    # the nearest folder that exists, depth levels above the build folder, lacks one right
+    place = tmp_path / "place"
+    place.mkdir()
+    build = place.joinpath(*(["sub"] * (depth - 1)), "build") if depth else place
+    refuse_access(monkeypatch, place, bits)
+    error = refusal_in_process(capsys, ["nominal", "--build", str(build), "--cells", "sg13g2_inv_1"])
+    if depth:
+        assert error == (f"urma nominal: cannot use {build} as the build folder: it does not exist, and this user "
+                         f"cannot write in {place}, the nearest folder above it that exists\n")
+    else:
+        assert error == f"urma nominal: cannot use {build} as the build folder: this user cannot write in it\n"
+    assert not list(place.iterdir())
+
+
+def test_a_build_folder_that_can_be_made_is_accepted_and_not_made_by_the_check(tmp_path, monkeypatch):
+    from urma import cli
+
+    # only a folder beside the path lacks the right, so the check passes and creates nothing
+    (tmp_path / "beside").mkdir()
+    refuse_access(monkeypatch, tmp_path / "beside", os.W_OK | os.X_OK)
+    build = tmp_path / "new" / "build"
+    top = cli.parser()
+    arguments = top.parse_args(["netlists", "--build", str(build)])
+    cli.check_arguments(top, arguments)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["beside"]
+
+
+def test_a_build_folder_under_a_file_is_refused(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    result = urma("nominal", "--build", str(blocker / "sub" / "build"), "--cells", "sg13g2_inv_1")
+    one_line_refusal(result, "nominal")
+    assert result.stderr == (f"urma nominal: cannot use {blocker / 'sub' / 'build'} as the build folder: "
+                             f"{blocker} is a file, not a folder\n")
+    assert blocker.read_text() == "not a folder\n" and sorted(tmp_path.iterdir()) == [blocker]
+
+
 def test_a_build_folder_that_is_a_file_is_refused(tmp_path):
     build = tmp_path / "build"
     build.write_text("not a folder\n")
@@ -228,6 +332,38 @@ def test_a_build_folder_that_is_a_file_is_refused(tmp_path):
     one_line_refusal(result, "nominal")
     assert "is a file, not a folder" in result.stderr
     assert build.read_text() == "not a folder\n"
+
+
+NETLISTS_FROM = """\
+import sys
+from pathlib import Path
+import urma.cli as cli
+cli.ROOT = Path(sys.argv[1])
+sys.exit(cli.main(sys.argv[2:]))
+"""
+
+
+def test_a_garbled_arrangement_line_is_named_by_the_netlist_command_and_nothing_is_written(tmp_path):
+    # `urma netlists` reads cells/ under ROOT, so a copy of the project's cells with one line garbled stands in
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "cells", root / "cells")
+    garbled = ROOT / "tests" / "cases" / "netlist" / "garbled_swapped_subckt.spice"
+    shutil.copy(garbled, root / "cells" / "n2_a21oi_1.spice")
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-c", NETLISTS_FROM, str(root), "netlists", "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    one_line_refusal(result, "netlists")
+    assert result.stderr == (f"urma netlists: {root / 'cells' / 'n2_a21oi_1.spice'}:5: the last word of the line, "
+                             "a12_n, names no subckt defined in the file or the kit (it is a net of n2_a21oi_1, so a "
+                             "word may be missing or swapped): XNO y_n sg13g2_nand2_1 b1_n VDD VSS a12_n\n")
+    assert not build.exists()
+
+    # the same copy, mended, builds every netlist
+    shutil.copy(ROOT / "cells" / "n2_a21oi_1.spice", root / "cells" / "n2_a21oi_1.spice")
+    result = subprocess.run([sys.executable, "-c", NETLISTS_FROM, str(root), "netlists", "--build", str(build)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (build / "netlists" / "n2_a21oi_1.spice").is_file()
 
 
 def test_a_release_report_without_its_runs_fails_in_one_line(tmp_path):

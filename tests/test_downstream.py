@@ -9,6 +9,7 @@ from urma.downstream import (
     DownstreamError,
     check_library,
     map_and_prove,
+    map_design,
     operating_point,
     prove,
     time_design,
@@ -154,6 +155,30 @@ def test_missing_tool_raises(tmp_path, monkeypatch):
 def test_missing_design_raises(tmp_path):
     with pytest.raises(DownstreamError, match="not found"):
         map_and_prove(LIBRARY, tmp_path, tmp_path / "absent.v", "absent")
+
+
+# The user's home
+
+@pytest.mark.parametrize("library, state_home", [("tl_cells.lib", False), ("tl_cells.lib", True),
+                                                 ("garbled.lib", False)])
+def test_yosys_writes_nothing_into_home(tmp_path, monkeypatch, library, state_home):
+    # Yosys writes its history on every run, a failed one too, to XDG_STATE_HOME or else into HOME
+    home, state = tmp_path / "home", tmp_path / "state"
+    home.mkdir()
+    state.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    if state_home:
+        monkeypatch.setenv("XDG_STATE_HOME", str(state))
+    else:
+        monkeypatch.delenv("XDG_STATE_HOME", raising=False)
+    if library == "garbled.lib":
+        path = edited_library(tmp_path, library, "    }\n  }\n\n  cell (tl_nand2_1)", "    }\n\n  cell (tl_nand2_1)")
+        with pytest.raises(DownstreamError, match="ERROR"):
+            map_design(path, tmp_path / "run")
+    else:
+        map_design(CASES / library, tmp_path / "run")
+    assert not list(home.iterdir()) and not list(state.iterdir())
+    assert (tmp_path / "run" / "yosys_home" / ".local" / "state" / "yosys" / "history").is_file()
 
 
 # Operating point

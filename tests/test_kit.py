@@ -52,10 +52,15 @@ def test_kit_paths_reject_unknown_kit():
 
 def test_kit_paths_need_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
+    with pytest.raises(KitError, match="^PDK_ROOT is not set, so the kit cannot be found$"):
         kit_paths()
     monkeypatch.setenv("PDK_ROOT", "")
-    with pytest.raises(KitError, match="PDK_ROOT"):
+    with pytest.raises(KitError, match="^PDK_ROOT is set but empty, so the kit cannot be found$"):
+        kit_paths()
+
+    # a blank value is set and not empty: it names a folder, which is not there
+    monkeypatch.setenv("PDK_ROOT", " ")
+    with pytest.raises(KitError, match="kit folder not found"):
         kit_paths()
 
 

@@ -22,7 +22,8 @@ def sample_cell():
     power_tables = {"rise_power": (SLEWS, LOADS, grid(0.5)), "fall_power": (SLEWS, LOADS, grid(-0.5))}
     return CellModel(
         "x_nand2", 7.2576,
-        [InputPin("A", 0.003, 0.0031, 0.0029), InputPin("B", 0.0032, 0.0033, 0.0031)],
+        [InputPin("A", 0.003, 0.0031, 0.0029, (0.0027, 0.0035), (0.0026, 0.0032)),
+         InputPin("B", 0.0032, 0.0033, 0.0031, (0.0028, 0.0036), (0.0029, 0.0034))],
         "Y", "!(A*B)",
         [("!A&!B", 40.0), ("!A&B", 50.0), ("A&!B", 60.0), ("A&B", 70.0)],
         [TimingGroup("A", "negative_unate", "B", "B == 1'b1", timing_tables),
@@ -164,7 +165,8 @@ def xor_cell():
                   for index, kind in enumerate(kinds)}
     timing, power = pin_groups(pin)
     tables = {kind: (SLEWS, LOADS, grid(0)) for kind in kinds[:4]}
-    cell = CellModel("x_xor2", 8.0, [InputPin("A", 0.003, 0.003, 0.003), InputPin("B", 0.003, 0.003, 0.003)],
+    cell = CellModel("x_xor2", 8.0, [InputPin("A", 0.003, 0.003, 0.003, (0.0028, 0.0032), (0.0028, 0.0032)),
+                                     InputPin("B", 0.003, 0.003, 0.003, (0.0028, 0.0032), (0.0028, 0.0032))],
                      "X", "(A^B)", [("!A&!B", 40.0), ("!A&B", 50.0), ("A&!B", 60.0), ("A&B", 70.0)],
                      timing + [TimingGroup("B", "non_unate", None, None, tables)],
                      power + [PowerGroup("B", None, {kind: (SLEWS, LOADS, grid(0)) for kind in kinds[4:]})])

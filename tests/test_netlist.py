@@ -110,20 +110,49 @@ def test_garbled_text_fails_to_read(text, message):
 
 # Flattening
 
-@pytest.mark.parametrize("name, top, message", [
-    ("garbled_port_count.spice", "case_top", "connects 4 nodes to the 5 ports"),
-    ("garbled_unknown_subckt.spice", "case_top", "unknown subckt case_missing_nand2"),
-    ("garbled_recursion.spice", "case_top", "calls case_ping inside itself"),
-    ("garbled_net_collision.spice", "case_top", "NY_net1 would join"),
-    ("garbled_instance_params.spice", "case_top", "passes parameters"),
-    ("flat_helper.spice", "case_absent", "unknown subckt case_absent"),
+@pytest.mark.parametrize("name, top, line, message", [
+    ("garbled_port_count.spice", "case_top", 3, "connects 4 nodes to the 5 ports"),
+    ("garbled_unknown_subckt.spice", "case_top", 3, "case_missing_nand2, names no subckt"),
+    ("garbled_recursion.spice", "case_top", 9, "calls case_ping inside itself"),
+    ("garbled_net_collision.spice", "case_top", None, "NY_net1 would join"),
+    ("garbled_instance_params.spice", "case_top", 3, "passes parameters"),
+    ("flat_helper.spice", "case_absent", None, "unknown subckt case_absent"),
 ])
-def test_bad_hierarchy_fails_to_flatten(kit, name, top, message):
+def test_bad_hierarchy_fails_to_flatten(kit, name, top, line, message):
     local = read_subckts(CASES / name)
-    with pytest.raises(NetlistError, match=message):
+    with pytest.raises(NetlistError, match=message) as caught:
         flatten(top, merged(kit, local))
     with pytest.raises(NetlistError, match=message):
         audit(top, local, kit)
+
+    # an error of one instance line names its file and line
+    if line is not None:
+        assert str(caught.value).startswith(f"{CASES / name}:{line}: ")
+
+
+@pytest.mark.parametrize("name, says", [
+    ("garbled_swapped_subckt.spice", "the last word of the line, a12_n, names no subckt defined in the file or the "
+     "kit (it is a net of n2_a21oi_1, so a word may be missing or swapped): XNO y_n sg13g2_nand2_1 b1_n VDD VSS a12_n"),
+    ("garbled_dropped_subckt.spice", "the last word of the line, VSS, names no subckt defined in the file or the "
+     "kit (it is a net of n2_a21oi_1, so a word may be missing or swapped): XNO y_n a12_n b1_n VDD VSS"),
+])
+def test_a_net_where_the_subckt_belongs_is_named_by_file_and_line(kit, name, says):
+    with pytest.raises(NetlistError) as caught:
+        audit("n2_a21oi_1", read_subckts(CASES / name), kit, allowed=ARRANGEMENT_CELLS)
+    assert str(caught.value) == f"{CASES / name}:5: {says}"
+
+
+def test_a_continued_instance_line_is_named_by_its_first_line(kit):
+    text = ".subckt case_top Y A VDD VSS\n* the inverter\nXIY Y A\n+ VDD VSS sg13g2_inv_7 $ no such kit cell\n.ends\n"
+    with pytest.raises(NetlistError) as caught:
+        flatten("case_top", merged(kit, read_subckts(text)))
+    assert str(caught.value) == ("<text>:3: the last word of the line, sg13g2_inv_7, names no subckt defined in the "
+                                 "file or the kit: XIY Y A VDD VSS sg13g2_inv_7")
+
+
+def test_an_instance_made_in_code_still_names_its_place():
+    with pytest.raises(NetlistError, match="^top: X1 calls unknown subckt sub$"):
+        flatten("top", {"top": Subckt("top", ("A",), [], [Instance("X1", ("A",), "sub")])})
 
 
 def test_a21oi_flat_names(kit):
@@ -268,6 +297,16 @@ def test_build_refuses_unknown_names(tmp_path, name, message):
     assert not (tmp_path / f"{name}.spice").exists()
 
 
+def test_a_garbled_arrangement_leaves_no_netlist_of_any_cell(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS, cells)
+    shutil.copy(CASES / "garbled_swapped_subckt.spice", cells / "n2_a21oi_1.spice")
+    with pytest.raises(NetlistError, match=f"^{re.escape(str(cells / 'n2_a21oi_1.spice'))}:5: the last word"):
+        build_netlists(["sg13g2_inv_1", "sg13g2_a21oi_1", "n2_inv_1", "n2_a21oi_1"], cells, find_kit_spice(),
+                       tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
 def test_build_refuses_file_without_its_cell(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
@@ -295,7 +334,10 @@ def test_kit_lookup(tmp_path, monkeypatch):
     with pytest.raises(NetlistError, match="kit ihp-sg13g2"):
         find_kit_spice(pdk_root=tmp_path)
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(NetlistError, match="PDK_ROOT is not set"):
+    with pytest.raises(NetlistError, match="^PDK_ROOT is not set$"):
+        find_kit_spice()
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(NetlistError, match="^PDK_ROOT is set but empty$"):
         find_kit_spice()
 
 

@@ -24,7 +24,6 @@ TOOLS = {
     "nominal": ("ngspice",),
     "netlists": (),
     "downstream": ("yosys", "sta"),
-    "loads": ("ngspice",),
     "paths": ("ngspice", "sta"),
     "release-report": (),
 }
@@ -83,23 +82,45 @@ def read_kit(corners: list[str]) -> None:
         kit.read_liberty_header(paths.liberty)
 
 
+def signoff_configurations() -> dict[str, set[str]]:
+    """The cells that each sign-off configuration of the project lists, by configuration name."""
+    import tomllib
+
+    from urma.loads import LoadError
+
+    found = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        try:
+            cells = tomllib.loads(path.read_text())["library"]["cells"]
+        except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            raise LoadError(f"cannot read the cells of sign-off configuration {path.name}: {error}") from error
+        found[path.stem] = set(cells)
+    return found
+
+
 def nominal(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import library_of
     from urma.corners import corner
+    from urma.loads import left_out_rows, read_pending, report as load_report, verdict
     from urma.nominal import report, run_nominal
 
     # name the code checked out now, whatever changes during the run
     revision = commit()
     cells = arguments.cells or all_cells()
     read_kit(arguments.corner)
+    pending = read_pending(ROOT / "signoff" / "pending")
+    configurations = signoff_configurations()
     libraries = sorted({library_of(cell) for cell in cells})
     planned = [path for name in arguments.corner for path in (
         *(arguments.build / "lib" / name / f"urma_{library}_{name}.lib" for library in libraries),
-        arguments.build / "reports" / f"nominal_{name}.md")]
+        arguments.build / "reports" / f"nominal_{name}.md", arguments.build / "reports" / f"loads_{name}.md")]
     for path in output.remove_earlier(planned):
         print(f"removed the earlier {path}")
 
+    failed = False
     for name in arguments.corner:
         print(f"== nominal characterisation at {name}", flush=True)
         made_by = generator("nominal", [name], revision, arguments.cells)
@@ -107,11 +128,28 @@ def nominal(arguments: argparse.Namespace) -> int:
                           progress=lambda text: print(text, flush=True))
         path = output.write_text(arguments.build / "reports" / f"nominal_{name}.md", report(run, made_by))
         print(f"report: {path}")
+        if run.loads is not None:
+            path = output.write_text(arguments.build / "reports" / f"loads_{name}.md", load_report(run.loads, made_by))
+            print(f"report: {path}")
 
         # a cell left out stays off the library, and sign-off fails it unless the pending list holds it
         for miss in run.misses:
             print(f"left out: {miss.cell} at {name}: {miss.reason}")
-    return 0
+        if run.loads is None:
+            continue
+        for row in left_out_rows(run.loads, configurations):
+            print(f"pending row needed: {row}")
+
+        # a pin that misses must stand on the pending list, and a row must not outlive its miss
+        problems, listed = verdict(run.loads, pending)
+        for line in listed:
+            print(f"pending: {line}")
+        for line in problems:
+            print(f"urma nominal: {line}", file=sys.stderr)
+        failed = failed or bool(problems)
+        if not problems:
+            print(f"effective load at {name}: every pin within the limit or listed as pending")
+    return 1 if failed else 0
 
 
 def netlists(arguments: argparse.Namespace) -> int:
@@ -137,38 +175,6 @@ def downstream(arguments: argparse.Namespace) -> int:
             summary = check_library(library, arguments.build / "downstream" / name / library.stem)
             print(f"{library.name}: {summary}", flush=True)
     return 0
-
-
-def loads(arguments: argparse.Namespace) -> int:
-    from urma import output
-    from urma.corners import corner
-    from urma.loads import read_pending, report, run_loads, verdict
-
-    revision = commit()
-    read_kit(arguments.corner)
-    pending = read_pending(ROOT / "signoff" / "pending")
-    planned = [arguments.build / "reports" / f"loads_{name}.md" for name in arguments.corner]
-    for path in output.remove_earlier(planned):
-        print(f"removed the earlier {path}")
-
-    failed = False
-    for name in arguments.corner:
-        run = run_loads(corner(name), arguments.build, ROOT, arguments.jobs,
-                        progress=lambda text: print(text, flush=True))
-        path = output.write_text(arguments.build / "reports" / f"loads_{name}.md",
-                                 report(run, generator("loads", [name], revision)))
-        print(f"report: {path}")
-
-        # a pin that misses must stand on the pending list, and a row must not outlive its miss
-        problems, listed = verdict(run, pending)
-        for line in listed:
-            print(f"pending: {line}")
-        for line in problems:
-            print(f"urma loads: {line}", file=sys.stderr)
-        failed = failed or bool(problems)
-        if not problems:
-            print(f"effective load at {name}: every pin within the limit or listed as pending")
-    return 1 if failed else 0
 
 
 def paths(arguments: argparse.Namespace) -> int:
@@ -202,6 +208,7 @@ def paths(arguments: argparse.Namespace) -> int:
 def release_report(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.corners import corner
+    from urma.kit import kit_paths
     from urma.loads import library_pins
     from urma.release import ReleaseError, release_report as make_report
 
@@ -217,8 +224,9 @@ def release_report(arguments: argparse.Namespace) -> int:
                 raise ReleaseError(f"no {path} (run urma nominal at {name} first)")
         cells = list(library_pins(library)[0])
         reference = arguments.signoff / "models" / f"reference.{name}.csv"
+        kit_liberty = kit_paths(liberty=corner(name).kit_liberty).liberty if corner(name).kit_tables else None
         text = make_report(name, corner(name).kit_tables, nominal.read_text(), reference, cells,
-                           generator("release-report", [name], revision))
+                           generator("release-report", [name], revision), library, kit_liberty)
         print(f"report: {output.write_text(target, text)}")
     return 0
 
@@ -240,8 +248,21 @@ def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespa
         if cells.count(name) > 1:
             sub.error(f"cell {name} is named more than once")
 
-    if arguments.build.exists() and not arguments.build.is_dir():
+    if os.path.exists(arguments.build) and not os.path.isdir(arguments.build):
         sub.error(f"--build {arguments.build} is a file, not a folder")
+
+    # the build folder, or the nearest folder above it that exists, must be one this user can write in
+    build = os.path.abspath(arguments.build)
+    nearest = build
+    while not os.path.lexists(nearest) and os.path.dirname(nearest) != nearest:
+        nearest = os.path.dirname(nearest)
+    if not os.path.isdir(nearest):
+        sub.error(f"cannot use {arguments.build} as the build folder: {nearest} is a file, not a folder")
+    if not os.access(nearest, os.W_OK | os.X_OK):
+        if nearest == build:
+            sub.error(f"cannot use {arguments.build} as the build folder: this user cannot write in it")
+        sub.error(f"cannot use {arguments.build} as the build folder: it does not exist, and this user "
+                  f"cannot write in {nearest}, the nearest folder above it that exists")
     for tool in TOOLS[arguments.command]:
         if shutil.which(tool) is None:
             sub.exit(2, f"{sub.prog}: {tool} is not on PATH, and this command runs it\n")
@@ -255,12 +276,17 @@ def parser() -> Parser:
     commands = top.add_subparsers(dest="command", required=True)
     corners = ", ".join(sorted(CORNERS))
     cells = ", ".join(all_cells())
+    try:
+        # the cores this process may run on, which taskset and container limits narrow
+        usable = max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        usable = os.cpu_count() or 1
 
     for name, function, text in (
-        ("nominal", nominal, "characterise delay, slew, capacitance, leakage and energy; write Liberty"),
+        ("nominal", nominal, "characterise delay, slew, leakage and energy, fit and check the pin capacitance, "
+                             "and write Liberty"),
         ("netlists", netlists, "flatten and audit the cell netlists"),
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
-        ("loads", loads, "drive every input pin and a plain capacitor of its written value; compare the delays"),
         ("paths", paths, "time a fixed chain per library in OpenSTA and compare it with ngspice"),
         ("release-report", release_report,
          "write the release report of each corner: the nominal run and each complex cell's kit error"),
@@ -279,8 +305,9 @@ def parser() -> Parser:
                              help="output folder of `signoff run signoff/urma-release.toml` "
                                   "(default: build/signoff/urma-release)")
         if "ngspice" in TOOLS[name]:
-            sub.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1,
-                             help="ngspice runs at once (default: the number of cores)")
+            sub.add_argument("--jobs", type=worker_count, default=usable,
+                             help="ngspice runs at once (default: the number of cores that this process may "
+                                  "use, which taskset or a container can narrow; %(default)s here)")
         sub.set_defaults(function=function)
     return top
 

@@ -77,6 +77,10 @@ def _require_file(path: Path, what: str) -> Path:
 
 
 def _yosys(script: Path, env_values: dict[str, str], workdir: Path, log_name: str) -> str:
+    # Yosys writes its command history under XDG_STATE_HOME or HOME on every run, whatever
+    # its options, so it gets a home of its own in the run folder to leave the user's untouched
+    home = workdir / "yosys_home"
+    env_values = {**env_values, "HOME": str(home), "XDG_STATE_HOME": str(home / ".local" / "state")}
     return run_tool("yosys", ["yosys", "-Q", "-c", str(script)], env_values, workdir, log_name,
                 YOSYS_BAD_LINE)
 

@@ -37,9 +37,11 @@ def kit_paths(kit: str = KIT, pdk_root: str | os.PathLike | None = None,
     if kit != KIT:
         raise KitError(f"kit {kit!r} is not supported, only {KIT!r}")
     if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT", "")
+        if "PDK_ROOT" not in os.environ:
+            raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+        pdk_root = os.environ["PDK_ROOT"]
     if not str(pdk_root):
-        raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+        raise KitError("PDK_ROOT is set but empty, so the kit cannot be found")
 
     root = Path(pdk_root) / kit
     paths = KitPaths(

@@ -56,6 +56,19 @@ class InputPin:
     capacitance: float
     rise_capacitance: float
     fall_capacitance: float
+    rise_capacitance_range: tuple[float, float]
+    fall_capacitance_range: tuple[float, float]
+
+    def lines(self, indent: str) -> list[str]:
+        result = [f"{indent}capacitance : {number(self.capacitance)};"]
+        for edge in ("rise", "fall"):
+            value = getattr(self, f"{edge}_capacitance")
+            low, high = getattr(self, f"{edge}_capacitance_range")
+            if not 0 < low <= high:
+                raise LibertyError(f"pin {self.name}: {edge}_capacitance_range ({low}, {high}) is not a range")
+            result += [f"{indent}{edge}_capacitance : {number(value)};",
+                       f"{indent}{edge}_capacitance_range ({number(low)}, {number(high)});"]
+        return result
 
 
 @dataclass
@@ -226,9 +239,7 @@ def cell_lines(cell: CellModel, header: LibertyHeader) -> list[str]:
             "      direction : input;",
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
-            f"      capacitance : {number(pin.capacitance)};",
-            f"      rise_capacitance : {number(pin.rise_capacitance)};",
-            f"      fall_capacitance : {number(pin.fall_capacitance)};",
+            *pin.lines("      "),
             f"      max_transition : {number(header.slew_index[-1])};",
             "    }",
         ]

@@ -49,6 +49,9 @@ class Instance:
     nodes: tuple[str, ...]
     subckt: str
     params: dict[str, str] = field(default_factory=dict)
+    # the file and line it was read from, and the line itself, for errors that only flattening finds
+    where: str = field(default="", compare=False)
+    line: str = field(default="", compare=False)
 
 
 @dataclass
@@ -120,7 +123,7 @@ def _split_tokens(line: str) -> list[str]:
     return re.sub(r"\s*=\s*", "=", line).split()
 
 
-def _parse_x_line(tokens: list[str], where: str) -> Device | Instance:
+def _parse_x_line(tokens: list[str], where: str, line: str = "") -> Device | Instance:
     name, rest = tokens[0], tokens[1:]
     plain = [t for t in rest if "=" not in t]
     params: dict[str, str] = {}
@@ -144,7 +147,7 @@ def _parse_x_line(tokens: list[str], where: str) -> Device | Instance:
         if len(nodes) != len(TERMINALS):
             raise NetlistError(f"{where}: transistor {name} has {len(nodes)} nodes, not {len(TERMINALS)}")
         return Device(name, nodes, target, params)
-    return Instance(name, nodes, target, params)
+    return Instance(name, nodes, target, params, where, line)
 
 
 def read_subckts(path_or_text: str | os.PathLike) -> dict[str, Subckt]:
@@ -208,7 +211,7 @@ def read_subckts(path_or_text: str | os.PathLike) -> dict[str, Subckt]:
             raise NetlistError(f"{where}: '{tokens[0]}' in {current.name}: only X lines are supported")
 
         # add an element
-        element = _parse_x_line(tokens, where)
+        element = _parse_x_line(tokens, where, line)
         if element.name.lower() in elements:
             raise NetlistError(f"{where}: {element.name} appears twice in {current.name}")
         elements.add(element.name.lower())
@@ -284,6 +287,12 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
         placements.append(_Placement(path, cell, nodes))
         where = "/".join(path) if path else top
 
+        def line_error(instance: Instance, problem: str) -> NetlistError:
+            # name the file and line that the instance was read from, and show the line
+            if instance.where:
+                return NetlistError(f"{instance.where}: {problem}: {instance.line}")
+            return NetlistError(f"{where}: {problem}")
+
         # copy this cell's devices
         for device in cell.devices:
             name = _flat_device_name(path, device.name)
@@ -298,14 +307,23 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
         for instance in cell.instances:
             child = index.get(instance.subckt.lower())
             if child is None:
-                raise NetlistError(f"{where}: {instance.name} calls unknown subckt {instance.subckt}")
+                if not instance.where:
+                    raise NetlistError(f"{where}: {instance.name} calls unknown subckt {instance.subckt}")
+
+                # a dropped or swapped word leaves a net where the subckt name belongs
+                nets = {n.lower() for n in (*cell.ports, *(n for e in (*cell.devices, *cell.instances)
+                                                           for n in e.nodes))}
+                hint = (f" (it is a net of {cell.name}, so a word may be missing or swapped)"
+                        if instance.subckt.lower() in nets else "")
+                raise line_error(instance, f"the last word of the line, {instance.subckt}, names no subckt "
+                                           f"defined in the file or the kit{hint}")
             if child.name.lower() in stack:
-                raise NetlistError(f"{where}: {instance.name} calls {child.name} inside itself")
+                raise line_error(instance, f"{instance.name} calls {child.name} inside itself")
             if len(instance.nodes) != len(child.ports):
-                raise NetlistError(f"{where}: {instance.name} connects {len(instance.nodes)} nodes "
-                                   f"to the {len(child.ports)} ports of {child.name}")
+                raise line_error(instance, f"{instance.name} connects {len(instance.nodes)} nodes "
+                                           f"to the {len(child.ports)} ports of {child.name}")
             if instance.params:
-                raise NetlistError(f"{where}: {instance.name} passes parameters, which are not supported")
+                raise line_error(instance, f"{instance.name} passes parameters, which are not supported")
             child_nodes = tuple(resolve(n, path, ports) for n in instance.nodes)
             walk(child, path + (instance.name,), child_nodes, stack + (child.name.lower(),))
 
@@ -542,10 +560,8 @@ def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_d
     cells_dir, kit_spice, out_dir = Path(cells_dir), Path(kit_spice), Path(out_dir)
     kit = read_subckts(kit_spice)
     kit_index = _index(kit)
-    written: dict[str, Path] = {}
+    flats: list[tuple[str, Subckt, list[str]]] = []
     for name in names:
-        target = out_dir / f"{name}.spice"
-
         # audit and flatten an arrangement
         if name.startswith("n2_"):
             source = cells_dir / f"{name}.spice"
@@ -564,10 +580,14 @@ def build_netlists(names: Iterable[str], cells_dir: Path, kit_spice: Path, out_d
             flat, sources = kit_index[name.lower()], [kit_spice.name]
         else:
             raise NetlistError(f"{name} is neither an arrangement (n2_*) nor a kit cell (sg13g2_*)")
+        flats.append((name, flat, sources))
 
+    # write only when every cell has passed, so a bad cell leaves nothing behind
+    written: dict[str, Path] = {}
+    for name, flat, sources in flats:
         out_dir.mkdir(parents=True, exist_ok=True)
-        write_flat(flat, target, sources)
-        written[name] = target
+        written[name] = out_dir / f"{name}.spice"
+        write_flat(flat, written[name], sources)
     return written
 
 
@@ -581,8 +601,10 @@ def kit_liberty_path() -> Path:
 def find_kit_spice(kit: str = KIT, pdk_root: str | os.PathLike | None = None) -> Path:
     """The kit's standard-cell SPICE, found through PDK_ROOT."""
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not root:
+    if root is None:
         raise NetlistError("PDK_ROOT is not set")
+    if not str(root):
+        raise NetlistError("PDK_ROOT is set but empty")
     path = Path(root) / kit / KIT_SPICE
     if not path.is_file():
         raise NetlistError(f"kit {kit} has no {KIT_SPICE} under PDK_ROOT")

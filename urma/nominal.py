@@ -202,6 +202,7 @@ class Characteriser:
         self.cpu_seconds = 0.0
         self.job_costs: list[tuple[str, int, float]] = []
         self.job_count = 0
+        self.scope = ""
 
     # circuits shared between cells
 
@@ -414,7 +415,7 @@ class Characteriser:
         total = sum(len(chunk) for _, _, _, chunk, _ in jobs)
         self.progress(f"  {label}: simulating {total} points in {len(jobs)} decks on {self.workers} workers")
         lookup = {job.name: (case, key, chunk, stretches) for job, case, key, chunk, stretches in jobs}
-        progress = Progress(f"  {label}", len(jobs), total, self.progress)
+        progress = Progress(f"  {label}", len(jobs), total, self.progress, scope=self.scope)
         retry: dict[tuple[ArcCase, str], list[tuple[float, float]]] = {}
 
         def finished(job: Job) -> None:
@@ -477,7 +478,9 @@ class Characteriser:
                 points = self._pin_points(pin)
                 for case in pin.cases:
                     requests[case] = points
-            label = f"{self.corner.name} round {round_number}"
+            label = f"{self.corner.name} round {round_number + 1} of at most {MAX_ROUNDS + 1}"
+            self.scope = (" in this round (a later round adds points where the tables need them)"
+                          if round_number < MAX_ROUNDS else " in this last round")
             self.progress(f"{label}: {len(requests)} arc cases")
             self.simulate(requests, label)
 
@@ -619,6 +622,7 @@ class NominalRun:
     cells: dict[str, list[PinTables]]
     misses: list[Miss]
     characteriser: Characteriser
+    loads: object
     wall_seconds: float
 
 
@@ -657,11 +661,35 @@ def pin_groups(pin: PinTables):
     return timing, power
 
 
+def leave_out(cells: Sequence[str], load_run) -> tuple[list[str], list[Miss]]:
+    """Cells kept for the library, and those with a pin that misses the effective-load check."""
+    missed = load_run.cells_missed()
+    kept, misses = [], []
+    for cell in cells:
+        if cell in missed:
+            text = "; ".join(f"{result.pin} {result.reason(load_run.corner.name)}" for result in missed[cell])
+            misses.append(Miss(cell, f"effective load: {text}"))
+        else:
+            kept.append(cell)
+    return kept, misses
+
+
+def pin_capacitance(result, header: LibertyHeader):
+    """The written capacitances of a fitted pin, in library units."""
+    from urma.liberty import InputPin
+
+    scale = header.cap_scale
+    rise, fall = result.fitted["rise"] / scale, result.fitted["fall"] / scale
+    return InputPin(result.pin, (rise + fall) / 2, rise, fall,
+                    tuple(value / scale for value in result.ranges["rise"]),
+                    tuple(value / scale for value in result.ranges["fall"]))
+
+
 def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int, root: Path,
                 generator: str, progress: Callable[[str], None] = print) -> NominalRun:
     import time
 
-    from urma import kit, liberty, netlist
+    from urma import kit, liberty, loads, netlist
     from urma.cells import LIBRARIES, kit_cell
 
     start = time.perf_counter()
@@ -690,20 +718,43 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
     all_pins = [pin for pins in pins_by_cell.values() for pin in pins]
     characteriser.refine(all_pins)
 
+    # leave out cells whose tables miss between grid points
     misses: list[Miss] = []
-    models: dict[str, list] = {name: [] for name in LIBRARIES}
+    kept = []
     for cell in cells:
-        view = views[kit_cell(cell)]
-        pins = pins_by_cell[cell]
-        over = [(pin.pin, kind, error) for pin in pins for kind, error in pin.worst_midpoint.items() if error > 2.0]
+        over = [(pin.pin, kind, error) for pin in pins_by_cell[cell] for kind, error in pin.worst_midpoint.items()
+                if error > 2.0]
         if over:
             text = ", ".join(f"{pin} {kind} {error / 2:.2f} x the arc limit" for pin, kind, error in over)
             misses.append(Miss(cell, f"between grid points: {text}"))
             progress(f"  {cell} left out: {text}")
-            continue
+        else:
+            kept.append(cell)
 
+    # fit pin capacitance and check it, then leave out cells with a pin that misses
+    load_run = None
+    if kept:
+        driver = netlist.build_netlists([loads.DRIVER], root / "cells", paths.spice,
+                                        build / "loads" / "netlists")[loads.DRIVER]
+        cases = []
+        for cell in kept:
+            ports = tuple(netlist.read_subckts(netlists[cell])[cell].ports)
+            for pin in pins_by_cell[cell]:
+                cases += [loads.PinCase(cell, pin.pin, case.arc, case.view.function, case.view.output, ports,
+                                        netlists[cell], characteriser.case_key(case)) for case in pin.cases]
+        load_run = loads.run_loads(corner, cases, header, driver, paths.spiceinit, build / "work" / "loads",
+                                   workers, progress)
+        kept, load_misses = leave_out(kept, load_run)
+        for miss in load_misses:
+            progress(f"  {miss.cell} left out: {miss.reason}")
+        misses += load_misses
+
+    models: dict[str, list] = {name: [] for name in LIBRARIES}
+    for cell in kept:
+        view = views[kit_cell(cell)]
+        pins = pins_by_cell[cell]
         leakage = characteriser.leakage(cell, view, netlists[cell])
-        inputs = [liberty.InputPin(pin.pin, **characteriser.capacitance(pin)) for pin in pins]
+        inputs = [pin_capacitance(load_run.pins[(cell, pin.pin)], header) for pin in pins]
         model = liberty.CellModel(
             cell, arrangement_area(cell, root / "cells", kit_subckts, areas), inputs, view.output, view.function,
             [(arcmodel.when_of(state), value) for state, value in leakage.items()])
@@ -724,8 +775,11 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
         liberty.write_library(path, name, header, corner, members, generator)
         libraries[library] = path
         progress(f"wrote {path}")
+    if load_run is not None:
+        loads.check_written(load_run, libraries.values())
 
-    return NominalRun(corner, libraries, pins_by_cell, misses, characteriser, time.perf_counter() - start)
+    return NominalRun(corner, libraries, pins_by_cell, misses, characteriser, load_run,
+                      time.perf_counter() - start)
 
 
 def reuse_lines(characteriser: Characteriser) -> list[str]:
@@ -767,22 +821,27 @@ def report(run: NominalRun, generator: str) -> str:
                 lines.append(f"| {cell} | {pin.pin} | {kind} | {shown_slews} | {shown_loads} | {worst:.2f} |")
 
     lines += ["", "## Pin capacitance", "",
-              "The written capacitance is the charge into the pin while the input ramp crosses its own slew "
-              "thresholds, over that voltage step, at the first grid slew and load and largest over the side "
-              "states. The whole-window figure is the charge from the start of the edge to the end of the "
-              "transient over the full swing, which the libraries carried before and which includes the "
-              "Miller charge that flows after the input has settled.",
+              "The written rise_capacitance and fall_capacitance are fitted to a sg13g2_inv_1 driver's delay into "
+              "the pin, and each range holds the least and largest effective capacitance (the effective-load "
+              "report gives the fit, the ranges and both parts of their check). The charge figures are measured in "
+              "the arc decks at the first grid slew and load, largest over the side states, for comparison: the "
+              "charge into the pin while the input ramp crosses its own slew thresholds over that voltage step, "
+              "which earlier libraries carried, and the charge over the whole window and full swing, which "
+              "includes the Miller charge that flows after the input has settled.",
               "",
-              "| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Whole-window rise (fF) "
-              "| Whole-window fall (fF) |",
-              "|---|---|---|---|---|---|"]
+              "| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Threshold charge, rise (fF) "
+              "| Threshold charge, fall (fF) | Whole window, rise (fF) | Whole window, fall (fF) |",
+              "|---|---|---|---|---|---|---|---|"]
     femto = characteriser.header.cap_scale / 1e-15
     for cell, pins in run.cells.items():
         for pin in pins:
-            written = characteriser.capacitance(pin)
+            result = run.loads.pins.get((cell, pin.pin)) if run.loads is not None else None
+            fitted = (f"{result.fitted['rise'] * 1e15:.3f} | {result.fitted['fall'] * 1e15:.3f}" if result
+                      else "not fitted | not fitted")
+            charge = characteriser.capacitance(pin)
             window = characteriser.capacitance(pin, whole_window=True)
-            lines.append(f"| {cell} | {pin.pin} | {written['rise_capacitance'] * femto:.3f} "
-                         f"| {written['fall_capacitance'] * femto:.3f} | {window['rise_capacitance'] * femto:.3f} "
+            lines.append(f"| {cell} | {pin.pin} | {fitted} | {charge['rise_capacitance'] * femto:.3f} "
+                         f"| {charge['fall_capacitance'] * femto:.3f} | {window['rise_capacitance'] * femto:.3f} "
                          f"| {window['fall_capacitance'] * femto:.3f} |")
 
     from urma import netlist

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
@@ -96,6 +97,314 @@ def kit_errors(entries: Iterable[Entry], cells: Sequence[str]) -> dict[str, dict
     return result
 
 
+# Side states
+
+State = tuple[tuple[str, bool], ...]
+BUCKETS = ("same", "other", "unknown")
+ARC = re.compile(r"([A-Za-z_]\w*)-([A-Za-z_]\w*)(?:@(.+))?")
+TIME_UNITS = {"ps": 1.0, "ns": 1e3, "us": 1e6}
+# sign-off prints own_ps to six digits, as our library holds it, so allow only its rounding in ps
+OWN_TOLERANCE_PS = 0.01
+
+
+@dataclass(frozen=True)
+class Timing:
+    when: str | None
+    tables: dict[str, tuple[tuple[float, ...], tuple[float, ...], np.ndarray]]
+
+
+@dataclass(frozen=True)
+class CellTiming:
+    function: str
+    inputs: tuple[str, ...]
+    output: str
+    pins: dict[str, list[Timing]]
+
+
+def _text(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _timing(path: Path, cell: str, group) -> Timing:
+    whens = [_text(value) for value in group.get_attributes("when")]
+    if len(whens) > 1:
+        raise ReleaseError(f"{path}: {cell}: a timing group has {len(whens)} when attributes")
+    tables = {}
+    for kind in KINDS:
+        found = group.get_groups(kind)
+        if len(found) != 1:
+            raise ReleaseError(f"{path}: {cell}: a timing group has {len(found)} {kind} tables, not one")
+        try:
+            slews, loads = (tuple(found[0].get_array(key).ravel().tolist()) for key in ("index_1", "index_2"))
+            values = np.asarray(found[0].get_array("values"), dtype=float).reshape(len(slews), len(loads))
+        except Exception as error:
+            raise ReleaseError(f"{path}: {cell}: a {kind} table without a readable index_1, index_2 "
+                               f"and values ({error})") from None
+        tables[kind] = (slews, loads, values)
+    return Timing(whens[0] if whens else None, tables)
+
+
+def read_timing(path: Path, cells: Iterable[str]) -> tuple[float, dict[str, CellTiming]]:
+    """The time unit in ps and the function and timing groups of the named cells of a Liberty file."""
+    from urma.liberty import LibertyError, read_library
+
+    try:
+        library = read_library(path)
+    except LibertyError as error:
+        raise ReleaseError(str(error)) from error
+    unit = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", _text(library.get("time_unit", "")))
+    if unit is None:
+        raise ReleaseError(f"{path}: time_unit {_text(library.get('time_unit', ''))!r} is not a number "
+                           f"of {', '.join(TIME_UNITS)}")
+    scale = float(unit.group(1)) * TIME_UNITS[unit.group(2)]
+
+    # take each named cell's pins and output timing
+    wanted = set(cells)
+    result: dict[str, CellTiming] = {}
+    for group in library.get_groups("cell"):
+        name = _text(group.args[0]) if group.args else ""
+        if name not in wanted:
+            continue
+        if name in result:
+            raise ReleaseError(f"{path}: cell {name} is defined twice")
+        inputs, outputs = [], []
+        for pin in group.get_groups("pin"):
+            direction = [_text(value) for value in pin.get_attributes("direction")]
+            if direction == ["input"]:
+                inputs.append(_text(pin.args[0]))
+            elif direction == ["output"]:
+                outputs.append(pin)
+        if len(outputs) != 1 or len(outputs[0].get_attributes("function")) != 1:
+            raise ReleaseError(f"{path}: {name} has no single output pin with one function")
+        pins: dict[str, list[Timing]] = {}
+        for timing in outputs[0].get_groups("timing"):
+            related = [_text(value) for value in timing.get_attributes("related_pin")]
+            if len(related) != 1:
+                raise ReleaseError(f"{path}: {name}: a timing group has {len(related)} related pins")
+            pins.setdefault(related[0], []).append(_timing(path, name, timing))
+        result[name] = CellTiming(_text(outputs[0].get_attributes("function")[0]), tuple(inputs),
+                                  _text(outputs[0].args[0]), pins)
+    missing = sorted(wanted - set(result))
+    if missing:
+        raise ReleaseError(f"{path}: no cell {', '.join(missing)}")
+    return scale, result
+
+
+def side_states(cell: str, timing: CellTiming, pin: str) -> list[State]:
+    """The side states in which the pin moves the output, from the cell's function."""
+    from urma.arcs import FunctionError, arcs_of
+
+    try:
+        arcs = arcs_of(timing.function, timing.inputs, timing.output)
+    except FunctionError as error:
+        raise ReleaseError(f"{cell}: {error}") from error
+    if pin not in arcs:
+        raise ReleaseError(f"{cell} has no input pin {pin}")
+    return [arc.state for arc in arcs[pin]]
+
+
+def named_states(cell: str, pin: str, when: str, states: Sequence[State]) -> list[State]:
+    """The side states of the pin in which the when expression holds."""
+    from urma.arcs import FunctionError, evaluate, parse_function
+
+    try:
+        expr = parse_function(when)
+        return [state for state in states if evaluate(expr, dict(state))]
+    except FunctionError as error:
+        raise ReleaseError(f"{cell} pin {pin}: when {when!r} is not a side state ({error})") from None
+
+
+@dataclass(frozen=True)
+class PinStates:
+    states: list[State]
+    groups: dict[State, Timing]
+    plain: Timing | None
+
+
+def pin_states(cell: str, timing: CellTiming, pin: str, states: Sequence[State]) -> PinStates:
+    """A pin's timing groups by the side state that each names; a when group that names several is left out."""
+    groups: dict[State, Timing] = {}
+    plain = [group for group in timing.pins.get(pin, []) if group.when is None]
+    if len(plain) > 1:
+        raise ReleaseError(f"{cell} pin {pin}: {len(plain)} timing groups without when")
+    for group in timing.pins.get(pin, []):
+        if group.when is None:
+            continue
+        named = named_states(cell, pin, group.when, states)
+        if len(named) == 1:
+            if named[0] in groups:
+                raise ReleaseError(f"{cell} pin {pin}: two timing groups for the state {group.when}")
+            groups[named[0]] = group
+    return PinStates(list(states), groups, plain[0] if plain else None)
+
+
+def kit_plain_states(pin: PinStates) -> dict[str, frozenset[State] | None]:
+    """Per table kind, the side states whose when group the kit's group without when copies, or None."""
+    if len(pin.states) == 1:
+        return {kind: frozenset(pin.states) for kind in KINDS}
+    if pin.plain is None:
+        return {kind: None for kind in KINDS}
+
+    # the kit can take its rise and fall tables from different states, so match each kind alone
+    held = {}
+    for kind in KINDS:
+        slews, loads, values = pin.plain.tables[kind]
+        held[kind] = frozenset(state for state, group in pin.groups.items()
+                               if group.tables[kind][:2] == (slews, loads)
+                               and np.array_equal(group.tables[kind][2], values)) or None
+    return held
+
+
+@dataclass(frozen=True)
+class Placed:
+    entry: Entry
+    bucket: str
+
+
+@dataclass(frozen=True)
+class KitState:
+    states: int
+    held: dict[str, frozenset[State] | None]
+
+
+@dataclass(frozen=True)
+class Split:
+    placed: list[Placed]
+    kit_states: dict[tuple[str, str], KitState]
+
+
+def _index(entry: Entry, table: np.ndarray) -> tuple[int, int]:
+    fields = entry.index.split()
+    if len(fields) != 2 or not all(field.isdigit() for field in fields):
+        raise ReleaseError(f"{entry.cell} {entry.arc}: index {entry.index!r} is not two whole numbers")
+    row, column = int(fields[0]), int(fields[1])
+    if row >= table.shape[0] or column >= table.shape[1]:
+        raise ReleaseError(f"{entry.cell} {entry.arc} {entry.table}: index {entry.index} is outside "
+                           f"the {table.shape[0]} by {table.shape[1]} table")
+    return row, column
+
+
+def side_state_split(entries: Iterable[Entry], project: Path, kit: Path) -> Split:
+    """Each entry placed by whether the kit's group compared with it holds the side state of ours.
+
+    Where the kit has a when group of the entry's state, that group was compared and holds the
+    state. Otherwise the kit's group without when was compared. Our group without when takes the
+    states whose value equals it at the entry's index.
+    """
+    entries = list(entries)
+    cells = sorted({entry.cell for entry in entries})
+    scale, ours = read_timing(project, cells)
+    _, theirs = read_timing(kit, cells)
+
+    pins: dict[tuple[str, str], tuple[PinStates, PinStates, KitState]] = {}
+    placed = []
+    for entry in entries:
+        match = ARC.fullmatch(entry.arc)
+        if match is None:
+            raise ReleaseError(f"{entry.cell}: arc {entry.arc!r} is not PIN-OUTPUT or PIN-OUTPUT@STATE")
+        pin, output, when = match.groups()
+        if output != theirs[entry.cell].output or output != ours[entry.cell].output:
+            raise ReleaseError(f"{entry.cell}: arc {entry.arc} ends on {output}, not on the output pin")
+
+        # read both libraries' groups of the pin once
+        if (entry.cell, pin) not in pins:
+            states = side_states(entry.cell, theirs[entry.cell], pin)
+            kit_pin = pin_states(entry.cell, theirs[entry.cell], pin, states)
+            pins[entry.cell, pin] = (pin_states(entry.cell, ours[entry.cell], pin, states), kit_pin,
+                                     KitState(len(states), kit_plain_states(kit_pin)))
+        own, kit_pin, kit_state = pins[entry.cell, pin]
+
+        # find our group and check the entry against it
+        if when is not None:
+            named = named_states(entry.cell, pin, when, own.states)
+            if len(named) != 1 or named[0] not in own.groups:
+                raise ReleaseError(f"{project.name}: {entry.cell} has no timing group of {pin} in state {when}")
+            group = own.groups[named[0]]
+        elif own.plain is None:
+            raise ReleaseError(f"{project.name}: {entry.cell} has no timing group of {pin} without when")
+        else:
+            group = own.plain
+        table = group.tables[entry.table][2]
+        row, column = _index(entry, table)
+        value = table[row, column]
+        if abs(value * scale - entry.own_ps) > OWN_TOLERANCE_PS:
+            raise ReleaseError(f"{entry.cell} {entry.arc} {entry.table} at {entry.index}: sign-off gives "
+                               f"{entry.own_ps} ps, {project.name} {value * scale:.6g} ps")
+
+        # take the states that our group holds at this index
+        if when is not None:
+            held = {named[0]}
+        elif len(own.states) == 1:
+            held = set(own.states)
+        else:
+            held = {state for state, other in own.groups.items() if other.tables[entry.table][2][row, column] == value}
+            if not held:
+                raise ReleaseError(f"{entry.cell} {entry.arc} {entry.table} at {entry.index}: our group "
+                                   f"without when equals none of its when groups there")
+
+        # place the entry by the kit's group compared with it
+        if when is not None and named[0] in kit_pin.groups:
+            bucket = "same"
+        elif kit_state.held[entry.table] is None:
+            bucket = "unknown"
+        else:
+            bucket = "same" if held & kit_state.held[entry.table] else "other"
+        placed.append(Placed(entry, bucket))
+    return Split(placed, {key: value[2] for key, value in pins.items()})
+
+
+def split_lines(split: Split, cells: Sequence[str]) -> list[str]:
+    from urma.arcs import when_of
+
+    unknown = any(item.bucket == "unknown" for item in split.placed)
+    buckets = BUCKETS if unknown else BUCKETS[:2]
+    titles = {"same": "Same state", "other": "Other state", "unknown": "Kit state unknown"}
+    lines = [
+        "",
+        "The tables of the kit's timing group without `when` are copies of those of one side state. Sign-off "
+        "compares that group with ours without `when` and with every entry of a state that the kit has no "
+        "`when` group for. The split below tells the error of the model (same state) from the difference "
+        "between two side states (other state).",
+        "",
+        "An entry counts as the same state where the kit's table compared with it holds the state of ours. "
+        "The kit's `when` group of a state holds that state. A table of its group without `when` holds the "
+        "state whose `when` group has an equal table of that kind, or the only state where one side state "
+        "alone sensitises the pin. Our group without `when` holds the slowest state at each point, so its "
+        "entry takes the state whose table has the same value at that index. Where two states tie there, the "
+        "entry counts as the same state if either of them is the kit's."
+        + (" Where no table of the kit's `when` groups equals the table of its group without `when`, the "
+           "entries compared with that table are counted as kit state unknown." if unknown else ""),
+        "",
+        "| Cell | " + " | ".join(f"{titles[bucket]}: entries | median (%) | largest (%)" for bucket in buckets) + " |",
+        "|---" * (1 + 3 * len(buckets)) + "|",
+    ]
+    for cell in cells:
+        fields = [cell]
+        for bucket in buckets:
+            errors = [item.entry.error_pct for item in split.placed if item.entry.cell == cell and item.bucket == bucket]
+            fields += [str(len(errors)), f"{float(np.median(errors)):.2f}", f"{max(errors):.1f}"] if errors \
+                else ["0", "-", "-"]
+        lines.append("| " + " | ".join(fields) + " |")
+
+    # name the kit's state of every pin with several
+    rows = []
+    for cell in cells:
+        for (name, pin), state in sorted(split.kit_states.items()):
+            if name != cell or state.states < 2:
+                continue
+            kinds: dict[str, list[str]] = {}
+            for kind in KINDS:
+                held = state.held[kind]
+                text = "kit state unknown" if held is None else " or ".join(sorted(when_of(item) for item in held))
+                kinds.setdefault(text, []).append(kind)
+            text = next(iter(kinds)) if len(kinds) == 1 else \
+                ", ".join(f"{text} ({', '.join(names)})" for text, names in kinds.items())
+            rows.append(f"| {cell} | {pin} | {text} |")
+    if rows:
+        lines += ["", "| Cell | Pin | State of the kit's group without `when` |", "|---|---|---|", *rows]
+    return lines
+
+
 def kit_error_lines(errors: Mapping[str, Mapping[str, KitError]], entries: Sequence[Entry]) -> list[str]:
     every = [entry.error_pct for entry in entries]
     lines = [
@@ -122,15 +431,23 @@ def kit_error_lines(errors: Mapping[str, Mapping[str, KitError]], entries: Seque
 
 
 def release_report(corner: str, kit_tables: bool, nominal_text: str, reference: Path | None,
-                   cells: Sequence[str], generator: str) -> str:
-    """The nominal run report of a release corner, with the kit error where the kit ships tables."""
+                   cells: Sequence[str], generator: str, project: Path | None = None,
+                   kit: Path | None = None) -> str:
+    """The nominal run report of a release corner, with the kit error where the kit ships tables.
+
+    project is our complex library at the corner and kit the kit's Liberty, both read to split
+    the kit error by side state.
+    """
     lines = [f"# Release run at {corner}", "", f"Generated by {generator}.", "",
              "## Error against the kit's tables", ""]
     if kit_tables:
         if reference is None:
             raise ReleaseError(f"{corner}: the kit ships tables here, but no reference CSV was given")
         entries = read_reference(reference)
+        if project is None or kit is None:
+            raise ReleaseError(f"{corner}: the kit ships tables here, but our library or the kit's was not given")
         lines += kit_error_lines(kit_errors(entries, cells), entries)
+        lines += split_lines(side_state_split(entries, Path(project), Path(kit)), cells)
     else:
         lines.append(f"The kit ships no tables at {corner}, so sign-off compares none and this section is empty.")
 

@@ -129,10 +129,12 @@ class Progress:
     """Decks and points done of all, elapsed time and an estimate of what is left."""
 
     def __init__(self, label: str, decks: int, points: int, say: Callable[[str], None], every: float = 5.0,
-                 clock: Callable[[], float] = time.monotonic):
+                 clock: Callable[[], float] = time.monotonic, scope: str = ""):
         if decks < 1 or points < 1:
             raise ValueError(f"{label}: nothing to run ({decks} decks, {points} points)")
         self.label = label
+        # what the estimate of the time left covers, when it is not the whole run
+        self.scope = scope
         self.decks = decks
         self.points = points
         self.say = say
@@ -151,7 +153,7 @@ class Progress:
             return text + ", done"
         if self.points_done:
             left = elapsed * (self.points - self.points_done) / self.points_done
-            return text + f", about {clock_text(left)} left"
+            return text + f", about {clock_text(left)} left{self.scope}"
         return text
 
     def deck_done(self, points: int) -> None:

@@ -5,7 +5,9 @@ library (two_cells) {
     pin (A) {
       direction : input;
       rise_capacitance : 0.0026;
+      rise_capacitance_range (0.00234, 0.00286);
       fall_capacitance : 0.0024;
+      fall_capacitance_range (0.00216, 0.00264);
     }
     pin (Y) {
       direction : output;
@@ -16,11 +18,14 @@ library (two_cells) {
     pin (A) {
       direction : input;
       rise_capacitance : 0.0031;
+      rise_capacitance_range (0.00279, 0.00341);
       fall_capacitance : 0.0029;
+      fall_capacitance_range (0.00261, 0.00319);
     }
     pin (B) {
       direction : input;
       rise_capacitance : 0.0033;
+      rise_capacitance_range (0.00297, 0.00363);
 
     }
     pin (Y) {

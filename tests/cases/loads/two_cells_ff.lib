@@ -5,7 +5,9 @@ library (two_cells) {
     pin (A) {
       direction : input;
       rise_capacitance : 2.6;
+      rise_capacitance_range (2.34, 2.86);
       fall_capacitance : 2.4;
+      fall_capacitance_range (2.16, 2.64);
     }
     pin (Y) {
       direction : output;
@@ -16,12 +18,16 @@ library (two_cells) {
     pin (A) {
       direction : input;
       rise_capacitance : 3.1;
+      rise_capacitance_range (2.79, 3.41);
       fall_capacitance : 2.9;
+      fall_capacitance_range (2.61, 3.19);
     }
     pin (B) {
       direction : input;
       rise_capacitance : 3.3;
+      rise_capacitance_range (2.97, 3.63);
       fall_capacitance : 2.7;
+      fall_capacitance_range (2.43, 2.97);
     }
     pin (Y) {
       direction : output;
