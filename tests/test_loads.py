@@ -9,8 +9,8 @@ from urma import arcs, kit, netlist
 from urma.corners import corner
 from urma.liberty import LibertyError
 from urma.loads import (DriverCurve, LoadError, LoadPoint, LoadRun, PinCase, PinResult, RangePoint, check_written,
-                        convert, fit, left_out_rows, library_pins, pending_key, read_pending, run_loads, verdict,
-                        worst, worst_share)
+                        convert, fit, fit_pin, left_out_rows, library_pins, pending_key, read_pending, run_loads,
+                        verdict, worst, worst_share)
 from urma.spice import Job, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -152,6 +152,34 @@ def test_fit_refuses_no_points_and_bad_bounds():
         fit([], 1 * FF, 2 * FF)
     with pytest.raises(LoadError, match="not a range"):
         fit([(linear(2 * FF), linear)], 2 * FF, 1 * FF)
+
+
+def test_fitted_value_and_range_of_a_pin_in_both_orders_of_its_side_states():
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    slews = (header.slew_index[0], 1.263, header.slew_index[-1])
+    capacitances = np.array([1.0, 6.0]) * FF
+    curve = DriverCurve(capacitances, {(round(slew, 9), edge): linear(capacitances) * (1 + index)
+                                       for index, slew in enumerate(slews) for edge in ("rise", "fall")})
+
+    # every point of one state sees 2.5 fF and of the other 3.0 fF, but for one range point of each
+    def delays(effective, low_end, high_end):
+        found = {}
+        for index, slew in enumerate(slews):
+            for load in (*header.load_index[:2], header.load_index[-1]):
+                for edge in ("rise", "fall"):
+                    value = effective
+                    if (slew, load) == (header.slew_index[-1], header.load_index[-1]):
+                        value = low_end if edge == "rise" else high_end
+                    found[(slew, load, edge)] = linear(value) * (1 + index)
+        return found
+
+    first, second = nand_case("A"), nand_case("B")
+    measured = {first.label: delays(2.5 * FF, 2.2 * FF, 3.3 * FF), second.label: delays(3.0 * FF, 2.1 * FF, 3.4 * FF)}
+    for cases in ([first, second], [second, first]):
+        fitted, ranges = fit_pin(cases, measured, curve, header)
+        assert 2.5 * FF < fitted["rise"] < 3.0 * FF and 2.5 * FF < fitted["fall"] < 3.0 * FF
+        assert ranges["rise"] == (pytest.approx(2.1 * FF), pytest.approx(3.0 * FF))
+        assert ranges["fall"] == (pytest.approx(2.5 * FF), pytest.approx(3.4 * FF))
 
 
 # pins, cells left out and the pending list

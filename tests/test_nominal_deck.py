@@ -60,23 +60,24 @@ def test_arc_deck_agrees_with_a_single_edge_from_its_operating_point(tmp_path):
     assert measure.window_capacitance["fall"] == pytest.approx(window, rel=0.01)
 
 
-def test_written_pin_capacitance_is_the_charge_between_the_slew_thresholds(tmp_path):
+def test_threshold_charge_of_the_arc_deck_against_a_hand_figure(tmp_path):
     paths, header, case = a21oi_a1_case(tmp_path)
     pin = PinTables("sg13g2_a21oi_1", "A1", [case], {})
 
-    # the point at which the library takes its capacitance
+    # the first grid point, where the report gives the charge figures
     characteriser = Characteriser(corner("tt_1p20V_27C"), header, paths.spiceinit, tmp_path / "work", 1,
                                   progress=lambda text: None)
     characteriser.simulate({case: [(header.slew_index[0], header.load_index[0])]})
-    written = characteriser.capacitance(pin)["rise_capacitance"] * 1e3
+    charge = characteriser.capacitance(pin)["rise_capacitance"] * 1e3
 
     # a plain deck with a finer step, charge over 0.6 VDD by hand
     second = run(Job("charge", (CASES / "pin_charge.sp").read_text(), tmp_path / "charge", ["edge", "input"],
                      paths.spiceinit))
     by_hand = -second.result["edge"] / 0.72 / 1e-15
     window = -second.result["input"] / 1.2 / 1e-15
-    print(f"A1 rise capacitance {written:.4f} fF written, {by_hand:.4f} fF by hand, {window:.4f} fF whole window")
-    assert written == pytest.approx(by_hand, rel=0.01)
+    print(f"A1 rise threshold charge {charge:.4f} fF in the arc deck, {by_hand:.4f} fF by hand, "
+          f"{window:.4f} fF whole window")
+    assert charge == pytest.approx(by_hand, rel=0.01)
 
     # the whole-window charge, which the libraries carried before, is far larger here
     assert window > 1.2 * by_hand

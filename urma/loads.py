@@ -67,12 +67,21 @@ class PinCase:
 
 
 @dataclass
-class LoadPoint:
-    """The driver into the pin and into a plain capacitor of the written value."""
+class DriverPoint:
+    """The driver's delay into the pin at one point of the check."""
     slew: float
     load: float
     edge: str
     pin_delay: float
+
+    def where(self) -> str:
+        return (f"at driver slew {self.slew:g}, load {self.load:g}, pin {self.edge}"
+                + (f" with {self.state}" if self.state else ""))
+
+
+@dataclass
+class LoadPoint(DriverPoint):
+    """The driver into the pin and into a plain capacitor of the written value."""
     plain_delay: float
     state: str = ""
 
@@ -93,17 +102,12 @@ class LoadPoint:
         return abs(self.error) <= self.limit
 
     def describe(self) -> str:
-        return (f"{self.error * 1e12:+.2f} ps, {100 * self.error / self.pin_delay:+.2f} % at driver slew "
-                f"{self.slew:g}, load {self.load:g}, pin {self.edge}" + (f" with {self.state}" if self.state else ""))
+        return f"{self.error * 1e12:+.2f} ps, {100 * self.error / self.pin_delay:+.2f} % {self.where()}"
 
 
 @dataclass
-class RangePoint:
+class RangePoint(DriverPoint):
     """The driver into the pin against the driver into the range's two ends."""
-    slew: float
-    load: float
-    edge: str
-    pin_delay: float
     low_delay: float
     high_delay: float
     state: str = ""
@@ -147,8 +151,7 @@ class RangePoint:
             where = f"{self.outside * 1e12:.2f} ps {side} {ends}"
         else:
             where = f"between {ends}"
-        return (f"{self.pin_delay * 1e12:.2f} ps into the pin, {where}, at driver slew {self.slew:g}, load "
-                f"{self.load:g}, pin {self.edge}" + (f" with {self.state}" if self.state else ""))
+        return f"{self.pin_delay * 1e12:.2f} ps into the pin, {where}, {self.where()}"
 
 
 def worst(points: Sequence[LoadPoint | RangePoint]):
@@ -742,8 +745,8 @@ def report(run: LoadRun, generator: str) -> str:
         "cell characterised, with the pin's side state held and its output loaded. Each written rise_capacitance "
         "(pin rising) and fall_capacitance (pin falling) is the plain capacitor that brings the driver's 50 % "
         "delay closest to its delay into the pin, in the worst case over the side states and the driver slews "
-        f"{', '.join(f'{value:g}' for value in fit_slews(header))} ns and loads "
-        f"{', '.join(f'{value:g}' for value in header.load_index[:2])} pF. Each range holds the least and largest "
+        f"{' and '.join(f'{value:g}' for value in fit_slews(header))} ns and loads "
+        f"{' and '.join(f'{value:g}' for value in header.load_index[:2])} pF. Each range holds the least and largest "
         "effective capacitance over the side states, driver slews "
         f"{header.slew_index[0]:g} and {header.slew_index[-1]:g} ns and loads {header.load_index[0]:g} and "
         f"{header.load_index[-1]:g} pF.",
@@ -751,8 +754,8 @@ def report(run: LoadRun, generator: str) -> str:
         "The check has two parts, each against the specification's bound of "
         f"{LIMIT_PCT:g} % or {LIMIT_PS:g} ps, whichever is larger. At the fit's own points the driver into a plain "
         "capacitor of the written value must agree with the driver into the pin. At points that neither the fit "
-        f"nor the range saw (driver slews {', '.join(f'{value:g}' for value in UNSEEN_SLEWS)} ns, loads "
-        f"{', '.join(f'{value:g}' for value in UNSEEN_LOADS)} pF) the delay into the pin must lie between the "
+        f"nor the range saw (driver slews {' and '.join(f'{value:g}' for value in UNSEEN_SLEWS)} ns, loads "
+        f"{' and '.join(f'{value:g}' for value in UNSEEN_LOADS)} pF) the delay into the pin must lie between the "
         "delays into the range's two ends, or outside them by no more than the bound of the nearer end. A cell "
         "with a pin that misses either part is left out of the library at this corner. Each share is the worst "
         "error over the pin's points as a share of its bound, so a pin passes up to 1, and an unseen share below 0 "

@@ -529,7 +529,7 @@ class Characteriser:
                 pin.tables[kind] = {case.label: self.table(case, kind, *base) for case in pin.cases}
 
     def capacitance(self, pin: PinTables, whole_window: bool = False) -> dict[str, float]:
-        """Pin capacitance at the first grid slew and load, largest over side states."""
+        """Charge capacitance at the first grid slew and load, largest over side states, for the report."""
         point = point_key(self.header.slew_index[0], self.header.load_index[0])
         field = "window_capacitance" if whole_window else "capacitance"
         measures = [self.store[self.case_key(case)][point] for case in pin.cases]
