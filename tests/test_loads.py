@@ -9,8 +9,8 @@ from urma import arcs, kit, netlist
 from urma.corners import corner
 from urma.liberty import LibertyError
 from urma.loads import (DriverCurve, LoadError, LoadPoint, LoadRun, PinCase, PinResult, RangePoint, check_written,
-                        convert, fit, fit_pin, left_out_rows, library_pins, pending_key, read_pending, run_loads,
-                        verdict, worst, worst_share)
+                        convert, deck, fit, fit_pin, left_out_rows, library_pins, pending_key, read_pending,
+                        run_loads, verdict, worst, worst_share)
 from urma.spice import Job, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -394,3 +394,21 @@ def test_one_fitted_capacitance_and_one_range_end_against_a_second_simulation(tm
           f"{unseen.low_delay / PS:.2f} ps into the end, test deck {into_pin / PS:.2f} and {into_plain / PS:.2f} ps")
     assert unseen.pin_delay / PS == pytest.approx(into_pin / PS, abs=0.3)
     assert unseen.low_delay / PS == pytest.approx(into_plain / PS, abs=0.3)
+
+
+def test_a_pin_state_whose_operating_point_met_a_singular_matrix_runs_clean(tmp_path):
+    # A1 of n2_a221oi_1 with A2 high: the first Newton step of every operating point was singular
+    # with a starting guess on the pin, and ngspice's warning failed the release run
+    paths = kit.kit_paths()
+    header = kit.read_liberty_header(paths.liberty)
+    built = netlist.build_netlists(["n2_a221oi_1", "sg13g2_inv_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
+    function = "!(A1&A2 | B1&B2 | C1)"
+    arc = next(item for item in arcs.arcs_of(function, ["A1", "A2", "B1", "B2", "C1"], "Y")["A1"]
+               if dict(item.state) == {"A2": True, "B1": False, "B2": False, "C1": False})
+    ports = tuple(netlist.read_subckts(built["n2_a221oi_1"])["n2_a221oi_1"].ports)
+    case = PinCase("n2_a221oi_1", "A1", arc, function, "Y", ports, built["n2_a221oi_1"])
+    points = [(header.slew_index[0], header.load_index[0], "rise"), (header.slew_index[0], header.load_index[0], "fall")]
+    text = deck(case, points, header, TT, built["sg13g2_inv_1"])
+    found = run(Job("a221oi", text, tmp_path / "a221oi", ["pin_0", "out_0", "pin_1", "out_1"], paths.spiceinit))
+    delays = convert(case, points, found.result, TT.vdd)
+    print(f"n2_a221oi_1 A1 with A2 high: {delays[points[0]] / PS:.2f} ps rising, {delays[points[1]] / PS:.2f} ps falling")
