@@ -136,7 +136,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A cell left out by dropping it from the sign-off configuration fails ``CORNER/listed`` at the corner where it passes, because a configuration's cells are judged at every corner.
      - Medium
      - The cell stays in every configuration and leaves only that corner's library. The run prints the two pending rows that it needs, ``NAME:liberty:CELL/CORNER/present`` for sign-off and ``loads:CELL/PIN/CORNER`` with the measured error, and fails while a ``loads:`` row is missing or stands for a pin that passes.
-     - ``tests/test_loads.py`` (a pin just over the bound leaves its cell out with both rows, one just inside keeps it), and the release run, which leaves sg13g2_a21oi_2 and sg13g2_xor2_1 out at tt_1p20V_125C
+     - ``tests/test_loads.py`` (a pin just over the bound leaves its cell out with both rows, one just inside keeps it), and the release run at de586f8, which left sg13g2_a21oi_2 and sg13g2_xor2_1 out at tt_1p20V_125C and ended in SIGNOFF OPEN with both on the pending list
    * - R26
      - A strike below the critical charge does not flip the output, so a crossing measurement fails and the runner fails the job. Bisection then cannot run.
      - Medium

@@ -11,11 +11,11 @@ On a fresh machine of this project's kind, from the repository root:
 | Characterise both libraries of the CI sample (the a21oi_1 pair and the base cells) at the default corner (tt_1p20V_27C) | `make run` |
 | Pass the tests | `make test` |
 
-Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 35 to 85 s in the runs below. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 23 s on a clean clone of commit de586f8. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
 
-`make run` runs one ngspice job per core. Set the count with `make run JOBS=2`. On a clean clone of commit 504a25b on all eight cores of the machine that measured it, `make run` took 4 min 11 s: 85 s to install the packages and 165 s to characterise. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left in that round of refinement.
+`make run` runs one ngspice job per core that the process may use. Set the count with `make run JOBS=2`. On a clean clone of commit de586f8 with all eight cores of the machine that measured it, `make run` took 3 min 18 s, the package install included. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run also writes `build/reports/loads_CORNER.md`, the fitted pin capacitances and their check. The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left. The estimate covers only the refinement round in progress, which the line names (round 1 of at most 4), because a later round adds the points where the tables need them.
 
-The flat netlists go to `build/netlists/`, and every ngspice deck runs in its own folder under `build/work/CORNER/`, with its `deck.sp`, the kit's `.spiceinit` and `ngspice.log`. Both can be deleted after a run, and `make clean` removes the whole of `build/`. To list the cells and corners that a command accepts, run `.venv/bin/urma nominal --help`.
+The flat netlists go to `build/netlists/`, and every ngspice deck runs in its own folder under `build/work/CORNER/` (the effective-load decks under `build/work/loads/`), with its `deck.sp`, the kit's `.spiceinit` and `ngspice.log`. Both can be deleted after a run, and `make clean` removes the whole of `build/`. To list the cells and corners that a command accepts, run `.venv/bin/urma nominal --help`.
 
 ## What you need
 
@@ -56,18 +56,19 @@ The thresholds, slew derate, units and index grids of both corners are read from
 
 | Command | What it does |
 |---|---|
-| `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc and writes the libraries and the run report |
+| `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc, fits and checks every pin capacitance, and writes the libraries, the run report and the effective-load report |
 | `urma netlists` | Flattens the arrangements into `build/netlists/`, audits every device against its kit master and checks each arrangement's logic against its kit cell over every input vector |
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
-| `urma loads [--corner C ...] [--jobs N]` | Drives every input pin of the written libraries and a plain capacitor of its written value, and compares the driver's delays (the effective-load check) |
 | `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
-| `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV |
-| `make libraries`, `make downstream`, `make loads`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
-| `make release` | All 18 cells at both corners: libraries, mapping and timing, effective load, timed paths, `signoff run signoff/urma-release.toml` and the release reports |
+| `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV, split by whether the kit's table holds the same side state as the project's entry |
+| `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
+| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, `signoff run signoff/urma-release.toml` and the release reports |
 
 ## Errors and stops
 
-A command checks its arguments and the tools that it runs (ngspice, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a missing tool, or a kit that cannot be read ends the command with one line on standard error and exit status 2.
+A command checks its arguments and the tools that it runs (ngspice, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a build folder that is a file or that this user cannot write in (or, when it does not exist yet, the nearest folder above it), a missing tool, a `PDK_ROOT` that is unset or empty, or a kit that cannot be read ends the command with one line on standard error and exit status 2. A garbled line in `cells/` is named by its file and line number, with what is wrong with it (for example a net where the subckt name belongs). The worker count defaults to the cores that the process may use, so a run under `taskset -c 0,1` starts two workers.
+
+Yosys writes a command history file on every run, so each Yosys run of `urma downstream` gets a home folder of its own in its run folder, and `make signoff`, `make release` and CI point `XDG_STATE_HOME` into `build/state` for the Yosys runs of sign-off. Your own HOME is left untouched.
 
 Before it simulates, a run removes the libraries and reports of its own corners that an earlier run left in `build/`, so that a run which fails or is stopped leaves nothing that looks current. Every library, report and netlist is written to a temporary file beside it and then renamed, so a reader never sees half a file. On SIGINT or SIGTERM the command ends its ngspice, Yosys and OpenSTA runs, says which files it had written before the stop, and exits with 130 or 143.
 
@@ -91,19 +92,48 @@ A run simulates each distinct circuit once. Points are kept by the flat circuit 
 |---|---|
 | cell_rise, cell_fall | 50 % to 50 % delay |
 | rise_transition, fall_transition | 20 % to 80 % output time |
-| rise_capacitance, fall_capacitance | input charge while the input ramp crosses its own 20 % and 80 % points, over that voltage step (0.6 VDD), at the first grid slew and load, largest over side states; capacitance is their mean |
+| rise_capacitance, fall_capacitance | fitted to a sg13g2_inv_1 driver's delay into the pin (see Pin capacitance); capacitance is their mean |
+| rise_capacitance_range, fall_capacitance_range | least and largest effective capacitance over the side states, the first and last grid slews and the first and last grid loads |
 | leakage_power, cell_leakage_power | power delivered by every source in each static input state (operating point), so the gate leakage that high inputs draw is counted as in the kit's tables, and the mean over the states |
 | rise_power, fall_power | supply energy of the edge, less leakage, and less C times VDD squared for a rising output |
 
-The pin capacitance is the load that a driver sees while it switches the pin. The charge that flows into the pin after the input has settled (the Miller charge of a switching output) does not slow the driver's edge, so it is left out. The libraries of earlier commits integrated the pin current over the whole transient and wrote about 3.6 to 3.75 fF on most pins. That timed a sg13g2_inv_1 driver 9 to 15 % slow, and whole chains 2.8 to 7.2 % slow in OpenSTA. Sign-off compares pin capacitance with the charge over the whole swing, so `signoff/urma.toml` declares capacitance under `differs` with the measured reason.
+## Pin capacitance
 
-## Checks of the written libraries
+The pin capacitance is the load that a driver sees while it switches the pin. A sg13g2_inv_1 driver with a straight input ramp drives each input pin with its side state held and the cell's output loaded, and the driver's 50 % delay into the pin is compared with its delay into plain capacitors. The capacitor that gives the same delay is the effective capacitance at that point. It moves with the driver's slew, the cell's load and the side state (B1 of sg13g2_a21oi_1 at tt_1p20V_125C runs from 2.30 to 3.27 fF), so one number cannot hold every point.
 
-Two checks hold the written libraries to ngspice beyond what sign-off compares. Both read the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, and write a report to `build/reports/`.
+| Liberty attribute | How it is made |
+|---|---|
+| rise_capacitance (pin rising), fall_capacitance (pin falling) | The capacitor whose worst delay error over the pin's side states, the driver slews 18.6 ps and 1.263 ns and the loads 1 and 23.4 fF, as a share of the 5 % or 2 ps bound at each point, is least (a minimax fit) |
+| capacitance | The mean of the two |
+| rise_capacitance_range, fall_capacitance_range | The least and largest effective capacitance over the side states, the driver slews 18.6 ps and 2.51 ns and the loads 1 and 300 fF |
 
-The effective-load check (`urma loads`) places two equal sg13g2_inv_1 drivers on one straight input ramp. One drives an input pin of the cell with its side state held and its output loaded, and the other drives a plain capacitor of the pin's written rise_capacitance (pin rising) or fall_capacitance (pin falling). The two 50 % delays of the driver must agree within 5 % or 2 ps, whichever is larger. Every input pin and sensitising side state of every cell in the libraries is run at two driver slews (18.6 ps and 1.263 ns), two output loads (1 fF and 23.4 fF) and both edges. A pin that misses must stand on `signoff/pending` under `loads:CELL/PIN/CORNER` with its measured error, and a row for a pin that passes fails the check.
+The driver's delay into a plain capacitor is simulated from 0.2 to 12 fF in steps of 0.1 fF, at each driver slew and edge that the fit and the ranges use, and interpolated linearly between the steps. Between the steps the interpolation agreed with a direct simulation within 0.05 ps at 18.6 ps, 1.263 ns and 2.51 ns. An effective capacitance outside that span fails the run.
 
-The timed-path gate (`urma paths`) times one fixed chain per library and corner in OpenSTA and simulates the same transistors in ngspice:
+The effective-load check has two parts, and both are run by `urma nominal` before it writes a library:
+
+| Part | Points | Pass condition |
+|---|---|---|
+| Own points | Driver slews 18.6 ps and 1.263 ns, loads 1 and 23.4 fF, every side state, both edges | The driver into a plain capacitor of the written value agrees with the driver into the pin within 5 % or 2 ps, whichever is larger |
+| Unseen points | Driver slews 96.6 ps and 640.8 ps, loads 3.8 and 64.8 fF, every side state, both edges (neither the fit nor the range sees them) | The driver's delay into the pin lies between its delays into plain capacitors of the range's two ends, or outside them by no more than 5 % or 2 ps of the nearer end |
+
+The plain capacitors of the check are simulated at the written values, rounded as the library prints them, and the library read back must hold exactly those values. A cell with any pin that misses either part is left out of that corner's library and reports. It stays in every sign-off configuration, because a configuration's cells are judged at every corner. The run prints the two rows that the pending list then needs, `NAME:liberty:CELL/CORNER/present` for each sign-off configuration that lists the cell and `loads:CELL/PIN/CORNER` with the measured error. `urma nominal` fails when a pin misses without its `loads:` row, or when a row stands for a pin that passes, and sign-off fails a cell left out without its `present` row. Leaving out is a step of the run, so a later run in which the pin passes writes the cell again. A pin state whose circuit, arc and side state another cell has (n2_inv_1 and n2_nand2_1) takes that cell's delays into the pin.
+
+Sign-off compares pin capacitance with the charge over the whole swing, which adds the Miller charge that flows after the input has settled (3.75 fF on sg13g2_inv_1 A, against 2.77 and 2.69 fF fitted at tt_1p20V_27C). Both configurations declare capacitance under `differs` with that reason, and the effective-load check is the project's own test of it.
+
+OpenSTA takes the largest value of a range in late analysis and the least in early analysis. The timed-path gate times late paths, so the range carries the slow tail of the effective capacitance into the path and makes it less optimistic:
+
+| Corner | Library | Worst path error with the ranges (%) | Range of the 4 path errors with the ranges (%) | The same, ranges deleted from a copy of the libraries (%) |
+|---|---|---|---|---|
+| tt_1p20V_27C | complex | -4.76 | -4.76 to +0.13 | -7.46 to -2.37 |
+| tt_1p20V_27C | nand2 | -4.03 | -4.03 to -2.23 | -5.15 to -2.86 |
+| tt_1p20V_125C | complex | +1.68 | -1.62 to +1.68 | -5.63 to -1.87 |
+| tt_1p20V_125C | nand2 | -2.89 | -2.89 to -1.67 | -4.53 to -2.64 |
+
+Both columns come from the libraries of the release run at commit de586f8, timed by `urma paths`. The ranges make every path slower by 0.6 to 4.0 % of its ngspice delay, and every error stays within the 10 % gate.
+
+## Timed paths
+
+The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times one fixed chain per library and corner in OpenSTA, and simulates the same transistors in ngspice:
 
 | Stage | Complex library | NAND2-only library | Switching pin | Side inputs |
 |---|---|---|---|---|
@@ -112,99 +142,133 @@ The timed-path gate (`urma paths`) times one fixed chain per library and corner 
 | 3 | sg13g2_a21oi_1 | n2_a21oi_1 | B1 | A1 and A2 low |
 | 4 | sg13g2_nand2_1 | n2_nand2_1 | A | B high |
 
-The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the specification's bound for timed paths. This is an accuracy gate, so a miss fails CI and never stands on the pending list. The report also gives each stage's delay and slew error, because stage errors can cancel along a path.
+The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the specification's bound for timed paths. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
 
-The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. On the rising output of sg13g2_a21oi_1 that slew is 38 to 54 % above ngspice (`runs/paths.md`). Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too. In the committed run that moved the complex path errors from -6.5 to -1.4 % (constants) to -3.4 to +0.2 % (case analysis), because the larger slews add pessimism. The libraries keep their group without `when`.
+The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both. The libraries keep their group without `when`.
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners, maps and times a design with each, runs the effective-load check and the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit cd8b28e, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, with nothing else running but a one-core gauge deck now and then, `.ci/run` took 1655 s and ended in SIGNOFF PASS. Two of its steps were over their budgets, and both stand on `signoff/pending`:
+On a clean clone at commit de586f8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while the release run used the other six cores, `.ci/run` took 1365 s and ended in SIGNOFF PASS. The tests step was over its budget, and it stands on `signoff/pending`:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at cd8b28e | Seconds at d43b4da |
-|---|---|---|---|
-| Virtual environment and `make test` (521 tests at cd8b28e, 460 at d43b4da) | 180 | 250 | 199 |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) | 1200 | 1292 | 1174 |
-| Mapping, proof and timing of four libraries | | 9 | 5 |
-| Effective load of every input pin at both corners (36 decks) | 120, with the timed paths | 35 | 36 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | | 16 | 11 |
-| Sign-off | 120 | 53 | 53 |
-| Total | 3180 (53 min) | 1655 | 1478 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at de586f8 |
+|---|---|---|
+| Virtual environment and `make test` (577 tests) | 180 | 190 |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1123 |
+| Mapping, proof and timing of four libraries | | 4 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 10 |
+| Sign-off | 120 | 38 |
+| Total | 3180 (53 min) | 1365 |
 
-The run at d43b4da shared the machine with a six-worker release run on the other six cores. The machine itself ran slower at cd8b28e: the gauge, one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`), took 1.82 CPU seconds at 07:30 that day and 2.87 to 3.17 CPU seconds around the run at cd8b28e, and the ngspice processes of the library step used 2493 CPU seconds against 2250 at d43b4da for the same points. A run at 1bf9012 between them, on the slow machine with the older packages, took 1642 s (tests 234 s, libraries 1320 s). The libraries of the CI sample at cd8b28e are those of the release run, table for table.
-
-Before circuits were shared and while every point re-loaded the circuit, the library step took 862 to 1827 s. At commit 0a30799 its tt_1p20V_27C half simulated 9234 points in 1724 s of job time (that report summed each job's wall seconds) and took 884 s on two workers. At commit d43b4da the same half ran 6989 points, reused 2245, used 1070 CPU seconds of the ngspice processes and took 555 s; the time of a point fell by 23 to 32 % on the cells that both runs simulated (0.199 to 0.148 s on sg13g2_a21oi_1, 0.418 to 0.323 s on n2_a21oi_1, 0.096 to 0.065 s on sg13g2_inv_1).
+The ngspice processes of the library step used 995 and 1059 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 47 and 58 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite on this machine.
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners, maps and times a design with each of the four libraries, runs the effective-load check on every pin and the timed-path gate, runs `signoff run signoff/urma-release.toml` whole, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, runs `signoff run signoff/urma-release.toml` whole, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
-At commit 504a25b, on a clean clone with all eight cores of the machine that measured it (`make release JOBS=8`), it took 53 min 28 s (3208 s) and ended in SIGNOFF PASS. The ngspice processes of its steps used 22,388 CPU seconds: 10,541 for the libraries at tt_1p20V_27C and 11,403 at tt_1p20V_125C, 432 for the effective-load check and 12 for the timed paths, as the run reports give them. The whole command, sign-off and the package install included, used 23,089 CPU seconds of user and system time (`/usr/bin/time -v`).
+At commit de586f8, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 71 min 02 s (4262 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors:
 
-| Step | Wall seconds on 8 cores |
+| Cell left out at tt_1p20V_125C | Pin | Worst point of the fitted value | Share of the 5 % or 2 ps bound |
+|---|---|---|---|
+| sg13g2_a21oi_2 | B1 | -9.27 ps (-5.91 %) at a driver slew of 1.263 ns, 1 fF, pin rising with !A1&A2, which the minimax balances against the opposite error at 18.6 ps | 1.18 |
+| sg13g2_xor2_1 | B | +2.04 ps (+7.09 %) at a driver slew of 18.6 ps, 1 fF, pin rising with A | 1.02 |
+
+The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 to 5.55 fF as the pin rises, and the minimax value still misses at one end of the driver slews. Both cells are written at tt_1p20V_27C, where every pin passes. The ngspice processes used 23,596 CPU seconds: 10,983 and 11,585 for the libraries at tt_1p20V_27C and tt_1p20V_125C (their effective load included), and 12 for the timed paths, as the run reports give them. The whole command used 24,184 CPU seconds of user and system time (`/usr/bin/time -v`).
+
+| Step | Wall seconds on 6 cores |
 |---|---|
-| Virtual environment (created on a clean clone) | 82 |
-| Libraries: tt_1p20V_27C (43891 points run, 2245 reused) and tt_1p20V_125C (45999 run, 2061 reused) | 2940 |
-| Mapping, proof and timing of four libraries | 7 |
-| Effective load of every input pin at both corners (224 decks) | 64 |
-| Timed paths at both corners | 13 |
-| Sign-off | 100 |
-| Release reports | 2 |
+| Virtual environment (created on a clean clone) | 22 |
+| Libraries with their effective load: tt_1p20V_27C (43891 points run, 2245 reused, effective load 90 s) and tt_1p20V_125C (45999 run, 2061 reused, effective load 88 s) | 4130 |
+| Mapping, proof and timing of four libraries | 10 |
+| Timed paths at both corners | 14 |
+| Sign-off (lock, liberty 112 items, logic 34, reference, arcs 2536, faults 1) | 75 |
+| Release reports | 9 |
 
-Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (effective load) and `paths.md` (timed paths).
-
-Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of that run (its overall median, 4.35 %, is the figure that sign-off judges against the specification's 25 % for plain netlists):
-
-| Cell | Entries | Median error (%) | Largest error (%) | Median of cell_rise, cell_fall, rise_transition, fall_transition (%) |
-|---|---|---|---|---|
-| sg13g2_a21oi_1 | 3678 | 4.45 | 22.9 | 3.54, 5.69, 3.06, 6.10 |
-| sg13g2_a21oi_2 | 3796 | 5.01 | 26.0 | 4.44, 5.85, 4.46, 6.55 |
-| sg13g2_o21ai_1 | 3526 | 4.73 | 63.0 | 4.23, 5.21, 4.11, 5.69 |
-| sg13g2_a22oi_1 | 7040 | 4.86 | 45.0 | 5.34, 4.63, 4.51, 5.04 |
-| sg13g2_a221oi_1 | 11284 | 4.33 | 46.3 | 3.49, 4.92, 3.56, 5.34 |
-| sg13g2_xor2_1 | 2421 | 1.88 | 17.3 | 1.86, 2.51, 1.05, 2.25 |
-| sg13g2_buf_1 | 341 | 1.48 | 11.6 | 1.51, 1.38, 1.26, 1.68 |
-| sg13g2_inv_1 | 507 | 5.30 | 22.2 | 4.35, 6.40, 4.75, 7.45 |
-| sg13g2_nand2_1 | 2118 | 4.93 | 23.7 | 4.82, 4.39, 6.01, 4.58 |
-
-n2_inv_1 and n2_nand2_1 flatten to the devices of sg13g2_inv_1 and sg13g2_nand2_1, so they reused all their points and their leakage (725 and 1520 points at tt_1p20V_27C, 625 and 1436 at tt_1p20V_125C). No other pair of cells shares a circuit. sg13g2_a221oi_1 ran 5 points at tt_1p20V_27C and 19 at tt_1p20V_125C again with a doubled window, and no point needed more. No cell was left out.
-
-The effective-load check misses on three pins of the release, and each stands on `signoff/pending` with its error: B1 of sg13g2_a21oi_2 (+10.0 % at tt_1p20V_27C, +10.8 % at tt_1p20V_125C, 1.46 and 1.59 times the bound), B of sg13g2_xor2_1 (1.27 and 1.40 times) and B of n2_xor2_1 (1.14 and 1.26 times). In each the written capacitance loads the driver more than the pin does. The worst of them are at the fast driver slew and 1 fF, where the 2 ps floor sets the bound. B of both XOR cells takes the larger capacitance of its two side states, and the pin's output moves with the input in one state and against it in the other, so one NLDM value cannot fit both. The timed-path gate passed at both corners (worst path errors -6.51 % and -4.82 % for the complex and NAND2-only chains at tt_1p20V_27C, -5.13 % and -4.36 % at tt_1p20V_125C).
+Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). The libraries of the CI sample's cells in this run are the CI run's at the same commit, cell for cell.
 
 ## Results
 
-Sign-off's report.json of the release run gives the same median (4.354 %) and names the same furthest cell (sg13g2_inv_1, at 5.3 %) as the release report, which reads the entries of sign-off's reference CSV on its own.
+### Error against the kit's tables
 
-The pin capacitances of the CI sample at tt_1p20V_27C, written and over the whole window as earlier commits wrote them. They are the same in the release run and in the CI run, and `runs/release_tt_1p20V_27C.md` gives every pin of the release:
+Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the specification's 25 % for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
 
-| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Whole window, rise (fF) | Whole window, fall (fF) |
+The kit's timing group without `when` copies the tables of one side state (on sg13g2_o21ai_1 pin B1 that of !A1&A2), and sign-off compares it with the project's group without `when`, which holds the slowest state at each point, and with each project group of a state for which the kit has no `when` group. The release report therefore splits the entries. An entry counts as the same state where the kit's table that it was compared with holds the state of the project's entry, and as another state elsewhere:
+
+| Cell | Entries | Median error (%) | Largest error (%) | Same state: entries, median, largest (%) | Other state: entries, median, largest (%) |
 |---|---|---|---|---|---|
-| sg13g2_a21oi_1 | A1 | 2.608 | 2.749 | 3.565 | 3.673 |
-| sg13g2_a21oi_1 | A2 | 2.851 | 2.746 | 3.512 | 3.518 |
-| sg13g2_a21oi_1 | B1 | 2.810 | 2.582 | 3.750 | 3.748 |
-| sg13g2_buf_1 | A | 2.068 | 2.034 | 2.798 | 2.797 |
-| sg13g2_inv_1 | A | 2.827 | 2.770 | 3.750 | 3.748 |
-| sg13g2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
-| sg13g2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
-| n2_a21oi_1 | A1 | 2.616 | 2.740 | 3.750 | 3.748 |
-| n2_a21oi_1 | A2 | 2.835 | 2.705 | 3.691 | 3.597 |
-| n2_a21oi_1 | B1 | 2.786 | 2.734 | 3.749 | 3.749 |
-| n2_buf_1 | A | 2.789 | 2.741 | 3.747 | 3.748 |
-| n2_inv_1 | A | 2.827 | 2.770 | 3.750 | 3.748 |
-| n2_nand2_1 | A | 2.612 | 2.770 | 3.747 | 3.749 |
-| n2_nand2_1 | B | 2.818 | 2.710 | 3.696 | 3.597 |
+| sg13g2_a21oi_1 | 3678 | 4.45 | 22.9 | 3671, 4.43, 22.9 | 7, 18.81, 21.5 |
+| sg13g2_a21oi_2 | 3796 | 5.01 | 26.0 | 3786, 5.01, 26.0 | 10, 17.11, 21.3 |
+| sg13g2_o21ai_1 | 3526 | 4.73 | 63.0 | 2044, 3.61, 23.3 | 1482, 7.27, 63.0 |
+| sg13g2_a22oi_1 | 7040 | 4.86 | 45.0 | 3659, 3.75, 19.1 | 3381, 7.07, 45.0 |
+| sg13g2_a221oi_1 | 11284 | 4.33 | 46.3 | 8322, 3.47, 22.7 | 2962, 8.64, 46.3 |
+| sg13g2_xor2_1 | 2421 | 1.88 | 17.3 | 2174, 2.01, 17.3 | 247, 1.44, 7.6 |
+| sg13g2_buf_1 | 341 | 1.48 | 11.6 | 341, 1.48, 11.6 | none |
+| sg13g2_inv_1 | 507 | 5.30 | 22.2 | 507, 5.30, 22.2 | none |
+| sg13g2_nand2_1 | 2118 | 4.93 | 23.7 | 2118, 4.93, 23.7 | none |
 
-Every pin of the CI sample passes the effective-load check at both corners. The worst uses 0.78 of the bound at tt_1p20V_27C (B1 of sg13g2_a21oi_1, +1.55 ps at 18.6 ps) and 0.87 at tt_1p20V_125C (B of sg13g2_nand2_1, -5.04 ps or -4.3 % at 1.263 ns), the same figures as before the effective-load deck altered its points in place. With the whole-window capacitances of the libraries that commit 67b12aa builds, the same check at commit 1afbff7 fails every pin at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound).
+The largest errors of sg13g2_o21ai_1, sg13g2_a22oi_1 and sg13g2_a221oi_1 (63, 45 and 46 %) compare a project state with another state's table of the kit. Over the entries of the same state their largest errors are 19 to 23 %. The side state of each pin's kit group without `when` was found by comparing its tables with the kit's `when` groups, and the report lists it. On three pins of sg13g2_a221oi_1 the kit takes the rise and the fall tables of that group from two different states. At tt_1p20V_125C the kit ships no tables, and sign-off compares none.
 
-The timed paths are within the gate at both corners. OpenSTA is 1.4 to 6.5 % fast on the complex chain and 2.5 to 4.8 % fast on the NAND2-only chain. On the libraries that commit 67b12aa builds, the same gate at commit 366f2d2 found OpenSTA 2.8 to 7.2 % slow on the complex chain and within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled. Note that the remaining error is optimistic. The stage table of `runs/paths.md` shows where it comes from: where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is 12 to 31 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance that matches the 50 % delay cannot. The faster input slew then makes the next stage up to 18 % fast.
+### Pin capacitance
 
-In the release run, 13 delay and slew tables at tt_1p20V_27C and 9 at tt_1p20V_125C still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, B1 of sg13g2_a21oi_1 and sg13g2_a21oi_2, A2 and B1 of sg13g2_o21ai_1, and at tt_1p20V_125C also A1 of sg13g2_a21oi_1, C1 of sg13g2_a221oi_1 and B of sg13g2_xor2_1. That is within the arc limit itself, and the release reports list every table with its worst midpoint.
+The pins that missed the effective-load check in the release run at 504a25b, and B1 of sg13g2_a21oi_1, before and after the fit. Before, the written value was the threshold charge, largest over the side states, with no range, and only the own points were checked. Shares are of the 5 % or 2 ps bound, and an unseen share below 0 is the margin of the point nearest a range end inside the range (`runs/loads_CORNER.md` of both runs):
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. `tests/test_nominal_deck.py` compares one point of the sg13g2_a21oi_1 arc deck (A1 falling, 174 ps, 12.2 fF), run second in its deck after the load and ramp were altered, with a plain single-edge deck over a longer window. Delay and slew agree within 0.06 ps, the rise energy within 0.005 % and the fall capacitance within 0.02 % (the test allows 0.5 ps, 2 % and 1 %). It compares one point of both XOR arcs of sg13g2_xor2_1 (A switching, 174 ps, 23.4 fF) with four plain copies of the cell, one edge each: every delay and slew of both senses agrees within 0.04 ps (262.04 against 262.04 ps for the X rise with B low, 195.86 against 195.86 ps for the X fall with B high). A second plain deck with a 0.2 ps step gives the written A1 rise capacitance by hand (2.6065 fF against 2.6077 fF, within the test's 1 %), while its whole-window charge gives 3.588 fF. `tests/test_loads.py` compares the check's delay into a plain 2.6 fF capacitor with a plain deck (24.22 ps against 24.21 ps, within 0.5 ps). These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit 504a25b. Leakage agrees with the all-sources figure that sign-off prints for every state checked.
+| Pin | Corner | Before: rise, fall (fF) | Before: worst share | After: rise (range), fall (range) (fF) | After: own points | After: unseen points |
+|---|---|---|---|---|---|---|
+| sg13g2_a21oi_2 B1 | tt_1p20V_27C | 5.267, 4.718 | 1.46 | 4.899 (4.256 to 5.662), 4.750 (4.329 to 5.226) | 0.93 | -0.33 |
+| sg13g2_a21oi_2 B1 | tt_1p20V_125C | 5.386, 4.821 | 1.59 | 5.119 (4.325 to 6.180), 4.869 (4.381 to 5.497) | 1.18, cell left out | -0.35 |
+| sg13g2_xor2_1 B | tt_1p20V_27C | 5.042, 4.617 | 1.27 | 4.748 (4.158 to 5.354), 4.397 (3.938 to 4.849) | 0.86 | -0.21 |
+| sg13g2_xor2_1 B | tt_1p20V_125C | 5.086, 4.663 | 1.40 | 4.836 (4.154 to 5.545), 4.524 (3.995 to 5.166) | 1.02, cell left out | -0.23 |
+| n2_xor2_1 B | tt_1p20V_27C | 5.461, 5.547 | 1.14 | 5.495 (5.170 to 6.049), 5.157 (4.553 to 5.723) | 0.70 | -0.16 |
+| n2_xor2_1 B | tt_1p20V_125C | 5.540, 5.620 | 1.26 | 5.671 (5.184 to 6.396), 5.273 (4.617 to 5.978) | 0.83 | -0.20 |
+| sg13g2_a21oi_1 B1 | tt_1p20V_27C | 2.810, 2.582 | 0.78 | 2.694 (2.290 to 3.028), 2.617 (2.341 to 2.838) | 0.60 | -0.40 |
+| sg13g2_a21oi_1 B1 | tt_1p20V_125C | 2.864, 2.626 | 0.86 | 2.805 (2.304 to 3.274), 2.683 (2.361 to 2.974) | 0.76 | -0.40 |
+
+Every other pin of the release passes both parts at both corners. At the unseen points every delay into a pin lies between the delays into its range's ends, with a margin of at least 0.11 of the bound to the nearer end.
+
+### Timed paths
+
+The timed paths are within the gate at both corners. In the release run the worst path errors are -4.76 % (complex) and -4.03 % (NAND2-only) at tt_1p20V_27C, and +1.68 % and -2.89 % at tt_1p20V_125C. OpenSTA is 0.4 to 4.8 % fast on most cases and up to 1.7 % slow on the complex chain at 1.263 ns (`runs/paths.md`). Where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is still 8 to 28 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance cannot. The late range value takes part of that back, as said under Pin capacitance.
+
+### Grid refinement
+
+13 delay and slew tables at tt_1p20V_27C and 9 at tt_1p20V_125C still miss a midpoint by 1.01 to 1.22 times half the arc limit after three rounds of refinement: those of sg13g2_inv_1 and n2_inv_1, B1 of sg13g2_a21oi_1 and sg13g2_a21oi_2, A2 and B1 of sg13g2_o21ai_1, and at tt_1p20V_125C also A1 of sg13g2_a21oi_1, C1 of sg13g2_a221oi_1 and B of sg13g2_xor2_1. That is within the arc limit itself, and the release reports list every table with its worst midpoint. n2_inv_1 and n2_nand2_1 flatten to the devices of sg13g2_inv_1 and sg13g2_nand2_1, so they reuse all their points, their leakage and their delays into the pin. sg13g2_a221oi_1 ran 5 points at tt_1p20V_27C and 19 at tt_1p20V_125C again with a doubled window, and no point needed more.
+
+### Second simulations
+
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8.
+
+| Figure | Project | Second simulation | Test bound |
+|---|---|---|---|
+| sg13g2_a21oi_1 A1 falling, 174 ps, 12.2 fF, run second in its arc deck: Y rise delay and slew | 165.88 and 123.91 ps | 165.87 and 123.85 ps (plain single-edge deck) | 0.5 ps |
+| Same point: fall threshold charge, whole-window charge | 3.3875 and 3.6727 fF | 3.3870 and 3.6723 fF | 1 % |
+| sg13g2_a21oi_1 A1 rise threshold charge at 18.6 ps and 1 fF | 2.6077 fF | 2.6065 fF (0.2 ps step, charge over 0.6 VDD by hand) | 1 % |
+| sg13g2_xor2_1 A at 174 ps and 23.4 fF, both senses and edges | 262.04, 198.04, 242.01, 195.86 ps | the same within 0.02 ps (four plain copies of the cell) | 0.5 ps |
+| Fitted rise_capacitance of sg13g2_inv_1 A (2.765 fF) at 18.6 ps and 1 fF: into the pin and into the capacitor | 23.83 and 24.69 ps | 23.83 and 24.69 ps (one deck of the test's own, 0.2 ps step) | 0.3 ps |
+| Least end of its fall range (2.417 fF) at 96.6 ps and 3.8 fF: into the pin and into the end | 47.40 and 46.56 ps | 47.43 and 46.62 ps (same deck) | 0.3 ps |
+
+The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
 
 All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
+## Earlier figures
+
+The figures above are those of the current method. These came from earlier commits, and each names the run that made it.
+
+| Commit | Run | Figure |
+|---|---|---|
+| 0a30799 | CI library step, tt_1p20V_27C half, two workers, every point re-loading the circuit | 9234 points in 1724 s of job time (each job's wall seconds summed), 884 s wall |
+| 1afbff7 | Effective-load check on the libraries of 67b12aa, which wrote the charge over the whole window | every pin of the CI sample missed at both corners, by +9.3 to +15.2 % (1.4 to 3.0 times the bound) |
+| 366f2d2 | Timed-path gate on the libraries of 67b12aa | OpenSTA 2.8 to 7.2 % slow on the complex chain, within 0.51 % on the NAND2-only chain, where stage delay errors of up to 11 % cancelled |
+| d43b4da | `.ci/run` on two cores beside a six-worker release run | 1478 s (tests 199 s, libraries 1174 s); the tt_1p20V_27C half ran 6989 points and reused 2245 in 1070 CPU seconds, 23 to 32 % less a point than at 0a30799 |
+| 504a25b | `make run` on all eight cores of a clean clone | 4 min 11 s, of which 85 s installed the packages of that commit |
+| 504a25b | `make release JOBS=8`, written capacitance the threshold charge, largest over side states | 3208 s, SIGNOFF PASS, 22,388 CPU seconds of ngspice; B1 of sg13g2_a21oi_2 and B of sg13g2_xor2_1 and n2_xor2_1 missed the effective-load check by 1.14 to 1.59 times the bound and were still written; timed paths -6.51 and -4.82 % (complex, NAND2-only) at tt_1p20V_27C, -5.13 and -4.36 % at tt_1p20V_125C |
+| 1bf9012 | `.ci/run` on two cores, slow machine, older packages | 1642 s (tests 234 s, libraries 1320 s) |
+| cd8b28e | `.ci/run` on two cores, slow machine | 1655 s (tests 250 s, libraries 1292 s, effective load 35 s, paths 16 s, sign-off 53 s) |
+| 4d631af | `.ci/run` on two cores, machine slower still | 1844 s (tests 228 s, libraries 1499 s) |
+
+The machine's speed moved by more than the differences between some of these runs: one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`) took 1.82 CPU seconds on the morning of the cd8b28e run and 2.87 to 3.17 CPU seconds around it.
+
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the three pins of the release run that miss the effective-load check, at both corners, and the two CI steps that ran over their budgets in the last measurement (tests and libraries). All six cell pairs are characterised and signed off in the release run.
+`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, and the CI tests step, which ran over its budget in the last measurement.

@@ -42,3 +42,15 @@ The largest differences with the default tolerances are output slews of n2_a21oi
 | n2_a221oi_1 | 7.60 | 12.98 | 41 % | 0.0000 |
 
 The two decks give the same delays and slews to the printed digit at every point, because a transient without `uic` starts from a fresh operating point either way. The CPU figures vary from run to run on a shared machine: an earlier run of the same comparison on n2_a21oi_1 gave 5.51 and 5.48 CPU seconds, and one on sg13g2_a21oi_1 1.83 and 2.74. `tests/test_nominal_deck.py` holds the result: each point that it compares with a plain deck runs second in its arc deck, after the load and ramp were altered.
+
+## Operating points of the effective-load deck
+
+`.venv/bin/python runs/probes/load_operating_point.py 2` renders the effective-load deck of every pin state of the 18 cells at both corners, with all 22 points of the check, in three forms, and runs each as the project's runner would. It was run at commit de586f8 on two cores.
+
+| Form | Decks | Decks with a line that the runner refuses | Largest delay difference from the committed form (ps) |
+|---|---|---|---|
+| As committed (`noopiter`) | 224 | 0 | |
+| Without `noopiter` | 224 | 11 | 0.000 |
+| Without `noopiter`, with `.nodeset v(PIN)=0` as at commit f02697b | 224 | 8 | 0.001 |
+
+The probe counts the refused decks but does not print their lines. In a scan of the same two forms without `noopiter` at commit f02697b, run with a script that was not committed, the first refused line of every such deck was "Warning: singular matrix" in the first Newton step of an operating point, at an inner node of n2_a221oi_1 (the input of its output inverter, or an internal gate node of an nFET of its NAND2 XNO) or, without the starting guess, at the output of n2_o21ai_1. ngspice then converged by gmin stepping, but the runner refuses any warning. With `noopiter` every operating point starts with gmin stepping, no deck warns, and every delay into a pin agrees with the other two forms within 0.001 ps where they ran clean.
