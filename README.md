@@ -150,18 +150,18 @@ The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads,
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit de586f8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while the release run used the other six cores, `.ci/run` took 1365 s and ended in SIGNOFF PASS. The tests step was over its budget, and it stands on `signoff/pending`:
+On a clean clone at commit d5f9727, pinned to two cores with `taskset -c 0,1` and run with an empty HOME on an otherwise idle machine, `.ci/run` took 1550 s and ended in SIGNOFF PASS. The library step was over its budget, and it stands on `signoff/pending` with the tests step, which met its budget here by 1 s and missed it by 10 s at de586f8:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at de586f8 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at d5f9727 |
 |---|---|---|
-| Virtual environment and `make test` (577 tests) | 180 | 190 |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1123 |
+| Virtual environment and `make test` (577 tests) | 180 | 179 |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1319 |
 | Mapping, proof and timing of four libraries | | 4 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 10 |
-| Sign-off | 120 | 38 |
-| Total | 3180 (53 min) | 1365 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 11 |
+| Sign-off | 120 | 37 |
+| Total | 3180 (53 min) | 1550 |
 
-The ngspice processes of the library step used 995 and 1059 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 47 and 58 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite on this machine.
+The ngspice processes of the library step used 1176 and 1254 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 56 and 64 CPU seconds for the effective load (the run reports of the same run). The same points took 995 and 1059 CPU seconds in the CI run at de586f8 an hour earlier, so the machine ran about 18 % slower for the same work. The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite on this machine.
 
 ## Release run
 
@@ -266,9 +266,11 @@ The figures above are those of the current method. These came from earlier commi
 | 1bf9012 | `.ci/run` on two cores, slow machine, older packages | 1642 s (tests 234 s, libraries 1320 s) |
 | cd8b28e | `.ci/run` on two cores, slow machine | 1655 s (tests 250 s, libraries 1292 s, effective load 35 s, paths 16 s, sign-off 53 s) |
 | 4d631af | `.ci/run` on two cores, machine slower still | 1844 s (tests 228 s, libraries 1499 s) |
+| eb0e122 | `.ci/run` on two cores beside the first release attempt, which stopped in the effective-load step | 1402 s (tests 209 s, libraries with effective load 1141 s, mapping 4 s, paths 10 s, sign-off 38 s) |
+| de586f8 | `.ci/run` on two cores beside the release run | 1365 s (tests 190 s, libraries with effective load 1123 s, mapping 4 s, paths 10 s, sign-off 38 s) |
 
 The machine's speed moved by more than the differences between some of these runs: one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`) took 1.82 CPU seconds on the morning of the cd8b28e run and 2.87 to 3.17 CPU seconds around it.
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, and the CI tests step, which ran over its budget in the last measurement.
+`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, and the two CI steps (tests and libraries) that ran over their budgets in the last measurements.
