@@ -107,7 +107,7 @@ The pin capacitance is the load that a driver sees while it switches the pin. A 
 | capacitance | The mean of the two |
 | rise_capacitance_range, fall_capacitance_range | The least and largest effective capacitance over the side states, the driver slews 18.6 ps and 2.51 ns and the loads 1 and 300 fF |
 
-The driver's delay into a plain capacitor is simulated from 0.2 to 12 fF in steps of 0.1 fF, at each driver slew and edge that the fit and the ranges use, and interpolated linearly between the steps. Between the steps the interpolation agreed with a direct simulation within 0.05 ps at 18.6 ps, 1.263 ns and 2.51 ns. An effective capacitance outside that span fails the run.
+The driver's delay into a plain capacitor is simulated from 0.2 to 12 fF in steps of 0.1 fF, at each driver slew and edge that the fit and the ranges use, and interpolated linearly between the steps. Between the steps the interpolation agreed with a direct simulation within 0.05 ps at 18.6 ps, 1.263 ns and 2.51 ns (Interpolation of the driver curve in `runs/probes/nominal_probes.md`, run at commit 30f5d3f). An effective capacitance outside that span fails the run.
 
 The effective-load check has two parts, and both are run by `urma nominal` before it writes a library:
 

@@ -54,3 +54,7 @@ The two decks give the same delays and slews to the printed digit at every point
 | Without `noopiter`, with `.nodeset v(PIN)=0` as at commit f02697b | 224 | 8 | 0.001 |
 
 The probe counts the refused decks but does not print their lines. In a scan of the same two forms without `noopiter` at commit f02697b, run with a script that was not committed, the first refused line of every such deck was "Warning: singular matrix" in the first Newton step of an operating point, at an inner node of n2_a221oi_1 (the input of its output inverter, or an internal gate node of an nFET of its NAND2 XNO) or, without the starting guess, at the output of n2_o21ai_1. ngspice then converged by gmin stepping, but the runner refuses any warning. With `noopiter` every operating point starts with gmin stepping, no deck warns, and every delay into a pin agrees with the other two forms within 0.001 ps where they ran clean.
+
+## Interpolation of the driver curve
+
+`.venv/bin/python runs/probes/driver_curve.py 6` simulates the effective-load check's driver curve at tt_1p20V_27C (sg13g2_inv_1 into plain capacitors from 0.2 to 12 fF in 0.1 fF steps, at driver slews of 18.6 ps, 1.263 ns and 2.51 ns, both output edges) and a second bank at 0.25, 2.05, 2.55, 3.05, 5.05 and 11.95 fF, halfway between steps from the first interval to the last. It was run at commit 30f5d3f. The curve's linear interpolation agrees with the direct delay within 0.0485 ps at all 36 midpoints (2.55 fF at 2.51 ns, driver output falling, 189.28 ps), which is 0.03 % of that delay and far below the check's 2 ps floor.
