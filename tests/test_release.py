@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from urma.release import ReleaseError, kit_errors, read_reference, release_report, side_state_split
+from urma.release import ReleaseError, kit_errors, read_reference, read_timing, release_report, side_state_split
 
 CASES = Path(__file__).resolve().parent / "cases" / "release"
 CELLS = ["sg13g2_x_1", "sg13g2_y_1"]
@@ -222,3 +222,18 @@ def test_a_corner_without_kit_tables_says_so_and_one_with_them_needs_the_table()
             make_report(**missing)
     with pytest.raises(ReleaseError, match="does not start with its title"):
         make_report("tt_1p20V_125C", False, "no title\n", None)
+
+
+@pytest.mark.parametrize("unit, scale", [("1ns", 1000.0), ("1ps", 1.0), ("10ps", 10.0)])
+def test_the_time_unit_is_read_as_the_kit_reader_reads_it(tmp_path, unit, scale):
+    path = tmp_path / "project.lib"
+    path.write_text((CASES / "project.lib").read_text().replace('time_unit : "1ns";', f'time_unit : "{unit}";'))
+    assert read_timing(path, ["sg13g2_x_1"])[0] == pytest.approx(scale)
+
+
+@pytest.mark.parametrize("unit", ["1 parsec", "0ns", "ns", ""])
+def test_a_garbled_time_unit_fails(tmp_path, unit):
+    path = tmp_path / "project.lib"
+    path.write_text((CASES / "project.lib").read_text().replace('time_unit : "1ns";', f'time_unit : "{unit}";'))
+    with pytest.raises(ReleaseError, match="time_unit"):
+        read_timing(path, ["sg13g2_x_1"])

@@ -285,7 +285,7 @@ class LibertyHeader:
 
     @property
     def time_scale(self) -> float:
-        return _unit_scale(self.time_unit, _TIME_UNITS, "time_unit")
+        return time_scale(self.time_unit)
 
     @property
     def cap_scale(self) -> float:
@@ -307,6 +307,11 @@ class LibertyHeader:
     def resistance_scale(self) -> float:
         return _unit_scale(self.pulling_resistance_unit, _RESISTANCE_UNITS,
                            "pulling_resistance_unit")
+
+
+def time_scale(text: str) -> float:
+    """A Liberty time_unit in seconds."""
+    return _unit_scale(text, _TIME_UNITS, "time_unit")
 
 
 def capacitance_scale(value: float, unit: str) -> float:

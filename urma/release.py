@@ -102,7 +102,6 @@ def kit_errors(entries: Iterable[Entry], cells: Sequence[str]) -> dict[str, dict
 State = tuple[tuple[str, bool], ...]
 BUCKETS = ("same", "other", "unknown")
 ARC = re.compile(r"([A-Za-z_]\w*)-([A-Za-z_]\w*)(?:@(.+))?")
-TIME_UNITS = {"ps": 1.0, "ns": 1e3, "us": 1e6}
 # sign-off prints own_ps to six digits, as our library holds it, so allow only its rounding in ps
 OWN_TOLERANCE_PS = 0.01
 
@@ -152,11 +151,12 @@ def read_timing(path: Path, cells: Iterable[str]) -> tuple[float, dict[str, Cell
         library = read_library(path)
     except LibertyError as error:
         raise ReleaseError(str(error)) from error
-    unit = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", _text(library.get("time_unit", "")))
-    if unit is None:
-        raise ReleaseError(f"{path}: time_unit {_text(library.get('time_unit', ''))!r} is not a number "
-                           f"of {', '.join(TIME_UNITS)}")
-    scale = float(unit.group(1)) * TIME_UNITS[unit.group(2)]
+    from urma.kit import KitError, time_scale
+
+    try:
+        scale = time_scale(_text(library.get("time_unit", ""))) / 1e-12
+    except KitError as error:
+        raise ReleaseError(f"{path}: {error}") from None
 
     # take each named cell's pins and output timing
     wanted = set(cells)
