@@ -372,7 +372,7 @@ def test_a_release_report_without_its_runs_fails_in_one_line(tmp_path):
     one_line_refusal(result, "release-report")
     assert "nominal_tt_1p20V_27C.md (run urma nominal at tt_1p20V_27C first)" in result.stderr
 
-    # with the nominal report and library but no sign-off run, the reference table is missing
+    # with the nominal report and library but no sign-off run, sign-off's report is missing
     (build / "reports").mkdir(parents=True)
     (build / "reports" / "nominal_tt_1p20V_27C.md").write_text("# Nominal characterisation at tt_1p20V_27C\n")
     (build / "lib" / "tt_1p20V_27C").mkdir(parents=True)
@@ -380,5 +380,32 @@ def test_a_release_report_without_its_runs_fails_in_one_line(tmp_path):
     (build / "lib" / "tt_1p20V_27C" / "urma_complex_tt_1p20V_27C.lib").write_text(library.read_text())
     result = urma("release-report", "--build", str(build), "--signoff", str(tmp_path / "signoff"))
     one_line_refusal(result, "release-report")
-    assert "cannot read sign-off's reference table" in result.stderr
+    assert "cannot read sign-off's report" in result.stderr
     assert not (build / "reports" / "release_tt_1p20V_27C.md").exists()
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--pairs", "nor2_1"], "invalid choice"),
+    (["--pairs", "a21oi_1", "a21oi_1"], "pair a21oi_1 is named more than once"),
+    (["--jobs", "0"], "must be at least 1, not 0"),
+])
+def test_a_bad_comparison_argument_is_refused_in_one_line(tmp_path, words, says):
+    build = tmp_path / "build"
+    result = urma("compare", "--build", str(build), "--out", str(tmp_path / "comparison.md"), *words)
+    one_line_refusal(result, "compare")
+    assert says in result.stderr
+    assert not build.exists()
+
+
+def test_a_comparison_without_ngspice_is_refused(tmp_path):
+    result = urma("compare", "--build", str(tmp_path / "build"), env_changes={"PATH": tools_folder(tmp_path)})
+    one_line_refusal(result, "compare")
+    assert "ngspice is not on PATH" in result.stderr
+
+
+def test_histograms_without_a_sign_off_run_fail_in_one_line(tmp_path):
+    build = tmp_path / "build"
+    result = urma("histograms", "--build", str(build), "--signoff", str(tmp_path / "signoff"))
+    one_line_refusal(result, "histograms")
+    assert "cannot read sign-off's report" in result.stderr
+    assert not (build / "reports" / "histograms.md").exists()

@@ -14,6 +14,9 @@ PAIRS = {
     "sg13g2_inv_1": "n2_inv_1",
     "sg13g2_nand2_1": "n2_nand2_1",
 }
+# the six pairs of the study; the base cells are there for mapping
+STUDIED = {kit: arrangement for kit, arrangement in PAIRS.items()
+           if kit not in ("sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1")}
 COUNTERPART = {arrangement: kit for kit, arrangement in PAIRS.items()}
 
 LIBRARIES = {
@@ -27,6 +30,11 @@ def library_of(cell: str) -> str:
         if cell in cells:
             return library
     raise ValueError(f"{cell} is in no library of this project")
+
+
+def pair_name(kit: str) -> str:
+    """A studied pair by its kit cell's name without the library prefix, such as a21oi_1."""
+    return kit.removeprefix("sg13g2_")
 
 
 def kit_cell(cell: str) -> str:

@@ -129,12 +129,13 @@ class Progress:
     """Decks and points done of all, elapsed time and an estimate of what is left."""
 
     def __init__(self, label: str, decks: int, points: int, say: Callable[[str], None], every: float = 5.0,
-                 clock: Callable[[], float] = time.monotonic, scope: str = ""):
+                 clock: Callable[[], float] = time.monotonic, scope: str = "", unit: str = "points"):
         if decks < 1 or points < 1:
-            raise ValueError(f"{label}: nothing to run ({decks} decks, {points} points)")
+            raise ValueError(f"{label}: nothing to run ({decks} decks, {points} {unit})")
         self.label = label
         # what the estimate of the time left covers, when it is not the whole run
         self.scope = scope
+        self.unit = unit
         self.decks = decks
         self.points = points
         self.say = say
@@ -148,7 +149,7 @@ class Progress:
     def line(self) -> str:
         elapsed = self.clock() - self.start
         text = (f"{self.label}: {self.decks_done} of {self.decks} decks, {self.points_done} of {self.points} "
-                f"points, {clock_text(elapsed)} elapsed")
+                f"{self.unit}, {clock_text(elapsed)} elapsed")
         if self.points_done == self.points:
             return text + ", done"
         if self.points_done:
