@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The fixture places two inverters ahead of each input and four after the output, and a power figure on one shared supply includes them. Review probes toggled A1 at 500 MHz with A2 high and B1 low. The gate alone drew 6.70 uW (sg13g2_a21oi_1) and 14.38 uW (NAND2-only), an increase of 115 %, while gate and fixture together drew 29.43 uW and 37.42 uW, an increase of 27 %. Toggling B1 with A1 and A2 low gave 194 % for the gates alone and 35 % on the shared supply. The case holds and is larger than the factor of two it assumed, because the reading changes the figure by a factor of 4.2 to 5.6 and the toggling pin moves the gate-only figure from 115 % to 194 %.
      - High
      - The gate under test has its own supply source and only its power is reported. The toggling pin and the side states are stated and are identical for both arrangements. One value is checked by a second simulation (the probe's integrated current agreed within 0.03 %).
-     - ``tests/test_compare.py`` (the A1 delay and power of sg13g2_a21oi_1 at 27 C against a plain deck with pulse sources, the kit's own netlists, another phase, step and window, and the power of B1 with A1 and A2 low against C VDD squared f plus leakage by hand), ``tests/test_fixture.py`` (no device but the gate's on its supply), and the comparison reports of CI and of ``runs/comparison.md``. The built fixture gives 14.89 and 22.74 uW for the probe's arc (A1 toggling, A2 high, B1 low) at 27 C, an increase of 53 %, where the probe gave 6.70 and 14.38 uW. The probe's deck was not kept, so that difference was not traced
+     - ``tests/test_compare.py`` (the A1 delay and power of sg13g2_a21oi_1 at 27 C against a plain deck with pulse sources, the kit's own netlists, another phase, step and window, and the power of B1 with A1 and A2 low against C VDD squared f plus leakage by hand), ``tests/test_fixture.py`` (no device but the gate's on its supply), and the comparison reports of CI and of ``runs/comparison.md``. The built fixture gives 14.89 and 22.74 uW for the probe's arc (A1 toggling, A2 high, B1 low) at 27 C, an increase of 53 %, where the probe gave 6.70 and 14.38 uW. The probe's deck (``runs/probes/power_fixture.sp``) chains its four output inverters in series, so its gate drove one inverter's input, while the fixture built here loads the output with four in parallel (fanout 4, as the reference study's section 5.1 says). The case and its fix stand either way
    * - R13
      - Found while building the nominal method. The plan puts both output edges of a point in one transient. On sg13g2_a21oi_1 (A1 falling, A2 high, B1 low, 174 ps, 12.2 fF) the preceding edge leaves the node between the pFET stack and XP2 away from its steady state, and the Y rise delay came out at 162.1 ps against 165.9 ps for the same edge started from its operating point (Nominal method probes). The arcs check of sign-off found 166.0 ps there.
      - High

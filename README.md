@@ -11,7 +11,7 @@ On a fresh machine of this project's kind, from the repository root:
 | Characterise both libraries of the CI sample (the a21oi_1 pair and the base cells) at the default corner (tt_1p20V_27C) | `make run` |
 | Pass the tests | `make test` |
 
-Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 23 s on a clean clone of commit de586f8. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 26 s on a clean clone of commit 12ed1df pinned to two cores. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
 
 `make run` runs one ngspice job per core that the process may use. Set the count with `make run JOBS=2`. On a clean clone of commit de586f8 with all eight cores of the machine that measured it, `make run` took 3 min 18 s, the package install included. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run also writes `build/reports/loads_CORNER.md`, the fitted pin capacitances and their check. The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left. The estimate covers only the refinement round in progress, which the line names (round 1 of at most 4), because a later round adds the points where the tables need them.
 
@@ -25,7 +25,7 @@ The flat netlists go to `build/netlists/`, and every ngspice deck runs in its ow
 | The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models (`cornerMOSlv.lib`), cell netlists, LEF areas, the typical Liberty header |
 | Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, and timing the mapped design |
 | `signoff` | the project's sign-off, `signoff run signoff/urma.toml` |
-| Python 3.11 with numpy, liberty-parser and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import (the specification names scipy, pandas, scikit-learn and matplotlib) |
+| Python 3.11 with numpy, liberty-parser, matplotlib and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import (the specification also names scipy, pandas and scikit-learn) |
 
 `signoff` is a tool that the project needs, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
@@ -61,12 +61,15 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
 | `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
 | `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV, split by whether the kit's table holds the same side state as the project's entry |
+| `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the reference study's fixture at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
+| `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
 | `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
-| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, `signoff run signoff/urma-release.toml` and the release reports |
+| `make compare`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, and the histograms of the output of `make signoff`, as CI runs them |
+| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
 ## Errors and stops
 
-A command checks its arguments and the tools that it runs (ngspice, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a build folder that is a file or that this user cannot write in (or, when it does not exist yet, the nearest folder above it), a missing tool, a `PDK_ROOT` that is unset or empty, or a kit that cannot be read ends the command with one line on standard error and exit status 2. A garbled line in `cells/` is named by its file and line number, with what is wrong with it (for example a net where the subckt name belongs). The worker count defaults to the cores that the process may use, so a run under `taskset -c 0,1` starts two workers.
+A command checks its arguments and the tools that it runs (ngspice for `urma nominal`, `urma paths` and `urma compare`, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a build folder that is a file or that this user cannot write in (or, when it does not exist yet, the nearest folder above it), a missing tool, a `PDK_ROOT` that is unset or empty, or a kit that cannot be read ends the command with one line on standard error and exit status 2. A garbled line in `cells/` is named by its file and line number, with what is wrong with it (for example a net where the subckt name belongs). The worker count defaults to the cores that the process may use, so a run under `taskset -c 0,1` starts two workers.
 
 Yosys writes a command history file on every run, so each Yosys run of `urma downstream` gets a home folder of its own in its run folder, and `make signoff`, `make release` and CI point `XDG_STATE_HOME` into `build/state` for the Yosys runs of sign-off. Your own HOME is left untouched.
 
@@ -146,22 +149,44 @@ The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.2
 
 The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both. The libraries keep their group without `when`.
 
+## Nominal comparison
+
+`urma compare` places each gate in the reference study's fixture (its section 5.1). Every input is driven through two sg13g2_inv_1 in series from a source that ramps from rail to rail in 50 ps, the output drives four sg13g2_inv_1 in parallel, and the toggling input runs at 500 MHz. The gate has a supply source of its own, so its power is never mixed with the fixture's, which draws several times as much (design review, R12). The deck template is `decks/fixture.sp`, and `urma/fixture.py` renders the gate, its drivers and its load for every study that uses the fixture.
+
+Each arc of the Liberty function (input pin and sensitising side state) is measured, and both arrangements of a pair get the same list. One deck holds every arc of one cell at one corner, and each arc is its own transient of three and a half periods, started from the operating point of its state with the pin low:
+
+| Figure | Measurement |
+|---|---|
+| Delay | from the gate's own input pin at 50 % to its output at 50 %, for both output edges, in the third period |
+| Output slew | from 20 to 80 % of the output's swing, both edges, in the third period |
+| Power | the gate's supply energy over periods 2 and 3, divided by their length, with the pin toggling and the side state held |
+| Settling | each delay of the third period must match that of the second within 0.1 ps |
+| Levels | the output must sit within 1 % of VDD of the rail that the arc's sense gives before each input edge, so a side state that does not let the pin move the output fails |
+
+The largest time step is 5 ps with the nominal method's solver tolerances. With a tenth of it, no delay of the a21oi_1 pair at 27 C moved by more than 0.11 ps, no slew by more than 0.07 ps and no power by more than 0.012 %, for six to seven times the CPU time (`runs/probes/compare_step.py` at 12ed1df). Per pair and temperature the report gives the worst delay with the arc and output edge that set it, the worst output slew, the mean and the largest power over the arcs, for both arrangements, and the percentage increase of the NAND2-only arrangement over the complex gate. A complex figure that is zero or missing fails the run rather than print a percentage. The last section lists every arc.
+
+## Error histograms
+
+`urma histograms` reads `report.json` of a sign-off run and, for each corner that sign-off compared with the kit, its `models/reference.CORNER.csv`. An arc class is a table kind (cell_rise, cell_fall, rise_transition, fall_transition) and the timing sense of the arc's group in our library. There are two sources of error. Against the kit, an entry's error is (ours - kit's) / kit's at the same index. Against sign-off's own ngspice runs (the `table_ps` and `ngspice_ps` of the arcs items, on grid points and between them), it is (table - slowest side state) / slowest side state, because a table must hold the slowest state that its `when` allows. Each class gets a histogram of the signed error per corner and source (`build/histograms/CORNER_SOURCE_TABLE_SENSE.png`, fixed bins of ±5 % for ngspice and ±50 % for the kit), and a table gives the count, the median, the 90th percentile and the largest of the error's magnitude per class. A report without its arcs or reference section, a missing reference table of a compared corner, an item or row that cannot be read, or an arc that no library holds fails the command. `urma release-report` puts the same table into each release report.
+
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, runs `signoff run signoff/urma.toml` whole, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit d5f9727, pinned to two cores with `taskset -c 0,1` and run with an empty HOME on an otherwise idle machine, `.ci/run` took 1550 s and ended in SIGNOFF PASS. The library step was over its budget, and it stands on `signoff/pending` with the tests step, which met its budget here by 1 s and missed it by 10 s at de586f8:
+On a clean clone at commit 12ed1df, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while a six-worker release run used the other six cores, `.ci/run` took 1496 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget here by 24 s but missed it by 119 s at d5f9727, so it stays listed too:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at d5f9727 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 12ed1df |
 |---|---|---|
-| Virtual environment and `make test` (577 tests) | 180 | 179 |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1319 |
-| Mapping, proof and timing of four libraries | | 4 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 11 |
-| Sign-off | 120 | 37 |
-| Total | 3180 (53 min) | 1550 |
+| Virtual environment and `make test` (646 tests, 194 s of pytest) | 180 | 232 |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1176 |
+| Mapping, proof and timing of four libraries | | 3 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 10 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 21 |
+| Sign-off | 120 | 45 |
+| Error histograms (24 classes) | | 9 |
+| Total | 3180 (53 min) | 1496 |
 
-The ngspice processes of the library step used 1176 and 1254 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 56 and 64 CPU seconds for the effective load (the run reports of the same run). The same points took 995 and 1059 CPU seconds in the CI run at de586f8 an hour earlier, so the machine ran about 18 % slower for the same work. The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite on this machine.
+The ngspice processes of the library step used 1056 and 1078 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 53 and 70 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite at d5f9727. Installing the packages, matplotlib included, took 26 s on a clean clone of 12ed1df pinned to the same two cores.
 
 ## Release run
 
@@ -188,6 +213,21 @@ The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 
 Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). The libraries of the CI sample's cells in this run are the CI run's at the same commit, cell for cell.
 
 ## Results
+
+### Nominal comparison
+
+The NAND2-only arrangement against the complex gate in the reference study's fixture, from `runs/comparison.md` (`urma compare` on all six pairs at both temperatures, commit 12ed1df). Increases are in percent of the complex gate's figure:
+
+| Pair | Worst delay, 27 C | Worst delay, 125 C | Mean power, 27 C | Mean power, 125 C | Worst output slew, 27 C | Largest power, 27 C |
+|---|---|---|---|---|---|---|
+| a21oi_1 | +14.6 | +14.6 | +61.2 | +60.8 | -50.6 | +50.7 |
+| a21oi_2 | +70.2 | +70.8 | +68.2 | +67.7 | -41.4 | +48.8 |
+| o21ai_1 | -5.7 | -5.5 | +22.6 | +22.2 | -46.1 | +47.5 |
+| a22oi_1 | +4.3 | +4.3 | +50.1 | +49.1 | -54.8 | +39.1 |
+| a221oi_1 | +2.1 | +1.8 | +79.7 | +78.3 | -69.8 | +79.4 |
+| xor2_1 | +38.3 | +41.1 | +46.7 | +47.0 | -34.4 | +65.4 |
+
+Every NAND2-only arrangement draws more power, by 22 to 80 % on the mean over its arcs, and ends in a sg13g2_inv_1 or sg13g2_nand2_1 whose output edge is 34 to 70 % sharper than the complex gate's. The worst delay grows by 1.8 to 70.8 %, except on o21ai_1, where the complex gate's worst arc (the output rising through its two pFETs in series) is 5.7 % slower than the arrangement's worst. The increases in delay are smaller than those of the reference study (31.8 to 82 % in its section 6.2.1), which used other cells and another process. The increases in worst delay and mean power move by less than 3 percentage points between 27 C and 125 C.
 
 ### Error against the kit's tables
 
@@ -236,7 +276,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, and `pytest -s tests/test_compare.py` at 12ed1df for the fixture.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
@@ -246,8 +286,10 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 | sg13g2_xor2_1 A at 174 ps and 23.4 fF, both senses and edges | 262.04, 198.04, 242.01, 195.86 ps | the same within 0.02 ps (four plain copies of the cell) | 0.5 ps |
 | Fitted rise_capacitance of sg13g2_inv_1 A (2.765 fF) at 18.6 ps and 1 fF: into the pin and into the capacitor | 23.83 and 24.69 ps | 23.83 and 24.69 ps (one deck of the test's own, 0.2 ps step) | 0.3 ps |
 | Least end of its fall range (2.417 fF) at 96.6 ps and 3.8 fF: into the pin and into the end | 47.40 and 46.56 ps | 47.43 and 46.62 ps (same deck) | 0.3 ps |
+| sg13g2_a21oi_1 in the fixture at 27 C, A1 toggling with A2 high and B1 low: Y fall delay and the gate's power | 85.78 ps and 14.889 uW | 85.78 ps and 14.885 uW (plain deck with pulse sources, the kit's netlists, another phase, a 10 ps step and one period's window) | 0.5 ps and 1 % |
+| Same fixture, B1 toggling with A1 and A2 low: the gate's power | 13.283 uW | 10.800 uW by hand: four load inputs at 3.75 fF (our whole-window charge of sg13g2_inv_1 A) times VDD squared times 500 MHz, plus 115 pW of leakage | at least the hand figure and below 1.4 times it |
 
-The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
+The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). The hand figure of the fixture's power leaves out the drain capacitance of the gate's own output and its short-circuit current, which both add, so the simulation must lie at or above it, and the bound of 1.4 puts a power off by a factor of 2 either way (26.6 or 6.6 uW) outside. Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
 
 All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
@@ -268,9 +310,10 @@ The figures above are those of the current method. These came from earlier commi
 | 4d631af | `.ci/run` on two cores, machine slower still | 1844 s (tests 228 s, libraries 1499 s) |
 | eb0e122 | `.ci/run` on two cores beside the first release attempt, which stopped in the effective-load step | 1402 s (tests 209 s, libraries with effective load 1141 s, mapping 4 s, paths 10 s, sign-off 38 s) |
 | de586f8 | `.ci/run` on two cores beside the release run | 1365 s (tests 190 s, libraries with effective load 1123 s, mapping 4 s, paths 10 s, sign-off 38 s) |
+| d5f9727 | `.ci/run` on two cores on an idle machine | 1550 s (tests 179 s with 577 tests, libraries with effective load 1319 s, mapping 4 s, paths 11 s, sign-off 37 s) |
 
 The machine's speed moved by more than the differences between some of these runs: one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`) took 1.82 CPU seconds on the morning of the cd8b28e run and 2.87 to 3.17 CPU seconds around it.
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the comparison table, the error histograms, multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, and the two CI steps (tests and libraries) that ran over their budgets in the last measurements.
+`signoff/pending` lists every part of the specification that is not built yet: multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, the tests step of CI, which ran over its budget, and the library step, which met its budget by 2 % in the last measurement and missed it in the one before.
