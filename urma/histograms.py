@@ -169,17 +169,14 @@ class Senses:
         self.found: dict[tuple[str, str, str], str] = {}
 
     def library(self, corner: str) -> dict[str, CellTiming]:
-        from urma.liberty import LibertyError, read_library
-
         if corner in self.cells:
             return self.cells[corner]
         cells: dict[str, CellTiming] = {}
         for prefix in LIBRARIES:
             path = self.folder / corner / f"{prefix}_{corner}.lib"
             try:
-                names = [str(group.args[0]).strip().strip('"') for group in read_library(path).get_groups("cell")]
-                timing = read_timing(path, names)[1]
-            except (LibertyError, ReleaseError) as error:
+                timing = read_timing(path, None)[1]
+            except ReleaseError as error:
                 raise HistogramError(str(error)) from error
             twice = sorted(set(cells) & set(timing))
             if twice:

@@ -151,8 +151,8 @@ def _timing(path: Path, cell: str, group) -> Timing:
     return Timing(whens[0] if whens else None, senses[0], tables)
 
 
-def read_timing(path: Path, cells: Iterable[str]) -> tuple[float, dict[str, CellTiming]]:
-    """The time unit in ps and the function and timing groups of the named cells of a Liberty file."""
+def read_timing(path: Path, cells: Iterable[str] | None) -> tuple[float, dict[str, CellTiming]]:
+    """The time unit in ps and the function and timing groups of the named cells of a Liberty file, or of all."""
     from urma.liberty import LibertyError, read_library
 
     try:
@@ -167,11 +167,11 @@ def read_timing(path: Path, cells: Iterable[str]) -> tuple[float, dict[str, Cell
         raise ReleaseError(f"{path}: {error}") from None
 
     # take each named cell's pins and output timing
-    wanted = set(cells)
+    wanted = None if cells is None else set(cells)
     result: dict[str, CellTiming] = {}
     for group in library.get_groups("cell"):
         name = _text(group.args[0]) if group.args else ""
-        if name not in wanted:
+        if wanted is not None and name not in wanted:
             continue
         if name in result:
             raise ReleaseError(f"{path}: cell {name} is defined twice")
@@ -192,7 +192,7 @@ def read_timing(path: Path, cells: Iterable[str]) -> tuple[float, dict[str, Cell
             pins.setdefault(related[0], []).append(_timing(path, name, timing))
         result[name] = CellTiming(_text(outputs[0].get_attributes("function")[0]), tuple(inputs),
                                   _text(outputs[0].args[0]), pins)
-    missing = sorted(wanted - set(result))
+    missing = sorted(wanted - set(result)) if wanted is not None else []
     if missing:
         raise ReleaseError(f"{path}: no cell {', '.join(missing)}")
     return scale, result
