@@ -173,7 +173,7 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit 12ed1df, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while a six-worker release run used the other six cores, `.ci/run` took 1496 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget here by 24 s but missed it by 119 s at d5f9727, so it stays listed too:
+On a clean clone at commit 12ed1df, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while a six-worker release run used the other six cores, `.ci/run` took 1496 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget here by 24 s, and by 8 s in a second run at 197d1c8 (1498 s in all, tests 221 s), but missed it by 119 s at d5f9727, so it stays listed too:
 
 | Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 12ed1df |
 |---|---|---|
@@ -190,27 +190,25 @@ The ngspice processes of the library step used 1056 and 1078 CPU seconds for the
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, runs `signoff run signoff/urma-release.toml` whole, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
-At commit de586f8, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 71 min 02 s (4262 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors:
+At commit 12ed1df, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 70 min 19 s (4219 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors, which are those of the release run at de586f8 to the last digit:
 
 | Cell left out at tt_1p20V_125C | Pin | Worst point of the fitted value | Share of the 5 % or 2 ps bound |
 |---|---|---|---|
 | sg13g2_a21oi_2 | B1 | -9.27 ps (-5.91 %) at a driver slew of 1.263 ns, 1 fF, pin rising with !A1&A2, which the minimax balances against the opposite error at 18.6 ps | 1.18 |
 | sg13g2_xor2_1 | B | +2.04 ps (+7.09 %) at a driver slew of 18.6 ps, 1 fF, pin rising with A | 1.02 |
 
-The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 to 5.55 fF as the pin rises, and the minimax value still misses at one end of the driver slews. Both cells are written at tt_1p20V_27C, where every pin passes. The ngspice processes used 23,596 CPU seconds: 10,983 and 11,585 for the libraries at tt_1p20V_27C and tt_1p20V_125C (their effective load included), and 12 for the timed paths, as the run reports give them. The whole command used 24,184 CPU seconds of user and system time (`/usr/bin/time -v`).
+The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 to 5.55 fF as the pin rises, and the minimax value still misses at one end of the driver slews. Both cells are written at tt_1p20V_27C, where every pin passes. The ngspice processes used 23,220 CPU seconds: 10,917 and 11,837 for the libraries at tt_1p20V_27C and tt_1p20V_125C (tables and effective load), 11 for the timed paths and 455 for the comparison, as the run reports give them. The whole command used 23,785 CPU seconds of user and system time (`/usr/bin/time -v`).
 
 | Step | Wall seconds on 6 cores |
 |---|---|
-| Virtual environment (created on a clean clone) | 22 |
-| Libraries with their effective load: tt_1p20V_27C (43891 points run, 2245 reused, effective load 90 s) and tt_1p20V_125C (45999 run, 2061 reused, effective load 88 s) | 4130 |
-| Mapping, proof and timing of four libraries | 10 |
-| Timed paths at both corners | 14 |
-| Sign-off (lock, liberty 112 items, logic 34, reference, arcs 2536, faults 1) | 75 |
-| Release reports | 9 |
+| Libraries with their effective load at tt_1p20V_27C (43891 points run, 2245 reused, effective load 82 s) | 1895 |
+| Libraries with their effective load at tt_1p20V_125C (45999 points run, 2061 reused, effective load 75 s) | 2070 |
+| Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | 102 |
+| The rest: virtual environment, mapping and timing of four libraries, timed paths (7 s of ngspice), sign-off (its checks report 110 s), 36 histograms and the release reports | 152 |
 
-Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). The libraries of the CI sample's cells in this run are the CI run's at the same commit, cell for cell.
+Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). Its comparison report holds the same figures as `runs/comparison.md`, which `urma compare --out runs/comparison.md` wrote at the same commit, and differs only in the CPU seconds. Every cell group of the CI sample's cells in this run's libraries is, as text, the one that the CI run at 12ed1df wrote (compared cell by cell at both corners).
 
 ## Results
 
@@ -248,6 +246,8 @@ The kit's timing group without `when` copies the tables of one side state (on sg
 | sg13g2_nand2_1 | 2118 | 4.93 | 23.7 | 2118, 4.93, 23.7 | none |
 
 The largest errors of sg13g2_o21ai_1, sg13g2_a22oi_1 and sg13g2_a221oi_1 (63, 45 and 46 %) compare a project state with another state's table of the kit. Over the entries of the same state their largest errors are 19 to 23 %. The side state of each pin's kit group without `when` was found by comparing its tables with the kit's `when` groups, and the report lists it. On three pins of sg13g2_a221oi_1 the kit takes the rise and the fall tables of that group from two different states. At tt_1p20V_125C the kit ships no tables, and sign-off compares none.
+
+Per arc class (the release reports at 12ed1df), the median error against the kit runs from 0.91 % (rise_transition, positive_unate) to 5.52 % (fall_transition, negative_unate), and the four largest errors (36.6 to 63.0 %) are in negative_unate classes. Against sign-off's own ngspice runs no class has a median above 0.48 % at either corner, and no entry is off by more than 2.68 %. The error against the kit is therefore mostly a difference between the kit's characterisation and this one, not interpolation in the tables.
 
 ### Pin capacitance
 
@@ -310,6 +310,7 @@ The figures above are those of the current method. These came from earlier commi
 | 4d631af | `.ci/run` on two cores, machine slower still | 1844 s (tests 228 s, libraries 1499 s) |
 | eb0e122 | `.ci/run` on two cores beside the first release attempt, which stopped in the effective-load step | 1402 s (tests 209 s, libraries with effective load 1141 s, mapping 4 s, paths 10 s, sign-off 38 s) |
 | de586f8 | `.ci/run` on two cores beside the release run | 1365 s (tests 190 s, libraries with effective load 1123 s, mapping 4 s, paths 10 s, sign-off 38 s) |
+| de586f8 | `make release JOBS=6` on six cores beside CI | 4262 s, SIGNOFF OPEN with the same two cells left out at tt_1p20V_125C, 23,596 CPU seconds of ngspice |
 | d5f9727 | `.ci/run` on two cores on an idle machine | 1550 s (tests 179 s with 577 tests, libraries with effective load 1319 s, mapping 4 s, paths 11 s, sign-off 37 s) |
 
 The machine's speed moved by more than the differences between some of these runs: one arc deck of 16 points of sg13g2_a21oi_1 on one core (`runs/probes/alter_against_reset.py`) took 1.82 CPU seconds on the morning of the cd8b28e run and 2.87 to 3.17 CPU seconds around it.
