@@ -210,7 +210,7 @@ def paths(arguments: argparse.Namespace) -> int:
 def compare(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
-    from urma.compare import report, run_compare
+    from urma.compare import report, run_compare, summary_lines
     from urma.corners import corner
 
     revision = commit()
@@ -229,7 +229,7 @@ def compare(arguments: argparse.Namespace) -> int:
     text = report(runs, pairs, corners, f"`{' '.join(words)}` at commit {revision}")
 
     # the summary tables on the terminal, every arc in the file
-    print(text.split("\n## Every arc")[0].split("\n", 4)[-1].rstrip())
+    print("\n".join(summary_lines(runs, pairs, corners)))
     print(f"report: {output.write_text(arguments.out, text)}")
     return 0
 
