@@ -173,20 +173,20 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit 12ed1df, pinned to two cores with `taskset -c 0,1` and run with an empty HOME while a six-worker release run used the other six cores, `.ci/run` took 1496 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget here by 24 s, and by 8 s in a second run at 197d1c8 (1498 s in all, tests 221 s), but missed it by 119 s at d5f9727, so it stays listed too:
+On a clean clone at commit 0c09566, pinned to two cores with `taskset -c 0,1` and run with an empty HOME on an otherwise idle machine, `.ci/run` took 1391 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget, by 91 s here and by 24 s and 8 s in two runs beside a release run at 12ed1df and 197d1c8, but missed it by 119 s at d5f9727, so it stays listed too:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 12ed1df |
-|---|---|---|
-| Virtual environment and `make test` (646 tests, 194 s of pytest) | 180 | 232 |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1176 |
-| Mapping, proof and timing of four libraries | | 3 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 10 |
-| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 21 |
-| Sign-off | 120 | 45 |
-| Error histograms (24 classes) | | 9 |
-| Total | 3180 (53 min) | 1496 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 12ed1df, beside the release run |
+|---|---|---|---|
+| Virtual environment and `make test` (646 tests) | 180 | 197 (164 of pytest) | 232 (194 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 1176 |
+| Mapping, proof and timing of four libraries | | 3 | 3 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 |
+| Sign-off | 120 | 45 | 45 |
+| Error histograms (24 classes) | | 8 | 9 |
+| Total | 3180 (53 min) | 1391 | 1496 |
 
-The ngspice processes of the library step used 1056 and 1078 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 53 and 70 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 65 s of a run of the whole suite at d5f9727. Installing the packages, matplotlib included, took 26 s on a clean clone of 12ed1df pinned to the same two cores.
+At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 56 and 55 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 75 s of a 164 s run of the whole suite on two cores at 12ed1df (`pytest --durations`), the tests of the comparison and the histograms about 14 s. Installing the packages, matplotlib included, took 26 s on a clean clone of 12ed1df pinned to the same two cores.
 
 ## Release run
 
@@ -317,4 +317,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, the tests step of CI, which ran over its budget, and the library step, which met its budget by 2 % in the last measurement and missed it in the one before.
+`signoff/pending` lists every part of the specification that is not built yet: multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
