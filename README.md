@@ -158,7 +158,7 @@ Each arc of the Liberty function (input pin and sensitising side state) is measu
 | Figure | Measurement |
 |---|---|
 | Delay | from the gate's own input pin at 50 % to its output at 50 %, for both output edges, in the third period |
-| Output slew | from 20 to 80 % of the output's swing, both edges, in the third period |
+| Output slew | from 20 to 80 % of VDD, both edges, in the third period |
 | Power | the gate's supply energy over periods 2 and 3, divided by their length, with the pin toggling and the side state held |
 | Settling | each delay of the third period must match that of the second within 0.1 ps |
 | Levels | the output must sit within 1 % of VDD of the rail that the arc's sense gives before each input edge, so a side state that does not let the pin move the output fails |
