@@ -16,7 +16,7 @@ ${gate}
 
 * four inverters as the output load
 ${load}
-${extra}
+
 .control
 set num_threads=1
 ${control}

@@ -16,7 +16,7 @@ FREQUENCY = 500e6
 PERIOD = 1 / FREQUENCY
 # rail-to-rail ramp of each source; the two inverters shape the edge that reaches the gate
 SOURCE_RAMP = 50e-12
-# the gate pin of a toggling input rises a quarter period into each period and falls at three quarters
+# a toggling source starts to rise a quarter period into each period and to fall at three quarters
 RISE_SHARE = 0.25
 FALL_SHARE = 0.75
 
@@ -122,8 +122,8 @@ def _instance(name: str, ports: Sequence[str], nodes: Mapping[str, str], cell: s
     return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def deck(bench: Bench, gate: Gate, corner: Corner, study: str, control: str, periods: int, extra: str = "") -> str:
-    """The fixture around one gate, with a study's own control block and lines."""
+def deck(bench: Bench, gate: Gate, corner: Corner, study: str, control: str, periods: int) -> str:
+    """The fixture around one gate, with a study's own control block."""
     driver_ports = bench.driver_ports
     if set(driver_ports) != {"A", "Y", "VDD", "VSS"}:
         raise FixtureError(f"{DRIVER} has the ports {' '.join(driver_ports)}, not A, Y, VDD and VSS")
@@ -157,6 +157,5 @@ def deck(bench: Bench, gate: Gate, corner: Corner, study: str, control: str, per
         "drivers": "\n".join(drivers),
         "gate": _instance("xgate", gate.ports, nodes, gate.cell),
         "load": "\n".join(load),
-        "extra": extra,
         "control": control,
     })
