@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
     "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError", "LogicError",
-    "ReleaseError", "CompareError", "FixtureError", "HistogramError",
+    "ReleaseError", "CompareError", "FixtureError", "HistogramError", "MisError", "StackError",
 }
 
 # tools each command runs
@@ -28,6 +28,7 @@ TOOLS = {
     "release-report": (),
     "compare": ("ngspice",),
     "histograms": (),
+    "mis": ("ngspice",),
 }
 
 
@@ -234,6 +235,57 @@ def compare(arguments: argparse.Namespace) -> int:
     return 0
 
 
+def mis(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.cells import STUDIED, pair_name
+    from urma.corners import corner
+    from urma.mis import far_rows, far_verdict, pending_rows, report, run_mis, summary_lines, write_fits
+
+    revision = commit()
+    names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
+    cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
+    read_kit(arguments.corner)
+    planned = [arguments.build / "reports" / f"mis_{name}.md" for name in arguments.corner]
+    for path in output.remove_earlier(planned):
+        print(f"removed the earlier {path}")
+
+    pending_path = ROOT / "signoff" / "pending"
+    pending = pending_rows(pending_path)
+    failed = False
+    for name, target in zip(arguments.corner, planned):
+        print(f"== multiple-input switching of {', '.join(names)} at {name}", flush=True)
+        libraries = {library: arguments.build / "lib" / name / f"urma_{library}_{name}.lib"
+                     for library in ("complex", "nand2")}
+        run = run_mis(cells, corner(name), arguments.build, arguments.jobs, ROOT, libraries, pending_path,
+                      progress=lambda text: print(text, flush=True))
+        made_by = f"`urma mis --corner {name} --pairs {' '.join(names)}` at commit {revision}"
+        print("\n".join(summary_lines(run)))
+        print(f"fits: {write_fits(run, arguments.build / 'mis' / name / 'fits.json')}")
+        print(f"report: {output.write_text(target, report(run, made_by))}")
+
+        # an accuracy gate, so a miss fails and never stands on the pending list
+        misses = [item for item in run.unseen if not item.passed]
+        for item in misses:
+            print(f"unseen skew: {item.case} {item.quantity} at {item.skew * 1e12:.2f} ps, fit "
+                  f"{item.fitted * 1e12:.2f} ps against ngspice {item.simulated * 1e12:.2f} ps, "
+                  f"{item.share:.2f} of the bound")
+        print(f"unseen skews at {name}: {len(run.unseen) - len(misses)} of {len(run.unseen)} within "
+              f"the bound{'' if not misses else ', FAILED'}")
+        failed |= bool(misses)
+
+        # a far-skew miss must stand on the pending list, and a row must not outlive its miss
+        problems, listed = far_verdict(run, pending)
+        for key in listed:
+            print(f"far skews: {key} misses, listed as pending")
+        for problem in problems:
+            print(f"far skews: {problem}")
+        for key, reason in far_rows(run).items():
+            if key not in pending:
+                print(f"pending row needed: {key}    {reason}")
+        failed |= bool(problems)
+    return 1 if failed else 0
+
+
 def histograms(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.histograms import write_histograms
@@ -352,6 +404,8 @@ def parser() -> Parser:
                                    "ngspice runs, as a table and a histogram per class"),
         ("compare", compare, "measure each pair in the reference study's fixture and give the NAND2-only "
                              "arrangement's increase in delay, slew and power"),
+        ("mis", mis, "sweep the skew between two inputs that share a series stack, fit each curve, and check the "
+                     "fits at skews that they never saw"),
     ):
         sub = commands.add_parser(name, help=text, description=text)
         top.commands[name] = sub
@@ -370,10 +424,11 @@ def parser() -> Parser:
             sub.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "urma-release",
                              help="output folder of `signoff run signoff/urma-release.toml` "
                                   "(default: build/signoff/urma-release)")
-        if name == "compare":
+        if name in ("compare", "mis"):
             pairs = [pair_name(kit) for kit in STUDIED]
             sub.add_argument("--pairs", nargs="+", choices=pairs, metavar="PAIR",
-                             help=f"pairs to compare, from {', '.join(pairs)} (default: all of them)")
+                             help=f"pairs to run, from {', '.join(pairs)} (default: all of them)")
+        if name == "compare":
             sub.add_argument("--out", type=Path, default=ROOT / "build" / "reports" / "comparison.md",
                              help="report file (default: build/reports/comparison.md)")
         if "ngspice" in TOOLS[name]:

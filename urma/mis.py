@@ -1,0 +1,1290 @@
+"""Multiple-input switching"""
+
+from __future__ import annotations
+
+import json
+import math
+import time
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Mapping, Sequence
+
+import numpy as np
+
+from urma import arcs as arcmodel
+from urma.corners import Corner
+from urma.kit import LibertyHeader
+from urma.spice import Job, Progress, render, run_all
+
+# grid points of the sweeps, in library units (ns and pF)
+SLEWS = (0.0186, 0.3294, 2.5074)
+LOADS = (0.001, 0.0038, 0.0234)
+# skews run to this many times the slew plus the single-input delay on each side
+SPAN = 3.0
+# samples per curve, uniform in the square root of the skew, so they pack near zero; a curve whose span
+# holds many input ramps bends within a few ramps of zero and needs more of them
+SAMPLES = 25
+SAMPLES_SHARP = 33
+SHARP_RAMPS = 4.0
+WARP = 2.0
+DENSE = 800
+# unseen skews: the fit against direct ngspice
+UNSEEN_PCT = 5.0
+UNSEEN_PS = 2.0
+# far skews: the curve's end against the single-input arcs of the library
+FAR_PCT = 10.0
+# output level at the end of each transient, which the window after the later ramp leaves time to reach: at least
+# the single-input delay and this many output slews, as a tail of 20 to 80 % slews needs
+SETTLE_SHARE = 0.01
+SETTLE_SLEWS = 4.0
+# the measured skew against the one asked for
+SKEW_TOLERANCE_PS = 0.05
+# rounds of each edge of a glitch window, and skews a round inside the bracket
+GLITCH_ROUNDS = 2
+GLITCH_POINTS = 7
+SEED = 0
+QUANTITIES = ("delay", "slew")
+
+
+class MisError(Exception):
+    pass
+
+
+# cases
+
+@dataclass(frozen=True)
+class Case:
+    """Both inputs of a pair switching the same way in one side state."""
+    cell: str
+    pair: "stacks.Pair"
+    state: arcmodel.State
+    rising: bool
+    edge: str
+    # series: the output moves only when both have switched; parallel: either alone moves it
+    joint: str
+
+    @property
+    def label(self) -> str:
+        way = "rise" if self.rising else "fall"
+        return f"{self.cell}.{self.pair.top}_{self.pair.bottom}.{way}.{arcmodel.state_tag(self.state)}"
+
+    @property
+    def text(self) -> str:
+        way = "rising" if self.rising else "falling"
+        side = arcmodel.when_of(self.state) if self.state else "no side inputs"
+        return f"{self.pair.top} and {self.pair.bottom} {way} with {side}, output {self.edge}"
+
+
+@dataclass(frozen=True)
+class GlitchCase:
+    """Both inputs of a pair switching in one side state without moving the output's final level."""
+    cell: str
+    pair: "stacks.Pair"
+    state: arcmodel.State
+    top_rising: bool
+    bottom_rising: bool
+    # the output's logic level before and after
+    level: bool
+
+    @property
+    def label(self) -> str:
+        ways = f"{'rise' if self.top_rising else 'fall'}_{'rise' if self.bottom_rising else 'fall'}"
+        return f"{self.cell}.{self.pair.top}_{self.pair.bottom}.{ways}.{arcmodel.state_tag(self.state)}"
+
+    @property
+    def text(self) -> str:
+        top = "rising" if self.top_rising else "falling"
+        bottom = "rising" if self.bottom_rising else "falling"
+        side = arcmodel.when_of(self.state) if self.state else "no side inputs"
+        return f"{self.pair.top} {top} and {self.pair.bottom} {bottom} with {side}, output held {int(self.level)}"
+
+
+def _value(expr, inputs: Sequence[str], state: Mapping[str, bool], levels: Mapping[str, bool]) -> bool:
+    values = {**state, **levels}
+    missing = [pin for pin in inputs if pin not in values]
+    if missing:
+        raise MisError(f"no level for {', '.join(missing)}")
+    return arcmodel.evaluate(expr, values)
+
+
+def cases_of(cell: str, function: str, inputs: Sequence[str], pair) -> tuple[list[Case], list[GlitchCase]]:
+    """The skew cases of a pair, or its glitch cases where switching both never moves the output."""
+    expr = arcmodel.parse_function(function)
+    top, bottom = pair.top, pair.bottom
+    if top == bottom or top not in inputs or bottom not in inputs:
+        raise MisError(f"{cell}: {top} and {bottom} are not two inputs of {', '.join(inputs)}")
+    others = [pin for pin in inputs if pin not in (top, bottom)]
+
+    cases: list[Case] = []
+    glitches: list[GlitchCase] = []
+    moves = False
+    for state in arcmodel.input_states(others):
+        side = dict(state)
+        for top_rising in (True, False):
+            for bottom_rising in (True, False):
+                before = _value(expr, inputs, side, {top: not top_rising, bottom: not bottom_rising})
+                after = _value(expr, inputs, side, {top: top_rising, bottom: bottom_rising})
+                top_first = _value(expr, inputs, side, {top: top_rising, bottom: not bottom_rising})
+                bottom_first = _value(expr, inputs, side, {top: not top_rising, bottom: bottom_rising})
+                if before != after:
+                    moves = True
+                    if top_rising != bottom_rising:
+                        continue
+                    edge = "rise" if after else "fall"
+                    if top_first == before and bottom_first == before:
+                        cases.append(Case(cell, pair, state, top_rising, edge, "series"))
+                    elif top_first == after and bottom_first == after:
+                        cases.append(Case(cell, pair, state, top_rising, edge, "parallel"))
+                elif top_first != before or bottom_first != before:
+                    glitches.append(GlitchCase(cell, pair, state, top_rising, bottom_rising, before))
+
+    # a pair whose joint switching moves the output has skew cases and no glitch study
+    if moves:
+        return cases, []
+    return [], glitches
+
+
+def completing_pin(case: Case, skew: float) -> str:
+    """The input whose edge completes the switching: the later on a series edge, the earlier on a parallel one."""
+    top_first = skew >= 0
+    if case.joint == "series":
+        return case.pair.bottom if top_first else case.pair.top
+    if case.joint == "parallel":
+        return case.pair.top if top_first else case.pair.bottom
+    raise MisError(f"{case.label}: joint switching {case.joint!r} is neither series nor parallel")
+
+
+def single_arc(case: Case, pin: str, inputs: Sequence[str]) -> arcmodel.State:
+    """The side state of a single-input arc of the pin, with the pair's other input where it then stands."""
+    pair = case.pair
+    if pin not in (pair.top, pair.bottom):
+        raise MisError(f"{case.label}: {pin} is not in the pair")
+    other = pair.bottom if pin == pair.top else pair.top
+    # on a series edge the other input has already switched, on a parallel edge not yet
+    level = case.rising if case.joint == "series" else not case.rising
+    levels = {**dict(case.state), other: level}
+    return tuple((name, levels[name]) for name in inputs if name != pin)
+
+
+def far_arcs(case: Case, skew: float, inputs: Sequence[str]) -> tuple[tuple[str, arcmodel.State],
+                                                                        tuple[str, arcmodel.State]]:
+    """The arc that the curve's end at this skew reaches, and the other pin's arc."""
+    own = completing_pin(case, skew)
+    other = case.pair.bottom if own == case.pair.top else case.pair.top
+    return (own, single_arc(case, own, inputs)), (other, single_arc(case, other, inputs))
+
+
+# skews
+
+def sample_count(span: float, ramp: float) -> int:
+    """Skews a curve: more where the span holds many input ramps."""
+    return SAMPLES_SHARP if span > SHARP_RAMPS * ramp else SAMPLES
+
+
+def skew_axis(span: float, count: int = SAMPLES) -> np.ndarray:
+    """Skews from -span to +span, uniform in the warped axis, so they pack near zero."""
+    if count < 3 or count % 2 == 0:
+        raise MisError(f"a skew sweep needs an odd count of at least 3 points, not {count}")
+    warped = np.linspace(-1.0, 1.0, count)
+    return unwarp(warped, span)
+
+
+def warp(skews, span: float) -> np.ndarray:
+    skews = np.asarray(skews, dtype=float)
+    return np.sign(skews) * (np.abs(skews) / span) ** (1 / WARP)
+
+
+def unwarp(warped, span: float) -> np.ndarray:
+    warped = np.asarray(warped, dtype=float)
+    return np.sign(warped) * np.abs(warped) ** WARP * span
+
+
+def midpoints(skews: Sequence[float]) -> list[float]:
+    """One skew between each pair of neighbouring samples."""
+    ordered = sorted(skews)
+    return [(left + right) / 2 for left, right in zip(ordered, ordered[1:])]
+
+
+def dense_axis(span: float, count: int = DENSE) -> np.ndarray:
+    """Skews at the middle of count equal steps of the warped axis, which no sample of an odd count meets."""
+    warped = -1.0 + (2 * np.arange(count) + 1) / count
+    return unwarp(warped, span)
+
+
+# fits
+
+class Fit:
+    """A Gaussian-process regression of one quantity against the warped skew."""
+
+    def __init__(self, skews: Sequence[float], values: Sequence[float], span: float):
+        from sklearn.gaussian_process import GaussianProcessRegressor
+        from sklearn.gaussian_process.kernels import ConstantKernel, Matern
+        from threadpoolctl import threadpool_limits
+
+        skews = np.asarray(skews, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if skews.shape != values.shape or len(skews) < 3:
+            raise MisError(f"a fit needs at least three skews with one value each, not {len(skews)} and "
+                           f"{len(values)}")
+        if not np.all(np.isfinite(values)):
+            raise MisError("a fit was given a value that is not a number")
+        self.span = span
+        kernel = ConstantKernel(1.0, (1e-3, 1e3)) * Matern(length_scale=0.5, length_scale_bounds=(1e-2, 1e1), nu=2.5)
+        self.model = GaussianProcessRegressor(kernel=kernel, alpha=1e-8, normalize_y=True, n_restarts_optimizer=4,
+                                              random_state=SEED)
+        with warnings.catch_warnings(), threadpool_limits(1):
+            # a bound that the optimiser reaches is a fact of the curve, not a fault of the fit
+            warnings.simplefilter("ignore")
+            self.model.fit(warp(skews, span).reshape(-1, 1), values)
+
+    def __call__(self, skews) -> np.ndarray:
+        from threadpoolctl import threadpool_limits
+
+        with threadpool_limits(1):
+            return self.model.predict(warp(np.atleast_1d(skews), self.span).reshape(-1, 1))
+
+    @property
+    def kernel(self) -> str:
+        return str(self.model.kernel_)
+
+
+def unseen_bound(simulated: float) -> float:
+    """The larger of 5 % of the direct value and 2 ps, in seconds."""
+    return max(UNSEEN_PCT / 100 * abs(simulated), UNSEEN_PS * 1e-12)
+
+
+def unseen_error(fitted: float, simulated: float) -> float:
+    """Error of a fit at an unseen skew, as a share of its bound (1 is the limit)."""
+    for value in (fitted, simulated):
+        if value is None or not math.isfinite(value):
+            raise MisError(f"an unseen skew has no number to compare ({fitted}, {simulated})")
+    return abs(fitted - simulated) / unseen_bound(simulated)
+
+
+@dataclass(frozen=True)
+class Extreme:
+    """The least or greatest ratio of a curve to its single-input arc, and where it holds."""
+    ratio: float
+    skew: float
+    pin: str
+
+
+def extremes(skews: Sequence[float], values: Sequence[float], references: Sequence[float],
+             pins: Sequence[str]) -> tuple[Extreme, Extreme]:
+    """The least and greatest ratio of value to reference over the skews."""
+    references = np.asarray(references, dtype=float)
+    if len(references) == 0 or not np.all(np.isfinite(references)) or np.any(references <= 0):
+        raise MisError("a curve without finite ratios to its single-input arcs")
+    ratios = np.asarray(values, dtype=float) / references
+    if not np.all(np.isfinite(ratios)):
+        raise MisError("a curve without finite ratios to its single-input arcs")
+    least, greatest = int(np.argmin(ratios)), int(np.argmax(ratios))
+    return (Extreme(float(ratios[least]), float(skews[least]), pins[least]),
+            Extreme(float(ratios[greatest]), float(skews[greatest]), pins[greatest]))
+
+
+def worst_skew(least: Extreme, greatest: Extreme) -> Extreme:
+    """The extreme that lies further from a ratio of 1."""
+    return least if abs(least.ratio - 1) > abs(greatest.ratio - 1) else greatest
+
+
+# far skews
+
+@dataclass(frozen=True)
+class FarCheck:
+    case: str
+    end: str
+    slew: float
+    load: float
+    quantity: str
+    value: float
+    own_pin: str
+    own: float
+    other_pin: str
+    other: float
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * (self.value - self.own) / self.own
+
+    @property
+    def passed(self) -> bool:
+        return (abs(self.value - self.own) < abs(self.value - self.other)
+                and abs(self.value - self.own) <= FAR_PCT / 100 * abs(self.own))
+
+    def line(self) -> str:
+        verdict = "PASS" if self.passed else "FAIL"
+        return (f"{self.case} {self.end} at slew {self.slew:g}, load {self.load:g}: {self.quantity} "
+                f"{self.value * 1e12:.2f} ps, {self.own_pin} alone {self.own * 1e12:.2f} ps "
+                f"({self.error_pct:+.1f} %), {self.other_pin} alone {self.other * 1e12:.2f} ps: {verdict}")
+
+
+# library references
+
+class References:
+    """Single-input delays and slews of the written library, in seconds."""
+
+    def __init__(self, path: Path, cells: Sequence[str], derate: float):
+        from urma import release
+
+        try:
+            scale_ps, self.timing = release.read_timing(Path(path), cells)
+        except release.ReleaseError as error:
+            raise MisError(str(error)) from None
+        self.path = Path(path)
+        self.scale = scale_ps * 1e-12
+        self.derate = derate
+
+    def value(self, cell: str, pin: str, state: arcmodel.State, kind: str, slew: float, load: float) -> float:
+        from urma import release
+        from urma.nominal import bilinear
+
+        timing = self.timing[cell]
+        try:
+            found = release.pin_states(cell, timing, pin, release.side_states(cell, timing, pin))
+        except release.ReleaseError as error:
+            raise MisError(str(error)) from None
+        wanted = dict(state)
+        groups = [group for named, group in found.groups.items() if dict(named) == wanted]
+        if len(groups) != 1:
+            raise MisError(f"{self.path.name}: {cell} pin {pin} has no timing group for "
+                           f"{arcmodel.when_of(state)}")
+        slews, loads, table = groups[0].tables[kind]
+        value = bilinear(slews, loads, table, slew, load) * self.scale
+        # a transition table holds the measured slew over the derate
+        return value * self.derate if kind.endswith("transition") else value
+
+    def single(self, case: Case, pin: str, inputs: Sequence[str], quantity: str, slew: float,
+               load: float) -> float:
+        kind = (f"cell_{case.edge}" if quantity == "delay" else f"{case.edge}_transition")
+        return self.value(case.cell, pin, single_arc(case, pin, inputs), kind, slew, load)
+
+
+# decks
+
+@dataclass(frozen=True)
+class Setup:
+    """What every skew deck of a run needs."""
+    corner: Corner
+    header: LibertyHeader
+    netlists: dict[str, Path]
+    ports: dict[str, tuple[str, ...]]
+    inputs: dict[str, tuple[str, ...]]
+    outputs: dict[str, str]
+    spiceinit: Path
+
+    @property
+    def mid(self) -> float:
+        return self.corner.vdd * self.header.input_threshold_pct_rise / 100
+
+    def slew_seconds(self, slew: float) -> float:
+        return slew * self.header.time_scale * self.header.slew_derate_from_library
+
+    def load_farads(self, load: float) -> float:
+        return load * self.header.cap_scale
+
+
+def node(pin: str) -> str:
+    return pin.lower()
+
+
+def _edge(rising: bool) -> str:
+    return "rise" if rising else "fall"
+
+
+def skew_measures(setup: Setup, case: Case) -> tuple[str, tuple[str, ...]]:
+    """Control lines that measure when each input and the output cross their thresholds, and the end level."""
+    header, vdd = setup.header, setup.corner.vdd
+    output = node(setup.outputs[case.cell])
+    low = vdd * header.slew_lower_threshold_pct_rise / 100
+    high = vdd * header.slew_upper_threshold_pct_rise / 100
+    start, finish = (low, high) if case.edge == "rise" else (high, low)
+    out_mid = vdd * header.output_threshold_pct_rise / 100
+    way = _edge(case.rising)
+    lines = [
+        f"  meas tran top_$&point when v({node(case.pair.top)})={setup.mid:.6g} {way}=1",
+        f"  meas tran bottom_$&point when v({node(case.pair.bottom)})={setup.mid:.6g} {way}=1",
+        f"  meas tran out_$&point when v({output})={out_mid:.6g} {case.edge}=1",
+        f"  meas tran start_$&point when v({output})={start:.6g} {case.edge}=1",
+        f"  meas tran finish_$&point when v({output})={finish:.6g} {case.edge}=1",
+        f"  meas tran end_$&point find v({output}) at=$&stop_time",
+    ]
+    return "\n".join(lines), ("top", "bottom", "out", "start", "finish", "end")
+
+
+def glitch_measures(setup: Setup, case: GlitchCase) -> tuple[str, tuple[str, ...]]:
+    """Control lines that measure when each input crosses, the output's furthest excursion and its end level."""
+    output = node(setup.outputs[case.cell])
+    extreme = "min" if case.level else "max"
+    lines = [
+        f"  meas tran top_$&point when v({node(case.pair.top)})={setup.mid:.6g} {_edge(case.top_rising)}=1",
+        f"  meas tran bottom_$&point when v({node(case.pair.bottom)})={setup.mid:.6g} {_edge(case.bottom_rising)}=1",
+        f"  meas tran extreme_$&point {extreme} v({output}) from=0 to=$&stop_time",
+        f"  meas tran end_$&point find v({output}) at=$&stop_time",
+        # the extreme prints its time on the same line, so print the voltage alone
+        f"  let peak = extreme_$&point",
+        '  echo "peak_$&point = $&peak"',
+    ]
+    return "\n".join(lines), ("top", "bottom", "peak", "end")
+
+
+@dataclass(frozen=True)
+class Window:
+    """Times of a skew deck, in seconds: each transient stops settled plus the skew's magnitude."""
+    first: float
+    ramp: float
+    settled: float
+    tail: float
+    tmax: float
+
+
+def deck_window(setup: Setup, slew: float, load: float, settle: float = 0.0) -> Window:
+    from urma.nominal import edge_timing
+
+    timing = edge_timing(setup.header, slew, load)
+    ramp = timing["t2"] - timing["t1"]
+    settle = max(settle, timing["tstop"] - timing["t1"])
+    return Window(timing["t1"], ramp, timing["t1"] + ramp + settle, settle / 50, timing["tmax"])
+
+
+def skew_deck(setup: Setup, case: Case | GlitchCase, slew: float, load: float, span: float,
+              skews: Sequence[float], settle: float = 0.0) -> tuple[str, list[str]]:
+    """A deck that runs one transient a skew, and the names of the values that it prints."""
+    cell = case.cell
+    vdd = setup.corner.vdd
+    window = deck_window(setup, slew, load, settle)
+    if isinstance(case, Case):
+        top_rising = bottom_rising = case.rising
+        measures, names = skew_measures(setup, case)
+        direction = f"both {_edge(case.rising)}"
+    else:
+        top_rising, bottom_rising = case.top_rising, case.bottom_rising
+        measures, names = glitch_measures(setup, case)
+        direction = f"top {_edge(top_rising)}, bottom {_edge(bottom_rising)}"
+    if not skews:
+        raise MisError(f"{case.label}: a skew deck without skews")
+    if max(abs(skew) for skew in skews) > span * (1 + 1e-9):
+        raise MisError(f"{case.label}: a skew lies outside the deck's span of {span * 1e12:.1f} ps")
+
+    ports = setup.ports[cell]
+    rails = {"VDD": "vdd", "VSS": "vss"}
+    sides = [f"vside_{node(pin)} {node(pin)} 0 {vdd if level else 0}" for pin, level in case.state]
+    deck = render("skew.sp", {
+        "cell": cell,
+        "top": node(case.pair.top),
+        "bottom": node(case.pair.bottom),
+        "direction": direction,
+        "state": arcmodel.when_of(case.state) if case.state else "no side inputs",
+        "corner": setup.corner.name,
+        "slew": f"{slew:g}",
+        "load": f"{setup.load_farads(load):.6e}",
+        "models": setup.corner.models,
+        "netlist": Path(setup.netlists[cell]).resolve(),
+        "temp": setup.corner.temp,
+        "first": f"{window.first:.6e}",
+        "ramp": f"{window.ramp:.6e}",
+        "settled": f"{window.settled:.6e}",
+        "tail": f"{window.tail:.6e}",
+        "vdd": vdd,
+        "side_sources": "\n".join(sides) or "* no side inputs",
+        "top_from": 0 if top_rising else vdd,
+        "top_to": vdd if top_rising else 0,
+        "bottom_from": 0 if bottom_rising else vdd,
+        "bottom_to": vdd if bottom_rising else 0,
+        "ports": " ".join(rails.get(port, node(port)) for port in ports),
+        "output": node(setup.outputs[cell]),
+        "skews": " ".join(f"{skew:.6e}" for skew in skews),
+        "tstep": f"{window.tmax:.6e}",
+        "tmax": f"{window.tmax:.6e}",
+        "measures": measures,
+    })
+    return deck, [f"{name}_{index}" for index in range(len(skews)) for name in names]
+
+
+def check_rendered(setup: Setup, case: Case | GlitchCase, deck: str, cells_dir: Path, kit_spice: Path) -> None:
+    """The deck drives the top of the stack as the flat netlist has it."""
+    from urma import stacks
+
+    try:
+        stacks.check_deck(deck, case.pair, setup.netlists[case.cell], cells_dir, kit_spice)
+    except stacks.StackError as error:
+        raise MisError(str(error)) from None
+
+
+# results
+
+@dataclass(frozen=True)
+class Point:
+    """One transient of a sweep: the skew asked for and measured, and the output's delay and slew."""
+    skew: float
+    seen: float
+    pin: str
+    delay: float
+    slew: float
+
+
+def read_points(case: Case, skews: Sequence[float], values: Mapping[str, float], vdd: float,
+                job: str) -> list[Point]:
+    points = []
+    rail = vdd if case.edge == "rise" else 0.0
+    for index, skew in enumerate(skews):
+        def get(name: str) -> float:
+            key = f"{name}_{index}"
+            if key not in values:
+                raise MisError(f"{job}: no {key}")
+            return values[key]
+
+        seen = get("bottom") - get("top")
+        if abs(seen - skew) > SKEW_TOLERANCE_PS * 1e-12:
+            raise MisError(f"{job}: skew {skew * 1e12:.3f} ps was asked for and {seen * 1e12:.3f} ps measured "
+                           f"between the 50 % points of {case.pair.top} and {case.pair.bottom}")
+        end = get("end")
+        if abs(end - rail) > SETTLE_SHARE * vdd:
+            raise MisError(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not within "
+                           f"{SETTLE_SHARE:.0%} of {rail:g} V")
+        pin = completing_pin(case, skew)
+        delay = get("out") - get("top" if pin == case.pair.top else "bottom")
+        slew = get("finish") - get("start")
+        if slew <= 0:
+            raise MisError(f"{job}: output slew {slew:g} s at skew {skew * 1e12:.3f} ps is not positive")
+        points.append(Point(skew, seen, pin, delay, slew))
+    return points
+
+
+@dataclass(frozen=True)
+class Unseen:
+    """A fit against direct ngspice at a skew that it never saw."""
+    case: str
+    slew: float
+    load: float
+    quantity: str
+    skew: float
+    fitted: float
+    simulated: float
+
+    @property
+    def share(self) -> float:
+        return unseen_error(self.fitted, self.simulated)
+
+    @property
+    def passed(self) -> bool:
+        return self.share <= 1.0
+
+
+@dataclass
+class Curve:
+    """Every skew of one case at one slew and load."""
+    case: Case
+    slew: float
+    load: float
+    span: float
+    skews: list[float]
+    # single-input references by quantity and pin, in seconds
+    references: dict[tuple[str, str], float]
+    samples: list[Point] = field(default_factory=list)
+    fits: dict[str, Fit] = field(default_factory=dict)
+    unseen_skews: list[float] = field(default_factory=list)
+    unseen: list[Point] = field(default_factory=list)
+    # least and greatest ratio to the single-input arc, by quantity and pin
+    extremes: dict[tuple[str, str], tuple[Extreme, Extreme]] = field(default_factory=dict)
+
+    @property
+    def label(self) -> str:
+        return f"{self.case.label}.s{self.slew:g}.l{self.load:g}"
+
+    @property
+    def settle(self) -> float:
+        return settle_of([self.references[("delay", pin)] for pin in (self.case.pair.top, self.case.pair.bottom)],
+                         [self.references[("slew", pin)] for pin in (self.case.pair.top, self.case.pair.bottom)])
+
+    def reference(self, quantity: str, skew: float) -> float:
+        return self.references[(quantity, completing_pin(self.case, skew))]
+
+    def values(self, quantity: str, points: Sequence[Point]) -> list[float]:
+        return [getattr(point, quantity) for point in points]
+
+
+def fit_curve(curve: Curve) -> None:
+    """Fit each quantity, find its extremes on a dense axis, and choose the skews to simulate unseen."""
+    skews = [point.skew for point in curve.samples]
+    dense = dense_axis(curve.span)
+    pins = [completing_pin(curve.case, skew) for skew in dense]
+    worst: list[float] = []
+    for quantity in QUANTITIES:
+        fit = Fit(skews, curve.values(quantity, curve.samples), curve.span)
+        curve.fits[quantity] = fit
+        fitted = fit(dense)
+        references = [curve.references[(quantity, pin)] for pin in pins]
+        for pin in (curve.case.pair.top, curve.case.pair.bottom):
+            mask = [index for index, name in enumerate(pins) if name == pin]
+            curve.extremes[(quantity, pin)] = extremes(dense[mask], fitted[mask], np.asarray(references)[mask],
+                                                       [pin] * len(mask))
+        least, greatest = extremes(dense, fitted, references, pins)
+        worst.append(worst_skew(least, greatest).skew)
+    curve.unseen_skews = midpoints(skews) + worst
+
+
+def compare_unseen(curve: Curve) -> list[Unseen]:
+    found = []
+    for quantity in QUANTITIES:
+        fitted = curve.fits[quantity]([point.skew for point in curve.unseen])
+        for point, value in zip(curve.unseen, fitted, strict=True):
+            found.append(Unseen(curve.label, curve.slew, curve.load, quantity, point.skew, float(value),
+                                getattr(point, quantity)))
+    return found
+
+
+def far_checks(curve: Curve, inputs: Sequence[str], references: References) -> list[FarCheck]:
+    """Both ends of the delay and slew curves against the two pins' single-input arcs."""
+    found = []
+    for end, point in (("top first", max(curve.samples, key=lambda p: p.skew)),
+                       ("bottom first", min(curve.samples, key=lambda p: p.skew))):
+        (own, own_state), (other, other_state) = far_arcs(curve.case, point.skew, inputs)
+        for quantity in QUANTITIES:
+            kind = f"cell_{curve.case.edge}" if quantity == "delay" else f"{curve.case.edge}_transition"
+            found.append(FarCheck(
+                curve.case.label, end, curve.slew, curve.load, quantity, getattr(point, quantity),
+                own, references.value(curve.case.cell, own, own_state, kind, curve.slew, curve.load),
+                other, references.value(curve.case.cell, other, other_state, kind, curve.slew, curve.load)))
+    return found
+
+
+@dataclass(frozen=True)
+class Glitch:
+    """A glitch case at one slew and load: the output's excursion at each skew, and the window around zero."""
+    case: GlitchCase
+    slew: float
+    load: float
+    span: float
+    points: tuple[tuple[float, float], ...]
+    # skews past which the glitch crosses VDD/2, None where it never does within the span
+    low: float | None
+    high: float | None
+    # the glitch crosses VDD/2 at zero skew
+    closed: bool
+    resolution: float
+
+
+def crosses(case: GlitchCase, peak: float, vdd: float) -> bool:
+    """Whether the output's furthest excursion passes VDD/2."""
+    return peak < vdd / 2 if case.level else peak > vdd / 2
+
+
+def glitch_brackets(case: GlitchCase, points: Sequence[tuple[float, float]],
+                    vdd: float) -> tuple[bool, tuple[float, float] | None, tuple[float, float] | None]:
+    """Whether zero skew crosses, and on each side the last safe and first crossing skew, or None."""
+    ordered = sorted(points)
+    zero = [peak for skew, peak in ordered if skew == 0]
+    if len(zero) != 1:
+        raise MisError(f"{case.label}: a glitch sweep needs exactly one point at zero skew")
+    if crosses(case, zero[0], vdd):
+        return True, None, None
+
+    def bracket(side: list[tuple[float, float]]) -> tuple[float, float] | None:
+        safe = 0.0
+        for skew, peak in side:
+            if crosses(case, peak, vdd):
+                return safe, skew
+            safe = skew
+        return None
+
+    left = bracket([point for point in reversed(ordered) if point[0] < 0])
+    right = bracket([point for point in ordered if point[0] > 0])
+    return False, left, right
+
+
+# runs
+
+@dataclass
+class CellPlan:
+    cell: str
+    pairs: list
+    cases: list[Case]
+    glitches: list[GlitchCase]
+
+
+@dataclass
+class MisRun:
+    corner: Corner
+    cells: list[str]
+    plans: dict[str, CellPlan]
+    curves: list[Curve]
+    unseen: list[Unseen]
+    far: list[FarCheck]
+    glitches: list[Glitch]
+    left_out: dict[str, str]
+    outputs: dict[str, str]
+    decks: int = 0
+    transients: int = 0
+    cpu_seconds: float = 0.0
+    seconds: float = 0.0
+
+
+class Runner:
+    """Runs skew decks on a pool of workers, one folder a deck, with progress as they finish."""
+
+    def __init__(self, setup: Setup, work: Path, workers: int, cells_dir: Path, kit_spice: Path,
+                 progress: Callable[[str], None]):
+        self.setup = setup
+        self.work = Path(work)
+        self.workers = workers
+        self.cells_dir = cells_dir
+        self.kit_spice = kit_spice
+        self.progress = progress
+        self.count = 0
+        self.decks = 0
+        self.transients = 0
+        self.cpu_seconds = 0.0
+
+    def job(self, case: Case | GlitchCase, slew: float, load: float, span: float, skews: Sequence[float],
+            phase: str, settle: float = 0.0) -> Job:
+        deck, expect = skew_deck(self.setup, case, slew, load, span, skews, settle)
+        check_rendered(self.setup, case, deck, self.cells_dir, self.kit_spice)
+        self.count += 1
+        name = f"{case.label}.s{slew:g}.l{load:g}.{phase}.{self.count:05d}"
+        return Job(name, deck, self.work / name, expect, self.setup.spiceinit)
+
+    def run(self, jobs: Sequence[Job], counts: Sequence[int], label: str) -> None:
+        if not jobs:
+            return
+        total = sum(counts)
+        workers = min(self.workers, len(jobs))
+        self.progress(f"  {label}: {total} transients in {len(jobs)} decks on {workers} workers")
+        done = Progress(f"  {label}", len(jobs), total, self.progress, unit="transients")
+        sizes = {job.name: count for job, count in zip(jobs, counts, strict=True)}
+        run_all(jobs, workers, lambda job: done.deck_done(sizes[job.name]))
+        self.decks += len(jobs)
+        self.transients += total
+        self.cpu_seconds += sum(job.cpu_seconds for job in jobs)
+
+
+def prepare(cells: Sequence[str], corner: Corner, folder: Path, root: Path) -> tuple[Setup, Path, Path, dict]:
+    """Flat netlists, pins and the kit's thresholds for the cells."""
+    from urma import kit, netlist
+    from urma.cells import kit_cell
+
+    paths = kit.kit_paths(liberty=corner.kit_liberty)
+    header = kit.read_liberty_header(paths.liberty)
+    for rise, fall in ((header.input_threshold_pct_rise, header.input_threshold_pct_fall),
+                       (header.output_threshold_pct_rise, header.output_threshold_pct_fall),
+                       (header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall),
+                       (header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)):
+        if rise != fall:
+            raise MisError("rise and fall thresholds differ; the skew decks assume one threshold per kind")
+    for value in SLEWS:
+        if value not in header.slew_index:
+            raise MisError(f"slew {value} is not on the kit's index grid {header.slew_index}")
+    views = kit.read_cell_views(paths.liberty, paths.spice, sorted({kit_cell(cell) for cell in cells}))
+    netlists = netlist.build_netlists(list(cells), Path(root) / "cells", paths.spice, Path(folder) / "netlists")
+    ports = {cell: tuple(netlist.read_subckts(netlists[cell])[cell].ports) for cell in cells}
+    setup = Setup(corner, header, netlists, ports,
+                  {cell: tuple(views[kit_cell(cell)].inputs) for cell in cells},
+                  {cell: views[kit_cell(cell)].output for cell in cells}, paths.spiceinit)
+    functions = {cell: views[kit_cell(cell)].function for cell in cells}
+    return setup, Path(root) / "cells", paths.spice, functions
+
+
+def plan_cell(setup: Setup, cell: str, function: str, cells_dir: Path, kit_spice: Path) -> CellPlan:
+    from urma import stacks
+
+    try:
+        pairs = stacks.find_pairs(cell, setup.netlists[cell], setup.inputs[cell], setup.outputs[cell],
+                                  cells_dir, kit_spice)
+    except stacks.StackError as error:
+        raise MisError(str(error)) from None
+    cases, glitches = [], []
+    for pair in pairs:
+        found, glitch = cases_of(cell, function, setup.inputs[cell], pair)
+        cases += found
+        glitches += glitch
+    if not pairs:
+        raise MisError(f"{cell}: no two inputs share a series stack")
+    return CellPlan(cell, pairs, cases, glitches)
+
+
+def slowest_states(cases: Sequence[Case], delay: Callable[[Case], float]) -> list[Case]:
+    """One case for each pair and output edge: the side state whose slower single-input arc is slowest."""
+    chosen: dict[tuple, Case] = {}
+    for case in cases:
+        key = (case.pair, case.rising)
+        if key not in chosen or delay(case) > delay(chosen[key]):
+            chosen[key] = case
+    return list(chosen.values())
+
+
+def settle_of(delays: Sequence[float], slews: Sequence[float]) -> float:
+    """Time after the later ramp for the output to settle: the longest delay and a tail of output slews."""
+    return max(delays) + SETTLE_SLEWS * max(slews)
+
+
+def span_of(setup: Setup, delays: Sequence[float], slew: float) -> float:
+    """Three times the slew plus the longest single-input delay, in seconds."""
+    longest = max(delays)
+    if not math.isfinite(longest):
+        raise MisError("a single-input delay that is not a number")
+    return SPAN * (setup.slew_seconds(slew) + max(longest, 0.0))
+
+
+def pending_rows(path: Path) -> list[str]:
+    try:
+        return [line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MisError(f"{path}: {error.strerror}") from None
+
+
+def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, root: Path,
+            libraries: Mapping[str, Path], pending: Path, progress: Callable[[str], None] = print,
+            check_only: bool = False) -> MisRun:
+    """Sweep, fit and check every pair of the cells at one corner.
+
+    check_only runs the far ends at the first load and the deck checks, and nothing else."""
+    from urma.cells import library_of
+
+    start = time.perf_counter()
+    folder = Path(build) / "mis" / corner.name
+    setup, cells_dir, kit_spice, functions = prepare(cells, corner, folder, root)
+
+    # read the single-input arcs, and leave out a cell that the library left out
+    left_out: dict[str, str] = {}
+    references: dict[str, References] = {}
+    rows = pending_rows(pending)
+    for library in sorted({library_of(cell) for cell in cells}):
+        path = Path(libraries[library])
+        from urma import release
+        try:
+            _, present = release.read_timing(path, None)
+        except release.ReleaseError as error:
+            raise MisError(str(error)) from None
+        members = [cell for cell in cells if library_of(cell) == library]
+        for cell in members:
+            if cell not in present:
+                key = f"mis:{cell}/{corner.name}"
+                if key not in rows:
+                    raise MisError(f"{cell} is not in {path.name}, and signoff/pending has no row {key}")
+                left_out[cell] = f"not in {path.name}, so its single-input arcs are unknown ({key} on the pending list)"
+                progress(f"  {cell}: {left_out[cell]}")
+        kept = [cell for cell in members if cell not in left_out]
+        if kept:
+            reference = References(path, kept, setup.header.slew_derate_from_library)
+            references.update({cell: reference for cell in kept})
+
+    plans = {cell: plan_cell(setup, cell, functions[cell], cells_dir, kit_spice) for cell in cells
+             if cell not in left_out}
+    for plan in plans.values():
+        # the library's group without when holds the slowest side state, so the sweep takes that one
+        inputs, reference = setup.inputs[plan.cell], references[plan.cell]
+        plan.cases = slowest_states(plan.cases, lambda case: max(
+            reference.single(case, pin, inputs, "delay", SLEWS[1], LOADS[1]) for pin in (case.pair.top, case.pair.bottom)))
+        progress(f"  {plan.cell}: {len(plan.pairs)} pairs, {len(plan.cases)} skew cases, "
+                 f"{len(plan.glitches)} glitch cases")
+
+    runner = Runner(setup, folder / "work", workers, cells_dir, kit_spice, progress)
+    loads = LOADS[:1] if check_only else LOADS
+
+    # sample every curve
+    curves: list[Curve] = []
+    for plan in plans.values():
+        inputs = setup.inputs[plan.cell]
+        reference = references[plan.cell]
+        for case in plan.cases:
+            for slew in SLEWS:
+                for load in loads:
+                    values = {(quantity, pin): reference.single(case, pin, inputs, quantity, slew, load)
+                              for quantity in QUANTITIES for pin in (case.pair.top, case.pair.bottom)}
+                    span = span_of(setup, [values[("delay", case.pair.top)], values[("delay", case.pair.bottom)]],
+                                   slew)
+                    count = sample_count(span, deck_window(setup, slew, load).ramp)
+                    skews = [-span, span] if check_only else [float(skew) for skew in skew_axis(span, count)]
+                    curves.append(Curve(case, slew, load, span, skews, values))
+    jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.skews, "samples", curve.settle)
+            for curve in curves]
+    runner.run(jobs, [len(curve.skews) for curve in curves], "skew samples")
+    for curve, job in zip(curves, jobs, strict=True):
+        curve.samples = read_points(curve.case, curve.skews, job.result, corner.vdd, job.name)
+
+    # far ends at the first load
+    far = [check for curve in curves if curve.load == LOADS[0]
+           for check in far_checks(curve, setup.inputs[curve.case.cell], references[curve.case.cell])]
+
+    unseen: list[Unseen] = []
+    glitches: list[Glitch] = []
+    if not check_only:
+        # fit, then simulate the skews that no fit saw
+        progress(f"  fitting {len(curves)} curves")
+        for curve in curves:
+            fit_curve(curve)
+        jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.unseen_skews, "unseen",
+                           curve.settle) for curve in curves]
+        runner.run(jobs, [len(curve.unseen_skews) for curve in curves], "unseen skews")
+        for curve, job in zip(curves, jobs, strict=True):
+            curve.unseen = read_points(curve.case, curve.unseen_skews, job.result, corner.vdd, job.name)
+            unseen += compare_unseen(curve)
+
+        glitches = glitch_study(runner, [case for plan in plans.values() for case in plan.glitches], setup,
+                                references)
+
+    return MisRun(corner, list(cells), plans, curves, unseen, far, glitches, left_out, setup.outputs, runner.decks,
+                  runner.transients, runner.cpu_seconds, time.perf_counter() - start)
+
+
+# glitch windows
+
+def glitch_study(runner: Runner, cases: Sequence[GlitchCase], setup: Setup,
+                 references: Mapping[str, "References"]) -> list[Glitch]:
+    """The skew window around zero within which the output's glitch stays short of VDD/2."""
+    if not cases:
+        return []
+    vdd = setup.corner.vdd
+    plans = []
+    for case in cases:
+        inputs = setup.inputs[case.cell]
+        edge = "fall" if case.level else "rise"
+        for slew in SLEWS:
+            for load in LOADS:
+                # each input alone would move the output, so its single-input arc sets the span and the settle
+                delays, slews = [], []
+                for pin, other, other_rising in ((case.pair.top, case.pair.bottom, case.bottom_rising),
+                                                 (case.pair.bottom, case.pair.top, case.top_rising)):
+                    levels = {**dict(case.state), other: not other_rising}
+                    state = tuple((name, levels[name]) for name in inputs if name != pin)
+                    delays.append(references[case.cell].value(case.cell, pin, state, f"cell_{edge}", slew, load))
+                    slews.append(references[case.cell].value(case.cell, pin, state, f"{edge}_transition", slew,
+                                                             load))
+                span = span_of(setup, delays, slew)
+                count = sample_count(span, deck_window(setup, slew, load).ramp)
+                plans.append((case, slew, load, span, [float(skew) for skew in skew_axis(span, count)],
+                              settle_of(delays, slews)))
+
+    jobs = [runner.job(case, slew, load, span, skews, "glitch", settle)
+            for case, slew, load, span, skews, settle in plans]
+    runner.run(jobs, [len(plan[4]) for plan in plans], "glitch sweeps")
+    sweeps = []
+    for (case, slew, load, span, skews, settle), job in zip(plans, jobs, strict=True):
+        points = [(skew, read_peak(case, index, skew, job.result, vdd, job.name)) for index, skew in enumerate(skews)]
+        sweeps.append([case, slew, load, span, points, settle])
+
+    # narrow each edge of a window in rounds, a few skews a deck
+    resolution = {}
+    for round_number in range(GLITCH_ROUNDS):
+        asks = []
+        for index, (case, slew, load, span, points, _) in enumerate(sweeps):
+            closed, left, right = glitch_brackets(case, points, vdd)
+            if closed:
+                continue
+            for bracket in (left, right):
+                if bracket is None:
+                    continue
+                safe, crossing = bracket
+                inner = [safe + (crossing - safe) * (step + 1) / (GLITCH_POINTS + 1) for step in range(GLITCH_POINTS)]
+                asks.append((index, inner))
+                resolution[index] = abs(crossing - safe) / (GLITCH_POINTS + 1)
+        if not asks:
+            break
+        jobs = [runner.job(*sweeps[index][:4], inner, f"window{round_number + 1}", sweeps[index][5])
+                for index, inner in asks]
+        runner.run(jobs, [len(inner) for _, inner in asks], f"glitch windows, round {round_number + 1}")
+        for (index, inner), job in zip(asks, jobs, strict=True):
+            case = sweeps[index][0]
+            sweeps[index][4] += [(skew, read_peak(case, number, skew, job.result, vdd, job.name))
+                                 for number, skew in enumerate(inner)]
+
+    found = []
+    for index, (case, slew, load, span, points, _) in enumerate(sweeps):
+        closed, left, right = glitch_brackets(case, points, vdd)
+        found.append(Glitch(case, slew, load, span, tuple(sorted(points)),
+                            None if left is None else left[0], None if right is None else right[0], closed,
+                            resolution.get(index, 0.0)))
+    return found
+
+
+def read_peak(case: GlitchCase, index: int, skew: float, values: Mapping[str, float], vdd: float, job: str) -> float:
+    for name in ("top", "bottom", "peak", "end"):
+        if f"{name}_{index}" not in values:
+            raise MisError(f"{job}: no {name}_{index}")
+    seen = values[f"bottom_{index}"] - values[f"top_{index}"]
+    if abs(seen - skew) > SKEW_TOLERANCE_PS * 1e-12:
+        raise MisError(f"{job}: skew {skew * 1e12:.3f} ps was asked for and {seen * 1e12:.3f} ps measured")
+    rail = vdd if case.level else 0.0
+    end = values[f"end_{index}"]
+    if abs(end - rail) > SETTLE_SHARE * vdd:
+        raise MisError(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not back at {rail:g} V")
+    return values[f"peak_{index}"]
+
+
+# pending rows
+
+def far_key(cell: str, corner: str) -> str:
+    return f"mis:far:{cell}/{corner}"
+
+
+def far_rows(run: MisRun) -> dict[str, str]:
+    """The pending row that each cell with a far-skew miss needs, with its measured figures."""
+    rows = {}
+    for cell in run.plans:
+        misses = [check for check in run.far if check.case.startswith(f"{cell}.") and not check.passed]
+        if not misses:
+            continue
+        total = sum(check.case.startswith(f"{cell}.") for check in run.far)
+        shown = "; ".join(f"{check.case.removeprefix(cell + '.')} {check.end} at slew {check.slew:g}, {check.quantity} "
+                          f"{check.value * 1e12:.2f} ps against {check.own_pin} {check.own * 1e12:.2f} ps and "
+                          f"{check.other_pin} {check.other * 1e12:.2f} ps" for check in misses)
+        rows[far_key(cell, run.corner.name)] = (f"{len(misses)} of {total} curve ends at far skew and load "
+                                                f"{LOADS[0]:g} lie nearer the other pin's single-input arc or "
+                                                f"more than {FAR_PCT:g} % from their own: {shown}")
+    return rows
+
+
+def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    """Cells whose far-skew misses lack a pending row, and rows of cells that now pass."""
+    needed = far_rows(run)
+    problems, listed = [], []
+    for key in needed:
+        (listed if key in pending else problems).append(key)
+    for cell in run.plans:
+        key = far_key(cell, run.corner.name)
+        if key in pending and key not in needed:
+            problems.append(f"{key} is on the pending list but every far end of {cell} passes")
+    return problems, listed
+
+
+# report
+
+def _ps(seconds: float, digits: int = 1) -> str:
+    # add zero so that a value that rounds to zero never prints as -0.0
+    return f"{round(seconds * 1e12, digits) + 0.0:.{digits}f}"
+
+
+def arc_rows(run: MisRun, cell: str) -> list[str]:
+    """Per arc, the least and greatest ratio of the joint delay to the single-input delay over every curve."""
+    found: dict[tuple, list[tuple[Extreme, Extreme, Curve]]] = {}
+    for curve in run.curves:
+        if curve.case.cell != cell:
+            continue
+        for pin in (curve.case.pair.top, curve.case.pair.bottom):
+            least, greatest = curve.extremes[("delay", pin)]
+            key = (curve.case.pair.top, curve.case.pair.bottom, curve.case.edge, curve.case.state, pin)
+            found.setdefault(key, []).append((least, greatest, curve))
+    rows = []
+    for (top, bottom, edge, state, pin), entries in found.items():
+        least = min(entries, key=lambda entry: entry[0].ratio)
+        greatest = max(entries, key=lambda entry: entry[1].ratio)
+        other = bottom if pin == top else top
+        side = arcmodel.when_of(state) if state else "none"
+        rows.append(f"| {pin} to {run.outputs[cell]} {edge} | {other} | {side} | "
+                    f"{least[0].ratio:.3f} | {_ps(least[0].skew)} | {least[2].slew:g} | {least[2].load * 1e3:g} | "
+                    f"{greatest[1].ratio:.3f} | {_ps(greatest[1].skew)} | {greatest[2].slew:g} | "
+                    f"{greatest[2].load * 1e3:g} |")
+    return rows
+
+
+def unseen_rows(run: MisRun, cell: str) -> list[str]:
+    rows = []
+    for quantity in QUANTITIES:
+        found = [item for item in run.unseen if item.case.startswith(f"{cell}.") and item.quantity == quantity]
+        if not found:
+            continue
+        worst = max(found, key=lambda item: item.share)
+        misses = sum(not item.passed for item in found)
+        rows.append(f"| {cell} | {quantity} | {len(found)} | {_ps(worst.fitted - worst.simulated)} | "
+                    f"{100 * (worst.fitted - worst.simulated) / abs(worst.simulated):+.1f} | {worst.share:.2f} | "
+                    f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {misses} |")
+    return rows
+
+
+def window_text(glitch: Glitch) -> str:
+    if glitch.closed:
+        return "none: the output crosses VDD/2 at zero skew"
+    low = f"below {_ps(-glitch.span)} ps" if glitch.low is None else f"{_ps(glitch.low)} ps"
+    high = f"above {_ps(glitch.span)} ps" if glitch.high is None else f"{_ps(glitch.high)} ps"
+    return f"{low} to {high}"
+
+
+def report(run: MisRun, generator: str) -> str:
+    corner = run.corner.name
+    lines = [
+        f"# Multiple-input switching at {corner}",
+        "",
+        f"Generated by {generator}.",
+        "",
+        "Each pair of inputs that shares a series stack (or whose paths meet at one NAND2 of an arrangement) is "
+        "swept against the skew between the 50 % points of its two input ramps, with the skew positive when the "
+        "top input arrives first. The delay is taken from the input that completes the switching, the later one "
+        "where the output needs both inputs and the earlier one where either input alone moves it. A ratio is "
+        "the fitted joint delay over the delay of that input alone from the written library, in the side state "
+        "that then holds, so a ratio below 1 is a speed-up and one above 1 a slow-down. Where several side states "
+        "let both inputs move the output together, the sweep takes the one whose slower single-input arc is "
+        f"slowest at {SLEWS[1]:g} ns and {LOADS[1] * 1e3:g} fF.",
+        "",
+        f"Slews {', '.join(f'{slew:g}' for slew in SLEWS)} ns, loads {', '.join(f'{load * 1e3:g}' for load in LOADS)} fF. "
+        f"The skews of a curve run from minus to plus {SPAN:g} times the slew plus the longer single-input delay, "
+        f"uniform in the square root of the skew, so they pack near zero: {SAMPLES} of them, or {SAMPLES_SHARP} "
+        f"where the span holds more than {SHARP_RAMPS:g} input ramps. One Gaussian-process regression a curve "
+        f"and quantity (Matern kernel, random_state {SEED}).",
+        "",
+        "## Pairs",
+        "",
+        "| Cell | Top | Bottom | Stack | Meets at | Side state | Skew cases | Glitch cases |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, plan in run.plans.items():
+        for pair in plan.pairs:
+            skew_cases = [case for case in plan.cases if case.pair == pair]
+            glitch_cases = [case for case in plan.glitches if case.pair == pair]
+            where = f"{pair.meeting} ({pair.top_net}, {pair.bottom_net})" if pair.meeting else "output chain"
+            states = ", ".join(dict.fromkeys(arcmodel.when_of(case.state) if case.state else "none"
+                                             for case in skew_cases + glitch_cases)) or "none moves the output"
+            lines.append(f"| {cell} | {pair.top} | {pair.bottom} | {pair.kind} | {where} | {states} | "
+                         f"{len(skew_cases)} | {len(glitch_cases)} |")
+    for cell, reason in run.left_out.items():
+        lines.append(f"| {cell} | | | | not swept: {reason} | | | |")
+
+    lines += ["", "## Speed-up and slow-down per arc", "",
+              "Ratios of the fitted delay to the single-input delay over every curve of the arc, with the skew (ps), "
+              "slew (ns) and load (fF) at which the least and the greatest hold.", ""]
+    for cell in run.plans:
+        rows = arc_rows(run, cell)
+        if not rows:
+            continue
+        lines += [f"### {cell}", "",
+                  "| Arc | Other input | Side state | Least | Skew | Slew | Load | Greatest | Skew | Slew | Load |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
+
+    lines += ["## Skews that no fit saw", "",
+              f"Each curve is simulated again between each pair of neighbouring samples and at the fit's own worst "
+              f"skew for delay and for slew. The fit must lie within {UNSEEN_PCT:g} % or {UNSEEN_PS:g} ps of ngspice, "
+              f"whichever is larger; a share of the bound above 1 fails the run.", "",
+              "| Cell | Quantity | Unseen skews | Worst error (ps) | (%) | Share of the bound | Curve and skew | Misses |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell in run.plans:
+        lines += unseen_rows(run, cell)
+
+    misses = [check for check in run.far if not check.passed]
+    lines += ["", "## Far skews at the first load", "",
+              f"At a skew of plus and minus the span and a load of {LOADS[0] * 1e3:g} fF, the end of each delay and slew "
+              f"curve must lie nearer the single-input arc of the pin that then completes the switching than the "
+              f"other pin's, and within {FAR_PCT:g} % of it. {len(run.far) - len(misses)} of {len(run.far)} ends pass.",
+              ""]
+    if misses:
+        lines += ["| End | Quantity | Measured (ps) | Own arc (ps) | Other arc (ps) | Error to own (%) |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {check.case} {check.end}, slew {check.slew:g} | {check.quantity} | {_ps(check.value, 2)} | "
+                  f"{check.own_pin} {_ps(check.own, 2)} | {check.other_pin} {_ps(check.other, 2)} | "
+                  f"{check.error_pct:+.1f} |"
+                  for check in misses]
+        lines.append("")
+
+    if run.glitches:
+        lines += ["## XOR glitch windows", "",
+                  "Where switching both inputs never moves the output, the window of skews around zero within which "
+                  "the output's glitch stays short of VDD/2. Each edge of a window is the last skew found below "
+                  "VDD/2, within the resolution given.", "",
+                  "| Cell | Case | Slew (ns) | Load (fF) | Window | Resolution (ps) |", "|---|---|---|---|---|---|"]
+        for glitch in run.glitches:
+            lines.append(f"| {glitch.case.cell} | {glitch.case.text} | {glitch.slew:g} | {glitch.load * 1e3:g} | "
+                         f"{window_text(glitch)} | {_ps(glitch.resolution)} |")
+        lines.append("")
+
+    lines += ["## Run", "",
+              f"{run.transients} transients in {run.decks} decks, {run.cpu_seconds:.0f} CPU s of ngspice, "
+              f"{run.seconds:.0f} s elapsed.", ""]
+    return "\n".join(lines)
+
+
+def summary_lines(run: MisRun) -> list[str]:
+    """The worst unseen error per cell and the extreme ratios, for the terminal."""
+    lines = [f"multiple-input switching at {run.corner.name}"]
+    for cell in run.plans:
+        found = [item for item in run.unseen if item.case.startswith(f"{cell}.")]
+        if found:
+            worst = max(found, key=lambda item: item.share)
+            lines.append(f"  {cell}: worst unseen {worst.quantity} error {_ps(worst.fitted - worst.simulated)} ps, "
+                         f"{worst.share:.2f} of the bound, at {worst.case} skew {_ps(worst.skew)} ps")
+        ratios = [(curve.extremes[("delay", pin)], curve) for curve in run.curves if curve.case.cell == cell
+                  for pin in (curve.case.pair.top, curve.case.pair.bottom)]
+        if ratios:
+            least = min(ratios, key=lambda entry: entry[0][0].ratio)
+            greatest = max(ratios, key=lambda entry: entry[0][1].ratio)
+            lines.append(f"  {cell}: largest speed-up {least[0][0].ratio:.3f} ({least[0][0].pin}, "
+                         f"{least[1].case.text}, slew {least[1].slew:g}, load {least[1].load * 1e3:g} fF), "
+                         f"largest slow-down {greatest[0][1].ratio:.3f} ({greatest[0][1].pin}, "
+                         f"{greatest[1].case.text}, slew {greatest[1].slew:g}, load {greatest[1].load * 1e3:g} fF)")
+        glitches = [glitch for glitch in run.glitches if glitch.case.cell == cell]
+        if glitches:
+            lines.append(f"  {cell}: {len(glitches)} glitch windows, {sum(glitch.closed for glitch in glitches)} "
+                         f"closed at zero skew")
+    for cell, reason in run.left_out.items():
+        lines.append(f"  {cell}: {reason}")
+    return lines
+
+
+def write_fits(run: MisRun, path: Path) -> Path:
+    """Every curve's samples and references, from which the fits are made again."""
+    curves = []
+    for curve in run.curves:
+        case = curve.case
+        curves.append({
+            "cell": case.cell, "top": case.pair.top, "bottom": case.pair.bottom, "edge": case.edge,
+            "rising": case.rising, "joint": case.joint, "state": [[pin, level] for pin, level in case.state],
+            "slew": curve.slew, "load": curve.load, "span": curve.span,
+            "references": [[quantity, pin, value] for (quantity, pin), value in curve.references.items()],
+            "samples": [[point.skew, point.pin, point.delay, point.slew] for point in curve.samples],
+            "unseen": [[point.skew, point.pin, point.delay, point.slew] for point in curve.unseen],
+        })
+    from urma import output
+
+    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves},
+                                              indent=1) + "\n")
+
+
+def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) -> int:
+    """The deck-against-netlist check and the far-skew check of each cell, on its own."""
+    from urma.cells import library_of
+    from urma.corners import corner
+
+    root = Path(__file__).resolve().parent.parent
+    pending_path = root / "signoff" / "pending"
+    failed = 0
+    for cell in cells:
+        library = library_of(cell)
+        libraries = {library: Path(build) / "lib" / corner_name / f"urma_{library}_{corner_name}.lib"}
+        try:
+            run = run_mis([cell], corner(corner_name), Path(build) / "check", workers, root, libraries,
+                          pending_path, progress=lambda text: None, check_only=True)
+            problems, _ = far_verdict(run, pending_rows(pending_path))
+            if problems:
+                raise MisError("; ".join(problems))
+        except MisError as error:
+            print(f"skew decks of {cell}: FAILED ({error})")
+            failed += 1
+            continue
+        if cell in run.left_out:
+            print(f"skew decks of {cell}: not checked, {run.left_out[cell]}")
+            continue
+        if not run.curves:
+            print(f"skew decks of {cell}: no skew case, as switching both inputs of each pair never moves the output")
+            continue
+        passed = sum(check.passed for check in run.far)
+        print(f"skew decks of {cell}: PASSED (stack order of {run.decks} decks, {passed} of {len(run.far)} far ends "
+              f"within the bound, the rest on the pending list)")
+    return 1 if failed else 0
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m urma.mis", description="check the skew decks of cells")
+    parser.add_argument("--check", action="store_true", required=True,
+                        help="check each deck against the flat netlist, and the far ends at the first load")
+    parser.add_argument("--cells", nargs="+", default=["sg13g2_a21oi_1", "n2_a21oi_1"], metavar="CELL")
+    parser.add_argument("--corner", default="tt_1p20V_27C")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    return _check(arguments.build, arguments.cells, arguments.corner, arguments.jobs)
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())
