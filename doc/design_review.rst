@@ -16,17 +16,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - In sg13g2_a21oi_1 with B1 low, A1 and A2 fall at 18.6 ps into 23.4 fF. Y rises 179 ps after the earlier input, so a delay taken from the later input comes out at -409 ps at the far skew. The far end of the A1/B1 sweep is 6.6 % away from the slowest ``when`` group.
      - High
      - Each delay is taken from the input that completes the switching condition. That is the later input on the series edge and the earlier input on the parallel edge. The far end is compared with the ``when`` group of the side state that then holds.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - ``tests/test_mis.py`` (the completing input in both orders of arrival on both edges, the delay taken from it, and the single-input arcs of the far ends) and the far-skew table of each ``runs/mis_CORNER.md``. In CI the far end of the A1/A2 sweep of sg13g2_a21oi_1 with A1 first lies 3.5 % from A2's own ``when`` group at 18.6 ps and 1 fF (42.09 against 43.61 ps), against 10.4 % from A1's (38.13 ps)
    * - R2
      - The stack-swap fault is patched into the MIS deck of sg13g2_a21oi_1 at 23.4 fF. Top and bottom arcs differ there by only 0.9 to 4.9 %, which is inside 5 %, so the swapped deck passes.
      - High
      - The far end must match within 1 % or 0.5 ps at the first grid load, where the rising top and bottom arcs differ by 14 to 33 %, and must lie nearer its own pin's arc than the other pin's. The rendered deck is also checked against the stack order of the flat netlist.
-     - Not built yet; listed on the pending list as ``study:mis`` and ``fault:mis_stack_swap``
+     - The 1 % bound is replaced by R15. ``tests/test_mis.py`` plants the swap in a copy of the skew template: the stack order check refuses the deck, and without that check the skews come out the other way round. The ``mis_stack_swap`` fault of ``signoff/urma.toml`` is caught by ``python -m urma.mis --check`` in sign-off's fault run
    * - R3
      - Both inputs of sg13g2_xor2_1 rise together at 96.6 ps. The output peaks at 30 mV, no delay exists and the job fails.
      - High
      - A pair is swept only if switching both inputs together changes the output. XOR pairs get a glitch-window study and no derate, and "no transition" is a valid result.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - ``tests/test_mis.py`` (XOR pairs go to the glitch study, and a window of sg13g2_xor2_1 with both inputs rising, checked just inside and just outside its upper edge by a plain deck), and the glitch windows of the report run in ``runs/mis_CORNER.md``
    * - R4
      - sg13g2_a21oi_1 drives sg13g2_inv_1 with both inputs switching together. One factor taken at 23.4 fF and applied to the single-input delay misses ngspice by +31 % early and -12 % late at 1.26 ns, and by +77 % at 2.51 ns.
      - High
@@ -86,17 +86,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At a far skew the earlier input's edge leaves an inner stack node away from its operating point, as in R13. On sg13g2_a21oi_1 at 1 fF the Y fall with A1 first is 42.1 ps against 43.6 ps (-3.5 %, still -1.8 % at a 10 ns skew), and the Y rise with B1 first is 44.5 ps against 47.7 ps (-6.7 %). The far-skew bound of 1 % or 0.5 ps from R2 fails on a correct build.
      - High
      - The far end must lie nearer its own pin's single-input arc than the other pin's, and within 10 % of it. The 1 % bound is dropped, and the check of the rendered deck against the stack order of the flat netlist is the main guard against swapped inputs.
-     - Not built yet; listed on the pending list as ``study:mis`` and ``fault:mis_stack_swap``
+     - The far-skew check of ``urma mis`` (10 %, at 1 fF), tested just inside and just past its bound in ``tests/test_mis.py``. The CI run repeats the case: 42.09 against 43.61 ps (-3.5 %) for the Y fall with A1 first and 44.58 against 47.76 ps (-6.7 %) for the Y rise with B1 first. Ends that the check cannot place stand on the pending list (R27)
    * - R16
      - In n2_a21oi_1 the pairs A1/B1 and A2/B1 meet at the second NAND2, whose gates are driven by NAND(A1,A2) and INV(B1) and never by a pin. The pin that drives the top device is undefined there, so the stack order check cannot run on the CI sample.
      - Medium
      - Each pin is traced through the arrangement to the NAND2 input net that its path reaches, and the device on that net is checked.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - ``tests/test_stacks.py`` (the pairs of n2_a21oi_1 with their traced NAND2 input nets and devices, written by hand, and the swapped deck of every pair of the a21oi_1, a221oi_1 and xor2_1 cells refused)
    * - R17
      - The factor of sg13g2_a21oi_1 with A1 and A2 falling together at 1.263 ns is 0.274 at 1 fF, 0.404 at 2.87 fF and 0.653 at 23.4 fF. Linear interpolation between 1 and 23.4 fF gives 0.306 at an inverter's input, so the first stage is -24 % and the path -10.2 % against ngspice on a correct build.
      - Medium
      - Sweeps run at three loads (1, 3.8 and 23.4 fF), factors are interpolated in the logarithm of load and slew, and the path check runs at an inverter's input load.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - The sweeps of ``urma mis`` run at 1, 3.8 and 23.4 fF. The interpolation in the logarithm of load and slew and the path check at an inverter's input are not built yet; listed on the pending list as ``study:mis``
    * - R18
      - Transient faults in CI: three 201-point coarse sweeps with their fine windows (870 to 1,110 runs) and 72 node-state bisections at about 0.5 s a run are 550 to 750 CPU seconds, not 4 minutes on 2 cores.
      - Medium
@@ -142,3 +142,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - Each strike measures the output's furthest excursion toward the other rail, which always exists, so a strike that does not flip is a result.
      - Not built yet; listed on the pending list as ``study:transient``
+   * - R27
+     - Found while building the multiple-input-switching study. The far-skew check asks that a curve's end lie nearer its own pin's single-input arc than the other pin's. In an arrangement the two pins' arcs differ by less than the R15 shift: in n2_a21oi_1 at 1 fF with A1 and B1 falling and A1 first, the end is 96.99 ps, B1 alone 99.04 ps (-2.1 %) and A1 alone 95.24 ps. Output slews of the two pins often differ by 0.01 to 0.05 ps (13.98 ps against 14.00 and 13.97 ps), so the last digit decides which arc is nearer.
+     - Medium
+     - None in the check, which runs as written on every delay and slew end. A cell with a miss stands on the pending list as ``mis:far:CELL/CORNER`` with its measured ends, ``urma mis`` fails on a miss without a row and on a row without a miss, and the stack order check of R15 and R16 guards the swap fault.
+     - The far-skew tables of ``runs/mis_CORNER.md`` and the ``mis:far`` rows of ``signoff/pending``

@@ -1265,8 +1265,9 @@ def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) ->
             print(f"skew decks of {cell}: no skew case, as switching both inputs of each pair never moves the output")
             continue
         passed = sum(check.passed for check in run.far)
+        rest = ", the rest on the pending list" if passed < len(run.far) else ""
         print(f"skew decks of {cell}: PASSED (stack order of {run.decks} decks, {passed} of {len(run.far)} far ends "
-              f"within the bound, the rest on the pending list)")
+              f"within the bound{rest})")
     return 1 if failed else 0
 
 
