@@ -400,3 +400,198 @@ def test_an_xor_glitch_window_against_a_plain_deck(kit_cells, tmp_path, monkeypa
         peaks[name] = run(Job(name, deck, tmp_path / name, ["peak"], setup.spiceinit)).result["peak"]
     print(f"peaks {peaks}")
     assert peaks["inside"] < 0.6 < peaks["outside"]
+
+
+# limits just inside and just past
+
+@pytest.mark.parametrize("measured, passed", [(50.049, True), (50.051, False), (49.951, True), (49.949, False)])
+def test_the_measured_skew_just_inside_and_just_past(measured, passed):
+    values = deck_values(100 * PS, (100 + measured) * PS, 200 * PS)
+    if passed:
+        read_points(case(), [50 * PS], values, 1.2, "deck")
+    else:
+        with pytest.raises(MisError, match="measured"):
+            read_points(case(), [50 * PS], values, 1.2, "deck")
+
+
+@pytest.mark.parametrize("end, passed", [(0.0119, True), (0.0121, False), (-0.0119, True), (-0.0121, False)])
+def test_the_end_level_just_inside_and_just_past(end, passed):
+    values = deck_values(100 * PS, 150 * PS, 200 * PS, end=end)
+    if passed:
+        read_points(case(), [50 * PS], values, 1.2, "deck")
+    else:
+        with pytest.raises(MisError, match="ends at"):
+            read_points(case(), [50 * PS], values, 1.2, "deck")
+
+
+def test_more_skews_where_the_span_holds_more_than_four_ramps():
+    assert mis.sample_count(4.01e-10, 1e-10) == mis.SAMPLES_SHARP
+    assert mis.sample_count(3.99e-10, 1e-10) == mis.SAMPLES
+
+
+def test_the_slowest_side_state_in_either_order():
+    pair = Pair("sg13g2_a22oi_1", "A1", "A2", "nmos", None, "A1", "A2", "XN2", "XN3")
+    states = [(("B1", False), ("B2", False)), (("B1", False), ("B2", True)), (("B1", True), ("B2", False))]
+    found = [Case(pair.cell, pair, state, True, "fall", "series") for state in states]
+    delays = {states[0]: 50.0, states[1]: 70.0, states[2]: 60.0}
+    for order in (found, found[::-1]):
+        chosen = mis.slowest_states(order, lambda item: delays[item.state])
+        assert [item.state for item in chosen] == [states[1]]
+
+
+def test_a_glitch_peak_without_its_values_fails():
+    with pytest.raises(MisError, match="no peak_0"):
+        mis.read_peak(glitch(), 0, 0.0, {"top_0": 1e-10, "bottom_0": 1e-10, "end_0": 0.0}, 1.2, "deck")
+
+
+# the library's single-input arcs
+
+def test_a_single_input_arc_from_the_library():
+    references = mis.References(CASES / "urma_complex_tt_1p20V_27C.lib", ["sg13g2_a21oi_1"], 1.0)
+    delay = references.value("sg13g2_a21oi_1", "A2", (("A1", True), ("B1", False)), "cell_fall", 0.0186, 0.001)
+    # the CI run's far end of the A1/A2 sweep lies 3.5 % below this group
+    assert delay / PS == pytest.approx(43.61, abs=0.01)
+
+
+def test_a_side_state_without_a_group_fails():
+    references = mis.References(CASES / "urma_complex_tt_1p20V_27C.lib", ["sg13g2_a21oi_1"], 1.0)
+    with pytest.raises(MisError, match="no timing group for !A2&!B1"):
+        references.value("sg13g2_a21oi_1", "A1", (("A2", False), ("B1", False)), "cell_fall", 0.0186, 0.001)
+
+
+def test_a_cell_that_the_library_lacks_fails():
+    with pytest.raises(MisError, match="no cell n2_a21oi_1"):
+        mis.References(CASES / "urma_complex_tt_1p20V_27C.lib", ["n2_a21oi_1"], 1.0)
+
+
+def test_a_missing_library_fails(tmp_path):
+    with pytest.raises(MisError):
+        mis.References(tmp_path / "nothing.lib", ["sg13g2_a21oi_1"], 1.0)
+
+
+# pending rows
+
+def far_run(passes):
+    from urma.corners import corner
+
+    check = far(42.1, 43.6, 38.1) if passes else far(39.0, 43.6, 38.1)
+    check = FarCheck("n2_a21oi_1.A1_A2.rise.B1lo", *[getattr(check, name) for name in (
+        "end", "slew", "load", "quantity", "value", "own_pin", "own", "other_pin", "other")])
+    plan = mis.CellPlan("n2_a21oi_1", [], [], [])
+    return mis.MisRun(corner("tt_1p20V_27C"), ["n2_a21oi_1"], {"n2_a21oi_1": plan}, [], [], [check], [], {},
+                      {"n2_a21oi_1": "Y"})
+
+
+def test_a_far_miss_needs_its_pending_row_and_a_row_needs_its_miss():
+    key = "mis:far:n2_a21oi_1/tt_1p20V_27C"
+    assert mis.far_verdict(far_run(False), []) == ([key], [])
+    assert mis.far_verdict(far_run(False), [key]) == ([], [key])
+    problems, listed = mis.far_verdict(far_run(True), [key])
+    assert listed == [] and problems and "every far end of n2_a21oi_1 passes" in problems[0]
+    assert mis.far_verdict(far_run(True), []) == ([], [])
+    assert "1 of 1 curve ends" in mis.far_rows(far_run(False))[key]
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(MisError):
+        mis.pending_rows(tmp_path / "pending")
+
+
+# the report's least and greatest ratio per arc
+
+def test_the_least_and_greatest_ratio_of_an_arc_over_its_curves_in_either_order():
+    from urma.corners import corner
+
+    series = case()
+    curves = []
+    for slew, least, greatest in ((0.0186, 0.95, 1.10), (2.5074, 0.90, 1.05)):
+        curve = mis.Curve(series, slew, 0.001, 1e-10, [], {})
+        for pin in ("A1", "A2"):
+            curve.extremes[("delay", pin)] = (Extreme(least, -1e-11, pin), Extreme(greatest, 0.0, pin))
+        curves.append(curve)
+    for order in (curves, curves[::-1]):
+        plan = mis.CellPlan(series.cell, [series.pair], [series], [])
+        run = mis.MisRun(corner("tt_1p20V_27C"), [series.cell], {series.cell: plan}, order, [], [], [], {},
+                         {series.cell: "Y"})
+        rows = mis.arc_rows(run, series.cell)
+        assert len(rows) == 2
+        cells = [cell.strip() for cell in rows[0].split("|")]
+        assert cells[4:8] == ["0.900", "-10.0", "2.5074", "1"]
+        assert cells[8:12] == ["1.100", "0.0", "0.0186", "1"]
+
+
+def test_curves_fitted_on_a_pool_equal_those_fitted_here():
+    span = 300 * PS
+    skews = skew_axis(span)
+    curves = []
+    for height in (10.0, 20.0):
+        curve = mis.Curve(case(), 0.0186, 0.001, span, list(skews),
+                          {(quantity, pin): 40 * PS for quantity in mis.QUANTITIES for pin in ("A1", "A2")})
+        curve.samples = [Point(skew, skew, completing_pin(curve.case, skew),
+                               (40 + height * np.exp(-(skew / (60 * PS)) ** 2)) * PS, 30 * PS) for skew in skews]
+        curves.append(curve)
+    import copy
+
+    here = mis.fit_curves(copy.deepcopy(curves), 1, print)
+    pool = mis.fit_curves(curves, 2, print)
+    for first, second in zip(here, pool):
+        assert first.unseen_skews == second.unseen_skews
+        assert first.extremes == second.extremes
+
+
+# refinement and curves that miss
+
+def fitted_curve(height=20.0, samples=None):
+    span = 300 * PS
+    skews = skew_axis(span) if samples is None else samples
+    curve = mis.Curve(case(), 0.0186, 0.001, span, list(skews),
+                      {(quantity, pin): 40 * PS for quantity in mis.QUANTITIES for pin in ("A1", "A2")})
+    shape = lambda skew: (40 + height * np.exp(-(skew / (60 * PS)) ** 2)) * PS
+    curve.samples = [Point(skew, skew, completing_pin(curve.case, skew), shape(skew), 30 * PS) for skew in skews]
+    mis.fit_curve(curve)
+    return curve, shape
+
+
+def test_an_unseen_point_that_misses_is_found_and_one_that_fits_is_not():
+    curve, shape = fitted_curve()
+    good = Point(10 * PS, 10 * PS, "A1", shape(10 * PS), 30 * PS)
+    bad = Point(20 * PS, 20 * PS, "A1", shape(20 * PS) + 6 * PS, 30 * PS)
+    curve.unseen = [good, bad]
+    assert mis.misses(curve) == [bad]
+
+
+def test_a_joined_sample_brings_the_skews_beside_it():
+    curve, shape = fitted_curve(samples=[-100 * PS, 0.0, 100 * PS])
+    curve.samples.insert(2, Point(50 * PS, 50 * PS, "A1", shape(50 * PS), 30 * PS))
+    curve.worst = [0.0, 7 * PS]
+    assert mis.refine_skews(curve, [50 * PS]) == [pytest.approx(25 * PS), pytest.approx(75 * PS), 7 * PS]
+
+
+def unseen_run(passes):
+    from urma.corners import corner
+
+    curve, _ = fitted_curve()
+    curve.passed = passes
+    item = Unseen(curve.label, 0.0186, 0.001, "slew", 1e-11, 34 * PS, 30 * PS)
+    plan = mis.CellPlan(curve.case.cell, [curve.case.pair], [curve.case], [])
+    return mis.MisRun(corner("tt_1p20V_27C"), [curve.case.cell], {curve.case.cell: plan}, [curve], [item], [], [],
+                      {}, {curve.case.cell: "Y"})
+
+
+def test_a_curve_that_misses_needs_its_pending_row_and_a_row_needs_its_miss():
+    key = "mis:unseen:sg13g2_a21oi_1/tt_1p20V_27C"
+    assert mis.unseen_verdict(unseen_run(False), []) == ([key], [])
+    assert mis.unseen_verdict(unseen_run(False), [key]) == ([], [key])
+    problems, _ = mis.unseen_verdict(unseen_run(True), [key])
+    assert problems and "every curve of sg13g2_a21oi_1 fits" in problems[0]
+    assert "1 of 1 curves left out" in mis.unseen_pending_rows(unseen_run(False))[key]
+
+
+def test_a_curve_that_misses_is_left_out_of_the_fits(tmp_path):
+    import json
+
+    written = mis.write_fits(unseen_run(False), tmp_path / "fits.json")
+    found = json.loads(written.read_text())
+    assert found["curves"] == [] and len(found["left_out"]) == 1
+    written = mis.write_fits(unseen_run(True), tmp_path / "fits.json")
+    assert len(json.loads(written.read_text())["curves"]) == 1

@@ -239,7 +239,8 @@ def mis(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
     from urma.corners import corner
-    from urma.mis import far_rows, far_verdict, pending_rows, report, run_mis, summary_lines, write_fits
+    from urma.mis import (far_rows, far_verdict, pending_rows, report, run_mis, summary_lines, unseen_pending_rows,
+                          unseen_verdict, write_fits)
 
     revision = commit()
     names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
@@ -263,15 +264,22 @@ def mis(arguments: argparse.Namespace) -> int:
         print(f"fits: {write_fits(run, arguments.build / 'mis' / name / 'fits.json')}")
         print(f"report: {output.write_text(target, report(run, made_by))}")
 
-        # an accuracy gate, so a miss fails and never stands on the pending list
+        # an accuracy gate: a curve that misses is left out of the fits and its cell must stand on the pending list
         misses = [item for item in run.unseen if not item.passed]
         for item in misses:
             print(f"unseen skew: {item.case} {item.quantity} at {item.skew * 1e12:.2f} ps, fit "
                   f"{item.fitted * 1e12:.2f} ps against ngspice {item.simulated * 1e12:.2f} ps, "
                   f"{item.share:.2f} of the bound")
-        print(f"unseen skews at {name}: {len(run.unseen) - len(misses)} of {len(run.unseen)} within "
-              f"the bound{'' if not misses else ', FAILED'}")
-        failed |= bool(misses)
+        print(f"unseen skews at {name}: {len(run.unseen) - len(misses)} of {len(run.unseen)} within the bound")
+        problems, listed = unseen_verdict(run, pending)
+        for key in listed:
+            print(f"unseen skews: {key} misses, its curves left out of the fits, listed as pending")
+        for problem in problems:
+            print(f"unseen skews: {problem}, FAILED")
+        for key, reason in unseen_pending_rows(run).items():
+            if key not in pending:
+                print(f"pending row needed: {key}    {reason}")
+        failed |= bool(problems)
 
         # a far-skew miss must stand on the pending list, and a row must not outlive its miss
         problems, listed = far_verdict(run, pending)

@@ -29,13 +29,14 @@ SAMPLES_SHARP = 33
 SHARP_RAMPS = 4.0
 WARP = 2.0
 DENSE = 800
-# unseen skews: the fit against direct ngspice
+# unseen skews: the fit against direct ngspice; a skew that misses joins the samples, for at most this many rounds
 UNSEEN_PCT = 5.0
 UNSEEN_PS = 2.0
+REFINE_ROUNDS = 3
 # far skews: the curve's end against the single-input arcs of the library
 FAR_PCT = 10.0
-# output level at the end of each transient, which the window after the later ramp leaves time to reach: at least
-# the single-input delay and this many output slews, as a tail of 20 to 80 % slews needs
+# output level at the end of each transient, which the window after the later ramp leaves time to reach: the
+# single-input delay and this many output slews, where an exponential tail needs three from its 50 % point
 SETTLE_SHARE = 0.01
 SETTLE_SLEWS = 4.0
 # the measured skew against the one asked for
@@ -439,17 +440,21 @@ class Window:
     tmax: float
 
 
-def deck_window(setup: Setup, slew: float, load: float, settle: float = 0.0) -> Window:
+def deck_window(setup: Setup, slew: float, load: float, settle: float | None = None) -> Window:
+    """The ramps and step of the nominal method, and its settle window unless one is given."""
     from urma.nominal import edge_timing
 
     timing = edge_timing(setup.header, slew, load)
     ramp = timing["t2"] - timing["t1"]
-    settle = max(settle, timing["tstop"] - timing["t1"])
+    if settle is None:
+        settle = timing["tstop"] - timing["t1"]
+    elif settle <= 0:
+        raise MisError(f"a settle window of {settle:g} s is not positive")
     return Window(timing["t1"], ramp, timing["t1"] + ramp + settle, settle / 50, timing["tmax"])
 
 
 def skew_deck(setup: Setup, case: Case | GlitchCase, slew: float, load: float, span: float,
-              skews: Sequence[float], settle: float = 0.0) -> tuple[str, list[str]]:
+              skews: Sequence[float], settle: float | None = None) -> tuple[str, list[str]]:
     """A deck that runs one transient a skew, and the names of the values that it prints."""
     cell = case.cell
     vdd = setup.corner.vdd
@@ -586,6 +591,11 @@ class Curve:
     fits: dict[str, Fit] = field(default_factory=dict)
     unseen_skews: list[float] = field(default_factory=list)
     unseen: list[Point] = field(default_factory=list)
+    # the fit's own worst skew of each quantity, and the unseen skews that joined the samples
+    worst: list[float] = field(default_factory=list)
+    added: int = 0
+    # every unseen skew within the bound of the final fit
+    passed: bool = True
     # least and greatest ratio to the single-input arc, by quantity and pin
     extremes: dict[tuple[str, str], tuple[Extreme, Extreme]] = field(default_factory=dict)
 
@@ -606,7 +616,7 @@ class Curve:
 
 
 def fit_curve(curve: Curve) -> None:
-    """Fit each quantity, find its extremes on a dense axis, and choose the skews to simulate unseen."""
+    """Fit each quantity, and find its extremes and its worst skew on a dense axis."""
     skews = [point.skew for point in curve.samples]
     dense = dense_axis(curve.span)
     pins = [completing_pin(curve.case, skew) for skew in dense]
@@ -622,7 +632,49 @@ def fit_curve(curve: Curve) -> None:
                                                        [pin] * len(mask))
         least, greatest = extremes(dense, fitted, references, pins)
         worst.append(worst_skew(least, greatest).skew)
-    curve.unseen_skews = midpoints(skews) + worst
+    curve.worst = worst
+
+
+def _fitted(curve: Curve) -> Curve:
+    fit_curve(curve)
+    return curve
+
+
+def fit_curves(curves: Sequence[Curve], workers: int, progress: Callable[[str], None]) -> list[Curve]:
+    """Fit every curve on a pool of processes, since a fit holds the interpreter's lock for most of its time."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    start = time.perf_counter()
+    progress(f"  fitting {len(curves)} curves on {workers} processes")
+    if workers == 1:
+        fitted = [_fitted(curve) for curve in curves]
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            fitted = list(pool.map(_fitted, curves, chunksize=max(1, len(curves) // (4 * workers))))
+    progress(f"  fitting: done in {time.perf_counter() - start:.0f} s")
+    return fitted
+
+
+def misses(curve: Curve) -> list[Point]:
+    """Unseen points at which either fit misses its bound."""
+    found = []
+    for point in curve.unseen:
+        if any(unseen_error(float(curve.fits[quantity](point.skew)[0]), getattr(point, quantity)) > 1
+               for quantity in QUANTITIES):
+            found.append(point)
+    return found
+
+
+def refine_skews(curve: Curve, joined: Sequence[float]) -> list[float]:
+    """Skews to simulate after a refit: between each joined sample and its neighbours, and the worst skews."""
+    ordered = sorted(point.skew for point in curve.samples)
+    wanted = []
+    for skew in joined:
+        index = ordered.index(skew)
+        wanted += [(ordered[index - 1] + skew) / 2] if index > 0 else []
+        wanted += [(skew + ordered[index + 1]) / 2] if index < len(ordered) - 1 else []
+    known = set(ordered) | {point.skew for point in curve.unseen}
+    return [skew for skew in dict.fromkeys(wanted + curve.worst) if skew not in known]
 
 
 def compare_unseen(curve: Curve) -> list[Unseen]:
@@ -738,7 +790,7 @@ class Runner:
         self.cpu_seconds = 0.0
 
     def job(self, case: Case | GlitchCase, slew: float, load: float, span: float, skews: Sequence[float],
-            phase: str, settle: float = 0.0) -> Job:
+            phase: str, settle: float | None = None) -> Job:
         deck, expect = skew_deck(self.setup, case, slew, load, span, skews, settle)
         check_rendered(self.setup, case, deck, self.cells_dir, self.kit_spice)
         self.count += 1
@@ -911,21 +963,47 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     glitches: list[Glitch] = []
     if not check_only:
         # fit, then simulate the skews that no fit saw
-        progress(f"  fitting {len(curves)} curves")
+        curves = fit_curves(curves, min(workers, len(curves)), progress)
         for curve in curves:
-            fit_curve(curve)
-        jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.unseen_skews, "unseen",
-                           curve.settle) for curve in curves]
-        runner.run(jobs, [len(curve.unseen_skews) for curve in curves], "unseen skews")
-        for curve, job in zip(curves, jobs, strict=True):
-            curve.unseen = read_points(curve.case, curve.unseen_skews, job.result, corner.vdd, job.name)
-            unseen += compare_unseen(curve)
+            curve.unseen_skews = list(dict.fromkeys(midpoints([point.skew for point in curve.samples]) + curve.worst))
+        simulate_unseen(runner, curves, corner.vdd, "unseen skews")
+
+        # an unseen skew that misses joins the samples, and the skews beside it are simulated after a refit
+        for round_number in range(1, REFINE_ROUNDS + 1):
+            missed = {index: misses(curve) for index, curve in enumerate(curves)}
+            missed = {index: points for index, points in missed.items() if points}
+            if not missed:
+                break
+            for index, points in missed.items():
+                curve = curves[index]
+                curve.samples = sorted(curve.samples + points, key=lambda point: point.skew)
+                curve.unseen = [point for point in curve.unseen if point not in points]
+                curve.added += len(points)
+            refitted = fit_curves([curves[index] for index in missed], min(workers, len(missed)), progress)
+            for index, curve in zip(missed, refitted, strict=True):
+                curves[index] = curve
+                curve.unseen_skews = refine_skews(curve, [point.skew for point in missed[index]])
+            simulate_unseen(runner, [curves[index] for index in missed if curves[index].unseen_skews],
+                            corner.vdd, f"unseen skews, refinement round {round_number} of at most {REFINE_ROUNDS}")
+        for curve in curves:
+            found = compare_unseen(curve)
+            curve.passed = all(item.passed for item in found)
+            unseen += found
 
         glitches = glitch_study(runner, [case for plan in plans.values() for case in plan.glitches], setup,
                                 references)
 
     return MisRun(corner, list(cells), plans, curves, unseen, far, glitches, left_out, setup.outputs, runner.decks,
                   runner.transients, runner.cpu_seconds, time.perf_counter() - start)
+
+
+def simulate_unseen(runner: Runner, curves: Sequence[Curve], vdd: float, label: str) -> None:
+    """Run each curve's unseen skews and add their points to it."""
+    jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.unseen_skews, "unseen", curve.settle)
+            for curve in curves]
+    runner.run(jobs, [len(curve.unseen_skews) for curve in curves], label)
+    for curve, job in zip(curves, jobs, strict=True):
+        curve.unseen += read_points(curve.case, curve.unseen_skews, job.result, vdd, job.name)
 
 
 # glitch windows
@@ -1035,6 +1113,42 @@ def far_rows(run: MisRun) -> dict[str, str]:
     return rows
 
 
+def unseen_key(cell: str, corner: str) -> str:
+    return f"mis:unseen:{cell}/{corner}"
+
+
+def unseen_pending_rows(run: MisRun) -> dict[str, str]:
+    """The pending row that each cell with a curve whose fit misses at an unseen skew needs."""
+    rows = {}
+    for cell in run.plans:
+        curves = [curve for curve in run.curves if curve.case.cell == cell]
+        missed = [curve for curve in curves if not curve.passed]
+        if not missed:
+            continue
+        shown = []
+        for curve in missed:
+            worst = max((item for item in run.unseen if item.case == curve.label), key=lambda item: item.share)
+            shown.append(f"{curve.label.removeprefix(cell + '.')} {worst.quantity} {worst.share:.2f} of the bound "
+                         f"({_ps(worst.fitted - worst.simulated, 2)} ps at {_ps(worst.skew)} ps)")
+        rows[unseen_key(cell, run.corner.name)] = (
+            f"{len(missed)} of {len(curves)} curves left out of the fits, their final fit missing {UNSEEN_PCT:g} % "
+            f"or {UNSEEN_PS:g} ps at a skew that it never saw: {'; '.join(shown)}")
+    return rows
+
+
+def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    """Cells with a curve that misses and no pending row, and rows of cells whose curves all pass."""
+    needed = unseen_pending_rows(run)
+    problems, listed = [], []
+    for key in needed:
+        (listed if key in pending else problems).append(key)
+    for cell in run.plans:
+        key = unseen_key(cell, run.corner.name)
+        if key in pending and key not in needed:
+            problems.append(f"{key} is on the pending list but every curve of {cell} fits")
+    return problems, listed
+
+
 def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
     """Cells whose far-skew misses lack a pending row, and rows of cells that now pass."""
     needed = far_rows(run)
@@ -1059,7 +1173,7 @@ def arc_rows(run: MisRun, cell: str) -> list[str]:
     """Per arc, the least and greatest ratio of the joint delay to the single-input delay over every curve."""
     found: dict[tuple, list[tuple[Extreme, Extreme, Curve]]] = {}
     for curve in run.curves:
-        if curve.case.cell != cell:
+        if curve.case.cell != cell or not curve.passed:
             continue
         for pin in (curve.case.pair.top, curve.case.pair.bottom):
             least, greatest = curve.extremes[("delay", pin)]
@@ -1080,15 +1194,18 @@ def arc_rows(run: MisRun, cell: str) -> list[str]:
 
 def unseen_rows(run: MisRun, cell: str) -> list[str]:
     rows = []
+    curves = [curve for curve in run.curves if curve.case.cell == cell]
+    added = sum(curve.added for curve in curves)
     for quantity in QUANTITIES:
         found = [item for item in run.unseen if item.case.startswith(f"{cell}.") and item.quantity == quantity]
         if not found:
             continue
         worst = max(found, key=lambda item: item.share)
-        misses = sum(not item.passed for item in found)
-        rows.append(f"| {cell} | {quantity} | {len(found)} | {_ps(worst.fitted - worst.simulated)} | "
+        missed = sum(not item.passed for item in found)
+        rows.append(f"| {cell} | {quantity} | {len(curves)} | {added} | {len(found)} | "
+                    f"{_ps(worst.fitted - worst.simulated)} | "
                     f"{100 * (worst.fitted - worst.simulated) / abs(worst.simulated):+.1f} | {worst.share:.2f} | "
-                    f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {misses} |")
+                    f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {missed} |")
     return rows
 
 
@@ -1140,8 +1257,9 @@ def report(run: MisRun, generator: str) -> str:
         lines.append(f"| {cell} | | | | not swept: {reason} | | | |")
 
     lines += ["", "## Speed-up and slow-down per arc", "",
-              "Ratios of the fitted delay to the single-input delay over every curve of the arc, with the skew (ps), "
-              "slew (ns) and load (fF) at which the least and the greatest hold.", ""]
+              "Ratios of the fitted delay to the single-input delay over every curve of the arc whose fit passed "
+              "the unseen-skew check, with the skew (ps), slew (ns) and load (fF) at which the least and the greatest "
+              "hold.", ""]
     for cell in run.plans:
         rows = arc_rows(run, cell)
         if not rows:
@@ -1152,12 +1270,20 @@ def report(run: MisRun, generator: str) -> str:
 
     lines += ["## Skews that no fit saw", "",
               f"Each curve is simulated again between each pair of neighbouring samples and at the fit's own worst "
-              f"skew for delay and for slew. The fit must lie within {UNSEEN_PCT:g} % or {UNSEEN_PS:g} ps of ngspice, "
-              f"whichever is larger; a share of the bound above 1 fails the run.", "",
-              "| Cell | Quantity | Unseen skews | Worst error (ps) | (%) | Share of the bound | Curve and skew | Misses |",
-              "|---|---|---|---|---|---|---|---|"]
+              f"skew for delay and for slew. An unseen skew at which a fit misses joins the samples, the curve is "
+              f"fitted again, and the skews between it and its neighbours and the new worst skews are simulated, for "
+              f"at most {REFINE_ROUNDS} rounds. The final fit must then lie within {UNSEEN_PCT:g} % or "
+              f"{UNSEEN_PS:g} ps of ngspice, whichever is larger, at every simulated skew that it never saw; a share "
+              f"of the bound above 1 fails the run.", "",
+              "| Cell | Quantity | Curves | Samples added | Unseen skews | Worst error (ps) | (%) | Share of the bound "
+              "| Curve and skew | Misses |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in run.plans:
         lines += unseen_rows(run, cell)
+    left_out = [curve for curve in run.curves if not curve.passed]
+    if left_out:
+        lines += ["", f"{len(left_out)} curves miss and are left out of `fits.json` and of the ratios above:", ""]
+        lines += [f"- {curve.label}" for curve in left_out]
 
     misses = [check for check in run.far if not check.passed]
     lines += ["", "## Far skews at the first load", "",
@@ -1200,8 +1326,8 @@ def summary_lines(run: MisRun) -> list[str]:
             worst = max(found, key=lambda item: item.share)
             lines.append(f"  {cell}: worst unseen {worst.quantity} error {_ps(worst.fitted - worst.simulated)} ps, "
                          f"{worst.share:.2f} of the bound, at {worst.case} skew {_ps(worst.skew)} ps")
-        ratios = [(curve.extremes[("delay", pin)], curve) for curve in run.curves if curve.case.cell == cell
-                  for pin in (curve.case.pair.top, curve.case.pair.bottom)]
+        ratios = [(curve.extremes[("delay", pin)], curve) for curve in run.curves
+                  if curve.case.cell == cell and curve.passed for pin in (curve.case.pair.top, curve.case.pair.bottom)]
         if ratios:
             least = min(ratios, key=lambda entry: entry[0][0].ratio)
             greatest = max(ratios, key=lambda entry: entry[0][1].ratio)
@@ -1219,10 +1345,13 @@ def summary_lines(run: MisRun) -> list[str]:
 
 
 def write_fits(run: MisRun, path: Path) -> Path:
-    """Every curve's samples and references, from which the fits are made again."""
-    curves = []
+    """The samples and references of every curve whose fit passed, from which the fits are made again."""
+    curves, left_out = [], []
     for curve in run.curves:
         case = curve.case
+        if not curve.passed:
+            left_out.append(curve.label)
+            continue
         curves.append({
             "cell": case.cell, "top": case.pair.top, "bottom": case.pair.bottom, "edge": case.edge,
             "rising": case.rising, "joint": case.joint, "state": [[pin, level] for pin, level in case.state],
@@ -1233,8 +1362,8 @@ def write_fits(run: MisRun, path: Path) -> Path:
         })
     from urma import output
 
-    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves},
-                                              indent=1) + "\n")
+    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves,
+                                               "left_out": left_out}, indent=1) + "\n")
 
 
 def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) -> int:
