@@ -271,26 +271,19 @@ def mis(arguments: argparse.Namespace) -> int:
                   f"{item.fitted * 1e12:.2f} ps against ngspice {item.simulated * 1e12:.2f} ps, "
                   f"{item.share:.2f} of the bound")
         print(f"unseen skews at {name}: {len(run.unseen) - len(misses)} of {len(run.unseen)} within the bound")
-        problems, listed = unseen_verdict(run, pending)
-        for key in listed:
-            print(f"unseen skews: {key} misses, its curves left out of the fits, listed as pending")
-        for problem in problems:
-            print(f"unseen skews: {problem}, FAILED")
-        for key, reason in unseen_pending_rows(run).items():
-            if key not in pending:
-                print(f"pending row needed: {key}    {reason}")
-        failed |= bool(problems)
 
-        # a far-skew miss must stand on the pending list, and a row must not outlive its miss
-        problems, listed = far_verdict(run, pending)
-        for key in listed:
-            print(f"far skews: {key} misses, listed as pending")
-        for problem in problems:
-            print(f"far skews: {problem}")
-        for key, reason in far_rows(run).items():
-            if key not in pending:
-                print(f"pending row needed: {key}    {reason}")
-        failed |= bool(problems)
+        # a far-skew miss likewise, and no row may outlive its miss
+        for check, verdict, rows in (("unseen skews", unseen_verdict, unseen_pending_rows),
+                                     ("far skews", far_verdict, far_rows)):
+            problems, listed = verdict(run, pending)
+            for key in listed:
+                print(f"{check}: {key} misses, listed as pending")
+            for problem in problems:
+                print(f"{check}: {problem}, FAILED")
+            for key, reason in rows(run).items():
+                if key not in pending:
+                    print(f"pending row needed: {key}    {reason}")
+            failed |= bool(problems)
     return 1 if failed else 0
 
 

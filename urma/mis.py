@@ -1136,30 +1136,26 @@ def unseen_pending_rows(run: MisRun) -> dict[str, str]:
     return rows
 
 
-def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
-    """Cells with a curve that misses and no pending row, and rows of cells whose curves all pass."""
-    needed = unseen_pending_rows(run)
+def _verdict(needed: Mapping[str, str], keys: Mapping[str, str], pending: Sequence[str],
+             passing: str) -> tuple[list[str], list[str]]:
+    """Misses without a pending row, and rows of cells that now pass; keys maps each cell to its row's key."""
     problems, listed = [], []
     for key in needed:
         (listed if key in pending else problems).append(key)
-    for cell in run.plans:
-        key = unseen_key(cell, run.corner.name)
+    for cell, key in keys.items():
         if key in pending and key not in needed:
-            problems.append(f"{key} is on the pending list but every curve of {cell} fits")
+            problems.append(f"{key} is on the pending list but {passing.format(cell=cell)}")
     return problems, listed
+
+
+def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    keys = {cell: unseen_key(cell, run.corner.name) for cell in run.plans}
+    return _verdict(unseen_pending_rows(run), keys, pending, "every curve of {cell} fits")
 
 
 def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
-    """Cells whose far-skew misses lack a pending row, and rows of cells that now pass."""
-    needed = far_rows(run)
-    problems, listed = [], []
-    for key in needed:
-        (listed if key in pending else problems).append(key)
-    for cell in run.plans:
-        key = far_key(cell, run.corner.name)
-        if key in pending and key not in needed:
-            problems.append(f"{key} is on the pending list but every far end of {cell} passes")
-    return problems, listed
+    keys = {cell: far_key(cell, run.corner.name) for cell in run.plans}
+    return _verdict(far_rows(run), keys, pending, "every far end of {cell} passes")
 
 
 # report
