@@ -657,12 +657,12 @@ def fit_curves(curves: Sequence[Curve], workers: int, progress: Callable[[str], 
 
 def misses(curve: Curve) -> list[Point]:
     """Unseen points at which either fit misses its bound."""
-    found = []
-    for point in curve.unseen:
-        if any(unseen_error(float(curve.fits[quantity](point.skew)[0]), getattr(point, quantity)) > 1
-               for quantity in QUANTITIES):
-            found.append(point)
-    return found
+    if not curve.unseen:
+        return []
+    fitted = {quantity: curve.fits[quantity]([point.skew for point in curve.unseen]) for quantity in QUANTITIES}
+    return [point for index, point in enumerate(curve.unseen)
+            if any(unseen_error(float(fitted[quantity][index]), getattr(point, quantity)) > 1
+                   for quantity in QUANTITIES)]
 
 
 def refine_skews(curve: Curve, joined: Sequence[float]) -> list[float]:
@@ -891,6 +891,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     """Sweep, fit and check every pair of the cells at one corner.
 
     check_only runs the far ends at the first load and the deck checks, and nothing else."""
+    from urma import release
     from urma.cells import library_of
 
     start = time.perf_counter()
@@ -903,7 +904,6 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     rows = pending_rows(pending)
     for library in sorted({library_of(cell) for cell in cells}):
         path = Path(libraries[library])
-        from urma import release
         try:
             _, present = release.read_timing(path, None)
         except release.ReleaseError as error:
@@ -924,7 +924,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     plans = {cell: plan_cell(setup, cell, functions[cell], cells_dir, kit_spice) for cell in cells
              if cell not in left_out}
     for plan in plans.values():
-        # the library's group without when holds the slowest side state, so the sweep takes that one
+        # sweep the side state whose slower single-input arc is slowest
         inputs, reference = setup.inputs[plan.cell], references[plan.cell]
         plan.cases = slowest_states(plan.cases, lambda case: max(
             reference.single(case, pin, inputs, "delay", SLEWS[1], LOADS[1]) for pin in (case.pair.top, case.pair.bottom)))
