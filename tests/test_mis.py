@@ -595,3 +595,41 @@ def test_a_curve_that_misses_is_left_out_of_the_fits(tmp_path):
     assert found["curves"] == [] and len(found["left_out"]) == 1
     written = mis.write_fits(unseen_run(True), tmp_path / "fits.json")
     assert len(json.loads(written.read_text())["curves"]) == 1
+
+
+class ScriptedRunner(mis.Runner):
+    """A runner whose decks end settled only once the settle window reaches a given length."""
+
+    def __init__(self, needed):
+        self.needed = needed
+        self.settles = []
+
+    def job(self, case, slew, load, span, skews, phase, settle=None):
+        from urma.spice import Job
+
+        self.settles.append(settle)
+        end = 0.0 if settle >= self.needed else 0.05
+        values = {}
+        for index, skew in enumerate(skews):
+            values.update(deck_values(100 * PS, 100 * PS + skew, 200 * PS, end=end, index=index))
+        job = Job(f"deck{len(self.settles)}", "", Path("."), [], Path("."))
+        job.result = values
+        return job
+
+    def run(self, jobs, counts, label):
+        print(label)
+
+
+def test_a_deck_that_has_not_settled_runs_again_with_a_longer_window():
+    deck = mis.Deck(case(), 0.0186, 0.001, 100 * PS, (10 * PS,), "samples", 100 * PS)
+    read = lambda item, job: read_points(item.case, item.skews, job.result, 1.2, job.name)
+    runner = ScriptedRunner(needed=400 * PS)
+    points = runner.measure([deck], read, "test")[0]
+    assert runner.settles == [100 * PS, 200 * PS, 400 * PS]
+    assert points[0].delay == pytest.approx(90 * PS)
+
+    # the fourth doubling is the last
+    runner = ScriptedRunner(needed=1600 * PS)
+    with pytest.raises(mis.NotSettled):
+        runner.measure([deck], read, "test")
+    assert runner.settles == [100 * PS, 200 * PS, 400 * PS, 800 * PS]

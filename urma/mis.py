@@ -39,6 +39,8 @@ FAR_PCT = 10.0
 # single-input delay and this many output slews, where an exponential tail needs three from its 50 % point
 SETTLE_SHARE = 0.01
 SETTLE_SLEWS = 4.0
+# a deck whose output had not settled runs again with its settle window doubled, at most this many times
+MAX_DOUBLINGS = 3
 # the measured skew against the one asked for
 SKEW_TOLERANCE_PS = 0.05
 # rounds of each edge of a glitch window, and skews a round inside the bracket
@@ -50,6 +52,10 @@ QUANTITIES = ("delay", "slew")
 
 class MisError(Exception):
     pass
+
+
+class NotSettled(MisError):
+    """An output that had not reached its rail by the end of a transient."""
 
 
 # cases
@@ -546,7 +552,7 @@ def read_points(case: Case, skews: Sequence[float], values: Mapping[str, float],
                            f"between the 50 % points of {case.pair.top} and {case.pair.bottom}")
         end = get("end")
         if abs(end - rail) > SETTLE_SHARE * vdd:
-            raise MisError(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not within "
+            raise NotSettled(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not within "
                            f"{SETTLE_SHARE:.0%} of {rail:g} V")
         pin = completing_pin(case, skew)
         delay = get("out") - get("top" if pin == case.pair.top else "bottom")
@@ -644,6 +650,8 @@ def fit_curves(curves: Sequence[Curve], workers: int, progress: Callable[[str], 
     """Fit every curve on a pool of processes, since a fit holds the interpreter's lock for most of its time."""
     from concurrent.futures import ProcessPoolExecutor
 
+    if not curves:
+        return []
     start = time.perf_counter()
     progress(f"  fitting {len(curves)} curves on {workers} processes")
     if workers == 1:
@@ -748,6 +756,18 @@ def glitch_brackets(case: GlitchCase, points: Sequence[tuple[float, float]],
 
 # runs
 
+@dataclass(frozen=True)
+class Deck:
+    """One skew deck to run: a case at one slew and load, its skews and its settle window."""
+    case: Case | GlitchCase
+    slew: float
+    load: float
+    span: float
+    skews: tuple[float, ...]
+    phase: str
+    settle: float
+
+
 @dataclass
 class CellPlan:
     cell: str
@@ -796,6 +816,29 @@ class Runner:
         self.count += 1
         name = f"{case.label}.s{slew:g}.l{load:g}.{phase}.{self.count:05d}"
         return Job(name, deck, self.work / name, expect, self.setup.spiceinit)
+
+    def measure(self, decks: Sequence["Deck"], read: Callable[["Deck", Job], object], label: str) -> list:
+        """Run and read one deck a request; a deck whose output had not settled runs again with a longer window."""
+        results: dict[int, object] = {}
+        waiting = list(range(len(decks)))
+        for doubling in range(MAX_DOUBLINGS + 1):
+            jobs = [self.job(decks[index].case, decks[index].slew, decks[index].load, decks[index].span,
+                             decks[index].skews, decks[index].phase, decks[index].settle * 2 ** doubling)
+                    for index in waiting]
+            self.run(jobs, [len(decks[index].skews) for index in waiting],
+                     label if not doubling else f"{label}, settle window {2 ** doubling} times as long")
+            retry = []
+            for index, job in zip(waiting, jobs, strict=True):
+                try:
+                    results[index] = read(decks[index], job)
+                except NotSettled:
+                    if doubling == MAX_DOUBLINGS:
+                        raise
+                    retry.append(index)
+            waiting = retry
+            if not waiting:
+                break
+        return [results[index] for index in range(len(decks))]
 
     def run(self, jobs: Sequence[Job], counts: Sequence[int], label: str) -> None:
         if not jobs:
@@ -949,11 +992,12 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
                     count = sample_count(span, deck_window(setup, slew, load).ramp)
                     skews = [-span, span] if check_only else [float(skew) for skew in skew_axis(span, count)]
                     curves.append(Curve(case, slew, load, span, skews, values))
-    jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.skews, "samples", curve.settle)
-            for curve in curves]
-    runner.run(jobs, [len(curve.skews) for curve in curves], "skew samples")
-    for curve, job in zip(curves, jobs, strict=True):
-        curve.samples = read_points(curve.case, curve.skews, job.result, corner.vdd, job.name)
+    decks = [Deck(curve.case, curve.slew, curve.load, curve.span, tuple(curve.skews), "samples", curve.settle)
+             for curve in curves]
+    found = runner.measure(decks, lambda deck, job: read_points(deck.case, deck.skews, job.result, corner.vdd,
+                                                                job.name), "skew samples")
+    for curve, points in zip(curves, found, strict=True):
+        curve.samples = points
 
     # far ends at the first load
     far = [check for curve in curves if curve.load == LOADS[0]
@@ -963,7 +1007,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     glitches: list[Glitch] = []
     if not check_only:
         # fit, then simulate the skews that no fit saw
-        curves = fit_curves(curves, min(workers, len(curves)), progress)
+        curves = fit_curves(curves, max(1, min(workers, len(curves))), progress)
         for curve in curves:
             curve.unseen_skews = list(dict.fromkeys(midpoints([point.skew for point in curve.samples]) + curve.worst))
         simulate_unseen(runner, curves, corner.vdd, "unseen skews")
@@ -999,11 +1043,12 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
 
 def simulate_unseen(runner: Runner, curves: Sequence[Curve], vdd: float, label: str) -> None:
     """Run each curve's unseen skews and add their points to it."""
-    jobs = [runner.job(curve.case, curve.slew, curve.load, curve.span, curve.unseen_skews, "unseen", curve.settle)
-            for curve in curves]
-    runner.run(jobs, [len(curve.unseen_skews) for curve in curves], label)
-    for curve, job in zip(curves, jobs, strict=True):
-        curve.unseen += read_points(curve.case, curve.unseen_skews, job.result, vdd, job.name)
+    decks = [Deck(curve.case, curve.slew, curve.load, curve.span, tuple(curve.unseen_skews), "unseen", curve.settle)
+             for curve in curves]
+    found = runner.measure(decks, lambda deck, job: read_points(deck.case, deck.skews, job.result, vdd, job.name),
+                           label)
+    for curve, points in zip(curves, found, strict=True):
+        curve.unseen += points
 
 
 # glitch windows
@@ -1018,29 +1063,34 @@ def glitch_study(runner: Runner, cases: Sequence[GlitchCase], setup: Setup,
     for case in cases:
         inputs = setup.inputs[case.cell]
         edge = "fall" if case.level else "rise"
+        back = "rise" if case.level else "fall"
         for slew in SLEWS:
             for load in LOADS:
-                # each input alone would move the output, so its single-input arc sets the span and the settle
+                # each input alone moves the output away and back, so its single-input arcs with the other
+                # input before and after its edge set the span and the settle window
                 delays, slews = [], []
                 for pin, other, other_rising in ((case.pair.top, case.pair.bottom, case.bottom_rising),
                                                  (case.pair.bottom, case.pair.top, case.top_rising)):
-                    levels = {**dict(case.state), other: not other_rising}
-                    state = tuple((name, levels[name]) for name in inputs if name != pin)
-                    delays.append(references[case.cell].value(case.cell, pin, state, f"cell_{edge}", slew, load))
-                    slews.append(references[case.cell].value(case.cell, pin, state, f"{edge}_transition", slew,
-                                                             load))
+                    for level, away in ((not other_rising, edge), (other_rising, back)):
+                        levels = {**dict(case.state), other: level}
+                        state = tuple((name, levels[name]) for name in inputs if name != pin)
+                        delays.append(references[case.cell].value(case.cell, pin, state, f"cell_{away}", slew,
+                                                                  load))
+                        slews.append(references[case.cell].value(case.cell, pin, state, f"{away}_transition", slew,
+                                                                 load))
                 span = span_of(setup, delays, slew)
                 count = sample_count(span, deck_window(setup, slew, load).ramp)
                 plans.append((case, slew, load, span, [float(skew) for skew in skew_axis(span, count)],
                               settle_of(delays, slews)))
 
-    jobs = [runner.job(case, slew, load, span, skews, "glitch", settle)
-            for case, slew, load, span, skews, settle in plans]
-    runner.run(jobs, [len(plan[4]) for plan in plans], "glitch sweeps")
-    sweeps = []
-    for (case, slew, load, span, skews, settle), job in zip(plans, jobs, strict=True):
-        points = [(skew, read_peak(case, index, skew, job.result, vdd, job.name)) for index, skew in enumerate(skews)]
-        sweeps.append([case, slew, load, span, points, settle])
+    def peaks(deck: Deck, job: Job) -> list[tuple[float, float]]:
+        return [(skew, read_peak(deck.case, index, skew, job.result, vdd, job.name))
+                for index, skew in enumerate(deck.skews)]
+
+    found = runner.measure([Deck(case, slew, load, span, tuple(skews), "glitch", settle)
+                            for case, slew, load, span, skews, settle in plans], peaks, "glitch sweeps")
+    sweeps = [[case, slew, load, span, points, settle]
+              for (case, slew, load, span, skews, settle), points in zip(plans, found, strict=True)]
 
     # narrow each edge of a window in rounds, a few skews a deck
     resolution = {}
@@ -1059,13 +1109,10 @@ def glitch_study(runner: Runner, cases: Sequence[GlitchCase], setup: Setup,
                 resolution[index] = abs(crossing - safe) / (GLITCH_POINTS + 1)
         if not asks:
             break
-        jobs = [runner.job(*sweeps[index][:4], inner, f"window{round_number + 1}", sweeps[index][5])
-                for index, inner in asks]
-        runner.run(jobs, [len(inner) for _, inner in asks], f"glitch windows, round {round_number + 1}")
-        for (index, inner), job in zip(asks, jobs, strict=True):
-            case = sweeps[index][0]
-            sweeps[index][4] += [(skew, read_peak(case, number, skew, job.result, vdd, job.name))
-                                 for number, skew in enumerate(inner)]
+        found = runner.measure([Deck(*sweeps[index][:4], tuple(inner), f"window{round_number + 1}", sweeps[index][5])
+                                for index, inner in asks], peaks, f"glitch windows, round {round_number + 1}")
+        for (index, _), points in zip(asks, found, strict=True):
+            sweeps[index][4] += points
 
     found = []
     for index, (case, slew, load, span, points, _) in enumerate(sweeps):
@@ -1086,7 +1133,8 @@ def read_peak(case: GlitchCase, index: int, skew: float, values: Mapping[str, fl
     rail = vdd if case.level else 0.0
     end = values[f"end_{index}"]
     if abs(end - rail) > SETTLE_SHARE * vdd:
-        raise MisError(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not back at {rail:g} V")
+        raise NotSettled(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not back at "
+                         f"{rail:g} V")
     return values[f"peak_{index}"]
 
 
