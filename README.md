@@ -25,7 +25,7 @@ The flat netlists go to `build/netlists/`, and every ngspice deck runs in its ow
 | The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models (`cornerMOSlv.lib`), cell netlists, LEF areas, the typical Liberty header |
 | Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, and timing the mapped design |
 | `signoff` | the project's sign-off, `signoff run signoff/urma.toml` |
-| Python 3.11 with numpy, liberty-parser, matplotlib and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import (the specification also names scipy, pandas and scikit-learn) |
+| Python 3.11 with numpy, liberty-parser, matplotlib, scikit-learn, threadpoolctl and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import |
 
 `signoff` is a tool that the project needs, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
@@ -64,8 +64,10 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the reference study's fixture at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
 | `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
 | `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
-| `make compare`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, and the histograms of the output of `make signoff`, as CI runs them |
-| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
+| `urma mis [--corner C ...] [--pairs P ...] [--jobs N]` | Sweeps the skew between every pair of inputs that share a series stack, fits each curve, checks the fits at skews that they never saw and the far ends against the library, finds the XOR glitch windows, and writes `build/reports/mis_CORNER.md` and `build/mis/CORNER/fits.json` |
+| `python -m urma.mis --check [--cells ...] [--corner C]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load; the `mis_stack_swap` fault of sign-off runs it |
+| `make compare`, `make mis`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
+| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison and the multiple-input switching of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
 ## Errors and stops
 
@@ -169,28 +171,59 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 `urma histograms` reads `report.json` of a sign-off run and, for each corner that sign-off compared with the kit, its `models/reference.CORNER.csv`. An arc class is a table kind (cell_rise, cell_fall, rise_transition, fall_transition) and the timing sense of the arc's group in our library. There are two sources of error. Against the kit, an entry's error is (ours - kit's) / kit's at the same index. Against sign-off's own ngspice runs (the `table_ps` and `ngspice_ps` of the arcs items, on grid points and between them), it is (table - slowest side state) / slowest side state, because a table must hold the slowest state that its `when` allows. Each class gets a histogram of the signed error per corner and source (`build/histograms/CORNER_SOURCE_TABLE_SENSE.png`, fixed bins of ±5 % for ngspice and ±50 % for the kit), and a table gives the count, the median, the 90th percentile and the largest of the error's magnitude per class. A report without its arcs or reference section, a missing reference table of a compared corner, an item or row that cannot be read, or an arc that no library holds fails the command. `urma release-report` puts the same table into each release report.
 
+## Multiple-input switching
+
+`urma mis` sweeps the skew between two inputs that share a series stack and measures how far switching them together moves the delay and the output slew away from the single-input arcs of the library. Two inputs share a stack when one chain of same-type transistors between the output and a rail holds a device of each, or, in an arrangement, when their paths meet at the two inputs of one NAND2 (`urma/stacks.py`). The input whose device drains to the output side of the chain, or whose path reaches the meeting NAND2's top nFET, is the top of the pair. A pair is kept when switching both inputs the same way moves the output. It is swept where each input alone would not move the output (series) or where either would (parallel), in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF. XOR pairs never move the output when both switch, so they get a glitch study instead (design review, R3).
+
+| Item | Value |
+|---|---|
+| Slews and loads | 18.6 ps, 329.4 ps and 2.5074 ns, each with 1, 3.8 and 23.4 fF (design review, R17) |
+| Skew | time from the top input's 50 % point to the bottom input's, both ramps with the same slew; positive when the top input arrives first |
+| Range | minus to plus three times the slew plus the longer single-input delay of the library |
+| Samples | 25 a curve, uniform in the square root of the skew so they pack near zero, or 33 where the range holds more than four input ramps (18.6 ps) |
+| Delay | from the input that completes the switching to the output at 50 %: the later input on a series edge, the earlier on a parallel one (design review, R1) |
+| Output slew | 20 to 80 % of VDD |
+| Fit | one Gaussian-process regression per curve and quantity (scikit-learn, Matern kernel with nu 2.5, `random_state` 0) against the square root of the skew |
+
+Each curve is one deck of `decks/skew.sp`, which loads the models once and runs a `.control` loop over the skews with `alterparam` and `reset`. Every transient starts from the operating point of the state before both edges, the earlier ramp starts at 50 ps, and the transient stops once the later ramp has ended and the longer single-input delay of the library plus four of its output slews has passed. The output must then lie within 1 % of VDD of its rail, and the measured skew within 0.05 ps of the one asked for. A measurement that fails fails the run. The maximum step and the solver tolerances are those of the nominal method. The fits run on a pool of processes, each held to one thread.
+
+Three checks guard the sweeps:
+
+| Check | Pass condition | On a miss |
+|---|---|---|
+| Unseen skews | at one skew between each pair of neighbouring samples and at the fit's own worst skew of delay and of slew, the fit lies within 5 % or 2 ps of a direct ngspice run, whichever is larger. A skew that misses joins the samples, the curve is fitted again, and the skews beside it and the new worst skews are simulated, for at most three rounds; the final fit is then judged at every simulated skew that it never saw | the curve is left out of `fits.json` and of the reported ratios, and its cell must stand on `signoff/pending` as `mis:unseen:CELL/CORNER` with its measured error; the run fails on a miss without a row and on a row without a miss |
+| Stack order | every rendered deck drives, from the source named `v_top`, the pin that the flat netlist puts at the top of the stack (design review, R15 and R16) | the run stops before any deck runs |
+| Far skews | at 1 fF and both ends of the range, each delay and slew end lies nearer the library's `when` group of the pin that then completes the switching than the other pin's, and within 10 % of it (design review, R15) | the cell stands on `signoff/pending` as `mis:far:CELL/CORNER` with its ends; the run fails on a miss without a row and on a row without a miss (design review, R27) |
+
+A ratio in the report is the fitted delay over the library's delay of the completing input alone, in the side state that then holds, found on 800 skews of the fit. For each arc the report gives the least and the greatest ratio over the nine slews and loads, with the skew, slew and load where each holds. For an XOR pair, the report gives the window of skews around zero within which the output's furthest excursion stays short of VDD/2, for each of the four ways that the two inputs can switch, found on the same skews and then narrowed in two rounds of seven skews. A window that is closed at zero skew, or that reaches past the range, is a result of the study.
+
+The fits and their samples are written to `build/mis/CORNER/fits.json`, and every deck runs in its own folder under `build/mis/CORNER/work/`. A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
+
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone at commit 0c09566, pinned to two cores with `taskset -c 0,1` and run with an empty HOME on an otherwise idle machine, `.ci/run` took 1391 s and ended in SIGNOFF PASS. The tests step was over its budget and stands on `signoff/pending`. The library step met its budget, by 91 s here and by 24 s and 8 s in two runs beside a release run at 12ed1df and 197d1c8, but missed it by 119 s at d5f9727, so it stays listed too:
+On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The run at 0c09566 had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The tests step is over its budget and stands on `signoff/pending`. The library step met its budget in these runs but missed it by 119 s at d5f9727, and the step of multiple-input switching met its budget at 7cb0f6e but missed it by 23 s at 82bc2f3 beside the same kind of run, before the derates and the path check that must share it are built, so both stay listed too:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 12ed1df, beside the release run |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e |
 |---|---|---|---|
-| Virtual environment and `make test` (646 tests) | 180 | 197 (164 of pytest) | 232 (194 of pytest) |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 1176 |
+| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 |
 | Mapping, proof and timing of four libraries | | 3 | 3 |
 | Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 |
 | Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 |
-| Sign-off | 120 | 45 | 45 |
-| Error histograms (24 classes) | | 8 | 9 |
-| Total | 3180 (53 min) | 1391 | 1496 |
+| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 |
+| Sign-off | 120 | 45 | 57 |
+| Error histograms (24 classes) | | 8 | 6 |
+| Total | 3240 (54 min, with 1020 for the variability and transient-fault steps still to be built) | 1391 | 1702 |
+
+At 7cb0f6e the ngspice processes of multiple-input switching used 735 CPU seconds (its report), and the fits ran for 19 s on two processes.
 
 At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU seconds for the tables at tt_1p20V_27C and tt_1p20V_125C, and 56 and 55 CPU seconds for the effective load (the run reports of the same run). The slowest test compares the bytes of two nominal runs of sg13g2_inv_1 and took 75 s of a 164 s run of the whole suite on two cores at 12ed1df (`pytest --durations`), the tests of the comparison and the histograms about 14 s. Installing the packages, matplotlib included, took 26 s on a clean clone of 12ed1df pinned to the same two cores.
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, sweeps the multiple-input switching of all six pairs at both corners, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
 At commit 12ed1df, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 70 min 19 s (4219 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors, which are those of the release run at de586f8 to the last digit:
 
@@ -207,6 +240,8 @@ The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 
 | Libraries with their effective load at tt_1p20V_125C (45999 points run, 2061 reused, effective load 75 s) | 2070 |
 | Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | 102 |
 | The rest: virtual environment, mapping and timing of four libraries, timed paths (7 s of ngspice), sign-off (its checks report 110 s), 36 histograms and the release reports | 152 |
+
+The multiple-input switching of the release run was made on its own at commit 7cb0f6e, on a clean clone holding the release libraries of 12ed1df (the nominal method has not changed since), with `taskset -c 2-7 urma mis --corner tt_1p20V_27C --corner tt_1p20V_125C --jobs 6`. It took 54 min 41 s (3280 s) beside a CI run on the other two cores: 1745 s and 9421 CPU seconds of ngspice for 55,139 transients at tt_1p20V_27C, and 1518 s and 8133 CPU seconds for 49,901 transients at tt_1p20V_125C, where sg13g2_a21oi_2 and sg13g2_xor2_1 are not swept because the library leaves them out. Its reports are `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`. The command exited with 1, because the pending rows of the cells whose far ends or slew fits miss were not yet listed; they were added to `signoff/pending` from the lines that the run printed.
 
 Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). Its comparison report holds the same figures as `runs/comparison.md`, which `urma compare --out runs/comparison.md` wrote at the same commit, and differs only in the CPU seconds. Every cell group of the CI sample's cells in this run's libraries is, as text, the one that the CI run at 12ed1df wrote (compared cell by cell at both corners).
 
@@ -226,6 +261,20 @@ The NAND2-only arrangement against the complex gate in the reference study's fix
 | xor2_1 | +38.3 | +41.1 | +46.7 | +47.0 | -34.4 | +65.4 |
 
 Every NAND2-only arrangement draws more power, by 22 to 80 % on the mean over its arcs, and ends in a sg13g2_inv_1 or sg13g2_nand2_1 whose output edge is 34 to 70 % sharper than the complex gate's. The worst delay grows by 1.8 to 70.8 %, except on o21ai_1, where the complex gate's worst arc (the output rising through its two pFETs in series) is 5.7 % slower than the arrangement's worst. The increases in delay are smaller than those of the reference study (31.8 to 82 % in its section 6.2.1), which used other cells and another process. The increases in worst delay and mean power move by less than 3 percentage points between 27 C and 125 C.
+
+### Multiple-input switching
+
+The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit 7cb0f6e). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
+
+| Pair | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
+|---|---|---|---|---|
+| a21oi_1 | -0.475 to 2.396 | 0.203 to 1.613 | -1.860 to 3.527 | -0.168 to 1.849 |
+| a21oi_2 | -1.028 to 2.841 | 0.245 to 1.582 | not swept | -0.081 to 1.802 |
+| o21ai_1 | -0.572 to 2.936 | 0.242 to 2.401 | -2.340 to 5.434 | 0.237 to 2.404 |
+| a22oi_1 | -0.127 to 2.222 | 0.203 to 1.613 | -0.654 to 3.011 | -0.168 to 1.849 |
+| a221oi_1 | -0.335 to 1.985 | 0.347 to 1.855 | -1.811 to 2.676 | 0.098 to 1.867 |
+
+Every extreme of a complex gate lies at 2.5074 ns and 1 fF, where a slow input into a small load lets the two transistors of a stack share the edge. The arrangements switch their output through an inverter or a NAND2 that sharpens the edge, so their ratios stay nearer 1, and the largest slow-down of n2_o21ai_1 and n2_a221oi_1 holds at 18.6 ps. Every delay fit passed the unseen-skew check at both corners (the worst used 0.90 of the bound, on sg13g2_a221oi_1 at 125 C and n2_o21ai_1 at 27 C). Slew fits missed on 15 of 900 curves at 27 C and 17 of 846 at 125 C, all on o21ai_1, a22oi_1 and a221oi_1: there the 20 to 80 % output slew steps as the input that completes the switching hands the output edge from one path to another (n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 3.8 fF drops from 127 to 56 ps between skews of 148 and 170 ps at 27 C), and a stationary Gaussian process cannot follow the step. Those curves are left out of `fits.json` and stand on `signoff/pending`. The far-skew check placed 1135 of 1200 ends at 27 C and 1074 of 1128 at 125 C; the rest are on the pending list, most of them slew ends whose two pins differ by less than 0.1 ps, and the delay ends of sg13g2_a221oi_1 with its three-transistor pFET stack, where the earlier input's edge moves the delay by up to 12 %. The XOR glitch windows of sg13g2_xor2_1 at 27 C reach from 15 to 1153 ps on either side of zero skew, and the output crosses VDD/2 even at zero skew in 3 of its 36 cases (both inputs falling at the slower slews and small loads) and in 8 of the 36 of n2_xor2_1, at 27 C and at 125 C alike.
 
 ### Error against the kit's tables
 
@@ -276,7 +325,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, and `pytest -s tests/test_compare.py` at 12ed1df for the fixture.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, and `pytest -s tests/test_mis.py` at 88d6009 for the skew decks.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
@@ -288,10 +337,12 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 | Least end of its fall range (2.417 fF) at 96.6 ps and 3.8 fF: into the pin and into the end | 47.40 and 46.56 ps | 47.43 and 46.62 ps (same deck) | 0.3 ps |
 | sg13g2_a21oi_1 in the fixture at 27 C, A1 toggling with A2 high and B1 low: Y fall delay and the gate's power | 85.78 ps and 14.889 uW | 85.78 ps and 14.885 uW (plain deck with pulse sources, the kit's netlists, another phase, a 10 ps step and one period's window) | 0.5 ps and 1 % |
 | Same fixture, B1 toggling with A1 and A2 low: the gate's power | 13.283 uW | 10.800 uW by hand: four load inputs at 3.75 fF (our whole-window charge of sg13g2_inv_1 A) times VDD squared times 500 MHz, plus 115 pW of leakage | at least the hand figure and below 1.4 times it |
+| sg13g2_a21oi_1 in a skew deck, A1 then A2 rising 20 ps later with B1 low, 18.6 ps and 3.8 fF: Y fall delay from A2 and output slew | 56.49 and 44.47 ps | 56.51 and 44.40 ps (plain deck with its own PWL sources and a 0.5 ps step) | 0.5 ps |
+| sg13g2_xor2_1, B then A rising, 18.6 ps and 1 fF: upper edge of the glitch window | 66.84 ps, to within 0.20 ps | the output peaks at 0.597 V at that skew and at 0.606 V two resolutions past it (plain deck) | below and above VDD/2 |
 
 The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). The hand figure of the fixture's power leaves out the drain capacitance of the gate's own output and its short-circuit current, which both add, so the simulation must lie at or above it, and the bound of 1.4 puts a power off by a factor of 2 either way (26.6 or 6.6 uW) outside. Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
 
-All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
+All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, matplotlib, scikit-learn, threadpoolctl (which holds each fit to one thread), and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
 ## Earlier figures
 
@@ -317,4 +368,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: multiple-input switching, variability, transient faults, three of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library, the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
+`signoff/pending` lists every part of the specification that is not built yet: the SDC derates and the path check of multiple-input switching, variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (design review, R27), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
