@@ -197,7 +197,7 @@ Three checks guard the sweeps:
 
 A ratio in the report is the fitted delay over the library's delay of the completing input alone, in the side state that then holds, found on 800 skews of the fit. For each arc the report gives the least and the greatest ratio over the nine slews and loads, with the skew, slew and load where each holds. For an XOR pair, the report gives the window of skews around zero within which the output's furthest excursion stays short of VDD/2, for each of the four ways that the two inputs can switch, found on the same skews and then narrowed in two rounds of seven skews. A window that is closed at zero skew, or that reaches past the range, is a result of the study.
 
-The fits and their samples are written to `build/mis/CORNER/fits.json`, and every deck runs in its own folder under `build/mis/CORNER/work/`. A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
+The samples and single-input references of every curve that passed are written to `build/mis/CORNER/fits.json`, from which the fits are made again with the same settings, and every deck runs in its own folder under `build/mis/CORNER/work/`. A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
 
 ## Continuous integration
 
