@@ -251,10 +251,6 @@ class Fit:
         with threadpool_limits(1):
             return self.model.predict(warp(np.atleast_1d(skews), self.span).reshape(-1, 1))
 
-    @property
-    def kernel(self) -> str:
-        return str(self.model.kernel_)
-
 
 def unseen_bound(simulated: float) -> float:
     """The larger of 5 % of the direct value and 2 ps, in seconds."""
@@ -613,9 +609,6 @@ class Curve:
     def settle(self) -> float:
         return settle_of([self.references[("delay", pin)] for pin in (self.case.pair.top, self.case.pair.bottom)],
                          [self.references[("slew", pin)] for pin in (self.case.pair.top, self.case.pair.bottom)])
-
-    def reference(self, quantity: str, skew: float) -> float:
-        return self.references[(quantity, completing_pin(self.case, skew))]
 
     def values(self, quantity: str, points: Sequence[Point]) -> list[float]:
         return [getattr(point, quantity) for point in points]
