@@ -7,7 +7,7 @@ CORNERS := tt_1p20V_27C tt_1p20V_125C
 # the CI sample: the a21oi_1 pair and the base cells
 SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_buf_1 n2_inv_1 n2_nand2_1
 
-.PHONY: run test libraries downstream paths compare mis signoff histograms release clean
+.PHONY: run test libraries downstream paths compare mis derate signoff histograms release clean
 
 $(VENV)/installed: pyproject.toml
 	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 25 s)"
@@ -38,6 +38,10 @@ compare: $(VENV)/installed
 mis: $(VENV)/installed
 	$(VENV)/bin/urma mis --pairs a21oi_1 --corner tt_1p20V_27C --jobs $(JOBS)
 
+# the CI sample of the derates: the a21oi_1 pair at 27 C, from the fits of `make mis`
+derate: $(VENV)/installed
+	$(VENV)/bin/urma derate --pairs a21oi_1 --corner tt_1p20V_27C --jobs $(JOBS)
+
 # sign-off runs Yosys, which keeps a history file under XDG_STATE_HOME, so keep it in build/
 signoff:
 	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma.toml
@@ -54,6 +58,7 @@ release: $(VENV)/installed
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma compare $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma mis $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma derate $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma-release.toml
 	$(VENV)/bin/urma histograms --signoff build/signoff/urma-release
 	$(VENV)/bin/urma release-report $(addprefix --corner ,$(CORNERS))

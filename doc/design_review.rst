@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - sg13g2_a21oi_1 drives sg13g2_inv_1 with both inputs switching together. One factor taken at 23.4 fF and applied to the single-input delay misses ngspice by +31 % early and -12 % late at 1.26 ns, and by +77 % at 2.51 ns.
      - High
      - Sweeps cover the first two loads and several slews. Derates are written per instance from a two-pass OpenSTA run, and per-cell factors carry their stated slew and load. The path is timed at a fast and a slow slew, and every miss of the per-cell file is listed.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - The path check of ``urma derate`` (``tests/test_derate_paths.py`` holds its gate just under and just over 10 % and a missing or garbled OpenSTA report), run in CI on the a21oi_1 pair at tt_1p20V_27C and in the release run on all pairs at both corners. The per-instance derates come from ``sta/mis_derate.tcl``, which reads each instance's slews and load from OpenSTA. The per-cell file's misses are listed in ``runs/mis_derates.md``
    * - R5
      - Building all 18 cells at both corners in CI takes about 28 minutes of nominal characterisation on 2 cores and about 66 minutes in all, before the fault runs of sign-off. That is over the 60-minute limit of the specification.
      - High
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - In sg13g2_a21oi_1 with B1 low, A1 and A2 fall together and Y rises. Review probes measured the joint delay at 0.754 (18.6 ps) and 0.549 (2.51 ns) of the A1-alone delay at 23.4 fF, and at 0.800 (18.6 ps) at 1 fF. With A2 3 ns behind A1 the delay from A1 equals the A1-alone delay. A late factor of 1 or more, which far-apart arrivals need, times the joint first stage at 1.33 to 1.82 times ngspice, so the path check fails. A late factor set to the ratio passes it but times every A1-alone path 24.6 to 45.1 % too fast, and setup violations are missed. The probe confirms the case. Note that at 2.51 ns and 1 fF the joint delay is negative (-42.8 ps), which no early factor of zero or more can reproduce.
      - High
      - Every MIS SDC must satisfy early <= 1 <= late. The path check compares the early path with ngspice on the speed-up edge and the late path with ngspice on the slow-down edge, each within 10 %.
-     - Not built yet; listed on the pending list as ``study:mis``
+     - ``tests/test_derate.py`` (the Python writer and the Tcl writer refuse a factor just past 0, 1 and 2, and a ratio is held to the limits), and the single-input circuits of the path check, which must not be timed more than 10 % faster than ngspice with either file. The negative joint delay is an early case that no factor reaches; the path check lists such a case and does not gate it
    * - R12
      - The fixture places two inverters ahead of each input and four after the output, and a power figure on one shared supply includes them. Review probes toggled A1 at 500 MHz with A2 high and B1 low. The gate alone drew 6.70 uW (sg13g2_a21oi_1) and 14.38 uW (NAND2-only), an increase of 115 %, while gate and fixture together drew 29.43 uW and 37.42 uW, an increase of 27 %. Toggling B1 with A1 and A2 low gave 194 % for the gates alone and 35 % on the shared supply. The case holds and is larger than the factor of two it assumed, because the reading changes the figure by a factor of 4.2 to 5.6 and the toggling pin moves the gate-only figure from 115 % to 194 %.
      - High
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - OpenSTA selects a cell-delay derate by the input edge of the arc. On one sg13g2_a21oi_1 at 18.6 ps and 23.4 fF, ``set_timing_derate -early -rise -cell_delay 0.5`` left the A1 to Y rise at 178.7 ps and cut the fall from 133.0 to 66.5 ps. A speed-up of the Y rise written as ``-rise`` lands on the Y fall.
      - High
      - Each factor is written under the input edge of its arc, found from the arc's sense (an output rise of a negative-unate arc is ``-fall``).
-     - Not built yet; listed on the pending list as ``study:mis``
+     - ``tests/test_derate_paths.py`` writes unequal rise and fall factors for one inverting cell with the project's SDC writer and reads them back through OpenSTA: each factor moves exactly the output edge of its own input edge. ``tests/test_derate.py`` derives the edge from the sense in both senses and both output edges, and compares the early fall derate of sg13g2_a21oi_1 at 18.6 ps and 1 fF with a plain deck by hand (0.7994 against 0.7998), where the rise derate (0.8721) lies outside the bound
    * - R15
      - At a far skew the earlier input's edge leaves an inner stack node away from its operating point, as in R13. On sg13g2_a21oi_1 at 1 fF the Y fall with A1 first is 42.1 ps against 43.6 ps (-3.5 %, still -1.8 % at a 10 ns skew), and the Y rise with B1 first is 44.5 ps against 47.7 ps (-6.7 %). The far-skew bound of 1 % or 0.5 ps from R2 fails on a correct build.
      - High
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The factor of sg13g2_a21oi_1 with A1 and A2 falling together at 1.263 ns is 0.274 at 1 fF, 0.404 at 2.87 fF and 0.653 at 23.4 fF. Linear interpolation between 1 and 23.4 fF gives 0.306 at an inverter's input, so the first stage is -24 % and the path -10.2 % against ngspice on a correct build.
      - Medium
      - Sweeps run at three loads (1, 3.8 and 23.4 fF), factors are interpolated in the logarithm of load and slew, and the path check runs at an inverter's input load.
-     - The sweeps of ``urma mis`` run at 1, 3.8 and 23.4 fF. The interpolation in the logarithm of load and slew and the path check at an inverter's input are not built yet; listed on the pending list as ``study:mis``
+     - The sweeps of ``urma mis`` run at 1, 3.8 and 23.4 fF, and the derates are interpolated in the logarithm of load (linearly in slew, R34). ``tests/test_derate.py`` tests the interpolation off the grid in both axes and in the last interval on a table whose corners all differ. The path check drives an inverter's input load. ``runs/probes/derate_slew.py`` simulated this case directly: 0.274 at 1 fF and 1.263 ns, as the review found
    * - R18
      - Transient faults in CI: three 201-point coarse sweeps with their fine windows (870 to 1,110 runs) and 72 node-state bisections at about 0.5 s a run are 550 to 750 CPU seconds, not 4 minutes on 2 cores.
      - Medium
@@ -147,3 +147,33 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - None in the check, which runs as written on every delay and slew end. A cell with a miss stands on the pending list as ``mis:far:CELL/CORNER`` with its measured ends, ``urma mis`` fails on a miss without a row and on a row without a miss, and the stack order check of R15 and R16 guards the swap fault.
      - The far-skew tables of ``runs/mis_CORNER.md`` and the ``mis:far`` rows of ``signoff/pending``
+   * - R33
+     - Found while building the derates. The first derate taken from the fits was each pin's least (early) or greatest (late) ratio of the joint delay to that pin's own single-input delay. OpenSTA applies one derate to both arcs of a pair and takes the earlier or the later arrival, so the least ratio, measured against the slower pin, sped up the faster pin's arc as well: on sg13g2_a21oi_1 with B1 and A1 rising together at 18.6 ps the early path came out 17.5 % fast and with B1 and A2 19.7 % fast against ngspice, and with B1 and A1 falling at 1.263 ns 25.2 % slow on the late path. A bound that held at every skew timed the joint paths 8 to 11 % early at 18.6 ps.
+     - High
+     - The early derate of a case is the joint delay of both inputs together over the faster pin's single-input delay, and the late derate over the slower pin's, so that OpenSTA's earlier or later derated arrival is the joint one. The bound over every skew is reported beside each factor, not written.
+     - ``tests/test_derate.py`` (the faster and slower pin in both orders, the bound over skews by hand, and the early fall derate of sg13g2_a21oi_1 at 18.6 ps and 1 fF against a plain deck by hand), and the path check of ``urma derate``
+   * - R34
+     - Found while building the derates. Interpolated in the logarithm of slew between the sweep's 329.4 ps and 2.51 ns, the early derate of sg13g2_a21oi_1 with A1 and A2 falling together at 1.263 ns and 1 fF is 0.073 where the direct derate is 0.274, and the early paths at 1.263 ns came out 11 to 20 % fast against ngspice.
+     - High
+     - Derates are tabulated on every slew of the kit's index and interpolated linearly in slew and in the logarithm of load. ``runs/probes/derate_slew.py`` simulated the derates of every swept case of the a21oi_1 pair at the kit's four grid slews between the sweep's, each case's early or late derate as it speeds the cell up or slows it down: a straight line in slew between the sweep's slews missed them by up to 0.121 and the logarithm by up to 0.224, both at 1.263 ns and 1 fF.
+     - ``runs/probes/derate_slew.py``, ``tests/test_derate.py`` (the interpolation off the grid in both axes and in the last interval) and the measurement between grid points of ``urma derate`` (R38)
+   * - R35
+     - Found while building the derates. OpenSTA prints "Warning 469: derating factor greater than 2.0" for a factor above 2, and the fitted late derate of sg13g2_a21oi_1 with B1 and A1 falling at 2.51 ns and 1 fF is 2.23, so a file that held it could not be read without a warning.
+     - Medium
+     - Late factors are held at 2 by both writers, which refuse anything above it, and the comment of each held factor gives the derate before it was held. A late path at such a slew and load is then timed fast by the difference.
+     - ``tests/test_derate.py`` (the limit of 2 just inside and just past in both writers, and OpenSTA reading the written files with no warning in the path check)
+   * - R36
+     - A reviewer of the built derates, with short probes at review. In the circuit with B1 and A1 of sg13g2_a21oi_1 falling and A2 high, A1 switches, so no ``when`` of B1 is known to hold, and OpenSTA takes B1's group without ``when``, which holds its slowest state (A1&!A2, 294.88 ps at 2.3 ns) where the derate had been divided by the ``!A1&A2`` group (245.21 ps). The late path was +8.90 % at 1.263 ns and +11.5 to +15.9 % from 1.8 to 2.5 ns.
+     - High
+     - The late derate is divided by the slower pin's group without ``when``, the delay that late analysis takes. The early derate keeps the group of the side state that holds, which early analysis takes where the side pins are constants; where they are signals it takes the fastest state, and the early derate is then pessimistic.
+     - The path check of ``urma derate`` (that circuit at 1.263 ns is now within 10 % at both corners) and the measurement between grid points, which covers 1.885 ns and 2.43 ns
+   * - R37
+     - Found while building the derates. One derate per instance and input edge, the least or greatest over all of a cell's swept pairs, gave the circuit with B1 and A1 of sg13g2_a21oi_1 falling at 1.263 ns the late derate of the B1 and A2 pair, which A2 tied high rules out: +10.04 % at tt_1p20V_27C and +10.33 % at tt_1p20V_125C.
+     - High
+     - Each instance takes only the cases whose two pins are signals and whose side state no constant pin contradicts, and an instance where no pair can switch together gets no derate. A netlist whose side pins are all signals still takes every case.
+     - ``tests/test_derate.py`` (one cell with B1 tied and one with B1 on a port, with the cases in both orders) and the path check of ``urma derate``
+   * - R38
+     - A reviewer of the built derates, and the measurement that followed it. The path check runs at 18.6 ps and 1.263 ns with an inverter's load only, and the first derates were held past 23.4 fF: with 60 fF more on the first cell's output the early path of n2_a21oi_1 at 2.3 ns came out 17.8 % fast. Between the kit's 1.263 and 2.51 ns the derates of sg13g2_a21oi_1 at small loads move too far for a straight line: at 1.885 ns and 9.43 fF its early derate gives 119.63 against 130.23 ps at tt_1p20V_27C, 1.63 times the 5 % or 2 ps bound, and 9.44 times at tt_1p20V_125C.
+     - Medium
+     - The tables reach 300 fF, the library's largest load. Both inputs of every case switch together again at the middle of each cell of the grid, and a cell whose derate misses 5 % or 2 ps there stands on the pending list as ``mis:between:CELL/CORNER`` with its worst points. This is listed, not gated, because the specification's bound for the derates is the timed path; no grid refinement was built.
+     - The between-grid section of ``runs/mis_derates.md`` and the ``mis:between`` rows of ``signoff/pending``

@@ -409,3 +409,21 @@ def test_histograms_without_a_sign_off_run_fail_in_one_line(tmp_path):
     one_line_refusal(result, "histograms")
     assert "cannot read sign-off's report" in result.stderr
     assert not (build / "reports" / "histograms.md").exists()
+
+
+def test_derates_without_fits_fail_in_one_line_and_write_nothing(tmp_path):
+    build = tmp_path / "build"
+    result = urma("derate", "--build", str(build), "--pairs", "a21oi_1", "--jobs", "1")
+    one_line_refusal(result, "derate")
+    assert "run urma mis first" in result.stderr
+    assert not (build / "sdc").exists() and not (build / "reports" / "mis_derates.md").exists()
+
+
+@pytest.mark.parametrize("words, says", [
+    (["--pairs", "nokit_1"], "invalid choice"), (["--pairs", "a21oi_1", "a21oi_1"], "named more than once"),
+    (["--jobs", "0"], "must be at least 1, not 0"), (["--corner", "nokit_tt"], "invalid choice"),
+])
+def test_a_bad_derate_argument_is_refused_in_one_line(tmp_path, words, says):
+    result = urma("derate", "--build", str(tmp_path / "build"), *words)
+    one_line_refusal(result, "derate")
+    assert says in result.stderr

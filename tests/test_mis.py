@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urma import mis
-from urma.mis import (Case, Extreme, FarCheck, GlitchCase, MisError, Point, Unseen, cases_of, completing_pin,
-                      extremes, far_arcs, glitch_brackets, midpoints, read_points, single_arc, skew_axis,
-                      unseen_error, worst_skew)
+from urma import mis, mis_fit, mis_report
+from urma.mis import (Case, FarCheck, GlitchCase, MisError, Point, cases_of, completing_pin, far_arcs, glitch_brackets,
+                      midpoints, read_points, single_arc, skew_axis)
+from urma.mis_fit import Extreme, Unseen, extremes, unseen_error, worst_skew
 from urma.stacks import Pair
 
 PS = 1e-12
@@ -153,8 +153,8 @@ def test_a_fit_reproduces_a_smooth_curve_and_the_same_seed_gives_the_same_fit():
     span = 300 * PS
     skews = skew_axis(span)
     curve = lambda skew: (40 + 15 * np.exp(-(skew / (60 * PS)) ** 2)) * PS
-    first = mis.Fit(skews, curve(skews), span)
-    second = mis.Fit(skews, curve(skews), span)
+    first = mis_fit.Fit(skews, curve(skews), span)
+    second = mis_fit.Fit(skews, curve(skews), span)
     between = np.array(midpoints(skews))
     assert np.max(np.abs(first(between) - curve(between))) < 0.5 * PS
     assert np.array_equal(first(between), second(between))
@@ -162,9 +162,9 @@ def test_a_fit_reproduces_a_smooth_curve_and_the_same_seed_gives_the_same_fit():
 
 def test_a_fit_without_numbers_fails():
     with pytest.raises(MisError, match="not a number"):
-        mis.Fit([-1e-10, 0.0, 1e-10], [1e-11, math.nan, 1e-11], 1e-10)
+        mis_fit.Fit([-1e-10, 0.0, 1e-10], [1e-11, math.nan, 1e-11], 1e-10)
     with pytest.raises(MisError, match="at least three"):
-        mis.Fit([-1e-10, 1e-10], [1e-11, 1e-11], 1e-10)
+        mis_fit.Fit([-1e-10, 1e-10], [1e-11, 1e-11], 1e-10)
 
 
 # the unseen-skew gate
@@ -484,12 +484,12 @@ def far_run(passes):
 
 def test_a_far_miss_needs_its_pending_row_and_a_row_needs_its_miss():
     key = "mis:far:n2_a21oi_1/tt_1p20V_27C"
-    assert mis.far_verdict(far_run(False), []) == ([key], [])
-    assert mis.far_verdict(far_run(False), [key]) == ([], [key])
-    problems, listed = mis.far_verdict(far_run(True), [key])
+    assert mis_report.far_verdict(far_run(False), []) == ([key], [])
+    assert mis_report.far_verdict(far_run(False), [key]) == ([], [key])
+    problems, listed = mis_report.far_verdict(far_run(True), [key])
     assert listed == [] and problems and "every far end of n2_a21oi_1 passes" in problems[0]
-    assert mis.far_verdict(far_run(True), []) == ([], [])
-    assert "1 of 1 curve ends" in mis.far_rows(far_run(False))[key]
+    assert mis_report.far_verdict(far_run(True), []) == ([], [])
+    assert "1 of 1 curve ends" in mis_report.far_rows(far_run(False))[key]
 
 
 def test_a_missing_pending_list_fails(tmp_path):
@@ -513,7 +513,7 @@ def test_the_least_and_greatest_ratio_of_an_arc_over_its_curves_in_either_order(
         plan = mis.CellPlan(series.cell, [series.pair], [series], [])
         run = mis.MisRun(corner("tt_1p20V_27C"), [series.cell], {series.cell: plan}, order, [], [], [], {},
                          {series.cell: "Y"})
-        rows = mis.arc_rows(run, series.cell)
+        rows = mis_report.arc_rows(run, series.cell)
         assert len(rows) == 2
         cells = [cell.strip() for cell in rows[0].split("|")]
         assert cells[4:8] == ["0.900", "-10.0", "2.5074", "1"]
@@ -532,8 +532,8 @@ def test_curves_fitted_on_a_pool_equal_those_fitted_here():
         curves.append(curve)
     import copy
 
-    here = mis.fit_curves(copy.deepcopy(curves), 1, print)
-    pool = mis.fit_curves(curves, 2, print)
+    here = mis_fit.fit_curves(copy.deepcopy(curves), 1, print)
+    pool = mis_fit.fit_curves(curves, 2, print)
     for first, second in zip(here, pool):
         assert first.unseen_skews == second.unseen_skews
         assert first.extremes == second.extremes
@@ -548,7 +548,7 @@ def fitted_curve(height=20.0, samples=None):
                       {(quantity, pin): 40 * PS for quantity in mis.QUANTITIES for pin in ("A1", "A2")})
     shape = lambda skew: (40 + height * np.exp(-(skew / (60 * PS)) ** 2)) * PS
     curve.samples = [Point(skew, skew, completing_pin(curve.case, skew), shape(skew), 30 * PS) for skew in skews]
-    mis.fit_curve(curve)
+    mis_fit.fit_curve(curve)
     return curve, shape
 
 
@@ -557,14 +557,14 @@ def test_an_unseen_point_that_misses_is_found_and_one_that_fits_is_not():
     good = Point(10 * PS, 10 * PS, "A1", shape(10 * PS), 30 * PS)
     bad = Point(20 * PS, 20 * PS, "A1", shape(20 * PS) + 6 * PS, 30 * PS)
     curve.unseen = [good, bad]
-    assert mis.misses(curve) == [bad]
+    assert mis_fit.misses(curve) == [bad]
 
 
 def test_a_joined_sample_brings_the_skews_beside_it():
     curve, shape = fitted_curve(samples=[-100 * PS, 0.0, 100 * PS])
     curve.samples.insert(2, Point(50 * PS, 50 * PS, "A1", shape(50 * PS), 30 * PS))
     curve.worst = [0.0, 7 * PS]
-    assert mis.refine_skews(curve, [50 * PS]) == [pytest.approx(25 * PS), pytest.approx(75 * PS), 7 * PS]
+    assert mis_fit.refine_skews(curve, [50 * PS]) == [pytest.approx(25 * PS), pytest.approx(75 * PS), 7 * PS]
 
 
 def unseen_run(passes):
@@ -573,27 +573,28 @@ def unseen_run(passes):
     curve, _ = fitted_curve()
     curve.passed = passes
     item = Unseen(curve.label, 0.0186, 0.001, "slew", 1e-11, 34 * PS, 30 * PS)
+    delay = Unseen(curve.label, 0.0186, 0.001, "delay", 1e-11, 41 * PS, 40 * PS)
     plan = mis.CellPlan(curve.case.cell, [curve.case.pair], [curve.case], [])
-    return mis.MisRun(corner("tt_1p20V_27C"), [curve.case.cell], {curve.case.cell: plan}, [curve], [item], [], [],
-                      {}, {curve.case.cell: "Y"})
+    return mis.MisRun(corner("tt_1p20V_27C"), [curve.case.cell], {curve.case.cell: plan}, [curve], [item, delay], [],
+                      [], {}, {curve.case.cell: "Y"}, inputs={curve.case.cell: A21OI_INPUTS})
 
 
 def test_a_curve_that_misses_needs_its_pending_row_and_a_row_needs_its_miss():
     key = "mis:unseen:sg13g2_a21oi_1/tt_1p20V_27C"
-    assert mis.unseen_verdict(unseen_run(False), []) == ([key], [])
-    assert mis.unseen_verdict(unseen_run(False), [key]) == ([], [key])
-    problems, _ = mis.unseen_verdict(unseen_run(True), [key])
+    assert mis_report.unseen_verdict(unseen_run(False), []) == ([key], [])
+    assert mis_report.unseen_verdict(unseen_run(False), [key]) == ([], [key])
+    problems, _ = mis_report.unseen_verdict(unseen_run(True), [key])
     assert problems and "every curve of sg13g2_a21oi_1 fits" in problems[0]
-    assert "1 of 1 curves left out" in mis.unseen_pending_rows(unseen_run(False))[key]
+    assert "1 of 1 curves left out" in mis_report.unseen_pending_rows(unseen_run(False))[key]
 
 
 def test_a_curve_that_misses_is_left_out_of_the_fits(tmp_path):
     import json
 
-    written = mis.write_fits(unseen_run(False), tmp_path / "fits.json")
+    written = mis_report.write_fits(unseen_run(False), tmp_path / "fits.json")
     found = json.loads(written.read_text())
     assert found["curves"] == [] and len(found["left_out"]) == 1
-    written = mis.write_fits(unseen_run(True), tmp_path / "fits.json")
+    written = mis_report.write_fits(unseen_run(True), tmp_path / "fits.json")
     assert len(json.loads(written.read_text())["curves"]) == 1
 
 

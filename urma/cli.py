@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
     "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError", "LogicError",
-    "ReleaseError", "CompareError", "FixtureError", "HistogramError", "MisError", "StackError",
+    "ReleaseError", "CompareError", "FixtureError", "HistogramError", "MisError", "StackError", "DerateError",
+    "DeratePathError",
 }
 
 # tools each command runs
@@ -29,6 +30,7 @@ TOOLS = {
     "compare": ("ngspice",),
     "histograms": (),
     "mis": ("ngspice",),
+    "derate": ("ngspice", "sta"),
 }
 
 
@@ -239,8 +241,9 @@ def mis(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
     from urma.corners import corner
-    from urma.mis import (far_rows, far_verdict, pending_rows, report, run_mis, summary_lines, unseen_pending_rows,
-                          unseen_verdict, write_fits)
+    from urma.mis import pending_rows, run_mis
+    from urma.mis_report import (far_rows, far_verdict, report, summary_lines, unseen_pending_rows, unseen_verdict,
+                                 write_fits)
 
     revision = commit()
     names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
@@ -284,6 +287,59 @@ def mis(arguments: argparse.Namespace) -> int:
                 if key not in pending:
                     print(f"pending row needed: {key}    {reason}")
             failed |= bool(problems)
+    return 1 if failed else 0
+
+
+def derate(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.cells import STUDIED, pair_name
+    from urma.derate_paths import worst
+    from urma.derate_run import pending_rows as derate_rows, report, run_derate, verdict
+    from urma.mis import pending_rows
+
+    revision = commit()
+    names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
+    cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
+    read_kit(arguments.corner)
+    planned = [arguments.build / "reports" / "mis_derates.md"]
+    planned += [arguments.build / "sdc" / f"{kind}_{library}_{name}.{suffix}" for name in arguments.corner
+                for library in ("complex", "nand2") for kind, suffix in (("mis", "sdc"), ("mis_factors", "tcl"))]
+    for path in output.remove_earlier(planned):
+        print(f"removed the earlier {path}")
+
+    pending = pending_rows(ROOT / "signoff" / "pending")
+    words = ["urma derate", *(f"--corner {name}" for name in arguments.corner), "--pairs " + " ".join(names)]
+    made_by = f"`{' '.join(words)}` at commit {revision}"
+    runs = []
+    for name in arguments.corner:
+        print(f"== derates of multiple-input switching of {', '.join(names)} at {name}", flush=True)
+        runs.append(run_derate(name, cells, arguments.build, arguments.jobs, made_by,
+                               progress=lambda text: print(text, flush=True)))
+    print(f"report: {output.write_text(planned[0], report(runs, made_by))}")
+
+    # an accuracy gate: a cell whose path misses is left out of the files and must stand on the pending list
+    failed = False
+    for run in runs:
+        for path in run.written:
+            print(f"written: {path}")
+        for cell in dict.fromkeys(result.circuit.cell for result in run.results):
+            # the gated paths: both inputs together, early and late
+            found = [result for result in run.results if result.circuit.cell == cell and result.circuit.check != "single"
+                     and not result.unreachable]
+            for mode in ("instance", "cell") if found else ():
+                item = worst(found, mode)
+                print(f"{cell} at {run.corner}: worst joint path error with the per-{mode} derates "
+                      f"{item.error_pct(mode, item.delay):+.2f} % ({item.circuit.label}, {item.slew * 1e3:g} ps, "
+                      f"{item.circuit.check})")
+        problems, listed = verdict(run, pending)
+        for key in listed:
+            print(f"derates: {key} misses, listed as pending")
+        for problem in problems:
+            print(f"urma derate: {problem}, FAILED", file=sys.stderr)
+        for key, reason in derate_rows(run).items():
+            if key not in pending:
+                print(f"pending row needed: {key}    {reason}")
+        failed |= bool(problems)
     return 1 if failed else 0
 
 
@@ -407,6 +463,8 @@ def parser() -> Parser:
                              "arrangement's increase in delay, slew and power"),
         ("mis", mis, "sweep the skew between two inputs that share a series stack, fit each curve, and check the "
                      "fits at skews that they never saw"),
+        ("derate", derate, "write the SDC derates of multiple-input switching from the fits of urma mis, and time "
+                           "paths with them in OpenSTA against ngspice"),
     ):
         sub = commands.add_parser(name, help=text, description=text)
         top.commands[name] = sub
@@ -425,7 +483,7 @@ def parser() -> Parser:
             sub.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "urma-release",
                              help="output folder of `signoff run signoff/urma-release.toml` "
                                   "(default: build/signoff/urma-release)")
-        if name in ("compare", "mis"):
+        if name in ("compare", "mis", "derate"):
             pairs = [pair_name(kit) for kit in STUDIED]
             sub.add_argument("--pairs", nargs="+", choices=pairs, metavar="PAIR",
                              help=f"pairs to run, from {', '.join(pairs)} (default: all of them)")

@@ -2,13 +2,11 @@
 
 from __future__ import annotations
 
-import json
 import math
 import time
-import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import TYPE_CHECKING, Callable, Mapping, Sequence
 
 import numpy as np
 
@@ -16,6 +14,9 @@ from urma import arcs as arcmodel
 from urma.corners import Corner
 from urma.kit import LibertyHeader
 from urma.spice import Job, Progress, render, run_all
+
+if TYPE_CHECKING:
+    from urma.mis_fit import Extreme, Fit, Unseen
 
 # grid points of the sweeps, in library units (ns and pF)
 SLEWS = (0.0186, 0.3294, 2.5074)
@@ -48,6 +49,8 @@ GLITCH_ROUNDS = 2
 GLITCH_POINTS = 7
 SEED = 0
 QUANTITIES = ("delay", "slew")
+# a curve's reference of each pin's timing group without when, which a timer's late analysis takes
+SLOWEST = "slowest delay"
 
 
 class MisError(Exception):
@@ -219,78 +222,6 @@ def dense_axis(span: float, count: int = DENSE) -> np.ndarray:
     return unwarp(warped, span)
 
 
-# fits
-
-class Fit:
-    """A Gaussian-process regression of one quantity against the warped skew."""
-
-    def __init__(self, skews: Sequence[float], values: Sequence[float], span: float):
-        from sklearn.gaussian_process import GaussianProcessRegressor
-        from sklearn.gaussian_process.kernels import ConstantKernel, Matern
-        from threadpoolctl import threadpool_limits
-
-        skews = np.asarray(skews, dtype=float)
-        values = np.asarray(values, dtype=float)
-        if skews.shape != values.shape or len(skews) < 3:
-            raise MisError(f"a fit needs at least three skews with one value each, not {len(skews)} and "
-                           f"{len(values)}")
-        if not np.all(np.isfinite(values)):
-            raise MisError("a fit was given a value that is not a number")
-        self.span = span
-        kernel = ConstantKernel(1.0, (1e-3, 1e3)) * Matern(length_scale=0.5, length_scale_bounds=(1e-2, 1e1), nu=2.5)
-        self.model = GaussianProcessRegressor(kernel=kernel, alpha=1e-8, normalize_y=True, n_restarts_optimizer=4,
-                                              random_state=SEED)
-        with warnings.catch_warnings(), threadpool_limits(1):
-            # a bound that the optimiser reaches is a fact of the curve, not a fault of the fit
-            warnings.simplefilter("ignore")
-            self.model.fit(warp(skews, span).reshape(-1, 1), values)
-
-    def __call__(self, skews) -> np.ndarray:
-        from threadpoolctl import threadpool_limits
-
-        with threadpool_limits(1):
-            return self.model.predict(warp(np.atleast_1d(skews), self.span).reshape(-1, 1))
-
-
-def unseen_bound(simulated: float) -> float:
-    """The larger of 5 % of the direct value and 2 ps, in seconds."""
-    return max(UNSEEN_PCT / 100 * abs(simulated), UNSEEN_PS * 1e-12)
-
-
-def unseen_error(fitted: float, simulated: float) -> float:
-    """Error of a fit at an unseen skew, as a share of its bound (1 is the limit)."""
-    for value in (fitted, simulated):
-        if value is None or not math.isfinite(value):
-            raise MisError(f"an unseen skew has no number to compare ({fitted}, {simulated})")
-    return abs(fitted - simulated) / unseen_bound(simulated)
-
-
-@dataclass(frozen=True)
-class Extreme:
-    """The least or greatest ratio of a curve to its single-input arc, and where it holds."""
-    ratio: float
-    skew: float
-    pin: str
-
-
-def extremes(skews: Sequence[float], values: Sequence[float], references: Sequence[float],
-             pins: Sequence[str]) -> tuple[Extreme, Extreme]:
-    """The least and greatest ratio of value to reference over the skews."""
-    references = np.asarray(references, dtype=float)
-    if len(references) == 0 or not np.all(np.isfinite(references)) or np.any(references <= 0):
-        raise MisError("a curve without finite ratios to its single-input arcs")
-    ratios = np.asarray(values, dtype=float) / references
-    if not np.all(np.isfinite(ratios)):
-        raise MisError("a curve without finite ratios to its single-input arcs")
-    least, greatest = int(np.argmin(ratios)), int(np.argmax(ratios))
-    return (Extreme(float(ratios[least]), float(skews[least]), pins[least]),
-            Extreme(float(ratios[greatest]), float(skews[greatest]), pins[greatest]))
-
-
-def worst_skew(least: Extreme, greatest: Extreme) -> Extreme:
-    """The extreme that lies further from a ratio of 1."""
-    return least if abs(least.ratio - 1) > abs(greatest.ratio - 1) else greatest
-
 
 # far skews
 
@@ -339,10 +270,12 @@ class References:
         self.scale = scale_ps * 1e-12
         self.derate = derate
 
-    def value(self, cell: str, pin: str, state: arcmodel.State, kind: str, slew: float, load: float) -> float:
+    def group(self, cell: str, pin: str, state: arcmodel.State):
+        """The pin's timing group of one side state."""
         from urma import release
-        from urma.nominal import bilinear
 
+        if cell not in self.timing:
+            raise MisError(f"{self.path.name} has no cell {cell}")
         timing = self.timing[cell]
         try:
             found = release.pin_states(cell, timing, pin, release.side_states(cell, timing, pin))
@@ -353,7 +286,29 @@ class References:
         if len(groups) != 1:
             raise MisError(f"{self.path.name}: {cell} pin {pin} has no timing group for "
                            f"{arcmodel.when_of(state)}")
-        slews, loads, table = groups[0].tables[kind]
+        return groups[0]
+
+    def slowest(self, cell: str, pin: str, kind: str, slew: float, load: float) -> float:
+        """A delay of the pin's timing group without when, which holds its slowest side state."""
+        from urma import release
+        from urma.nominal import bilinear
+
+        if cell not in self.timing:
+            raise MisError(f"{self.path.name} has no cell {cell}")
+        timing = self.timing[cell]
+        try:
+            plain = release.pin_states(cell, timing, pin, release.side_states(cell, timing, pin)).plain
+        except release.ReleaseError as error:
+            raise MisError(str(error)) from None
+        if plain is None:
+            raise MisError(f"{self.path.name}: {cell} pin {pin} has no timing group without when")
+        slews, loads, table = plain.tables[kind]
+        return bilinear(slews, loads, table, slew, load) * self.scale
+
+    def value(self, cell: str, pin: str, state: arcmodel.State, kind: str, slew: float, load: float) -> float:
+        from urma.nominal import bilinear
+
+        slews, loads, table = self.group(cell, pin, state).tables[kind]
         value = bilinear(slews, loads, table, slew, load) * self.scale
         # a transition table holds the measured slew over the derate
         return value * self.derate if kind.endswith("transition") else value
@@ -559,25 +514,6 @@ def read_points(case: Case, skews: Sequence[float], values: Mapping[str, float],
     return points
 
 
-@dataclass(frozen=True)
-class Unseen:
-    """A fit against direct ngspice at a skew that it never saw."""
-    case: str
-    slew: float
-    load: float
-    quantity: str
-    skew: float
-    fitted: float
-    simulated: float
-
-    @property
-    def share(self) -> float:
-        return unseen_error(self.fitted, self.simulated)
-
-    @property
-    def passed(self) -> bool:
-        return self.share <= 1.0
-
 
 @dataclass
 class Curve:
@@ -600,6 +536,8 @@ class Curve:
     passed: bool = True
     # least and greatest ratio to the single-input arc, by quantity and pin
     extremes: dict[tuple[str, str], tuple[Extreme, Extreme]] = field(default_factory=dict)
+    # the least early and greatest late derate of the delay over every skew
+    bounds: tuple[Extreme, Extreme] | None = None
 
     @property
     def label(self) -> str:
@@ -613,79 +551,6 @@ class Curve:
     def values(self, quantity: str, points: Sequence[Point]) -> list[float]:
         return [getattr(point, quantity) for point in points]
 
-
-def fit_curve(curve: Curve) -> None:
-    """Fit each quantity, and find its extremes and its worst skew on a dense axis."""
-    skews = [point.skew for point in curve.samples]
-    dense = dense_axis(curve.span)
-    pins = [completing_pin(curve.case, skew) for skew in dense]
-    worst: list[float] = []
-    for quantity in QUANTITIES:
-        fit = Fit(skews, curve.values(quantity, curve.samples), curve.span)
-        curve.fits[quantity] = fit
-        fitted = fit(dense)
-        references = [curve.references[(quantity, pin)] for pin in pins]
-        for pin in (curve.case.pair.top, curve.case.pair.bottom):
-            mask = [index for index, name in enumerate(pins) if name == pin]
-            curve.extremes[(quantity, pin)] = extremes(dense[mask], fitted[mask], np.asarray(references)[mask],
-                                                       [pin] * len(mask))
-        least, greatest = extremes(dense, fitted, references, pins)
-        worst.append(worst_skew(least, greatest).skew)
-    curve.worst = worst
-
-
-def _fitted(curve: Curve) -> Curve:
-    fit_curve(curve)
-    return curve
-
-
-def fit_curves(curves: Sequence[Curve], workers: int, progress: Callable[[str], None]) -> list[Curve]:
-    """Fit every curve on a pool of processes, since a fit holds the interpreter's lock for most of its time."""
-    from concurrent.futures import ProcessPoolExecutor
-
-    if not curves:
-        return []
-    start = time.perf_counter()
-    progress(f"  fitting {len(curves)} curves on {workers} processes")
-    if workers == 1:
-        fitted = [_fitted(curve) for curve in curves]
-    else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            fitted = list(pool.map(_fitted, curves, chunksize=max(1, len(curves) // (4 * workers))))
-    progress(f"  fitting: done in {time.perf_counter() - start:.0f} s")
-    return fitted
-
-
-def misses(curve: Curve) -> list[Point]:
-    """Unseen points at which either fit misses its bound."""
-    if not curve.unseen:
-        return []
-    fitted = {quantity: curve.fits[quantity]([point.skew for point in curve.unseen]) for quantity in QUANTITIES}
-    return [point for index, point in enumerate(curve.unseen)
-            if any(unseen_error(float(fitted[quantity][index]), getattr(point, quantity)) > 1
-                   for quantity in QUANTITIES)]
-
-
-def refine_skews(curve: Curve, joined: Sequence[float]) -> list[float]:
-    """Skews to simulate after a refit: between each joined sample and its neighbours, and the worst skews."""
-    ordered = sorted(point.skew for point in curve.samples)
-    wanted = []
-    for skew in joined:
-        index = ordered.index(skew)
-        wanted += [(ordered[index - 1] + skew) / 2] if index > 0 else []
-        wanted += [(skew + ordered[index + 1]) / 2] if index < len(ordered) - 1 else []
-    known = set(ordered) | {point.skew for point in curve.unseen}
-    return [skew for skew in dict.fromkeys(wanted + curve.worst) if skew not in known]
-
-
-def compare_unseen(curve: Curve) -> list[Unseen]:
-    found = []
-    for quantity in QUANTITIES:
-        fitted = curve.fits[quantity]([point.skew for point in curve.unseen])
-        for point, value in zip(curve.unseen, fitted, strict=True):
-            found.append(Unseen(curve.label, curve.slew, curve.load, quantity, point.skew, float(value),
-                                getattr(point, quantity)))
-    return found
 
 
 def far_checks(curve: Curve, inputs: Sequence[str], references: References) -> list[FarCheck]:
@@ -784,6 +649,7 @@ class MisRun:
     transients: int = 0
     cpu_seconds: float = 0.0
     seconds: float = 0.0
+    inputs: dict[str, tuple[str, ...]] = field(default_factory=dict)
 
 
 class Runner:
@@ -810,14 +676,16 @@ class Runner:
         name = f"{case.label}.s{slew:g}.l{load:g}.{phase}.{self.count:05d}"
         return Job(name, deck, self.work / name, expect, self.setup.spiceinit)
 
+    def job_of(self, deck: "Deck", stretch: float) -> Job:
+        """The job of a deck request, with its settle window stretched."""
+        return self.job(deck.case, deck.slew, deck.load, deck.span, deck.skews, deck.phase, deck.settle * stretch)
+
     def measure(self, decks: Sequence["Deck"], read: Callable[["Deck", Job], object], label: str) -> list:
         """Run and read one deck a request; a deck whose output had not settled runs again with a longer window."""
         results: dict[int, object] = {}
         waiting = list(range(len(decks)))
         for doubling in range(MAX_DOUBLINGS + 1):
-            jobs = [self.job(decks[index].case, decks[index].slew, decks[index].load, decks[index].span,
-                             decks[index].skews, decks[index].phase, decks[index].settle * 2 ** doubling)
-                    for index in waiting]
+            jobs = [self.job_of(decks[index], 2 ** doubling) for index in waiting]
             self.run(jobs, [len(decks[index].skews) for index in waiting],
                      label if not doubling else f"{label}, settle window {2 ** doubling} times as long")
             retry = []
@@ -901,6 +769,12 @@ def slowest_states(cases: Sequence[Case], delay: Callable[[Case], float]) -> lis
     return list(chosen.values())
 
 
+def swept_cases(cases: Sequence[Case], reference: "References", inputs: Sequence[str]) -> list[Case]:
+    """The cases that a sweep takes: each pair and edge in the side state whose slower single-input arc is slowest."""
+    return slowest_states(cases, lambda case: max(reference.single(case, pin, inputs, "delay", SLEWS[1], LOADS[1])
+                                                  for pin in (case.pair.top, case.pair.bottom)))
+
+
 def settle_of(delays: Sequence[float], slews: Sequence[float]) -> float:
     """Time after the later ramp for the output to settle: the longest delay and a tail of output slews."""
     return max(delays) + SETTLE_SLEWS * max(slews)
@@ -929,6 +803,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     check_only runs the far ends at the first load and the deck checks, and nothing else."""
     from urma import release
     from urma.cells import library_of
+    from urma.mis_fit import compare_unseen, fit_curves, misses, refine_skews
 
     start = time.perf_counter()
     folder = Path(build) / "mis" / corner.name
@@ -960,10 +835,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     plans = {cell: plan_cell(setup, cell, functions[cell], cells_dir, kit_spice) for cell in cells
              if cell not in left_out}
     for plan in plans.values():
-        # sweep the side state whose slower single-input arc is slowest
-        inputs, reference = setup.inputs[plan.cell], references[plan.cell]
-        plan.cases = slowest_states(plan.cases, lambda case: max(
-            reference.single(case, pin, inputs, "delay", SLEWS[1], LOADS[1]) for pin in (case.pair.top, case.pair.bottom)))
+        plan.cases = swept_cases(plan.cases, references[plan.cell], setup.inputs[plan.cell])
         progress(f"  {plan.cell}: {len(plan.pairs)} pairs, {len(plan.cases)} skew cases, "
                  f"{len(plan.glitches)} glitch cases")
 
@@ -980,6 +852,8 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
                 for load in loads:
                     values = {(quantity, pin): reference.single(case, pin, inputs, quantity, slew, load)
                               for quantity in QUANTITIES for pin in (case.pair.top, case.pair.bottom)}
+                    values.update({(SLOWEST, pin): reference.slowest(case.cell, pin, f"cell_{case.edge}", slew, load)
+                                   for pin in (case.pair.top, case.pair.bottom)})
                     span = span_of(setup, [values[("delay", case.pair.top)], values[("delay", case.pair.bottom)]],
                                    slew)
                     count = sample_count(span, deck_window(setup, slew, load).ramp)
@@ -1031,7 +905,7 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
                                 references)
 
     return MisRun(corner, list(cells), plans, curves, unseen, far, glitches, left_out, setup.outputs, runner.decks,
-                  runner.transients, runner.cpu_seconds, time.perf_counter() - start)
+                  runner.transients, runner.cpu_seconds, time.perf_counter() - start, setup.inputs)
 
 
 def simulate_unseen(runner: Runner, curves: Sequence[Curve], vdd: float, label: str) -> None:
@@ -1131,282 +1005,12 @@ def read_peak(case: GlitchCase, index: int, skew: float, values: Mapping[str, fl
     return values[f"peak_{index}"]
 
 
-# pending rows
-
-def far_key(cell: str, corner: str) -> str:
-    return f"mis:far:{cell}/{corner}"
-
-
-def far_rows(run: MisRun) -> dict[str, str]:
-    """The pending row that each cell with a far-skew miss needs, with its measured figures."""
-    rows = {}
-    for cell in run.plans:
-        misses = [check for check in run.far if check.case.startswith(f"{cell}.") and not check.passed]
-        if not misses:
-            continue
-        total = sum(check.case.startswith(f"{cell}.") for check in run.far)
-        shown = "; ".join(f"{check.case.removeprefix(cell + '.')} {check.end} at slew {check.slew:g}, {check.quantity} "
-                          f"{check.value * 1e12:.2f} ps against {check.own_pin} {check.own * 1e12:.2f} ps and "
-                          f"{check.other_pin} {check.other * 1e12:.2f} ps" for check in misses)
-        rows[far_key(cell, run.corner.name)] = (f"{len(misses)} of {total} curve ends at far skew and load "
-                                                f"{LOADS[0]:g} lie nearer the other pin's single-input arc or "
-                                                f"more than {FAR_PCT:g} % from their own: {shown}")
-    return rows
-
-
-def unseen_key(cell: str, corner: str) -> str:
-    return f"mis:unseen:{cell}/{corner}"
-
-
-def unseen_pending_rows(run: MisRun) -> dict[str, str]:
-    """The pending row that each cell with a curve whose fit misses at an unseen skew needs."""
-    rows = {}
-    for cell in run.plans:
-        curves = [curve for curve in run.curves if curve.case.cell == cell]
-        missed = [curve for curve in curves if not curve.passed]
-        if not missed:
-            continue
-        shown = []
-        for curve in missed:
-            worst = max((item for item in run.unseen if item.case == curve.label), key=lambda item: item.share)
-            shown.append(f"{curve.label.removeprefix(cell + '.')} {worst.quantity} {worst.share:.2f} of the bound "
-                         f"({_ps(worst.fitted - worst.simulated, 2)} ps at {_ps(worst.skew)} ps)")
-        rows[unseen_key(cell, run.corner.name)] = (
-            f"{len(missed)} of {len(curves)} curves left out of the fits, their final fit missing {UNSEEN_PCT:g} % "
-            f"or {UNSEEN_PS:g} ps at a skew that it never saw: {'; '.join(shown)}")
-    return rows
-
-
-def _verdict(needed: Mapping[str, str], keys: Mapping[str, str], pending: Sequence[str],
-             passing: str) -> tuple[list[str], list[str]]:
-    """Misses without a pending row, and rows of cells that now pass; keys maps each cell to its row's key."""
-    problems, listed = [], []
-    for key in needed:
-        (listed if key in pending else problems).append(key)
-    for cell, key in keys.items():
-        if key in pending and key not in needed:
-            problems.append(f"{key} is on the pending list but {passing.format(cell=cell)}")
-    return problems, listed
-
-
-def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
-    keys = {cell: unseen_key(cell, run.corner.name) for cell in run.plans}
-    return _verdict(unseen_pending_rows(run), keys, pending, "every curve of {cell} fits")
-
-
-def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
-    keys = {cell: far_key(cell, run.corner.name) for cell in run.plans}
-    return _verdict(far_rows(run), keys, pending, "every far end of {cell} passes")
-
-
-# report
-
-def _ps(seconds: float, digits: int = 1) -> str:
-    # add zero so that a value that rounds to zero never prints as -0.0
-    return f"{round(seconds * 1e12, digits) + 0.0:.{digits}f}"
-
-
-def arc_rows(run: MisRun, cell: str) -> list[str]:
-    """Per arc, the least and greatest ratio of the joint delay to the single-input delay over every curve."""
-    found: dict[tuple, list[tuple[Extreme, Extreme, Curve]]] = {}
-    for curve in run.curves:
-        if curve.case.cell != cell or not curve.passed:
-            continue
-        for pin in (curve.case.pair.top, curve.case.pair.bottom):
-            least, greatest = curve.extremes[("delay", pin)]
-            key = (curve.case.pair.top, curve.case.pair.bottom, curve.case.edge, curve.case.state, pin)
-            found.setdefault(key, []).append((least, greatest, curve))
-    rows = []
-    for (top, bottom, edge, state, pin), entries in found.items():
-        least = min(entries, key=lambda entry: entry[0].ratio)
-        greatest = max(entries, key=lambda entry: entry[1].ratio)
-        other = bottom if pin == top else top
-        side = arcmodel.when_of(state) if state else "none"
-        rows.append(f"| {pin} to {run.outputs[cell]} {edge} | {other} | {side} | "
-                    f"{least[0].ratio:.3f} | {_ps(least[0].skew)} | {least[2].slew:g} | {least[2].load * 1e3:g} | "
-                    f"{greatest[1].ratio:.3f} | {_ps(greatest[1].skew)} | {greatest[2].slew:g} | "
-                    f"{greatest[2].load * 1e3:g} |")
-    return rows
-
-
-def unseen_rows(run: MisRun, cell: str) -> list[str]:
-    rows = []
-    curves = [curve for curve in run.curves if curve.case.cell == cell]
-    added = sum(curve.added for curve in curves)
-    for quantity in QUANTITIES:
-        found = [item for item in run.unseen if item.case.startswith(f"{cell}.") and item.quantity == quantity]
-        if not found:
-            continue
-        worst = max(found, key=lambda item: item.share)
-        missed = sum(not item.passed for item in found)
-        rows.append(f"| {cell} | {quantity} | {len(curves)} | {added} | {len(found)} | "
-                    f"{_ps(worst.fitted - worst.simulated)} | "
-                    f"{100 * (worst.fitted - worst.simulated) / abs(worst.simulated):+.1f} | {worst.share:.2f} | "
-                    f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {missed} |")
-    return rows
-
-
-def window_text(glitch: Glitch) -> str:
-    if glitch.closed:
-        return "none: the output crosses VDD/2 at zero skew"
-    low = f"below {_ps(-glitch.span)} ps" if glitch.low is None else f"{_ps(glitch.low)} ps"
-    high = f"above {_ps(glitch.span)} ps" if glitch.high is None else f"{_ps(glitch.high)} ps"
-    return f"{low} to {high}"
-
-
-def report(run: MisRun, generator: str) -> str:
-    corner = run.corner.name
-    lines = [
-        f"# Multiple-input switching at {corner}",
-        "",
-        f"Generated by {generator}.",
-        "",
-        "Each pair of inputs that shares a series stack (or whose paths meet at one NAND2 of an arrangement) is "
-        "swept against the skew between the 50 % points of its two input ramps, with the skew positive when the "
-        "top input arrives first. The delay is taken from the input that completes the switching, the later one "
-        "where the output needs both inputs and the earlier one where either input alone moves it. A ratio is "
-        "the fitted joint delay over the delay of that input alone from the written library, in the side state "
-        "that then holds, so a ratio below 1 is a speed-up and one above 1 a slow-down. Where several side states "
-        "let both inputs move the output together, the sweep takes the one whose slower single-input arc is "
-        f"slowest at {SLEWS[1]:g} ns and {LOADS[1] * 1e3:g} fF.",
-        "",
-        f"Slews {', '.join(f'{slew:g}' for slew in SLEWS)} ns, loads {', '.join(f'{load * 1e3:g}' for load in LOADS)} fF. "
-        f"The skews of a curve run from minus to plus {SPAN:g} times the slew plus the longer single-input delay, "
-        f"uniform in the square root of the skew, so they pack near zero: {SAMPLES} of them, or {SAMPLES_SHARP} "
-        f"where the span holds more than {SHARP_RAMPS:g} input ramps. One Gaussian-process regression a curve "
-        f"and quantity (Matern kernel, random_state {SEED}).",
-        "",
-        "## Pairs",
-        "",
-        "| Cell | Top | Bottom | Stack | Meets at | Side state | Skew cases | Glitch cases |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for cell, plan in run.plans.items():
-        for pair in plan.pairs:
-            skew_cases = [case for case in plan.cases if case.pair == pair]
-            glitch_cases = [case for case in plan.glitches if case.pair == pair]
-            where = f"{pair.meeting} ({pair.top_net}, {pair.bottom_net})" if pair.meeting else "output chain"
-            states = ", ".join(dict.fromkeys(arcmodel.when_of(case.state) if case.state else "none"
-                                             for case in skew_cases + glitch_cases)) or "none moves the output"
-            lines.append(f"| {cell} | {pair.top} | {pair.bottom} | {pair.kind} | {where} | {states} | "
-                         f"{len(skew_cases)} | {len(glitch_cases)} |")
-    for cell, reason in run.left_out.items():
-        lines.append(f"| {cell} | | | | not swept: {reason} | | | |")
-
-    lines += ["", "## Speed-up and slow-down per arc", "",
-              "Ratios of the fitted delay to the single-input delay over every curve of the arc whose fit passed "
-              "the unseen-skew check, with the skew (ps), slew (ns) and load (fF) at which the least and the greatest "
-              "hold.", ""]
-    for cell in run.plans:
-        rows = arc_rows(run, cell)
-        if not rows:
-            continue
-        lines += [f"### {cell}", "",
-                  "| Arc | Other input | Side state | Least | Skew | Slew | Load | Greatest | Skew | Slew | Load |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
-
-    lines += ["## Skews that no fit saw", "",
-              f"Each curve is simulated again between each pair of neighbouring samples and at the fit's own worst "
-              f"skew for delay and for slew. An unseen skew at which a fit misses joins the samples, the curve is "
-              f"fitted again, and the skews between it and its neighbours and the new worst skews are simulated, for "
-              f"at most {REFINE_ROUNDS} rounds. The final fit must then lie within {UNSEEN_PCT:g} % or "
-              f"{UNSEEN_PS:g} ps of ngspice, whichever is larger, at every simulated skew that it never saw; a share "
-              f"of the bound above 1 fails the run.", "",
-              "| Cell | Quantity | Curves | Samples added | Unseen skews | Worst error (ps) | (%) | Share of the bound "
-              "| Curve and skew | Misses |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for cell in run.plans:
-        lines += unseen_rows(run, cell)
-    left_out = [curve for curve in run.curves if not curve.passed]
-    if left_out:
-        lines += ["", f"{len(left_out)} curves miss and are left out of `fits.json` and of the ratios above:", ""]
-        lines += [f"- {curve.label}" for curve in left_out]
-
-    misses = [check for check in run.far if not check.passed]
-    lines += ["", "## Far skews at the first load", "",
-              f"At a skew of plus and minus the span and a load of {LOADS[0] * 1e3:g} fF, the end of each delay and slew "
-              f"curve must lie nearer the single-input arc of the pin that then completes the switching than the "
-              f"other pin's, and within {FAR_PCT:g} % of it. {len(run.far) - len(misses)} of {len(run.far)} ends pass.",
-              ""]
-    if misses:
-        lines += ["| End | Quantity | Measured (ps) | Own arc (ps) | Other arc (ps) | Error to own (%) |",
-                  "|---|---|---|---|---|---|"]
-        lines += [f"| {check.case} {check.end}, slew {check.slew:g} | {check.quantity} | {_ps(check.value, 2)} | "
-                  f"{check.own_pin} {_ps(check.own, 2)} | {check.other_pin} {_ps(check.other, 2)} | "
-                  f"{check.error_pct:+.1f} |"
-                  for check in misses]
-        lines.append("")
-
-    if run.glitches:
-        lines += ["## XOR glitch windows", "",
-                  "Where switching both inputs never moves the output, the window of skews around zero within which "
-                  "the output's glitch stays short of VDD/2. Each edge of a window is the last skew found below "
-                  "VDD/2, within the resolution given.", "",
-                  "| Cell | Case | Slew (ns) | Load (fF) | Window | Resolution (ps) |", "|---|---|---|---|---|---|"]
-        for glitch in run.glitches:
-            lines.append(f"| {glitch.case.cell} | {glitch.case.text} | {glitch.slew:g} | {glitch.load * 1e3:g} | "
-                         f"{window_text(glitch)} | {_ps(glitch.resolution)} |")
-        lines.append("")
-
-    lines += ["## Run", "",
-              f"{run.transients} transients in {run.decks} decks, {run.cpu_seconds:.0f} CPU s of ngspice, "
-              f"{run.seconds:.0f} s elapsed.", ""]
-    return "\n".join(lines)
-
-
-def summary_lines(run: MisRun) -> list[str]:
-    """The worst unseen error per cell and the extreme ratios, for the terminal."""
-    lines = [f"multiple-input switching at {run.corner.name}"]
-    for cell in run.plans:
-        found = [item for item in run.unseen if item.case.startswith(f"{cell}.")]
-        if found:
-            worst = max(found, key=lambda item: item.share)
-            lines.append(f"  {cell}: worst unseen {worst.quantity} error {_ps(worst.fitted - worst.simulated)} ps, "
-                         f"{worst.share:.2f} of the bound, at {worst.case} skew {_ps(worst.skew)} ps")
-        ratios = [(curve.extremes[("delay", pin)], curve) for curve in run.curves
-                  if curve.case.cell == cell and curve.passed for pin in (curve.case.pair.top, curve.case.pair.bottom)]
-        if ratios:
-            least = min(ratios, key=lambda entry: entry[0][0].ratio)
-            greatest = max(ratios, key=lambda entry: entry[0][1].ratio)
-            lines.append(f"  {cell}: largest speed-up {least[0][0].ratio:.3f} ({least[0][0].pin}, "
-                         f"{least[1].case.text}, slew {least[1].slew:g}, load {least[1].load * 1e3:g} fF), "
-                         f"largest slow-down {greatest[0][1].ratio:.3f} ({greatest[0][1].pin}, "
-                         f"{greatest[1].case.text}, slew {greatest[1].slew:g}, load {greatest[1].load * 1e3:g} fF)")
-        glitches = [glitch for glitch in run.glitches if glitch.case.cell == cell]
-        if glitches:
-            lines.append(f"  {cell}: {len(glitches)} glitch windows, {sum(glitch.closed for glitch in glitches)} "
-                         f"closed at zero skew")
-    for cell, reason in run.left_out.items():
-        lines.append(f"  {cell}: {reason}")
-    return lines
-
-
-def write_fits(run: MisRun, path: Path) -> Path:
-    """The samples and references of every curve whose fit passed, from which the fits are made again."""
-    curves, left_out = [], []
-    for curve in run.curves:
-        case = curve.case
-        if not curve.passed:
-            left_out.append(curve.label)
-            continue
-        curves.append({
-            "cell": case.cell, "top": case.pair.top, "bottom": case.pair.bottom, "edge": case.edge,
-            "rising": case.rising, "joint": case.joint, "state": [[pin, level] for pin, level in case.state],
-            "slew": curve.slew, "load": curve.load, "span": curve.span,
-            "references": [[quantity, pin, value] for (quantity, pin), value in curve.references.items()],
-            "samples": [[point.skew, point.pin, point.delay, point.slew] for point in curve.samples],
-            "unseen": [[point.skew, point.pin, point.delay, point.slew] for point in curve.unseen],
-        })
-    from urma import output
-
-    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves,
-                                               "left_out": left_out}, indent=1) + "\n")
-
 
 def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) -> int:
     """The deck-against-netlist check and the far-skew check of each cell, on its own."""
     from urma.cells import library_of
     from urma.corners import corner
+    from urma.mis_report import far_verdict
 
     root = Path(__file__).resolve().parent.parent
     pending_path = root / "signoff" / "pending"

@@ -452,12 +452,26 @@ def window(slew_seconds: float, share: float, count: int, load_farads: float) ->
     return Window(slew_seconds, tstop, tstop + span / 50, max_step(slew_seconds, span))
 
 
+def stage_measures(index: int, input_node: str, input_edge: str, nodes: Sequence[str], edges: Sequence[str],
+                   vdd: float, levels: Levels, tstop: float) -> str:
+    """Arrival, slew and end level of each stage output of one case, named as measured() reads them."""
+    mid_in, mid_out = vdd * levels.input_pct / 100, vdd * levels.output_pct / 100
+    low, high = vdd * levels.lower_pct / 100, vdd * levels.upper_pct / 100
+    measures = []
+    for number, (node, edge) in enumerate(zip(nodes, edges, strict=True), 1):
+        start, stop = (low, high) if edge == "rise" else (high, low)
+        measures.append(render("path_stage.sp", {
+            "stage": number, "index": index, "input": input_node, "node": node, "edge": edge,
+            "input_edge": input_edge, "vin_mid": f"{mid_in:.6g}", "vout_mid": f"{mid_out:.6g}",
+            "vout_from": f"{start:.6g}", "vout_to": f"{stop:.6g}", "tstop": f"{tstop:.6e}",
+        }).rstrip("\n"))
+    return "\n".join(measures)
+
+
 def path_deck(library: str, stages: Sequence[Stage], netlists: Mapping[str, Path], corner: Corner,
               levels: Levels, slew_seconds: float, edges: Mapping[str, list[str]]) -> str:
     vdd = corner.vdd
     timing = window(slew_seconds, levels.share, len(stages), LOAD_PF * 1e-12)
-    mid_in, mid_out = vdd * levels.input_pct / 100, vdd * levels.output_pct / 100
-    low, high = vdd * levels.lower_pct / 100, vdd * levels.upper_pct / 100
 
     instances = []
     previous = INPUT
@@ -467,20 +481,14 @@ def path_deck(library: str, stages: Sequence[Stage], netlists: Mapping[str, Path
         previous = node
 
     blocks = []
+    nodes = [node_name(number, len(stages)) for number in range(len(stages))]
     for index, direction in enumerate(("rise", "fall")):
-        measures = []
-        for number, (stage, edge) in enumerate(zip(stages, edges[direction]), 1):
-            start, stop = (low, high) if edge == "rise" else (high, low)
-            measures.append(render("path_stage.sp", {
-                "stage": number, "index": index, "node": node_name(number - 1, len(stages)), "edge": edge,
-                "input_edge": direction, "vin_mid": f"{mid_in:.6g}", "vout_mid": f"{mid_out:.6g}",
-                "vout_from": f"{start:.6g}", "vout_to": f"{stop:.6g}", "tstop": f"{timing.tstop:.6e}",
-            }).rstrip("\n"))
+        measures = stage_measures(index, INPUT, direction, nodes, edges[direction], vdd, levels, timing.tstop)
         blocks.append(render("path_case.sp", {
             "index": index, "edge": direction,
             "vstart": 0 if direction == "rise" else vdd, "vend": vdd if direction == "rise" else 0,
             "tstep": f"{timing.tmax:.6e}", "tend": f"{timing.tend:.6e}", "tmax": f"{timing.tmax:.6e}",
-            "measures": "\n".join(measures),
+            "measures": measures,
         }).rstrip("\n"))
 
     includes = dict.fromkeys(Path(netlists[stage.cell]).resolve() for stage in stages)

@@ -1,0 +1,323 @@
+"""Reports and files of multiple-input switching"""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+from typing import Mapping, Sequence
+
+from urma import arcs as arcmodel
+from urma.mis import (FAR_PCT, LOADS, QUANTITIES, REFINE_ROUNDS, SAMPLES, SAMPLES_SHARP, SEED, SHARP_RAMPS, SLEWS, SPAN,
+                      UNSEEN_PCT, UNSEEN_PS, Curve, Glitch, MisError, MisRun, single_arc)
+from urma.mis_fit import Extreme
+
+
+# pending rows
+
+def far_key(cell: str, corner: str) -> str:
+    return f"mis:far:{cell}/{corner}"
+
+
+def far_rows(run: MisRun) -> dict[str, str]:
+    """The pending row that each cell with a far-skew miss needs, with its measured figures."""
+    rows = {}
+    for cell in run.plans:
+        misses = [check for check in run.far if check.case.startswith(f"{cell}.") and not check.passed]
+        if not misses:
+            continue
+        total = sum(check.case.startswith(f"{cell}.") for check in run.far)
+        shown = "; ".join(f"{check.case.removeprefix(cell + '.')} {check.end} at slew {check.slew:g}, {check.quantity} "
+                          f"{check.value * 1e12:.2f} ps against {check.own_pin} {check.own * 1e12:.2f} ps and "
+                          f"{check.other_pin} {check.other * 1e12:.2f} ps" for check in misses)
+        rows[far_key(cell, run.corner.name)] = (f"{len(misses)} of {total} curve ends at far skew and load "
+                                                f"{LOADS[0]:g} lie nearer the other pin's single-input arc or "
+                                                f"more than {FAR_PCT:g} % from their own: {shown}")
+    return rows
+
+
+def unseen_key(cell: str, corner: str) -> str:
+    return f"mis:unseen:{cell}/{corner}"
+
+
+def unseen_pending_rows(run: MisRun) -> dict[str, str]:
+    """The pending row that each cell with a curve whose fit misses at an unseen skew needs."""
+    rows = {}
+    for cell in run.plans:
+        curves = [curve for curve in run.curves if curve.case.cell == cell]
+        missed = [curve for curve in curves if not curve.passed]
+        if not missed:
+            continue
+        shown = []
+        for curve in missed:
+            worst = max((item for item in run.unseen if item.case == curve.label), key=lambda item: item.share)
+            shown.append(f"{curve.label.removeprefix(cell + '.')} {worst.quantity} {worst.share:.2f} of the bound "
+                         f"({_ps(worst.fitted - worst.simulated, 2)} ps at {_ps(worst.skew)} ps)")
+        rows[unseen_key(cell, run.corner.name)] = (
+            f"{len(missed)} of {len(curves)} curves left out of the fits, their final fit missing {UNSEEN_PCT:g} % "
+            f"or {UNSEEN_PS:g} ps at a skew that it never saw: {'; '.join(shown)}")
+    return rows
+
+
+def row_verdict(needed: Mapping[str, str], keys: Mapping[str, str], pending: Sequence[str],
+             passing: str) -> tuple[list[str], list[str]]:
+    """Misses without a pending row, and rows of cells that now pass; keys maps each cell to its row's key."""
+    problems, listed = [], []
+    for key in needed:
+        (listed if key in pending else problems).append(key)
+    for cell, key in keys.items():
+        if key in pending and key not in needed:
+            problems.append(f"{key} is on the pending list but {passing.format(cell=cell)}")
+    return problems, listed
+
+
+def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    keys = {cell: unseen_key(cell, run.corner.name) for cell in run.plans}
+    return row_verdict(unseen_pending_rows(run), keys, pending, "every curve of {cell} fits")
+
+
+def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    keys = {cell: far_key(cell, run.corner.name) for cell in run.plans}
+    return row_verdict(far_rows(run), keys, pending, "every far end of {cell} passes")
+
+
+# report
+
+def _ps(seconds: float, digits: int = 1) -> str:
+    # add zero so that a value that rounds to zero never prints as -0.0
+    return f"{round(seconds * 1e12, digits) + 0.0:.{digits}f}"
+
+
+def arc_rows(run: MisRun, cell: str) -> list[str]:
+    """Per arc, the least and greatest ratio of the joint delay to the single-input delay over every curve."""
+    found: dict[tuple, list[tuple[Extreme, Extreme, Curve]]] = {}
+    for curve in run.curves:
+        if curve.case.cell != cell or not curve.passed:
+            continue
+        for pin in (curve.case.pair.top, curve.case.pair.bottom):
+            least, greatest = curve.extremes[("delay", pin)]
+            key = (curve.case.pair.top, curve.case.pair.bottom, curve.case.edge, curve.case.state, pin)
+            found.setdefault(key, []).append((least, greatest, curve))
+    rows = []
+    for (top, bottom, edge, state, pin), entries in found.items():
+        least = min(entries, key=lambda entry: entry[0].ratio)
+        greatest = max(entries, key=lambda entry: entry[1].ratio)
+        other = bottom if pin == top else top
+        side = arcmodel.when_of(state) if state else "none"
+        rows.append(f"| {pin} to {run.outputs[cell]} {edge} | {other} | {side} | "
+                    f"{least[0].ratio:.3f} | {_ps(least[0].skew)} | {least[2].slew:g} | {least[2].load * 1e3:g} | "
+                    f"{greatest[1].ratio:.3f} | {_ps(greatest[1].skew)} | {greatest[2].slew:g} | "
+                    f"{greatest[2].load * 1e3:g} |")
+    return rows
+
+
+def unseen_rows(run: MisRun, cell: str) -> list[str]:
+    rows = []
+    curves = [curve for curve in run.curves if curve.case.cell == cell]
+    added = sum(curve.added for curve in curves)
+    for quantity in QUANTITIES:
+        found = [item for item in run.unseen if item.case.startswith(f"{cell}.") and item.quantity == quantity]
+        if not found:
+            continue
+        worst = max(found, key=lambda item: item.share)
+        missed = sum(not item.passed for item in found)
+        rows.append(f"| {cell} | {quantity} | {len(curves)} | {added} | {len(found)} | "
+                    f"{_ps(worst.fitted - worst.simulated)} | "
+                    f"{100 * (worst.fitted - worst.simulated) / abs(worst.simulated):+.1f} | {worst.share:.2f} | "
+                    f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {missed} |")
+    return rows
+
+
+def window_text(glitch: Glitch) -> str:
+    if glitch.closed:
+        return "none: the output crosses VDD/2 at zero skew"
+    low = f"below {_ps(-glitch.span)} ps" if glitch.low is None else f"{_ps(glitch.low)} ps"
+    high = f"above {_ps(glitch.span)} ps" if glitch.high is None else f"{_ps(glitch.high)} ps"
+    return f"{low} to {high}"
+
+
+def report(run: MisRun, generator: str) -> str:
+    corner = run.corner.name
+    lines = [
+        f"# Multiple-input switching at {corner}",
+        "",
+        f"Generated by {generator}.",
+        "",
+        "Each pair of inputs that shares a series stack (or whose paths meet at one NAND2 of an arrangement) is "
+        "swept against the skew between the 50 % points of its two input ramps, with the skew positive when the "
+        "top input arrives first. The delay is taken from the input that completes the switching, the later one "
+        "where the output needs both inputs and the earlier one where either input alone moves it. A ratio is "
+        "the fitted joint delay over the delay of that input alone from the written library, in the side state "
+        "that then holds, so a ratio below 1 is a speed-up and one above 1 a slow-down. Where several side states "
+        "let both inputs move the output together, the sweep takes the one whose slower single-input arc is "
+        f"slowest at {SLEWS[1]:g} ns and {LOADS[1] * 1e3:g} fF.",
+        "",
+        f"Slews {', '.join(f'{slew:g}' for slew in SLEWS)} ns, loads {', '.join(f'{load * 1e3:g}' for load in LOADS)} fF. "
+        f"The skews of a curve run from minus to plus {SPAN:g} times the slew plus the longer single-input delay, "
+        f"uniform in the square root of the skew, so they pack near zero: {SAMPLES} of them, or {SAMPLES_SHARP} "
+        f"where the span holds more than {SHARP_RAMPS:g} input ramps. One Gaussian-process regression a curve "
+        f"and quantity (Matern kernel, random_state {SEED}).",
+        "",
+        "## Pairs",
+        "",
+        "| Cell | Top | Bottom | Stack | Meets at | Side state | Skew cases | Glitch cases |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for cell, plan in run.plans.items():
+        for pair in plan.pairs:
+            skew_cases = [case for case in plan.cases if case.pair == pair]
+            glitch_cases = [case for case in plan.glitches if case.pair == pair]
+            where = f"{pair.meeting} ({pair.top_net}, {pair.bottom_net})" if pair.meeting else "output chain"
+            states = ", ".join(dict.fromkeys(arcmodel.when_of(case.state) if case.state else "none"
+                                             for case in skew_cases + glitch_cases)) or "none moves the output"
+            lines.append(f"| {cell} | {pair.top} | {pair.bottom} | {pair.kind} | {where} | {states} | "
+                         f"{len(skew_cases)} | {len(glitch_cases)} |")
+    for cell, reason in run.left_out.items():
+        lines.append(f"| {cell} | | | | not swept: {reason} | | | |")
+
+    lines += ["", "## Speed-up and slow-down per arc", "",
+              "Ratios of the fitted delay to the single-input delay over every curve of the arc whose fit passed "
+              "the unseen-skew check, with the skew (ps), slew (ns) and load (fF) at which the least and the greatest "
+              "hold.", ""]
+    for cell in run.plans:
+        rows = arc_rows(run, cell)
+        if not rows:
+            continue
+        lines += [f"### {cell}", "",
+                  "| Arc | Other input | Side state | Least | Skew | Slew | Load | Greatest | Skew | Slew | Load |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
+
+    lines += ["## Skews that no fit saw", "",
+              f"Each curve is simulated again between each pair of neighbouring samples and at the fit's own worst "
+              f"skew for delay and for slew. An unseen skew at which a fit misses joins the samples, the curve is "
+              f"fitted again, and the skews between it and its neighbours and the new worst skews are simulated, for "
+              f"at most {REFINE_ROUNDS} rounds. The final fit must then lie within {UNSEEN_PCT:g} % or "
+              f"{UNSEEN_PS:g} ps of ngspice, whichever is larger, at every simulated skew that it never saw; a share "
+              f"of the bound above 1 fails the run.", "",
+              "| Cell | Quantity | Curves | Samples added | Unseen skews | Worst error (ps) | (%) | Share of the bound "
+              "| Curve and skew | Misses |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in run.plans:
+        lines += unseen_rows(run, cell)
+    left_out = [curve for curve in run.curves if not curve.passed]
+    if left_out:
+        lines += ["", f"{len(left_out)} curves miss and are left out of `fits.json` and of the ratios above:", ""]
+        lines += [f"- {curve.label}" for curve in left_out]
+
+    misses = [check for check in run.far if not check.passed]
+    lines += ["", "## Far skews at the first load", "",
+              f"At a skew of plus and minus the span and a load of {LOADS[0] * 1e3:g} fF, the end of each delay and slew "
+              f"curve must lie nearer the single-input arc of the pin that then completes the switching than the "
+              f"other pin's, and within {FAR_PCT:g} % of it. {len(run.far) - len(misses)} of {len(run.far)} ends pass.",
+              ""]
+    if misses:
+        lines += ["| End | Quantity | Measured (ps) | Own arc (ps) | Other arc (ps) | Error to own (%) |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {check.case} {check.end}, slew {check.slew:g} | {check.quantity} | {_ps(check.value, 2)} | "
+                  f"{check.own_pin} {_ps(check.own, 2)} | {check.other_pin} {_ps(check.other, 2)} | "
+                  f"{check.error_pct:+.1f} |"
+                  for check in misses]
+        lines.append("")
+
+    if run.glitches:
+        lines += ["## XOR glitch windows", "",
+                  "Where switching both inputs never moves the output, the window of skews around zero within which "
+                  "the output's glitch stays short of VDD/2. Each edge of a window is the last skew found below "
+                  "VDD/2, within the resolution given.", "",
+                  "| Cell | Case | Slew (ns) | Load (fF) | Window | Resolution (ps) |", "|---|---|---|---|---|---|"]
+        for glitch in run.glitches:
+            lines.append(f"| {glitch.case.cell} | {glitch.case.text} | {glitch.slew:g} | {glitch.load * 1e3:g} | "
+                         f"{window_text(glitch)} | {_ps(glitch.resolution)} |")
+        lines.append("")
+
+    lines += ["## Run", "",
+              f"{run.transients} transients in {run.decks} decks, {run.cpu_seconds:.0f} CPU s of ngspice, "
+              f"{run.seconds:.0f} s elapsed.", ""]
+    return "\n".join(lines)
+
+
+def summary_lines(run: MisRun) -> list[str]:
+    """The worst unseen error per cell and the extreme ratios, for the terminal."""
+    lines = [f"multiple-input switching at {run.corner.name}"]
+    for cell in run.plans:
+        found = [item for item in run.unseen if item.case.startswith(f"{cell}.")]
+        if found:
+            worst = max(found, key=lambda item: item.share)
+            lines.append(f"  {cell}: worst unseen {worst.quantity} error {_ps(worst.fitted - worst.simulated)} ps, "
+                         f"{worst.share:.2f} of the bound, at {worst.case} skew {_ps(worst.skew)} ps")
+        ratios = [(curve.extremes[("delay", pin)], curve) for curve in run.curves
+                  if curve.case.cell == cell and curve.passed for pin in (curve.case.pair.top, curve.case.pair.bottom)]
+        if ratios:
+            least = min(ratios, key=lambda entry: entry[0][0].ratio)
+            greatest = max(ratios, key=lambda entry: entry[0][1].ratio)
+            lines.append(f"  {cell}: largest speed-up {least[0][0].ratio:.3f} ({least[0][0].pin}, "
+                         f"{least[1].case.text}, slew {least[1].slew:g}, load {least[1].load * 1e3:g} fF), "
+                         f"largest slow-down {greatest[0][1].ratio:.3f} ({greatest[0][1].pin}, "
+                         f"{greatest[1].case.text}, slew {greatest[1].slew:g}, load {greatest[1].load * 1e3:g} fF)")
+        glitches = [glitch for glitch in run.glitches if glitch.case.cell == cell]
+        if glitches:
+            lines.append(f"  {cell}: {len(glitches)} glitch windows, {sum(glitch.closed for glitch in glitches)} "
+                         f"closed at zero skew")
+    for cell, reason in run.left_out.items():
+        lines.append(f"  {cell}: {reason}")
+    return lines
+
+
+def quantity_passed(run: MisRun, curve: Curve, quantity: str) -> bool:
+    """Whether the final fit of one quantity held its bound at every skew that it never saw."""
+    found = [item for item in run.unseen if item.case == curve.label and item.quantity == quantity]
+    if not found:
+        raise MisError(f"{curve.label}: no unseen skew of its {quantity} fit was compared")
+    return all(item.passed for item in found)
+
+
+def delay_ratios(run: MisRun) -> tuple[list[dict], list[str]]:
+    """The derate bounds over every skew of each curve whose delay fit passed, and the curves whose did not."""
+    found, left_out = [], []
+    for curve in run.curves:
+        if not quantity_passed(run, curve, "delay"):
+            left_out.append(curve.label)
+            continue
+        case = curve.case
+        if curve.bounds is None:
+            raise MisError(f"{curve.label}: its delay fit has no derate bounds")
+        least, greatest = curve.bounds
+        found.append({
+            "curve": curve.label, "cell": case.cell, "case": case.label, "top": case.pair.top,
+            "bottom": case.pair.bottom, "rising": case.rising, "edge": case.edge, "joint": case.joint,
+            "side": [[name, level] for name, level in case.state],
+            "states": {pin: [[name, level] for name, level in single_arc(case, pin, run.inputs[case.cell])]
+                       for pin in (case.pair.top, case.pair.bottom)},
+            "slew": curve.slew, "load": curve.load,
+            "early_any_skew": [least.ratio, least.skew, least.pin],
+            "late_any_skew": [greatest.ratio, greatest.skew, greatest.pin],
+        })
+    return found, left_out
+
+
+def write_fits(run: MisRun, path: Path) -> Path:
+    """The samples and references of every curve whose fit passed, from which the fits are made again, and the
+    derate bounds over every skew of each curve whose delay fit passed, which the derate report sets beside its
+    factors."""
+    curves, left_out = [], []
+    for curve in run.curves:
+        case = curve.case
+        if not curve.passed:
+            left_out.append(curve.label)
+            continue
+        curves.append({
+            "cell": case.cell, "top": case.pair.top, "bottom": case.pair.bottom, "edge": case.edge,
+            "rising": case.rising, "joint": case.joint, "state": [[pin, level] for pin, level in case.state],
+            "slew": curve.slew, "load": curve.load, "span": curve.span,
+            "references": [[quantity, pin, value] for (quantity, pin), value in curve.references.items()],
+            "samples": [[point.skew, point.pin, point.delay, point.slew] for point in curve.samples],
+            "unseen": [[point.skew, point.pin, point.delay, point.slew] for point in curve.unseen],
+        })
+    from urma import output
+
+    ratios, delay_left_out = delay_ratios(run)
+    swept = {cell: "skew" if plan.cases else "glitch" for cell, plan in run.plans.items()}
+    swept.update(run.left_out)
+    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves,
+                                               "left_out": left_out, "cells": swept, "slews": list(SLEWS),
+                                               "loads": list(LOADS), "delay_ratios": ratios,
+                                               "delay_left_out": delay_left_out}, indent=1) + "\n")

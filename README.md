@@ -23,7 +23,7 @@ The flat netlists go to `build/netlists/`, and every ngspice deck runs in its ow
 |---|---|
 | ngspice 45 | every simulation, in batch mode with one thread per run |
 | The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models (`cornerMOSlv.lib`), cell netlists, LEF areas, the typical Liberty header |
-| Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, and timing the mapped design |
+| Yosys and OpenSTA | mapping a small design with each library, the equivalence proof, timing the mapped design, and the timed paths and derates |
 | `signoff` | the project's sign-off, `signoff run signoff/urma.toml` |
 | Python 3.11 with numpy, liberty-parser, matplotlib, scikit-learn, threadpoolctl and pytest | the package `urma` and its tests; the studies still to be built add the packages that they import |
 
@@ -65,9 +65,10 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
 | `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
 | `urma mis [--corner C ...] [--pairs P ...] [--jobs N]` | Sweeps the skew between every pair of inputs that share a series stack, fits each curve, checks the fits at skews that they never saw and the far ends against the library, finds the XOR glitch windows, and writes `build/reports/mis_CORNER.md` and `build/mis/CORNER/fits.json` |
+| `urma derate [--corner C ...] [--pairs P ...] [--jobs N]` | Writes the derates of multiple-input switching from the fits of `urma mis` (`build/sdc/mis_LIBRARY_CORNER.sdc` and `build/sdc/mis_factors_LIBRARY_CORNER.tcl`), times the path check in OpenSTA against ngspice, and writes `build/reports/mis_derates.md` |
 | `python -m urma.mis --check [--cells ...] [--corner C]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load; the `mis_stack_swap` fault of sign-off runs it |
-| `make compare`, `make mis`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
-| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison and the multiple-input switching of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
+| `make compare`, `make mis`, `make derate`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching and derates at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
+| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison, the multiple-input switching and derates of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
 ## Errors and stops
 
@@ -197,7 +198,48 @@ Three checks guard the sweeps:
 
 A ratio in the report is the fitted delay over the library's delay of the completing input alone, in the side state that then holds, found on 800 skews of the fit. For each arc the report gives the least and the greatest ratio over the nine slews and loads, with the skew, slew and load where each holds. For an XOR pair, the report gives the window of skews around zero within which the output's furthest excursion stays short of VDD/2, for each of the four ways that the two inputs can switch, found on the same skews and then narrowed in two rounds of seven skews. A window that is closed at zero skew, or that reaches past the range, is a result of the study.
 
-The samples and single-input references of every curve that passed are written to `build/mis/CORNER/fits.json`, from which the fits are made again with the same settings, and every deck runs in its own folder under `build/mis/CORNER/work/`. A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
+The samples and single-input references of every curve that passed are written to `build/mis/CORNER/fits.json`, from which the fits are made again with the same settings, and every deck runs in its own folder under `build/mis/CORNER/work/`. The same file holds, for each curve whose delay fit passed, the least early and the greatest late derate over every skew, which the derate report sets beside its factors (see Derates of multiple-input switching). A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
+
+## Derates of multiple-input switching
+
+`urma derate` writes `set_timing_derate` factors that OpenSTA applies for two inputs switching together, and times paths with them against ngspice. It reads `build/mis/CORNER/fits.json`, the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, so run `urma nominal` and `urma mis` at the same corner first. It takes the same swept cases as `urma mis` (each pair and input edge in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF) and refuses a `fits.json` that holds other cases.
+
+OpenSTA applies one cell-delay derate to every arc of an instance that has the same input edge, and takes the earlier (early analysis) or the later (late analysis) of the arrivals through a pair's two pins. Both inputs of each case are therefore switched together in a deck of their own (`decks/together.sp`, one transient a load, each from its operating point), and the case's early derate is that joint delay over the faster pin's library delay in the side state that holds, and its late derate over the slower pin's timing group without `when`. These are the delays that OpenSTA takes: with the pair's other pin switching, no `when` of a pin is known to hold, so late analysis takes the group without `when`, which holds the pin's slowest state (design review, R33 and R36).
+
+| Item | How it is made |
+|---|---|
+| Grid | every slew of the kit's index (18.6 ps to 2.51 ns) and the loads 1, 3.8, 23.4, 64.8 and 300 fF, which reach the library's largest load |
+| Input edge | from the sense of each pin's arc in the written library: an output rise of a negative-unate arc is `-fall` (design review, R14). A sense that disagrees with the edge that the sweep drove fails the run |
+| Per-cell file | `build/sdc/mis_LIBRARY_CORNER.sdc`: one `-early` and one `-late` factor per cell and input edge on `get_lib_cells`, the least early and the greatest late derate over the cell's cases at 329.4 ps and 3.8 fF, with the case that sets it in a comment |
+| Per-instance derates | `sta/mis_derate.tcl` reads each instance's input slews, output load and constant pins from OpenSTA. It takes the cases whose two pins are both signals and whose side state no constant pin contradicts, interpolates their tables in `build/sdc/mis_factors_LIBRARY_CORNER.tcl` at the pins' slews and the load, linearly in slew and in the logarithm of load (design review, R17 and R34), and writes the least early and the greatest late derate over them. An instance where no pair can switch together gets no derate |
+| Limits | 0 <= early <= 1 <= late <= 2. Inputs can also arrive far apart, when the single-input delay holds, so no factor may time a single input faster (late) or slower (early) than the library (design review, R11). OpenSTA warns on a derate above 2, so a larger late derate is held at 2 and its comment says so (design review, R35). Both writers refuse a factor outside these limits. Past the grid's ends the tables hold their edge values |
+
+To derate your own netlist, read the library, the netlist and your constraints in OpenSTA, then source the derate tables and the procedures, write the per-instance file and read it:
+
+```tcl
+source build/sdc/mis_factors_complex_tt_1p20V_27C.tcl
+source sta/mis_derate.tcl
+urma_mis_write_instance_derates build/sdc/my_design_instances.sdc
+read_sdc build/sdc/my_design_instances.sdc
+```
+
+The derates follow the slews that OpenSTA computes at the time of the call, so write the file again after a change of constraints. Each line's comment gives the derate before it was held and the slews and load used.
+
+The derate of both inputs together is not a bound over every skew. At some skews a pair switches earlier (or later) than the derated earlier (or later) arrival, and the report sets, beside each factor of the per-cell file, the least early and the greatest late derate that would hold at every skew of the sweep, from the fits of `urma mis`.
+
+### Checks
+
+At the middle of every cell of the grid (halfway in slew and in the logarithm of load) both inputs of each case switch together again, and the case's own derate, interpolated as OpenSTA's instances take it, times its base delay is compared with that joint delay against 5 % or 2 ps, whichever is larger. Early derates are compared where both inputs speed the cell up and late ones where they slow it down. This is measured and listed, not gated, because the specification's bound for the derates is the timed path below: a cell that misses stands on `signoff/pending` as `mis:between:CELL/CORNER` with its worst points, and keeps its derates.
+
+For the path check each swept case gives three circuits: the pair of the first cell on one path input, and each of its pins alone with the other held at the level of the library's single-input arc by a port of its own, so that OpenSTA takes the pair as one that could switch together. The first cell drives a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library), which drives 10 fF, so the first cell sees an inverter's input load (design review, R17). OpenSTA times every circuit with the per-instance derates, with the per-cell file and with no derate, at input slews of 18.6 ps and 1.263 ns, and ngspice simulates the same transistors, every circuit of a library and slew in one transient. Errors are OpenSTA less ngspice over ngspice, on the whole path.
+
+| Circuit | Compared | Gate |
+|---|---|---|
+| A pair whose joint switching speeds the cell up (parallel) | least arrival | within 10 % with the per-instance derates, unless ngspice times the first stage below zero, which no early factor of zero or more reaches; such a case is listed and not gated |
+| A pair whose joint switching slows the cell down (series) | greatest arrival | within 10 % with the per-instance derates |
+| One pin alone | greatest arrival | not faster than ngspice by more than 10 % with either file, which shows that a late factor of 1 or more keeps setup timing safe |
+
+This is an accuracy gate. A cell that misses it is left out of both written files and must stand on `signoff/pending` as `mis:derate:CELL/CORNER` with its measured error. The run fails on a miss of either kind without its row and on a row without its miss. The per-cell file's misses of 10 % on the same paths are listed in the report as measured misses, not gated. OpenSTA reads every file that the run writes (the per-cell file, the derate tables and each per-instance file) with no error or warning, or the run fails. The report goes to `build/reports/mis_derates.md`.
 
 ## Continuous integration
 
