@@ -180,7 +180,8 @@ proc urma_mis_write_instance_derates {path} {
         }
         set ratio [expr {$kind eq "early" ? [tcl::mathfunc::min {*}$ratios] : [tcl::mathfunc::max {*}$ratios]}]
         set factor [urma_mis_check $kind [urma_mis_clamp $kind $ratio]]
-        puts $stream "# $name $cell input $edge $kind: derate [format %.4f $ratio] over [llength $cases] cases at\
+        set count [expr {[llength $cases] == 1 ? "1 case" : "[llength $cases] cases"}]
+        puts $stream "# $name $cell input $edge $kind: derate [format %.4f $ratio] over $count at\
  slews (ns) [join [lsort -unique $used] {, }] and load [format %.6g $load] pF"
         puts $stream "set_timing_derate -$kind -$edge -cell_delay [format %.6f $factor] \[get_cells {$name}\]"
         lappend written [list $name $edge $kind [format %.6f $factor]]

@@ -11,23 +11,8 @@ set_load $::env(URMA_LOAD) [all_outputs]
 source $::env(URMA_FACTORS)
 source [file join [file dirname [info script]] mis_derate.tcl]
 
-# Name a transition mark
-proc edge_name {mark} {
-  if {$mark eq "^"} {
-    return rise
-  } elseif {$mark eq "v"} {
-    return fall
-  }
-  error "unknown transition $mark"
-}
-
-# Print a figure, refusing anything that is not a number
-proc number {text} {
-  if {![string is double -strict $text]} {
-    error "not a number: $text"
-  }
-  return [format %.6f $text]
-}
+# Read the reporting procedures
+source [file join [file dirname [info script]] report_procs.tcl]
 
 # Arrival at the first cell's output and at the path output of one circuit
 proc report_circuit {slew mode index edge delay} {

@@ -17,23 +17,8 @@ set output [get_ports $::env(URMA_OUTPUT)]
 set stages $::env(URMA_STAGES)
 set_load $::env(URMA_LOAD) $output
 
-# Name a transition mark
-proc edge_name {mark} {
-  if {$mark eq "^"} {
-    return rise
-  } elseif {$mark eq "v"} {
-    return fall
-  }
-  error "unknown transition $mark"
-}
-
-# Print a figure, refusing anything that is not a number
-proc number {text} {
-  if {![string is double -strict $text]} {
-    error "not a number: $text"
-  }
-  return [format %.6f $text]
-}
+# Read the reporting procedures
+source [file join [file dirname [info script]] report_procs.tcl]
 
 # Print every timing arc that ends on a stage output
 # Each arc is printed with its own delay and slew, so the group that

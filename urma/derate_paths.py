@@ -148,16 +148,8 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
     arrivals: dict[tuple[str, str, int, str], tuple[float, float]] = {}
     factors: dict[tuple[str, int, str, str], float] = {}
     by_index = {circuit.index: circuit for circuit in circuits}
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("MIS"):
-            continue
-        if ended:
-            raise DeratePathError(f"OpenSTA line {number} follows the end line: {line!r}")
-        if line.strip() == END_LINE:
-            ended = True
-            continue
-        match = PATH_LINE.fullmatch(line.strip())
+    for number, line in paths.tagged_lines(text, "MIS", END_LINE, DeratePathError):
+        match = PATH_LINE.fullmatch(line)
         if match:
             slew, mode, index, delay, first_edge, first, out_edge, out = match.groups()
             key = (slew, mode, int(index), delay)
@@ -171,7 +163,7 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
                 raise DeratePathError(f"OpenSTA line {number}: {key} printed twice")
             arrivals[key] = (float(first), float(out))
             continue
-        match = FACTOR_LINE.fullmatch(line.strip())
+        match = FACTOR_LINE.fullmatch(line)
         if match:
             slew, index, edge, kind, value = match.groups()
             key = (slew, int(index), edge, kind)
@@ -180,8 +172,6 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
             factors[key] = float(value)
             continue
         raise DeratePathError(f"OpenSTA line {number} does not parse: {line!r}")
-    if not ended:
-        raise DeratePathError("OpenSTA output has no end line")
 
     # every path of every slew and mode
     for slew in slews:

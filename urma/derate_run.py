@@ -366,7 +366,8 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
         "Each circuit drives a first cell from one input and a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library) "
         f"from that cell, with {checks.paths.LOAD_PF * 1e3:g} fF on the inverter's output. In a joint circuit both "
         "inputs of a swept case are on the path input, and in a single circuit one of them is, with the other "
-        "where the library's single-input arc holds it. OpenSTA times each path with the per-instance derates, "
+        "held where the library's single-input arc holds it by a port of its own, so that OpenSTA takes the pair "
+        "as one that could switch together. OpenSTA times each path with the per-instance derates, "
         "the per-cell file and no derate, and ngspice simulates the same transistors. An early circuit (the pair "
         "speeds the cell up) compares the least arrival, and a late or single circuit the greatest. Errors are "
         "OpenSTA less ngspice over ngspice, on the whole path.",

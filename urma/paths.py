@@ -291,20 +291,28 @@ def slew_text(slew: float) -> str:
     return f"{slew:.6g}"
 
 
+def tagged_lines(text: str, tag: str, end: str, error: type[Exception]):
+    """The numbered lines of a script's output that start with its tag, up to its end line, which must come last."""
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith(tag):
+            continue
+        if ended:
+            raise error(f"OpenSTA line {number} follows the end line: {line!r}")
+        if line.strip() == end:
+            ended = True
+            continue
+        yield number, line.strip()
+    if not ended:
+        raise error("OpenSTA output has no end line")
+
+
 def parse_sta(text: str, pins: Sequence[str], slews: Sequence[str]) -> StaRun:
     """Stage and arc lines of time_path.tcl, every one required."""
     stages: dict[tuple[str, str], dict[int, tuple[str, str, float, float]]] = {}
     arc_lines: list[ArcFigure] = []
-    ended = False
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("PATH"):
-            continue
-        if ended:
-            raise PathError(f"OpenSTA line {number} follows the end line: {line!r}")
-        if line.strip() == END_LINE:
-            ended = True
-            continue
-        match = STAGE_LINE.fullmatch(line.strip())
+    for number, line in tagged_lines(text, "PATH", END_LINE, PathError):
+        match = STAGE_LINE.fullmatch(line)
         if match:
             slew, direction, index, pin, edge, arrival, transition = match.groups()
             seen = stages.setdefault((slew, direction), {})
@@ -312,15 +320,13 @@ def parse_sta(text: str, pins: Sequence[str], slews: Sequence[str]) -> StaRun:
                 raise PathError(f"OpenSTA line {number}: stage {index} printed twice")
             seen[int(index)] = (pin, edge, float(arrival), float(transition))
             continue
-        match = ARC_LINE.fullmatch(line.strip())
+        match = ARC_LINE.fullmatch(line)
         if match:
             slew, index, source, cond, disabled, from_edge, to_edge, delay, transition = match.groups()
             arc_lines.append(ArcFigure(slew, int(index), source, cond, disabled == "yes", from_edge, to_edge,
                                        float(delay), float(transition)))
             continue
         raise PathError(f"OpenSTA line {number} does not parse: {line!r}")
-    if not ended:
-        raise PathError("OpenSTA output has no end line")
 
     # every stage of every case
     figures = {}
