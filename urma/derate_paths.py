@@ -248,19 +248,9 @@ def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str,
                    f"cload_{circuit.index} {sink} 0 {paths.LOAD_PF * 1e-12:.6e}", ""]
         measures.append(paths.stage_measures(circuit.index, source, circuit.edge, [middle, sink],
                                              circuit.output_edges, vdd, levels, timing.tstop))
-    includes = dict.fromkeys(Path(netlists[cell]).resolve() for circuit in circuits
-                             for cell in (circuit.cell, circuit.inverter))
     return render("mis_path.sp", {
-        "library": library,
-        "corner": corner.name,
-        "slew_label": f"{slew_seconds * 1e12:g} ps",
-        "models": corner.models,
-        "includes": "\n".join(f".include {path}" for path in includes),
-        "temp": corner.temp,
-        "vdd": vdd,
-        "slew": f"{slew_seconds:.6e}",
-        "t1": f"{paths.T1:.6e}",
-        "ramp_share": f"{levels.share:.6g}",
+        **paths.deck_values(library, corner, slew_seconds, levels,
+                            [netlists[cell] for circuit in circuits for cell in (circuit.cell, circuit.inverter)]),
         "circuits": "\n".join(blocks),
         "tstep": f"{timing.tmax:.6e}",
         "tend": f"{timing.tend:.6e}",

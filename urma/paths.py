@@ -474,6 +474,24 @@ def stage_measures(index: int, input_node: str, input_edge: str, nodes: Sequence
     return "\n".join(measures)
 
 
+def deck_values(library: str, corner: Corner, slew_seconds: float, levels: Levels,
+                netlists: Sequence[Path]) -> dict[str, object]:
+    """The title, models, netlists, supply and input ramp of a path deck."""
+    includes = dict.fromkeys(Path(path).resolve() for path in netlists)
+    return {
+        "library": library,
+        "corner": corner.name,
+        "slew_label": f"{slew_seconds * 1e12:g} ps",
+        "models": corner.models,
+        "includes": "\n".join(f".include {path}" for path in includes),
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "slew": f"{slew_seconds:.6e}",
+        "t1": f"{T1:.6e}",
+        "ramp_share": f"{levels.share:.6g}",
+    }
+
+
 def path_deck(library: str, stages: Sequence[Stage], netlists: Mapping[str, Path], corner: Corner,
               levels: Levels, slew_seconds: float, edges: Mapping[str, list[str]]) -> str:
     vdd = corner.vdd
@@ -497,18 +515,8 @@ def path_deck(library: str, stages: Sequence[Stage], netlists: Mapping[str, Path
             "measures": measures,
         }).rstrip("\n"))
 
-    includes = dict.fromkeys(Path(netlists[stage.cell]).resolve() for stage in stages)
     return render("path.sp", {
-        "library": library,
-        "corner": corner.name,
-        "slew_label": f"{slew_seconds * 1e12:g} ps",
-        "models": corner.models,
-        "includes": "\n".join(f".include {path}" for path in includes),
-        "temp": corner.temp,
-        "vdd": vdd,
-        "slew": f"{slew_seconds:.6e}",
-        "t1": f"{T1:.6e}",
-        "ramp_share": f"{levels.share:.6g}",
+        **deck_values(library, corner, slew_seconds, levels, [netlists[stage.cell] for stage in stages]),
         "stages": "\n".join(instances),
         "output": OUTPUT,
         "load": f"{LOAD_PF * 1e-12:.6e}",
