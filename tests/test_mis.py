@@ -526,7 +526,8 @@ def test_curves_fitted_on_a_pool_equal_those_fitted_here():
     curves = []
     for height in (10.0, 20.0):
         curve = mis.Curve(case(), 0.0186, 0.001, span, list(skews),
-                          {(quantity, pin): 40 * PS for quantity in mis.QUANTITIES for pin in ("A1", "A2")})
+                          {(quantity, pin): 40 * PS for quantity in (*mis.QUANTITIES, mis.SLOWEST)
+                           for pin in ("A1", "A2")})
         curve.samples = [Point(skew, skew, completing_pin(curve.case, skew),
                                (40 + height * np.exp(-(skew / (60 * PS)) ** 2)) * PS, 30 * PS) for skew in skews]
         curves.append(curve)
@@ -545,7 +546,7 @@ def fitted_curve(height=20.0, samples=None):
     span = 300 * PS
     skews = skew_axis(span) if samples is None else samples
     curve = mis.Curve(case(), 0.0186, 0.001, span, list(skews),
-                      {(quantity, pin): 40 * PS for quantity in mis.QUANTITIES for pin in ("A1", "A2")})
+                      {(quantity, pin): 40 * PS for quantity in (*mis.QUANTITIES, mis.SLOWEST) for pin in ("A1", "A2")})
     shape = lambda skew: (40 + height * np.exp(-(skew / (60 * PS)) ** 2)) * PS
     curve.samples = [Point(skew, skew, completing_pin(curve.case, skew), shape(skew), 30 * PS) for skew in skews]
     mis_fit.fit_curve(curve)

@@ -151,10 +151,10 @@ def fit_curve(curve: Curve) -> None:
         least, greatest = extremes(dense, fitted, references, pins)
         worst.append(worst_skew(least, greatest).skew)
         if quantity == "delay":
-            pins = (curve.case.pair.top, curve.case.pair.bottom)
+            pair = (curve.case.pair.top, curve.case.pair.bottom)
             curve.bounds = derate_bounds(curve.case, dense, fitted,
-                                         {pin: curve.references[("delay", pin)] for pin in pins},
-                                         {pin: curve.references[(SLOWEST, pin)] for pin in pins})
+                                         {pin: curve.references[("delay", pin)] for pin in pair},
+                                         {pin: curve.references[(SLOWEST, pin)] for pin in pair})
     curve.worst = worst
 
 
