@@ -7,7 +7,7 @@ link_design $::env(URMA_TOP)
 set_cmd_units -time ns -capacitance pF -digits 6
 set_load $::env(URMA_LOAD) [all_outputs]
 
-# Read the ratio tables and the per-instance writer
+# Read the derate tables and the per-instance writer
 source $::env(URMA_FACTORS)
 source [file join [file dirname [info script]] mis_derate.tcl]
 

@@ -1,6 +1,6 @@
 # Read the derates of multiple-input switching as a user would
 
-# Read the library, the per-cell file and the ratio tables
+# Read the library, the per-cell file and the derate tables
 read_liberty $::env(URMA_LIBERTY)
 read_sdc $::env(URMA_SDC)
 source $::env(URMA_FACTORS)

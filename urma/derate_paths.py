@@ -193,7 +193,7 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
 
 def time_circuits(liberty: Path, netlist: Path, factors: Path, cell_sdc: Path, circuits: Sequence[Circuit],
                   slews: Sequence[float], workdir: Path) -> StaTimes:
-    for path, what in ((liberty, "Liberty file"), (factors, "ratio tables"), (cell_sdc, "per-cell SDC")):
+    for path, what in ((liberty, "Liberty file"), (factors, "derate tables"), (cell_sdc, "per-cell SDC")):
         if not Path(path).is_file():
             raise DeratePathError(f"{what} not found: {path}")
     workdir = Path(workdir).resolve()

@@ -81,7 +81,7 @@ def verdict(run: DerateRun, pending: Sequence[str]) -> tuple[list[str], list[str
 
 
 def read_derates(liberty: Path, sdc: Path, factors: Path, workdir: Path) -> int:
-    """OpenSTA reads a written SDC and ratio file as a user would; return the cells of the ratio file."""
+    """OpenSTA reads a written SDC and derate tables as a user would; return the cells of the tables."""
     from urma.downstream import STA_BAD_LINE, run_tool
 
     workdir = Path(workdir).resolve()

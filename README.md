@@ -410,4 +410,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: the SDC derates and the path check of multiple-input switching, variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (design review, R27), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
+`signoff/pending` lists every part of the specification that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (design review, R27), each cell whose derates miss 5 % or 2 ps between grid points (design review, R38), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
