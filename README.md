@@ -265,7 +265,7 @@ At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU secon
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, sweeps the multiple-input switching of all six pairs at both corners, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
 At commit 12ed1df, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 70 min 19 s (4219 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors, which are those of the release run at de586f8 to the last digit:
 
@@ -367,7 +367,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, and `pytest -s tests/test_mis.py` at 88d6009 for the skew decks.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, and `pytest -s tests/test_derate.py` at 15e3276 for the derates.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
@@ -380,6 +380,7 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 | sg13g2_a21oi_1 in the fixture at 27 C, A1 toggling with A2 high and B1 low: Y fall delay and the gate's power | 85.78 ps and 14.889 uW | 85.78 ps and 14.885 uW (plain deck with pulse sources, the kit's netlists, another phase, a 10 ps step and one period's window) | 0.5 ps and 1 % |
 | Same fixture, B1 toggling with A1 and A2 low: the gate's power | 13.283 uW | 10.800 uW by hand: four load inputs at 3.75 fF (our whole-window charge of sg13g2_inv_1 A) times VDD squared times 500 MHz, plus 115 pW of leakage | at least the hand figure and below 1.4 times it |
 | sg13g2_a21oi_1 in a skew deck, A1 then A2 rising 20 ps later with B1 low, 18.6 ps and 3.8 fF: Y fall delay from A2 and output slew | 56.49 and 44.47 ps | 56.51 and 44.40 ps (plain deck with its own PWL sources and a 0.5 ps step) | 0.5 ps |
+| sg13g2_a21oi_1, A1 and A2 falling together with B1 low, 18.6 ps and 1 fF: early derate written under `-fall` (the together deck's joint delay over the library's delay of the faster pin) | 0.7994 | 0.7998 by hand from a plain deck: both together 38.17 ps over A1 alone 47.73 ps (A2 alone 56.64 ps) | 1 %; the derate under `-rise` (0.8721) lies outside it, so a swapped edge fails |
 | sg13g2_xor2_1, B then A rising, 18.6 ps and 1 fF: upper edge of the glitch window | 66.84 ps, to within 0.20 ps | the output peaks at 0.597 V at that skew and at 0.606 V two resolutions past it (plain deck) | below and above VDD/2 |
 
 The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). The hand figure of the fixture's power leaves out the drain capacitance of the gate's own output and its short-circuit current, which both add, so the simulation must lie at or above it, and the bound of 1.4 puts a power off by a factor of 2 either way (26.6 or 6.6 uW) outside. Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
