@@ -473,3 +473,30 @@ def test_an_instance_takes_only_the_cases_that_can_happen_there_in_either_order(
     # no case of either instance has a falling input
     assert not any(edge == "fall" for _, edge, _ in found)
     assert "tied tp_a21oi_1 input fall: no pair of this instance switches together, so no derate" in text
+
+
+def factors_file(tmp_path, case_text):
+    path = tmp_path / "factors.tcl"
+    path.write_text("\n".join(["set urma_mis_ratios {}", "dict set urma_mis_ratios tp_a21oi_1 slews {0.01 2}",
+                               "dict set urma_mis_ratios tp_a21oi_1 loads {0.001 0.1}",
+                               f"dict set urma_mis_ratios tp_a21oi_1 cases {{{case_text}}}", ""]))
+    return path
+
+
+@pytest.mark.parametrize("case_text, passes", [
+    (CASE_LINES["A1_A2 low"], True),
+    (CASE_LINES["A1_A2 low"].replace("{0.9 0.9} {0.9 0.9}", "{0.9 x} {0.9 0.9}"), False),
+    (CASE_LINES["A1_A2 low"].replace(" top A1", ""), False),
+    (CASE_LINES["A1_A2 low"].replace("late {{1.2 1.2} {1.2 1.2}}", "late {{1.2 1.2}}"), False),
+])
+def test_opensta_reads_written_derates_and_refuses_garbled_tables(tmp_path, case_text, passes):
+    from urma.downstream import DownstreamError
+
+    sdc = tmp_path / "cells.sdc"
+    sdc.write_text(derate.sdc_text("path_test", [Factor("tp_a21oi_1", "rise", "early", ratio(0.9), 0.9)], "a test"))
+    library = ROOT / "tests" / "cases" / "paths" / "path_cells.lib"
+    if passes:
+        assert derate_run.read_derates(library, sdc, factors_file(tmp_path, case_text), tmp_path) == 1
+    else:
+        with pytest.raises(DownstreamError):
+            derate_run.read_derates(library, sdc, factors_file(tmp_path, case_text), tmp_path)
