@@ -294,14 +294,14 @@ def derate(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
     from urma.derate_paths import worst
-    from urma.derate_run import pending_rows as derate_rows, report, run_derate, verdict
+    from urma.derate_run import pending_rows as derate_rows, paths_report, report, run_derate, verdict
     from urma.mis import pending_rows
 
     revision = commit()
     names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
     cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
     read_kit(arguments.corner)
-    planned = [arguments.build / "reports" / "mis_derates.md"]
+    planned = [arguments.build / "reports" / "mis_derates.md", arguments.build / "reports" / "mis_derate_paths.md"]
     planned += [arguments.build / "sdc" / f"{kind}_{library}_{name}.{suffix}" for name in arguments.corner
                 for library in ("complex", "nand2") for kind, suffix in (("mis", "sdc"), ("mis_factors", "tcl"))]
     for path in output.remove_earlier(planned):
@@ -316,6 +316,7 @@ def derate(arguments: argparse.Namespace) -> int:
         runs.append(run_derate(name, cells, arguments.build, arguments.jobs, made_by,
                                progress=lambda text: print(text, flush=True)))
     print(f"report: {output.write_text(planned[0], report(runs, made_by))}")
+    print(f"every path: {output.write_text(planned[1], paths_report(runs, made_by))}")
 
     # an accuracy gate: a cell whose path misses is left out of the files and must stand on the pending list
     failed = False
