@@ -177,3 +177,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - The tables reach 300 fF, the library's largest load. Both inputs of every case switch together again at the middle of each cell of the grid, and a cell whose derate misses 5 % or 2 ps there stands on the pending list as ``mis:between:CELL/CORNER`` with its worst points. This is listed, not gated, because the specification's bound for the derates is the timed path; no grid refinement was built.
      - The between-grid section of ``runs/mis_derates.md`` and the ``mis:between`` rows of ``signoff/pending``
+   * - R39
+     - Found in the release run of the derates. With B2 and B1 of sg13g2_a22oi_1 falling together (A1 high, A2 low) at 18.6 ps, the derated first stage is 53.50 ps against ngspice's 55.18 ps, but the inverter after it is 15.75 ps fast, because the joint switching gives the first stage's output a 20 to 80 % slew of 51.5 ps that no single-input table holds, and ``set_timing_derate`` moves delays only. The early path is 14.89 % fast at tt_1p20V_27C and 14.55 % at tt_1p20V_125C.
+     - Medium
+     - None built: a derate cannot carry a slew, and an annotated output slew per instance was not tried. The cell is left out of the written derates at both corners and stands on the pending list as ``mis:derate:sg13g2_a22oi_1/CORNER`` with its error, as do n2_o21ai_1 (both inputs together slower than the faster one alone, early held at 1, -21.5 %) and sg13g2_a221oi_1 (+14.6 % on a late path whose derate is 1, R36).
+     - The path check of the release run in ``runs/mis_derates.md``

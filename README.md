@@ -318,6 +318,25 @@ The extremes of the ratio of the joint delay to the single-input delay of the li
 
 Every extreme of a complex gate lies at 2.5074 ns and 1 fF, where a slow input into a small load lets the two transistors of a stack share the edge. The arrangements switch their output through an inverter or a NAND2 that sharpens the edge, so their ratios stay nearer 1, and the largest slow-down of n2_o21ai_1 and n2_a221oi_1 holds at 18.6 ps. Every delay fit passed the unseen-skew check at both corners (the worst used 0.90 of the bound, on sg13g2_a221oi_1 at 125 C and n2_o21ai_1 at 27 C). Slew fits missed on 15 of 900 curves at 27 C and 17 of 846 at 125 C, all on o21ai_1, a22oi_1 and a221oi_1: there the 20 to 80 % output slew steps as the input that completes the switching hands the output edge from one path to another (n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 3.8 fF drops from 127 to 56 ps between skews of 148 and 170 ps at 27 C), and a stationary Gaussian process cannot follow the step. Those curves are left out of `fits.json` and stand on `signoff/pending`. The far-skew check placed 1135 of 1200 ends at 27 C and 1074 of 1128 at 125 C; the rest are on the pending list, most of them slew ends whose two pins differ by less than 0.1 ps, and the delay ends of sg13g2_a221oi_1 with its three-transistor pFET stack, where the earlier input's edge moves the delay by up to 12 %. The XOR glitch windows of sg13g2_xor2_1 at 27 C reach from 15 to 1153 ps on either side of zero skew, and the output crosses VDD/2 even at zero skew in 3 of its 36 cases (both inputs falling at the slower slews and small loads) and in 8 of the 36 of n2_xor2_1, at 27 C and at 125 C alike.
 
+### Derates of multiple-input switching
+
+From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners, commit d6b7fa7, on the release libraries and fits of the working tree of c333c53). The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
+
+| Arrangement | Early, 27 C | Late, 27 C | Early, 125 C | Late, 125 C |
+|---|---|---|---|---|
+| sg13g2_a21oi_1 | -5.38 % | -4.11 % | +9.25 % | +2.84 % |
+| n2_a21oi_1 | -4.09 % | -2.16 % | -3.80 % | -1.33 % |
+
+Of the ten swept cells, seven pass the path check at both corners. Three miss it at both corners and are left out of the written files, standing on `signoff/pending` with their errors, and each miss lies on the pessimistic side (early paths fast, late paths slow):
+
+| Cell | Worst path | Why |
+|---|---|---|
+| sg13g2_a22oi_1 | B2 and B1 falling with A1 high and A2 low, 18.6 ps: early -14.89 % (27 C), -14.55 % (125 C) | The derated first stage is 53.50 ps against ngspice's 55.18 ps. The inverter after it is 15.75 ps fast, because both inputs together give the first stage's output a slew of 51.5 ps that no single-input table holds, and a derate moves delays only. Without derates the path is already -9.99 % |
+| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +14.55 % (27 C), +16.77 % (125 C) | The late derate is 1, and the path without derates is the same +14.55 %, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (design review, R36), not in the derate |
+| n2_o21ai_1 | A2 and B1 falling with A1 low, 1.263 ns: early -21.51 % (27 C), -21.65 % (125 C) | Both inputs together switch the arrangement later than the faster input alone, so the early derate is held at 1, and the path without derates is already -21.51 % |
+
+The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them. The run took 11 min 35 s on all eight cores with nothing else running (3033 CPU seconds of user time, 2941 of them in ngspice).
+
 ### Error against the kit's tables
 
 Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the specification's 25 % for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
