@@ -243,21 +243,24 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The run at 0c09566 had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The tests step is over its budget and stands on `signoff/pending`. The library step met its budget in these runs but missed it by 119 s at d5f9727, and the step of multiple-input switching met its budget at 7cb0f6e but missed it by 23 s at 82bc2f3 beside the same kind of run, before the derates and the path check that must share it are built, so both stay listed too:
+On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566 and e1bccc4 had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4: the same 6069 transients of multiple-input switching used 1087 CPU seconds of ngspice there against 735 at 7cb0f6e. The tests step, the library step and the step of multiple-input switching with its derates are over their budgets at e1bccc4 and stand on `signoff/pending`:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e |
-|---|---|---|---|
-| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 |
-| Mapping, proof and timing of four libraries | | 3 | 3 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 |
-| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 |
-| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 |
-| Sign-off | 120 | 45 | 57 |
-| Error histograms (24 classes) | | 8 | 6 |
-| Total | 3240 (54 min, with 1020 for the variability and transient-fault steps still to be built) | 1391 | 1702 |
+| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 |
+|---|---|---|---|---|
+| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 | 1464 |
+| Mapping, proof and timing of four libraries | | 3 | 3 | 5 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 | 11 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 | 29 |
+| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 | 605 |
+| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs) | within the 480 above | | | 86 |
+| Sign-off | 120 | 45 | 57 | 79 |
+| Error histograms (24 classes) | | 8 | 6 | 9 |
+| Total | 3240 (54 min, with 1020 for the variability and transient-fault steps still to be built) | 1391 | 1702 | 2559 |
+
+At e1bccc4 the derate step used 137 CPU seconds of ngspice (its report) and ran for 81 s, the step of multiple-input switching 1087 CPU seconds.
 
 At 7cb0f6e the ngspice processes of multiple-input switching used 735 CPU seconds (its report), and the fits ran for 19 s on two processes.
 
