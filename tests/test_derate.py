@@ -68,7 +68,7 @@ def test_the_more_extreme_ratio_in_either_order(kind, low, high, picked):
 
 
 @pytest.mark.parametrize("kind", ["early", "late"])
-def test_a_table_keeps_the_extreme_at_each_point_and_over_the_grid_in_either_order(kind):
+def test_a_table_keeps_the_extreme_at_each_point_in_either_order(kind):
     values = [0.7, 0.5, 0.9] if kind == "early" else [1.3, 1.5, 1.1]
     for order in (values, values[::-1]):
         table = derate.Table("sg13g2_a21oi_1", "rise", kind, SLEWS, LOADS)
@@ -77,15 +77,6 @@ def test_a_table_keeps_the_extreme_at_each_point_and_over_the_grid_in_either_ord
             table.add(ratio(value * 1.01 if kind == "early" else value * 0.99, kind, slew=SLEWS[1]))
         expected = min(values) if kind == "early" else max(values)
         assert table.entries[(SLEWS[0], LOADS[0])].ratio == expected
-        assert table.extreme().ratio == expected
-
-
-def test_a_table_without_every_point_lists_its_gaps_and_gives_no_values():
-    table = derate.Table("sg13g2_a21oi_1", "rise", "early", SLEWS, LOADS)
-    table.add(ratio(0.7))
-    assert len(table.gaps()) == 8
-    with pytest.raises(DerateError, match="no ratio"):
-        table.ratios()
 
 
 def test_a_ratio_off_the_sweep_grid_fails():

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-import numpy as np
 
 REPO = Path(__file__).resolve().parent.parent
 READ_SCRIPT = REPO / "sta" / "read_derates.tcl"
@@ -209,23 +208,6 @@ class Table:
         else:
             self.entries[key] = more_extreme(self.kind, self.entries[key], ratio)
 
-    def gaps(self) -> list[tuple[float, float]]:
-        return [(slew, load) for slew in self.slews for load in self.loads if (slew, load) not in self.entries]
-
-    def ratios(self) -> np.ndarray:
-        if self.gaps():
-            raise DerateError(f"{self.cell} input {self.edge} {self.kind}: no ratio at {self.gaps()}")
-        return np.array([[self.entries[(slew, load)].ratio for load in self.loads] for slew in self.slews])
-
-    def extreme(self) -> Ratio:
-        """The ratio that the one factor of the cell and edge takes, over every slew and load."""
-        if not self.entries:
-            raise DerateError(f"{self.cell} input {self.edge} {self.kind}: no ratio")
-        found = None
-        for key in sorted(self.entries):
-            found = self.entries[key] if found is None else more_extreme(self.kind, found, self.entries[key])
-        return found
-
 
 def build_tables(ratios: Iterable[Ratio], slews: Sequence[float],
                  loads: Sequence[float]) -> dict[str, dict[tuple[str, str], Table]]:
@@ -239,12 +221,6 @@ def build_tables(ratios: Iterable[Ratio], slews: Sequence[float],
                                               for edge in EDGES for kind in KINDS})
         cell[(ratio.edge, ratio.kind)].add(ratio)
     return tables
-
-
-def incomplete(tables: Mapping[tuple[str, str], Table]) -> list[str]:
-    """The slews and loads at which a cell's tables hold no ratio."""
-    return [f"input {table.edge} {table.kind} at slew {slew:g}, load {load:g}"
-            for table in tables.values() for slew, load in table.gaps()]
 
 
 # written files
