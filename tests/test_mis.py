@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urma import mis, mis_fit, mis_report
-from urma.mis import (Case, FarCheck, GlitchCase, MisError, Point, cases_of, completing_pin, far_arcs, glitch_brackets,
-                      midpoints, read_points, single_arc, skew_axis)
+from urma import mis, mis_far, mis_fit, mis_glitch, mis_report
+from urma.mis import (Case, GlitchCase, MisError, Point, cases_of, completing_pin, midpoints, read_points, single_arc,
+                      skew_axis)
+from urma.mis_far import FarCheck, far_arcs
+from urma.mis_glitch import glitch_brackets
 from urma.mis_fit import Extreme, Unseen, extremes, unseen_error, worst_skew
 from urma.stacks import Pair
 
@@ -325,7 +327,7 @@ def far_ends(setup, references, folder):
             curve = mis.Curve(item, 0.0186, 0.001, span, [-span, span], values)
             result = run_deck(setup, item, 0.0186, 0.001, span, curve.skews, folder / item.label)
             curve.samples = read_points(item, curve.skews, result, 1.2, item.label)
-            found += [check for check in mis.far_checks(curve, A21OI_INPUTS, references) if check.quantity == "delay"]
+            found += [check for check in mis_far.far_checks(curve, A21OI_INPUTS, references) if check.quantity == "delay"]
     return found
 
 
@@ -380,10 +382,10 @@ def test_an_xor_glitch_window_against_a_plain_deck(kit_cells, tmp_path, monkeypa
     pair = stacks.find_pairs("sg13g2_xor2_1", setup.netlists["sg13g2_xor2_1"], ("A", "B"), "X")[0]
     _, glitches = cases_of("sg13g2_xor2_1", XOR, ("A", "B"), pair)
     both_rising = next(item for item in glitches if item.top_rising and item.bottom_rising)
-    monkeypatch.setattr(mis, "SLEWS", (0.0186,))
-    monkeypatch.setattr(mis, "LOADS", (0.001,))
+    monkeypatch.setattr(mis_glitch, "SLEWS", (0.0186,))
+    monkeypatch.setattr(mis_glitch, "LOADS", (0.001,))
     runner = mis.Runner(setup, tmp_path / "work", 2, cells_dir, kit_spice, print)
-    found = mis.glitch_study(runner, [both_rising], setup, {"sg13g2_xor2_1": FixedDelays()})
+    found = mis_glitch.glitch_study(runner, [both_rising], setup, {"sg13g2_xor2_1": FixedDelays()})
     assert len(found) == 1
     window = found[0]
 
@@ -441,7 +443,7 @@ def test_the_slowest_side_state_in_either_order():
 
 def test_a_glitch_peak_without_its_values_fails():
     with pytest.raises(MisError, match="no peak_0"):
-        mis.read_peak(glitch(), 0, 0.0, {"top_0": 1e-10, "bottom_0": 1e-10, "end_0": 0.0}, 1.2, "deck")
+        mis_glitch.read_peak(glitch(), 0, 0.0, {"top_0": 1e-10, "bottom_0": 1e-10, "end_0": 0.0}, 1.2, "deck")
 
 
 # the library's single-input arcs

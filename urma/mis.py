@@ -16,7 +16,9 @@ from urma.kit import LibertyHeader
 from urma.spice import Job, Progress, render, run_all
 
 if TYPE_CHECKING:
+    from urma.mis_far import FarCheck
     from urma.mis_fit import Extreme, Fit, Unseen
+    from urma.mis_glitch import Glitch
 
 # grid points of the sweeps, in library units (ns and pF)
 SLEWS = (0.0186, 0.3294, 2.5074)
@@ -177,14 +179,6 @@ def single_arc(case: Case, pin: str, inputs: Sequence[str]) -> arcmodel.State:
     return tuple((name, levels[name]) for name in inputs if name != pin)
 
 
-def far_arcs(case: Case, skew: float, inputs: Sequence[str]) -> tuple[tuple[str, arcmodel.State],
-                                                                        tuple[str, arcmodel.State]]:
-    """The arc that the curve's end at this skew reaches, and the other pin's arc."""
-    own = completing_pin(case, skew)
-    other = case.pair.bottom if own == case.pair.top else case.pair.top
-    return (own, single_arc(case, own, inputs)), (other, single_arc(case, other, inputs))
-
-
 # skews
 
 def sample_count(span: float, ramp: float) -> int:
@@ -221,37 +215,6 @@ def dense_axis(span: float, count: int = DENSE) -> np.ndarray:
     warped = -1.0 + (2 * np.arange(count) + 1) / count
     return unwarp(warped, span)
 
-
-
-# far skews
-
-@dataclass(frozen=True)
-class FarCheck:
-    case: str
-    end: str
-    slew: float
-    load: float
-    quantity: str
-    value: float
-    own_pin: str
-    own: float
-    other_pin: str
-    other: float
-
-    @property
-    def error_pct(self) -> float:
-        return 100 * (self.value - self.own) / self.own
-
-    @property
-    def passed(self) -> bool:
-        return (abs(self.value - self.own) < abs(self.value - self.other)
-                and abs(self.value - self.own) <= FAR_PCT / 100 * abs(self.own))
-
-    def line(self) -> str:
-        verdict = "PASS" if self.passed else "FAIL"
-        return (f"{self.case} {self.end} at slew {self.slew:g}, load {self.load:g}: {self.quantity} "
-                f"{self.value * 1e12:.2f} ps, {self.own_pin} alone {self.own * 1e12:.2f} ps "
-                f"({self.error_pct:+.1f} %), {self.other_pin} alone {self.other * 1e12:.2f} ps: {verdict}")
 
 
 # library references
@@ -347,7 +310,7 @@ def node(pin: str) -> str:
     return pin.lower()
 
 
-def _edge(rising: bool) -> str:
+def edge_name(rising: bool) -> str:
     return "rise" if rising else "fall"
 
 
@@ -359,7 +322,7 @@ def skew_measures(setup: Setup, case: Case) -> tuple[str, tuple[str, ...]]:
     high = vdd * header.slew_upper_threshold_pct_rise / 100
     start, finish = (low, high) if case.edge == "rise" else (high, low)
     out_mid = vdd * header.output_threshold_pct_rise / 100
-    way = _edge(case.rising)
+    way = edge_name(case.rising)
     lines = [
         f"  meas tran top_$&point when v({node(case.pair.top)})={setup.mid:.6g} {way}=1",
         f"  meas tran bottom_$&point when v({node(case.pair.bottom)})={setup.mid:.6g} {way}=1",
@@ -369,22 +332,6 @@ def skew_measures(setup: Setup, case: Case) -> tuple[str, tuple[str, ...]]:
         f"  meas tran end_$&point find v({output}) at=$&stop_time",
     ]
     return "\n".join(lines), ("top", "bottom", "out", "start", "finish", "end")
-
-
-def glitch_measures(setup: Setup, case: GlitchCase) -> tuple[str, tuple[str, ...]]:
-    """Control lines that measure when each input crosses, the output's furthest excursion and its end level."""
-    output = node(setup.outputs[case.cell])
-    extreme = "min" if case.level else "max"
-    lines = [
-        f"  meas tran top_$&point when v({node(case.pair.top)})={setup.mid:.6g} {_edge(case.top_rising)}=1",
-        f"  meas tran bottom_$&point when v({node(case.pair.bottom)})={setup.mid:.6g} {_edge(case.bottom_rising)}=1",
-        f"  meas tran extreme_$&point {extreme} v({output}) from=0 to=$&stop_time",
-        f"  meas tran end_$&point find v({output}) at=$&stop_time",
-        # the extreme prints its time on the same line, so print the voltage alone
-        f"  let peak = extreme_$&point",
-        '  echo "peak_$&point = $&peak"',
-    ]
-    return "\n".join(lines), ("top", "bottom", "peak", "end")
 
 
 @dataclass(frozen=True)
@@ -419,11 +366,13 @@ def skew_deck(setup: Setup, case: Case | GlitchCase, slew: float, load: float, s
     if isinstance(case, Case):
         top_rising = bottom_rising = case.rising
         measures, names = skew_measures(setup, case)
-        direction = f"both {_edge(case.rising)}"
+        direction = f"both {edge_name(case.rising)}"
     else:
         top_rising, bottom_rising = case.top_rising, case.bottom_rising
+        from urma.mis_glitch import glitch_measures
+
         measures, names = glitch_measures(setup, case)
-        direction = f"top {_edge(top_rising)}, bottom {_edge(bottom_rising)}"
+        direction = f"top {edge_name(top_rising)}, bottom {edge_name(bottom_rising)}"
     if not skews:
         raise MisError(f"{case.label}: a skew deck without skews")
     if max(abs(skew) for skew in skews) > span * (1 + 1e-9):
@@ -551,65 +500,6 @@ class Curve:
     def values(self, quantity: str, points: Sequence[Point]) -> list[float]:
         return [getattr(point, quantity) for point in points]
 
-
-
-def far_checks(curve: Curve, inputs: Sequence[str], references: References) -> list[FarCheck]:
-    """Both ends of the delay and slew curves against the two pins' single-input arcs."""
-    found = []
-    for end, point in (("top first", max(curve.samples, key=lambda p: p.skew)),
-                       ("bottom first", min(curve.samples, key=lambda p: p.skew))):
-        (own, own_state), (other, other_state) = far_arcs(curve.case, point.skew, inputs)
-        for quantity in QUANTITIES:
-            kind = f"cell_{curve.case.edge}" if quantity == "delay" else f"{curve.case.edge}_transition"
-            found.append(FarCheck(
-                curve.case.label, end, curve.slew, curve.load, quantity, getattr(point, quantity),
-                own, references.value(curve.case.cell, own, own_state, kind, curve.slew, curve.load),
-                other, references.value(curve.case.cell, other, other_state, kind, curve.slew, curve.load)))
-    return found
-
-
-@dataclass(frozen=True)
-class Glitch:
-    """A glitch case at one slew and load: the output's excursion at each skew, and the window around zero."""
-    case: GlitchCase
-    slew: float
-    load: float
-    span: float
-    points: tuple[tuple[float, float], ...]
-    # skews past which the glitch crosses VDD/2, None where it never does within the span
-    low: float | None
-    high: float | None
-    # the glitch crosses VDD/2 at zero skew
-    closed: bool
-    resolution: float
-
-
-def crosses(case: GlitchCase, peak: float, vdd: float) -> bool:
-    """Whether the output's furthest excursion passes VDD/2."""
-    return peak < vdd / 2 if case.level else peak > vdd / 2
-
-
-def glitch_brackets(case: GlitchCase, points: Sequence[tuple[float, float]],
-                    vdd: float) -> tuple[bool, tuple[float, float] | None, tuple[float, float] | None]:
-    """Whether zero skew crosses, and on each side the last safe and first crossing skew, or None."""
-    ordered = sorted(points)
-    zero = [peak for skew, peak in ordered if skew == 0]
-    if len(zero) != 1:
-        raise MisError(f"{case.label}: a glitch sweep needs exactly one point at zero skew")
-    if crosses(case, zero[0], vdd):
-        return True, None, None
-
-    def bracket(side: list[tuple[float, float]]) -> tuple[float, float] | None:
-        safe = 0.0
-        for skew, peak in side:
-            if crosses(case, peak, vdd):
-                return safe, skew
-            safe = skew
-        return None
-
-    left = bracket([point for point in reversed(ordered) if point[0] < 0])
-    right = bracket([point for point in ordered if point[0] > 0])
-    return False, left, right
 
 
 # runs
@@ -803,7 +693,9 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     check_only runs the far ends at the first load and the deck checks, and nothing else."""
     from urma import release
     from urma.cells import library_of
+    from urma.mis_far import far_checks
     from urma.mis_fit import compare_unseen, fit_curves, misses, refine_skews
+    from urma.mis_glitch import glitch_study
 
     start = time.perf_counter()
     folder = Path(build) / "mis" / corner.name
@@ -918,144 +810,9 @@ def simulate_unseen(runner: Runner, curves: Sequence[Curve], vdd: float, label: 
         curve.unseen += points
 
 
-# glitch windows
-
-def glitch_study(runner: Runner, cases: Sequence[GlitchCase], setup: Setup,
-                 references: Mapping[str, "References"]) -> list[Glitch]:
-    """The skew window around zero within which the output's glitch stays short of VDD/2."""
-    if not cases:
-        return []
-    vdd = setup.corner.vdd
-    plans = []
-    for case in cases:
-        inputs = setup.inputs[case.cell]
-        edge = "fall" if case.level else "rise"
-        back = "rise" if case.level else "fall"
-        for slew in SLEWS:
-            for load in LOADS:
-                # each input alone moves the output away and back, so its single-input arcs with the other
-                # input before and after its edge set the span and the settle window
-                delays, slews = [], []
-                for pin, other, other_rising in ((case.pair.top, case.pair.bottom, case.bottom_rising),
-                                                 (case.pair.bottom, case.pair.top, case.top_rising)):
-                    for level, away in ((not other_rising, edge), (other_rising, back)):
-                        levels = {**dict(case.state), other: level}
-                        state = tuple((name, levels[name]) for name in inputs if name != pin)
-                        delays.append(references[case.cell].value(case.cell, pin, state, f"cell_{away}", slew,
-                                                                  load))
-                        slews.append(references[case.cell].value(case.cell, pin, state, f"{away}_transition", slew,
-                                                                 load))
-                span = span_of(setup, delays, slew)
-                count = sample_count(span, deck_window(setup, slew, load).ramp)
-                plans.append((case, slew, load, span, [float(skew) for skew in skew_axis(span, count)],
-                              settle_of(delays, slews)))
-
-    def peaks(deck: Deck, job: Job) -> list[tuple[float, float]]:
-        return [(skew, read_peak(deck.case, index, skew, job.result, vdd, job.name))
-                for index, skew in enumerate(deck.skews)]
-
-    found = runner.measure([Deck(case, slew, load, span, tuple(skews), "glitch", settle)
-                            for case, slew, load, span, skews, settle in plans], peaks, "glitch sweeps")
-    sweeps = [[case, slew, load, span, points, settle]
-              for (case, slew, load, span, skews, settle), points in zip(plans, found, strict=True)]
-
-    # narrow each edge of a window in rounds, a few skews a deck
-    resolution = {}
-    for round_number in range(GLITCH_ROUNDS):
-        asks = []
-        for index, (case, slew, load, span, points, _) in enumerate(sweeps):
-            closed, left, right = glitch_brackets(case, points, vdd)
-            if closed:
-                continue
-            for bracket in (left, right):
-                if bracket is None:
-                    continue
-                safe, crossing = bracket
-                inner = [safe + (crossing - safe) * (step + 1) / (GLITCH_POINTS + 1) for step in range(GLITCH_POINTS)]
-                asks.append((index, inner))
-                resolution[index] = abs(crossing - safe) / (GLITCH_POINTS + 1)
-        if not asks:
-            break
-        found = runner.measure([Deck(*sweeps[index][:4], tuple(inner), f"window{round_number + 1}", sweeps[index][5])
-                                for index, inner in asks], peaks, f"glitch windows, round {round_number + 1}")
-        for (index, _), points in zip(asks, found, strict=True):
-            sweeps[index][4] += points
-
-    found = []
-    for index, (case, slew, load, span, points, _) in enumerate(sweeps):
-        closed, left, right = glitch_brackets(case, points, vdd)
-        found.append(Glitch(case, slew, load, span, tuple(sorted(points)),
-                            None if left is None else left[0], None if right is None else right[0], closed,
-                            resolution.get(index, 0.0)))
-    return found
-
-
-def read_peak(case: GlitchCase, index: int, skew: float, values: Mapping[str, float], vdd: float, job: str) -> float:
-    for name in ("top", "bottom", "peak", "end"):
-        if f"{name}_{index}" not in values:
-            raise MisError(f"{job}: no {name}_{index}")
-    seen = values[f"bottom_{index}"] - values[f"top_{index}"]
-    if abs(seen - skew) > SKEW_TOLERANCE_PS * 1e-12:
-        raise MisError(f"{job}: skew {skew * 1e12:.3f} ps was asked for and {seen * 1e12:.3f} ps measured")
-    rail = vdd if case.level else 0.0
-    end = values[f"end_{index}"]
-    if abs(end - rail) > SETTLE_SHARE * vdd:
-        raise NotSettled(f"{job}: at skew {skew * 1e12:.3f} ps the output ends at {end:.4g} V, not back at "
-                         f"{rail:g} V")
-    return values[f"peak_{index}"]
-
-
-
-def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) -> int:
-    """The deck-against-netlist check and the far-skew check of each cell, on its own."""
-    from urma.cells import library_of
-    from urma.corners import corner
-    from urma.mis_report import far_verdict
-
-    root = Path(__file__).resolve().parent.parent
-    pending_path = root / "signoff" / "pending"
-    failed = 0
-    for cell in cells:
-        library = library_of(cell)
-        libraries = {library: Path(build) / "lib" / corner_name / f"urma_{library}_{corner_name}.lib"}
-        try:
-            run = run_mis([cell], corner(corner_name), Path(build) / "check", workers, root, libraries,
-                          pending_path, progress=lambda text: None, check_only=True)
-            problems, _ = far_verdict(run, pending_rows(pending_path))
-            if problems:
-                raise MisError("; ".join(problems))
-        except MisError as error:
-            print(f"skew decks of {cell}: FAILED ({error})")
-            failed += 1
-            continue
-        if cell in run.left_out:
-            print(f"skew decks of {cell}: not checked, {run.left_out[cell]}")
-            continue
-        if not run.curves:
-            print(f"skew decks of {cell}: no skew case, as switching both inputs of each pair never moves the output")
-            continue
-        passed = sum(check.passed for check in run.far)
-        rest = ", the rest on the pending list" if passed < len(run.far) else ""
-        print(f"skew decks of {cell}: PASSED (stack order of {run.decks} decks, {passed} of {len(run.far)} far ends "
-              f"within the bound{rest})")
-    return 1 if failed else 0
-
-
-def main(argv: Sequence[str] | None = None) -> int:
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="python -m urma.mis", description="check the skew decks of cells")
-    parser.add_argument("--check", action="store_true", required=True,
-                        help="check each deck against the flat netlist, and the far ends at the first load")
-    parser.add_argument("--cells", nargs="+", default=["sg13g2_a21oi_1", "n2_a21oi_1"], metavar="CELL")
-    parser.add_argument("--corner", default="tt_1p20V_27C")
-    parser.add_argument("--build", type=Path, default=Path("build"))
-    parser.add_argument("--jobs", type=int, default=2)
-    arguments = parser.parse_args(argv)
-    return _check(arguments.build, arguments.cells, arguments.corner, arguments.jobs)
-
-
 if __name__ == "__main__":
     import sys
+
+    from urma.mis_check import main
 
     sys.exit(main())

@@ -8,8 +8,9 @@ from typing import Mapping, Sequence
 
 from urma import arcs as arcmodel
 from urma.mis import (FAR_PCT, LOADS, QUANTITIES, REFINE_ROUNDS, SAMPLES, SAMPLES_SHARP, SEED, SHARP_RAMPS, SLEWS, SPAN,
-                      UNSEEN_PCT, UNSEEN_PS, Curve, Glitch, MisError, MisRun, single_arc)
+                      UNSEEN_PCT, UNSEEN_PS, Curve, MisError, MisRun, single_arc)
 from urma.mis_fit import Extreme
+from urma.mis_glitch import Glitch
 
 
 # pending rows
