@@ -12,7 +12,7 @@ vdd_dut vdd 0 ${vdd}
 vss_dut vss 0 0
 ${side_sources}
 
-* the input whose device drains to the output side of the stack, and the input below it
+* the input whose device has a diffusion on the output side of the stack, and the input below it
 v_top ${top} 0 pwl(0 ${top_from} {first} ${top_from} {first + ramp} ${top_to})
 v_bottom ${bottom} 0 pwl(0 ${bottom_from} {first} ${bottom_from} {first + ramp} ${bottom_to})
 

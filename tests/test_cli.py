@@ -427,3 +427,214 @@ def test_a_bad_derate_argument_is_refused_in_one_line(tmp_path, words, says):
     result = urma("derate", "--build", str(tmp_path / "build"), *words)
     one_line_refusal(result, "derate")
     assert says in result.stderr
+
+
+# defaults that follow --build
+
+@pytest.mark.parametrize("command, option, inside", [
+    ("compare", "out", ("reports", "comparison.md")),
+    ("histograms", "signoff", ("signoff", "urma")),
+    ("release-report", "signoff", ("signoff", "urma-release")),
+])
+def test_report_and_sign_off_defaults_follow_the_build_folder(tmp_path, command, option, inside):
+    from urma import cli
+
+    top = cli.parser()
+    for words, build in (([command, "--build", str(tmp_path / "build")], tmp_path / "build"),
+                         ([command], cli.ROOT / "build")):
+        arguments = top.parse_args(words)
+        cli.follow_build(arguments)
+        print(f"{' '.join(words)}: --{option} {getattr(arguments, option)}")
+        assert getattr(arguments, option) == build.joinpath(*inside)
+
+    # a value given stays as given
+    arguments = top.parse_args([command, "--build", str(tmp_path / "build"), f"--{option}", str(tmp_path / "mine")])
+    cli.follow_build(arguments)
+    assert getattr(arguments, option) == tmp_path / "mine"
+    help_text = " ".join(top.commands[command].format_help().split())
+    assert f"(default: {'/'.join(inside)} in the build folder)" in help_text
+
+
+def test_histograms_read_the_sign_off_run_of_their_own_build_folder(tmp_path):
+    build = tmp_path / "build"
+    result = urma("histograms", "--build", str(build))
+    one_line_refusal(result, "histograms")
+    assert f"cannot read sign-off's report {build / 'signoff' / 'urma'}" in result.stderr
+
+
+# the report file of the comparison
+
+def test_a_report_file_in_a_missing_folder_is_refused_before_anything_runs(tmp_path):
+    build = tmp_path / "build"
+    out = tmp_path / "nofolder" / "comparison.md"
+    result = urma("compare", "--build", str(build), "--out", str(out), "--pairs", "a21oi_1", "--jobs", "1")
+    one_line_refusal(result, "compare")
+    assert result.stderr == f"urma compare: --out {out}: the folder {out.parent} does not exist\n"
+    assert not build.exists() and not out.parent.exists()
+
+
+def test_a_report_file_that_is_a_folder_or_under_a_file_is_refused(tmp_path):
+    build = tmp_path / "build"
+    result = urma("compare", "--build", str(build), "--out", str(tmp_path))
+    one_line_refusal(result, "compare")
+    assert result.stderr == f"urma compare: --out {tmp_path} is a folder, not a file\n"
+
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    result = urma("compare", "--build", str(build), "--out", str(blocker / "comparison.md"))
+    one_line_refusal(result, "compare")
+    assert result.stderr == f"urma compare: --out {blocker / 'comparison.md'}: {blocker} is a file, not a folder\n"
+    assert not build.exists()
+
+
+def test_a_report_file_in_a_folder_that_cannot_be_written_is_refused(tmp_path, monkeypatch, capsys):
+    place = tmp_path / "place"
+    place.mkdir()
+    refuse_access(monkeypatch, place, os.W_OK)
+    error = refusal_in_process(capsys, ["compare", "--build", str(tmp_path / "build"),
+                                        "--out", str(place / "comparison.md")])
+    print(error)
+    assert error == f"urma compare: --out {place / 'comparison.md'}: this user cannot write in {place}\n"
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_failed_write_names_the_file_and_leaves_no_partial_file(tmp_path):
+    from urma import output
+
+    # a folder in the file's place makes the rename fail
+    target = tmp_path / "comparison.md"
+    (target / "inside").mkdir(parents=True)
+    with pytest.raises(OSError) as failed:
+        output.write_text(target, "text\n")
+    print(failed.value)
+    assert failed.value.filename == str(target)
+    assert ".partial" not in str(failed.value)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["comparison.md"]
+
+
+# runs whose inputs are missing
+
+def planted_libraries(build: Path, present: list[tuple[str, str]]) -> None:
+    for corner, library in present:
+        path = build / "lib" / corner / f"urma_{library}_{corner}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("planted for a test\n")
+
+
+@pytest.mark.parametrize("command, words", [
+    ("mis", ["--pairs", "a21oi_1", "--jobs", "1"]),
+    ("paths", ["--jobs", "1"]),
+])
+def test_a_run_without_its_library_names_it_and_the_command_that_makes_it(tmp_path, command, words):
+    build = tmp_path / "build"
+    result = urma(command, "--build", str(build), *words)
+    one_line_refusal(result, command)
+    library = build / "lib" / "tt_1p20V_27C" / "urma_complex_tt_1p20V_27C.lib"
+    assert result.stderr == (f"urma {command}: no library {library}: run `urma nominal --corner tt_1p20V_27C "
+                             f"--build {build}` first\n")
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("command, words", [
+    ("mis", ["--pairs", "a21oi_1", "--jobs", "1"]),
+    ("paths", ["--jobs", "1"]),
+    ("derate", ["--pairs", "a21oi_1", "--jobs", "1"]),
+])
+def test_a_library_missing_at_the_last_corner_is_found_before_the_first_corner_runs(tmp_path, command, words):
+    build = tmp_path / "build"
+    planted_libraries(build, [("tt_1p20V_27C", "complex"), ("tt_1p20V_27C", "nand2"), ("tt_1p20V_125C", "complex")])
+    if command == "derate":
+        for corner in ("tt_1p20V_27C", "tt_1p20V_125C"):
+            fits = build / "mis" / corner / "fits.json"
+            fits.parent.mkdir(parents=True)
+            fits.write_text(FITS.replace("CORNER", corner))
+    result = urma(command, "--build", str(build), "--corner", "tt_1p20V_27C", "--corner", "tt_1p20V_125C", *words)
+    one_line_refusal(result, command)
+    assert "urma_nand2_tt_1p20V_125C.lib: run `urma nominal --corner tt_1p20V_125C" in result.stderr
+    assert sorted(path.name for path in build.iterdir()) == (["lib", "mis"] if command == "derate" else ["lib"])
+
+
+# fits.json of urma mis
+
+FITS = ('{"corner": "CORNER", "cells": {}, "slews": [0.0186, 0.3294], "loads": [0.001, 0.0038], '
+        '"delay_ratios": [], "delay_left_out": []}\n')
+
+
+@pytest.fixture
+def handlers():
+    """Restore this process's signal handlers and tool runs after an in-process command."""
+    from urma import spice
+
+    saved = {number: signal.getsignal(number) for number in (signal.SIGINT, signal.SIGTERM)}
+    yield
+    for number, handler in saved.items():
+        signal.signal(number, handler)
+    spice._stopping.clear()
+
+
+def test_a_mis_run_removes_the_fits_of_an_earlier_run_before_it_simulates(tmp_path, monkeypatch, capsys, handlers):
+    from urma import cli, mis
+
+    build = tmp_path / "build"
+    planted_libraries(build, [("tt_1p20V_27C", "complex"), ("tt_1p20V_27C", "nand2")])
+    fits = build / "mis" / "tt_1p20V_27C" / "fits.json"
+    fits.parent.mkdir(parents=True)
+    fits.write_text(FITS.replace("CORNER", "tt_1p20V_27C"))
+
+    # the sweep only notes what it would have found
+    seen = []
+
+    def sweep(*arguments, **options):
+        seen.append(fits.exists())
+        raise mis.MisError("stopped here by the test")
+
+    monkeypatch.setattr(mis, "run_mis", sweep)
+    status = cli.main(["mis", "--build", str(build), "--pairs", "a21oi_1", "--jobs", "1"])
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 2 and captured.err == "urma mis: stopped here by the test\n"
+    assert seen == [False] and not fits.exists()
+    assert f"removed the earlier {fits}" in captured.out
+
+
+def test_a_stop_names_the_fits_written_before_it(tmp_path, monkeypatch, capsys, handlers):
+    from urma import cli, output
+    from urma.spice import Stopped
+
+    monkeypatch.setattr(output, "WRITTEN", [])
+    monkeypatch.setattr(output, "PLANNED", set())
+    fits = tmp_path / "build" / "mis" / "tt_1p20V_27C" / "fits.json"
+    netlist = tmp_path / "build" / "mis" / "tt_1p20V_27C" / "netlists" / "sg13g2_a21oi_1.spice"
+
+    def run() -> int:
+        output.remove_earlier([fits])
+        output.write_text(netlist, "* a flat netlist, not an output\n")
+        output.write_text(fits, FITS)
+        raise Stopped("SIGTERM", signal.SIGTERM)
+
+    status = cli.run_command("urma mis", run)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 143
+    assert error == f"urma mis: stopped by SIGTERM, its tool runs ended; written before the stop: {fits}\n"
+
+
+@pytest.mark.parametrize("text, says", [(None, "No such file or directory (run urma mis first)"),
+                                        ('{"corner": "tt_1p20V_27C", "cells": ', "is not JSON")])
+def test_derates_refuse_missing_or_garbled_fits_in_one_line(tmp_path, text, says):
+    from urma.derate import DerateError, read_fits
+
+    build = tmp_path / "build"
+    fits = build / "mis" / "tt_1p20V_27C" / "fits.json"
+    if text is not None:
+        fits.parent.mkdir(parents=True)
+        fits.write_text(text)
+    with pytest.raises(DerateError) as refused:
+        read_fits(fits)
+    print(refused.value)
+    assert str(fits) in str(refused.value) and says in str(refused.value)
+
+    result = urma("derate", "--build", str(build), "--pairs", "a21oi_1", "--jobs", "1")
+    one_line_refusal(result, "derate")
+    assert str(fits) in result.stderr and says in result.stderr
+    assert not (build / "sdc").exists() and not (build / "reports").exists()

@@ -215,21 +215,64 @@ def test_a_curve_without_finite_ratios_fails():
 
 # the far-skew check
 
-def far(value, own, other):
-    return FarCheck("case", "top first", 0.0186, 0.001, "delay", value * PS, "A2", own * PS, "A1", other * PS)
+def far(value, own, other, end="top first", quantity="delay"):
+    return FarCheck("case", end, 0.0186, 0.001, quantity, value * PS, "A2", own * PS, "A1", other * PS)
 
 
-@pytest.mark.parametrize("value, own, other, passed", [
-    (42.1, 43.6, 38.1, True),
-    # nearer the other pin's arc, in both orders of the two arcs
-    (39.0, 43.6, 38.1, False),
-    (42.0, 38.1, 43.6, False),
-    # 10 % from its own arc, just inside and just past
-    (39.25, 43.6, 30.0, True), (39.23, 43.6, 30.0, False),
-    (47.95, 43.6, 60.0, True), (47.97, 43.6, 60.0, False),
+def both_ends(top, bottom):
+    """Both ends of one curve, each given as (value, own arc, other arc) in ps, with their verdicts."""
+    return {check.end: check.verdict for check in
+            mis_far.classify([far(*top, end="top first"), far(*bottom, end="bottom first")])}
+
+
+@pytest.mark.parametrize("value, own, other, verdict", [
+    # within 10 % of its own arc and further than 10 % from the other's, in both orders of the two arcs
+    (42.1, 43.6, 38.1, "confirmed"), (42.0, 43.6, 48.5, "confirmed"),
+    # within 10 % of both arcs, with the end on either side, in both orders
+    (42.1, 43.6, 43.0, "undecided"), (43.4, 43.0, 43.6, "undecided"), (13.98, 14.00, 13.97, "undecided"),
+    # more than 10 % from its own arc, nearer the other's or not
+    (39.0, 43.6, 38.1, "miss"), (48.5, 38.1, 43.6, "miss"), (30.0, 43.6, 60.0, "miss"),
+    # 10 % from its own arc, just inside and just past, below and above it
+    (39.25, 43.6, 30.0, "confirmed"), (39.23, 43.6, 30.0, "miss"),
+    (47.95, 43.6, 60.0, "confirmed"), (47.97, 43.6, 60.0, "miss"),
+    # 10 % from the other arc, just inside and just past, below and above it
+    (43.6, 43.6, 48.44, "undecided"), (43.6, 43.6, 48.46, "confirmed"),
+    (43.6, 43.6, 39.64, "undecided"), (43.6, 43.6, 39.62, "confirmed"),
 ])
-def test_the_far_end_must_be_nearer_its_own_arc_and_within_ten_percent(value, own, other, passed):
-    assert far(value, own, other).passed is passed
+def test_each_far_verdict_of_an_end_whose_partner_holds(value, own, other, verdict):
+    found = both_ends((value, own, other), (43.6, 43.6, 60.0))
+    print(f"end {value} ps, own {own} ps, other {other} ps: {found['top first']}")
+    assert found == {"top first": verdict, "bottom first": "confirmed"}
+
+
+def test_a_swap_needs_both_ends_of_one_curve_at_the_other_arc():
+    # the end of sg13g2_a221oi_1 at 18.6 ps and 1 fF on a correct build: -12.1 % from A1 and +3.7 % from B1
+    toward = (81.88, 93.18, 78.96)
+    assert both_ends(toward, (43.6, 43.6, 60.0)) == {"top first": "miss", "bottom first": "confirmed"}
+    assert both_ends((43.6, 43.6, 60.0), toward) == {"top first": "confirmed", "bottom first": "miss"}
+    assert both_ends(toward, (39.0, 43.6, 38.1)) == {"top first": "swap", "bottom first": "swap"}
+
+    # one end at the other arc and one undecided is no swap
+    assert both_ends(toward, (42.1, 43.6, 43.0)) == {"top first": "miss", "bottom first": "undecided"}
+
+    # just past and just inside 10 % of the other arc on the second end
+    assert both_ends(toward, (39.0, 43.6, 35.44))["bottom first"] == "miss"
+    assert both_ends(toward, (39.0, 43.6, 35.46))["bottom first"] == "swap"
+
+
+def test_an_end_without_its_partner_or_its_verdict_fails():
+    with pytest.raises(MisError, match="exactly one end with each input first"):
+        mis_far.classify([far(42.1, 43.6, 38.1)])
+    with pytest.raises(MisError, match="exactly one end with each input first"):
+        mis_far.classify([far(42.1, 43.6, 38.1), far(42.1, 43.6, 38.1)])
+    with pytest.raises(MisError, match="no verdict"):
+        assert far(42.1, 43.6, 38.1).passed
+
+
+def test_the_two_quantities_of_one_case_are_two_curves():
+    checks = [far(39.0, 43.6, 38.1, end, "delay") for end in ("top first", "bottom first")]
+    checks += [far(43.6, 43.6, 60.0, end, "slew") for end in ("top first", "bottom first")]
+    assert [check.verdict for check in mis_far.classify(checks)] == ["swap", "swap", "confirmed", "confirmed"]
 
 
 # glitch windows
@@ -473,25 +516,40 @@ def test_a_missing_library_fails(tmp_path):
 
 # pending rows
 
-def far_run(passes):
+def far_run(top, bottom=(43.6, 43.6, 60.0)):
     from urma.corners import corner
 
-    check = far(42.1, 43.6, 38.1) if passes else far(39.0, 43.6, 38.1)
-    check = FarCheck("n2_a21oi_1.A1_A2.rise.B1lo", *[getattr(check, name) for name in (
-        "end", "slew", "load", "quantity", "value", "own_pin", "own", "other_pin", "other")])
+    checks = [FarCheck("n2_a21oi_1.A1_A2.rise.B1lo", end, 0.0186, 0.001, "delay", value * PS, "A2", own * PS, "A1",
+                       other * PS) for end, (value, own, other) in (("top first", top), ("bottom first", bottom))]
     plan = mis.CellPlan("n2_a21oi_1", [], [], [])
-    return mis.MisRun(corner("tt_1p20V_27C"), ["n2_a21oi_1"], {"n2_a21oi_1": plan}, [], [], [check], [], {},
-                      {"n2_a21oi_1": "Y"})
+    return mis.MisRun(corner("tt_1p20V_27C"), ["n2_a21oi_1"], {"n2_a21oi_1": plan}, [], [],
+                      mis_far.classify(checks), [], {}, {"n2_a21oi_1": "Y"})
 
 
 def test_a_far_miss_needs_its_pending_row_and_a_row_needs_its_miss():
     key = "mis:far:n2_a21oi_1/tt_1p20V_27C"
-    assert mis_report.far_verdict(far_run(False), []) == ([key], [])
-    assert mis_report.far_verdict(far_run(False), [key]) == ([], [key])
-    problems, listed = mis_report.far_verdict(far_run(True), [key])
-    assert listed == [] and problems and "every far end of n2_a21oi_1 passes" in problems[0]
-    assert mis_report.far_verdict(far_run(True), []) == ([], [])
-    assert "1 of 1 curve ends" in mis_report.far_rows(far_run(False))[key]
+    missed, confirmed, undecided = (39.0, 43.6, 38.1), (42.1, 43.6, 38.1), (42.1, 43.6, 43.0)
+    assert mis_report.far_verdict(far_run(missed), []) == ([key], [])
+    assert mis_report.far_verdict(far_run(missed), [key]) == ([], [key])
+    for passing in (confirmed, undecided):
+        problems, listed = mis_report.far_verdict(far_run(passing), [key])
+        assert listed == [] and problems and "no far end of n2_a21oi_1 misses" in problems[0]
+        assert mis_report.far_verdict(far_run(passing), []) == ([], [])
+    row = mis_report.far_rows(far_run(missed))[key]
+    print(row)
+    assert "1 of 2 curve ends" in row and "39.00 ps against A2 43.60 ps (-10.6 %) and A1 38.10 ps (+2.4 %)" in row
+    assert mis_report.far_counts(far_run(undecided), "n2_a21oi_1") == {
+        "confirmed": 1, "undecided": 1, "miss": 0, "swap": 0}
+
+
+def test_a_swap_fails_whatever_the_pending_list_holds():
+    key = "mis:far:n2_a21oi_1/tt_1p20V_27C"
+    swapped = far_run((39.0, 43.6, 38.1), (39.0, 43.6, 38.1))
+    for pending in ([], [key]):
+        problems, _ = mis_report.far_verdict(swapped, pending)
+        print(problems)
+        assert len([problem for problem in problems if problem.startswith("stack swap: n2_a21oi_1")]) == 2
+    assert mis_report.far_rows(swapped) == {}
 
 
 def test_a_missing_pending_list_fails(tmp_path):

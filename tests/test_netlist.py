@@ -9,13 +9,14 @@ from pathlib import Path
 
 import pytest
 
-from urma.netlist import (ARRANGEMENT_CELLS, AuditError, Device, Instance, NetlistError, Subckt, audit,
+from urma.netlist import (ARRANGEMENT_CELLS, AuditError, Capacitor, Device, Instance, NetlistError, Subckt, audit,
                           build_netlists, circuit_key, find_kit_spice, flatten, parse_value, read_subckts, write_flat)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 CELLS = ROOT / "cells"
 PATCH = ROOT / "tests" / "faults" / "n2_stack_length.patch"
+EXTRACTED = ROOT / "tests" / "fixtures" / "extracted" / "sg13g2_a21oi_1.spice"
 ARRANGEMENTS = {"n2_a21oi_1": 12, "n2_a21oi_2": 14, "n2_o21ai_1": 12, "n2_a22oi_1": 14, "n2_a221oi_1": 22,
                 "n2_xor2_1": 16, "n2_buf_1": 4, "n2_inv_1": 2, "n2_nand2_1": 4}
 VDD = 1.2
@@ -82,7 +83,7 @@ def test_missing_file_fails(tmp_path):
     ("garbled_unterminated.spice", "case_top has no .ends"),
     ("garbled_no_target.spice", "XNY has no target"),
     ("garbled_duplicate.spice", "CASE_TOP defined again"),
-    ("garbled_element.spice", "only X lines"),
+    ("garbled_element.spice", "only X and C lines"),
     ("garbled_three_nodes.spice", "3 nodes"),
 ])
 def test_garbled_spice_fails_to_read(name, message):
@@ -520,3 +521,174 @@ def test_a_circuit_key_needs_a_flat_circuit_with_devices(kit):
         circuit_key(Subckt("top", ("A",), [], [Instance("X1", ("A",), "sub")]))
     with pytest.raises(NetlistError, match="no device"):
         circuit_key(Subckt("top", ("A",), [], []))
+
+
+# capacitors of extracted netlists
+
+HELPER_WITH_CAPACITOR = """\
+.subckt case_top Y A VDD VSS
+XH1 Y A VDD VSS case_helper
+.ends
+.subckt case_helper Y A VDD VSS
+XI1 mid A VDD VSS sg13g2_inv_1
+XI2 Y mid VDD VSS sg13g2_inv_1
+Cw0 mid VSS 1.5f
+.ends
+"""
+
+
+def test_capacitor_lines_are_read():
+    cell = read_subckts(".subckt case_top Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n"
+                        "Cw0 A Y 1.231e-16\nc1 Y VSS 5f\n.ends\n")["case_top"]
+    assert [(c.name, c.nodes) for c in cell.capacitors] == [("Cw0", ("A", "Y")), ("c1", ("Y", "VSS"))]
+    assert [c.farads for c in cell.capacitors] == pytest.approx([1.231e-16, 5e-15], rel=1e-12)
+    assert [d.name for d in cell.devices] == ["XN0"] and cell.instances == []
+
+
+def test_the_extracted_fixture_is_read_with_its_capacitors():
+    cell = read_subckts(EXTRACTED)["sg13g2_a21oi_1"]
+    print(f"{len(cell.devices)} transistors, {len(cell.capacitors)} capacitors, "
+          f"{sum(c.farads for c in cell.capacitors) * 1e15:.4f} fF in all")
+    assert len(cell.devices) == 6 and len(cell.capacitors) == 23
+    assert cell.capacitors[0] == Capacitor("Cw0", ("A1", "A2"), 1.231e-16)
+    assert cell.capacitors[-1] == Capacitor("Cw22", ("Y", "net2"), 1.5622e-16)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("Cw0 A1 A2 1.2.3e-16", "capacitor Cw0 has the value '1.2.3e-16', which is no number"),
+    ("Cw0 A1 A2 femto", "capacitor Cw0 has the value 'femto', which is no number"),
+    ("Cw0 A1 A2 Y 1.231e-16", "capacitor Cw0 needs two nodes and a value, not 'A1 A2 Y 1.231e-16'"),
+    ("Cw0 A1 1.231e-16", "capacitor Cw0 needs two nodes and a value, not 'A1 1.231e-16'"),
+    ("Cw0 A1 A2 c=1.231e-16", "which is no number"),
+])
+def test_a_garbled_capacitor_fails_with_its_file_and_line(tmp_path, line, message):
+    path = tmp_path / "case.spice"
+    path.write_text(f"* one capacitor line\n.subckt case_top Y A1 A2 VDD VSS\n{line}\n.ends\n")
+    with pytest.raises(NetlistError) as caught:
+        read_subckts(path)
+    print(caught.value)
+    assert str(caught.value).startswith(f"{path}:3: ")
+    assert message in str(caught.value)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a Y A\nCw0 y A 1f\n.ends\n", "spells one net as Y and y"),
+    (".subckt a Y A\nXU1 Y A inv\nCw0 a Y 1f\n.ends\n", "spells one net as A and a"),
+    (".subckt a Y A\nCw0 Y A 1f\nCW0 A Y 2f\n.ends\n", "CW0 appears twice in a"),
+])
+def test_capacitors_share_the_checks_of_the_other_elements(text, message):
+    with pytest.raises(NetlistError, match=message):
+        read_subckts(text)
+
+
+def test_flatten_and_write_flat_keep_the_capacitors(kit, tmp_path):
+    flat, devices = flatten("case_top", merged(kit, read_subckts(HELPER_WITH_CAPACITOR)))
+    print(flat.capacitors)
+    [capacitor] = flat.capacitors
+    assert (capacitor.name, capacitor.nodes) == ("CH1_w0", ("H1_mid", "VSS"))
+    assert capacitor.farads == pytest.approx(1.5e-15, rel=1e-12)
+    assert len(devices) == 4
+    assert "H1_mid" in {n for d in flat.devices for n in d.nodes}
+
+    # write it, read it back and find the same circuit
+    write_flat(flat, tmp_path / "case_top.spice", ["case_top.spice"])
+    lines = (tmp_path / "case_top.spice").read_text().splitlines()
+    assert "CH1_w0 H1_mid VSS 1.5e-15" in lines
+    again = read_subckts(tmp_path / "case_top.spice")["case_top"]
+    assert again.devices == flat.devices
+    assert circuit_key(again) == circuit_key(flat)
+
+    # a flat cell comes through whole, and reads back alike
+    extracted = read_subckts(EXTRACTED)["sg13g2_a21oi_1"]
+    again, _ = flatten("sg13g2_a21oi_1", {"sg13g2_a21oi_1": extracted})
+    assert again == extracted
+    write_flat(again, tmp_path / "sg13g2_a21oi_1.spice", ["sg13g2_a21oi_1.spice"])
+    assert read_subckts(tmp_path / "sg13g2_a21oi_1.spice")["sg13g2_a21oi_1"] == extracted
+
+
+def test_two_capacitors_that_flatten_to_one_name_fail(kit):
+    text = HELPER_WITH_CAPACITOR.replace("XH1 Y A VDD VSS case_helper\n",
+                                         "XH1 Y A VDD VSS case_helper\nCH1_w0 A VSS 1f\n")
+    with pytest.raises(NetlistError, match="flat element CH1_w0 of case_top comes from both case_top and XH1"):
+        flatten("case_top", merged(kit, read_subckts(text)))
+
+
+def test_the_key_counts_the_capacitors():
+    extracted = read_subckts(EXTRACTED)["sg13g2_a21oi_1"]
+    key = circuit_key(extracted)
+
+    def changed(capacitors):
+        return Subckt(extracted.name, extracted.ports, extracted.devices, [], capacitors)
+
+    # another order of the lines, and both ends of each capacitor swapped, give the same circuit
+    reordered = Subckt("other_name", extracted.ports, extracted.devices[::-1], [], [
+        Capacitor(f"C{index}", capacitor.nodes[::-1], capacitor.farads)
+        for index, capacitor in enumerate(extracted.capacitors[::-1])])
+    assert circuit_key(reordered) == key
+
+    # a capacitor left out, added or changed in value makes another circuit
+    first = extracted.capacitors[0]
+    others = {
+        "no capacitors": changed([]),
+        "Cw0 left out": changed(extracted.capacitors[1:]),
+        "Cw0 twice": changed([*extracted.capacitors, Capacitor("Cw23", first.nodes, first.farads)]),
+        "Cw0 at 1.232e-16": changed([Capacitor(first.name, first.nodes, 1.232e-16), *extracted.capacitors[1:]]),
+        "Cw0 on A1 and B1": changed([Capacitor(first.name, ("A1", "B1"), first.farads), *extracted.capacitors[1:]]),
+    }
+    for name, other in others.items():
+        print(f"{name}: {circuit_key(other)} against {key}")
+        assert circuit_key(other) != key
+
+
+def test_the_key_places_a_capacitor_by_its_nets(kit):
+    nand = kit["sg13g2_nand2_1"]
+
+    def loaded(first, second, name="C1"):
+        return Subckt(nand.name, nand.ports, nand.devices, [], [Capacitor(name, (first, second), 1e-15)])
+
+    keys = {where: circuit_key(loaded(*where)) for where in (("net1", "VSS"), ("Y", "VSS"), ("spare", "VSS"))}
+    print(keys)
+    assert len({*keys.values(), circuit_key(nand)}) == 4
+    assert circuit_key(loaded("VSS", "net1", "C9")) == keys[("net1", "VSS")]
+
+
+TWIN_STACKS = """\
+.subckt case_twins Y A B VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n
+XN1 n1 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+XN2 Y A n2 VSS sg13_lv_nmos w=740.00n l=130.00n
+XN3 n2 B VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+{capacitors}
+.ends
+"""
+
+
+def test_the_key_of_twin_stacks_does_not_depend_on_which_twin_holds_a_capacitor():
+    def key(capacitors):
+        return circuit_key(read_subckts(TWIN_STACKS.format(capacitors=capacitors))["case_twins"])
+
+    # the twins n1 and n2 are told apart only by their capacitors
+    one = key("C1 n1 VSS 1f\nC2 n2 VSS 2f")
+    other = key("C1 n1 VSS 2f\nC2 n2 VSS 1f")
+    print(f"1 fF on n1 and 2 fF on n2: {one}, the other way round: {other}")
+    assert one == other
+    assert key("C1 n1 VSS 1f") == key("C1 n2 VSS 1f") != key("C1 n1 VSS 2f")
+    assert key("C1 n1 n2 1f") != key("C1 n1 VSS 1f")
+
+
+@pytest.mark.parametrize("holder, text", [
+    ("case_helper", HELPER_WITH_CAPACITOR),
+    ("case_top", HELPER_WITH_CAPACITOR.replace("Cw0 mid VSS 1.5f\n", "").replace(
+        "XH1 Y A VDD VSS case_helper\n", "XH1 Y A VDD VSS case_helper\nCw0 A VSS 1.5f\n")),
+])
+def test_the_audit_refuses_a_capacitor_in_an_arrangement(kit, holder, text):
+    with pytest.raises(AuditError) as caught:
+        audit("case_top", read_subckts(text), kit, allowed=ARRANGEMENT_CELLS)
+    message = str(caught.value)
+    print(message)
+    assert "1 problem(s)" in message
+    assert f"local subckt {holder} holds capacitors (Cw0); an arrangement places kit cells" in message
+
+    # the same arrangement without the capacitor is clean
+    clean = read_subckts(HELPER_WITH_CAPACITOR.replace("Cw0 mid VSS 1.5f\n", ""))
+    assert len(audit("case_top", clean, kit, allowed=ARRANGEMENT_CELLS)) == 4

@@ -14,6 +14,7 @@ from urma.stacks import Pair, StackError, check_deck, find_pairs
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stacks"
 CELLS = ROOT / "cells"
+EXTRACTED = ROOT / "tests" / "fixtures" / "extracted" / "sg13g2_a21oi_1.spice"
 RAIL_NODES = {"VDD": "vdd", "VSS": "vss"}
 
 A21OI = [
@@ -143,23 +144,94 @@ def test_inputs_only_in_parallel_give_no_pair():
     assert find_pairs("case_parallel", CASES / "parallel.spice", ["A", "B"], "Y") == []
 
 
+# Terminals told apart by net
+
+def orders(pairs):
+    return [(pair.top, pair.bottom, pair.kind, pair.meeting, pair.top_net, pair.bottom_net) for pair in pairs]
+
+
+def test_the_extracted_a21oi_gives_the_pairs_of_the_kit_cell(kit_spice):
+    inputs, output = ["A1", "A2", "B1"], "Y"
+    kit_pairs = find_pairs("sg13g2_a21oi_1", kit_spice, inputs, output)
+    extracted = find_pairs("sg13g2_a21oi_1", EXTRACTED, inputs, output)
+    show("kit sg13g2_a21oi_1", kit_pairs)
+    show("extracted sg13g2_a21oi_1", extracted)
+    assert orders(extracted) == orders(kit_pairs) == orders(A21OI)
+    assert [(pair.top_device, pair.bottom_device) for pair in extracted] == [("X1", "X2"), ("X3", "X4"),
+                                                                              ("X3", "X5")]
+
+    # check that X1 is written source first, so the pair above is told by net
+    x1 = next(line.split() for line in EXTRACTED.read_text().splitlines() if line.startswith("X1 "))
+    assert (x1[1], x1[2], x1[3]) == ("net1", "A1", "Y")
+    assert find_pairs("sg13g2_a21oi_1", EXTRACTED, inputs[::-1], output) == extracted[::-1]
+
+
+def test_top_devices_written_source_first_give_the_pairs_of_drain_first():
+    inputs = ["A1", "A2", "B1"]
+    drain_first = find_pairs("case_a21oi", CASES / "a21oi_drain_first.spice", inputs, "Y")
+    source_first = find_pairs("case_a21oi", CASES / "a21oi_source_first.spice", inputs, "Y")
+    show("drain first", drain_first)
+    show("source first", source_first)
+    assert source_first == drain_first
+    assert orders(drain_first) == orders(A21OI)
+    assert find_pairs("case_a21oi", CASES / "a21oi_source_first.spice", inputs[::-1], "Y") == source_first[::-1]
+
+
+def test_a_stack_that_does_not_reach_the_output_pairs_none_of_its_inputs():
+    found = find_pairs("case_a21oi", CASES / "a21oi_stack_off_output.spice", ["A1", "A2", "B1"], "Y")
+    show("stack off the output", found)
+    assert orders(found) == orders(A21OI[1:])
+
+
+def kit_like_flat(tmp_path, kit_path):
+    kit = netlist.read_subckts(kit_path)
+    cell, _ = netlist.flatten("n2_a21oi_1", {**kit, **netlist.read_subckts(CELLS / "n2_a21oi_1.spice")})
+    path = tmp_path / kit_path.stem / "n2_a21oi_1.spice"
+    path.parent.mkdir()
+    netlist.write_flat(cell, path, ["cells/n2_a21oi_1.spice", kit_path.name])
+    return path
+
+
+def test_a_source_first_top_nfet_at_the_nand2_gives_the_top_of_drain_first(tmp_path, kit_spice):
+    inputs = ["A1", "A2", "B1"]
+    source_kit = CASES / "kit_nand2_source_first.spice"
+    drain_first = find_pairs("n2_a21oi_1", kit_like_flat(tmp_path, kit_spice), inputs, "Y", CELLS, kit_spice)
+    source_flat = kit_like_flat(tmp_path, source_kit)
+    source_first = find_pairs("n2_a21oi_1", source_flat, inputs, "Y", CELLS, source_kit)
+    show("n2_a21oi_1 on the kit", drain_first)
+    show("n2_a21oi_1 on a NAND2 with XN0 source first", source_first)
+    assert source_first == drain_first == N2_A21OI
+    assert find_pairs("n2_a21oi_1", source_flat, inputs[::-1], "Y", CELLS, source_kit) == source_first[::-1]
+
+
+@pytest.mark.parametrize("name, count, at_xna, at_xno", [
+    ("kit_nand2_both_on_output.spice", 2, "XNA_N0 on a12_n and VSS, XNA_N1 on a12_n and VSS",
+     "XNO_N1 on y_n and VSS, XNO_N0 on y_n and VSS"),
+    ("kit_nand2_neither_on_output.spice", 0, "XNA_N0 on NA_net2 and NA_net1, XNA_N1 on NA_net1 and VSS",
+     "XNO_N1 on NO_net1 and VSS, XNO_N0 on NO_net2 and NO_net1"),
+])
+def test_a_nand2_with_both_or_neither_nfet_on_its_output_fails(tmp_path, name, count, at_xna, at_xno):
+    flat_path = kit_like_flat(tmp_path, CASES / name)
+
+    # the first pair tried meets at XNA in the given order of the inputs, and at XNO in the other
+    for inputs, path, output, diffusions in ((["A1", "A2", "B1"], "XNA", "a12_n", at_xna),
+                                             (["B1", "A2", "A1"], "XNO", "y_n", at_xno)):
+        with pytest.raises(StackError) as caught:
+            find_pairs("n2_a21oi_1", flat_path, inputs, "Y", CELLS, CASES / name)
+        print(caught.value)
+        assert str(caught.value) == (f"n2_a21oi_1: {count} of the two nFETs of {path} have a diffusion on its "
+                                     f"output {output}, not exactly one ({diffusions})")
+
+
 # Netlists whose order is not one
 
 @pytest.mark.parametrize("name, cell, message", [
-    ("drain_rail_side.spice", "case_a21oi", "XN1, the top device of A1 in the nmos stack, has its drain on net1"),
     ("both_types.spice", "case_both_types", "A and B share both an nmos and a pmos stack"),
     ("both_orders.spice", "case_both_orders", "A and B sit in the nmos stack in both orders"),
 ])
 def test_a_complex_cell_without_one_order_fails(name, cell, message):
-    inputs = ["A1", "A2", "B1"] if cell == "case_a21oi" else ["A", "B"]
     with pytest.raises(StackError, match=message):
-        find_pairs(cell, CASES / name, inputs, "Y")
-
-
-def test_a_flipped_nfet_at_the_meeting_nand2_fails(kit_spice):
-    with pytest.raises(StackError, match="at XNO the drains of the nFETs are XNO_N0 on NO_net1, XNO_N1 on NO_net1"):
-        find_pairs("n2_a21oi_1", CASES / "n2_a21oi_1_drain_flipped.spice", ["A1", "A2", "B1"], "Y", CELLS,
-                   kit_spice)
+        find_pairs(cell, CASES / name, ["A", "B"], "Y")
 
 
 def test_two_meeting_nand2_gates_fail(tmp_path, kit_spice):
@@ -227,11 +299,28 @@ def test_a_deck_of_other_pins_fails(flat):
         check_deck(deck, A21OI[0], flat["sg13g2_a21oi_1"])
 
 
-def test_a_netlist_with_the_top_drain_on_the_rail_side_fails_the_deck():
+def test_the_extracted_a21oi_deck_passes_and_its_swap_fails():
+    cell = "sg13g2_a21oi_1"
+    for pair in find_pairs(cell, EXTRACTED, ["A1", "A2", "B1"], "Y"):
+        check_deck(skew_deck(EXTRACTED, cell, pair.top, pair.bottom), pair, EXTRACTED)
+        with pytest.raises(StackError) as caught:
+            check_deck(skew_deck(EXTRACTED, cell, pair.bottom, pair.top), pair, EXTRACTED)
+        assert str(caught.value) == (f"stack order: {cell} drives {pair.bottom} as the top of the {pair.kind} "
+                                     f"stack, the netlist puts {pair.top} there")
+        print(f"extracted {cell}: {pair.top} over {pair.bottom} ({pair.top_device}) passes, swapped refused")
+
+    # the kit cell's pair names other devices, so it does not pass for the extracted netlist
+    with pytest.raises(StackError, match="the pair of sg13g2_a21oi_1 does not match the flat netlist"):
+        check_deck(skew_deck(EXTRACTED, cell, "A1", "A2"), A21OI[0], EXTRACTED)
+
+
+def test_a_deck_for_a_stack_that_does_not_reach_the_output_fails():
+    path = CASES / "a21oi_stack_off_output.spice"
     pair = Pair("case_a21oi", "A1", "A2", "nmos", None, "A1", "A2", "XN1", "XN2")
-    deck = skew_deck(CASES / "drain_rail_side.spice", "case_a21oi", "A1", "A2")
-    with pytest.raises(StackError, match="XN1, the top device of A1 in the nmos stack, has its drain on net1"):
-        check_deck(deck, pair, CASES / "drain_rail_side.spice")
+    check_deck(skew_deck(CASES / "a21oi_drain_first.spice", "case_a21oi", "A1", "A2"), pair,
+               CASES / "a21oi_drain_first.spice")
+    with pytest.raises(StackError, match="^stack order: case_a21oi has no stack that A1 and A2 share$"):
+        check_deck(skew_deck(path, "case_a21oi", "A1", "A2"), pair, path)
 
 
 RAMP = "pwl(0 0 1n 0 2n 1.2)"

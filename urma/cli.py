@@ -9,6 +9,7 @@ import signal
 import subprocess
 import sys
 from pathlib import Path
+from typing import Callable
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -85,6 +86,30 @@ def read_kit(corners: list[str]) -> None:
     for name in corners:
         paths = kit.kit_paths(liberty=corner(name).kit_liberty)
         kit.read_liberty_header(paths.liberty)
+
+
+def library_file(build: Path, corner_name: str, library: str) -> Path:
+    return Path(build) / "lib" / corner_name / f"urma_{library}_{corner_name}.lib"
+
+
+def missing_library(build: Path, corner_name: str, library: str) -> str | None:
+    """What to run first when a library of the build folder is missing, or None when it is there."""
+    path = library_file(build, corner_name, library)
+    if path.is_file():
+        return None
+    command = f"urma nominal --corner {corner_name}"
+    if os.path.abspath(build) != str(ROOT / "build"):
+        return f"no library {path}: run `{command} --build {build}` first"
+    return f"no library {path}: run `{command}` first, or `make libraries` for the cells of the CI sample"
+
+
+def require_libraries(build: Path, corners: list[str], libraries, error: type[Exception]) -> None:
+    """Refuse a run whose libraries are missing before it simulates anything."""
+    for name in corners:
+        for library in libraries:
+            problem = missing_library(build, name, library)
+            if problem:
+                raise error(problem)
 
 
 def signoff_configurations() -> dict[str, set[str]]:
@@ -184,9 +209,10 @@ def downstream(arguments: argparse.Namespace) -> int:
 
 def paths(arguments: argparse.Namespace) -> int:
     from urma import output
-    from urma.paths import report, run_paths
+    from urma.paths import CHAINS, PathError, report, run_paths
 
     revision = commit()
+    require_libraries(arguments.build, arguments.corner, CHAINS, PathError)
     read_kit(arguments.corner)
     planned = arguments.build / "reports" / "paths.md"
     for path in output.remove_earlier([planned]):
@@ -241,30 +267,31 @@ def mis(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
     from urma.corners import corner
-    from urma.mis import pending_rows, run_mis
+    from urma.mis import MisError, pending_rows, run_mis
     from urma.mis_report import (far_rows, far_verdict, report, summary_lines, unseen_pending_rows, unseen_verdict,
                                  write_fits)
 
     revision = commit()
     names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
     cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
+    require_libraries(arguments.build, arguments.corner, ("complex", "nand2"), MisError)
     read_kit(arguments.corner)
     planned = [arguments.build / "reports" / f"mis_{name}.md" for name in arguments.corner]
-    for path in output.remove_earlier(planned):
+    fits = [arguments.build / "mis" / name / "fits.json" for name in arguments.corner]
+    for path in output.remove_earlier(planned + fits):
         print(f"removed the earlier {path}")
 
     pending_path = ROOT / "signoff" / "pending"
     pending = pending_rows(pending_path)
     failed = False
-    for name, target in zip(arguments.corner, planned):
+    for name, target, fits_path in zip(arguments.corner, planned, fits):
         print(f"== multiple-input switching of {', '.join(names)} at {name}", flush=True)
-        libraries = {library: arguments.build / "lib" / name / f"urma_{library}_{name}.lib"
-                     for library in ("complex", "nand2")}
+        libraries = {library: library_file(arguments.build, name, library) for library in ("complex", "nand2")}
         run = run_mis(cells, corner(name), arguments.build, arguments.jobs, ROOT, libraries, pending_path,
                       progress=lambda text: print(text, flush=True))
         made_by = f"`urma mis --corner {name} --pairs {' '.join(names)}` at commit {revision}"
         print("\n".join(summary_lines(run)))
-        print(f"fits: {write_fits(run, arguments.build / 'mis' / name / 'fits.json')}")
+        print(f"fits: {write_fits(run, fits_path)}")
         print(f"report: {output.write_text(target, report(run, made_by))}")
 
         # an accuracy gate: a curve that misses is left out of the fits and its cell must stand on the pending list
@@ -293,6 +320,7 @@ def mis(arguments: argparse.Namespace) -> int:
 def derate(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.cells import STUDIED, pair_name
+    from urma.derate import DerateError, read_fits
     from urma.derate_paths import worst
     from urma.derate_run import pending_rows as derate_rows, paths_report, report, run_derate, verdict
     from urma.mis import pending_rows
@@ -300,6 +328,11 @@ def derate(arguments: argparse.Namespace) -> int:
     revision = commit()
     names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
     cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
+
+    # read the fits of every corner before the first corner simulates
+    for name in arguments.corner:
+        read_fits(arguments.build / "mis" / name / "fits.json")
+    require_libraries(arguments.build, arguments.corner, ("complex", "nand2"), DerateError)
     read_kit(arguments.corner)
     planned = [arguments.build / "reports" / "mis_derates.md", arguments.build / "reports" / "mis_derate_paths.md"]
     planned += [arguments.build / "sdc" / f"{kind}_{library}_{name}.{suffix}" for name in arguments.corner
@@ -394,45 +427,79 @@ def release_report(arguments: argparse.Namespace) -> int:
     return 0
 
 
-def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> None:
-    """Refuse a bad argument or a missing tool before any file is written."""
-    sub = parser.commands[arguments.command]
-    corners = getattr(arguments, "corner", None) or []
-    for name in sorted(set(corners)):
-        if corners.count(name) > 1:
-            sub.error(f"corner {name} is named more than once")
+def check_once(parser: argparse.ArgumentParser, kind: str, names: list[str]) -> None:
+    for name in sorted(set(names)):
+        if names.count(name) > 1:
+            parser.error(f"{kind} {name} is named more than once")
 
-    cells = getattr(arguments, "cells", None) or []
+
+def check_cells(parser: argparse.ArgumentParser, cells: list[str]) -> None:
     known = all_cells()
     for name in cells:
         if name not in known:
-            sub.error(f"{name} is not a cell of this project's libraries (`{sub.prog} --help` lists them)")
-    for name in sorted(set(cells)):
-        if cells.count(name) > 1:
-            sub.error(f"cell {name} is named more than once")
-    pairs = getattr(arguments, "pairs", None) or []
-    for name in sorted(set(pairs)):
-        if pairs.count(name) > 1:
-            sub.error(f"pair {name} is named more than once")
+            parser.error(f"{name} is not a cell of this project's libraries (`{parser.prog} --help` lists them)")
+    check_once(parser, "cell", cells)
 
-    if os.path.exists(arguments.build) and not os.path.isdir(arguments.build):
-        sub.error(f"--build {arguments.build} is a file, not a folder")
+
+def check_build(parser: argparse.ArgumentParser, build: Path) -> None:
+    """Refuse a build folder that is a file or that this user could not make or write in."""
+    if os.path.exists(build) and not os.path.isdir(build):
+        parser.error(f"--build {build} is a file, not a folder")
 
     # the build folder, or the nearest folder above it that exists, must be one this user can write in
-    build = os.path.abspath(arguments.build)
-    nearest = build
+    folder = os.path.abspath(build)
+    nearest = folder
     while not os.path.lexists(nearest) and os.path.dirname(nearest) != nearest:
         nearest = os.path.dirname(nearest)
     if not os.path.isdir(nearest):
-        sub.error(f"cannot use {arguments.build} as the build folder: {nearest} is a file, not a folder")
+        parser.error(f"cannot use {build} as the build folder: {nearest} is a file, not a folder")
     if not os.access(nearest, os.W_OK | os.X_OK):
-        if nearest == build:
-            sub.error(f"cannot use {arguments.build} as the build folder: this user cannot write in it")
-        sub.error(f"cannot use {arguments.build} as the build folder: it does not exist, and this user "
-                  f"cannot write in {nearest}, the nearest folder above it that exists")
-    for tool in TOOLS[arguments.command]:
+        if nearest == folder:
+            parser.error(f"cannot use {build} as the build folder: this user cannot write in it")
+        parser.error(f"cannot use {build} as the build folder: it does not exist, and this user "
+                     f"cannot write in {nearest}, the nearest folder above it that exists")
+
+
+def check_out(parser: argparse.ArgumentParser, out: Path) -> None:
+    """Refuse a report file whose folder is missing or closed to this user.
+
+    A missing folder is refused rather than made, because it is more often a mistyped name than a wish."""
+    if os.path.isdir(out):
+        parser.error(f"--out {out} is a folder, not a file")
+    folder = os.path.dirname(os.path.abspath(out))
+    if not os.path.exists(folder):
+        parser.error(f"--out {out}: the folder {folder} does not exist")
+    if not os.path.isdir(folder):
+        parser.error(f"--out {out}: {folder} is a file, not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        parser.error(f"--out {out}: this user cannot write in {folder}")
+
+
+def check_tools(parser: argparse.ArgumentParser, tools) -> None:
+    for tool in tools:
         if shutil.which(tool) is None:
-            sub.exit(2, f"{sub.prog}: {tool} is not on PATH, and this command runs it\n")
+            parser.exit(2, f"{parser.prog}: {tool} is not on PATH, and this command runs it\n")
+
+
+def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespace) -> None:
+    """Refuse a bad argument or a missing tool before any file is written."""
+    sub = parser.commands[arguments.command]
+    check_once(sub, "corner", getattr(arguments, "corner", None) or [])
+    check_cells(sub, getattr(arguments, "cells", None) or [])
+    check_once(sub, "pair", getattr(arguments, "pairs", None) or [])
+    check_build(sub, arguments.build)
+    if getattr(arguments, "out", None) is not None:
+        check_out(sub, arguments.out)
+    check_tools(sub, TOOLS[arguments.command])
+
+
+def follow_build(arguments: argparse.Namespace) -> None:
+    """Put the report and sign-off folders that were not given inside the build folder."""
+    if getattr(arguments, "out", "") is None:
+        arguments.out = arguments.build / "reports" / "comparison.md"
+    if getattr(arguments, "signoff", "") is None:
+        name = "urma-release" if arguments.command == "release-report" else "urma"
+        arguments.signoff = arguments.build / "signoff" / name
 
 
 def parser() -> Parser:
@@ -478,19 +545,20 @@ def parser() -> Parser:
                              help=f"cells to run, from {cells} (default: all of them)")
         sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder (default: build)")
         if name == "histograms":
-            sub.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "urma",
-                             help="output folder of a sign-off run (default: build/signoff/urma)")
+            sub.add_argument("--signoff", type=Path,
+                             help="output folder of a sign-off run (default: signoff/urma in the build folder)")
         if name == "release-report":
-            sub.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "urma-release",
+            sub.add_argument("--signoff", type=Path,
                              help="output folder of `signoff run signoff/urma-release.toml` "
-                                  "(default: build/signoff/urma-release)")
+                                  "(default: signoff/urma-release in the build folder)")
         if name in ("compare", "mis", "derate"):
             pairs = [pair_name(kit) for kit in STUDIED]
             sub.add_argument("--pairs", nargs="+", choices=pairs, metavar="PAIR",
                              help=f"pairs to run, from {', '.join(pairs)} (default: all of them)")
         if name == "compare":
-            sub.add_argument("--out", type=Path, default=ROOT / "build" / "reports" / "comparison.md",
-                             help="report file (default: build/reports/comparison.md)")
+            sub.add_argument("--out", type=Path,
+                             help="report file, in a folder that exists (default: reports/comparison.md in the "
+                                  "build folder)")
         if "ngspice" in TOOLS[name]:
             sub.add_argument("--jobs", type=worker_count, default=usable,
                              help="ngspice runs at once (default: the number of cores that this process may "
@@ -507,9 +575,34 @@ def stop(number: int, frame) -> None:
     raise Stopped(signal.Signals(number).name, number)
 
 
+def run_command(prog: str, call: Callable[[], int]) -> int:
+    """Run a command to its exit status: a stop ends its tool runs, and a project error is one line."""
+    from urma import output
+    from urma.spice import Stopped, stop_children
+
+    signal.signal(signal.SIGINT, stop)
+    signal.signal(signal.SIGTERM, stop)
+    try:
+        return call()
+    except Stopped as stopped:
+        stop_children()
+        written = ", ".join(str(path) for path in output.outputs_written())
+        print(f"{prog}: stopped by {stopped.args[0]}, its tool runs ended; "
+              f"{'written before the stop: ' + written if written else 'no library or report of this run written'}",
+              file=sys.stderr)
+        return 128 + (stopped.signal or signal.SIGTERM)
+    except OSError as error:
+        print(f"{prog}: cannot use {error.filename}: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        if type(error).__name__ not in PROJECT_ERRORS:
+            raise
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 2
+
+
 def main(argv: list[str] | None = None) -> int:
     from urma.corners import CORNERS, DEFAULT_CORNER
-    from urma.spice import Stopped, stop_children
 
     top = parser()
     arguments = top.parse_args(argv)
@@ -517,28 +610,8 @@ def main(argv: list[str] | None = None) -> int:
         # the comparison is given at both temperatures unless a corner is named
         arguments.corner = arguments.corner or (list(CORNERS) if arguments.command == "compare" else [DEFAULT_CORNER])
     check_arguments(top, arguments)
-
-    signal.signal(signal.SIGINT, stop)
-    signal.signal(signal.SIGTERM, stop)
-    try:
-        return arguments.function(arguments)
-    except Stopped as stopped:
-        from urma import output
-
-        stop_children()
-        written = ", ".join(str(path) for path in output.WRITTEN if path.suffix in (".lib", ".md", ".sdc"))
-        print(f"urma {arguments.command}: stopped by {stopped.args[0]}, its tool runs ended; "
-              f"{'written before the stop: ' + written if written else 'no library or report of this run written'}",
-              file=sys.stderr)
-        return 128 + (stopped.signal or signal.SIGTERM)
-    except OSError as error:
-        print(f"urma {arguments.command}: cannot use {error.filename}: {error.strerror or error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        if type(error).__name__ not in PROJECT_ERRORS:
-            raise
-        print(f"urma {arguments.command}: {error}", file=sys.stderr)
-        return 2
+    follow_build(arguments)
+    return run_command(f"urma {arguments.command}", lambda: arguments.function(arguments))
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ from urma.spice import Job, Progress, render, run_all
 
 if TYPE_CHECKING:
     from urma.mis_far import FarCheck
-    from urma.mis_fit import Extreme, Fit, Unseen
+    from urma.mis_fit import Extreme, Pieces, Unseen
     from urma.mis_glitch import Glitch
+    from urma.mis_split import Bisected, Split
 
 # grid points of the sweeps, in library units (ns and pF)
 SLEWS = (0.0186, 0.3294, 2.5074)
@@ -475,7 +476,7 @@ class Curve:
     # single-input references by quantity and pin, in seconds
     references: dict[tuple[str, str], float]
     samples: list[Point] = field(default_factory=list)
-    fits: dict[str, Fit] = field(default_factory=dict)
+    fits: dict[str, Pieces] = field(default_factory=dict)
     unseen_skews: list[float] = field(default_factory=list)
     unseen: list[Point] = field(default_factory=list)
     # the fit's own worst skew of each quantity, and the unseen skews that joined the samples
@@ -487,6 +488,9 @@ class Curve:
     extremes: dict[tuple[str, str], tuple[Extreme, Extreme]] = field(default_factory=dict)
     # the least early and greatest late derate of the delay over every skew
     bounds: tuple[Extreme, Extreme] | None = None
+    # steps of each quantity, at which its fit is split, and every interval that bisection narrowed
+    splits: dict[str, list[Split]] = field(default_factory=dict)
+    bisected: list[Bisected] = field(default_factory=list)
 
     @property
     def label(self) -> str:
@@ -694,8 +698,9 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     from urma import release
     from urma.cells import library_of
     from urma.mis_far import far_checks
-    from urma.mis_fit import compare_unseen, fit_curves, misses, refine_skews
+    from urma.mis_fit import compare_unseen, fit_curves, misses
     from urma.mis_glitch import glitch_study
+    from urma.mis_split import find_splits, first_unseen, fitted_jumps, missed_jumps
 
     start = time.perf_counter()
     folder = Path(build) / "mis" / corner.name
@@ -765,29 +770,31 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
     unseen: list[Unseen] = []
     glitches: list[Glitch] = []
     if not check_only:
-        # fit, then simulate the skews that no fit saw
+        # fit, split each curve at its steps and fit its pieces, then simulate the skews that no fit saw
         curves = fit_curves(curves, max(1, min(workers, len(curves))), progress)
+        curves = find_splits(runner, curves, corner.vdd, workers, progress, fitted_jumps, "steps")
         for curve in curves:
-            curve.unseen_skews = list(dict.fromkeys(midpoints([point.skew for point in curve.samples]) + curve.worst))
+            curve.unseen_skews = first_unseen(curve)
         simulate_unseen(runner, curves, corner.vdd, "unseen skews")
 
-        # an unseen skew that misses joins the samples, and the skews beside it are simulated after a refit
-        for round_number in range(1, REFINE_ROUNDS + 1):
-            missed = {index: misses(curve) for index, curve in enumerate(curves)}
-            missed = {index: points for index, points in missed.items() if points}
-            if not missed:
-                break
-            for index, points in missed.items():
-                curve = curves[index]
-                curve.samples = sorted(curve.samples + points, key=lambda point: point.skew)
-                curve.unseen = [point for point in curve.unseen if point not in points]
-                curve.added += len(points)
-            refitted = fit_curves([curves[index] for index in missed], min(workers, len(missed)), progress)
-            for index, curve in zip(missed, refitted, strict=True):
+        refine(runner, curves, range(len(curves)), corner.vdd, workers, progress)
+
+        # search each curve that still misses for steps among all its points, and check its pieces again
+        stubborn = [index for index, curve in enumerate(curves) if misses(curve)]
+        if stubborn:
+            before = {index: curve_splits(curves[index]) for index in stubborn}
+            found = find_splits(runner, [curves[index] for index in stubborn], corner.vdd, workers, progress,
+                                missed_jumps, "steps of the curves that miss")
+            again = []
+            for index, curve in zip(stubborn, found, strict=True):
                 curves[index] = curve
-                curve.unseen_skews = refine_skews(curve, [point.skew for point in missed[index]])
-            simulate_unseen(runner, [curves[index] for index in missed if curves[index].unseen_skews],
-                            corner.vdd, f"unseen skews, refinement round {round_number} of at most {REFINE_ROUNDS}")
+                if curve_splits(curve) != before[index]:
+                    known = {point.skew for point in curve.samples + curve.unseen}
+                    curve.unseen_skews = [skew for skew in first_unseen(curve) if skew not in known]
+                    again.append(index)
+            simulate_unseen(runner, [curves[index] for index in again if curves[index].unseen_skews], corner.vdd,
+                            "unseen skews of the split curves")
+            refine(runner, curves, again, corner.vdd, workers, progress)
         for curve in curves:
             found = compare_unseen(curve)
             curve.passed = all(item.passed for item in found)
@@ -798,6 +805,33 @@ def run_mis(cells: Sequence[str], corner: Corner, build: Path, workers: int, roo
 
     return MisRun(corner, list(cells), plans, curves, unseen, far, glitches, left_out, setup.outputs, runner.decks,
                   runner.transients, runner.cpu_seconds, time.perf_counter() - start, setup.inputs)
+
+
+def refine(runner: Runner, curves: list[Curve], indices: Sequence[int], vdd: float, workers: int,
+           progress: Callable[[str], None]) -> None:
+    """Join each unseen skew that misses to the samples, fit again, and simulate the skews beside it."""
+    from urma.mis_fit import fit_curves, misses, refine_skews
+
+    for round_number in range(1, REFINE_ROUNDS + 1):
+        missed = {index: misses(curves[index]) for index in indices}
+        missed = {index: points for index, points in missed.items() if points}
+        if not missed:
+            break
+        for index, points in missed.items():
+            curve = curves[index]
+            curve.samples = sorted(curve.samples + points, key=lambda point: point.skew)
+            curve.unseen = [point for point in curve.unseen if point not in points]
+            curve.added += len(points)
+        refitted = fit_curves([curves[index] for index in missed], max(1, min(workers, len(missed))), progress)
+        for index, curve in zip(missed, refitted, strict=True):
+            curves[index] = curve
+            curve.unseen_skews = refine_skews(curve, [point.skew for point in missed[index]])
+        simulate_unseen(runner, [curves[index] for index in missed if curves[index].unseen_skews], vdd,
+                        f"unseen skews, refinement round {round_number} of at most {REFINE_ROUNDS}")
+
+
+def curve_splits(curve: Curve) -> list:
+    return [split for quantity in QUANTITIES for split in curve.splits.get(quantity, [])]
 
 
 def simulate_unseen(runner: Runner, curves: Sequence[Curve], vdd: float, label: str) -> None:

@@ -44,6 +44,43 @@ class Fit:
         with threadpool_limits(1):
             return self.model.predict(warp(np.atleast_1d(skews), self.span).reshape(-1, 1))
 
+    @property
+    def length_scale(self) -> float:
+        """The fitted Matern length scale, on the warped axis from -1 to 1."""
+        return float(self.model.kernel_.k2.length_scale)
+
+
+class Pieces:
+    """One fit a piece of a curve split at its steps, each with the same kernel and seed."""
+
+    def __init__(self, skews: Sequence[float], values: Sequence[float], span: float, splits: Sequence = (),
+                 label: str = "a curve"):
+        from urma.mis_split import piece_of
+
+        if len(skews) != len(values):
+            raise MisError(f"{label}: {len(skews)} skews and {len(values)} values")
+        self.splits = sorted(splits, key=lambda split: split.skew)
+        groups: list[list[tuple[float, float]]] = [[] for _ in range(len(self.splits) + 1)]
+        for skew, value in zip(skews, values):
+            groups[piece_of(skew, self.splits)].append((skew, value))
+        for index, group in enumerate(groups):
+            if len(group) < 3:
+                raise MisError(f"{label}: piece {index + 1} of {len(groups)} holds {len(group)} samples, fewer "
+                               f"than the three that a fit needs")
+        self.pieces = [Fit([skew for skew, _ in group], [value for _, value in group], span) for group in groups]
+
+    def __call__(self, skews) -> np.ndarray:
+        from urma.mis_split import piece_of
+
+        skews = np.atleast_1d(np.asarray(skews, dtype=float))
+        found = np.empty(len(skews))
+        index = np.array([piece_of(skew, self.splits) for skew in skews])
+        for number, piece in enumerate(self.pieces):
+            mask = index == number
+            if mask.any():
+                found[mask] = piece(skews[mask])
+        return found
+
 
 def unseen_bound(simulated: float) -> float:
     """The larger of 5 % of the direct value and 2 ps, in seconds."""
@@ -140,7 +177,8 @@ def fit_curve(curve: Curve) -> None:
     pins = [completing_pin(curve.case, skew) for skew in dense]
     worst: list[float] = []
     for quantity in QUANTITIES:
-        fit = Fit(skews, curve.values(quantity, curve.samples), curve.span)
+        fit = Pieces(skews, curve.values(quantity, curve.samples), curve.span, curve.splits.get(quantity, ()),
+                     f"{curve.label} {quantity}")
         curve.fits[quantity] = fit
         fitted = fit(dense)
         references = [curve.references[(quantity, pin)] for pin in pins]
@@ -191,15 +229,21 @@ def misses(curve: Curve) -> list[Point]:
 
 
 def refine_skews(curve: Curve, joined: Sequence[float]) -> list[float]:
-    """Skews to simulate after a refit: between each joined sample and its neighbours, and the worst skews."""
+    """Skews to simulate after a refit: between each joined sample and its neighbours within its piece, and the
+    worst skews."""
+    from urma.mis_split import straddles
+
+    splits = [split for found in curve.splits.values() for split in found]
     ordered = sorted(point.skew for point in curve.samples)
     wanted = []
     for skew in joined:
         index = ordered.index(skew)
-        wanted += [(ordered[index - 1] + skew) / 2] if index > 0 else []
-        wanted += [(skew + ordered[index + 1]) / 2] if index < len(ordered) - 1 else []
+        for neighbour in ordered[max(index - 1, 0):index] + ordered[index + 1:index + 2]:
+            if not straddles(neighbour, skew, splits):
+                wanted.append((neighbour + skew) / 2)
     known = set(ordered) | {point.skew for point in curve.unseen}
-    return [skew for skew in dict.fromkeys(wanted + curve.worst) if skew not in known]
+    worst = [skew for skew in curve.worst if not any(split.left < skew < split.right for split in splits)]
+    return [skew for skew in dict.fromkeys(wanted + worst) if skew not in known]
 
 
 def compare_unseen(curve: Curve) -> list[Unseen]:

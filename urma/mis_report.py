@@ -8,8 +8,10 @@ from typing import Mapping, Sequence
 
 from urma import arcs as arcmodel
 from urma.mis import (FAR_PCT, LOADS, QUANTITIES, REFINE_ROUNDS, SAMPLES, SAMPLES_SHARP, SEED, SHARP_RAMPS, SLEWS, SPAN,
-                      UNSEEN_PCT, UNSEEN_PS, Curve, MisError, MisRun, single_arc)
+                      SKEW_TOLERANCE_PS, UNSEEN_PCT, UNSEEN_PS, Curve, MisError, MisRun, single_arc)
+from urma.mis_far import CONFIRMED, MISS, SWAP, UNDECIDED, VERDICTS
 from urma.mis_fit import Extreme
+from urma.mis_split import PIECE_SAMPLES, SPIKE_SHARE, SPLIT_ROUNDS, STEP_HALVINGS, STEP_SHARE
 from urma.mis_glitch import Glitch
 
 
@@ -19,21 +21,35 @@ def far_key(cell: str, corner: str) -> str:
     return f"mis:far:{cell}/{corner}"
 
 
+def _far_text(check, cell: str) -> str:
+    return (f"{check.case.removeprefix(cell + '.')} {check.end} at slew {check.slew:g}, {check.quantity} "
+            f"{check.value * 1e12:.2f} ps against {check.own_pin} {check.own * 1e12:.2f} ps ({check.error_pct:+.1f} %) "
+            f"and {check.other_pin} {check.other * 1e12:.2f} ps ({check.other_pct:+.1f} %)")
+
+
 def far_rows(run: MisRun) -> dict[str, str]:
     """The pending row that each cell with a far-skew miss needs, with its measured figures."""
     rows = {}
     for cell in run.plans:
-        misses = [check for check in run.far if check.case.startswith(f"{cell}.") and not check.passed]
+        ends = [check for check in run.far if check.case.startswith(f"{cell}.")]
+        misses = [check for check in ends if check.verdict == MISS]
         if not misses:
             continue
-        total = sum(check.case.startswith(f"{cell}.") for check in run.far)
-        shown = "; ".join(f"{check.case.removeprefix(cell + '.')} {check.end} at slew {check.slew:g}, {check.quantity} "
-                          f"{check.value * 1e12:.2f} ps against {check.own_pin} {check.own * 1e12:.2f} ps and "
-                          f"{check.other_pin} {check.other * 1e12:.2f} ps" for check in misses)
-        rows[far_key(cell, run.corner.name)] = (f"{len(misses)} of {total} curve ends at far skew and load "
-                                                f"{LOADS[0]:g} lie nearer the other pin's single-input arc or "
-                                                f"more than {FAR_PCT:g} % from their own: {shown}")
+        shown = "; ".join(_far_text(check, cell) for check in misses)
+        rows[far_key(cell, run.corner.name)] = (f"{len(misses)} of {len(ends)} curve ends at far skew and load "
+                                                f"{LOADS[0] * 1e3:g} fF lie more than {FAR_PCT:g} % from their own "
+                                                f"pin's single-input arc: {shown}")
     return rows
+
+
+def far_swaps(run: MisRun) -> list[str]:
+    """Curves both of whose ends lie at the other pin's arc, which a swapped deck gives; never a pending row."""
+    found = []
+    for check in run.far:
+        if check.verdict == SWAP:
+            cell = check.case.split(".", 1)[0]
+            found.append(f"stack swap: {cell} {_far_text(check, cell)}")
+    return found
 
 
 def unseen_key(cell: str, corner: str) -> str:
@@ -77,8 +93,16 @@ def unseen_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list
 
 
 def far_verdict(run: MisRun, pending: Sequence[str]) -> tuple[list[str], list[str]]:
+    """Misses without their row, rows without their miss, and every swap, which fails whatever the list holds."""
     keys = {cell: far_key(cell, run.corner.name) for cell in run.plans}
-    return row_verdict(far_rows(run), keys, pending, "every far end of {cell} passes")
+    problems, listed = row_verdict(far_rows(run), keys, pending, "no far end of {cell} misses")
+    return far_swaps(run) + problems, listed
+
+
+def far_counts(run: MisRun, cell: str) -> dict[str, int]:
+    """Far ends of a cell by verdict."""
+    ends = [check for check in run.far if check.case.startswith(f"{cell}.")]
+    return {verdict: sum(check.verdict == verdict for check in ends) for verdict in VERDICTS}
 
 
 # report
@@ -126,6 +150,46 @@ def unseen_rows(run: MisRun, cell: str) -> list[str]:
                     f"{100 * (worst.fitted - worst.simulated) / abs(worst.simulated):+.1f} | {worst.share:.2f} | "
                     f"{worst.case.removeprefix(cell + '.')} at {_ps(worst.skew)} ps | {missed} |")
     return rows
+
+
+def steps_section(run: MisRun) -> list[str]:
+    """Every interval that bisection narrowed, and the splits that it found."""
+    bisected = [(curve, item) for curve in run.curves for item in curve.bisected]
+    lines = ["## Steps and spikes", "",
+             f"A 20 to 80 % slew, and sometimes a delay, can step or spike where the input that completes the "
+             f"switching hands the output edge to another path. Two searches look for such steps. After the first "
+             f"fit, each piece whose fitted length scale lies below the pitch of the curve's first samples is searched "
+             f"among its samples, and after the refinement rounds each quantity that still misses at a skew that it "
+             f"never saw is searched among every simulated skew. Both take the intervals between neighbouring skews "
+             f"across which the value jumps by more than {UNSEEN_PCT:g} % or {UNSEEN_PS:g} ps and by at least "
+             f"{SPIKE_SHARE:g} of the largest such jump, so that both sides of a spike are taken. Each interval is "
+             f"bisected in ngspice, one transient a step, keeping the half across which the value changes more, down "
+             f"to the deck's skew tolerance of {SKEW_TOLERANCE_PS:g} ps. An interval that still holds {STEP_SHARE:g} "
+             f"of its first jump after {STEP_HALVINGS} halvings (a straight stretch holds a sixteenth) is a step: the "
+             f"curve is split at its last bracket, and each piece gets its own regression with the same kernel and "
+             f"seed. Elsewhere the bisection's skews join the samples. A piece of fewer than {PIECE_SAMPLES} samples "
+             f"gets {PIECE_SAMPLES} skews spread within it. Each search runs for at most {SPLIT_ROUNDS} rounds, and the "
+             f"skews that no fit saw are taken within each piece, never across a split.", ""]
+    if not bisected:
+        return lines + ["Neither search found an interval to bisect.", ""]
+    splits = [(curve, item) for curve, item in bisected if item.split is not None]
+    lines += [f"{len(bisected)} intervals were bisected in {sum(item.steps for _, item in bisected)} transients, and "
+              f"{len(splits)} hold a step.", ""]
+    if splits:
+        lines += ["| Curve | Quantity | Split skew (ps) | Bracket (ps) | Before (ps) | After (ps) | Height (ps) |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {curve.label} | {item.quantity} | {_ps(item.split.skew, 2)} | {_ps(item.split.left, 2)} to "
+                  f"{_ps(item.split.right, 2)} | {_ps(item.split.left_value, 2)} | {_ps(item.split.right_value, 2)} | "
+                  f"{_ps(item.split.height, 2)} |" for curve, item in splits]
+        lines.append("")
+    smooth = [(curve, item) for curve, item in bisected if item.split is None]
+    if smooth:
+        lines += ["Intervals that bisection found continuous, whose skews joined the samples:", "",
+                  "| Curve | Quantity | First bracket (ps) | Jump across it (ps) |", "|---|---|---|---|"]
+        lines += [f"| {curve.label} | {item.quantity} | {_ps(item.start[0], 2)} to {_ps(item.start[1], 2)} | "
+                  f"{_ps(item.start[3] - item.start[2], 2)} |" for curve, item in smooth]
+        lines.append("")
+    return lines
 
 
 def window_text(glitch: Glitch) -> str:
@@ -187,6 +251,7 @@ def report(run: MisRun, generator: str) -> str:
                   "| Arc | Other input | Side state | Least | Skew | Slew | Load | Greatest | Skew | Slew | Load |",
                   "|---|---|---|---|---|---|---|---|---|---|---|", *rows, ""]
 
+    lines += steps_section(run)
     lines += ["## Skews that no fit saw", "",
               f"Each curve is simulated again between each pair of neighbouring samples and at the fit's own worst "
               f"skew for delay and for slew. An unseen skew at which a fit misses joins the samples, the curve is "
@@ -204,20 +269,30 @@ def report(run: MisRun, generator: str) -> str:
         lines += ["", f"{len(left_out)} curves miss and are left out of `fits.json` and of the ratios above:", ""]
         lines += [f"- {curve.label}" for curve in left_out]
 
-    misses = [check for check in run.far if not check.passed]
     lines += ["", "## Far skews at the first load", "",
-              f"At a skew of plus and minus the span and a load of {LOADS[0] * 1e3:g} fF, the end of each delay and slew "
-              f"curve must lie nearer the single-input arc of the pin that then completes the switching than the "
-              f"other pin's, and within {FAR_PCT:g} % of it. {len(run.far) - len(misses)} of {len(run.far)} ends pass.",
-              ""]
-    if misses:
-        lines += ["| End | Quantity | Measured (ps) | Own arc (ps) | Other arc (ps) | Error to own (%) |",
-                  "|---|---|---|---|---|---|"]
+              f"At a skew of plus and minus the span and a load of {LOADS[0] * 1e3:g} fF, each end of a delay and slew "
+              f"curve is held against the single-input arc of the pin that then completes the switching (its own) "
+              f"and against the other pin's. An end within {FAR_PCT:g} % of its own arc and further from the other "
+              f"confirms the deck's order. An end within {FAR_PCT:g} % of both cannot tell the two pins apart and is "
+              f"undecided, neither a pass nor a miss. An end more than {FAR_PCT:g} % from its own arc is a miss, and "
+              f"its cell stands on the pending list with its figures. A curve both of whose ends lie within "
+              f"{FAR_PCT:g} % of the other pin's arc and more than {FAR_PCT:g} % from their own is what a swapped "
+              f"deck gives, and it fails the run.", "",
+              "| Cell | Ends | Confirmed | Undecided | Misses | Swaps |", "|---|---|---|---|---|---|"]
+    for cell in run.plans:
+        counts = far_counts(run, cell)
+        if sum(counts.values()):
+            lines.append(f"| {cell} | {sum(counts.values())} | {counts[CONFIRMED]} | {counts[UNDECIDED]} | "
+                         f"{counts[MISS]} | {counts[SWAP]} |")
+    wrong = [check for check in run.far if check.verdict in (MISS, SWAP)]
+    if wrong:
+        lines += ["", "| End | Quantity | Measured (ps) | Own arc (ps) | Error to own (%) | Other arc (ps) | "
+                  "Error to other (%) | Verdict |", "|---|---|---|---|---|---|---|---|"]
         lines += [f"| {check.case} {check.end}, slew {check.slew:g} | {check.quantity} | {_ps(check.value, 2)} | "
-                  f"{check.own_pin} {_ps(check.own, 2)} | {check.other_pin} {_ps(check.other, 2)} | "
-                  f"{check.error_pct:+.1f} |"
-                  for check in misses]
-        lines.append("")
+                  f"{check.own_pin} {_ps(check.own, 2)} | {check.error_pct:+.1f} | {check.other_pin} "
+                  f"{_ps(check.other, 2)} | {check.other_pct:+.1f} | {check.verdict} |"
+                  for check in wrong]
+    lines.append("")
 
     if run.glitches:
         lines += ["## XOR glitch windows", "",
@@ -296,7 +371,7 @@ def delay_ratios(run: MisRun) -> tuple[list[dict], list[str]]:
 
 
 def write_fits(run: MisRun, path: Path) -> Path:
-    """The samples and references of every curve whose fit passed, from which the fits are made again, and the
+    """The samples, splits and references of every curve whose fit passed, from which the fits are made again, and the
     derate bounds over every skew of each curve whose delay fit passed, which the derate report sets beside its
     factors."""
     curves, left_out = [], []
@@ -312,6 +387,8 @@ def write_fits(run: MisRun, path: Path) -> Path:
             "references": [[quantity, pin, value] for (quantity, pin), value in curve.references.items()],
             "samples": [[point.skew, point.pin, point.delay, point.slew] for point in curve.samples],
             "unseen": [[point.skew, point.pin, point.delay, point.slew] for point in curve.unseen],
+            "splits": {quantity: [[split.left, split.right, split.left_value, split.right_value] for split in splits]
+                       for quantity, splits in curve.splits.items()},
         })
     from urma import output
 

@@ -54,12 +54,20 @@ class Instance:
     line: str = field(default="", compare=False)
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    nodes: tuple[str, str]
+    farads: float
+
+
 @dataclass
 class Subckt:
     name: str
     ports: tuple[str, ...]
     devices: list[Device]
     instances: list[Instance]
+    capacitors: list[Capacitor] = field(default_factory=list)
 
 
 @dataclass
@@ -150,6 +158,16 @@ def _parse_x_line(tokens: list[str], where: str, line: str = "") -> Device | Ins
     return Instance(name, nodes, target, params, where, line)
 
 
+def _parse_c_line(tokens: list[str], where: str) -> Capacitor:
+    name = tokens[0]
+    if len(tokens) != 4:
+        raise NetlistError(f"{where}: capacitor {name} needs two nodes and a value, not '{' '.join(tokens[1:])}'")
+    farads = parse_value(tokens[3])
+    if farads is None:
+        raise NetlistError(f"{where}: capacitor {name} has the value '{tokens[3]}', which is no number")
+    return Capacitor(name, (tokens[1], tokens[2]), farads)
+
+
 def read_subckts(path_or_text: str | os.PathLike) -> dict[str, Subckt]:
     """Subcircuits of a SPICE file, or of SPICE text with a newline, by name."""
     if isinstance(path_or_text, os.PathLike) or "\n" not in str(path_or_text):
@@ -207,16 +225,18 @@ def read_subckts(path_or_text: str | os.PathLike) -> dict[str, Subckt]:
             break
         if current is None:
             raise NetlistError(f"{where}: '{tokens[0]}' outside a subcircuit is not supported")
-        if not card.startswith("x"):
-            raise NetlistError(f"{where}: '{tokens[0]}' in {current.name}: only X lines are supported")
+        if not card.startswith(("x", "c")):
+            raise NetlistError(f"{where}: '{tokens[0]}' in {current.name}: only X and C lines are supported")
 
         # add an element
-        element = _parse_x_line(tokens, where, line)
+        element = _parse_c_line(tokens, where) if card.startswith("c") else _parse_x_line(tokens, where, line)
         if element.name.lower() in elements:
             raise NetlistError(f"{where}: {element.name} appears twice in {current.name}")
         elements.add(element.name.lower())
         if isinstance(element, Device):
             current.devices.append(element)
+        elif isinstance(element, Capacitor):
+            current.capacitors.append(element)
         else:
             current.instances.append(element)
 
@@ -228,7 +248,7 @@ def read_subckts(path_or_text: str | os.PathLike) -> dict[str, Subckt]:
 def _check_net_case(cell: Subckt, where: str) -> None:
     # Refuse two spellings of one net, because ngspice folds case and would join them.
     spelling: dict[str, str] = {}
-    elements: list[Device | Instance] = [*cell.devices, *cell.instances]
+    elements: list[Device | Instance | Capacitor] = [*cell.devices, *cell.instances, *cell.capacitors]
     for net in (*cell.ports, *(n for e in elements for n in e.nodes)):
         known = spelling.setdefault(net.lower(), net)
         if known != net:
@@ -251,6 +271,13 @@ def _flat_device_name(path: tuple[str, ...], name: str) -> str:
     return "X" + "_".join(_bare(p) for p in path) + "_" + _bare(name)
 
 
+def _flat_capacitor_name(path: tuple[str, ...], name: str) -> str:
+    # Keep the C in front, because ngspice takes the element type from the first letter.
+    if not path:
+        return name
+    return name[0] + "_".join(_bare(p) for p in path) + "_" + name[1:]
+
+
 def _index(subckts: Mapping[str, Subckt]) -> dict[str, Subckt]:
     index: dict[str, Subckt] = {}
     for cell in subckts.values():
@@ -267,9 +294,10 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
     root = index[top.lower()]
 
     devices: list[FlatDevice] = []
+    capacitors: list[Capacitor] = []
     placements: list[_Placement] = []
     net_origin: dict[str, tuple[tuple[str, ...], str]] = {}
-    device_names: dict[str, str] = {}
+    element_names: dict[str, str] = {}
 
     def resolve(net: str, path: tuple[str, ...], ports: dict[str, str]) -> str:
         if net.lower() in ports:
@@ -296,12 +324,23 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
         # copy this cell's devices
         for device in cell.devices:
             name = _flat_device_name(path, device.name)
-            if name.lower() in device_names:
-                raise NetlistError(f"flat device {name} of {top} comes from both {device_names[name.lower()]} and {where}")
-            device_names[name.lower()] = where
+            if name.lower() in element_names:
+                raise NetlistError(f"flat device {name} of {top} comes from both {element_names[name.lower()]} "
+                                   f"and {where}")
+            element_names[name.lower()] = where
             flat_nodes = tuple(resolve(n, path, ports) for n in device.nodes)
             flat = Device(name, flat_nodes, device.model, dict(device.params))
             devices.append(FlatDevice(flat, cell.name, device.name, path))
+
+        # copy its capacitors
+        for capacitor in cell.capacitors:
+            name = _flat_capacitor_name(path, capacitor.name)
+            if name.lower() in element_names:
+                raise NetlistError(f"flat element {name} of {top} comes from both {element_names[name.lower()]} "
+                                   f"and {where}")
+            element_names[name.lower()] = where
+            first, second = (resolve(n, path, ports) for n in capacitor.nodes)
+            capacitors.append(Capacitor(name, (first, second), capacitor.farads))
 
         # descend into instances
         for instance in cell.instances:
@@ -311,8 +350,8 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
                     raise NetlistError(f"{where}: {instance.name} calls unknown subckt {instance.subckt}")
 
                 # a dropped or swapped word leaves a net where the subckt name belongs
-                nets = {n.lower() for n in (*cell.ports, *(n for e in (*cell.devices, *cell.instances)
-                                                           for n in e.nodes))}
+                nets = {n.lower() for n in (*cell.ports, *(n for e in (*cell.devices, *cell.instances,
+                                                                        *cell.capacitors) for n in e.nodes))}
                 hint = (f" (it is a net of {cell.name}, so a word may be missing or swapped)"
                         if instance.subckt.lower() in nets else "")
                 raise line_error(instance, f"the last word of the line, {instance.subckt}, names no subckt "
@@ -330,7 +369,7 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
     for port in root.ports:
         net_origin[port.lower()] = ((), port.lower())
     walk(root, (), root.ports, (root.name.lower(),))
-    flat = Subckt(root.name, root.ports, [d.device for d in devices], [])
+    flat = Subckt(root.name, root.ports, [d.device for d in devices], [], capacitors)
     return flat, devices, placements
 
 
@@ -396,6 +435,10 @@ def audit(top: str, local: Mapping[str, Subckt], kit: Mapping[str, Subckt],
         elif cell.devices:
             names = ", ".join(d.name for d in cell.devices)
             problems.append(f"local subckt {cell.name} holds transistors ({names}); only kit cells may")
+        if key not in kit_index and cell.capacitors:
+            names = ", ".join(c.name for c in cell.capacitors)
+            problems.append(f"local subckt {cell.name} holds capacitors ({names}); an arrangement places "
+                            f"kit cells and holds no wiring of its own")
 
     # Local definitions override the kit's here, because the flat file is built the same way.
     merged = {**kit_index, **local_index}
@@ -463,14 +506,21 @@ def _device_text(device: Device, labels: Mapping[str, str]) -> str:
     return f"{device.model.lower()} {nodes} {params}"
 
 
+def _capacitor_text(capacitor: Capacitor, labels: Mapping[str, str]) -> str:
+    # Sort the two ends, because a capacitor is the same circuit either way round.
+    first, second = sorted(labels[node.lower()] for node in capacitor.nodes)
+    return f"capacitor {first} {second} {capacitor.farads:.12g}"
+
+
 def circuit_key(flat: Subckt) -> str:
     """A name for a flat circuit that two netlists share only when they are the same circuit.
 
-    The key covers each device's model, parameters and connections, and the port order. It leaves out
-    the cell's name, the device names and the names of inner nets, so that an arrangement that flattens
-    to exactly a kit cell's devices shares that cell's key. Inner nets are told apart by their devices
-    (colour refinement); nets that refinement cannot tell apart are tried in every order and the
-    smallest text is kept, so the key never depends on the order of the lines.
+    The key covers each device's model, parameters and connections, each capacitor's value and nets,
+    and the port order. It leaves out the cell's name, the element names and the names of inner nets, so
+    that an arrangement that flattens to exactly a kit cell's devices shares that cell's key. Inner nets
+    are told apart by their elements (colour refinement); nets that refinement cannot tell apart are
+    tried in every order and the smallest text is kept, so the key never depends on the order of the
+    lines.
     """
     if flat.instances:
         raise NetlistError(f"{flat.name} is not flat: {', '.join(i.name for i in flat.instances)}")
@@ -478,9 +528,10 @@ def circuit_key(flat: Subckt) -> str:
         raise NetlistError(f"{flat.name} holds no device")
     fixed = {port.lower(): f"p{index}" for index, port in enumerate(flat.ports)}
     fixed.update({net: f"g{net}" for net in GLOBAL_NETS})
-    inner = sorted({node.lower() for device in flat.devices for node in device.nodes} - set(fixed))
+    elements = [*flat.devices, *flat.capacitors]
+    inner = sorted({node.lower() for element in elements for node in element.nodes} - set(fixed))
 
-    # refine a colour per inner net from the devices on it, until the classes stop splitting
+    # refine a colour per inner net from the elements on it, until the classes stop splitting
     colour = {net: "n" for net in inner}
     classes = 1 if inner else 0
     for _ in range(len(inner) + 1):
@@ -491,6 +542,11 @@ def circuit_key(flat: Subckt) -> str:
             for terminal, node in enumerate(device.nodes):
                 if node.lower() in touches:
                     touches[node.lower()].append(f"{terminal}:{text}")
+        for capacitor in flat.capacitors:
+            text = _capacitor_text(capacitor, labels)
+            for node in capacitor.nodes:
+                if node.lower() in touches:
+                    touches[node.lower()].append(f"c:{text}")
         refined = {net: colour[net] + "|" + "|".join(sorted(touches[net])) for net in inner}
         names = {text: f"c{index}" for index, text in enumerate(sorted(set(refined.values())))}
         colour = {net: names[refined[net]] for net in inner}
@@ -513,7 +569,9 @@ def circuit_key(flat: Subckt) -> str:
         labels = dict(fixed)
         for position, net in enumerate(net for group in choice for net in group):
             labels[net] = f"n{position}"
-        text = "\n".join(sorted(_device_text(device, labels) for device in flat.devices))
+        lines = sorted(_device_text(device, labels) for device in flat.devices)
+        lines += sorted(_capacitor_text(capacitor, labels) for capacitor in flat.capacitors)
+        text = "\n".join(lines)
         if best is None or text < best:
             best = text
     text = f"ports {len(flat.ports)}\n{best}"
@@ -534,6 +592,8 @@ def write_flat(flat: Subckt, path: str | os.PathLike, sources: Sequence[str]) ->
     for device in flat.devices:
         params = " ".join(f"{k}={v}" for k, v in device.params.items())
         lines.append(f"{device.name} {' '.join(device.nodes)} {device.model} {params}".rstrip())
+    for capacitor in flat.capacitors:
+        lines.append(f"{capacitor.name} {' '.join(capacitor.nodes)} {capacitor.farads:.12g}")
     lines.append(".ends")
     output.write_text(path, "\n".join(lines) + "\n")
 

@@ -2,12 +2,15 @@
 
 from __future__ import annotations
 
+import contextlib
 import os
 from pathlib import Path
 from typing import Iterable
 
 # files this process has written whole, in order
 WRITTEN: list[Path] = []
+# outputs that a run of this process replaces, which remove_earlier was given
+PLANNED: set[str] = set()
 
 
 def partial_name(path: Path) -> Path:
@@ -22,8 +25,13 @@ def write_text(path: str | os.PathLike, text: str) -> Path:
     try:
         partial.write_text(text)
         os.replace(partial, path)
-    except BaseException:
-        partial.unlink(missing_ok=True)
+    except BaseException as error:
+        with contextlib.suppress(OSError):
+            partial.unlink(missing_ok=True)
+
+        # name the file asked for, since the hidden partial file means nothing to the reader
+        if isinstance(error, OSError):
+            raise OSError(error.errno, error.strerror, str(path)) from error
         raise
     WRITTEN.append(path)
     return path
@@ -34,8 +42,14 @@ def remove_earlier(paths: Iterable[Path]) -> list[Path]:
     removed = []
     for path in paths:
         path = Path(path)
+        PLANNED.add(os.path.abspath(path))
         partial_name(path).unlink(missing_ok=True)
         if path.is_file():
             path.unlink()
             removed.append(path)
     return removed
+
+
+def outputs_written() -> list[Path]:
+    """The planned outputs that this process has written so far."""
+    return [path for path in WRITTEN if os.path.abspath(path) in PLANNED]

@@ -101,6 +101,7 @@ def _chains(flat: netlist.Subckt, output: str, kind: str) -> list[list[_Step]]:
     for device in flat.devices:
         if _kind(device, flat.name) != kind:
             continue
+        # Join drain and source alike, because an extracted netlist may write either terminal first.
         drain, source = device.nodes[0], device.nodes[2]
         if drain.lower() == source.lower():
             continue
@@ -152,14 +153,6 @@ def _complex_pairs(flat: netlist.Subckt, pins: list[str], output: str) -> list[P
         orders = {(top, bottom) for _, top, bottom, _, _ in found}
         if len(orders) > 1:
             raise StackError(f"{cell}: {first} and {second} sit in the {kinds[0]} stack in both orders")
-
-        # check that every top device drains to the output side
-        for kind, top, _, top_step, _ in found:
-            drain, source = top_step.device.nodes[0], top_step.device.nodes[2]
-            if drain.lower() != top_step.upper.lower():
-                raise StackError(f"{cell}: {top_step.device.name}, the top device of {top} in the {kind} stack, "
-                                 f"has its drain on {drain}, the rail side, and its source on {source}, "
-                                 f"the output side")
 
         kind, top, bottom, top_step, bottom_step = found[0]
         pairs.append(Pair(cell, top, bottom, kind, None, top, bottom, top_step.device.name,
@@ -234,7 +227,7 @@ def _arrangement_pairs(flat: netlist.Subckt, pins: list[str], cells_dir: Path | 
             raise StackError(f"{cell}: {first} and {second} meet at more than one NAND2 ({where})")
         path, by_pin, out = meetings[0]
 
-        # take as the top the input whose nFET drains to the NAND2's output
+        # take as the top the input whose nFET has a diffusion on the NAND2's output
         names = {origin.device.name.lower() for origin in origins if "/".join(origin.path) == path}
         nfets: dict[str, netlist.Device] = {}
         for pin, net in by_pin.items():
@@ -244,11 +237,13 @@ def _arrangement_pairs(flat: netlist.Subckt, pins: list[str], cells_dir: Path | 
                 raise StackError(f"{cell}: {path} has {len(gated)} nFETs gated by {net} in the flat netlist, "
                                  f"not exactly one")
             nfets[pin] = gated[0]
-        on_output = [pin for pin in (first, second) if nfets[pin].nodes[0].lower() == out.lower()]
+        on_output = [pin for pin in (first, second)
+                     if out.lower() in (nfets[pin].nodes[0].lower(), nfets[pin].nodes[2].lower())]
         if len(on_output) != 1:
-            drains = ", ".join(f"{nfets[pin].name} on {nfets[pin].nodes[0]}" for pin in (first, second))
-            raise StackError(f"{cell}: at {path} the drains of the nFETs are {drains}, so not exactly one "
-                             f"is on the output {out}")
+            diffusions = ", ".join(f"{nfets[pin].name} on {nfets[pin].nodes[0]} and {nfets[pin].nodes[2]}"
+                                   for pin in (first, second))
+            raise StackError(f"{cell}: {len(on_output)} of the two nFETs of {path} have a diffusion on its output "
+                             f"{out}, not exactly one ({diffusions})")
         top = on_output[0]
         bottom = second if top == first else first
         pairs.append(Pair(cell, top, bottom, "nmos", path, by_pin[top], by_pin[bottom],

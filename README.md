@@ -11,11 +11,24 @@ On a fresh machine of this project's kind, from the repository root:
 | Characterise both libraries of the CI sample (the a21oi_1 pair and the base cells) at the default corner (tt_1p20V_27C) | `make run` |
 | Pass the tests | `make test` |
 
-Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 26 s on a clean clone of commit 12ed1df pinned to two cores. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
+Both commands create `.venv` with Python 3.11 and the packages of `pyproject.toml` on first use, which took 26 s on a clean clone of commit 12ed1df pinned to two cores. The `urma` command is installed in that environment and not on your PATH, so once either command has made it, you run `.venv/bin/urma nominal`, `.venv/bin/python -m urma.mis --check` and `.venv/bin/pytest` from the repository root. The rest of this guide writes `urma`, `python` and `pytest` for those three. The libraries are written to `build/lib/CORNER/urma_complex_CORNER.lib` and `build/lib/CORNER/urma_nand2_CORNER.lib`, and the run report to `build/reports/nominal_CORNER.md`. `make release` characterises all 18 cells at both corners and signs them off (see Release run).
 
-`make run` runs one ngspice job per core that the process may use. Set the count with `make run JOBS=2`. On a clean clone of commit de586f8 with all eight cores of the machine that measured it, `make run` took 3 min 18 s, the package install included. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run also writes `build/reports/loads_CORNER.md`, the fitted pin capacitances and their check. The run prints a line at least every deck, and at most every 5 s, with the decks and points done of all, the time elapsed and an estimate of the time left. The estimate covers only the refinement round in progress, which the line names (round 1 of at most 4), because a later round adds the points where the tables need them.
+`make run` runs one ngspice job per core that the process may use. Set the count with `make run JOBS=2`. On a clean clone of commit de586f8 with all eight cores of the machine that measured it, `make run` took 3 min 18 s, the package install included. On two cores a user measured 7 min 37 s at commit aac87b5. On two cores the characterisation is the tt_1p20V_27C half of the CI library step (see Continuous integration). The run also writes `build/reports/loads_CORNER.md`, the fitted pin capacitances and their check.
+
+Each round of decks, such as one refinement round of the tables, starts with a line that gives its points, decks and workers. After that the run prints a progress line when a deck finishes and at least 5 s have passed since the previous line, and always when the round's last deck finishes. Lines therefore come 5 s apart or more, usually with several decks between them, and a deck that runs long holds the next line back until it ends. Each line gives the decks and points done of all, the time elapsed and an estimate of the time left. The estimate covers only the refinement round in progress, which the line names (round 1 of at most 4), because a later round adds the points where the tables need them.
 
 The flat netlists go to `build/netlists/`, and every ngspice deck runs in its own folder under `build/work/CORNER/` (the effective-load decks under `build/work/loads/`), with its `deck.sp`, the kit's `.spiceinit` and `ngspice.log`. Both can be deleted after a run, and `make clean` removes the whole of `build/`. To list the cells and corners that a command accepts, run `.venv/bin/urma nominal --help`.
+
+## Documents
+
+This guide cites the project's documents by these titles:
+
+| Cited as | Title |
+|---|---|
+| the specification | *Specification*, the user's specification of the project |
+| the architecture | *URMA architecture* |
+| the reference study | *Impact of Process Variability and Transient Faults on Different Transistor Arrangements*, which the architecture names as the reference study |
+| the design review | *Design review*, in `doc/design_review.rst`, cited by the Id of a row of its table |
 
 ## What you need
 
@@ -61,22 +74,54 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
 | `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
 | `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV, split by whether the kit's table holds the same side state as the project's entry |
-| `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the reference study's fixture at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
+| `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
 | `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
 | `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
 | `urma mis [--corner C ...] [--pairs P ...] [--jobs N]` | Sweeps the skew between every pair of inputs that share a series stack, fits each curve, checks the fits at skews that they never saw and the far ends against the library, finds the XOR glitch windows, and writes `build/reports/mis_CORNER.md` and `build/mis/CORNER/fits.json` |
 | `urma derate [--corner C ...] [--pairs P ...] [--jobs N]` | Writes the derates of multiple-input switching from the fits of `urma mis` (`build/sdc/mis_LIBRARY_CORNER.sdc` and `build/sdc/mis_factors_LIBRARY_CORNER.tcl`), times the path check in OpenSTA against ngspice, and writes `build/reports/mis_derates.md` |
-| `python -m urma.mis --check [--cells ...] [--corner C]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load; the `mis_stack_swap` fault of sign-off runs it |
+| `python -m urma.mis --check [--cells ...] [--corner C] [--build FOLDER] [--jobs N]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load (see Checking the skew decks); the `mis_stack_swap` fault of sign-off runs it |
 | `make compare`, `make mis`, `make derate`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching and derates at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
 | `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison, the multiple-input switching and derates of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
+Every `urma` command takes `--build FOLDER`, which it reads and writes in place of `build/`. The files that a command reads or writes by default follow that folder, so with `--build FOLDER` the report of `urma compare` goes to `FOLDER/reports/comparison.md`, `urma histograms` reads `FOLDER/signoff/urma` and `urma release-report` reads `FOLDER/signoff/urma-release`. Give `--out` or `--signoff` to use other places. A report file that you give with `--out` must lie in a folder that exists and that you can write in.
+
+## Checking the skew decks
+
+`python -m urma.mis --check` checks that every skew deck of a cell drives the pin that the flat netlist puts at the top of the stack, and runs the far-skew check at the first load. It reads the single-input arcs from the libraries of `urma nominal`, so make them first (`make libraries` makes those of the CI sample at both corners). Sign-off's fault run calls it with its defaults.
+
+| Option | What it sets | Default |
+|---|---|---|
+| `--check` | Runs the check. The command does nothing else, so the option is required | |
+| `--cells CELL ...` | The cells to check, from the cells of the project's libraries (`--help` lists them) | `sg13g2_a21oi_1 n2_a21oi_1` |
+| `--corner CORNER` | The corner, tt_1p20V_27C or tt_1p20V_125C | tt_1p20V_27C |
+| `--build FOLDER` | The build folder whose `lib/CORNER/` holds the libraries. The decks run under `FOLDER/check/` | `build` |
+| `--jobs N` | ngspice runs at once | 2 |
+
+The command prints one line a cell on standard output:
+
+| Line | Meaning |
+|---|---|
+| `skew decks of CELL: PASSED (stack order of N decks, M of K far ends within the bound)` | Every deck drives the right pin, and each far end lies within the bound or stands on `signoff/pending` |
+| `skew decks of CELL: FAILED (REASON)` | A deck drives the wrong pin, a far end misses without its pending row, or the cell's library is missing or cannot be read |
+| `skew decks of CELL: not checked, REASON` | The library leaves the cell out, and `signoff/pending` lists it |
+| `skew decks of CELL: no skew case, ...` | Switching both inputs of each pair never moves the output, as on the XOR cells |
+
+When a library is missing, the cell's line says FAILED, and a line on standard error names the library and the `urma nominal` command that makes it.
+
+| Exit status | When |
+|---|---|
+| 0 | Every cell passed, was left out with its pending row, or has no skew case |
+| 1 | A cell failed |
+| 2 | An unknown or repeated cell, an unknown corner, a worker count below 1, a build folder that cannot be used, no ngspice on PATH, a `PDK_ROOT` that is unset or empty, a kit that cannot be read, or an error that stops the check. One line on standard error says which, and an argument is refused before anything runs |
+| 130, 143 | Stopped by SIGINT or SIGTERM. The ngspice runs are ended, and one line on standard error says so |
+
 ## Errors and stops
 
-A command checks its arguments and the tools that it runs (ngspice for `urma nominal`, `urma paths` and `urma compare`, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a build folder that is a file or that this user cannot write in (or, when it does not exist yet, the nearest folder above it), a missing tool, a `PDK_ROOT` that is unset or empty, or a kit that cannot be read ends the command with one line on standard error and exit status 2. A garbled line in `cells/` is named by its file and line number, with what is wrong with it (for example a net where the subckt name belongs). The worker count defaults to the cores that the process may use, so a run under `taskset -c 0,1` starts two workers.
+A command checks its arguments and the tools that it runs (ngspice for `urma nominal`, `urma paths` and `urma compare`, and Yosys and OpenSTA for `urma downstream` and `urma paths`) before it writes any file. An unknown or repeated cell or corner, a worker count below 1, a build folder that is a file or that this user cannot write in (or, when it does not exist yet, the nearest folder above it), an `--out` file whose folder is missing or closed to you, a missing tool, a `PDK_ROOT` that is unset or empty, or a kit that cannot be read ends the command with one line on standard error and exit status 2. `python -m urma.mis --check` makes the same checks. Before they simulate, `urma paths`, `urma mis` and `urma derate` look for the library of every corner that they run, and `urma derate` reads the `fits.json` of every corner. A missing library ends the command with one line that names the file and the `urma nominal` command that makes it, and a missing or garbled `fits.json` with one line that names it. A garbled line in `cells/` is named by its file and line number, with what is wrong with it (for example a net where the subckt name belongs). The worker count defaults to the cores that the process may use, so a run under `taskset -c 0,1` starts two workers.
 
 Yosys writes a command history file on every run, so each Yosys run of `urma downstream` gets a home folder of its own in its run folder, and `make signoff`, `make release` and CI point `XDG_STATE_HOME` into `build/state` for the Yosys runs of sign-off. Your own HOME is left untouched.
 
-Before it simulates, a run removes the libraries and reports of its own corners that an earlier run left in `build/`, so that a run which fails or is stopped leaves nothing that looks current. Every library, report and netlist is written to a temporary file beside it and then renamed, so a reader never sees half a file. On SIGINT or SIGTERM the command ends its ngspice, Yosys and OpenSTA runs, says which files it had written before the stop, and exits with 130 or 143.
+Before it simulates, a run removes the libraries and reports of its own corners that an earlier run left in `build/`, and `urma mis` also removes their `fits.json`, so that a run which fails or is stopped leaves nothing that looks current. Every library, report and netlist is written to a temporary file beside it and then renamed, so a reader never sees half a file. A write that fails names the file that was being written, not its temporary file. On SIGINT or SIGTERM the command ends its ngspice, Yosys and OpenSTA runs, names the libraries, reports, `fits.json` files and SDC files that it had written before the stop, and exits with 130 or 143.
 
 The first line of each library names the command that makes it again, without the worker count or the build folder, and the commit (for example `urma nominal --corner tt_1p20V_27C` at commit 29aa2df6bce8), so two runs of the same commit write the same bytes whatever their workers and folders.
 
@@ -90,7 +135,7 @@ The kit's seven slews and seven loads are the starting grid. Every midpoint betw
 
 An XOR pin is sensitised by two side states of opposite sense. On sg13g2_xor2_1 and n2_xor2_1 each `when` group carries its own sense (positive_unate with the other input low, negative_unate with it high, as the kit writes them), and the group without `when` is non_unate and holds, at every point and for each output edge, the slower of the two states. The Liberty writer refuses a sense that is not Liberty's, a `when` group that is non_unate, and a group without `when` whose sense disagrees with its `when` groups.
 
-A point whose output is not within 1 % of its rail at the end of the transient runs again with its settle window doubled, at most three times, and fails after that. The window is 1.5 ramps plus 200 ps plus 40 kOhm times the load, which the slow tail of a three-high pFET stack outlasts: sg13g2_a221oi_1 at 125 C, 18.6 ps and 1 fF, with A1 falling, reached 1.182 V at its end. The run report lists the points that ran again.
+A point whose output is not within 1 % of its rail at the end of the transient runs again with its settle window doubled, at most three times, and fails after that. The window is 1.5 ramps plus 200 ps plus 40 kOhm times the load, which the slow tail of a three-high pFET stack outlasts. Row R20 of the design review (`doc/design_review.rst`) records sg13g2_a221oi_1 at 125 C, 18.6 ps and 1 fF, with A1 falling, at 1.182 V at the end of its window, from a nominal run made before commit 657f6e0 whose command and commit were not recorded. The run report lists the points that ran again.
 
 A run simulates each distinct circuit once. Points are kept by the flat circuit (each device's model, parameters and connections, with the port order), the arc, the side state and the corner, never by the cell's name. Inner nets and devices may carry any name, so n2_inv_1 and n2_nand2_1, which flatten to exactly the devices of sg13g2_inv_1 and sg13g2_nand2_1, take their points and leakage from those cells. The run report says which cells reused which, and how many points each ran and reused.
 
@@ -105,7 +150,7 @@ A run simulates each distinct circuit once. Points are kept by the flat circuit 
 
 ## Pin capacitance
 
-The pin capacitance is the load that a driver sees while it switches the pin. A sg13g2_inv_1 driver with a straight input ramp drives each input pin with its side state held and the cell's output loaded, and the driver's 50 % delay into the pin is compared with its delay into plain capacitors. The capacitor that gives the same delay is the effective capacitance at that point. It moves with the driver's slew, the cell's load and the side state (B1 of sg13g2_a21oi_1 at tt_1p20V_125C runs from 2.30 to 3.27 fF), so one number cannot hold every point.
+The pin capacitance is the load that a driver sees while it switches the pin. A sg13g2_inv_1 driver with a straight input ramp drives each input pin with its side state held and the cell's output loaded, and the driver's 50 % delay into the pin is compared with its delay into plain capacitors. The capacitor that gives the same delay is the effective capacitance at that point. It moves with the driver's slew, the cell's load and the side state (as it rises, B1 of sg13g2_a21oi_1 at tt_1p20V_125C runs from 2.30 to 3.27 fF in `runs/loads_tt_1p20V_125C.md` of the release run, `make release JOBS=6` at commit 12ed1df), so one number cannot hold every point.
 
 | Liberty attribute | How it is made |
 |---|---|
@@ -124,7 +169,7 @@ The effective-load check has two parts, and both are run by `urma nominal` befor
 
 The plain capacitors of the check are simulated at the written values, rounded as the library prints them, and the library read back must hold exactly those values. A cell with any pin that misses either part is left out of that corner's library and reports. It stays in every sign-off configuration, because a configuration's cells are judged at every corner. The run prints the two rows that the pending list then needs, `NAME:liberty:CELL/CORNER/present` for each sign-off configuration that lists the cell and `loads:CELL/PIN/CORNER` with the measured error. `urma nominal` fails when a pin misses without its `loads:` row, or when a row stands for a pin that passes, and sign-off fails a cell left out without its `present` row. Leaving out is a step of the run, so a later run in which the pin passes writes the cell again. A pin state whose circuit, arc and side state another cell has (n2_inv_1 and n2_nand2_1) takes that cell's delays into the pin.
 
-Sign-off compares pin capacitance with the charge over the whole swing, which adds the Miller charge that flows after the input has settled (3.75 fF on sg13g2_inv_1 A, against 2.77 and 2.69 fF fitted at tt_1p20V_27C). Both configurations declare capacitance under `differs` with that reason, and the effective-load check is the project's own test of it.
+Sign-off compares pin capacitance with the charge over the whole swing, which adds the Miller charge that flows after the input has settled (3.75 fF on sg13g2_inv_1 A, against 2.77 and 2.69 fF fitted at tt_1p20V_27C, in `runs/release_tt_1p20V_27C.md` of the release run, `make release JOBS=6` at commit 12ed1df). Both configurations declare capacitance under `differs` with that reason, and the effective-load check is the project's own test of it.
 
 OpenSTA takes the largest value of a range in late analysis and the least in early analysis. The timed-path gate times late paths, so the range carries the slow tail of the effective capacitance into the path and makes it less optimistic:
 
@@ -148,13 +193,13 @@ The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` an
 | 3 | sg13g2_a21oi_1 | n2_a21oi_1 | B1 | A1 and A2 low |
 | 4 | sg13g2_nand2_1 | n2_nand2_1 | A | B high |
 
-The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the specification's bound for timed paths. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
+The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the bound for timed paths in the project's *Specification*. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
 
 The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both. The libraries keep their group without `when`.
 
 ## Nominal comparison
 
-`urma compare` places each gate in the reference study's fixture (its section 5.1). Every input is driven through two sg13g2_inv_1 in series from a source that ramps from rail to rail in 50 ps, the output drives four sg13g2_inv_1 in parallel, and the toggling input runs at 500 MHz. The gate has a supply source of its own, so its power is never mixed with the fixture's, which draws several times as much (design review, R12). The deck template is `decks/fixture.sp`, and `urma/fixture.py` renders the gate, its drivers and its load for every study that uses the fixture.
+`urma compare` places each gate in the fixture of section 5.1 of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*). Every input is driven through two sg13g2_inv_1 in series from a source that ramps from rail to rail in 50 ps, the output drives four sg13g2_inv_1 in parallel, and the toggling input runs at 500 MHz. The gate has a supply source of its own, so its power is never mixed with the fixture's, which draws several times as much (the design review (`doc/design_review.rst`), row R12). The deck template is `decks/fixture.sp`, and `urma/fixture.py` renders the gate, its drivers and its load for every study that uses the fixture.
 
 Each arc of the Liberty function (input pin and sensitising side state) is measured, and both arrangements of a pair get the same list. One deck holds every arc of one cell at one corner, and each arc is its own transient of three and a half periods, started from the operating point of its state with the pin low:
 
@@ -174,15 +219,15 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 ## Multiple-input switching
 
-`urma mis` sweeps the skew between two inputs that share a series stack and measures how far switching them together moves the delay and the output slew away from the single-input arcs of the library. Two inputs share a stack when one chain of same-type transistors between the output and a rail holds a device of each, or, in an arrangement, when their paths meet at the two inputs of one NAND2 (`urma/stacks.py`). The input whose device drains to the output side of the chain, or whose path reaches the meeting NAND2's top nFET, is the top of the pair. A pair is kept when switching both inputs the same way moves the output. It is swept where each input alone would not move the output (series) or where either would (parallel), in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF. XOR pairs never move the output when both switch, so they get a glitch study instead (design review, R3).
+`urma mis` sweeps the skew between two inputs that share a series stack and measures how far switching them together moves the delay and the output slew away from the single-input arcs of the library. Two inputs share a stack when one chain of same-type transistors between the output and a rail holds a device of each, or, in an arrangement, when their paths meet at the two inputs of one NAND2 (`urma/stacks.py`). The input whose device drains to the output side of the chain, or whose path reaches the meeting NAND2's top nFET, is the top of the pair. A pair is kept when switching both inputs the same way moves the output. It is swept where each input alone would not move the output (series) or where either would (parallel), in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF. XOR pairs never move the output when both switch, so they get a glitch study instead (the design review (`doc/design_review.rst`), row R3).
 
 | Item | Value |
 |---|---|
-| Slews and loads | 18.6 ps, 329.4 ps and 2.5074 ns, each with 1, 3.8 and 23.4 fF (design review, R17) |
+| Slews and loads | 18.6 ps, 329.4 ps and 2.5074 ns, each with 1, 3.8 and 23.4 fF (the design review (`doc/design_review.rst`), row R17) |
 | Skew | time from the top input's 50 % point to the bottom input's, both ramps with the same slew; positive when the top input arrives first |
 | Range | minus to plus three times the slew plus the longer single-input delay of the library |
 | Samples | 25 a curve, uniform in the square root of the skew so they pack near zero, or 33 where the range holds more than four input ramps (18.6 ps) |
-| Delay | from the input that completes the switching to the output at 50 %: the later input on a series edge, the earlier on a parallel one (design review, R1) |
+| Delay | from the input that completes the switching to the output at 50 %: the later input on a series edge, the earlier on a parallel one (the design review (`doc/design_review.rst`), row R1) |
 | Output slew | 20 to 80 % of VDD |
 | Fit | one Gaussian-process regression per curve and quantity (scikit-learn, Matern kernel with nu 2.5, `random_state` 0) against the square root of the skew |
 
@@ -193,7 +238,7 @@ Three checks guard the sweeps:
 | Check | Pass condition | On a miss |
 |---|---|---|
 | Unseen skews | at one skew between each pair of neighbouring samples and at the fit's own worst skew of delay and of slew, the fit lies within 5 % or 2 ps of a direct ngspice run, whichever is larger. A skew that misses joins the samples, the curve is fitted again, and the skews beside it and the new worst skews are simulated, for at most three rounds; the final fit is then judged at every simulated skew that it never saw | the curve is left out of `fits.json` and of the reported ratios, and its cell must stand on `signoff/pending` as `mis:unseen:CELL/CORNER` with its measured error; the run fails on a miss without a row and on a row without a miss |
-| Stack order | every rendered deck drives, from the source named `v_top`, the pin that the flat netlist puts at the top of the stack (design review, R15 and R16) | the run stops before any deck runs |
+| Stack order | every rendered deck drives, from the source named `v_top`, the pin that the flat netlist puts at the top of the stack (the design review (`doc/design_review.rst`), rows R15 and R16) | the run stops before any deck runs |
 | Far skews | at 1 fF and both ends of the range, each delay and slew end lies nearer the library's `when` group of the pin that then completes the switching than the other pin's, and within 10 % of it (design review, R15) | the cell stands on `signoff/pending` as `mis:far:CELL/CORNER` with its ends; the run fails on a miss without a row and on a row without a miss (design review, R27) |
 
 A ratio in the report is the fitted delay over the library's delay of the completing input alone, in the side state that then holds, found on 800 skews of the fit. For each arc the report gives the least and the greatest ratio over the nine slews and loads, with the skew, slew and load where each holds. For an XOR pair, the report gives the window of skews around zero within which the output's furthest excursion stays short of VDD/2, for each of the four ways that the two inputs can switch, found on the same skews and then narrowed in two rounds of seven skews. A window that is closed at zero skew, or that reaches past the range, is a result of the study.
@@ -204,15 +249,15 @@ The samples and single-input references of every curve that passed are written t
 
 `urma derate` writes `set_timing_derate` factors that OpenSTA applies for two inputs switching together, and times paths with them against ngspice. It reads `build/mis/CORNER/fits.json`, the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, so run `urma nominal` and `urma mis` at the same corner first. It takes the same swept cases as `urma mis` (each pair and input edge in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF) and refuses a `fits.json` that holds other cases.
 
-OpenSTA applies one cell-delay derate to every arc of an instance that has the same input edge, and takes the earlier (early analysis) or the later (late analysis) of the arrivals through a pair's two pins. Both inputs of each case are therefore switched together in a deck of their own (`decks/together.sp`, one transient a load, each from its operating point), and the case's early derate is that joint delay over the faster pin's library delay in the side state that holds, and its late derate over the slower pin's timing group without `when`. These are the delays that OpenSTA takes: with the pair's other pin switching, no `when` of a pin is known to hold, so late analysis takes the group without `when`, which holds the pin's slowest state (design review, R33 and R36).
+OpenSTA applies one cell-delay derate to every arc of an instance that has the same input edge, and takes the earlier (early analysis) or the later (late analysis) of the arrivals through a pair's two pins. Both inputs of each case are therefore switched together in a deck of their own (`decks/together.sp`, one transient a load, each from its operating point), and the case's early derate is that joint delay over the faster pin's library delay in the side state that holds, and its late derate over the slower pin's timing group without `when`. These are the delays that OpenSTA takes: with the pair's other pin switching, no `when` of a pin is known to hold, so late analysis takes the group without `when`, which holds the pin's slowest state (the design review (`doc/design_review.rst`), rows R33 and R36).
 
 | Item | How it is made |
 |---|---|
 | Grid | every slew of the kit's index (18.6 ps to 2.51 ns) and the loads 1, 3.8, 23.4, 64.8 and 300 fF, which reach the library's largest load |
-| Input edge | from the sense of each pin's arc in the written library: an output rise of a negative-unate arc is `-fall` (design review, R14). A sense that disagrees with the edge that the sweep drove fails the run |
+| Input edge | from the sense of each pin's arc in the written library: an output rise of a negative-unate arc is `-fall` (the design review (`doc/design_review.rst`), row R14). A sense that disagrees with the edge that the sweep drove fails the run |
 | Per-cell file | `build/sdc/mis_LIBRARY_CORNER.sdc`: one `-early` and one `-late` factor per cell and input edge on `get_lib_cells`, the least early and the greatest late derate over the cell's cases at 329.4 ps and 3.8 fF, with the case that sets it in a comment |
-| Per-instance derates | `sta/mis_derate.tcl` reads each instance's input slews, output load and constant pins from OpenSTA. It takes the cases whose two pins are both signals and whose side state no constant pin contradicts, interpolates their tables in `build/sdc/mis_factors_LIBRARY_CORNER.tcl` at the pins' slews and the load, linearly in slew and in the logarithm of load (design review, R17 and R34), and writes the least early and the greatest late derate over them. An instance where no pair can switch together gets no derate |
-| Limits | 0 <= early <= 1 <= late <= 2. Inputs can also arrive far apart, when the single-input delay holds, so no factor may time a single input faster (late) or slower (early) than the library (design review, R11). OpenSTA warns on a derate above 2, so a larger late derate is held at 2 and its comment says so (design review, R35). Both writers refuse a factor outside these limits. Past the grid's ends the tables hold their edge values |
+| Per-instance derates | `sta/mis_derate.tcl` reads each instance's input slews, output load and constant pins from OpenSTA. It takes the cases whose two pins are both signals and whose side state no constant pin contradicts, interpolates their tables in `build/sdc/mis_factors_LIBRARY_CORNER.tcl` at the pins' slews and the load, linearly in slew and in the logarithm of load (the design review (`doc/design_review.rst`), rows R17 and R34), and writes the least early and the greatest late derate over them. An instance where no pair can switch together gets no derate |
+| Limits | 0 <= early <= 1 <= late <= 2. Inputs can also arrive far apart, when the single-input delay holds, so no factor may time a single input faster (late) or slower (early) than the library (the design review (`doc/design_review.rst`), row R11). OpenSTA warns on a derate above 2, so a larger late derate is held at 2 and its comment says so (the design review (`doc/design_review.rst`), row R35). Both writers refuse a factor outside these limits. Past the grid's ends the tables hold their edge values |
 
 To derate your own netlist, read the library, the netlist and your constraints in OpenSTA, then source the derate tables and the procedures, write the per-instance file and read it:
 
@@ -229,9 +274,9 @@ The derate of both inputs together is not a bound over every skew. At some skews
 
 ### Checks
 
-At the middle of every cell of the grid (halfway in slew and in the logarithm of load) both inputs of each case switch together again, and the case's own derate, interpolated as OpenSTA's instances take it, times its base delay is compared with that joint delay against 5 % or 2 ps, whichever is larger. Early derates are compared where both inputs speed the cell up and late ones where they slow it down. This is measured and listed, not gated, because the specification's bound for the derates is the timed path below: a cell that misses stands on `signoff/pending` as `mis:between:CELL/CORNER` with its worst points, and keeps its derates.
+At the middle of every cell of the grid (halfway in slew and in the logarithm of load) both inputs of each case switch together again, and the case's own derate, interpolated as OpenSTA's instances take it, times its base delay is compared with that joint delay against 5 % or 2 ps, whichever is larger. Early derates are compared where both inputs speed the cell up and late ones where they slow it down. This is measured and listed, not gated, because the project's *Specification* sets its bound for the derates on the timed path below: a cell that misses stands on `signoff/pending` as `mis:between:CELL/CORNER` with its worst points, and keeps its derates.
 
-For the path check each swept case gives three circuits: the pair of the first cell on one path input, and each of its pins alone with the other held at the level of the library's single-input arc by a port of its own, so that OpenSTA takes the pair as one that could switch together. The first cell drives a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library), which drives 10 fF, so the first cell sees an inverter's input load (design review, R17). OpenSTA times every circuit with the per-instance derates, with the per-cell file and with no derate, at input slews of 18.6 ps and 1.263 ns, and ngspice simulates the same transistors, every circuit of a library and slew in one transient. Errors are OpenSTA less ngspice over ngspice, on the whole path.
+For the path check each swept case gives three circuits: the pair of the first cell on one path input, and each of its pins alone with the other held at the level of the library's single-input arc by a port of its own, so that OpenSTA takes the pair as one that could switch together. The first cell drives a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library), which drives 10 fF, so the first cell sees an inverter's input load (the design review (`doc/design_review.rst`), row R17). OpenSTA times every circuit with the per-instance derates, with the per-cell file and with no derate, at input slews of 18.6 ps and 1.263 ns, and ngspice simulates the same transistors, every circuit of a library and slew in one transient. Errors are OpenSTA less ngspice over ngspice, on the whole path.
 
 | Circuit | Compared | Gate |
 |---|---|---|
@@ -243,11 +288,11 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the reference study's fixture at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
 On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566 and e1bccc4 had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4: the same 6069 transients of multiple-input switching used 1087 CPU seconds of ngspice there against 735 at 7cb0f6e. The tests step, the library step and the step of multiple-input switching with its derates are over their budgets at e1bccc4 and stand on `signoff/pending`:
 
-| Step | Budget on 2 cores (architecture, "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 |
+| Step | Budget on 2 cores (*URMA architecture*, section "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 |
 |---|---|---|---|---|
 | Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) |
 | Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 | 1464 |
@@ -268,7 +313,7 @@ At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU secon
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the reference study's fixture at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
 At commit 12ed1df, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 70 min 19 s (4219 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors, which are those of the release run at de586f8 to the last digit:
 
@@ -294,7 +339,7 @@ Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C
 
 ### Nominal comparison
 
-The NAND2-only arrangement against the complex gate in the reference study's fixture, from `runs/comparison.md` (`urma compare` on all six pairs at both temperatures, commit 12ed1df). Increases are in percent of the complex gate's figure:
+The NAND2-only arrangement against the complex gate in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*), from `runs/comparison.md` (`urma compare` on all six pairs at both temperatures, commit 12ed1df). Increases are in percent of the complex gate's figure:
 
 | Pair | Worst delay, 27 C | Worst delay, 125 C | Mean power, 27 C | Mean power, 125 C | Worst output slew, 27 C | Largest power, 27 C |
 |---|---|---|---|---|---|---|
@@ -335,14 +380,14 @@ Of the ten swept cells, seven pass the path check at both corners. Three miss it
 | Cell | Worst path | Why |
 |---|---|---|
 | sg13g2_a22oi_1 | B2 and B1 falling with A1 high and A2 low, 18.6 ps: early -14.89 % (27 C), -14.55 % (125 C) | The derated first stage is 53.50 ps against ngspice's 55.18 ps. The inverter after it is 15.75 ps fast, because both inputs together give the first stage's output a slew of 51.5 ps that no single-input table holds, and a derate moves delays only. Without derates the path is already -9.99 % |
-| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +14.55 % (27 C), +16.77 % (125 C) | The late derate is 1, and the path without derates is the same +14.55 %, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (design review, R36), not in the derate |
+| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +14.55 % (27 C), +16.77 % (125 C) | The late derate is 1, and the path without derates is the same +14.55 %, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (the design review (`doc/design_review.rst`), row R36), not in the derate |
 | n2_o21ai_1 | A2 and B1 falling with A1 low, 1.263 ns: early -21.51 % (27 C), -21.65 % (125 C) | Both inputs together switch the arrangement later than the faster input alone, so the early derate is held at 1, and the path without derates is already -21.51 % |
 
 The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them. The run took 11 min 35 s on all eight cores with nothing else running (3033 CPU seconds of user time, 2941 of them in ngspice).
 
 ### Error against the kit's tables
 
-Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the specification's 25 % for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
+Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the 25 % that the project's *Specification* allows for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
 
 The kit's timing group without `when` copies the tables of one side state (on sg13g2_o21ai_1 pin B1 that of !A1&A2), and sign-off compares it with the project's group without `when`, which holds the slowest state at each point, and with each project group of a state for which the kit has no `when` group. The release report therefore splits the entries. An entry counts as the same state where the kit's table that it was compared with holds the state of the project's entry, and as another state elsewhere:
 
@@ -407,7 +452,7 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 
 The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). The hand figure of the fixture's power leaves out the drain capacitance of the gate's own output and its short-circuit current, which both add, so the simulation must lie at or above it, and the bound of 1.4 puts a power off by a factor of 2 either way (26.6 or 6.6 uW) outside. Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
 
-All packages that the specification names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, matplotlib, scikit-learn, threadpoolctl (which holds each fit to one thread), and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
+All packages that the project's *Specification* names are served by PyPI. `pyproject.toml` installs only those that the package imports: numpy, matplotlib, scikit-learn, threadpoolctl (which holds each fit to one thread), and liberty-parser, which provides the module `liberty` and is pinned to 0.0.29 because the kit reader uses its lexer and its exception classes.
 
 ## Earlier figures
 
@@ -433,4 +478,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the specification that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (design review, R27), each cell whose derates miss 5 % or 2 ps between grid points (design review, R38), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (the design review (`doc/design_review.rst`), row R27), each cell whose derates miss 5 % or 2 ps between grid points (the design review (`doc/design_review.rst`), row R38), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
