@@ -85,8 +85,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R15
      - At a far skew the earlier input's edge leaves an inner stack node away from its operating point, as in R13. On sg13g2_a21oi_1 at 1 fF the Y fall with A1 first is 42.1 ps against 43.6 ps (-3.5 %, still -1.8 % at a 10 ns skew), and the Y rise with B1 first is 44.5 ps against 47.7 ps (-6.7 %). The far-skew bound of 1 % or 0.5 ps from R2 fails on a correct build.
      - High
-     - The far end must lie nearer its own pin's single-input arc than the other pin's, and within 10 % of it. The 1 % bound is dropped, and the check of the rendered deck against the stack order of the flat netlist is the main guard against swapped inputs.
-     - The far-skew check of ``urma mis`` (10 %, at 1 fF), tested just inside and just past its bound in ``tests/test_mis.py``. The CI run repeats the case: 42.09 against 43.61 ps (-3.5 %) for the Y fall with A1 first and 44.58 against 47.76 ps (-6.7 %) for the Y rise with B1 first. Ends that the check cannot place stand on the pending list (R27)
+     - The far end must lie within 10 % of its own pin's single-input arc. The 1 % bound is dropped, and the check of the rendered deck against the stack order of the flat netlist is the main guard against swapped inputs. An end within 10 % of both pins' arcs is undecided (R27), and only a curve both of whose ends point to the other pin fails as a swap (R28).
+     - The far-skew check of ``urma mis`` (10 %, at 1 fF), tested just inside and just past its bound, below and above the arc, in ``tests/test_mis.py``. The CI run repeats the case: 42.09 against 43.61 ps (-3.5 %) for the Y fall with A1 first and 44.58 against 47.76 ps (-6.7 %) for the Y rise with B1 first. Ends that cannot tell the two pins apart are counted as undecided (R27)
    * - R16
      - In n2_a21oi_1 the pairs A1/B1 and A2/B1 meet at the second NAND2, whose gates are driven by NAND(A1,A2) and INV(B1) and never by a pin. The pin that drives the top device is undefined there, so the stack order check cannot run on the CI sample.
      - Medium
@@ -143,10 +143,20 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Each strike measures the output's furthest excursion toward the other rail, which always exists, so a strike that does not flip is a result.
      - Not built yet; listed on the pending list as ``study:transient``
    * - R27
-     - Found while building the multiple-input-switching study. The far-skew check asks that a curve's end lie nearer its own pin's single-input arc than the other pin's. In an arrangement the two pins' arcs differ by less than the R15 shift: in n2_a21oi_1 at 1 fF with A1 and B1 falling and A1 first, the end is 96.99 ps, B1 alone 99.04 ps (-2.1 %) and A1 alone 95.24 ps. Output slews of the two pins often differ by 0.01 to 0.05 ps (13.98 ps against 14.00 and 13.97 ps), so the last digit decides which arc is nearer.
+     - Found while building the multiple-input-switching study. The far-skew check asked that a curve's end lie nearer its own pin's single-input arc than the other pin's. In an arrangement the two pins' arcs differ by less than the R15 shift: in n2_a21oi_1 at 1 fF with A1 and B1 falling and A1 first, the end is 96.99 ps, B1 alone 99.04 ps (-2.1 %) and A1 alone 95.24 ps. Output slews of the two pins often differ by 0.01 to 0.05 ps (13.98 ps against 14.00 and 13.97 ps), so the last digit decided which arc was nearer, and the report run at 7cb0f6e listed 119 far ends in 17 pending rows, most of them such slews.
      - Medium
-     - None in the check, which runs as written on every delay and slew end. A cell with a miss stands on the pending list as ``mis:far:CELL/CORNER`` with its measured ends, ``urma mis`` fails on a miss without a row and on a row without a miss, and the stack order check of R15 and R16 guards the swap fault.
-     - The far-skew tables of ``runs/mis_CORNER.md`` and the ``mis:far`` rows of ``signoff/pending``
+     - An end within 10 % of its own pin's arc and more than 10 % from the other's confirms the deck's order. An end within 10 % of both cannot tell the pins apart and is counted as undecided, neither a pass nor a miss. Any other end, more than 10 % from its own arc, is a miss, listed on the pending list as ``mis:far:CELL/CORNER`` with its figures, and ``urma mis`` fails on a miss without a row and on a row without a miss. The report counts the ends of each cell by verdict.
+     - ``tests/test_mis.py`` (each verdict on hand ends with the two arcs in both orders, and ends just inside and just past 10 % of either arc, below and above it) and the far-skew tables of ``runs/mis_CORNER.md``
+   * - R28
+     - A far-skew verdict that fails an end within 10 % of the other pin's arc and more than 10 % from its own as a swap: sg13g2_a221oi_1 at tt_1p20V_27C, 1 fF, B1 and A1 falling with B1 first, 18.6 ps, end 81.88 ps against A1 93.18 ps (-12.1 %) and B1 78.96 ps (+3.7 %). Re-classifying the listed ends of the report run at 7cb0f6e gives 5 such "swaps" on a correct build, where the stack order check passed.
+     - High
+     - A swap mirrors both ends of a curve, so the check fails as a swap only when both ends of one curve lie within 10 % of the other pin's arc and more than 10 % from their own. A swap fails the run whatever the pending list holds. A single end more than 10 % from its own arc is a miss, listed with its figures.
+     - ``tests/test_mis.py`` (a swap on one end only against both ends, with that end of sg13g2_a221oi_1 by hand, the second end just inside and just past 10 % of the other arc, a swap failing with and without a pending row, and the two quantities of one case judged as two curves) and the report run of all six pairs in ``runs/mis_CORNER.md``, which has no swap
+   * - R29
+     - The stack order rule found the top device by its drain on the output side. ``signoff extract`` writes the top of the A1/A2 stack of sg13g2_a21oi_1 as ``X1 net1 A1 Y VSS``, with its source on Y, so the pair finder refused every extracted view before a deck ran.
+     - High
+     - The top device is the one with a diffusion, drain or source, on the output-side net of its chain, and in an arrangement the nFET of the meeting NAND2 with a diffusion on its output. Terminals are told apart by net, never by their order on the line. The netlist reader takes the capacitors of an extracted netlist, and an arrangement may hold none.
+     - ``tests/test_stacks.py`` (the extracted sg13g2_a21oi_1 in ``tests/fixtures/extracted/``, written by ``signoff extract``, gives the pairs of the kit cell with X1 at the top and its swapped deck refused; the same device drain-first and source-first in hand netlists; a NAND2 whose top nFET is written source-first, and one with both or neither nFET on its output, which fails) and ``tests/test_netlist.py`` (capacitor lines read, refused when garbled, kept by flattening and the circuit key, and refused in an arrangement)
    * - R33
      - Found while building the derates. The first derate taken from the fits was each pin's least (early) or greatest (late) ratio of the joint delay to that pin's own single-input delay. OpenSTA applies one derate to both arcs of a pair and takes the earlier or the later arrival, so the least ratio, measured against the slower pin, sped up the faster pin's arc as well: on sg13g2_a21oi_1 with B1 and A1 rising together at 18.6 ps the early path came out 17.5 % fast and with B1 and A2 19.7 % fast against ngspice, and with B1 and A1 falling at 1.263 ns 25.2 % slow on the late path. A bound that held at every skew timed the joint paths 8 to 11 % early at 18.6 ps.
      - High

@@ -5,12 +5,11 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
-from processes import running_in
+from processes import running_in, stop_when_running
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -210,16 +209,7 @@ def test_a_stop_ends_the_ngspice_runs_and_leaves_no_library(tmp_path, number):
         print(line, end="")
         if "simulating" in line:
             break
-    for _ in range(500):
-        if running_in(build / "work"):
-            break
-        time.sleep(0.01)
-    assert running_in(build / "work"), "no ngspice run started"
-
-    process.send_signal(number)
-    stdout, stderr = process.communicate(timeout=120)
-    print(stdout, stderr)
-    assert process.returncode == 128 + number
+    stdout, stderr = stop_when_running(process, build / "work", number, 500)
     assert f"stopped by {signal.Signals(number).name}" in stderr and "Traceback" not in stderr
     assert not running_in(build)
     assert not [path for path in earlier if path.exists()]

@@ -150,6 +150,8 @@ def fits_file(tmp_path, **changes):
 def test_a_fits_file_is_read(tmp_path):
     fits = derate.read_fits(fits_file(tmp_path))
     assert fits.slews == SLEWS and len(fits.records) == 1 and fits.cells == {"sg13g2_a21oi_1": "skew"}
+    assert fits.generator == "not recorded"
+    assert derate.read_fits(fits_file(tmp_path, generator="`urma mis` at commit 0")).generator == "`urma mis` at commit 0"
 
 
 @pytest.mark.parametrize("changes", [{"slews": [0.3, 0.1]}, {"loads": ["a", 1]}, {"delay_ratios": {}},
@@ -407,8 +409,9 @@ def test_a_run_refuses_fits_of_another_corner_and_a_cell_that_was_not_swept(tmp_
     folder = tmp_path / "mis" / "tt_1p20V_125C"
     folder.mkdir(parents=True)
     fits_file(folder)
-    with pytest.raises(DerateError, match="was written at tt_1p20V_27C"):
+    with pytest.raises(DerateError, match="was written at tt_1p20V_27C") as refused:
         derate_run.run_derate("tt_1p20V_125C", ["sg13g2_a21oi_1"], tmp_path, 1, "a test", progress=print)
+    assert str(folder / "fits.json") in str(refused.value)
     folder = tmp_path / "mis" / "tt_1p20V_27C"
     folder.mkdir(parents=True)
     fits_file(folder)

@@ -652,10 +652,10 @@ def test_a_curve_that_misses_needs_its_pending_row_and_a_row_needs_its_miss():
 def test_a_curve_that_misses_is_left_out_of_the_fits(tmp_path):
     import json
 
-    written = mis_report.write_fits(unseen_run(False), tmp_path / "fits.json")
+    written = mis_report.write_fits(unseen_run(False), tmp_path / "fits.json", "a test")
     found = json.loads(written.read_text())
     assert found["curves"] == [] and len(found["left_out"]) == 1
-    written = mis_report.write_fits(unseen_run(True), tmp_path / "fits.json")
+    written = mis_report.write_fits(unseen_run(True), tmp_path / "fits.json", "a test")
     assert len(json.loads(written.read_text())["curves"]) == 1
 
 

@@ -5,12 +5,11 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
-from processes import running_in
+from processes import running_in, stop_when_running
 
 ROOT = Path(__file__).resolve().parent.parent
 PROG = "python -m urma.mis"
@@ -173,17 +172,8 @@ def test_a_stop_ends_the_ngspice_runs_in_one_line(tmp_path, number):
                                 "--jobs", "2", "--build", str(build)], cwd=ROOT, stdout=subprocess.PIPE,
                                stderr=subprocess.PIPE, text=True)
 
-    # wait for ngspice to run in the check folder
-    for _ in range(3000):
-        if running_in(build / "check") or process.poll() is not None:
-            break
-        time.sleep(0.01)
-    assert running_in(build / "check"), "no ngspice run started"
-
-    process.send_signal(number)
-    stdout, stderr = process.communicate(timeout=120)
-    print(stdout, stderr)
-    assert process.returncode == 128 + number
+    # stop it once ngspice runs in the check folder
+    stdout, stderr = stop_when_running(process, build / "check", number, 3000)
     assert stderr == (f"{PROG}: stopped by {signal.Signals(number).name}, its tool runs ended; "
                       "no library or report of this run written\n")
     assert "PASSED" not in stdout

@@ -291,7 +291,7 @@ def mis(arguments: argparse.Namespace) -> int:
                       progress=lambda text: print(text, flush=True))
         made_by = f"`urma mis --corner {name} --pairs {' '.join(names)}` at commit {revision}"
         print("\n".join(summary_lines(run)))
-        print(f"fits: {write_fits(run, fits_path)}")
+        print(f"fits: {write_fits(run, fits_path, made_by)}")
         print(f"report: {output.write_text(target, report(run, made_by))}")
 
         # an accuracy gate: a curve that misses is left out of the fits and its cell must stand on the pending list

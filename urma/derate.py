@@ -110,6 +110,8 @@ class Fits:
     left_out: tuple[str, ...]
     # each cell of the run: skew, glitch, or why it was not swept
     cells: dict[str, str] = field(default_factory=dict)
+    # the command and commit that wrote the file
+    generator: str = "not recorded"
 
 
 def read_fits(path: Path) -> Fits:
@@ -140,7 +142,7 @@ def read_fits(path: Path) -> Fits:
     if not isinstance(data["cells"], dict) or not all(isinstance(value, str) for value in data["cells"].values()):
         raise DerateError(f"{path}: cells is not a table of cells and their sweeps")
     return Fits(str(data["corner"]), slews, loads, tuple(records), tuple(str(label) for label in data["delay_left_out"]),
-                dict(data["cells"]))
+                dict(data["cells"]), str(data.get("generator", "not recorded")))
 
 
 # the bounds over every skew of a curve, as fits.json records them

@@ -33,6 +33,8 @@ class DerateRun:
     unseen: list = field(default_factory=list)
     results: list = field(default_factory=list)
     written: list[Path] = field(default_factory=list)
+    # the command and commit that wrote the fits read
+    fits_generator: str = "not recorded"
     decks: int = 0
     transients: int = 0
     cpu_seconds: float = 0.0
@@ -116,9 +118,10 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
     start = time.perf_counter()
     corner = find_corner(corner_name)
     build = Path(build)
-    fits = read_fits(build / "mis" / corner.name / "fits.json")
+    fits_path = build / "mis" / corner.name / "fits.json"
+    fits = read_fits(fits_path)
     if fits.corner != corner.name:
-        raise DerateError(f"build/mis/{corner.name}/fits.json was written at {fits.corner}")
+        raise DerateError(f"{fits_path} was written at {fits.corner}")
     kit_files = kit.kit_paths(liberty=corner.kit_liberty)
     header = kit.read_liberty_header(kit_files.liberty)
 
@@ -131,7 +134,8 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
                  for cell in cells if fits.cells[cell] != "skew"}
     kept = [cell for cell in cells if cell not in not_swept]
     slews, loads = sweep.grid(header)
-    run = DerateRun(corner.name, list(cells), {}, {}, not_swept, (mis.SLEWS[1], mis.LOADS[1]), (slews, loads))
+    run = DerateRun(corner.name, list(cells), {}, {}, not_swept, (mis.SLEWS[1], mis.LOADS[1]), (slews, loads),
+                    fits_generator=fits.generator)
     if not kept:
         run.seconds = time.perf_counter() - start
         return run
@@ -429,6 +433,6 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
     lines += ["", "## Run", ""]
     for run in runs:
         lines.append(f"- {run.corner}: {run.transients} transients in {run.decks} ngspice decks, "
-                     f"{run.cpu_seconds:.0f} CPU s of ngspice, {run.seconds:.0f} s elapsed; written "
-                     f"{', '.join(path.name for path in run.written) or 'nothing'}")
+                     f"{run.cpu_seconds:.0f} CPU s of ngspice, {run.seconds:.0f} s elapsed, from the fits of "
+                     f"{run.fits_generator}; written {', '.join(path.name for path in run.written) or 'nothing'}")
     return "\n".join(lines) + "\n"

@@ -18,7 +18,8 @@ def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) ->
     from urma.cells import library_of
     from urma.cli import ROOT, library_file, missing_library
     from urma.corners import corner
-    from urma.mis_report import far_verdict
+    from urma.mis_far import CONFIRMED, MISS, UNDECIDED
+    from urma.mis_report import far_counts, far_verdict
 
     pending_path = ROOT / "signoff" / "pending"
     failed = 0
@@ -54,10 +55,10 @@ def _check(build: Path, cells: Sequence[str], corner_name: str, workers: int) ->
             print(f"skew decks of {cell}: no skew case, as switching both inputs of each pair never moves the output",
                   flush=True)
             continue
-        passed = sum(check.passed for check in run.far)
-        rest = ", the rest on the pending list" if passed < len(run.far) else ""
-        print(f"skew decks of {cell}: PASSED (stack order of {run.decks} decks, {passed} of {len(run.far)} far ends "
-              f"within the bound{rest})", flush=True)
+        counts = far_counts(run, cell)
+        listed = f", {counts[MISS]} misses on the pending list" if counts[MISS] else ""
+        print(f"skew decks of {cell}: PASSED (stack order of {run.decks} decks; of {len(run.far)} far ends "
+              f"{counts[CONFIRMED]} confirmed, {counts[UNDECIDED]} undecided{listed})", flush=True)
     return 1 if failed else 0
 
 

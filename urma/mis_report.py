@@ -370,7 +370,7 @@ def delay_ratios(run: MisRun) -> tuple[list[dict], list[str]]:
     return found, left_out
 
 
-def write_fits(run: MisRun, path: Path) -> Path:
+def write_fits(run: MisRun, path: Path, generator: str) -> Path:
     """The samples, splits and references of every curve whose fit passed, from which the fits are made again, and the
     derate bounds over every skew of each curve whose delay fit passed, which the derate report sets beside its
     factors."""
@@ -395,7 +395,8 @@ def write_fits(run: MisRun, path: Path) -> Path:
     ratios, delay_left_out = delay_ratios(run)
     swept = {cell: "skew" if plan.cases else "glitch" for cell, plan in run.plans.items()}
     swept.update(run.left_out)
-    return output.write_text(path, json.dumps({"corner": run.corner.name, "seed": SEED, "curves": curves,
+    return output.write_text(path, json.dumps({"corner": run.corner.name, "generator": generator, "seed": SEED,
+                                               "curves": curves,
                                                "left_out": left_out, "cells": swept, "slews": list(SLEWS),
                                                "loads": list(LOADS), "delay_ratios": ratios,
                                                "delay_left_out": delay_left_out}, indent=1) + "\n")

@@ -310,6 +310,12 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
             raise NetlistError(f"flat net {flat} would join two different nets of {top}")
         return flat
 
+    def claim(name: str, kind: str, where: str) -> None:
+        if name.lower() in element_names:
+            raise NetlistError(f"flat {kind} {name} of {top} comes from both {element_names[name.lower()]} "
+                               f"and {where}")
+        element_names[name.lower()] = where
+
     def walk(cell: Subckt, path: tuple[str, ...], nodes: tuple[str, ...], stack: tuple[str, ...]) -> None:
         ports = {p.lower(): n for p, n in zip(cell.ports, nodes)}
         placements.append(_Placement(path, cell, nodes))
@@ -324,10 +330,7 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
         # copy this cell's devices
         for device in cell.devices:
             name = _flat_device_name(path, device.name)
-            if name.lower() in element_names:
-                raise NetlistError(f"flat device {name} of {top} comes from both {element_names[name.lower()]} "
-                                   f"and {where}")
-            element_names[name.lower()] = where
+            claim(name, "device", where)
             flat_nodes = tuple(resolve(n, path, ports) for n in device.nodes)
             flat = Device(name, flat_nodes, device.model, dict(device.params))
             devices.append(FlatDevice(flat, cell.name, device.name, path))
@@ -335,10 +338,7 @@ def _expand(top: str, subckts: Mapping[str, Subckt]) -> tuple[Subckt, list[FlatD
         # copy its capacitors
         for capacitor in cell.capacitors:
             name = _flat_capacitor_name(path, capacitor.name)
-            if name.lower() in element_names:
-                raise NetlistError(f"flat element {name} of {top} comes from both {element_names[name.lower()]} "
-                                   f"and {where}")
-            element_names[name.lower()] = where
+            claim(name, "element", where)
             first, second = (resolve(n, path, ports) for n in capacitor.nodes)
             capacitors.append(Capacitor(name, (first, second), capacitor.farads))
 

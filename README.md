@@ -101,8 +101,8 @@ The command prints one line a cell on standard output:
 
 | Line | Meaning |
 |---|---|
-| `skew decks of CELL: PASSED (stack order of N decks, M of K far ends within the bound)` | Every deck drives the right pin, and each far end lies within the bound or stands on `signoff/pending` |
-| `skew decks of CELL: FAILED (REASON)` | A deck drives the wrong pin, a far end misses without its pending row, or the cell's library is missing or cannot be read |
+| `skew decks of CELL: PASSED (stack order of N decks; of K far ends C confirmed, U undecided, M misses on the pending list)` | Every deck drives the right pin, no curve is swapped, and each far end that misses stands on `signoff/pending` (the verdicts are under Multiple-input switching) |
+| `skew decks of CELL: FAILED (REASON)` | A deck drives the wrong pin, a curve's two far ends both point to the other pin (a swap), a far end misses without its pending row, or the cell's library is missing or cannot be read |
 | `skew decks of CELL: not checked, REASON` | The library leaves the cell out, and `signoff/pending` lists it |
 | `skew decks of CELL: no skew case, ...` | Switching both inputs of each pair never moves the output, as on the XOR cells |
 
@@ -219,7 +219,7 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 ## Multiple-input switching
 
-`urma mis` sweeps the skew between two inputs that share a series stack and measures how far switching them together moves the delay and the output slew away from the single-input arcs of the library. Two inputs share a stack when one chain of same-type transistors between the output and a rail holds a device of each, or, in an arrangement, when their paths meet at the two inputs of one NAND2 (`urma/stacks.py`). The input whose device drains to the output side of the chain, or whose path reaches the meeting NAND2's top nFET, is the top of the pair. A pair is kept when switching both inputs the same way moves the output. It is swept where each input alone would not move the output (series) or where either would (parallel), in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF. XOR pairs never move the output when both switch, so they get a glitch study instead (the design review (`doc/design_review.rst`), row R3).
+`urma mis` sweeps the skew between two inputs that share a series stack and measures how far switching them together moves the delay and the output slew away from the single-input arcs of the library. Two inputs share a stack when one chain of same-type transistors between the output and a rail holds a device of each, or, in an arrangement, when their paths meet at the two inputs of one NAND2 (`urma/stacks.py`). The input whose device has a diffusion on the output side of the chain, or whose path reaches the nFET of the meeting NAND2 that has a diffusion on its output, is the top of the pair. Drain and source are told apart by net, never by their order on the device line, because extracted netlists often write the top device with its source on the output (`X1 net1 A1 Y VSS` in the extracted sg13g2_a21oi_1, the design review (`doc/design_review.rst`), row R29). A pair is kept when switching both inputs the same way moves the output. It is swept where each input alone would not move the output (series) or where either would (parallel), in the side state whose slower single-input arc is slowest at 329.4 ps and 3.8 fF. XOR pairs never move the output when both switch, so they get a glitch study instead (the design review (`doc/design_review.rst`), row R3).
 
 | Item | Value |
 |---|---|
@@ -229,21 +229,23 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 | Samples | 25 a curve, uniform in the square root of the skew so they pack near zero, or 33 where the range holds more than four input ramps (18.6 ps) |
 | Delay | from the input that completes the switching to the output at 50 %: the later input on a series edge, the earlier on a parallel one (the design review (`doc/design_review.rst`), row R1) |
 | Output slew | 20 to 80 % of VDD |
-| Fit | one Gaussian-process regression per curve and quantity (scikit-learn, Matern kernel with nu 2.5, `random_state` 0) against the square root of the skew |
+| Fit | one Gaussian-process regression per curve and quantity (scikit-learn, Matern kernel with nu 2.5, `random_state` 0) against the square root of the skew, or one per piece where the curve steps (see below) |
 
 Each curve is one deck of `decks/skew.sp`, which loads the models once and runs a `.control` loop over the skews with `alterparam` and `reset`. Every transient starts from the operating point of the state before both edges, the earlier ramp starts at 50 ps, and the transient stops once the later ramp has ended and the longer single-input delay of the library plus four of its output slews has passed. The output must then lie within 1 % of VDD of its rail, and the measured skew within 0.05 ps of the one asked for. A measurement that fails fails the run. The maximum step and the solver tolerances are those of the nominal method. The fits run on a pool of processes, each held to one thread.
+
+A 20 to 80 % slew can step or spike where the input that completes the switching hands the output edge to another path (n2_o21ai_1 with A2 and B1 falling at 2.51 ns and 1 fF drops from 95.4 to 47.6 ps within 0.05 ps at a skew of 189.4 ps). A single regression then takes a length scale below the sample pitch and rings on the flat tails far from the step (the design review (`doc/design_review.rst`), row R40). Such a curve is fitted in pieces. Two searches find the steps: after the first fit, among the samples of each piece whose length scale is below the pitch of the first samples, and after the refinement rounds, among every simulated skew of a quantity that still misses. Each takes the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump. Each interval is bisected in ngspice, one transient a step, keeping the half across which the value changes more, down to the deck's skew tolerance of 0.05 ps. An interval that still holds a quarter of its first jump after four halvings is a step, where a straight stretch holds a sixteenth. The curve is then split at the last bracket and each piece gets its own regression with the same kernel and seed, and elsewhere the bisection's skews join the samples. A piece of fewer than three samples gets three skews spread within it. Each search runs for at most two rounds, and the unseen skews are taken within each piece, never across a split. The report gives every split with its skew and height, and every interval that bisection found continuous.
 
 Three checks guard the sweeps:
 
 | Check | Pass condition | On a miss |
 |---|---|---|
 | Unseen skews | at one skew between each pair of neighbouring samples and at the fit's own worst skew of delay and of slew, the fit lies within 5 % or 2 ps of a direct ngspice run, whichever is larger. A skew that misses joins the samples, the curve is fitted again, and the skews beside it and the new worst skews are simulated, for at most three rounds; the final fit is then judged at every simulated skew that it never saw | the curve is left out of `fits.json` and of the reported ratios, and its cell must stand on `signoff/pending` as `mis:unseen:CELL/CORNER` with its measured error; the run fails on a miss without a row and on a row without a miss |
-| Stack order | every rendered deck drives, from the source named `v_top`, the pin that the flat netlist puts at the top of the stack (the design review (`doc/design_review.rst`), rows R15 and R16) | the run stops before any deck runs |
-| Far skews | at 1 fF and both ends of the range, each delay and slew end lies nearer the library's `when` group of the pin that then completes the switching than the other pin's, and within 10 % of it (design review, R15) | the cell stands on `signoff/pending` as `mis:far:CELL/CORNER` with its ends; the run fails on a miss without a row and on a row without a miss (design review, R27) |
+| Stack order | every rendered deck drives, from the source named `v_top`, the pin that the flat netlist puts at the top of the stack (the design review (`doc/design_review.rst`), rows R15, R16 and R29) | the run stops before any deck runs |
+| Far skews | at 1 fF and both ends of the range, each delay and slew end is held against the library's `when` group of the pin that then completes the switching (its own arc) and the other pin's. An end within 10 % of its own arc and more than 10 % from the other's is confirmed, and an end within 10 % of both is undecided, since the two pins cannot be told apart there (the design review (`doc/design_review.rst`), row R27). Any other end is a miss. A curve both of whose ends lie within 10 % of the other pin's arc and more than 10 % from their own is a swap (the design review (`doc/design_review.rst`), row R28) | a miss puts the cell on `signoff/pending` as `mis:far:CELL/CORNER` with its ends, and the run fails on a miss without a row and on a row without a miss; a swap fails the run whatever the list holds |
 
 A ratio in the report is the fitted delay over the library's delay of the completing input alone, in the side state that then holds, found on 800 skews of the fit. For each arc the report gives the least and the greatest ratio over the nine slews and loads, with the skew, slew and load where each holds. For an XOR pair, the report gives the window of skews around zero within which the output's furthest excursion stays short of VDD/2, for each of the four ways that the two inputs can switch, found on the same skews and then narrowed in two rounds of seven skews. A window that is closed at zero skew, or that reaches past the range, is a result of the study.
 
-The samples and single-input references of every curve that passed are written to `build/mis/CORNER/fits.json`, from which the fits are made again with the same settings, and every deck runs in its own folder under `build/mis/CORNER/work/`. The same file holds, for each curve whose delay fit passed, the least early and the greatest late derate over every skew, which the derate report sets beside its factors (see Derates of multiple-input switching). A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
+The samples, splits and single-input references of every curve that passed are written to `build/mis/CORNER/fits.json`, from which the fits are made again with the same settings, and every deck runs in its own folder under `build/mis/CORNER/work/`. The same file holds, for each curve whose delay fit passed, the least early and the greatest late derate over every skew, which the derate report sets beside its factors (see Derates of multiple-input switching). A cell that the library leaves out at a corner is not swept there, and it must stand on `signoff/pending` as `mis:CELL/CORNER`.
 
 ## Derates of multiple-input switching
 
