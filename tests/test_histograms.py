@@ -205,3 +205,23 @@ def test_the_release_report_takes_the_class_table_as_a_section():
     assert "\n## Error per arc class\n\nThe error of a table entry is defined here.\n\n| Corner |\n" in text
     assert text.index("## Error per arc class") < text.index("## Nominal characterisation")
     assert "Error per arc class" not in release_report("tt_1p20V_125C", False, nominal, None, [], "`urma test`")
+
+
+def test_a_png_that_cannot_be_written_names_its_file_and_leaves_no_partial_file(signoff, tmp_path, monkeypatch):
+    import errno
+
+    from matplotlib.figure import Figure
+
+    # a full disk, after part of the file was written
+    def full(self, partial, **options):
+        Path(partial).write_bytes(PNG)
+        raise OSError(errno.ENOSPC, "No space left on device", str(partial))
+
+    monkeypatch.setattr(Figure, "savefig", full)
+    folder = tmp_path / "histograms"
+    with pytest.raises(OSError) as failed:
+        write_histograms(signoff, LIBRARIES, folder)
+    print(failed.value)
+    assert failed.value.filename.startswith(str(folder)) and failed.value.filename.endswith(".png")
+    assert ".partial" not in str(failed.value)
+    assert list(folder.iterdir()) == []

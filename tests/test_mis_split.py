@@ -303,3 +303,32 @@ def test_a_point_off_its_neighbours_on_both_sides_leaves_a_piece_that_cannot_be_
     curve.unseen = [Point(skew, skew, completing_pin(CASE, skew), float(smooth(skew)), float(smooth(skew)) + 20 * PS)]
     with pytest.raises(MisError, match="piece 2 of 3 holds 1 samples"):
         mis_split.find_splits(HandRunner(smooth), [curve], 1.2, 1, print, mis_split.missed_jumps, "steps")
+
+
+# a stop while the pool fits
+
+@pytest.mark.parametrize("number", [2, 15])
+def test_a_stop_of_the_whole_process_group_during_the_fits_ends_in_one_line(number):
+    import os
+    import signal
+    import subprocess
+    import sys
+    import time
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    process = subprocess.Popen([sys.executable, str(root / "tests" / "cases" / "mis" / "fit_many.py"), "200"],
+                               cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    line = process.stdout.readline()
+    print(line, end="")
+    assert "fitting 200 curves on 2 processes" in line
+
+    # a Ctrl-C at a terminal reaches every process of the group, the pool's workers too
+    time.sleep(1.0)
+    os.killpg(process.pid, number)
+    stdout, stderr = process.communicate(timeout=120)
+    print(stdout, stderr)
+    assert process.returncode == 128 + number
+    assert "Traceback" not in stderr and stderr.count("\n") == 1
+    assert f"fit_many: stopped by {signal.Signals(number).name}" in stderr

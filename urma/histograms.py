@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -286,17 +285,7 @@ def plot(item: ClassError, path: Path) -> Path:
         axes.text(0.5, 0.97, f"{outside} beyond ±{edges[-1]:g} % drawn in the end bins",
                   transform=axes.transAxes, fontsize=8, ha="center", va="top")
 
-    # write whole or not at all, as urma.output does for text
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.partial_name(path)
-    try:
-        figure.savefig(partial, format="png")
-        os.replace(partial, path)
-    except BaseException:
-        partial.unlink(missing_ok=True)
-        raise
-    output.WRITTEN.append(path)
-    return path
+    return output.write_whole(path, lambda partial: figure.savefig(partial, format="png"))
 
 
 def write_plots(found: Sequence[ClassError], folder: Path) -> list[Path]:

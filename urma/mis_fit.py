@@ -196,6 +196,14 @@ def fit_curve(curve: Curve) -> None:
     curve.worst = worst
 
 
+def _ignore_stops() -> None:
+    # a Ctrl-C reaches the whole process group, and the command's own process alone handles it
+    import signal
+
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+
+
 def _fitted(curve: Curve) -> Curve:
     fit_curve(curve)
     return curve
@@ -212,8 +220,12 @@ def fit_curves(curves: Sequence[Curve], workers: int, progress: Callable[[str], 
     if workers == 1:
         fitted = [_fitted(curve) for curve in curves]
     else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            fitted = list(pool.map(_fitted, curves, chunksize=max(1, len(curves) // (4 * workers))))
+        # one curve a task, so that a stop waits for one fit a worker at the most
+        pool = ProcessPoolExecutor(max_workers=workers, initializer=_ignore_stops)
+        try:
+            fitted = list(pool.map(_fitted, curves))
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
     progress(f"  fitting: done in {time.perf_counter() - start:.0f} s")
     return fitted
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import contextlib
 import os
 from pathlib import Path
-from typing import Iterable
+from typing import Callable, Iterable
 
 # files this process has written whole, in order
 WRITTEN: list[Path] = []
@@ -18,12 +18,17 @@ def partial_name(path: Path) -> Path:
 
 
 def write_text(path: str | os.PathLike, text: str) -> Path:
-    """Write a file whole or not at all, so that a reader never sees half of it."""
+    """Write a text file whole or not at all, so that a reader never sees half of it."""
+    return write_whole(path, lambda partial: partial.write_text(text))
+
+
+def write_whole(path: str | os.PathLike, write: Callable[[Path], object]) -> Path:
+    """Let write fill a hidden file beside the path, then put it in place whole."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = partial_name(path)
     try:
-        partial.write_text(text)
+        write(partial)
         os.replace(partial, path)
     except BaseException as error:
         with contextlib.suppress(OSError):
