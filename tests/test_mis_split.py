@@ -332,3 +332,20 @@ def test_a_stop_of_the_whole_process_group_during_the_fits_ends_in_one_line(numb
     assert process.returncode == 128 + number
     assert "Traceback" not in stderr and stderr.count("\n") == 1
     assert f"fit_many: stopped by {signal.Signals(number).name}" in stderr
+
+
+def test_the_report_gives_each_split_and_each_continuous_interval():
+    from urma import mis_report
+    from urma.corners import corner
+
+    curve, split = split_curve()
+    curve.bisected = [mis_split.Bisected("slew", (-104.0 * PS, -97.0 * PS, 70.0 * PS, 40.0 * PS), 8, -29.9 * PS, split),
+                      mis_split.Bisected("delay", (0.0, 59.0 * PS, 333.7 * PS, 310.0 * PS), 11, -1.4 * PS, None)]
+    run = mis.MisRun(corner("tt_1p20V_27C"), ["sg13g2_a21oi_1"], {}, [curve], [], [], [], {}, {})
+    text = "\n".join(mis_report.steps_section(run))
+    print(text)
+    assert "2 intervals were bisected in 19 transients, and 1 hold a step." in text
+    assert f"| {curve.label} | slew | {split.skew / PS:.2f} | " in text and "| -30.00 | -30.00 | -29.90 |" in text
+    assert f"| {curve.label} | delay | 0.00 to 59.00 | -23.70 | -1.40 |" in text
+    assert "Neither search" in "\n".join(mis_report.steps_section(mis.MisRun(corner("tt_1p20V_27C"), [], {}, [], [],
+                                                                                [], [], {}, {})))

@@ -306,11 +306,12 @@ def mis(arguments: argparse.Namespace) -> int:
         for check, verdict, rows in (("unseen skews", unseen_verdict, unseen_pending_rows),
                                      ("far skews", far_verdict, far_rows)):
             problems, listed = verdict(run, pending)
+            needed = rows(run)
             for key in listed:
-                print(f"{check}: {key} misses, listed as pending")
+                print(f"{check}: {key} misses, listed as pending; this run's figures: {key}    {needed[key]}")
             for problem in problems:
                 print(f"{check}: {problem}, FAILED")
-            for key, reason in rows(run).items():
+            for key, reason in needed.items():
                 if key not in pending:
                     print(f"pending row needed: {key}    {reason}")
             failed |= bool(problems)
@@ -366,11 +367,12 @@ def derate(arguments: argparse.Namespace) -> int:
                       f"{item.error_pct(mode, item.delay):+.2f} % ({item.circuit.label}, {item.slew * 1e3:g} ps, "
                       f"{item.circuit.check})")
         problems, listed = verdict(run, pending)
+        needed = derate_rows(run)
         for key in listed:
-            print(f"derates: {key} misses, listed as pending")
+            print(f"derates: {key} misses, listed as pending; this run's figures: {key}    {needed[key]}")
         for problem in problems:
             print(f"urma derate: {problem}, FAILED", file=sys.stderr)
-        for key, reason in derate_rows(run).items():
+        for key, reason in needed.items():
             if key not in pending:
                 print(f"pending row needed: {key}    {reason}")
         failed |= bool(problems)

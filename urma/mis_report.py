@@ -176,18 +176,24 @@ def steps_section(run: MisRun) -> list[str]:
     lines += [f"{len(bisected)} intervals were bisected in {sum(item.steps for _, item in bisected)} transients, and "
               f"{len(splits)} hold a step.", ""]
     if splits:
-        lines += ["| Curve | Quantity | Split skew (ps) | Bracket (ps) | Before (ps) | After (ps) | Height (ps) |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += ["The height is the jump across the last bracket, which a discontinuity keeps and a steep but "
+                  "continuous stretch does not; the jump after the halvings that decided the split is given beside it.",
+                  "",
+                  "| Curve | Quantity | Split skew (ps) | Bracket (ps) | Before (ps) | After (ps) | Height (ps) | "
+                  f"First jump (ps) | Jump after {STEP_HALVINGS} halvings (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         lines += [f"| {curve.label} | {item.quantity} | {_ps(item.split.skew, 2)} | {_ps(item.split.left, 2)} to "
                   f"{_ps(item.split.right, 2)} | {_ps(item.split.left_value, 2)} | {_ps(item.split.right_value, 2)} | "
-                  f"{_ps(item.split.height, 2)} |" for curve, item in splits]
+                  f"{_ps(item.split.height, 2)} | {_ps(item.start[3] - item.start[2], 2)} | {_ps(item.held, 2)} |"
+                  for curve, item in splits]
         lines.append("")
     smooth = [(curve, item) for curve, item in bisected if item.split is None]
     if smooth:
         lines += ["Intervals that bisection found continuous, whose skews joined the samples:", "",
-                  "| Curve | Quantity | First bracket (ps) | Jump across it (ps) |", "|---|---|---|---|"]
+                  f"| Curve | Quantity | First bracket (ps) | Jump across it (ps) | Jump after {STEP_HALVINGS} halvings "
+                  "(ps) |", "|---|---|---|---|---|"]
         lines += [f"| {curve.label} | {item.quantity} | {_ps(item.start[0], 2)} to {_ps(item.start[1], 2)} | "
-                  f"{_ps(item.start[3] - item.start[2], 2)} |" for curve, item in smooth]
+                  f"{_ps(item.start[3] - item.start[2], 2)} | {_ps(item.held, 2)} |" for curve, item in smooth]
         lines.append("")
     return lines
 

@@ -116,6 +116,8 @@ class Bisected:
     quantity: str
     start: tuple[float, float, float, float]
     steps: int
+    # the jump across the bracket after STEP_HALVINGS halvings, which decides it
+    held: float
     split: Split | None
 
 
@@ -243,7 +245,7 @@ def find_splits(runner: "Runner", curves: list[Curve], vdd: float, workers: int,
             if split is not None:
                 curve.splits.setdefault(bracket.quantity, []).append(split)
                 curve.splits[bracket.quantity].sort(key=lambda item: item.skew)
-            curve.bisected.append(Bisected(bracket.quantity, bracket.start, bracket.steps, split))
+            curve.bisected.append(Bisected(bracket.quantity, bracket.start, bracket.steps, bracket.held, split))
         progress(f"  {label}, round {round_number}: {sum(bracket.step for bracket in brackets)} of {len(brackets)} "
                  f"intervals hold a step")
 
