@@ -146,12 +146,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Found while building the multiple-input-switching study. The far-skew check asked that a curve's end lie nearer its own pin's single-input arc than the other pin's. In an arrangement the two pins' arcs differ by less than the R15 shift: in n2_a21oi_1 at 1 fF with A1 and B1 falling and A1 first, the end is 96.99 ps, B1 alone 99.04 ps (-2.1 %) and A1 alone 95.24 ps. Output slews of the two pins often differ by 0.01 to 0.05 ps (13.98 ps against 14.00 and 13.97 ps), so the last digit decided which arc was nearer, and the report run at 7cb0f6e listed 119 far ends in 17 pending rows, most of them such slews.
      - Medium
      - An end within 10 % of its own pin's arc and more than 10 % from the other's confirms the deck's order. An end within 10 % of both cannot tell the pins apart and is counted as undecided, neither a pass nor a miss. Any other end, more than 10 % from its own arc, is a miss, listed on the pending list as ``mis:far:CELL/CORNER`` with its figures, and ``urma mis`` fails on a miss without a row and on a row without a miss. The report counts the ends of each cell by verdict.
-     - ``tests/test_mis.py`` (each verdict on hand ends with the two arcs in both orders, and ends just inside and just past 10 % of either arc, below and above it) and the far-skew tables of ``runs/mis_CORNER.md``
+     - ``tests/test_mis.py`` (each verdict on hand ends with the two arcs in both orders, and ends just inside and just past 10 % of either arc, below and above it) and the far-skew tables of ``runs/mis_CORNER.md``. In the report run at bd70fab, 666 of 1200 ends are undecided at tt_1p20V_27C and 640 of 1128 at tt_1p20V_125C, and 6 ends miss, all of sg13g2_a221oi_1 at tt_1p20V_27C (the ``mis:far`` row of ``signoff/pending``), against 65 and 54 ends listed at 7cb0f6e
    * - R28
      - A far-skew verdict that fails an end within 10 % of the other pin's arc and more than 10 % from its own as a swap: sg13g2_a221oi_1 at tt_1p20V_27C, 1 fF, B1 and A1 falling with B1 first, 18.6 ps, end 81.88 ps against A1 93.18 ps (-12.1 %) and B1 78.96 ps (+3.7 %). Re-classifying the listed ends of the report run at 7cb0f6e gives 5 such "swaps" on a correct build, where the stack order check passed.
      - High
      - A swap mirrors both ends of a curve, so the check fails as a swap only when both ends of one curve lie within 10 % of the other pin's arc and more than 10 % from their own. A swap fails the run whatever the pending list holds. A single end more than 10 % from its own arc is a miss, listed with its figures.
-     - ``tests/test_mis.py`` (a swap on one end only against both ends, with that end of sg13g2_a221oi_1 by hand, the second end just inside and just past 10 % of the other arc, a swap failing with and without a pending row, and the two quantities of one case judged as two curves) and the report run of all six pairs in ``runs/mis_CORNER.md``, which has no swap
+     - ``tests/test_mis.py`` (a swap on one end only against both ends, with that end of sg13g2_a221oi_1 by hand, the second end just inside and just past 10 % of the other arc, a swap failing with and without a pending row, and the two quantities of one case judged as two curves) and the report run of all six pairs at bd70fab in ``runs/mis_CORNER.md``, which has no swap and lists that end of sg13g2_a221oi_1 as a miss
    * - R29
      - The stack order rule found the top device by its drain on the output side. ``signoff extract`` writes the top of the A1/A2 stack of sg13g2_a21oi_1 as ``X1 net1 A1 Y VSS``, with its source on Y, so the pair finder refused every extracted view before a deck ran.
      - High
@@ -192,3 +192,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - None built: a derate cannot carry a slew, and an annotated output slew per instance was not tried. The cell is left out of the written derates at both corners and stands on the pending list as ``mis:derate:sg13g2_a22oi_1/CORNER`` with its error, as do n2_o21ai_1 (both inputs together slower than the faster one alone, early held at 1, -21.5 %) and sg13g2_a221oi_1 (+14.6 % on a late path whose derate is 1, R36).
      - The path check of the release run in ``runs/mis_derates.md``
+   * - R40
+     - Report run at 7cb0f6e. A 20 to 80 % slew steps or spikes where the input that completes the switching hands the output edge to another path: n2_o21ai_1 with A2 and B1 falling at 2.51 ns and 3.8 fF goes from 127 to 56 ps between skews of 148 and 170 ps, and sg13g2_o21ai_1 with B1 and A1 falling at 18.6 ps and 3.8 fF rises from 78.7 to 92.8 ps at -141 ps and falls to 24.6 ps. One regression a curve takes a length scale of 0.032 and 0.038 of the warped axis, below the sample pitch of 0.0625 and 0.083, and rings on the flat tails (60.70 against 36.77 ps at +6522 ps). 15 of 900 slew curves at tt_1p20V_27C and 17 of 846 at tt_1p20V_125C were left out.
+     - High
+     - A curve is fitted in pieces split at each step. Two searches take the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump: among the samples of each piece whose fitted length scale is below the sample pitch, after the first fit, and among every simulated skew of a quantity that still misses, after the refinement rounds. Each interval is bisected in ngspice down to the deck's skew tolerance of 0.05 ps. Bisection showed most such stretches continuous at that scale (the n2_o21ai_1 slew at 3.8 fF falls by 30 ps within 0.5 ps of skew, but only 1.46 ps across the last 0.05 ps), so an interval is a step where it still holds a quarter of its first jump after four halvings, where a straight stretch holds a sixteenth. Each piece gets its own regression with the same kernel and seed, a piece of fewer than three samples gets three skews of its own, and the unseen skews are taken within each piece.
+     - ``tests/test_mis_split.py`` (the step finder on a hand curve with a step, one with a spike and one smooth, with the samples in both orders; bisection of a step in both senses, of a smooth stretch and of a change within a sixteenth; the share and the bound just inside and just past; a piece fit just inside and just past the unseen bound; unseen skews never across a split; both searches with ngspice replaced by the hand curves). The report run at bd70fab split 11 curves at each corner (n2_o21ai_1 at 2.51 ns and 1 fF drops from 95.41 to 47.57 ps within 0.05 ps at 189.40 ps) and leaves out 12 of 900 curves at tt_1p20V_27C and 13 of 846 at tt_1p20V_125C, which stand on ``signoff/pending`` as ``mis:unseen:CELL/CORNER``
+   * - R41
+     - Report run at bd70fab. The skews of a bisection join the samples of both quantities, since one transient measures both. On a curve left out for its slew, they crowd the steep stretch of the slew, and the delay fit of the same curve then misses between the sparse samples elsewhere: n2_o21ai_1 with A2 and B1 falling at 329.4 ps and 1 fF, delay 12.16 times the bound at -26.5 ps at tt_1p20V_27C, and sg13g2_a22oi_1 with B2 and B1 falling, 2.01 times at 2.8 ps. At 7cb0f6e every delay fit passed, so the derate report's bounds over every skew lose these curves' delays.
+     - Medium
+     - None built yet: the skews of a bisection would join only the samples of the quantity bisected. The curves are left out whole and stand on ``signoff/pending``, and the derates take their factors from their own sweep, not from these fits.
+     - The unseen-skew tables of ``runs/mis_CORNER.md`` at bd70fab

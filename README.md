@@ -333,7 +333,7 @@ The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 
 | Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | 102 |
 | The rest: virtual environment, mapping and timing of four libraries, timed paths (7 s of ngspice), sign-off (its checks report 110 s), 36 histograms and the release reports | 152 |
 
-The multiple-input switching of the release run was made on its own at commit 7cb0f6e, on a clean clone holding the release libraries of 12ed1df (the nominal method has not changed since), with `taskset -c 2-7 urma mis --corner tt_1p20V_27C --corner tt_1p20V_125C --jobs 6`. It took 54 min 41 s (3280 s) beside a CI run on the other two cores: 1745 s and 9421 CPU seconds of ngspice for 55,139 transients at tt_1p20V_27C, and 1518 s and 8133 CPU seconds for 49,901 transients at tt_1p20V_125C, where sg13g2_a21oi_2 and sg13g2_xor2_1 are not swept because the library leaves them out. Its reports are `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`. The command exited with 1, because the pending rows of the cells whose far ends or slew fits miss were not yet listed; they were added to `signoff/pending` from the lines that the run printed.
+The multiple-input switching of the release run was made on its own at commit bd70fab, on a clean clone holding the release libraries of 12ed1df (the nominal method has not changed since), with `urma mis --corner tt_1p20V_27C --corner tt_1p20V_125C --jobs 7` on the eight cores of the machine. It took 87 min 22 s (5242 s), for part of it beside a one-core run of the tests and a two-core CI run: 2627 s and 13809 CPU seconds of ngspice for 58,655 transients at tt_1p20V_27C, and 2202 s and 11798 CPU seconds for 53,112 transients at tt_1p20V_125C, where sg13g2_a21oi_2 and sg13g2_xor2_1 are not swept because the library leaves them out. The bisections of the steps took 1790 and 1589 of those transients. Its reports are `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`. The command exited with 1, because the pending rows of the cells that now pass were still listed; the rows were then set from the figures of the run.
 
 Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). Its comparison report holds the same figures as `runs/comparison.md`, which `urma compare --out runs/comparison.md` wrote at the same commit, and differs only in the CPU seconds. Every cell group of the CI sample's cells in this run's libraries is, as text, the one that the CI run at 12ed1df wrote (compared cell by cell at both corners).
 
@@ -356,7 +356,7 @@ Every NAND2-only arrangement draws more power, by 22 to 80 % on the mean over it
 
 ### Multiple-input switching
 
-The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit 7cb0f6e). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
+The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit bd70fab; the same extremes as at 7cb0f6e). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
 
 | Pair | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
 |---|---|---|---|---|
@@ -366,11 +366,15 @@ The extremes of the ratio of the joint delay to the single-input delay of the li
 | a22oi_1 | -0.127 to 2.222 | 0.203 to 1.613 | -0.654 to 3.011 | -0.168 to 1.849 |
 | a221oi_1 | -0.335 to 1.985 | 0.347 to 1.855 | -1.811 to 2.676 | 0.098 to 1.867 |
 
-Every extreme of a complex gate lies at 2.5074 ns and 1 fF, where a slow input into a small load lets the two transistors of a stack share the edge. The arrangements switch their output through an inverter or a NAND2 that sharpens the edge, so their ratios stay nearer 1, and the largest slow-down of n2_o21ai_1 and n2_a221oi_1 holds at 18.6 ps. Every delay fit passed the unseen-skew check at both corners (the worst used 0.90 of the bound, on sg13g2_a221oi_1 at 125 C and n2_o21ai_1 at 27 C). Slew fits missed on 15 of 900 curves at 27 C and 17 of 846 at 125 C, all on o21ai_1, a22oi_1 and a221oi_1: there the 20 to 80 % output slew steps as the input that completes the switching hands the output edge from one path to another (n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 3.8 fF drops from 127 to 56 ps between skews of 148 and 170 ps at 27 C), and a stationary Gaussian process cannot follow the step. Those curves are left out of `fits.json` and stand on `signoff/pending`. The far-skew check placed 1135 of 1200 ends at 27 C and 1074 of 1128 at 125 C; the rest are on the pending list, most of them slew ends whose two pins differ by less than 0.1 ps, and the delay ends of sg13g2_a221oi_1 with its three-transistor pFET stack, where the earlier input's edge moves the delay by up to 12 %. The XOR glitch windows of sg13g2_xor2_1 at 27 C reach from 15 to 1153 ps on either side of zero skew, and the output crosses VDD/2 even at zero skew in 3 of its 36 cases (both inputs falling at the slower slews and small loads) and in 8 of the 36 of n2_xor2_1, at 27 C and at 125 C alike.
+Every extreme of a complex gate lies at 2.5074 ns and 1 fF, where a slow input into a small load lets the two transistors of a stack share the edge. The arrangements switch their output through an inverter or a NAND2 that sharpens the edge, so their ratios stay nearer 1, and the largest slow-down of n2_o21ai_1 and n2_a221oi_1 holds at 18.6 ps.
+
+Where a 20 to 80 % slew steps, the curve is now fitted in pieces. The searches bisected 225 intervals at 27 C and 198 at 125 C, and 11 at each corner hold a step. One is a true discontinuity: n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 1 fF drops from 95.41 to 47.57 ps within 0.05 ps at a skew of 189.40 ps, and that curve, left out at 7cb0f6e, now fits. The others are stretches that fall or rise steeply within a sixteenth of their interval (the design review (`doc/design_review.rst`), row R40). 12 of 900 curves at 27 C and 13 of 846 at 125 C still miss the unseen-skew bound (15 and 17 at 7cb0f6e), all on o21ai_1, a22oi_1 and the arrangement of a221oi_1. Most are slews that change steeply but continuously, where a piece still rings, and they are left out of `fits.json` and stand on `signoff/pending`. The skews of the bisections crowd the steep stretch of a slew, and on some of those curves the delay fit then misses elsewhere (the design review (`doc/design_review.rst`), row R41).
+
+Of the far ends, 666 of 1200 at 27 C and 640 of 1128 at 125 C are undecided, because the two pins' arcs lie within 10 % of each other there, which is so on most ends of the arrangements. No curve is a swap. The 6 ends that miss are all of sg13g2_a221oi_1 at 27 C, delay ends 10.2 to 12.1 % from their own pin's arc and one slew end 10.2 % from it, where the earlier input's edge moves the delay of its three-transistor pFET stack (the design review (`doc/design_review.rst`), rows R15 and R28). At 7cb0f6e the nearer-arc rule had listed 65 and 54 ends. The XOR glitch windows of sg13g2_xor2_1 at 27 C reach from 15 to 1153 ps on either side of zero skew, and the output crosses VDD/2 even at zero skew in 3 of its 36 cases (both inputs falling at the slower slews and small loads) and in 8 of the 36 of n2_xor2_1, at 27 C and at 125 C alike.
 
 ### Derates of multiple-input switching
 
-From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners, commit d6b7fa7, on the release libraries and fits of the working tree of c333c53). The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
+From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners, commit bd70fab, on the release libraries of 12ed1df and the fits of the report run of multiple-input switching at bd70fab, 432 s at tt_1p20V_27C and 414 s at tt_1p20V_125C on six workers). Every figure of its report is the one that the run at d6b7fa7 gave, since the derates come from their own sweep. The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
 
 | Arrangement | Early, 27 C | Late, 27 C | Early, 125 C | Late, 125 C |
 |---|---|---|---|---|
@@ -480,4 +484,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the project's *Specification* that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists the two pins that miss the effective-load check at tt_1p20V_125C with their errors, the two cells that they leave out of that corner's library and therefore out of that corner's multiple-input switching, each cell whose far-skew ends the check cannot place (the design review (`doc/design_review.rst`), row R27), each cell whose derates miss 5 % or 2 ps between grid points (the design review (`doc/design_review.rst`), row R38), the tests step of CI, which ran over its budget, and the library step, which met its budget in the last three measurements and missed it in the one before them.
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review (`doc/design_review.rst`), row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review (`doc/design_review.rst`), row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review (`doc/design_review.rst`), row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review (`doc/design_review.rst`), row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
