@@ -195,8 +195,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R40
      - Report run at 7cb0f6e. A 20 to 80 % slew steps or spikes where the input that completes the switching hands the output edge to another path: n2_o21ai_1 with A2 and B1 falling at 2.51 ns and 3.8 fF goes from 127 to 56 ps between skews of 148 and 170 ps, and sg13g2_o21ai_1 with B1 and A1 falling at 18.6 ps and 3.8 fF rises from 78.7 to 92.8 ps at -141 ps and falls to 24.6 ps. One regression a curve takes a length scale of 0.032 and 0.038 of the warped axis, below the sample pitch of 0.0625 and 0.083, and rings on the flat tails (60.70 against 36.77 ps at +6522 ps). 15 of 900 slew curves at tt_1p20V_27C and 17 of 846 at tt_1p20V_125C were left out.
      - High
-     - A curve is fitted in pieces split at each step. Two searches take the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump: among the samples of each piece whose fitted length scale is below the sample pitch, after the first fit, and among every simulated skew of a quantity that still misses, after the refinement rounds. Each interval is bisected in ngspice down to the deck's skew tolerance of 0.05 ps. Bisection showed most such stretches continuous at that scale (the n2_o21ai_1 slew at 3.8 fF falls by 30 ps within 0.5 ps of skew, but only 1.46 ps across the last 0.05 ps), so an interval is a step where it still holds a quarter of its first jump after four halvings, where a straight stretch holds a sixteenth. Each piece gets its own regression with the same kernel and seed, a piece of fewer than three samples gets three skews of its own, and the unseen skews are taken within each piece.
-     - ``tests/test_mis_split.py`` (the step finder on a hand curve with a step, one with a spike and one smooth, with the samples in both orders; bisection of a step in both senses, of a smooth stretch and of a change within a sixteenth; the share and the bound just inside and just past; a piece fit just inside and just past the unseen bound; unseen skews never across a split; both searches with ngspice replaced by the hand curves). The report run at bd70fab split 11 curves at each corner (n2_o21ai_1 at 2.51 ns and 1 fF drops from 95.41 to 47.57 ps within 0.05 ps at 189.40 ps) and leaves out 12 of 900 curves at tt_1p20V_27C and 13 of 846 at tt_1p20V_125C, which stand on ``signoff/pending`` as ``mis:unseen:CELL/CORNER``
+     - A curve is fitted in pieces split at each step. Two searches take the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump: among the samples of each piece whose fitted length scale is below the sample pitch, after the first fit, and among every simulated skew of a quantity that still misses, after the refinement rounds. Each interval is bisected in ngspice down to the deck's skew tolerance of 0.05 ps. Bisection showed most such stretches continuous at that scale (the n2_o21ai_1 slew at 2.51 ns and 3.8 fF, which falls from 127 to 56 ps, changes by only 1.46 ps across its last 0.05 ps bracket at 158.96 ps in the report run at bd70fab), so an interval is a step where it still holds a quarter of its first jump after four halvings, where a straight stretch holds a sixteenth. Each piece gets its own regression with the same kernel and seed, a piece of fewer than three samples gets three skews of its own, and the unseen skews are taken within each piece.
+     - ``tests/test_mis_split.py`` (the step finder on a hand curve with a step, one with a spike and one smooth, with the samples in both orders; bisection of a step in both senses, of a smooth stretch and of a change within a sixteenth; the share and the bound just inside and just past; a piece fit just inside and just past the unseen bound; unseen skews never across a split; both searches with ngspice replaced by the hand curves). The report run at bd70fab made 11 splits at each corner, of which 4 at tt_1p20V_27C and 6 at tt_1p20V_125C jump by more than 2 ps across their last 0.05 ps (n2_o21ai_1 at 2.51 ns and 1 fF drops from 95.41 to 47.57 ps at 189.40 ps, sg13g2_a221oi_1 with B1 and B2 falling at 18.6 ps rises by 17.77 ps at 1 fF), and leaves out 12 of 900 curves at tt_1p20V_27C and 13 of 846 at tt_1p20V_125C, which stand on ``signoff/pending`` as ``mis:unseen:CELL/CORNER``
    * - R41
      - Report run at bd70fab. The skews of a bisection join the samples of both quantities, since one transient measures both. On a curve left out for its slew, they crowd the steep stretch of the slew, and the delay fit of the same curve then misses between the sparse samples elsewhere: n2_o21ai_1 with A2 and B1 falling at 329.4 ps and 1 fF, delay 12.16 times the bound at -26.5 ps at tt_1p20V_27C, and sg13g2_a22oi_1 with B2 and B1 falling, 2.01 times at 2.8 ps. At 7cb0f6e every delay fit passed, so the derate report's bounds over every skew lose these curves' delays.
      - Medium

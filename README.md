@@ -174,7 +174,7 @@ Sign-off compares pin capacitance with the charge over the whole swing, which ad
 OpenSTA takes the largest value of a range in late analysis and the least in early analysis. The timed-path gate times late paths, so the range carries the slow tail of the effective capacitance into the path and makes it less optimistic:
 
 | Corner | Library | Worst path error with the ranges (%) | Range of the 4 path errors with the ranges (%) | The same, ranges deleted from a copy of the libraries (%) |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | tt_1p20V_27C | complex | -4.76 | -4.76 to +0.13 | -7.46 to -2.37 |
 | tt_1p20V_27C | nand2 | -4.03 | -4.03 to -2.23 | -5.15 to -2.86 |
 | tt_1p20V_125C | complex | +1.68 | -1.62 to +1.68 | -5.63 to -1.87 |
@@ -187,7 +187,7 @@ Both columns come from the libraries of the release run at commit de586f8, timed
 The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times one fixed chain per library and corner in OpenSTA, and simulates the same transistors in ngspice:
 
 | Stage | Complex library | NAND2-only library | Switching pin | Side inputs |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 1 | sg13g2_a21oi_1 | n2_a21oi_1 | A1 | A2 high, B1 low |
 | 2 | sg13g2_inv_1 | n2_inv_1 | A | none |
 | 3 | sg13g2_a21oi_1 | n2_a21oi_1 | B1 | A1 and A2 low |
@@ -233,7 +233,7 @@ The largest time step is 5 ps with the nominal method's solver tolerances. With 
 
 Each curve is one deck of `decks/skew.sp`, which loads the models once and runs a `.control` loop over the skews with `alterparam` and `reset`. Every transient starts from the operating point of the state before both edges, the earlier ramp starts at 50 ps, and the transient stops once the later ramp has ended and the longer single-input delay of the library plus four of its output slews has passed. The output must then lie within 1 % of VDD of its rail, and the measured skew within 0.05 ps of the one asked for. A measurement that fails fails the run. The maximum step and the solver tolerances are those of the nominal method. The fits run on a pool of processes, each held to one thread.
 
-A 20 to 80 % slew can step or spike where the input that completes the switching hands the output edge to another path (n2_o21ai_1 with A2 and B1 falling at 2.51 ns and 1 fF drops from 95.4 to 47.6 ps within 0.05 ps at a skew of 189.4 ps). A single regression then takes a length scale below the sample pitch and rings on the flat tails far from the step (the design review (`doc/design_review.rst`), row R40). Such a curve is fitted in pieces. Two searches find the steps: after the first fit, among the samples of each piece whose length scale is below the pitch of the first samples, and after the refinement rounds, among every simulated skew of a quantity that still misses. Each takes the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump. Each interval is bisected in ngspice, one transient a step, keeping the half across which the value changes more, down to the deck's skew tolerance of 0.05 ps. An interval that still holds a quarter of its first jump after four halvings is a step, where a straight stretch holds a sixteenth. The curve is then split at the last bracket and each piece gets its own regression with the same kernel and seed, and elsewhere the bisection's skews join the samples. A piece of fewer than three samples gets three skews spread within it. Each search runs for at most two rounds, and the unseen skews are taken within each piece, never across a split. The report gives every split with its skew and height, and every interval that bisection found continuous.
+A 20 to 80 % slew can step or spike where the input that completes the switching hands the output edge to another path (n2_o21ai_1 with A2 and B1 falling at 2.51 ns and 1 fF drops from 95.4 to 47.6 ps within 0.05 ps at a skew of 189.4 ps in the report run at bd70fab). A single regression then takes a length scale below the sample pitch and rings on the flat tails far from the step (the design review (`doc/design_review.rst`), row R40). Such a curve is fitted in pieces. Two searches find the steps: after the first fit, among the samples of each piece whose length scale is below the pitch of the first samples, and after the refinement rounds, among every simulated skew of a quantity that still misses. Each takes the intervals between neighbouring skews across which the value jumps by more than 5 % or 2 ps and by at least half the largest such jump. Each interval is bisected in ngspice, one transient a step, keeping the half across which the value changes more, down to the deck's skew tolerance of 0.05 ps. An interval that still holds a quarter of its first jump after four halvings is a step, where a straight stretch holds a sixteenth. The curve is then split at the last bracket and each piece gets its own regression with the same kernel and seed, and elsewhere the bisection's skews join the samples. A piece of fewer than three samples gets three skews spread within it. Each search runs for at most two rounds, and the unseen skews are taken within each piece, never across a split. The report gives every split with its skew and height, and every interval that bisection found continuous.
 
 Three checks guard the sweeps:
 
@@ -292,22 +292,22 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566 and e1bccc4 had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4: the same 6069 transients of multiple-input switching used 1087 CPU seconds of ngspice there against 735 at 7cb0f6e. The tests step, the library step and the step of multiple-input switching with its derates are over their budgets at e1bccc4 and stand on `signoff/pending`:
+On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566, e1bccc4 and f08188b had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4 and f08188b: the same 6069 transients of multiple-input switching used 1087 and 1068 CPU seconds of ngspice there against 735 at 7cb0f6e. The tests step, the library step and the step of multiple-input switching with its derates are over their budgets at f08188b and stand on `signoff/pending`:
 
-| Step | Budget on 2 cores (*URMA architecture*, section "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 |
-|---|---|---|---|---|
-| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 | 1464 |
-| Mapping, proof and timing of four libraries | | 3 | 3 | 5 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 | 11 |
-| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 | 29 |
-| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 | 605 |
-| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs) | within the 480 above | | | 86 |
-| Sign-off | 120 | 45 | 57 | 79 |
-| Error histograms (24 classes) | | 8 | 6 | 9 |
-| Total | 3240 (54 min, with 1020 for the variability and transient-fault steps still to be built) | 1391 | 1702 | 2559 |
+| Step | Budget on 2 cores (*URMA architecture*, section "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 | Seconds at f08188b |
+|---|---|---|---|---|---|
+| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) | 394 (1006 tests, 345 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 | 1464 | 1553 |
+| Mapping, proof and timing of four libraries | | 3 | 3 | 5 | 5 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 | 11 | 11 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 | 29 | 30 |
+| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 | 605 | 597 |
+| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs) | within the 480 above | | | 86 | 79 |
+| Sign-off | 120 | 45 | 57 | 79 | 97 |
+| Error histograms (24 classes) | | 8 | 6 | 9 | 13 |
+| Total | 3240 (54 min, with 1020 for the variability and transient-fault steps still to be built) | 1391 | 1702 | 2559 | 2779 |
 
-At e1bccc4 the derate step used 137 CPU seconds of ngspice (its report) and ran for 81 s, the step of multiple-input switching 1087 CPU seconds.
+At f08188b the step of multiple-input switching used 1068 CPU seconds of ngspice and 591 s (its report), with no interval to bisect in this sample, and the derate step 136 CPU seconds and 76 s. Its tests step ran the 1006 tests in 345 s, against 280 s for the same suite beside the report run of multiple-input switching at 5e5bede an hour earlier. At e1bccc4 the derate step used 137 CPU seconds of ngspice (its report) and ran for 81 s, the step of multiple-input switching 1087 CPU seconds.
 
 At 7cb0f6e the ngspice processes of multiple-input switching used 735 CPU seconds (its report), and the fits ran for 19 s on two processes.
 
@@ -344,7 +344,7 @@ Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C
 The NAND2-only arrangement against the complex gate in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*), from `runs/comparison.md` (`urma compare` on all six pairs at both temperatures, commit 12ed1df). Increases are in percent of the complex gate's figure:
 
 | Pair | Worst delay, 27 C | Worst delay, 125 C | Mean power, 27 C | Mean power, 125 C | Worst output slew, 27 C | Largest power, 27 C |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | a21oi_1 | +14.6 | +14.6 | +61.2 | +60.8 | -50.6 | +50.7 |
 | a21oi_2 | +70.2 | +70.8 | +68.2 | +67.7 | -41.4 | +48.8 |
 | o21ai_1 | -5.7 | -5.5 | +22.6 | +22.2 | -46.1 | +47.5 |
@@ -359,7 +359,7 @@ Every NAND2-only arrangement draws more power, by 22 to 80 % on the mean over it
 The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit bd70fab; the same extremes as at 7cb0f6e). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
 
 | Pair | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | a21oi_1 | -0.475 to 2.396 | 0.203 to 1.613 | -1.860 to 3.527 | -0.168 to 1.849 |
 | a21oi_2 | -1.028 to 2.841 | 0.245 to 1.582 | not swept | -0.081 to 1.802 |
 | o21ai_1 | -0.572 to 2.936 | 0.242 to 2.401 | -2.340 to 5.434 | 0.237 to 2.404 |
@@ -368,7 +368,7 @@ The extremes of the ratio of the joint delay to the single-input delay of the li
 
 Every extreme of a complex gate lies at 2.5074 ns and 1 fF, where a slow input into a small load lets the two transistors of a stack share the edge. The arrangements switch their output through an inverter or a NAND2 that sharpens the edge, so their ratios stay nearer 1, and the largest slow-down of n2_o21ai_1 and n2_a221oi_1 holds at 18.6 ps.
 
-Where a 20 to 80 % slew steps, the curve is now fitted in pieces. The searches bisected 225 intervals at 27 C and 198 at 125 C, and 11 at each corner hold a step. One is a true discontinuity: n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 1 fF drops from 95.41 to 47.57 ps within 0.05 ps at a skew of 189.40 ps, and that curve, left out at 7cb0f6e, now fits. The others are stretches that fall or rise steeply within a sixteenth of their interval (the design review (`doc/design_review.rst`), row R40). 12 of 900 curves at 27 C and 13 of 846 at 125 C still miss the unseen-skew bound (15 and 17 at 7cb0f6e), all on o21ai_1, a22oi_1 and the arrangement of a221oi_1. Most are slews that change steeply but continuously, where a piece still rings, and they are left out of `fits.json` and stand on `signoff/pending`. The skews of the bisections crowd the steep stretch of a slew, and on some of those curves the delay fit then misses elsewhere (the design review (`doc/design_review.rst`), row R41).
+Where a 20 to 80 % slew steps, the curve is now fitted in pieces. The searches bisected 225 intervals at 27 C and 198 at 125 C, and 11 at each corner hold a step. Four of those at 27 C and six at 125 C still jump by more than 2 ps across their last 0.05 ps bracket, so they are true discontinuities: n2_o21ai_1 with A2 and B1 falling at 2.5074 ns and 1 fF drops from 95.41 to 47.57 ps at a skew of 189.40 ps, and sg13g2_a221oi_1 with B1 and B2 falling at 18.6 ps rises by 17.77 and 17.11 ps at 1 and 3.8 fF (24.43 and 22.16 ps at 125 C). These curves and the two of sg13g2_a22oi_1 at 125 C, all left out at 7cb0f6e, now fit. The other splits lie on stretches that fall or rise steeply but continuously within a sixteenth of their interval (the design review (`doc/design_review.rst`), row R40). 12 of 900 curves at 27 C and 13 of 846 at 125 C still miss the unseen-skew bound (15 and 17 at 7cb0f6e), all on both cells of o21ai_1, on sg13g2_a22oi_1 and on n2_a221oi_1. Most miss on a slew that changes steeply but continuously, where a piece still rings, and they are left out of `fits.json` and stand on `signoff/pending`. The skews of the bisections crowd the steep stretch of a slew, and on some of those curves the delay fit then misses elsewhere (the design review (`doc/design_review.rst`), row R41).
 
 Of the far ends, 666 of 1200 at 27 C and 640 of 1128 at 125 C are undecided, because the two pins' arcs lie within 10 % of each other there, which is so on most ends of the arrangements. No curve is a swap. The 6 ends that miss are all of sg13g2_a221oi_1 at 27 C, delay ends 10.2 to 12.1 % from their own pin's arc and one slew end 10.2 % from it, where the earlier input's edge moves the delay of its three-transistor pFET stack (the design review (`doc/design_review.rst`), rows R15 and R28). At 7cb0f6e the nearer-arc rule had listed 65 and 54 ends. The XOR glitch windows of sg13g2_xor2_1 at 27 C reach from 15 to 1153 ps on either side of zero skew, and the output crosses VDD/2 even at zero skew in 3 of its 36 cases (both inputs falling at the slower slews and small loads) and in 8 of the 36 of n2_xor2_1, at 27 C and at 125 C alike.
 
@@ -377,7 +377,7 @@ Of the far ends, 666 of 1200 at 27 C and 640 of 1128 at 125 C are undecided, bec
 From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners, commit bd70fab, on the release libraries of 12ed1df and the fits of the report run of multiple-input switching at bd70fab, 432 s at tt_1p20V_27C and 414 s at tt_1p20V_125C on six workers). Every figure of its report is the one that the run at d6b7fa7 gave, since the derates come from their own sweep. The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
 
 | Arrangement | Early, 27 C | Late, 27 C | Early, 125 C | Late, 125 C |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | sg13g2_a21oi_1 | -5.38 % | -4.11 % | +9.25 % | +2.84 % |
 | n2_a21oi_1 | -4.09 % | -2.16 % | -3.80 % | -1.33 % |
 
@@ -398,7 +398,7 @@ Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's refe
 The kit's timing group without `when` copies the tables of one side state (on sg13g2_o21ai_1 pin B1 that of !A1&A2), and sign-off compares it with the project's group without `when`, which holds the slowest state at each point, and with each project group of a state for which the kit has no `when` group. The release report therefore splits the entries. An entry counts as the same state where the kit's table that it was compared with holds the state of the project's entry, and as another state elsewhere:
 
 | Cell | Entries | Median error (%) | Largest error (%) | Same state: entries, median, largest (%) | Other state: entries, median, largest (%) |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | sg13g2_a21oi_1 | 3678 | 4.45 | 22.9 | 3671, 4.43, 22.9 | 7, 18.81, 21.5 |
 | sg13g2_a21oi_2 | 3796 | 5.01 | 26.0 | 3786, 5.01, 26.0 | 10, 17.11, 21.3 |
 | sg13g2_o21ai_1 | 3526 | 4.73 | 63.0 | 2044, 3.61, 23.3 | 1482, 7.27, 63.0 |
@@ -418,7 +418,7 @@ Per arc class (the release reports at 12ed1df), the median error against the kit
 The pins that missed the effective-load check in the release run at 504a25b, and B1 of sg13g2_a21oi_1, before and after the fit. Before, the written value was the threshold charge, largest over the side states, with no range, and only the own points were checked. Shares are of the 5 % or 2 ps bound, and an unseen share below 0 is the margin of the point nearest a range end inside the range (`runs/loads_CORNER.md` of both runs):
 
 | Pin | Corner | Before: rise, fall (fF) | Before: worst share | After: rise (range), fall (range) (fF) | After: own points | After: unseen points |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | sg13g2_a21oi_2 B1 | tt_1p20V_27C | 5.267, 4.718 | 1.46 | 4.899 (4.256 to 5.662), 4.750 (4.329 to 5.226) | 0.93 | -0.33 |
 | sg13g2_a21oi_2 B1 | tt_1p20V_125C | 5.386, 4.821 | 1.59 | 5.119 (4.325 to 6.180), 4.869 (4.381 to 5.497) | 1.18, cell left out | -0.35 |
 | sg13g2_xor2_1 B | tt_1p20V_27C | 5.042, 4.617 | 1.27 | 4.748 (4.158 to 5.354), 4.397 (3.938 to 4.849) | 0.86 | -0.21 |
