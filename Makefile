@@ -7,7 +7,8 @@ CORNERS := tt_1p20V_27C tt_1p20V_125C
 # the CI sample: the a21oi_1 pair and the base cells
 SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_buf_1 n2_inv_1 n2_nand2_1
 
-.PHONY: run test libraries downstream paths compare mis derate signoff histograms release clean
+.PHONY: run test libraries downstream paths compare mis derate vth variability variability-report signoff histograms \
+	release clean
 
 $(VENV)/installed: pyproject.toml
 	@echo "installing the Python packages of pyproject.toml into $(VENV) (once, about 25 s)"
@@ -42,6 +43,19 @@ mis: $(VENV)/installed
 derate: $(VENV)/installed
 	$(VENV)/bin/urma derate --pairs a21oi_1 --corner tt_1p20V_27C --jobs $(JOBS)
 
+# thresholds of every transistor geometry of the cells at both corners
+vth: $(VENV)/installed
+	$(VENV)/bin/urma vth $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+# the CI sample of variability: the two seeds of sg13g2_a21oi_1 at 27 C, whose first 50 samples measure every arc
+variability: vth
+	$(VENV)/bin/urma variability --corner tt_1p20V_27C --pairs a21oi_1 --cells sg13g2_a21oi_1 --samples 50 \
+		--every-arc --seeds sg13g2_a21oi_1 --jobs $(JOBS)
+
+# the report run of variability: 2000 samples and the two seeds of every arrangement at both temperatures
+variability-report: vth
+	$(VENV)/bin/urma variability $(addprefix --corner ,$(CORNERS)) --samples 2000 --publish runs --jobs $(JOBS)
+
 # sign-off runs Yosys, which keeps a history file under XDG_STATE_HOME, so keep it in build/
 signoff:
 	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma.toml
@@ -59,6 +73,7 @@ release: $(VENV)/installed
 	$(VENV)/bin/urma compare $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma mis $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma derate $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma vth $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	XDG_STATE_HOME=$(CURDIR)/build/state signoff run signoff/urma-release.toml
 	$(VENV)/bin/urma histograms --signoff build/signoff/urma-release
 	$(VENV)/bin/urma release-report $(addprefix --corner ,$(CORNERS))

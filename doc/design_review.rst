@@ -51,17 +51,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With sigma patched to variance, a 4.59 mV shift becomes 21 uV, and a sensitivity run drawn from the same sigma shrinks with it. The two-seed gate on the regression estimate is then about 150 standard errors wide and cannot fail.
      - Medium
      - The drawn shifts and the one-device-at-a-time sigma are compared with figures typed in the test. The regression estimate uses the known shift variances, and the plain sample sigma must lie within three standard errors of it.
-     - Not built yet; listed on the pending list as ``study:variability`` and ``fault:sigma_as_variance``
+     - ``tests/test_variability.py`` (the drawn shifts of XN0 at 100 samples against 1 % of the 0.5512 V threshold typed in, within 25 %) and ``tests/test_variability_runs.py`` (the reported sigma of the A2 arc of sg13g2_a21oi_1 against the root-sum-square of each device alone at its typed sigma, within 15 %). The ``sigma_as_variance`` fault of both sign-off configurations patches the code that scales the shifts, and ``python -m urma.variability --check`` catches it: every device then draws a sigma of about 0.03 mV against 5.5 or 4.7 mV
    * - R9
      - For the 0.74/0.13 nFET, extrapolation at maximum transconductance gives 0.551 V and the PSP ``vth`` is 0.459 V. A gate comparing the two fails, and changing from one to the other moves every sigma by 20 %.
      - Medium
      - The extrapolated threshold is the base of the 3 % figure. A test repeats the extrapolation by hand from two points of the sweep, and the PSP value is printed for information only.
-     - Not built yet; listed on the pending list as ``study:variability``
+     - ``tests/test_vth.py`` repeats the extrapolation from two points of the 27 C sweep typed into the test within 1 mV, and holds 0.551 V at 27 C and 0.479 V at 125 C. ``urma vth`` gives the PSP value in a column of its own, for information only (0.4588 V at 27 C), and nothing reads it
    * - R10
      - A variability deck that loops 100 samples of n2_a221oi_1 without freeing its plots grows to about 6.7 GB per worker.
      - Low
      - The plots of each sample are destroyed before the next sample runs.
-     - Not built yet; listed on the pending list as ``study:variability``
+     - Every arc block of a sample deck ends with ``destroy all``. A probe on a deck of sg13g2_a21oi_1 with every arc measured held 17.3 MB of resident memory for one sample and 17.7 MB for three, against 22.9 and 39.6 MB with the ``destroy`` lines taken out, and the report of each run gives the largest resident memory that any ngspice process reached (``/proc`` high-water mark, read while it runs)
    * - R11
      - In sg13g2_a21oi_1 with B1 low, A1 and A2 fall together and Y rises. Review probes measured the joint delay at 0.754 (18.6 ps) and 0.549 (2.51 ns) of the A1-alone delay at 23.4 fF, and at 0.800 (18.6 ps) at 1 fF. With A2 3 ns behind A1 the delay from A1 equals the A1-alone delay. A late factor of 1 or more, which far-apart arrivals need, times the joint first stage at 1.33 to 1.82 times ngspice, so the path check fails. A late factor set to the ratio passes it but times every A1-alone path 24.6 to 45.1 % too fast, and setup violations are missed. The probe confirms the case. Note that at 2.51 ns and 1 fF the joint delay is negative (-42.8 ps), which no early factor of zero or more can reproduce.
      - High
@@ -202,3 +202,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Medium
      - None built yet: the skews of a bisection would join only the samples of the quantity bisected. The curves are left out whole and stand on ``signoff/pending``, and the derates take their factors from their own sweep, not from these fits.
      - The unseen-skew tables of ``runs/mis_CORNER.md`` at bd70fab
+   * - R42
+     - Found while building the variability study. A fixture sample of sg13g2_a21oi_1 with every arc is five transients of about 1.6 CPU seconds each (1849 time points and 5310 iterations of 26 PSP devices a transient), 7.5 s a sample, and n2_a21oi_1 7.8 s, against the 2.4 and 3.2 s from which row R24 set the CI budget. The CI sample as planned (100 samples of the a21oi_1 pair with every arc and the two 200-sample seeds of sg13g2_a21oi_1) is about 1300 transients, 17.5 min on two cores against 11, and CI would pass 60 min. The report run as planned (2000 samples and two seeds of 12 arrangements at two temperatures, on the arcs within 5 % of the worst) is about 174,000 transients, near 90 CPU hours.
+     - High
+     - CI runs the two seeds of sg13g2_a21oi_1 at 27 C on the arcs within 5 % of the worst nominal delay, and the first 100 samples of the first seed on every arc, which shows the arcs' spread. The 100 samples of n2_a21oi_1 move to the report run. Both stand on ``signoff/pending`` until a faster method or a larger budget lets them back.
+     - The variability step time of CI in the README

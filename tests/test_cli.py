@@ -628,3 +628,23 @@ def test_derates_refuse_missing_or_garbled_fits_in_one_line(tmp_path, text, says
     one_line_refusal(result, "derate")
     assert str(fits) in result.stderr and says in result.stderr
     assert not (build / "sdc").exists() and not (build / "reports").exists()
+
+
+# threshold variability
+
+@pytest.mark.parametrize("words, says", [
+    (["--pairs", "a21oi_1", "--cells", "n2_o21ai_1"], "n2_o21ai_1 is not an arrangement of the pairs a21oi_1"),
+    (["--pairs", "a21oi_1", "--cells", "sg13g2_a21oi_1", "--seeds", "n2_a21oi_1"],
+     "n2_a21oi_1 has seeds but is not a cell of the run"),
+    (["--pairs", "a21oi_1", "--samples", "0"], "must be at least 1"),
+    (["--pairs", "a21oi_1", "--publish", "README.md"], "--publish README.md is not a folder"),
+    (["--pairs", "a21oi_1"], "(run urma vth first)"),
+])
+def test_a_variability_run_that_cannot_be_made_fails_in_one_line(tmp_path, words, says):
+    build = tmp_path / "build"
+    result = urma("variability", "--build", str(build), "--jobs", "1", *words)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert says in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (build / "variability").exists()

@@ -265,6 +265,22 @@ def test_a_run_counts_its_own_processor_time_not_the_wall_clock(tmp_path):
     assert 0.6 <= busy.cpu_seconds < 1.2
 
 
+def test_a_run_reads_the_resident_memory_of_the_tool_itself(tmp_path):
+    import os
+    import sys
+
+    from urma.spice import run_process
+
+    # a tool that holds 150 MB, and one that holds little, each for a second
+    environment = dict(os.environ)
+    large = run_process([sys.executable, "-c", "import time\nblock = bytearray(150 * 1024 * 1024)\n"
+                         "time.sleep(1.0)"], tmp_path, environment)
+    small = run_process([sys.executable, "-c", "import time; time.sleep(1.0)"], tmp_path, environment)
+    print(f"holding 150 MB: {large.peak_kb / 1024:.1f} MB read; holding nothing: {small.peak_kb / 1024:.1f} MB read")
+    assert 150 * 1024 <= large.peak_kb < 200 * 1024
+    assert 0 < small.peak_kb < 50 * 1024
+
+
 def test_a_run_keeps_its_exit_status_and_both_streams(tmp_path):
     import os
     import sys

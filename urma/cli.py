@@ -18,8 +18,11 @@ PROJECT_ERRORS = {
     "KitError", "NetlistError", "AuditError", "FunctionError", "SpiceError",
     "CharacterisationError", "DownstreamError", "LoadError", "PathError", "LibertyError", "LogicError",
     "ReleaseError", "CompareError", "FixtureError", "HistogramError", "MisError", "StackError", "DerateError",
-    "DeratePathError",
+    "DeratePathError", "VthError", "VariabilityError", "StatsError",
 }
+
+# a histogram is committed with a report only below this size
+PUBLISHED_PICTURE_BYTES = 100_000
 
 # tools each command runs
 TOOLS = {
@@ -32,6 +35,8 @@ TOOLS = {
     "histograms": (),
     "mis": ("ngspice",),
     "derate": ("ngspice", "sta"),
+    "vth": ("ngspice",),
+    "variability": ("ngspice",),
 }
 
 
@@ -379,6 +384,99 @@ def derate(arguments: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+def vth(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.corners import corner
+    from urma.vth import report, run_vth, write_thresholds
+
+    revision = commit()
+    cells = arguments.cells or all_cells()
+    read_kit(arguments.corner)
+    for path in output.remove_earlier([arguments.out]):
+        print(f"removed the earlier {path}")
+
+    print(f"== thresholds of the transistors of {len(cells)} cells at {', '.join(arguments.corner)}", flush=True)
+    thresholds = run_vth(cells, [corner(name) for name in arguments.corner], arguments.build, arguments.jobs, ROOT,
+                         progress=lambda text: print(text, flush=True))
+    made_by = generator("vth", arguments.corner, revision, arguments.cells)
+    for path in write_thresholds(thresholds, arguments.build, made_by):
+        print(f"thresholds: {path}")
+    text = report(thresholds, made_by)
+    print(text)
+    print(f"report: {output.write_text(arguments.out, text)}")
+    return 0
+
+
+def variability(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.cells import STUDIED, pair_name
+    from urma.corners import corner
+    from urma.variability import VariabilityError, run_variability
+    from urma.variability_report import all_figures, problems, report, summary_lines, write_histograms
+    from urma.vth import read_thresholds, threshold_of
+
+    revision = commit()
+    names = arguments.pairs or [pair_name(kit) for kit in STUDIED]
+    cells = [cell for kit, arrangement in STUDIED.items() if pair_name(kit) in names for cell in (kit, arrangement)]
+    if arguments.cells:
+        outside = [cell for cell in arguments.cells if cell not in cells]
+        if outside:
+            raise VariabilityError(f"{' '.join(outside)} is not an arrangement of the pairs {' '.join(names)}")
+        cells = [cell for cell in cells if cell in arguments.cells]
+    seeded = cells if arguments.seeds is None else arguments.seeds
+    for cell in seeded:
+        if cell not in cells:
+            raise VariabilityError(f"{cell} has seeds but is not a cell of the run")
+    if arguments.publish and not arguments.publish.is_dir():
+        raise VariabilityError(f"--publish {arguments.publish} is not a folder")
+    read_kit(arguments.corner)
+    tables = {name: read_thresholds(arguments.build, name) for name in arguments.corner}
+    histograms = arguments.build / "variability" / "histograms"
+    for path in output.remove_earlier([arguments.out, *sorted(histograms.glob("*.png"))]):
+        print(f"removed the earlier {path}")
+
+    words = ["urma variability", *(f"--corner {name}" for name in arguments.corner), "--pairs " + " ".join(names)]
+    if arguments.cells:
+        words.append("--cells " + " ".join(cells))
+    words.append(f"--samples {arguments.samples}")
+    if arguments.every_arc:
+        words.append("--every-arc")
+    if arguments.publish:
+        words.append(f"--publish {arguments.publish}")
+    if arguments.seeds is not None:
+        words.append("--seeds " + " ".join(arguments.seeds))
+    made_by = f"`{' '.join(words)}` at commit {revision}"
+    print(f"== threshold variability of {', '.join(cells)} at {', '.join(arguments.corner)}", flush=True)
+    run = run_variability(cells, [corner(name) for name in arguments.corner], arguments.build, arguments.jobs, ROOT,
+                          arguments.samples, arguments.every_arc, seeded,
+                          lambda corner_name, offset: threshold_of(tables[corner_name], offset.element).vth, made_by,
+                          progress=lambda text: print(text, flush=True))
+    figures = all_figures(run)
+    pictures = write_histograms(run, figures, histograms)
+    print("\n".join(summary_lines(run, figures)))
+    for path in pictures:
+        print(f"histogram: {path}")
+    text = report(run, figures, made_by, pictures)
+    print(f"report: {output.write_text(arguments.out, text)}")
+    if arguments.publish:
+        print(f"published: {output.write_text(arguments.publish / 'variability.md', text)}")
+        for path in pictures:
+            size = path.stat().st_size
+            if size >= PUBLISHED_PICTURE_BYTES:
+                print(f"not published: {path.name}, {size / 1000:.0f} kB, not under "
+                      f"{PUBLISHED_PICTURE_BYTES // 1000} kB")
+                continue
+            target = arguments.publish / "variability" / path.name
+            print(f"published: {output.write_whole(target, lambda partial: partial.write_bytes(path.read_bytes()))}")
+
+    # the three-standard-error check and the two-seed gate fail the run
+    failures = problems(run, figures)
+    for problem in failures:
+        print(f"variability: {problem}, FAILED")
+    print(f"variability: {len(failures)} checks missed" if failures else "variability: every check passed")
+    return 1 if failures else 0
+
+
 def histograms(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.histograms import write_histograms
@@ -498,7 +596,8 @@ def check_arguments(parser: argparse.ArgumentParser, arguments: argparse.Namespa
 def follow_build(arguments: argparse.Namespace) -> None:
     """Put the report and sign-off folders that were not given inside the build folder."""
     if getattr(arguments, "out", "") is None:
-        arguments.out = arguments.build / "reports" / "comparison.md"
+        report = {"vth": "vth.md", "variability": "variability.md"}.get(arguments.command, "comparison.md")
+        arguments.out = arguments.build / "reports" / report
     if getattr(arguments, "signoff", "") is None:
         name = "urma-release" if arguments.command == "release-report" else "urma"
         arguments.signoff = arguments.build / "signoff" / name
@@ -535,6 +634,10 @@ def parser() -> Parser:
                      "fits at skews that they never saw"),
         ("derate", derate, "write the SDC derates of multiple-input switching from the fits of urma mis, and time "
                            "paths with them in OpenSTA against ngspice"),
+        ("vth", vth, "extract the threshold of every transistor geometry of the cells by linear extrapolation at "
+                     "maximum transconductance"),
+        ("variability", variability, "measure each arrangement's arcs in the fixture under Monte Carlo threshold "
+                                     "shifts, and check the two seeds"),
     ):
         sub = commands.add_parser(name, help=text, description=text)
         top.commands[name] = sub
@@ -542,7 +645,7 @@ def parser() -> Parser:
             default = "all of them" if name == "compare" else DEFAULT_CORNER
             sub.add_argument("--corner", action="append", choices=sorted(CORNERS), metavar="CORNER",
                              help=f"corner to run, one of {corners} (repeat for more; default {default})")
-        if name in ("nominal", "netlists"):
+        if name in ("nominal", "netlists", "vth"):
             sub.add_argument("--cells", nargs="+", metavar="CELL",
                              help=f"cells to run, from {cells} (default: all of them)")
         sub.add_argument("--build", type=Path, default=ROOT / "build", help="build folder (default: build)")
@@ -553,14 +656,29 @@ def parser() -> Parser:
             sub.add_argument("--signoff", type=Path,
                              help="output folder of `signoff run signoff/urma-release.toml` "
                                   "(default: signoff/urma-release in the build folder)")
-        if name in ("compare", "mis", "derate"):
+        if name in ("compare", "mis", "derate", "variability"):
             pairs = [pair_name(kit) for kit in STUDIED]
             sub.add_argument("--pairs", nargs="+", choices=pairs, metavar="PAIR",
                              help=f"pairs to run, from {', '.join(pairs)} (default: all of them)")
-        if name == "compare":
+        if name in ("compare", "vth", "variability"):
+            report = {"vth": "vth.md", "variability": "variability.md"}.get(name, "comparison.md")
             sub.add_argument("--out", type=Path,
-                             help="report file, in a folder that exists (default: reports/comparison.md in the "
-                                  "build folder)")
+                             help=f"report file, in a folder that exists (default: reports/{report} in the "
+                                  f"build folder)")
+        if name == "variability":
+            sub.add_argument("--cells", nargs="+", metavar="CELL",
+                             help="arrangements of the pairs to run (default: both of every pair)")
+            sub.add_argument("--samples", type=worker_count, default=2000, metavar="N",
+                             help="samples of the main run of each arrangement and corner (default %(default)s)")
+            sub.add_argument("--every-arc", action="store_true",
+                             help="measure every arc in the main run, not only the arcs whose nominal delay lies "
+                                  "within 5 %% of the worst arc's")
+            sub.add_argument("--publish", type=Path, metavar="FOLDER",
+                             help="also copy the report to FOLDER/variability.md and each histogram under 100 kB "
+                                  "to FOLDER/variability/")
+            sub.add_argument("--seeds", nargs="*", metavar="CELL",
+                             help="arrangements that get the two 200-sample seeds (default: every arrangement of "
+                                  "the run; give none for no seeds)")
         if "ngspice" in TOOLS[name]:
             sub.add_argument("--jobs", type=worker_count, default=usable,
                              help="ngspice runs at once (default: the number of cores that this process may "

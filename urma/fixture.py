@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Mapping, Sequence
 
@@ -19,6 +19,9 @@ SOURCE_RAMP = 50e-12
 # a toggling source starts to rise a quarter period into each period and to fall at three quarters
 RISE_SHARE = 0.25
 FALL_SHARE = 0.75
+GATE_INSTANCE = "xgate"
+# the models whose gate terminal is second, and the sign of a threshold shift on the internal gate
+POLARITY = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 
 class FixtureError(Exception):
@@ -155,7 +158,78 @@ def deck(bench: Bench, gate: Gate, corner: Corner, study: str, control: str, per
         "temp": corner.temp,
         "vdd": corner.vdd,
         "drivers": "\n".join(drivers),
-        "gate": _instance("xgate", gate.ports, nodes, gate.cell),
+        "gate": _instance(GATE_INSTANCE, gate.ports, nodes, gate.cell),
         "load": "\n".join(load),
         "control": control,
     })
+
+
+# gate-offset sources of the threshold study
+
+@dataclass(frozen=True)
+class Offset:
+    """A source in series with one transistor's gate, named after its device."""
+    device: str
+    model: str
+    polarity: str
+    source: str
+    # the netlist line that the source sits on, whose geometry sets the threshold
+    element: object = field(default=None, compare=False)
+
+    def volts(self, shift: float) -> float:
+        """The source's value for a threshold shift: an nFET's internal gate is lowered, a pFET's raised."""
+        return shift if self.polarity == "n" else -shift
+
+    def alter(self, shift: float) -> str:
+        return f"alter @v.{GATE_INSTANCE}.{self.source}[dc] = {self.volts(shift):.9e}"
+
+
+def offset_source(device: str) -> str:
+    return f"vgo_{device.lower()}"
+
+
+def offset_gate(gate: Gate, folder: Path) -> tuple[Gate, tuple[Offset, ...]]:
+    """The gate's flat netlist with a source in series with every transistor's gate, all at 0 V."""
+    from urma import output
+    from urma.netlist import read_subckts
+
+    cells = read_subckts(gate.netlist)
+    if gate.cell not in cells:
+        raise FixtureError(f"{gate.netlist} holds no subcircuit {gate.cell}")
+    cell = cells[gate.cell]
+    if cell.instances:
+        raise FixtureError(f"{gate.cell} is not flat: {', '.join(item.name for item in cell.instances)}")
+    if not cell.devices:
+        raise FixtureError(f"{gate.cell} holds no transistor")
+    nets = {node.lower() for element in (*cell.devices, *cell.capacitors) for node in element.nodes}
+    nets |= {port.lower() for port in cell.ports}
+
+    # split each gate terminal into the outer net and an inner one behind the source
+    lines = [f"* {gate.cell} with a gate-offset source on every transistor, written by urma.fixture; "
+             f"generated file, do not edit",
+             f".subckt {gate.cell} {' '.join(cell.ports)}"]
+    offsets = []
+    for device in cell.devices:
+        polarity = POLARITY.get(device.model.lower())
+        if polarity is None:
+            raise FixtureError(f"{gate.cell} {device.name}: model {device.model} is not a transistor of the kit "
+                               f"({', '.join(POLARITY)})")
+        if len(device.nodes) != 4:
+            raise FixtureError(f"{gate.cell} {device.name}: {len(device.nodes)} terminals, not drain, gate, source "
+                               f"and bulk")
+        inner = f"gi_{device.name.lower()}"
+        source = offset_source(device.name)
+        if inner in nets or any(item.source == source for item in offsets):
+            raise FixtureError(f"{gate.cell} {device.name}: the net {inner} or the source {source} is taken")
+        drain, outer, body_source, bulk = device.nodes
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"{source} {outer} {inner} dc 0")
+        lines.append(f"{device.name} {drain} {inner} {body_source} {bulk} {device.model} {params}".rstrip())
+        offsets.append(Offset(device.name, device.model.lower(), polarity, source, device))
+    for capacitor in cell.capacitors:
+        lines.append(f"{capacitor.name} {' '.join(capacitor.nodes)} {capacitor.farads:.12g}")
+    lines.append(".ends")
+
+    path = Path(folder) / f"{gate.cell}.offsets.spice"
+    output.write_text(path, "\n".join(lines) + "\n")
+    return Gate(gate.cell, path, gate.ports, gate.inputs, gate.output), tuple(offsets)

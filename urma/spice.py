@@ -49,11 +49,30 @@ class Finished:
     stdout: str
     stderr: str
     cpu_seconds: float
+    # the largest resident set of the process that was read while it ran, in kB; 0 if none was read
+    peak_kb: int = 0
 
 
 def _read_all(stream, into: list[str]) -> None:
     into.append(stream.read())
     stream.close()
+
+
+def _watch_memory(pid: int, done: threading.Event, peak: list[int], every: float = 0.2) -> None:
+    """Read the process's own high-water mark of resident memory until it ends.
+
+    The kernel's rusage of a child counts the memory of the forked parent before the exec, so it cannot give
+    the tool's own figure."""
+    path = f"/proc/{pid}/status"
+    while not done.is_set():
+        try:
+            with open(path) as status:
+                for line in status:
+                    if line.startswith("VmHWM:"):
+                        peak[0] = max(peak[0], int(line.split()[1]))
+        except (OSError, ValueError, IndexError):
+            pass
+        done.wait(every)
 
 
 def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_output: bool = False,
@@ -65,6 +84,7 @@ def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_ou
         process = subprocess.Popen(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT if merge_output else subprocess.PIPE, text=True)
         _children.add(process)
+    watched, peak = threading.Event(), [0]
     try:
         # read both streams to their ends, then reap the process here so that its own usage is known
         stdout: list[str] = []
@@ -74,6 +94,8 @@ def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_ou
             readers.append(threading.Thread(target=_read_all, args=(process.stderr, stderr), daemon=True))
         for reader in readers:
             reader.start()
+        watcher = threading.Thread(target=_watch_memory, args=(process.pid, watched, peak), daemon=True)
+        watcher.start()
         deadline = None if timeout is None else time.monotonic() + timeout
         for reader in readers:
             reader.join(None if deadline is None else max(0.0, deadline - time.monotonic()))
@@ -83,6 +105,10 @@ def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_ou
                 reader.join()
             process.wait()
             raise subprocess.TimeoutExpired(command, timeout, output="".join(stdout))
+
+        # stop reading the memory before the reap, so that a reused process number is never read
+        watched.set()
+        watcher.join()
         try:
             _, status, usage = os.wait4(process.pid, 0)
         except ChildProcessError:
@@ -100,10 +126,11 @@ def run_process(command: Sequence[str], cwd: Path, env: dict[str, str], merge_ou
     finally:
         with _children_lock:
             _children.discard(process)
+        watched.set()
     if _stopping.is_set():
         raise Stopped(f"{command[0]} ended by the stop")
     return Finished(command, process.returncode, "".join(stdout), "".join(stderr),
-                    usage.ru_utime + usage.ru_stime)
+                    usage.ru_utime + usage.ru_stime, peak[0])
 
 
 def stop_children() -> int:
@@ -180,6 +207,7 @@ class Job:
     result: dict[str, float] = field(default_factory=dict)
     seconds: float = 0.0
     cpu_seconds: float = 0.0
+    peak_kb: int = 0
 
 
 def render(template: str | Path, values: dict[str, object]) -> str:
@@ -243,6 +271,7 @@ def run(job: Job) -> Job:
         raise SpiceError("ngspice is not on PATH") from None
     job.seconds = time.perf_counter() - start
     job.cpu_seconds = process.cpu_seconds
+    job.peak_kb = process.peak_kb
     (job.folder / "ngspice.log").write_text(process.stdout + "\n" + process.stderr)
 
     if process.returncode != 0:

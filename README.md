@@ -80,6 +80,10 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma mis [--corner C ...] [--pairs P ...] [--jobs N]` | Sweeps the skew between every pair of inputs that share a series stack, fits each curve, checks the fits at skews that they never saw and the far ends against the library, finds the XOR glitch windows, and writes `build/reports/mis_CORNER.md` and `build/mis/CORNER/fits.json` |
 | `urma derate [--corner C ...] [--pairs P ...] [--jobs N]` | Writes the derates of multiple-input switching from the fits of `urma mis` (`build/sdc/mis_LIBRARY_CORNER.sdc` and `build/sdc/mis_factors_LIBRARY_CORNER.tcl`), times the path check in OpenSTA against ngspice, and writes `build/reports/mis_derates.md` |
 | `python -m urma.mis --check [--cells ...] [--corner C] [--build FOLDER] [--jobs N]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load (see Checking the skew decks); the `mis_stack_swap` fault of sign-off runs it |
+| `urma vth [--corner C ...] [--cells ...] [--jobs N]` | Extracts the threshold of every transistor geometry of the cells by linear extrapolation at maximum transconductance, and writes `build/vth/CORNER.json` and `build/reports/vth.md` |
+| `urma variability [--corner C ...] [--pairs P ...] [--cells ...] [--samples N] [--every-arc] [--seeds CELL ...] [--publish FOLDER] [--jobs N]` | Measures each arrangement in the comparison's fixture under Monte Carlo threshold shifts, checks the plain sigma against the reported one and the two seeds against each other, and writes `build/reports/variability.md`, the shifts to `build/variability/CORNER/` and the histograms to `build/variability/histograms/` |
+| `python -m urma.variability --check [--cells ...] [--corner C] [--build FOLDER]` | Draws 100 samples of the first seed and holds each device's sample sigma within 25 % of 1 % of its threshold; the `sigma_as_variance` fault of sign-off runs it |
+| `make vth`, `make variability`, `make variability-report` | The thresholds at both corners; the CI sample of variability; the report run of all six pairs at both temperatures (see Threshold variability) |
 | `make compare`, `make mis`, `make derate`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching and derates at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
 | `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison, the multiple-input switching and derates of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
@@ -212,6 +216,27 @@ Each arc of the Liberty function (input pin and sensitising side state) is measu
 | Levels | the output must sit within 1 % of VDD of the rail that the arc's sense gives before each input edge, so a side state that does not let the pin move the output fails |
 
 The largest time step is 5 ps with the nominal method's solver tolerances. With a tenth of it, no delay of the a21oi_1 pair at 27 C moved by more than 0.11 ps, no slew by more than 0.07 ps and no power by more than 0.012 %, for six to seven times the CPU time (`runs/probes/compare_step.py` at 12ed1df). Per pair and temperature the report gives the worst delay with the arc and output edge that set it, the worst output slew, the mean and the largest power over the arcs, for both arrangements, and the percentage increase of the NAND2-only arrangement over the complex gate. A complex figure that is zero or missing fails the run rather than print a percentage. The last section lists every arc.
+
+## Threshold variability
+
+`urma variability` measures each arrangement in the fixture of the nominal comparison, on the same arcs, with an independent Gaussian threshold shift on every transistor of the gate under test. The fixture's inverters are never shifted. Each transistor's gate sits behind a DC source named after its device (`vgo_xn0` for XN0), which lowers an nFET's internal gate by the shift and raises a pFET's. `urma/fixture.py` writes that netlist beside the plain one, so the variability decks are the comparison's decks with the sources added. With every source at 0 V the A2 arc of sg13g2_a21oi_1 at 27 C gives the comparison's delays within 0.002 ps and its power within 0.001 %, but its output rise slew 0.026 ps away, past the 0.01 ps of the test, which stays in as a listed miss (`tests:variability:zero_sources` on `signoff/pending`).
+
+The sigma of each shift is 1 % of the device's own threshold at the corner (3 % at three sigma, section 5.2 of the reference study). `urma vth` extracts it for every geometry (model, w, l, ng) of the cells from a DC sweep in `decks/vth.sp`, with 50 mV on the drain and 5 mV gate steps, as the gate voltage where the tangent at maximum transconductance meets zero current, less half the drain voltage. For the kit's 0.74/0.13 nFET that is 0.5512 V at 27 C and 0.4795 V at 125 C, and 0.4679 and 0.3926 V for the 1.12/0.13 pFET. The PSP model's own `vth` (0.4588 V for the nFET at 27 C) is printed beside it for information only, because it is defined differently (the design review (`doc/design_review.rst`), row R9). Run `urma vth` at the corners that you want before `urma variability`, which refuses to start without the thresholds.
+
+Shifts are drawn with NumPy's PCG64 from two fixed seeds, one stream per gate, corner and seed, and written with their sample index to `build/variability/CORNER/CELL.seedSEED.csv`. A run of N samples is the first N samples of its stream, so the main run is the start of the first seed, and the 100 samples of CI are the first half of its first 200-sample seed. A deck runs ten samples one after another, changing every source in place with `alter`, and destroys the plots after each arc, so its memory does not grow with the samples (row R10). Every deck sets one thread in its `.control` block.
+
+| Figure | What the report gives, per arrangement, corner and run |
+|---|---|
+| Each arc | mean and sigma of the delay of both output edges, with the nominal delay from the same deck with every source at 0 V |
+| Worst arc | the arc and output edge with the largest mean delay, its mean, sigma and sigma/mean, and the device whose shift moves it most |
+| Largest delay | the largest delay of each sample over the measured arcs, its mean and sigma |
+| Power | the gate's own supply power averaged over the measured arcs, its mean and sigma |
+
+The reported sigma is a regression estimate: the delay is regressed on the drawn shifts, and sigma squared is the sum of the squared slopes times the known shift variances, plus the residual variance. The plain sample sigma is printed beside it with its standard error, and it must lie within three standard errors, which holds only while the delay is linear in the shifts. The two seeds of 200 samples must agree on the reported sigma of the worst arc within 15 % of the smaller one, and their plain sigmas are printed with their difference. Either miss makes the command exit with 1 and print a `FAILED` line, and the two-seed gate is an accuracy gate of the specification, so it never stands on `signoff/pending`.
+
+`--samples` sets the main run. Without `--every-arc` the main run and the seeds measure only the arcs whose nominal delay lies within 5 % of the worst arc's, because with a threshold sigma of 1 % no arc moves by more than about 1.2 % of its delay a sigma (the every-arc run of CI), so an arc 5 % below the worst lies about four of its own sigmas below it. The report names the arcs kept. Histograms of the worst arc's delay and of each sample's largest delay go to `build/variability/histograms/` as PNG, and `--publish runs` copies the report and every histogram under 100 kB into `runs/`.
+
+`make variability` is the CI sample: `urma vth` at both corners, then the two seeds of sg13g2_a21oi_1 at tt_1p20V_27C, of which the first 50 samples measure every arc and the rest the arcs within 5 % of the worst. The specification's CI sample of 100 samples of the a21oi_1 pair on every arc does not fit the 11 minutes of its budget, because a transient of the fixture costs 1.6 to 2.0 CPU seconds (row R42), so it stands on `signoff/pending` as `ci:variability_sample`. `make variability-report` runs 2000 samples and both seeds of all six pairs at both temperatures. That is about 174,000 transients, near 90 CPU hours (row R42), so it is its own target and not part of `make release`.
 
 ## Error histograms
 
