@@ -390,3 +390,40 @@ def test_a_transistor_of_another_kit_fails_naming_it(tmp_path):
     # the netlist reader takes a model outside the kit for a subcircuit, so the gate is not flat
     with pytest.raises(fixture.FixtureError, match="XN0"):
         fixture.offset_gate(inverter(tmp_path, INVERTER.replace("sg13_lv_nmos", "nokit_nmos")), tmp_path / "offsets")
+
+
+# the sigma-as-variance fault
+
+def test_the_variance_fault_fails_the_check_of_the_drawn_shifts(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    from urma.vth import Geometry, Threshold, write_thresholds
+
+    root = Path(__file__).resolve().parent.parent
+    patch = root / "tests" / "faults" / "sigma_as_variance.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+
+    # the thresholds of the kit's two geometries in sg13g2_a21oi_1, typed in
+    build = tmp_path / "build"
+    write_thresholds([Threshold("tt_1p20V_27C", Geometry("sg13_lv_nmos", 0.74e-6, 0.13e-6, 1), 0.5512, 0.4588, 0.895),
+                      Threshold("tt_1p20V_27C", Geometry("sg13_lv_pmos", 1.12e-6, 0.13e-6, 1), 0.4679, 0.4329, 0.75)],
+                     build, "typed in a test")
+
+    said = {}
+    for name, planted in (("clean", False), ("patched", True)):
+        copy = tmp_path / name
+        shutil.copytree(root / "urma", copy / "urma", ignore=shutil.ignore_patterns("__pycache__"))
+        shutil.copytree(root / "cells", copy / "cells")
+        if planted:
+            result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+            assert result.returncode == 0, result.stdout + result.stderr
+        said[name] = subprocess.run([sys.executable, "-m", "urma.variability", "--check", "--cells", "sg13g2_a21oi_1",
+                                     "--build", str(build)], cwd=copy, capture_output=True, text=True)
+        print(name, said[name].returncode, said[name].stdout, said[name].stderr)
+    assert said["clean"].returncode == 0
+    assert "shift draws of sg13g2_a21oi_1: PASSED" in said["clean"].stdout
+    assert said["patched"].returncode == 1
+    assert "shift draws of sg13g2_a21oi_1: FAILED (XN0 drew a sigma of 0.03" in said["patched"].stdout
