@@ -131,7 +131,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Variability in CI as first planned takes 800 fixture samples at 1.8 to 3.3 s a sample, 2058 CPU seconds or 17.2 minutes on two cores against a 10-minute step.
      - High
      - The 100-sample run that also has seeds is the first half of the first seed, and the 125 C samples move to the report run.
-     - Not built yet; listed on the pending list as ``study:variability``
+     - A run of N samples is the first N of its seed's stream (``tests/test_variability.py`` holds the first 100 rows of a 200-sample draw equal to a 100-sample draw), and the CI sample runs at 27 C only. The sample cost more than this row took, so the CI sample shrank further (row R42); the variability step time of CI is in the README
    * - R25
      - A cell left out by dropping it from the sign-off configuration fails ``CORNER/listed`` at the corner where it passes, because a configuration's cells are judged at every corner.
      - Medium

@@ -427,3 +427,15 @@ def test_the_variance_fault_fails_the_check_of_the_drawn_shifts(tmp_path):
     assert "shift draws of sg13g2_a21oi_1: PASSED" in said["clean"].stdout
     assert said["patched"].returncode == 1
     assert "shift draws of sg13g2_a21oi_1: FAILED (XN0 drew a sigma of 0.03" in said["patched"].stdout
+
+
+# the device that moves a delay most
+
+def test_the_device_with_the_largest_share_is_named_in_either_order():
+    from urma.variability_report import top_device
+
+    assert top_device(OFFSETS, [0.2, 0.7, 0.1]) == ("XN0", 0.7)
+    assert top_device(OFFSETS[::-1], [0.1, 0.7, 0.2]) == ("XN0", 0.7)
+    assert top_device(OFFSETS, [0.7, 0.2, 0.1]) == ("XP0", 0.7)
+    with pytest.raises(VariabilityError, match="2 shares for 3 devices"):
+        top_device(OFFSETS, [0.5, 0.5])

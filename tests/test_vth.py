@@ -60,6 +60,7 @@ def test_extract_matches_a_hand_tangent_through_two_points_of_the_sweep(curves):
 
     hand = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1]) - 0.025
     found = extract(curve.gate, curve.current, DRAIN_VOLTS)
+    print(f"0.74/0.13 nFET at 27 C: {found.vth:.5f} V extracted, {hand:.5f} V by hand from two points")
     assert low[0] < found.gate_at_max < high[0]
     assert found.vth == pytest.approx(hand, abs=1e-3)
 

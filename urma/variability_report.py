@@ -147,6 +147,14 @@ def write_histograms(run: VariabilityRun, figures: Sequence[PlanFigures], folder
     return written
 
 
+def top_device(offsets: Sequence, shares: Sequence[float]) -> tuple[str, float]:
+    """The device with the largest share of the variance; of equal shares, the first."""
+    if len(offsets) != len(shares) or not shares:
+        raise VariabilityError(f"{len(shares)} shares for {len(offsets)} devices")
+    best = max(range(len(shares)), key=lambda index: (shares[index], -index))
+    return offsets[best].device, shares[best]
+
+
 def _main(figures: Sequence[PlanFigures]) -> dict[tuple[str, str], PlanFigures]:
     return {(item.plan.cell, item.plan.corner): item for item in figures if not item.plan.name.startswith("seed ")}
 
@@ -167,13 +175,12 @@ def summary_lines(run: VariabilityRun, figures: Sequence[PlanFigures]) -> list[s
             case = run.cases[(cell, corner)]
             worst = item.delays[item.worst]
             nominal = case.nominal[item.worst[0]].delay[item.worst[1]]
-            top = int(np.argmax(item.shares))
+            device, share = top_device(case.offsets, item.shares)
             lines.append(f"| {cell} | {item.plan.count} | {arc_label(case, item.worst)} | {_ps(nominal)} "
                          f"| {_ps(worst.mean)} | {_ps(worst.sigma, 3)} | {_pct(worst.relative)} "
                          f"| {_ps(worst.plain, 3)} +- {_ps(worst.plain_error, 3)} | {_ps(item.largest.mean)} "
                          f"| {_ps(item.largest.sigma, 3)} | {item.power.mean * 1e6:.3f} "
-                         f"| {item.power.sigma * 1e9:.2f} | {case.offsets[top].device} "
-                         f"({item.shares[top] * 100:.0f} % of the variance) |")
+                         f"| {item.power.sigma * 1e9:.2f} | {device} ({share * 100:.0f} % of the variance) |")
     return lines
 
 

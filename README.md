@@ -315,7 +315,7 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, extracts the thresholds and runs the CI sample of threshold variability (`make variability`), runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
 On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566, e1bccc4 and f08188b had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4 and f08188b: the same 6069 transients of multiple-input switching used 1087 and 1068 CPU seconds of ngspice there against 735 at 7cb0f6e. The tests step, the library step and the step of multiple-input switching with its derates are over their budgets at f08188b and stand on `signoff/pending`:
 
@@ -465,7 +465,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, and `pytest -s tests/test_derate.py` at 15e3276 for the derates.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, `pytest -s tests/test_derate.py` at 15e3276 for the derates, and `pytest -s tests/test_vth.py tests/test_variability_runs.py tests/test_spice.py` at 7b3e2c0 for the thresholds, the variability decks and the memory read.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
@@ -480,6 +480,10 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 | sg13g2_a21oi_1 in a skew deck, A1 then A2 rising 20 ps later with B1 low, 18.6 ps and 3.8 fF: Y fall delay from A2 and output slew | 56.49 and 44.47 ps | 56.51 and 44.40 ps (plain deck with its own PWL sources and a 0.5 ps step) | 0.5 ps |
 | sg13g2_a21oi_1, A1 and A2 falling together with B1 low, 18.6 ps and 1 fF: early derate written under `-fall` (the together deck's joint delay over the library's delay of the faster pin) | 0.7994 | 0.7998 by hand from a plain deck: both together 38.17 ps over A1 alone 47.73 ps (A2 alone 56.64 ps) | 1 %; the derate under `-rise` (0.8721) lies outside it, so a swapped edge fails |
 | sg13g2_xor2_1, B then A rising, 18.6 ps and 1 fF: upper edge of the glitch window | 66.84 ps, to within 0.20 ps | the output peaks at 0.597 V at that skew and at 0.606 V two resolutions past it (plain deck) | below and above VDD/2 |
+| Threshold of the 0.74/0.13 nFET at 27 C, extrapolated at maximum transconductance with 50 mV on the drain | 0.55120 V | 0.55120 V by hand from the two points of the same sweep either side of the largest gm (0.89 and 0.90 V) | 1 mV |
+| sg13g2_a21oi_1 in the fixture at 27 C with the first sample of the first seed, A2 toggling with A1 high and B1 low: Y rise delay | 119.839 ps | 119.839 ps (plain deck with the sample's shifts written out as DC sources, pulse sources and another phase) | 0.5 ps |
+| Same arc: the reported sigma of 10 samples of the first seed | 0.8651 ps | 0.8640 ps, the root-sum-square of the delay change of each of the six devices alone at its typed sigma (5.512 mV for the nFETs, 4.679 mV for the pFETs) | 15 % |
+| Largest resident memory that a run reads from its tool | 160.6 MB | a Python process holding 150 MB | 150 to 200 MB |
 
 The rise energy of the first point agrees within 0.005 % (7.9857 against 7.9853 fJ). The hand figure of the fixture's power leaves out the drain capacitance of the gate's own output and its short-circuit current, which both add, so the simulation must lie at or above it, and the bound of 1.4 puts a power off by a factor of 2 either way (26.6 or 6.6 uW) outside. Leakage agreed with the all-sources figure that sign-off prints for every state checked at commit 504a25b, and its code has not changed since.
 
@@ -509,4 +513,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the project's *Specification* that is not built yet: variability, transient faults, two of the four faults, and the next release. It also lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review (`doc/design_review.rst`), row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review (`doc/design_review.rst`), row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review (`doc/design_review.rst`), row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review (`doc/design_review.rst`), row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review (`doc/design_review.rst`), row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review (`doc/design_review.rst`), row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review (`doc/design_review.rst`), row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review (`doc/design_review.rst`), row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review (`doc/design_review.rst`), row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
