@@ -465,7 +465,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, `pytest -s tests/test_derate.py` at 15e3276 for the derates, and `pytest -s tests/test_vth.py tests/test_variability_runs.py tests/test_spice.py` at 7b3e2c0 for the thresholds, the variability decks and the memory read.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, `pytest -s tests/test_derate.py` at 15e3276 for the derates, and `pytest -s tests/test_vth.py tests/test_variability_runs.py tests/test_spice.py` at e1f7aa0 for the thresholds, the variability decks and the memory read.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
