@@ -195,7 +195,7 @@ def test_a_device_without_a_threshold_fails_naming_it():
 def test_the_report_gives_the_psp_vth_beside_the_threshold():
     text = report([threshold(NFET, 0.5512), threshold(PFET, 0.4679)], "urma test")
     assert "| Geometry (um) | Threshold (V) | PSP vth (V), for information |" in text
-    assert "| sg13_lv_nmos 0.74/0.13 ng=1 | 0.5512 | 0.4600 | 0.895 | 5.51 |" in text
+    assert "| sg13_lv_nmos 0.74/0.13 ng=1 | 0.5512 | 0.4600 | 0.895 |" in text
     assert "5 mV steps" in text and "50 mV" in text
 
 

@@ -249,10 +249,10 @@ def run_variability(cells: Sequence[str], corners: Sequence[Corner], build: Path
     nominal_jobs = {key: sample_job(case, bench, f"{case.cell}.{case.corner.name}.nominal",
                                     [(NOMINAL, np.zeros(len(case.offsets)), range(len(case.arcs)))], work)
                     for key, case in cases.items()}
-    arcs = {job.name: len(cases[key].arcs) for key, job in nominal_jobs.items()}
+    counts = {job.name: len(cases[key].arcs) for key, job in nominal_jobs.items()}
     progress(f"  nominal: {len(nominal_jobs)} decks, every arc of {len(cells)} cells at {len(corners)} corners")
-    done = Progress("  nominal", len(nominal_jobs), sum(arcs.values()), progress, unit="transients")
-    run_all(list(nominal_jobs.values()), min(workers, len(nominal_jobs)), lambda job: done.deck_done(arcs[job.name]))
+    done = Progress("  nominal", len(nominal_jobs), sum(counts.values()), progress, unit="transients")
+    run_all(list(nominal_jobs.values()), min(workers, len(nominal_jobs)), lambda job: done.deck_done(counts[job.name]))
     for key, job in nominal_jobs.items():
         case = cases[key]
         measured = read_sample(job, case, NOMINAL, range(len(case.arcs)))

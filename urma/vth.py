@@ -13,15 +13,13 @@ import numpy as np
 
 from urma import kit, output
 from urma.corners import Corner
+from urma.fixture import POLARITY
 from urma.netlist import Device, NetlistError, build_netlists, parse_value, read_subckts
 from urma.spice import Job, Progress, render, run_all
 
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 DRAIN_VOLTS = 0.05
 STEP_VOLTS = 0.005
 MIN_POINTS = 5
-# the variability study applies a sigma of this share of the threshold
-SIGMA_SHARE = 0.01
 FIELDS = ("model", "w", "l", "ng", "vth", "psp_vth", "gate_at_max")
 
 
@@ -73,9 +71,9 @@ class Threshold:
 
 def polarity(model: str) -> str:
     try:
-        return MODELS[model.lower()]
+        return POLARITY[model.lower()]
     except KeyError:
-        raise VthError(f"model {model} is not {' or '.join(MODELS)}") from None
+        raise VthError(f"model {model} is not {' or '.join(POLARITY)}") from None
 
 
 def _length(value: float) -> float:
@@ -122,7 +120,7 @@ def geometries(netlist_paths: Iterable[str | Path]) -> list[Geometry]:
             if subckt.instances:
                 instance = subckt.instances[0]
                 raise VthError(f"{Path(path).name}: {subckt.name} is not flat, {instance.name} places "
-                               f"{instance.subckt}, which is not {' or '.join(MODELS)}")
+                               f"{instance.subckt}, which is not {' or '.join(POLARITY)}")
             found.update(geometry_of(device) for device in subckt.devices)
     if not found:
         raise VthError("the netlists hold no transistor")
@@ -346,14 +344,13 @@ def report(thresholds: Sequence[Threshold], generator: str) -> str:
              f"magnitude. The threshold is where the tangent at the largest transconductance (gm = dId/dVg by "
              f"central differences) meets zero current, less half the drain voltage (the ELR method). The PSP vth "
              f"is the model's own threshold at the operating point with the gate at 0 V, given for information "
-             f"only. The variability study applies a sigma of {SIGMA_SHARE * 100:g} % of the extracted threshold."]
+             f"only. The variability report gives the sigma that it applies to each device."]
     for corner_name in dict.fromkeys(threshold.corner for threshold in thresholds):
         lines += ["", f"## {corner_name}", "",
-                  "| Geometry (um) | Threshold (V) | PSP vth (V), for information | Gate at largest gm (V) "
-                  f"| Sigma, {SIGMA_SHARE * 100:g} % (mV) |",
-                  "|---|---|---|---|---|"]
+                  "| Geometry (um) | Threshold (V) | PSP vth (V), for information | Gate at largest gm (V) |",
+                  "|---|---|---|---|"]
         for threshold in sorted((item for item in thresholds if item.corner == corner_name),
                                 key=lambda item: item.geometry):
             lines.append(f"| {threshold.geometry.label} | {threshold.vth:.4f} | {threshold.psp_vth:.4f} "
-                         f"| {threshold.gate_at_max:.3f} | {SIGMA_SHARE * threshold.vth * 1e3:.2f} |")
+                         f"| {threshold.gate_at_max:.3f} |")
     return "\n".join(lines) + "\n"
