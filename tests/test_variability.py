@@ -439,3 +439,24 @@ def test_the_device_with_the_largest_share_is_named_in_either_order():
     assert top_device(OFFSETS, [0.7, 0.2, 0.1]) == ("XP0", 0.7)
     with pytest.raises(VariabilityError, match="2 shares for 3 devices"):
         top_device(OFFSETS, [0.5, 0.5])
+
+
+# report and histograms
+
+def test_the_report_and_the_histograms_of_a_run(tmp_path):
+    from urma.variability_report import report, write_histograms
+
+    run = study()
+    found = [plan_figures(run, plan) for plan in run.plans]
+    pictures = write_histograms(run, found, tmp_path)
+    assert sorted(path.name for path in pictures) == [f"{CELL}.tt_1p20V_27C.largest.png",
+                                                      f"{CELL}.tt_1p20V_27C.worst.png"]
+    for path in pictures:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    text = report(run, found, "a test", pictures)
+    for heading in ("## tt_1p20V_27C", "## Pairs beside the reference study", "## Two seeds", "## Arcs measured",
+                    "## Every arc", "## Shifts", "## Histograms"):
+        assert heading in text
+    assert "ASAP7" in text and "Table 6.6" in text
+    assert f"| {CELL} | tt_1p20V_27C | B (!A), output fall |" in text
