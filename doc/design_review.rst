@@ -207,3 +207,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - High
      - CI runs the two seeds of sg13g2_a21oi_1 at 27 C on the arcs within 5 % of the worst nominal delay, and the first 100 samples of the first seed on every arc, which shows the arcs' spread. The 100 samples of n2_a21oi_1 move to the report run. Both stand on ``signoff/pending`` until a faster method or a larger budget lets them back.
      - The variability step time of CI in the README
+   * - R43
+     - Found while building the variability study. The peak memory of an ngspice run taken from the kernel's rusage of the child (``ru_maxrss``) counts the memory of the forked Python parent before the exec: 89.5 MB for a sample deck of sg13g2_a21oi_1 that ``/usr/bin/time`` measured at 18.3 MB when started from a shell.
+     - Low
+     - The runner reads the process's own high-water mark (``VmHWM`` in ``/proc/PID/status``) every 0.2 s while it runs, and stops reading before the process is reaped.
+     - ``tests/test_spice.py`` reads 150 to 200 MB from a process that holds 150 MB and under 50 MB from one that holds nothing
