@@ -205,7 +205,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R42
      - Found while building the variability study. A fixture sample of sg13g2_a21oi_1 with every arc is five transients of about 1.6 CPU seconds each (1849 time points and 5310 iterations of 26 PSP devices a transient), 7.5 s a sample, and n2_a21oi_1 7.8 s, against the 2.4 and 3.2 s from which row R24 set the CI budget. The CI sample as planned (100 samples of the a21oi_1 pair with every arc and the two 200-sample seeds of sg13g2_a21oi_1) is about 1300 transients, 17.5 min on two cores against 11, and CI would pass 60 min. The report run as planned (2000 samples and two seeds of 12 arrangements at two temperatures, on the arcs within 5 % of the worst) is about 174,000 transients, near 90 CPU hours.
      - High
-     - CI runs the two seeds of sg13g2_a21oi_1 at 27 C on the arcs within 5 % of the worst nominal delay, and the first 100 samples of the first seed on every arc, which shows the arcs' spread. The 100 samples of n2_a21oi_1 move to the report run. Both stand on ``signoff/pending`` until a faster method or a larger budget lets them back.
+     - CI runs the two seeds of sg13g2_a21oi_1 at 27 C on the arcs within 5 % of the worst nominal delay, and the first 50 samples of the first seed on every arc, which shows the arcs' spread. The 100 samples of n2_a21oi_1 move to the report run. The smaller sample stands on ``signoff/pending`` as ``ci:variability_sample`` until a faster method or a larger budget lets the specification's sample back, and the report run as ``variability:report_run``.
      - The variability step time of CI in the README
    * - R43
      - Found while building the variability study. The peak memory of an ngspice run taken from the kernel's rusage of the child (``ru_maxrss``) counts the memory of the forked Python parent before the exec: 89.5 MB for a sample deck of sg13g2_a21oi_1 that ``/usr/bin/time`` measured at 18.3 MB when started from a shell.
