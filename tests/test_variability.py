@@ -456,7 +456,13 @@ def test_the_report_and_the_histograms_of_a_run(tmp_path):
 
     text = report(run, found, "a test", pictures)
     for heading in ("## tt_1p20V_27C", "## Pairs beside the reference study", "## Two seeds", "## Arcs measured",
-                    "## Every arc", "## Shifts", "## Histograms"):
+                    "## Checks", "## Every arc", "## Shifts", "## Histograms"):
         assert heading in text
+    assert "Every plain sigma lies within 3 of its standard errors" in text
+
+    # a seed that strays is named in the report as well as on the terminal
+    strayed = study(scales=(1.0, 1.2))
+    text = report(strayed, [plan_figures(strayed, plan) for plan in strayed.plans], "a test", [])
+    assert "- FAILED: " in text and "differ by" in text
     assert "ASAP7" in text and "Table 6.6" in text
     assert f"| {CELL} | tt_1p20V_27C | B (!A), output fall |" in text

@@ -312,6 +312,11 @@ def report(run: VariabilityRun, figures: Sequence[PlanFigures], generator: str, 
                       f"of the worst arc's:", "", *filtered]
     else:
         lines += ["", "Every run of this report measures every arc."]
+    missed = problems(run, figures)
+    lines += ["", "## Checks", ""]
+    lines += [f"- FAILED: {problem}" for problem in missed] or [
+        f"Every plain sigma lies within {STANDARD_ERRORS:g} of its standard errors of the reported one, and every pair "
+        f"of seeds agrees within {SEED_SHARE * 100:g} %."]
     lines += ["", "## Every arc", "", *arc_lines(run, figures)]
     lines += ["", "## Shifts", "", *shift_lines(run, figures)]
     if histograms:

@@ -416,6 +416,23 @@ Of the ten swept cells, seven pass the path check at both corners. Three miss it
 
 The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them. The run took 11 min 35 s on all eight cores with nothing else running (3033 CPU seconds of user time, 2941 of them in ngspice).
 
+### Threshold variability
+
+The report run of `runs/variability.md` was made at commit 324cb6f on a clean clone with its own build, on all eight cores of the machine (`urma vth` at both corners, then `urma variability --corner tt_1p20V_27C --corner tt_1p20V_125C --samples 200 --seeds sg13g2_a21oi_1 n2_a21oi_1 --publish runs --jobs 8`). For eight of its 93 minutes a one-core run of the tests shared the machine. It is smaller than the specification's report run, which stands on `signoff/pending` (row R42 of the design review). Every arrangement has 200 samples of the first seed at both temperatures, on the arcs within 5 % of the worst nominal delay, and the a21oi_1 pair also has a second seed. That came to 18,408 transients, 42,328 CPU seconds of ngspice and 5567 s, with 25.0 MB for the largest ngspice process. The worst arc's sigma/mean in % and the ratio of the NAND2-only arrangement's to the complex gate's were:
+
+| Pair | Complex, 27 C | NAND2-only, 27 C | Ratio, 27 C | Complex, 125 C | NAND2-only, 125 C | Ratio, 125 C | Reference study (Table 6.6), complex, NAND2-only, ratio |
+|---|---|---|---|---|---|---|---|
+| a21oi_1 | 0.728 | 0.612 | 0.84 | 0.549 | 0.483 | 0.88 | 20.1, 10.1, 0.50 (AOI21) |
+| a21oi_2 | 0.676 | 0.619 | 0.92 | 0.523 | 0.483 | 0.92 | |
+| o21ai_1 | 0.724 | 0.676 | 0.93 | 0.555 | 0.544 | 0.98 | 20.3, 10.5, 0.52 (OAI21) |
+| a22oi_1 | 0.723 | 0.590 | 0.82 | 0.557 | 0.467 | 0.84 | 20.0, 9.9, 0.50 (AOI22) |
+| a221oi_1 | 0.609 | 0.481 | 0.79 | 0.456 | 0.377 | 0.83 | |
+| xor2_1 | 0.737 | 0.631 | 0.86 | 0.546 | 0.494 | 0.91 | |
+
+The NAND2-only arrangement varies less than the complex gate in every pair and at both temperatures, as in the reference study, but by 2 to 21 % rather than by half. The study shifted the work function of ASAP7 FinFETs by 3 % at three sigma, which is many times more in volts than 3 % of a threshold of 0.47 to 0.55 V, so its absolute figures are some 30 times the ones here. At 125 C every sigma/mean is smaller than at 27 C, because the extracted thresholds and their sigma are smaller there (0.4795 against 0.5512 V for the nFET) while the delays grow. In the complex gates the pFET of the output stack driven by the side input moves the worst arc most (XP2 of sg13g2_a21oi_1 holds 67 % of the variance at 27 C). The two seeds agreed within 0.5 % on the reported sigma of the worst arc for both arrangements of the a21oi_1 pair at both temperatures. The plain sigmas of the seeds differed by 1.7 to 9.8 %. One figure missed the three-standard-error check: the power of sg13g2_a221oi_1 at 125 C, whose plain sigma lies 3.41 standard errors from the reported one. It stands on `signoff/pending`. The report checks about 300 figures, and at three standard errors a chance miss among them is to be expected, so that check says more about a single figure than about the run. The histograms of the worst arc's delay and of each sample's largest delay are in `runs/variability/`.
+
+The CI sample (`make variability`) measured the worst arc of sg13g2_a21oi_1 at 27 C at 118.72 ps with a sigma of 0.867 ps (0.731 %) over 50 samples with every arc. The largest sigma/mean of any arc was 1.115 %, and the two seeds agreed within 0.2 % (0.8654 and 0.8671 ps). This was the run that timed the step on its own, on a copy of the working tree that became 1113785.
+
 ### Error against the kit's tables
 
 Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the 25 % that the project's *Specification* allows for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
