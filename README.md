@@ -429,7 +429,7 @@ The report run of `runs/variability.md` was made at commit 324cb6f on a clean cl
 | a221oi_1 | 0.609 | 0.481 | 0.79 | 0.456 | 0.377 | 0.83 | |
 | xor2_1 | 0.737 | 0.631 | 0.86 | 0.546 | 0.494 | 0.91 | |
 
-The NAND2-only arrangement varies less than the complex gate in every pair and at both temperatures, as in the reference study, but by 2 to 21 % rather than by half. The study shifted the work function of ASAP7 FinFETs by 3 % at three sigma, which is many times more in volts than 3 % of a threshold of 0.47 to 0.55 V, so its absolute figures are some 30 times the ones here. At 125 C every sigma/mean is smaller than at 27 C, because the extracted thresholds and their sigma are smaller there (0.4795 against 0.5512 V for the nFET) while the delays grow. In the complex gates the pFET of the output stack driven by the side input moves the worst arc most (XP2 of sg13g2_a21oi_1 holds 67 % of the variance at 27 C). The two seeds agreed within 0.5 % on the reported sigma of the worst arc for both arrangements of the a21oi_1 pair at both temperatures. The plain sigmas of the seeds differed by 1.7 to 9.8 %. One figure missed the three-standard-error check: the power of sg13g2_a221oi_1 at 125 C, whose plain sigma lies 3.41 standard errors from the reported one. It stands on `signoff/pending`. The report checks about 300 figures, and at three standard errors a chance miss among them is to be expected, so that check says more about a single figure than about the run. The histograms of the worst arc's delay and of each sample's largest delay are in `runs/variability/`.
+The NAND2-only arrangement varies less than the complex gate in every pair and at both temperatures, as in the reference study, but by 2 to 21 % rather than by half. The study shifted the work function of ASAP7 FinFETs by 3 % at three sigma, which is many times more in volts than 3 % of a threshold of 0.47 to 0.55 V, so its absolute figures are 17 to 28 times the ones here. At 125 C every sigma/mean is smaller than at 27 C, because the extracted thresholds and their sigma are smaller there (0.4795 against 0.5512 V for the nFET) while the delays grow. In the complex gates the pFET of the output stack driven by the side input moves the worst arc most (XP2 of sg13g2_a21oi_1 holds 67 % of the variance at 27 C). The two seeds agreed within 0.5 % on the reported sigma of the worst arc for both arrangements of the a21oi_1 pair at both temperatures. The plain sigmas of the seeds differed by 1.7 to 9.8 %. One figure missed the three-standard-error check: the power of sg13g2_a221oi_1 at 125 C, whose plain sigma lies 3.41 standard errors from the reported one. It stands on `signoff/pending`. The report checks 262 figures (206 arc delays, and the largest delay and the power of 28 runs), and at three standard errors 0.7 misses among them are expected by chance alone, so the check says more about a single figure than about the run. The histograms of the worst arc's delay and of each sample's largest delay are in `runs/variability/`.
 
 The CI sample (`make variability`) measured the worst arc of sg13g2_a21oi_1 at 27 C at 118.72 ps with a sigma of 0.867 ps (0.731 %) over 50 samples with every arc. The largest sigma/mean of any arc was 1.115 %, and the two seeds agreed within 0.2 % (0.8654 and 0.8671 ps). This was the run that timed the step on its own, on a copy of the working tree that became 1113785.
 
