@@ -11,11 +11,16 @@ foreach {port value} $::env(URMA_CASES) {
   set_case_analysis $value [get_ports $port]
 }
 
-# Load the path output
+# Load the fan-out nets, if the chain has any
+foreach {net load} $::env(URMA_NET_LOADS) {
+  set_load $load [get_nets $net]
+}
+
 set input [get_ports $::env(URMA_INPUT)]
 set output [get_ports $::env(URMA_OUTPUT)]
+set driver $::env(URMA_DRIVER)
+set start $::env(URMA_START)
 set stages $::env(URMA_STAGES)
-set_load $::env(URMA_LOAD) $output
 
 # Read the reporting procedures
 source [file join [file dirname [info script]] report_procs.tcl]
@@ -23,7 +28,7 @@ source [file join [file dirname [info script]] report_procs.tcl]
 # Print every timing arc that ends on a stage output
 # Each arc is printed with its own delay and slew, so the group that
 # sets the arrival and the one that sets the slew can be told apart.
-proc report_arcs {slew index pin_name} {
+proc report_arcs {slew load index pin_name} {
   set scene [sta::cmd_scene]
   foreach vertex [[get_pins $pin_name] vertices] {
     set edges [$vertex in_edge_iterator]
@@ -44,7 +49,7 @@ proc report_arcs {slew index pin_name} {
           error "no delay or slew for $from -> $pin_name"
         }
         set arc_edges "[edge_name [$arc from_edge]]-[edge_name [$arc to_edge]]"
-        puts "PATH arc slew=$slew index=$index from=$from cond=$cond disabled=$disabled\
+        puts "PATH arc slew=$slew load=$load index=$index from=$from cond=$cond disabled=$disabled\
  arc=$arc_edges delay=[number $delay] transition=[number $transition]"
       }
     }
@@ -52,30 +57,49 @@ proc report_arcs {slew index pin_name} {
   }
 }
 
-# Report each stage output for both edges of the path input
-foreach slew $::env(URMA_SLEWS) {
-  set_input_transition $slew $input
-  foreach direction {rise fall} {
-    set ends [find_timing_paths -${direction}_from $input -to $output -unconstrained -path_delay max]
-    if {[llength $ends] != 1} {
-      error "[llength $ends] paths from the $direction input edge, expected one"
-    }
-    foreach point [get_property [lindex $ends 0] points] {
-      set pin [get_property $point pin]
-      set name [get_full_name $pin]
-      set index [lsearch -exact $stages $name]
-      if {$index < 0} {
-        continue
-      }
-      set edge [edge_name [$point edge]]
-      set arrival [get_property $point arrival]
-      set transition [get_property $pin slew_max_$edge]
-      puts "PATH stage slew=$slew input=$direction index=[expr {$index + 1}] pin=$name edge=$edge\
- arrival=[number $arrival] transition=[number $transition]"
-    }
+# Drive the path input with a ramp, straight or through the driving cell
+proc drive_input {input slew driver} {
+  if {$driver eq ""} {
+    set_input_transition $slew $input
+  } else {
+    lassign $driver cell pin
+    set_driving_cell -lib_cell $cell -pin $pin -input_transition_rise $slew -input_transition_fall $slew $input
   }
-  for {set index 0} {$index < [llength $stages]} {incr index} {
-    report_arcs $slew [expr {$index + 1}] [lindex $stages $index]
+}
+
+# Report the port and each stage output for both edges of the path input
+# OpenSTA puts the driving cell's delay between the port and its load
+# pins, so the port net's arrival is read at the first stage's input.
+foreach load $::env(URMA_LOADS) {
+  set_load $load $output
+  foreach slew $::env(URMA_SLEWS) {
+    drive_input $input $slew $driver
+    foreach direction {rise fall} {
+      set ends [find_timing_paths -${direction}_from $input -to $output -unconstrained -path_delay max]
+      if {[llength $ends] != 1} {
+        error "[llength $ends] paths from the $direction input edge, expected one"
+      }
+      foreach point [get_property [lindex $ends 0] points] {
+        set pin [get_property $point pin]
+        set name [get_full_name $pin]
+        set edge [edge_name [$point edge]]
+        set arrival [get_property $point arrival]
+        if {$name eq $start} {
+          puts "PATH port slew=$slew load=$load input=$direction pin=$name edge=$edge arrival=[number $arrival]"
+          continue
+        }
+        set index [lsearch -exact $stages $name]
+        if {$index < 0} {
+          continue
+        }
+        set transition [get_property $pin slew_max_$edge]
+        puts "PATH stage slew=$slew load=$load input=$direction index=[expr {$index + 1}] pin=$name edge=$edge\
+ arrival=[number $arrival] transition=[number $transition]"
+      }
+    }
+    for {set index 0} {$index < [llength $stages]} {incr index} {
+      report_arcs $slew $load [expr {$index + 1}] [lindex $stages $index]
+    }
   }
 }
 puts "PATH end"

@@ -1,26 +1,35 @@
 """Timed-path check tests"""
 
+import re
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from urma import paths
+from urma import paths, paths_report, paths_spice, paths_sta
 from urma.corners import corner
 from urma.downstream import DownstreamError
+from urma.kit import CellView
 from urma.paths import Case, Figures, PathError, PathRun
 from urma.spice import SpiceError, parse_values
 
 CASES = Path(__file__).parent / "cases" / "paths"
 LIBRARY = CASES / "path_cells.lib"
-STAGES = paths.chain("tp_a21oi_1", "tp_inv_1", "tp_nand2_1")
+CELLS = paths.Cells("tp_a21oi_1", "tp_nand2_1", "tp_inv_1", "tp_buf_1")
+CHAIN = paths.four_stage(CELLS)
+STAGES = CHAIN.stages
+FAN = paths.fan_out(CELLS, 0.001, (0.001, 0.0234))
 PINS = [f"stage{index}/Y" for index in range(1, 5)]
-FUNCTIONS = {"tp_a21oi_1": "!((A1&A2)|B1)", "tp_inv_1": "!A", "tp_nand2_1": "!(A&B)"}
+FAN_PINS = [f"stage{index}/Y" for index in range(1, 6)]
+FUNCTIONS = {"tp_a21oi_1": "!((A1&A2)|B1)", "tp_inv_1": "!A", "tp_nand2_1": "!(A&B)", "tp_buf_1": "A"}
 EDGES = ["fall", "rise", "fall", "rise"]
+FAN_EDGES = ["fall", "rise", "fall", "rise", "fall"]
 LEVELS = paths.Levels(50, 50, 20, 80, 1.0)
 
 
 def case(sta_arrival, spice_arrival, sta_slew=(0.05,) * 4, spice_slew=(0.05,) * 4, edge="rise") -> Case:
-    return Case("test", "tt_1p20V_27C", 0.0186, edge,
+    return Case("test", "tt_1p20V_27C", paths.FOUR_STAGE, 0.0186, paths.LOAD_PF, edge,
                 Figures(list(sta_arrival), list(sta_slew), list(EDGES)),
                 Figures(list(spice_arrival), list(spice_slew), list(EDGES)))
 
@@ -28,6 +37,13 @@ def case(sta_arrival, spice_arrival, sta_slew=(0.05,) * 4, spice_slew=(0.05,) * 
 def path_case(error_pct: float) -> Case:
     spice = [0.04, 0.08, 0.12, 0.2]
     return case(spice[:3] + [0.2 * (1 + error_pct / 100)], spice)
+
+
+def fan_case(error_pct: float, load: float = 0.0234, edge: str = "rise") -> Case:
+    spice = [0.09, 0.19, 0.31, 0.41, 0.5]
+    sta = spice[:4] + [0.5 * (1 + error_pct / 100)]
+    return Case("test", "tt_1p20V_27C", paths.FAN_OUT, 0.0186, load, edge,
+                Figures(sta, [0.08] * 5, list(FAN_EDGES)), Figures(spice, [0.1] * 5, list(FAN_EDGES)))
 
 
 def spice_values(index: int = 0, drop: str | None = None) -> dict[str, float]:
@@ -49,10 +65,34 @@ def test_gate_at_the_limit(error, passes):
     assert paths.gate(cases) is passes
 
 
+@pytest.mark.parametrize("error, passes", [(9.99, True), (10.01, False), (-9.99, True), (-10.01, False)])
+def test_gate_at_the_limit_in_the_fanout_chain(error, passes):
+    cases = [path_case(2.0), fan_case(1.0, 0.001), fan_case(error)]
+    worst = paths.worst_path(cases)
+    print(f"worst path error {worst.path_error_pct:+.3f} % in the {worst.chain} chain")
+    assert worst.chain == paths.FAN_OUT
+    assert paths.gate(cases) is passes
+    run = PathRun("tt_1p20V_27C", {"test": cases}, [], 1, 1.0, 1.0)
+    assert paths.passed(run) is passes
+
+
 def test_worst_path_in_either_order():
     small, large = path_case(3.0), path_case(-7.5)
     for order in ([small, large], [large, small]):
         assert paths.worst_path(order) is large
+
+
+@pytest.mark.parametrize("four_stage, fan_out", [(6.0, -12.0), (12.0, -6.0), (-11.0, 10.5)])
+def test_gate_over_both_chains_in_either_order(four_stage, fan_out):
+    present, fanned = path_case(four_stage), fan_case(fan_out)
+    larger = present if abs(four_stage) > abs(fan_out) else fanned
+    for order in ([present, fanned], [fanned, present]):
+        run = PathRun("tt_1p20V_27C", {"test": order}, [], 1, 1.0, 1.0)
+        print(run.failures())
+        assert paths.worst_path(order) is larger
+        assert not paths.gate(order) and not run.passed
+        assert [worst for _, _, worst in run.worst_by_chain() if worst is larger]
+        assert any(failure.startswith(f"test {larger.chain} chain") for failure in run.failures())
 
 
 def test_worst_stage_over_stages_and_cases_in_either_order():
@@ -83,26 +123,131 @@ def test_no_case_fails_the_gate():
 
 def test_failing_run_is_reported_and_not_passed():
     run = PathRun("tt_1p20V_27C", {"test": [path_case(4.0), path_case(10.5)]}, [], 1, 1.0, 1.0,
-                  stages={"test": STAGES})
-    text = paths.report(run, "`urma paths` at commit abc")
+                  chains={"test": (CHAIN,)})
+    text = paths_report.report(run, "`urma paths` at commit abc")
     print(run.failures())
     assert not paths.passed(run)
-    assert "| tt_1p20V_27C | test | +10.50 | 18.6 ps, input rise | FAIL |" in text
+    assert "| tt_1p20V_27C | test | four-stage | +10.50 | 18.6 ps, input rise, 10 fF | FAIL |" in text
     assert paths.passed(PathRun("tt_1p20V_27C", {"test": [path_case(9.9)]}, [], 1, 1.0, 1.0))
+
+
+def test_report_gives_each_chain_its_rows():
+    cases = [path_case(4.0), fan_case(-12.5), fan_case(3.0, 0.001, "fall")]
+    run = PathRun("tt_1p20V_27C", {"test": cases}, [], 2, 1.0, 1.0, chains={"test": (CHAIN, FAN)})
+    text = paths_report.report(run, "`urma paths` at commit abc")
+    print(text)
+    assert "| tt_1p20V_27C | test | four-stage | +4.00 | 18.6 ps, input rise, 10 fF | pass |" in text
+    assert "| tt_1p20V_27C | test | fan-out | -12.50 | 18.6 ps, input rise, 23.4 fF | FAIL |" in text
+    assert "| tt_1p20V_27C | test | fan-out | 18.6 | fall | 1 | 515.00 | 500.00 | +15.00 | +3.00 |" in text
+    assert ("| test | fan-out | tp_a21oi_1 (A2), tp_nand2_1 (A), tp_a21oi_1 (A1), tp_inv_1 (A), tp_a21oi_1 (B1) | "
+            "tp_buf_1 | 3 tp_inv_1, each into 1 fF | 1, 23.4 |") in text
+    assert "| tt_1p20V_27C | test | fan-out | 18.6 | rise | 23.4 | 5 | tp_a21oi_1 | fall |" in text
+
+    # a chain the run does not describe
+    with pytest.raises(PathError, match="no fan-out chain"):
+        paths_report.report(replace(run, chains={"test": (CHAIN,)}), "`urma paths` at commit abc")
+
+
+# chains
+
+def test_fanout_loads_come_from_the_load_grid():
+    header = SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234, 0.039))
+    present, fanned = paths.library_chains(CELLS, header)
+    assert present == CHAIN and present.loads == (paths.LOAD_PF,) and present.driver is None
+    assert fanned.loads == pytest.approx((0.001, 0.0234))
+    assert fanned.fanout_load == pytest.approx(0.001)
+    assert (fanned.fanout, fanned.fanout_cell.cell, fanned.driver.cell) == (3, "tp_inv_1", "tp_buf_1")
+    assert fanned.variants == (paths.CONSTANTS,) and present.variants == paths.VARIANTS
+    assert fanned.transients == [(0.001, "rise"), (0.001, "fall"), (0.0234, "rise"), (0.0234, "fall")]
+
+
+def test_chain_edges_check_the_driver_against_the_kit():
+    views = {name: CellView(name, inputs, output, function) for name, inputs, output, function in [
+        ("sg13g2_a21oi_1", ("A1", "A2", "B1"), "Y", "!((A1&A2)|B1)"),
+        ("sg13g2_nand2_1", ("A", "B"), "Y", "!(A&B)"),
+        ("sg13g2_inv_1", ("A",), "Y", "!A"),
+        ("sg13g2_buf_1", ("A",), "X", "A"),
+    ]}
+    fanned = paths.fan_out(paths.KIT_CELLS, 0.001, (0.001, 0.0234))
+    edges = paths.chain_edges(fanned, views)
+    assert edges == {"rise": FAN_EDGES, "fall": ["rise", "fall", "rise", "fall", "rise"]}
+    with pytest.raises(PathError, match="inverts"):
+        paths.chain_edges(replace(fanned, driver=paths.Stage("sg13g2_inv_1", "A")), views)
+    with pytest.raises(PathError, match="do not match the kit"):
+        paths.chain_edges(replace(fanned, driver=paths.Stage("sg13g2_buf_1", "A")), views)
 
 
 # OpenSTA output
 
-def sta_text() -> str:
-    return (CASES / "sta_output.txt").read_text()
+def sta_text(name: str = "sta_output.txt") -> str:
+    return (CASES / name).read_text()
+
+
+def parse_fan(text: str, loads=("0.001", "0.0234")) -> paths_sta.StaRun:
+    return paths_sta.parse_sta(text, "stage1/A2", FAN_PINS, ["0.1"], list(loads))
 
 
 def test_tcl_output_is_read():
-    run = paths.parse_sta(sta_text(), PINS, ["0.0186"])
-    figures = run.figures[("0.0186", "fall")]
+    run = paths_sta.parse_sta(sta_text(), "stage1/A1", PINS, ["0.0186"], ["0.01"])
+    figures = run.figures[("0.0186", "0.01", "fall")]
     assert figures.arrival == [0.07308, 0.120925, 0.17605, 0.263793]
     assert figures.edges == ["rise", "fall", "rise", "fall"]
     assert len(run.arcs) == 5
+
+
+def test_fanout_tcl_output_is_timed_from_the_port():
+    run = parse_fan(sta_text("sta_fanout.txt"))
+    assert set(run.figures) == {("0.1", load, edge) for load in ("0.001", "0.0234") for edge in ("rise", "fall")}
+    light, heavy = run.figures[("0.1", "0.001", "rise")], run.figures[("0.1", "0.0234", "rise")]
+    print(f"port at {run.ports[('0.1', '0.001', 'rise')]:.6f} ns, path {light.arrival[-1]:.6f} ns")
+    assert run.ports[("0.1", "0.001", "rise")] == pytest.approx(0.0066)
+    assert light.arrival[0] == pytest.approx(0.129625 - 0.0066)
+    assert light.arrival[-1] == pytest.approx(0.590035 - 0.0066)
+    assert heavy.arrival[-1] == pytest.approx(0.679635 - 0.0066)
+    assert light.delay(0) == pytest.approx(0.123025)
+    assert light.edges == FAN_EDGES
+
+
+def test_missing_port_figure_fails():
+    text = sta_text("sta_fanout.txt")
+    line = "PATH port slew=0.1 load=0.0234 input=fall pin=stage1/A2 edge=fall arrival=0.006600\n"
+    assert line in text
+    with pytest.raises(PathError, match="no port figure at slew 0.1, load 0.0234, input fall"):
+        parse_fan(text.replace(line, ""))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("pin=stage1/A2 edge=rise", "pin=stage1/A1 edge=rise", "port figure at stage1/A1"),
+    ("input=fall pin=stage1/A2 edge=fall", "input=fall pin=stage1/A2 edge=rise", "port figure at stage1/A2 rise"),
+    ("pin=stage1/A2 edge=rise arrival=0.006600", "pin=stage1/A2 edge=rise arrival=", "does not parse"),
+])
+def test_wrong_port_figure_fails(old, new, says):
+    text = sta_text("sta_fanout.txt")
+    assert old in text
+    with pytest.raises(PathError, match=says):
+        parse_fan(text.replace(old, new, 1))
+
+
+def test_missing_end_load_case_fails():
+    text = sta_text("sta_fanout.txt")
+
+    # the stages of one end load and edge
+    lines = [line for line in text.splitlines() if not line.startswith("PATH stage slew=0.1 load=0.0234 input=fall")]
+    with pytest.raises(PathError, match="no figure for stage 1 at slew 0.1, load 0.0234, input fall"):
+        parse_fan("\n".join(lines))
+
+    # an end load that OpenSTA was never given
+    with pytest.raises(PathError, match="no port figure at slew 0.1, load 0.039"):
+        parse_fan(text, ("0.001", "0.0234", "0.039"))
+
+    # an end load that was not asked for
+    with pytest.raises(PathError, match="not asked for"):
+        parse_fan(text, ("0.001",))
+
+    # the arcs of one end load
+    lines = [line for line in text.splitlines() if not line.startswith("PATH arc slew=0.1 load=0.001 index=4")]
+    with pytest.raises(PathError, match="no arc of stage 4 at slew 0.1, load 0.001"):
+        parse_fan("\n".join(lines))
 
 
 @pytest.mark.parametrize("old, new", [
@@ -111,57 +256,64 @@ def test_tcl_output_is_read():
     ("transition=0.114963", "transition=nan"),
     ("input=fall index=2", "input=fell index=2"),
     ("delay=0.047845", "delay="),
+    ("load=0.01 input=rise index=3", "input=rise index=3"),
 ])
 def test_garbled_tcl_line_fails(old, new):
     text = sta_text()
     assert old in text
     with pytest.raises(PathError, match="does not parse"):
-        paths.parse_sta(text.replace(old, new, 1), PINS, ["0.0186"])
+        paths_sta.parse_sta(text.replace(old, new, 1), "stage1/A1", PINS, ["0.0186"], ["0.01"])
 
 
 def test_missing_opensta_figure_fails():
     lines = [line for line in sta_text().splitlines() if "input=fall index=3" not in line]
     with pytest.raises(PathError, match="no figure for stage 3"):
-        paths.parse_sta("\n".join(lines), PINS, ["0.0186"])
+        paths_sta.parse_sta("\n".join(lines), "stage1/A1", PINS, ["0.0186"], ["0.01"])
 
 
 def test_missing_slew_case_fails():
-    with pytest.raises(PathError, match="no figure for stage 1 at slew 1.263"):
-        paths.parse_sta(sta_text(), PINS, ["0.0186", "1.263"])
+    with pytest.raises(PathError, match="no port figure at slew 1.263"):
+        paths_sta.parse_sta(sta_text(), "stage1/A1", PINS, ["0.0186", "1.263"], ["0.01"])
 
 
 def test_missing_end_line_fails():
     with pytest.raises(PathError, match="no end line"):
-        paths.parse_sta(sta_text().replace("PATH end\n", ""), PINS, ["0.0186"])
+        paths_sta.parse_sta(sta_text().replace("PATH end\n", ""), "stage1/A1", PINS, ["0.0186"], ["0.01"])
 
 
 def test_stage_printed_twice_fails():
     line = next(line for line in sta_text().splitlines() if "index=2 pin=stage2/Y" in line)
     with pytest.raises(PathError, match="twice"):
-        paths.parse_sta(sta_text().replace(line, line + "\n" + line), PINS, ["0.0186"])
+        paths_sta.parse_sta(sta_text().replace(line, line + "\n" + line), "stage1/A1", PINS, ["0.0186"], ["0.01"])
 
 
 # ngspice figures
 
 def test_ngspice_figures_are_read():
-    figures = paths.measured(spice_values(), 0, EDGES, 1.2, LEVELS, 1e-9)
+    figures = paths_spice.measured(spice_values(), 0, EDGES, 1.2, LEVELS, 1e-9)
     assert figures.arrival == pytest.approx([0.04, 0.08, 0.12, 0.16])
     assert figures.transition == pytest.approx([0.03] * 4)
 
 
 def test_missing_ngspice_figure_fails():
     with pytest.raises(PathError, match="no s2_0"):
-        paths.measured(spice_values(drop="s2_0"), 0, EDGES, 1.2, LEVELS, 1e-9)
+        paths_spice.measured(spice_values(drop="s2_0"), 0, EDGES, 1.2, LEVELS, 1e-9)
     text = "\n".join(f"{name} = {value}" for name, value in spice_values(drop="a4_0").items())
     with pytest.raises(SpiceError, match="missing"):
-        parse_values(text, paths.deck_names(4)[:12])
+        parse_values(text, paths_spice.deck_names(CHAIN)[:12])
+
+
+def test_fanout_deck_names_cover_every_end_load_and_edge():
+    names = paths_spice.deck_names(FAN)
+    assert len(names) == 4 * 5 * 3 and names[-1] == "v5_3"
+    assert len(paths_spice.deck_names(CHAIN)) == 2 * 4 * 3
 
 
 def test_unsettled_stage_fails():
     values = spice_values()
     values["v3_0"] = 0.05
     with pytest.raises(PathError, match="stage 3 ends at"):
-        paths.measured(values, 0, EDGES, 1.2, LEVELS, 1e-9)
+        paths_spice.measured(values, 0, EDGES, 1.2, LEVELS, 1e-9)
 
 
 def test_edges_that_disagree_fail():
@@ -174,9 +326,14 @@ def test_edges_that_disagree_fail():
 
 # chain and deck
 
+def edges_of(chain: paths.Chain) -> dict[str, list[str]]:
+    return {direction: paths.stage_edges(chain.stages, FUNCTIONS, direction) for direction in ("rise", "fall")}
+
+
 def test_stage_edges_follow_the_functions():
     assert paths.stage_edges(STAGES, FUNCTIONS, "rise") == EDGES
     assert paths.stage_edges(STAGES, FUNCTIONS, "fall") == ["rise", "fall", "rise", "fall"]
+    assert paths.stage_edges(FAN.stages, FUNCTIONS, "rise") == FAN_EDGES
     blocked = (paths.Stage("tp_nand2_1", "A", (("B", False),)),)
     with pytest.raises(PathError, match="does not switch"):
         paths.stage_edges(blocked, FUNCTIONS, "rise")
@@ -184,37 +341,87 @@ def test_stage_edges_follow_the_functions():
 
 def test_deck_takes_the_port_order_from_the_netlist():
     netlists = {stage.cell: CASES / "chain_ports.spice" for stage in STAGES}
-    edges = {direction: paths.stage_edges(STAGES, FUNCTIONS, direction) for direction in ("rise", "fall")}
-    deck = paths.path_deck("test", STAGES, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges)
+    deck = paths_spice.path_deck("test", CHAIN, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges_of(CHAIN))
     lines = deck.splitlines()
     print("\n".join(line for line in lines if line.startswith("x")))
     assert lines[0].startswith("* URMA path deck")
     assert "set num_threads=1" in lines
+    assert "vin_path in 0 pwl(0 'vstart' 't1' 'vstart' 't1+ramp' 'vend')" in lines
     assert "xstage1 vss vss n1 vdd vdd in tp_a21oi_1" in lines
     assert "xstage3 vss n2 n3 vss vdd vss tp_a21oi_1" in lines
     assert "xstage4 out vdd n3 vss vdd tp_nand2_1" in lines
+    assert "cload out 0 'cend'" in lines
     assert deck.count(".include") == 1
     assert deck.count("\ntran ") == 2
+    assert deck.count("alterparam cend=1.000000e-14\n") == 2
+
+
+def test_fanout_deck_drives_the_port_through_the_buffer():
+    netlists = {stage.cell: CASES / "chain_ports.spice" for stage in FAN.cells}
+    deck = paths_spice.path_deck("test", FAN, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges_of(FAN))
+    lines = deck.splitlines()
+    print("\n".join(line for line in lines if line[:1] in ("x", "c", "v")))
+
+    # ramp into the buffer, whose output is the port
+    assert "vin_path ramp 0 pwl(0 'vstart' 't1' 'vstart' 't1+ramp' 'vend')" in lines
+    assert "xdriver vdd in vss ramp tp_buf_1" in lines
+    assert "xstage1 vss vss n1 in vdd vdd tp_a21oi_1" in lines
+    assert "xstage5 vss n4 out vss vdd vss tp_a21oi_1" in lines
+
+    # three inverters on each inner net, each into 1 fF
+    for stage in range(1, 5):
+        for number in range(1, 4):
+            assert f"xfanout{stage}_{number} n{stage} vdd vss f{stage}_{number} tp_inv_1" in lines
+            assert f"cfanout{stage}_{number} f{stage}_{number} 0 1.000000e-15" in lines
+    assert sum(line.startswith("xfanout") for line in lines) == 12
+    assert not any(line.startswith("xfanout") and " out " in line for line in lines)
+
+    # one transient an end load and edge, timed from the port
+    blocks = deck.split("* case ")[1:]
+    assert len(blocks) == 4
+    for index, (load, edge) in enumerate([("1.000000e-15", "rise"), ("1.000000e-15", "fall"),
+                                          ("2.340000e-14", "rise"), ("2.340000e-14", "fall")]):
+        assert blocks[index].startswith(f"{index}: path input {edge}")
+        assert re.search(rf"alterparam cend={load}\nreset\ntran ", blocks[index])
+        assert f"meas tran m_a1_{index} trig v(in) val=0.6 {edge}=1" in blocks[index]
+        assert f"m_a5_{index}" in blocks[index]
 
 
 def test_netlist_without_the_cell_fails():
     netlists = {stage.cell: CASES / "chain_ports.spice" for stage in STAGES}
     netlists["tp_inv_1"] = CASES / "no_inverter.spice"
-    edges = {direction: paths.stage_edges(STAGES, FUNCTIONS, direction) for direction in ("rise", "fall")}
     with pytest.raises(PathError, match="no_inverter.spice defines no .subckt tp_inv_1"):
-        paths.path_deck("test", STAGES, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges)
+        paths_spice.path_deck("test", CHAIN, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges_of(CHAIN))
 
     # a file that is not SPICE at all
     netlists["tp_inv_1"] = LIBRARY
     with pytest.raises(PathError, match="flat netlist of tp_inv_1"):
-        paths.path_deck("test", STAGES, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges)
+        paths_spice.path_deck("test", CHAIN, netlists, corner("tt_1p20V_27C"), LEVELS, 18.6e-12, edges_of(CHAIN))
 
 
 def test_step_follows_the_arc_rule():
-    fast = paths.window(18.6e-12, 0.6, 4, 10e-15)
-    slow = paths.window(1.263e-9, 0.6, 4, 10e-15)
+    fast = paths_spice.window(18.6e-12, 0.6, 4, 10e-15)
+    slow = paths_spice.window(1.263e-9, 0.6, 4, 10e-15)
     assert fast.tmax == pytest.approx((1.5 * 31e-12 + 4 * 600e-12) / 400)
     assert slow.tmax == pytest.approx((1.5 * 2.105e-9 + 4 * 600e-12) / 400)
+
+
+# Verilog
+
+def test_fanout_verilog_loads_each_inner_net_with_three_inverters(tmp_path):
+    cases = paths_sta.write_verilog(FAN, tmp_path / "path.v")
+    text = (tmp_path / "path.v").read_text()
+    print(text)
+    assert cases == {paths.CONSTANTS: []}
+    assert text.count("module ") == 1 and "module path_constants (in, out);" in text
+    assert "tp_buf_1" not in text
+    assert "  tp_a21oi_1 stage1 (.Y(n1), .A2(in), .A1(1'b1), .B1(1'b0));" in text
+    assert "  tp_a21oi_1 stage5 (.Y(out), .B1(n4), .A1(1'b0), .A2(1'b0));" in text
+    for stage in range(1, 5):
+        inverters = re.findall(rf"tp_inv_1 fanout{stage}_\d \(\.Y\((\w+)\), \.A\(n{stage}\)\);", text)
+        assert inverters == [f"f{stage}_{number}" for number in range(1, 4)]
+    assert len(re.findall(r"\.A\(out\)", text)) == 0
+    assert text.count("tp_inv_1 ") == 13
 
 
 # Liberty header
@@ -242,24 +449,54 @@ def test_header_with_a_garbled_derate_fails(tmp_path):
 @pytest.fixture(scope="module")
 def timed(tmp_path_factory):
     workdir = tmp_path_factory.mktemp("timed")
-    cases = paths.write_verilog(STAGES, workdir / "path.v")
-    return {variant: paths.time_chain(LIBRARY, workdir / "path.v", variant, cases[variant], STAGES, [0.1], workdir)
+    cases = paths_sta.write_verilog(CHAIN, workdir / "path.v")
+    return {variant: paths_sta.time_chain(LIBRARY, workdir / "path.v", CHAIN, variant, cases[variant], [0.1],
+                                          workdir)
             for variant in paths.VARIANTS}
 
 
+@pytest.fixture(scope="module")
+def fanned(tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("fanned")
+    cases = paths_sta.write_verilog(FAN, workdir / "path.v")
+    return paths_sta.time_chain(LIBRARY, workdir / "path.v", FAN, paths.CONSTANTS, cases[paths.CONSTANTS], [0.1],
+                                workdir)
+
+
 def test_opensta_stage_delay_matches_the_table(timed):
-    figures = timed[paths.CONSTANTS].figures[("0.1", "rise")]
+    figures = timed[paths.CONSTANTS].figures[("0.1", "0.01", "rise")]
 
     # A1 fall of tp_a21oi_1 at 0.1 ns into the inverter's 3 fF, from the table's plane
     expected = 0.025 * 1.5 + 0.25 * 0.1 + 4.0 * 1.5 * 0.003
     print(f"stage 1 delay {figures.arrival[0]:.6f} ns, table {expected:.6f} ns")
     assert figures.arrival[0] == pytest.approx(expected, abs=2e-6)
     assert figures.edges == EDGES
+    assert timed[paths.CONSTANTS].ports[("0.1", "0.01", "rise")] == 0.0
+
+
+def test_opensta_times_the_fanout_chain_from_the_port(fanned):
+    port = fanned.ports[("0.1", "0.001", "rise")]
+    light, heavy = fanned.figures[("0.1", "0.001", "rise")], fanned.figures[("0.1", "0.0234", "rise")]
+
+    # set_driving_cell gives the port net the load's share of the buffer delay, 2 ns/pF into A2's 3.3 fF
+    print(f"port {port:.6f} ns, stage 1 {light.arrival[0]:.6f} ns from the port")
+    assert port == pytest.approx(2.0 * 0.0033, abs=2e-6)
+
+    # A2 fall of tp_a21oi_1 at the buffer's slew, into the next stage and three inverters
+    buffer_slew = 0.01 + 0.05 * 0.1 + 3.0 * 0.0033
+    expected = 0.0489 + 0.25 * (buffer_slew - 0.01) + 6.4 * (4 * 0.003 - 0.001)
+    assert light.arrival[0] == pytest.approx(expected, abs=2e-6)
+
+    # only the last stage sees the end load, through the B1 fall plane of 4 ns/pF
+    assert heavy.arrival[3] == pytest.approx(light.arrival[3], abs=1e-9)
+    assert heavy.delay(4) - light.delay(4) == pytest.approx(4.0 * (0.0234 - 0.001), abs=2e-6)
+    assert light.edges == FAN_EDGES
 
 
 def test_constants_take_the_delay_and_slew_from_different_groups(timed):
-    spice = timed[paths.CONSTANTS].figures[("0.1", "rise")]
-    use = paths.group_use("test", paths.CONSTANTS, 0.1, "rise", timed[paths.CONSTANTS], spice, STAGES)
+    spice = timed[paths.CONSTANTS].figures[("0.1", "0.01", "rise")]
+    use = paths_sta.group_use("test", paths.CONSTANTS, 0.1, paths.LOAD_PF, "rise", timed[paths.CONSTANTS], spice,
+                              CHAIN)
     print(use)
     assert use.delay_groups == ["B1 (!A1&!A2)"]
     assert "B1 (no when)" in use.transition_groups
@@ -268,22 +505,30 @@ def test_constants_take_the_delay_and_slew_from_different_groups(timed):
 
 
 def test_case_analysis_takes_the_delay_from_the_side_state(timed):
-    spice = timed[paths.CASE_ANALYSIS].figures[("0.1", "fall")]
-    use = paths.group_use("test", paths.CASE_ANALYSIS, 0.1, "fall", timed[paths.CASE_ANALYSIS], spice, STAGES)
+    spice = timed[paths.CASE_ANALYSIS].figures[("0.1", "0.01", "fall")]
+    use = paths_sta.group_use("test", paths.CASE_ANALYSIS, 0.1, paths.LOAD_PF, "fall", timed[paths.CASE_ANALYSIS],
+                              spice, CHAIN)
     print(use)
     assert use.delay_groups == ["B1 (!A1&!A2)"]
 
 
+def test_fanout_chain_has_no_case_analysis(tmp_path):
+    cases = paths_sta.write_verilog(FAN, tmp_path / "path.v")
+    with pytest.raises(PathError, match="not timed with its side inputs by case analysis"):
+        paths_sta.time_chain(LIBRARY, tmp_path / "path.v", FAN, paths.CASE_ANALYSIS, cases[paths.CONSTANTS], [0.1],
+                             tmp_path)
+
+
 def test_opensta_warning_fails(tmp_path):
-    cases = paths.write_verilog(STAGES, tmp_path / "path.v")
+    cases = paths_sta.write_verilog(CHAIN, tmp_path / "path.v")
     netlist = tmp_path / "path.v"
-    netlist.write_text(netlist.read_text().replace("tp_inv_1 stage2", "tp_buf_1 stage2"))
+    netlist.write_text(netlist.read_text().replace("tp_inv_1 stage2", "tp_nosuch_1 stage2"))
     with pytest.raises(DownstreamError):
-        paths.time_chain(LIBRARY, netlist, paths.CONSTANTS, cases[paths.CONSTANTS], STAGES, [0.1], tmp_path)
+        paths_sta.time_chain(LIBRARY, netlist, CHAIN, paths.CONSTANTS, cases[paths.CONSTANTS], [0.1], tmp_path)
 
 
 def test_missing_library_fails(tmp_path):
-    cases = paths.write_verilog(STAGES, tmp_path / "path.v")
+    cases = paths_sta.write_verilog(CHAIN, tmp_path / "path.v")
     with pytest.raises(PathError, match="not found"):
-        paths.time_chain(tmp_path / "absent.lib", tmp_path / "path.v", paths.CONSTANTS, cases[paths.CONSTANTS],
-                         STAGES, [0.1], tmp_path)
+        paths_sta.time_chain(tmp_path / "absent.lib", tmp_path / "path.v", CHAIN, paths.CONSTANTS,
+                             cases[paths.CONSTANTS], [0.1], tmp_path)

@@ -214,10 +214,11 @@ def downstream(arguments: argparse.Namespace) -> int:
 
 def paths(arguments: argparse.Namespace) -> int:
     from urma import output
-    from urma.paths import CHAINS, PathError, report, run_paths
+    from urma.paths import LIBRARIES, PathError, run_paths
+    from urma.paths_report import report
 
     revision = commit()
-    require_libraries(arguments.build, arguments.corner, CHAINS, PathError)
+    require_libraries(arguments.build, arguments.corner, LIBRARIES, PathError)
     read_kit(arguments.corner)
     planned = arguments.build / "reports" / "paths.md"
     for path in output.remove_earlier([planned]):
@@ -235,9 +236,9 @@ def paths(arguments: argparse.Namespace) -> int:
     for failure in failures:
         print(f"urma paths: {failure}", file=sys.stderr)
     for run in runs:
-        for library, cases in run.cases.items():
-            print(f"{library} at {run.corner}: worst path error "
-                  f"{max((case.path_error_pct for case in cases), key=abs):+.2f} %")
+        for library, chain, worst in run.worst_by_chain():
+            print(f"{library} {chain} chain at {run.corner}: worst path error {worst.path_error_pct:+.2f} % "
+                  f"({worst.slew * 1e3:g} ps, input {worst.edge}, {worst.load * 1e3:g} fF)")
     return 1 if failures else 0
 
 
@@ -623,7 +624,8 @@ def parser() -> Parser:
                              "and write Liberty"),
         ("netlists", netlists, "flatten and audit the cell netlists"),
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
-        ("paths", paths, "time a fixed chain per library in OpenSTA and compare it with ngspice"),
+        ("paths", paths, "time two fixed chains per library, one with fan-out, in OpenSTA and compare them with "
+                         "ngspice"),
         ("release-report", release_report,
          "write the release report of each corner: the nominal run and each complex cell's kit error"),
         ("histograms", histograms, "write the error per arc class against the kit and against sign-off's own "

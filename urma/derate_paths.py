@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 from urma import arcs as arcmodel
-from urma import paths
+from urma import paths, paths_spice, paths_sta
 from urma.downstream import STA_BAD_LINE, run_tool
 from urma.spice import render
 
@@ -148,7 +148,7 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
     arrivals: dict[tuple[str, str, int, str], tuple[float, float]] = {}
     factors: dict[tuple[str, int, str, str], float] = {}
     by_index = {circuit.index: circuit for circuit in circuits}
-    for number, line in paths.tagged_lines(text, "MIS", END_LINE, DeratePathError):
+    for number, line in paths_sta.tagged_lines(text, "MIS", END_LINE, DeratePathError):
         match = PATH_LINE.fullmatch(line)
         if match:
             slew, mode, index, delay, first_edge, first, out_edge, out = match.groups()
@@ -198,7 +198,7 @@ def time_circuits(liberty: Path, netlist: Path, factors: Path, cell_sdc: Path, c
             raise DeratePathError(f"{what} not found: {path}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    texts = [paths.slew_text(slew) for slew in slews]
+    texts = [paths_sta.value_text(slew) for slew in slews]
     text = run_tool("sta", ["sta", "-no_init", "-exit", str(STA_SCRIPT)], {
         "URMA_LIBERTY": str(Path(liberty).resolve()),
         "URMA_NETLIST": str(Path(netlist).resolve()),
@@ -229,7 +229,7 @@ def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str,
     """Every circuit in one transient, each input making its one edge from the operating point before it."""
     vdd = corner.vdd
     count = max(len(circuit.pins) for circuit in circuits) * STAGES
-    timing = paths.window(slew_seconds, levels.share, count, paths.LOAD_PF * 1e-12)
+    timing = paths_spice.window(slew_seconds, levels.share, count, paths.LOAD_PF * 1e-12)
     rails = {"VDD": "vdd", "VSS": "vss"}
     blocks, measures = [], []
     for circuit in circuits:
@@ -242,15 +242,15 @@ def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str,
         blocks += [f"* circuit {circuit.index}: {circuit.label} ({circuit.check})",
                    f"vin_{circuit.index} {source} 0 pwl(0 {start} 't1' {start} 't1+ramp' {end})",
                    instance(f"c{circuit.index}_first", circuit.cell,
-                            paths.subckt_ports(netlists[circuit.cell], circuit.cell), first),
+                            paths_spice.subckt_ports(netlists[circuit.cell], circuit.cell), first),
                    instance(f"c{circuit.index}_second", circuit.inverter,
-                            paths.subckt_ports(netlists[circuit.inverter], circuit.inverter), second),
+                            paths_spice.subckt_ports(netlists[circuit.inverter], circuit.inverter), second),
                    f"cload_{circuit.index} {sink} 0 {paths.LOAD_PF * 1e-12:.6e}", ""]
-        measures.append(paths.stage_measures(circuit.index, source, circuit.edge, [middle, sink],
-                                             circuit.output_edges, vdd, levels, timing.tstop))
+        measures.append(paths_spice.stage_measures(circuit.index, source, circuit.edge, [middle, sink],
+                                                   circuit.output_edges, vdd, levels, timing.tstop))
     return render("mis_path.sp", {
-        **paths.deck_values(library, corner, slew_seconds, levels,
-                            [netlists[cell] for circuit in circuits for cell in (circuit.cell, circuit.inverter)]),
+        **paths_spice.deck_values(library, corner, slew_seconds, levels, [
+            netlists[cell] for circuit in circuits for cell in (circuit.cell, circuit.inverter)]),
         "circuits": "\n".join(blocks),
         "tstep": f"{timing.tmax:.6e}",
         "tend": f"{timing.tend:.6e}",
@@ -318,10 +318,11 @@ def results_of(circuits: Sequence[Circuit], corner: str, slews: Sequence[float],
                sta: StaTimes, vdd: float, levels: paths.Levels) -> list[Result]:
     found = []
     for slew in slews:
-        text = paths.slew_text(slew)
+        text = paths_sta.value_text(slew)
         for circuit in circuits:
             try:
-                figures = paths.measured(spice[slew], circuit.index, circuit.output_edges, vdd, levels, paths.NS)
+                figures = paths_spice.measured(spice[slew], circuit.index, circuit.output_edges, vdd, levels,
+                                               paths.NS)
             except paths.PathError as error:
                 raise DeratePathError(f"{circuit.label} at {text} ns: {error}") from None
             times = {(mode, delay): sta.arrivals[(text, mode, circuit.index, delay)]

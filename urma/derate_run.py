@@ -111,6 +111,7 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
     from urma import derate_paths as checks
     from urma import derate_sweep as sweep
     from urma import kit, mis, output, paths
+    from urma.paths_sta import value_text
     from urma.cells import PAIRS, library_of
     from urma.corners import corner as find_corner
     from urma.spice import Job, Progress, run_all
@@ -231,7 +232,7 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
         for slew in path_slews:
             deck = checks.spice_deck(name, circuits, netlists, setup.outputs, inverter_pins, corner, levels,
                                      slew * paths.NS * levels.derate)
-            jobs.append(Job(f"{library}.{paths.slew_text(slew)}", deck, folder / "work" / paths.slew_text(slew),
+            jobs.append(Job(f"{library}.{value_text(slew)}", deck, folder / "work" / value_text(slew),
                             checks.deck_names(circuits), kit_files.spiceinit))
         plans.append((library, circuits, times, levels))
     if jobs:
@@ -240,7 +241,7 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
     spice = {job.name: job.result for job in jobs}
     for library, circuits, times, levels in plans:
         run.results += checks.results_of(circuits, corner.name, path_slews,
-                                         {slew: spice[f"{library}.{paths.slew_text(slew)}"] for slew in path_slews},
+                                         {slew: spice[f"{library}.{value_text(slew)}"] for slew in path_slews},
                                          times, corner.vdd, levels)
 
     # a cell whose path misses with its own derates is left out, with its measured error

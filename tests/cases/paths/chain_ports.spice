@@ -6,3 +6,5 @@
 .subckt tp_nand2_1 Y B A VSS
 + VDD
 .ends
+.subckt tp_buf_1 VDD X VSS A
+.ends

@@ -75,6 +75,45 @@ library (path_test) {
       }
     }
   }
+  cell (tp_buf_1) {
+    area : 5.0;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+      rise_capacitance : 0.003;
+      fall_capacitance : 0.003;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ( \
+            "0.023, 0.221", \
+            "0.222, 0.42" );
+        }
+        rise_transition (delay_2x2) {
+          values ( \
+            "0.0135, 0.3105", \
+            "0.113, 0.41" );
+        }
+        cell_fall (delay_2x2) {
+          values ( \
+            "0.023, 0.221", \
+            "0.222, 0.42" );
+        }
+        fall_transition (delay_2x2) {
+          values ( \
+            "0.0135, 0.3105", \
+            "0.113, 0.41" );
+        }
+      }
+    }
+  }
   cell (tp_nand2_1) {
     area : 5.0;
     pin (A) {
