@@ -1,4 +1,4 @@
-* URMA effective-load deck: ${cell} pin ${pin} ${state} at ${corner}
+* URMA effective-load deck: ${copies} of ${cell} pin ${pin} ${state} at ${corner}
 .lib cornerMOSlv.lib ${models}
 ${includes}
 .temp ${temp}
@@ -14,13 +14,12 @@ vdd_dut vdd 0 'vdd'
 vss_dut vss 0 0
 ${side_sources}
 
-* a sg13g2_inv_1 driver into the pin; each point alters the ramp and the cell's load in place, so
-* the circuit is not loaded again
+* a sg13g2_inv_1 driver into the pin of each copy of the cell; each point alters the ramp and the
+* cells' loads in place, so the circuit is not loaded again
 vin_drv drive 0 pwl(0 0 50p 0 100p ${vdd})
 xdriver_pin ${pin} drive vdd vss ${driver}
 
-xdut ${ports} ${cell}
-cload ${output} 0 1f
+${cells}
 
 .control
 set num_threads=1

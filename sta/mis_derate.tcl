@@ -156,7 +156,7 @@ proc urma_mis_write_instance_derates {path} {
     if {[llength $outputs] != 1} {
       error "$name has [llength $outputs] output pins, not one"
     }
-    set load [sta::capacitance_sta_ui [[[lindex $outputs 0] net] capacitance $scene max]]
+    set net [[lindex $outputs 0] net]
     lassign [urma_mis_pin_levels $instance] switching levels
     set slews [dict get $urma_mis_ratios $cell slews]
     set loads [dict get $urma_mis_ratios $cell loads]
@@ -167,7 +167,9 @@ proc urma_mis_write_instance_derates {path} {
         continue
       }
       foreach kind {early late} {
+        # take the slews and the load that the same analysis takes, since a range's ends differ
         set way [expr {$kind eq "early" ? "min" : "max"}]
+        set load [sta::capacitance_sta_ui [$net capacitance $scene $way]]
         set ratios {}
         set used {}
         foreach case $cases {

@@ -1,6 +1,7 @@
 """Derates of multiple-input switching: edges, factors, tables and the written files"""
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -437,15 +438,15 @@ CASE_LINES = {
 }
 
 
-def instance_derates(tmp_path, order):
+def instance_derates(tmp_path, order, script="instances.tcl", lines=CASE_LINES):
     from urma.downstream import STA_BAD_LINE, run_tool
 
     factors = tmp_path / "factors.tcl"
     factors.write_text("\n".join([
         "set urma_mis_ratios {}", "dict set urma_mis_ratios tp_a21oi_1 slews {0.01 2}",
         "dict set urma_mis_ratios tp_a21oi_1 loads {0.001 0.1}",
-        "dict set urma_mis_ratios tp_a21oi_1 cases {" + " ".join(CASE_LINES[name] for name in order) + "}", ""]))
-    text = run_tool("sta", ["sta", "-no_init", "-exit", str(CASES / "instances.tcl")], {
+        "dict set urma_mis_ratios tp_a21oi_1 cases {" + " ".join(lines[name] for name in order) + "}", ""]))
+    text = run_tool("sta", ["sta", "-no_init", "-exit", str(CASES / script)], {
         "URMA_LIBERTY": str(ROOT / "tests" / "cases" / "paths" / "path_cells.lib"),
         "URMA_NETLIST": str(CASES / "two_cells.v"), "URMA_FACTORS": str(factors), "URMA_STA": str(ROOT / "sta"),
         "URMA_OUT": str(tmp_path / "instances.sdc")}, tmp_path, "sta.log", STA_BAD_LINE)
@@ -467,6 +468,20 @@ def test_an_instance_takes_only_the_cases_that_can_happen_there_in_either_order(
     # no case of either instance has a falling input
     assert not any(edge == "fall" for _, edge, _ in found)
     assert "tied tp_a21oi_1 input fall: no pair of this instance switches together, so no derate" in text
+
+
+def test_early_and_late_derates_take_the_load_of_their_own_analysis(tmp_path):
+    # a factor that moves with the logarithm of load, on outputs loaded by 2 fF early and 20 fF late: early
+    # 0.2 + 0.6 log(2) / log(100) and late 1.1 + 0.6 log(20) / log(100)
+    lines = {"ramp": "{edge rise top A1 bottom A2 side {B1 0} early {{0.2 0.8} {0.2 0.8}} late {{1.1 1.7} {1.1 1.7}}}"}
+    found, text = instance_derates(tmp_path, ("ramp",), "instances_range.tcl", lines)
+    early = 0.2 + 0.6 * math.log10(2) / 2
+    late = 1.1 + 0.6 * math.log10(20) / 2
+    print(f"early {found[('tied', 'rise', 'early')]} against {early:.6f}, late {found[('tied', 'rise', 'late')]} "
+          f"against {late:.6f}")
+    assert found[("tied", "rise", "early")] == pytest.approx(early, abs=1e-6)
+    assert found[("tied", "rise", "late")] == pytest.approx(late, abs=1e-6)
+    assert "early: derate 0.2903 over 1 case at slews (ns) A1 0.1, A2 0.1 and load 0.002 pF" in text
 
 
 def factors_file(tmp_path, case_text):

@@ -8,9 +8,11 @@ import pytest
 from urma import arcs, kit, netlist
 from urma.corners import corner
 from urma.liberty import LibertyError
-from urma.loads import (DriverCurve, LoadError, LoadPoint, LoadRun, PinCase, PinResult, RangePoint, check_written,
-                        convert, deck, fit, fit_pin, left_out_rows, library_pins, pending_key, read_pending,
-                        run_loads, verdict, worst, worst_share)
+from urma.loads import (FANOUTS, LoadError, LoadPoint, LoadRun, PinCase, PinResult, RangePoint, check_written,
+                        heaviest, left_out_rows, library_pins, pending_key, read_pending, verdict, worst)
+from urma.loads_fit import DelayPoint, DriverCurve, ReceiverCurve, ThroughPoint, fit, worst_share
+from urma.loads_run import (RECEIVER_SLEWS, convert, convert_receiver, deck, fit_pin, late_load, receiver_deck,
+                            run_loads)
 from urma.spice import Job, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,8 +22,8 @@ FF = 1e-15
 TT = corner("tt_1p20V_27C")
 
 
-def point(pin_ps, plain_ps, edge="rise"):
-    return LoadPoint(0.0186, 0.001, edge, pin_ps * PS, plain_ps * PS)
+def point(pin_ps, plain_ps, edge="rise", one_sided=False):
+    return LoadPoint(0.0186, 0.001, edge, pin_ps * PS, plain_ps * PS, one_sided=one_sided)
 
 
 def ends(pin_ps, low_ps, high_ps):
@@ -87,14 +89,44 @@ def test_worst_unseen_point_in_both_orders():
     assert worst([edge, middle]) is edge
 
 
-# driver curve
+# delay through the cell on a lighter net: only a written value that times it fast can miss
+
+def test_one_sided_point_just_inside_and_outside_the_bound():
+    assert point(100.0, 95.01, one_sided=True).passed
+    assert not point(100.0, 94.99, one_sided=True).passed
+    assert point(20.0, 18.01, one_sided=True).passed
+    assert not point(20.0, 17.99, one_sided=True).passed
+
+    # slow by any amount passes, and its share is the margin below 0
+    slow = point(100.0, 130.0, one_sided=True)
+    assert slow.passed and slow.share == pytest.approx(-6.0)
+
+
+def test_worst_through_point_in_both_orders_of_sides():
+    fast, slow = point(100.0, 96.0, one_sided=True), point(100.0, 104.5, one_sided=True)
+    assert worst([fast, slow]) is fast
+    assert worst([slow, fast]) is fast
+    both = point(100.0, 104.5)
+    assert worst([fast, both]) is both
+    assert worst([both, fast]) is both
+
+
+def test_heaviest_net_is_every_copy_and_the_larger_load():
+    assert heaviest(0.0234, max(FANOUTS), (0.001, 0.0234))
+    assert not heaviest(0.001, max(FANOUTS), (0.001, 0.0234))
+    assert not heaviest(0.0234, 1, (0.001, 0.0234))
+
+
+# driver curve and receiver curve
 
 def typed_curve():
-    # a bend in every interval, so that no two slopes are equal
+    # a bend in every interval, so that no two slopes are equal, and the edges and rows all differ
     capacitances = np.array([1.0, 2.0, 3.0, 4.0]) * FF
     delays = {(0.0186, "rise"): np.array([10.0, 13.0, 17.0, 22.0]) * PS,
               (0.0186, "fall"): np.array([9.0, 11.0, 14.0, 18.0]) * PS}
-    return DriverCurve(capacitances, delays)
+    slews = {(0.0186, "rise"): np.array([8.0, 12.0, 17.0, 23.0]) * PS,
+             (0.0186, "fall"): np.array([6.0, 9.0, 13.0, 18.0]) * PS}
+    return DriverCurve(capacitances, delays, slews)
 
 
 def test_curve_interpolates_off_the_grid_and_in_the_last_interval():
@@ -102,6 +134,8 @@ def test_curve_interpolates_off_the_grid_and_in_the_last_interval():
     assert curve.delay(0.0186, "rise", 1.5 * FF) == pytest.approx(11.5 * PS)
     assert curve.delay(0.0186, "rise", 3.25 * FF) == pytest.approx(18.25 * PS)
     assert curve.delay(0.0186, "fall", 3.75 * FF) == pytest.approx(17.0 * PS)
+    assert curve.slew(0.0186, "rise", 1.5 * FF) == pytest.approx(10.0 * PS)
+    assert curve.slew(0.0186, "fall", 3.75 * FF) == pytest.approx(16.75 * PS)
     assert curve.capacitance(0.0186, "rise", 19.5 * PS) == pytest.approx(3.5 * FF)
     assert curve.capacitance(0.0186, "fall", 9.5 * PS) == pytest.approx(1.25 * FF)
 
@@ -111,15 +145,65 @@ def test_curve_refuses_a_point_outside_it_or_a_delay_that_does_not_rise():
     with pytest.raises(LoadError, match="outside the driver curve"):
         curve.delay(0.0186, "rise", 4.01 * FF)
     with pytest.raises(LoadError, match="outside the driver curve"):
+        curve.slew(0.0186, "rise", 0.99 * FF)
+    with pytest.raises(LoadError, match="outside the driver curve"):
         curve.capacitance(0.0186, "rise", 9.9 * PS)
     with pytest.raises(LoadError, match="no fall edge at driver slew 1.263"):
         curve.delay(1.263, "fall", 2 * FF)
-    flat = DriverCurve(curve.capacitances, {(0.0186, "rise"): np.array([10.0, 13.0, 13.0, 22.0]) * PS})
+    flat = DriverCurve(curve.capacitances, {(0.0186, "rise"): np.array([10.0, 13.0, 13.0, 22.0]) * PS}, {})
     with pytest.raises(LoadError, match="does not rise"):
         flat.capacitance(0.0186, "rise", 12 * PS)
 
 
+def typed_receiver():
+    return ReceiverCurve(np.array([10.0, 20.0, 40.0, 80.0]) * PS, np.array([30.0, 33.0, 38.0, 46.0]) * PS)
+
+
+def test_receiver_curve_interpolates_off_the_grid_and_in_the_last_interval():
+    receiver = typed_receiver()
+    assert receiver.delay(15.0 * PS) == pytest.approx(31.5 * PS)
+    assert receiver.delay(70.0 * PS) == pytest.approx(44.0 * PS)
+    assert receiver.delay(np.array([20.0, 30.0]) * PS) == pytest.approx(np.array([33.0, 35.5]) * PS)
+
+
+def test_receiver_curve_refuses_a_ramp_outside_it_and_a_garbled_curve():
+    receiver = typed_receiver()
+    with pytest.raises(LoadError, match="outside the receiver curve"):
+        receiver.delay(80.1 * PS)
+    with pytest.raises(LoadError, match="outside the receiver curve"):
+        receiver.delay(9.9 * PS)
+    with pytest.raises(LoadError, match="do not rise"):
+        ReceiverCurve(np.array([10.0, 20.0, 20.0]) * PS, np.array([30.0, 33.0, 35.0]) * PS)
+    with pytest.raises(LoadError, match="two or more slews"):
+        ReceiverCurve(np.array([10.0, 20.0]) * PS, np.array([30.0]) * PS)
+    with pytest.raises(LoadError, match="not a number"):
+        ReceiverCurve(np.array([10.0, 20.0]) * PS, np.array([30.0, np.nan]) * PS)
+
+
+def test_through_model_by_hand():
+    # four copies of 0.75 fF are 3 fF on the driver: 17 ps of delay and a 17 ps slew, under which the
+    # receiver takes 30 + 3 * 7 / 10 = 32.1 ps
+    point = ThroughPoint(0.0186, "rise", 4, 49.0 * PS, typed_receiver())
+    assert point.model(typed_curve(), 0.75 * FF) == pytest.approx((17.0 + 32.1) * PS)
+
+    # one copy of 3 fF is the same load; one of 2 fF gives 13 ps and a 12 ps slew, so 13 + 30.6 ps
+    alone = ThroughPoint(0.0186, "rise", 1, 49.0 * PS, typed_receiver())
+    assert alone.model(typed_curve(), 3.0 * FF) == pytest.approx((17.0 + 32.1) * PS)
+    assert alone.model(typed_curve(), 2.0 * FF) == pytest.approx((13.0 + 30.6) * PS)
+
+    # the falling edge has its own rows: 14 ps and 13 ps at 3 fF
+    falling = ThroughPoint(0.0186, "fall", 4, 49.0 * PS, typed_receiver())
+    assert falling.model(typed_curve(), 0.75 * FF) == pytest.approx((14.0 + 30.9) * PS)
+
+
 # minimax fit
+
+def linear_curve(scale=1.0):
+    capacitances = np.linspace(0.2, 40.0, 397) * FF
+    delays = {(0.0186, edge): (10 + 5 * capacitances / FF) * PS * scale for edge in ("rise", "fall")}
+    slews = {(0.0186, edge): (8 + 4 * capacitances / FF) * PS * scale for edge in ("rise", "fall")}
+    return DriverCurve(capacitances, delays, slews)
+
 
 def linear(capacitance):
     return 10 * PS + 5 * PS * capacitance / FF
@@ -127,42 +211,72 @@ def linear(capacitance):
 
 def test_fit_between_two_side_states_in_both_orders():
     # effective capacitances of 2.5 and 3.0 fF: 22.5 and 25 ps into the pin
-    first, second = (linear(2.5 * FF), linear), (linear(3.0 * FF), linear)
+    curve = linear_curve()
+    first, second = DelayPoint(0.0186, "rise", linear(2.5 * FF)), DelayPoint(0.0186, "rise", linear(3.0 * FF))
     for points in ([first, second], [second, first]):
-        fitted = fit(points, 2.5 * FF, 3.0 * FF)
+        fitted = fit(curve, points)
         assert 2.5 * FF < fitted < 3.0 * FF
-        assert worst_share(points, fitted) < worst_share(points, 3.0 * FF)
-        assert worst_share(points, fitted) < worst_share(points, 2.5 * FF)
+        assert worst_share(curve, points, fitted) < worst_share(curve, points, 3.0 * FF)
+        assert worst_share(curve, points, fitted) < worst_share(curve, points, 2.5 * FF)
 
-        # equal shares of their own limits: 2 ps for both, so the middle
-        assert fitted == pytest.approx(2.75 * FF, rel=1e-9)
+        # equal shares of their own limits: 2 ps for both, so the middle, within a step of the fit
+        assert fitted == pytest.approx(2.75 * FF, abs=1e-18)
 
 
 def test_fit_weighs_each_point_by_its_own_limit():
-    # 2 ps floor at 22.5 ps, 5 % of 100 ps is 5 ps: the larger limit lets the fit lean its way
-    slow = lambda value: 4 * linear(value)
-    points = [(linear(2.5 * FF), linear), (slow(3.0 * FF), slow)]
-    fitted = fit(points, 2.5 * FF, 3.0 * FF)
-    assert abs(linear(fitted) - points[0][0]) / (2 * PS) == pytest.approx(
-        abs(slow(fitted) - points[1][0]) / (5 * PS), rel=1e-6)
+    # 2 ps floor at 22.5 ps against 5 % of 100 ps, 5 ps: the larger limit lets the fit lean its way
+    curve = linear_curve()
+    small = DelayPoint(0.0186, "rise", linear(2.5 * FF))
+    large = DelayPoint(0.0186, "rise", 100 * PS)
+    fitted = fit(curve, [small, large])
+    assert abs(linear(fitted) - small.delay) / (2 * PS) == pytest.approx(abs(linear(fitted) - 100 * PS) / (5 * PS),
+                                                                        abs=5e-3)
 
 
-def test_fit_refuses_no_points_and_bad_bounds():
+def test_fit_through_the_cell_counts_every_copy():
+    # a pin whose net of four copies takes 3 fF a copy, through a receiver of 30 ps plus half the slew
+    curve = linear_curve()
+    receiver = ReceiverCurve(np.array([1.0, 1000.0]) * PS, np.array([30.5, 530.0]) * PS)
+    truth = linear(12 * FF) + 30 * PS + 0.5 * (8 + 4 * 12) * PS
+    fitted = fit(curve, [ThroughPoint(0.0186, "rise", 4, truth, receiver)])
+    assert fitted == pytest.approx(3.0 * FF, abs=2e-18)
+
+
+def test_fit_refuses_no_points_and_an_end_of_the_curve():
+    curve = linear_curve()
     with pytest.raises(LoadError, match="no point"):
-        fit([], 1 * FF, 2 * FF)
-    with pytest.raises(LoadError, match="not a range"):
-        fit([(linear(2 * FF), linear)], 2 * FF, 1 * FF)
+        fit(curve, [])
+    with pytest.raises(LoadError, match="the end of the capacitances"):
+        fit(curve, [DelayPoint(0.0186, "rise", linear(45 * FF))])
+    with pytest.raises(LoadError, match="the end of the capacitances"):
+        fit(curve, [DelayPoint(0.0186, "rise", 9 * PS)])
+
+    # a receiver curve that no driver slew reaches leaves nothing to fit
+    narrow = ReceiverCurve(np.array([1.0, 2.0]) * PS, np.array([30.0, 31.0]) * PS)
+    with pytest.raises(LoadError, match="inside its receiver curve"):
+        fit(curve, [ThroughPoint(0.0186, "rise", 1, 50 * PS, narrow)])
 
 
 def test_fitted_value_and_range_of_a_pin_in_both_orders_of_its_side_states():
     header = kit.read_liberty_header(kit.kit_paths().liberty)
     slews = (header.slew_index[0], 1.263, header.slew_index[-1])
-    capacitances = np.array([1.0, 6.0]) * FF
-    curve = DriverCurve(capacitances, {(round(slew, 9), edge): linear(capacitances) * (1 + index)
-                                       for index, slew in enumerate(slews) for edge in ("rise", "fall")})
+    capacitances = np.linspace(0.2, 40.0, 397) * FF
+    curve = DriverCurve(capacitances,
+                        {(round(slew, 9), edge): linear(capacitances) * (1 + index)
+                         for index, slew in enumerate(slews) for edge in ("rise", "fall")},
+                        {(round(slew, 9), edge): (8 + 4 * capacitances / FF) * PS * (1 + index)
+                         for index, slew in enumerate(slews) for edge in ("rise", "fall")})
+    receiver = ReceiverCurve(np.array([1.0, 1000.0]) * PS, np.array([30.5, 530.0]) * PS)
+    heavy = late_load(header)
 
-    # every point of one state sees 2.5 fF and of the other 3.0 fF, but for one range point of each
-    def delays(effective, low_end, high_end):
+    def through(effective, fanout, index):
+        total = fanout * effective
+        return (linear(total) + 0.5 * (8 + 4 * total / FF) * PS) * (1 + index) + 30 * PS
+
+    # every point of one state sees 2.5 fF on the driver's delay and of the other 3.0 fF, but for one
+    # range point of each; on the heaviest net the delay through the cell wants 3.6 fF at one slew and
+    # 4.0 fF at the other
+    def delays(effective, low_end, high_end, late):
         found = {}
         for index, slew in enumerate(slews):
             for load in (*header.load_index[:2], header.load_index[-1]):
@@ -170,16 +284,29 @@ def test_fitted_value_and_range_of_a_pin_in_both_orders_of_its_side_states():
                     value = effective
                     if (slew, load) == (header.slew_index[-1], header.load_index[-1]):
                         value = low_end if edge == "rise" else high_end
-                    found[(slew, load, edge)] = linear(value) * (1 + index)
+                    for fanout in FANOUTS:
+                        wanted = late[index] if (fanout, load, index < 2) == (max(FANOUTS), heavy, True) else effective
+                        found[(slew, load, edge, fanout)] = (linear(value) * (1 + index), through(wanted, fanout, index))
         return found
 
     first, second = nand_case("A"), nand_case("B")
-    measured = {first.label: delays(2.5 * FF, 2.2 * FF, 3.3 * FF), second.label: delays(3.0 * FF, 2.1 * FF, 3.4 * FF)}
+    measured = {first.label: delays(2.5 * FF, 2.2 * FF, 3.3 * FF, (3.6 * FF, 3.7 * FF)),
+                second.label: delays(3.0 * FF, 2.1 * FF, 3.4 * FF, (3.8 * FF, 4.0 * FF))}
+    receivers = {label: {"rise": receiver, "fall": receiver} for label in measured}
     for cases in ([first, second], [second, first]):
-        fitted, ranges = fit_pin(cases, measured, curve, header)
-        assert 2.5 * FF < fitted["rise"] < 3.0 * FF and 2.5 * FF < fitted["fall"] < 3.0 * FF
-        assert ranges["rise"] == (pytest.approx(2.1 * FF), pytest.approx(3.0 * FF))
-        assert ranges["fall"] == (pytest.approx(2.5 * FF), pytest.approx(3.4 * FF))
+        found = fit_pin(cases, measured, receivers, curve, header)
+        assert 2.5 * FF < found.fitted["rise"] < 3.0 * FF and 2.5 * FF < found.fitted["fall"] < 3.0 * FF
+        assert 3.6 * FF < found.through_fitted["rise"] < 4.0 * FF
+        assert found.ranges["rise"] == (pytest.approx(2.1 * FF), found.through_fitted["rise"])
+        assert found.ranges["fall"] == (pytest.approx(2.5 * FF), found.through_fitted["fall"])
+        assert found.through_spread["rise"] == (pytest.approx(2.5 * FF, abs=2e-18), pytest.approx(4.0 * FF, abs=2e-18))
+
+    # the late end never falls below the largest load on the driver's delay
+    light = {first.label: delays(2.5 * FF, 2.2 * FF, 3.3 * FF, (2.6 * FF, 2.6 * FF)),
+             second.label: delays(3.0 * FF, 2.1 * FF, 3.4 * FF, (2.7 * FF, 2.7 * FF))}
+    found = fit_pin([first, second], light, receivers, curve, header)
+    assert found.through_fitted["fall"] < 3.4 * FF
+    assert found.ranges["fall"][1] == pytest.approx(3.4 * FF)
 
 
 # pins, cells left out and the pending list
@@ -190,25 +317,36 @@ def nand_case(pin="A"):
     return PinCase("x_nand2", pin, arc, function, "Y", ("Y", "A", "B", "VDD", "VSS"), Path("unused"))
 
 
-def result(pin, own_error_ps, unseen_ps=25.0, cell="x_nand2"):
+def result(pin, own_error_ps, unseen_ps=25.0, cell="x_nand2", through_ps=(0.0, 10.0)):
     found = PinResult(cell, pin, {"rise": 3.1 * FF, "fall": 2.9 * FF},
                       {"rise": (2.8 * FF, 3.4 * FF), "fall": (2.6 * FF, 3.2 * FF)})
     found.own = [point(100.0, 100.0), point(100.0, 100.0 + own_error_ps)]
     found.unseen = [ends(unseen_ps, 20.0, 30.0)]
+    heavy, light = through_ps
+    found.through = [point(200.0, 200.0 + heavy), point(100.0, 100.0 + light, one_sided=True)]
     return found
 
 
-def run_with(a_error_ps, b_error_ps, b_unseen_ps=25.0):
+def run_with(a_error_ps, b_error_ps, b_unseen_ps=25.0, b_through_ps=(0.0, 10.0)):
     found = LoadRun(TT, None, [nand_case("A"), nand_case("B")])
-    found.pins = {("x_nand2", "A"): result("A", a_error_ps), ("x_nand2", "B"): result("B", b_error_ps, b_unseen_ps)}
+    found.pins = {("x_nand2", "A"): result("A", a_error_ps),
+                  ("x_nand2", "B"): result("B", b_error_ps, b_unseen_ps, through_ps=b_through_ps)}
     return found
 
 
-def test_a_pin_just_over_either_part_misses():
+def test_a_pin_just_over_any_part_misses():
     assert run_with(4.99, 1.0).cells_missed() == {}
     assert list(run_with(5.01, 1.0).cells_missed()) == ["x_nand2"]
     assert run_with(1.0, 1.0, b_unseen_ps=31.99).cells_missed() == {}
     assert [found.pin for found in run_with(1.0, 1.0, b_unseen_ps=32.01).cells_missed()["x_nand2"]] == ["B"]
+
+    # the heaviest net within 5 % of 200 ps either way, a lighter one never 5 ps fast
+    assert run_with(1.0, 1.0, b_through_ps=(-9.99, 10.0)).cells_missed() == {}
+    assert run_with(1.0, 1.0, b_through_ps=(9.99, -4.99)).cells_missed() == {}
+    assert list(run_with(1.0, 1.0, b_through_ps=(10.01, 0.0)).cells_missed()) == ["x_nand2"]
+    missed = run_with(1.0, 1.0, b_through_ps=(0.0, -5.01))
+    assert list(missed.cells_missed()) == ["x_nand2"]
+    assert "delay through the cell" in missed.pins[("x_nand2", "B")].reason("tt_1p20V_27C")
 
 
 def test_a_cell_just_over_the_bound_is_left_out_with_both_pending_rows():
@@ -312,11 +450,12 @@ def test_a_written_value_that_differs_from_the_checked_one_fails():
     inverter = PinResult("x_inv", "A", {"rise": 2.6 * FF, "fall": 2.4 * FF},
                          {"rise": (2.34 * FF, 2.86 * FF), "fall": (2.16 * FF, 2.64 * FF)})
     inverter.own, inverter.unseen = [point(100.0, 100.0)], [ends(25.0, 20.0, 30.0)]
+    inverter.through = [point(200.0, 201.0)]
     found.pins = {("x_inv", "A"): inverter}
     for pin, rise, fall in (("A", 3.1, 2.9), ("B", 3.3, 2.7)):
         nand = PinResult("x_nand2", pin, {"rise": rise * FF, "fall": fall * FF},
                          {"rise": (0.9 * rise * FF, 1.1 * rise * FF), "fall": (0.9 * fall * FF, 1.1 * fall * FF)})
-        nand.own, nand.unseen = inverter.own, inverter.unseen
+        nand.own, nand.unseen, nand.through = inverter.own, inverter.unseen, inverter.through
         found.pins[("x_nand2", pin)] = nand
     check_written(found, [CASES / "two_cells.lib"])
 
@@ -337,12 +476,14 @@ def test_a_written_value_that_differs_from_the_checked_one_fails():
 def test_missing_or_bad_ngspice_values_fail():
     case = nand_case()
     points = [(0.0186, 0.001, "rise")]
-    good = {"pin_0": 20e-12, "out_0": 0.0}
-    assert convert(case, points, good, 1.2) == {(0.0186, 0.001, "rise"): 20e-12}
+    good = {"pin_0": 20e-12, "through_0": 45e-12, "out_0": 0.0}
+    assert convert(case, points, good, 1.2) == {(0.0186, 0.001, "rise"): (20e-12, 45e-12)}
     with pytest.raises(LoadError, match="no value"):
-        convert(case, points, {"pin_0": 20e-12}, 1.2)
+        convert(case, points, {"pin_0": 20e-12, "out_0": 0.0}, 1.2)
     with pytest.raises(LoadError, match="delay into the pin"):
         convert(case, points, {**good, "pin_0": -1e-12}, 1.2)
+    with pytest.raises(LoadError, match="through the cell"):
+        convert(case, points, {**good, "through_0": 0.0}, 1.2)
 
     # B high and A rising takes Y low, so a high output is a wrong state
     with pytest.raises(LoadError, match="disagrees"):
@@ -350,6 +491,36 @@ def test_missing_or_bad_ngspice_values_fail():
     convert(case, points, {**good, "out_0": 0.119}, 1.2)
     with pytest.raises(LoadError, match="disagrees"):
         convert(case, points, {**good, "out_0": 0.121}, 1.2)
+
+
+def test_missing_or_bad_receiver_values_fail():
+    case = nand_case()
+    points = [(0.02, 0.0234, "rise"), (0.02, 0.0234, "fall")]
+    good = {"delay_0": 30e-12, "out_0": 0.0, "delay_1": 35e-12, "out_1": 1.2}
+    assert convert_receiver(case, points, good, 1.2) == [30e-12, 35e-12]
+    with pytest.raises(LoadError, match="no value"):
+        convert_receiver(case, points, {"delay_0": 30e-12, "out_0": 0.0, "out_1": 1.2}, 1.2)
+    with pytest.raises(LoadError, match="disagrees"):
+        convert_receiver(case, points, {**good, "out_1": 0.5}, 1.2)
+
+
+def test_decks_drive_every_copy_and_load_all_but_the_first_lightly():
+    header = kit.read_liberty_header(kit.kit_paths().liberty)
+    case = nand_case()
+    text = deck(case, [(0.0186, 0.0234, "rise")], header, TT, Path("driver.spice"), fanout=4)
+    print(text)
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("xdut_")] == \
+        ["xdut_0", "xdut_1", "xdut_2", "xdut_3"]
+    assert "alter cload_0 = 2.340000e-14" in text
+    assert sum(f"alter cload_{copy} = 1.000000e-15" in text for copy in (1, 2, 3)) == 3
+    assert "targ v(out_0) val=0.6 fall=1" in text
+
+    # a ramp straight into the pin, from low for a rising pin
+    ramps = receiver_deck(case, [(0.0186, 0.0234, "rise")], header, TT)
+    assert "vin_pin A 0" in ramps and "xdut out_0 A vside_B" not in ramps
+    assert "alter @vin_pin[pwl] = [ 0 0 " in ramps and "trig v(A) val=0.6 rise=1 targ v(out_0) val=0.6 fall=1" in ramps
+    with pytest.raises(LoadError, match="at least one copy"):
+        deck(case, [(0.0186, 0.0234, "rise")], header, TT, Path("driver.spice"), fanout=0)
 
 
 # second simulation
@@ -368,7 +539,31 @@ def plain_delays(tmp_path, name, value, slew_ns, load_pf, edge):
     return found.result["pin"], found.result["plain"]
 
 
-def test_one_fitted_capacitance_and_one_range_end_against_a_second_simulation(tmp_path):
+def through_delays(tmp_path, value, slew_ns, load_pf, edge):
+    """The delay through four sg13g2_inv_1 pins, the driver into four times a plain capacitor and that
+    driver's slew, and the cell under a ramp of that slew, in decks of this test's own."""
+    paths = kit.kit_paths()
+    ramp = slew_ns * 1e-9 / 0.6
+    start, end = (1.2, 0) if edge == "rise" else (0, 1.2)
+    low, high = (0.24, 0.96) if edge == "rise" else (0.96, 0.24)
+    out_edge = "fall" if edge == "rise" else "rise"
+    text = (CASES / "through_plain.sp").read_text()
+    for key, item in {"{value}": f"{4 * value:.6e}", "{ramp_end}": f"{100e-12 + ramp:.6e}",
+                      "{load}": f"{load_pf * 1e-12:.6e}", "{start}": str(start), "{end}": str(end),
+                      "{drive_edge}": out_edge, "{out_edge}": out_edge, "{edge}": edge,
+                      "{from}": str(low), "{to}": str(high)}.items():
+        text = text.replace(key, item)
+    found = run(Job("through", text, tmp_path / "through", ["through", "plain", "slew"], paths.spiceinit)).result
+
+    text = (CASES / "ramp_cell.sp").read_text()
+    for key, item in {"{ramp_end}": f"{100e-12 + found['slew'] / 0.6:.6e}", "{load}": f"{load_pf * 1e-12:.6e}",
+                      "{start}": str(end), "{end}": str(start), "{edge}": edge, "{out_edge}": out_edge}.items():
+        text = text.replace(key, item)
+    cell = run(Job("ramp", text, tmp_path / "ramp", ["cell"], paths.spiceinit)).result["cell"]
+    return found["through"], found["plain"] + cell
+
+
+def test_one_fitted_capacitance_range_end_and_late_end_against_a_second_simulation(tmp_path):
     paths = kit.kit_paths()
     header = kit.read_liberty_header(paths.liberty)
     built = netlist.build_netlists(["sg13g2_inv_1"], ROOT / "cells", paths.spice, tmp_path / "netlists")
@@ -395,6 +590,16 @@ def test_one_fitted_capacitance_and_one_range_end_against_a_second_simulation(tm
     assert unseen.pin_delay / PS == pytest.approx(into_pin / PS, abs=0.3)
     assert unseen.low_delay / PS == pytest.approx(into_plain / PS, abs=0.3)
 
+    # the late end of the rise range on the heaviest net at 18.6 ps: through four pins, and as a timer takes it
+    late = next(item for item in pin.through if item.edge == "rise" and item.slew == 0.0186
+                and item.load == late_load(header) and item.fanout == 4)
+    through, model = through_delays(tmp_path, pin.ranges["rise"][1], 0.0186, late_load(header), "rise")
+    print(f"late end {pin.ranges['rise'][1] / FF:.3f} fF: check {late.pin_delay / PS:.2f} ps through the cell and "
+          f"{late.plain_delay / PS:.2f} ps as a timer takes it, test decks {through / PS:.2f} and {model / PS:.2f} ps")
+    assert not late.one_sided
+    assert late.pin_delay / PS == pytest.approx(through / PS, abs=0.5)
+    assert late.plain_delay / PS == pytest.approx(model / PS, abs=0.5)
+
 
 def test_a_pin_state_whose_operating_point_met_a_singular_matrix_runs_clean(tmp_path):
     # A1 of n2_a221oi_1 with A2 high: the first Newton step of every operating point was singular
@@ -409,6 +614,8 @@ def test_a_pin_state_whose_operating_point_met_a_singular_matrix_runs_clean(tmp_
     case = PinCase("n2_a221oi_1", "A1", arc, function, "Y", ports, built["n2_a221oi_1"])
     points = [(header.slew_index[0], header.load_index[0], "rise"), (header.slew_index[0], header.load_index[0], "fall")]
     text = deck(case, points, header, TT, built["sg13g2_inv_1"])
-    found = run(Job("a221oi", text, tmp_path / "a221oi", ["pin_0", "out_0", "pin_1", "out_1"], paths.spiceinit))
+    expect = [f"{kind}_{index}" for index in range(2) for kind in ("pin", "through", "out")]
+    found = run(Job("a221oi", text, tmp_path / "a221oi", expect, paths.spiceinit))
     delays = convert(case, points, found.result, TT.vdd)
-    print(f"n2_a221oi_1 A1 with A2 high: {delays[points[0]] / PS:.2f} ps rising, {delays[points[1]] / PS:.2f} ps falling")
+    print(f"n2_a221oi_1 A1 with A2 high: {delays[points[0]][0] / PS:.2f} ps rising, "
+          f"{delays[points[1]][0] / PS:.2f} ps falling")

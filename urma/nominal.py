@@ -689,7 +689,7 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
                 generator: str, progress: Callable[[str], None] = print) -> NominalRun:
     import time
 
-    from urma import kit, liberty, loads, netlist
+    from urma import kit, liberty, loads, loads_run, netlist
     from urma.cells import LIBRARIES, kit_cell
 
     start = time.perf_counter()
@@ -742,7 +742,7 @@ def run_nominal(corner: Corner, cells: Sequence[str], build: Path, workers: int,
             for pin in pins_by_cell[cell]:
                 cases += [loads.PinCase(cell, pin.pin, case.arc, case.view.function, case.view.output, ports,
                                         netlists[cell], characteriser.case_key(case)) for case in pin.cases]
-        load_run = loads.run_loads(corner, cases, header, driver, paths.spiceinit, build / "work" / "loads",
+        load_run = loads_run.run_loads(corner, cases, header, driver, paths.spiceinit, build / "work" / "loads",
                                    workers, progress)
         kept, load_misses = leave_out(kept, load_run)
         for miss in load_misses:
@@ -822,11 +822,11 @@ def report(run: NominalRun, generator: str) -> str:
 
     lines += ["", "## Pin capacitance", "",
               "The written rise_capacitance and fall_capacitance are fitted to a sg13g2_inv_1 driver's delay into "
-              "the pin, and each range holds the least and largest effective capacitance (the effective-load "
-              "report gives the fit, the ranges and both parts of their check). The charge figures are measured in "
-              "the arc decks at the first grid slew and load, largest over the side states, for comparison: the "
-              "charge into the pin while the input ramp crosses its own slew thresholds over that voltage step, "
-              "which earlier libraries carried, and the charge over the whole window and full swing, which "
+              "the pin. Each range runs from the least load on that delay to a late end fitted to the delay through "
+              "the cell on a net of four pins, and the effective-load report gives the fits and every part of their "
+              "check. The charge figures are measured in the arc decks at the first grid slew and load, largest over "
+              "the side states, for comparison: the charge into the pin while the input ramp crosses its own slew "
+              "thresholds over that voltage step, and the charge over the whole window and full swing, which "
               "includes the Miller charge that flows after the input has settled.",
               "",
               "| Cell | Pin | rise_capacitance (fF) | fall_capacitance (fF) | Threshold charge, rise (fF) "
