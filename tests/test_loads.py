@@ -522,6 +522,16 @@ def test_decks_drive_every_copy_and_load_all_but_the_first_lightly():
     with pytest.raises(LoadError, match="at least one copy"):
         deck(case, [(0.0186, 0.0234, "rise")], header, TT, Path("driver.spice"), fanout=0)
 
+    # each copy on the driver settles a quarter of a nanosecond longer, with the same largest step
+    def transient(text):
+        return next(line.split() for line in text.splitlines() if line.startswith("tran "))
+
+    alone = transient(deck(case, [(0.0186, 0.0234, "rise")], header, TT, Path("driver.spice"), fanout=1))
+    four = transient(text)
+    print(alone, four)
+    assert float(four[2]) - float(alone[2]) == pytest.approx(3 * 250e-12, rel=1e-5)
+    assert four[4] == alone[4]
+
 
 # second simulation
 

@@ -25,14 +25,23 @@ BANK_SIZE = 40
 # 20 to 80 % times (s) of the ramps into each pin, spanning the driver's slews into the fit's capacitors
 RECEIVER_SLEWS = tuple(float(value) for value in np.geomspace(3e-12, 1e-9, 16))
 
+# The settle window of the nominal method is set for a ramp on the cell's own pin. A deck adds this much a copy
+# of the pin on the driver, and a ramp deck as much as one copy, because the driver's edge and a cell's slow
+# tail come after the ramp: in the release run at 29d80f6 the output of n2_xor2_1 was still at 0.63 V at the
+# end of the unstretched window with four copies.
+SETTLE_PER_COPY = 250e-12
+
 
 def ramp_values(header: LibertyHeader, corner: Corner, slew: float, load: float, edge: str,
-                driven: bool = True) -> dict[str, str]:
-    """The input ramp of one point, for the edge of the pin; through the driver when driven."""
+                driven: bool = True, copies: int = 1) -> dict[str, str]:
+    """The input ramp of one point, for the edge of the pin; through the driver when driven. The settle window
+    grows with the copies of the pin, and the largest solver step stays that of the nominal method."""
     from urma.nominal import edge_timing
 
     vdd = corner.vdd
-    timing = edge_timing(header, slew, load)
+    timing = dict(edge_timing(header, slew, load))
+    timing["tend"] += copies * SETTLE_PER_COPY
+    timing["tstop"] += copies * SETTLE_PER_COPY
     rising = (edge == "rise") != driven
     return {
         "slew": f"{timing['slew']:.6e}",
@@ -76,7 +85,7 @@ def deck(case: PinCase, points: Sequence[tuple[float, float, str]], header: Libe
     least = f"{header.load_index[0] * header.cap_scale:.6e}"
     blocks = []
     for index, (slew, load, edge) in enumerate(points):
-        values = ramp_values(header, corner, slew, load, edge)
+        values = ramp_values(header, corner, slew, load, edge, copies=fanout)
         alters = "\n".join(f"alter cload_{copy} = {values['load'] if copy == 0 else least}" for copy in range(fanout))
         blocks.append(render("load_point.sp", {"index": index, "pin": case.pin, "alters": alters,
                                                "out_edge": case.output_edge(edge), **values}))
@@ -141,7 +150,7 @@ def bank_deck(capacitors: Sequence[float], slews: Sequence[float], header: Liber
                     f"cplain_{number} plain_{number} 0 {value:.6e}"]
     blocks = []
     for index, (slew, edge) in enumerate((slew, edge) for slew in slews for edge in EDGES):
-        values = ramp_values(header, corner, slew, max(capacitors) / header.cap_scale, edge)
+        values = ramp_values(header, corner, slew, max(capacitors) / header.cap_scale, edge, copies=0)
         start, stop = (low, high) if edge == "rise" else (high, low)
         measures = []
         for number in range(len(capacitors)):
