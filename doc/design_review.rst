@@ -212,3 +212,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Low
      - The runner reads the process's own high-water mark (``VmHWM`` in ``/proc/PID/status``) every 0.2 s while it runs, and stops reading before the process is reaped.
      - ``tests/test_spice.py`` reads 150 to 200 MB from a process that holds 150 MB and under 50 MB from one that holds nothing
+   * - R51
+     - Five-stage chain, each inner net also driving three sg13g2_inv_1: OpenSTA 17 % fast, because capacitance fitted to driver delay omits the Miller tail.
+     - High
+     - Late range end fitted to driver-plus-cell delay on four-pin nets.
+     - Fan-out chain of ``urma paths``
+   * - R52
+     - Late end fitted on four-pin nets times one-pin paths from weak pull-ups 11.7 % slow; fits over both leave one path past 10 %.
+     - High
+     - Not mended: the Miller tail needs CCS receiver models.
+     - Measured, not gated (README, Open items)

@@ -11,9 +11,9 @@ import numpy as np
 from urma import arcs as arcmodel
 from urma.corners import Corner
 from urma.kit import LibertyHeader
-from urma.loads import (DRIVER, EDGES, FANOUTS, LATE_FANOUT, LOGIC_SHARE, UNSEEN_LOADS, UNSEEN_SLEWS, LoadError, LoadPoint,
-                        LoadRun, PinCase, PinResult, RangePoint, fit_points, fit_slews, heaviest, pin_points,
-                        range_points, unseen_points, written)
+from urma.loads import (DRIVER, EDGES, FANOUTS, LATE_FANOUT, LOGIC_SHARE, UNSEEN_LOADS, UNSEEN_SLEWS, LoadError,
+                        LoadPoint, LoadRun, PinCase, PinResult, RangePoint, fit_points, fit_slews, heaviest,
+                        pin_points, range_points, unseen_points, written)
 from urma.loads_fit import DelayPoint, DriverCurve, ReceiverCurve, ThroughPoint, fit
 from urma.spice import Job, Progress, render, run_all
 

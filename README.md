@@ -72,7 +72,7 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc, fits and checks every pin capacitance, and writes the libraries, the run report and the effective-load report |
 | `urma netlists` | Flattens the arrangements into `build/netlists/`, audits every device against its kit master and checks each arrangement's logic against its kit cell over every input vector |
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
-| `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain per library in OpenSTA and in ngspice, and fails when the path errors by more than 10 % (the timed-path gate) |
+| `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain and a fixed five-stage chain with three fan-out inverters on every inner net per library in OpenSTA and in ngspice, and fails when a path errors by more than 10 % (the timed-path gate) |
 | `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV, split by whether the kit's table holds the same side state as the project's entry |
 | `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
 | `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
@@ -148,58 +148,60 @@ A run simulates each distinct circuit once. Points are kept by the flat circuit 
 | cell_rise, cell_fall | 50 % to 50 % delay |
 | rise_transition, fall_transition | 20 % to 80 % output time |
 | rise_capacitance, fall_capacitance | fitted to a sg13g2_inv_1 driver's delay into the pin (see Pin capacitance); capacitance is their mean |
-| rise_capacitance_range, fall_capacitance_range | least and largest effective capacitance over the side states, the first and last grid slews and the first and last grid loads |
+| rise_capacitance_range, fall_capacitance_range | from the least capacitance on the driver's delay to a late end fitted to the delay through the pin's cell on a net of four pins (see Pin capacitance) |
 | leakage_power, cell_leakage_power | power delivered by every source in each static input state (operating point), so the gate leakage that high inputs draw is counted as in the kit's tables, and the mean over the states |
 | rise_power, fall_power | supply energy of the edge, less leakage, and less C times VDD squared for a rising output |
 
 ## Pin capacitance
 
-The pin capacitance is the load that a driver sees while it switches the pin. A sg13g2_inv_1 driver with a straight input ramp drives each input pin with its side state held and the cell's output loaded, and the driver's 50 % delay into the pin is compared with its delay into plain capacitors. The capacitor that gives the same delay is the effective capacitance at that point. It moves with the driver's slew, the cell's load and the side state (as it rises, B1 of sg13g2_a21oi_1 at tt_1p20V_125C runs from 2.30 to 3.27 fF in `runs/loads_tt_1p20V_125C.md` of the release run, `make release JOBS=6` at commit 12ed1df), so one number cannot hold every point.
+The pin capacitance is the load that a switching pin puts on its driver. A sg13g2_inv_1 driver with a straight input ramp drives the input pin of one copy of the cell, and of four copies, with the pin's side state held. The first copy carries the point's load and the others 1 fF, the library's min_capacitance, as on a net of four input pins. Each point gives two delays: the driver's 50 % delay into the pin, and the delay through the cell, from the driver's input to the first copy's output. The same driver into plain capacitors gives the first, and the timer's view of the second is the driver's delay and 20 to 80 % slew into the copies' capacitance followed by the cell's delay under a straight ramp of that slew, which each cell is simulated for.
+
+The two delays call for different capacitors. The Miller charge of the cells on the net, which flows while their outputs switch, slows the tail of the driver's edge. The driver's 50 % delay barely sees it, but the next cell's delay does, and a ramp of the same 20 to 80 % time leaves it out. The capacitor that gives the delay through the cell is therefore larger than the one that gives the driver's delay, and it spreads with the net: on sg13g2_inv_1 A rising at tt_1p20V_27C it runs from 2.766 fF (one pin at a 1.263 ns driver slew into 23.4 fF) to 4.239 fF (four pins at 18.6 ps), against 2.765 fF fitted to the driver's delay (`runs/loads_tt_1p20V_27C.md` of the release run at commit 813e1a2). No single value holds the delay through the cell within 5 % or 2 ps over that span.
 
 | Liberty attribute | How it is made |
 |---|---|
-| rise_capacitance (pin rising), fall_capacitance (pin falling) | The capacitor whose worst delay error over the pin's side states, the driver slews 18.6 ps and 1.263 ns and the loads 1 and 23.4 fF, as a share of the 5 % or 2 ps bound at each point, is least (a minimax fit) |
+| rise_capacitance (pin rising), fall_capacitance (pin falling) | The capacitor whose worst error in the driver's delay over the pin's side states, the driver slews 18.6 ps and 1.263 ns and the loads 1 and 23.4 fF, as a share of the 5 % or 2 ps bound at each point, is least (a minimax fit) |
 | capacitance | The mean of the two |
-| rise_capacitance_range, fall_capacitance_range | The least and largest effective capacitance over the side states, the driver slews 18.6 ps and 2.51 ns and the loads 1 and 300 fF |
+| Early end of rise_capacitance_range and fall_capacitance_range | The least capacitor that gives the driver's delay into the pin, over the side states, the driver slews 18.6 ps and 2.51 ns and the loads 1 and 300 fF |
+| Late end of the ranges | The capacitor whose worst error in the delay through the cell over the side states and the driver slews 18.6 ps and 1.263 ns, on the heaviest net of the fit (four copies, 23.4 fF on the first), as a share of the 5 % or 2 ps bound, is least, or the largest capacitor of the driver's delay over the early end's points where that is larger |
 
-The driver's delay into a plain capacitor is simulated from 0.2 to 12 fF in steps of 0.1 fF, at each driver slew and edge that the fit and the ranges use, and interpolated linearly between the steps. Between the steps the interpolation agreed with a direct simulation within 0.05 ps at 18.6 ps, 1.263 ns and 2.51 ns (Interpolation of the driver curve in `runs/probes/nominal_probes.md`, run at commit 30f5d3f). An effective capacitance outside that span fails the run.
+OpenSTA takes the largest value of a range for late analysis and the least for early analysis, for the driver's delay and slew alike, and the rise_capacitance and fall_capacitance that Yosys reads lie between them. The late end is fitted on the heaviest net because a late path must not be timed fast, so a net of fewer pins or lighter loads is timed slow by the late end, which is the side on which late analysis errs. On a net of one pin driven by a weak pull-up that slow error is larger than a timed path may carry (see Open items). The early end is the least load on the driver's delay, so an early path is timed fast.
 
-The effective-load check has two parts, and both are run by `urma nominal` before it writes a library:
+The driver into plain capacitors is simulated from 0.2 to 12 fF in steps of 0.1 fF and from 12.25 to 40 fF in steps of 0.25 fF, and each cell under 16 straight ramps from 3 ps to 1 ns of 20 to 80 % time, both interpolated linearly in the fit. A fit that ends at the edge of what they cover fails the run. The check below drives the written values and the ramps of the slews that they give, so it does not rest on the interpolation.
+
+The effective-load check has three parts, all run by `urma nominal` before it writes a library:
 
 | Part | Points | Pass condition |
 |---|---|---|
-| Own points | Driver slews 18.6 ps and 1.263 ns, loads 1 and 23.4 fF, every side state, both edges | The driver into a plain capacitor of the written value agrees with the driver into the pin within 5 % or 2 ps, whichever is larger |
-| Unseen points | Driver slews 96.6 ps and 640.8 ps, loads 3.8 and 64.8 fF, every side state, both edges (neither the fit nor the range sees them) | The driver's delay into the pin lies between its delays into plain capacitors of the range's two ends, or outside them by no more than 5 % or 2 ps of the nearer end |
+| Own points | Driver slews 18.6 ps and 1.263 ns, loads 1 and 23.4 fF, one copy, every side state, both edges | The driver into a plain capacitor of the written value agrees with the driver into the pin within 5 % or 2 ps, whichever is larger |
+| Unseen points | Driver slews 96.6 ps and 640.8 ps, loads 3.8 and 64.8 fF, one copy, every side state, both edges (neither the fit nor the range sees them) | The driver's delay into the pin lies between its delays into plain capacitors of the range's two ends, or outside them by no more than 5 % or 2 ps of the nearer end |
+| Delay through the cell | The points of both parts above with one and with four copies, every side state, both edges | On the heaviest net of each part (four copies with 23.4 fF, and four copies with 64.8 fF, which the fit never saw) the delay as the timer takes it with the late end agrees with the delay through the cell within 5 % or 2 ps. On every other net it is not below the delay through the cell by more than 5 % or 2 ps |
 
-The plain capacitors of the check are simulated at the written values, rounded as the library prints them, and the library read back must hold exactly those values. A cell with any pin that misses either part is left out of that corner's library and reports. It stays in every sign-off configuration, because a configuration's cells are judged at every corner. The run prints the two rows that the pending list then needs, `NAME:liberty:CELL/CORNER/present` for each sign-off configuration that lists the cell and `loads:CELL/PIN/CORNER` with the measured error. `urma nominal` fails when a pin misses without its `loads:` row, or when a row stands for a pin that passes, and sign-off fails a cell left out without its `present` row. Leaving out is a step of the run, so a later run in which the pin passes writes the cell again. A pin state whose circuit, arc and side state another cell has (n2_inv_1 and n2_nand2_1) takes that cell's delays into the pin.
+The plain capacitors and ramps of the check are simulated at the written values, rounded as the library prints them, and the library read back must hold exactly those values. A cell with any pin that misses a part is left out of that corner's library and reports. It stays in every sign-off configuration, because a configuration's cells are judged at every corner. The run prints the two rows that the pending list then needs, `NAME:liberty:CELL/CORNER/present` for each sign-off configuration that lists the cell and `loads:CELL/PIN/CORNER` with the measured error. `urma nominal` fails when a pin misses without its `loads:` row, or when a row stands for a pin that passes, and sign-off fails a cell left out without its `present` row. Leaving out is a step of the run, so a later run in which the pin passes writes the cell again. A pin state whose circuit, arc and side state another cell has (n2_inv_1 and n2_nand2_1) takes that cell's runs. The effective-load report (`build/reports/loads_CORNER.md`) gives each pin's values, the worst point of each part, and the span of the capacitor that gives the delay through the cell at one point alone.
 
-Sign-off compares pin capacitance with the charge over the whole swing, which adds the Miller charge that flows after the input has settled (3.75 fF on sg13g2_inv_1 A, against 2.77 and 2.69 fF fitted at tt_1p20V_27C, in `runs/release_tt_1p20V_27C.md` of the release run, `make release JOBS=6` at commit 12ed1df). Both configurations declare capacitance under `differs` with that reason, and the effective-load check is the project's own test of it.
-
-OpenSTA takes the largest value of a range in late analysis and the least in early analysis. The timed-path gate times late paths, so the range carries the slow tail of the effective capacitance into the path and makes it less optimistic:
-
-| Corner | Library | Worst path error with the ranges (%) | Range of the 4 path errors with the ranges (%) | The same, ranges deleted from a copy of the libraries (%) |
-|---|---|---|---|---|---|
-| tt_1p20V_27C | complex | -4.76 | -4.76 to +0.13 | -7.46 to -2.37 |
-| tt_1p20V_27C | nand2 | -4.03 | -4.03 to -2.23 | -5.15 to -2.86 |
-| tt_1p20V_125C | complex | +1.68 | -1.62 to +1.68 | -5.63 to -1.87 |
-| tt_1p20V_125C | nand2 | -2.89 | -2.89 to -1.67 | -4.53 to -2.64 |
-
-Both columns come from the libraries of the release run at commit de586f8, timed by `urma paths`. The ranges make every path slower by 0.6 to 4.0 % of its ngspice delay, and every error stays within the 10 % gate.
+Sign-off compares pin capacitance with the charge over the whole swing, which adds the Miller charge that flows after the input has settled. Both configurations declare capacitance under `differs` with that reason, and the effective-load check is the project's own test of it.
 
 ## Timed paths
 
-The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times one fixed chain per library and corner in OpenSTA, and simulates the same transistors in ngspice:
+The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times two fixed chains per library and corner in OpenSTA, and simulates the same transistors in ngspice. Side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design, and are tied to the rails in ngspice.
 
-| Stage | Complex library | NAND2-only library | Switching pin | Side inputs |
-|---|---|---|---|---|---|
-| 1 | sg13g2_a21oi_1 | n2_a21oi_1 | A1 | A2 high, B1 low |
-| 2 | sg13g2_inv_1 | n2_inv_1 | A | none |
-| 3 | sg13g2_a21oi_1 | n2_a21oi_1 | B1 | A1 and A2 low |
-| 4 | sg13g2_nand2_1 | n2_nand2_1 | A | B high |
+| Stage | Four-stage chain, complex library | Switching pin | Side inputs | Fan-out chain, complex library | Switching pin | Side inputs |
+|---|---|---|---|---|---|---|
+| 1 | sg13g2_a21oi_1 | A1 | A2 high, B1 low | sg13g2_a21oi_1 | A2 | A1 high, B1 low |
+| 2 | sg13g2_inv_1 | A | none | sg13g2_nand2_1 | A | B high |
+| 3 | sg13g2_a21oi_1 | B1 | A1 and A2 low | sg13g2_a21oi_1 | A1 | A2 high, B1 low |
+| 4 | sg13g2_nand2_1 | A | B high | sg13g2_inv_1 | A | none |
+| 5 | | | | sg13g2_a21oi_1 | B1 | A1 and A2 low |
 
-The last stage drives 10 fF. The path input is a straight ramp of 18.6 ps or 1.263 ns, and each input edge is its own transient from the operating point. The worst path delay error of a library and corner must be within 10 %, the bound for timed paths in the project's *Specification*. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
+| | Four-stage chain | Fan-out chain |
+|---|---|---|
+| Path input | a straight ramp into the port | a straight ramp through sg13g2_buf_1 into the port (`set_driving_cell` in OpenSTA), timed from the port net |
+| Each net between stages | the next stage's pin | the next stage's pin and three sg13g2_inv_1, each with 1 fF on its output (four input pins) |
+| End load | 10 fF | 1 fF and 23.4 fF, each its own case |
 
-The side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design. OpenSTA then takes the delay of stage 3 from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both. The libraries keep their group without `when`.
+The NAND2-only library runs the same chains with its n2_ cells (n2_buf_1 and n2_inv_1 included). The input ramps are 18.6 ps and 1.263 ns, both input edges are timed, and each case is its own transient from the operating point. OpenSTA times the late path (`-path_delay max`), so it takes the late end of every pin's capacitance range. The worst path delay error over every case of both chains of a library and corner must be within 10 %, the bound for timed paths in the project's *Specification*. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
+
+OpenSTA takes the delay of stage 3 of the four-stage chain from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both for that chain. The libraries keep their group without `when`.
 
 ## Nominal comparison
 
@@ -343,25 +345,20 @@ At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU secon
 
 `make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
-At commit 12ed1df, on a clean clone pinned to six cores (`taskset -c 2-7 make release JOBS=6`) while CI ran on the other two, it took 70 min 19 s (4219 s) and ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check, and they stand on `signoff/pending` with their errors, which are those of the release run at de586f8 to the last digit:
+At commit 813e1a2, on a clean clone with `make release JOBS=7` on the eight cores of the machine and nothing else running, it took 71 min 45 s (4305 s) and ended in SIGNOFF OPEN, with 24,950 CPU seconds of user time and 872 of system time (`/usr/bin/time -v`). Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check (see Pin capacitance under Results), and they stand on `signoff/pending` with their errors. Both cells are written at tt_1p20V_27C, where every pin passes.
 
-| Cell left out at tt_1p20V_125C | Pin | Worst point of the fitted value | Share of the 5 % or 2 ps bound |
-|---|---|---|---|
-| sg13g2_a21oi_2 | B1 | -9.27 ps (-5.91 %) at a driver slew of 1.263 ns, 1 fF, pin rising with !A1&A2, which the minimax balances against the opposite error at 18.6 ps | 1.18 |
-| sg13g2_xor2_1 | B | +2.04 ps (+7.09 %) at a driver slew of 18.6 ps, 1 fF, pin rising with A | 1.02 |
+| Step | Wall seconds on 7 workers | CPU seconds of ngspice |
+|---|---|---|
+| Libraries at tt_1p20V_27C (43,891 points run), with the effective load (14,296 points in 454 decks, 208 s) | 982 | 5159 and 1415 |
+| Libraries at tt_1p20V_125C (45,999 points run), with the effective load (14,340 points in 454 decks, 187 s) | 962 | 5153 and 1272 |
+| Timed paths at both corners (16 decks) | 9 | 28 |
+| Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | | 197 |
+| Multiple-input switching at tt_1p20V_27C and tt_1p20V_125C (58,655 and 53,112 transients; 225 and 198 intervals bisected) | 935 and 803 | 5420 and 4774 |
+| Derates at both corners (5904 and 5550 transients) | 149 and 145 | 598 and 610 |
 
-The effective capacitance of these pins runs from 4.33 to 6.18 fF and from 4.15 to 5.55 fF as the pin rises, and the minimax value still misses at one end of the driver slews. Both cells are written at tt_1p20V_27C, where every pin passes. The ngspice processes used 23,220 CPU seconds: 10,917 and 11,837 for the libraries at tt_1p20V_27C and tt_1p20V_125C (tables and effective load), 11 for the timed paths and 455 for the comparison, as the run reports give them. The whole command used 23,785 CPU seconds of user and system time (`/usr/bin/time -v`).
+The rest (virtual environment, mapping and timing of four libraries, thresholds, sign-off, 36 histograms and the release reports) took the remaining time. The multiple-input switching ran the same transients and bisected the same intervals as the report run at bd70fab, since neither its method nor the tables changed, and its reports stay those of that run (`runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`).
 
-| Step | Wall seconds on 6 cores |
-|---|---|
-| Libraries with their effective load at tt_1p20V_27C (43891 points run, 2245 reused, effective load 82 s) | 1895 |
-| Libraries with their effective load at tt_1p20V_125C (45999 points run, 2061 reused, effective load 75 s) | 2070 |
-| Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | 102 |
-| The rest: virtual environment, mapping and timing of four libraries, timed paths (7 s of ngspice), sign-off (its checks report 110 s), 36 histograms and the release reports | 152 |
-
-The multiple-input switching of the release run was made on its own at commit bd70fab, on a clean clone holding the release libraries of 12ed1df (the nominal method has not changed since), with `urma mis --corner tt_1p20V_27C --corner tt_1p20V_125C --jobs 7` on the eight cores of the machine. It took 87 min 22 s (5242 s), for part of it beside a one-core run of the tests and a two-core CI run: 2627 s and 13809 CPU seconds of ngspice for 58,655 transients at tt_1p20V_27C, and 2202 s and 11798 CPU seconds for 53,112 transients at tt_1p20V_125C, where sg13g2_a21oi_2 and sg13g2_xor2_1 are not swept because the library leaves them out. The bisections of the steps took 1790 and 1589 of those transients. Its reports are `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`. The command exited with 1, because the pending rows of the cells that now pass were still listed; the rows were then set from the figures of the run.
-
-Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and both parts of the effective-load check) and `paths.md` (timed paths). Its comparison report holds the same figures as `runs/comparison.md`, which `urma compare --out runs/comparison.md` wrote at the same commit, and differs only in the CPU seconds. Every cell group of the CI sample's cells in this run's libraries is, as text, the one that the CI run at 12ed1df wrote (compared cell by cell at both corners).
+Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and every part of the effective-load check), `paths.md` (timed paths) and `mis_derates.md` (derates). Compared line by line with the release reports of 12ed1df, the errors against the kit's tables and the points added to the grids are the same, and only the pin capacitances and the CPU seconds differ, because the method of the tables did not change.
 
 ## Results
 
@@ -400,22 +397,22 @@ Of the far ends, 666 of 1200 at 27 C and 640 of 1128 at 125 C are undecided, bec
 
 ### Derates of multiple-input switching
 
-From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners, commit bd70fab, on the release libraries of 12ed1df and the fits of the report run of multiple-input switching at bd70fab, 432 s at tt_1p20V_27C and 414 s at tt_1p20V_125C on six workers). Every figure of its report is the one that the run at d6b7fa7 gave, since the derates come from their own sweep. The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
+From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners in the release run at commit 813e1a2, on its own libraries and on the fits of its own `urma mis`). The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
 
 | Arrangement | Early, 27 C | Late, 27 C | Early, 125 C | Late, 125 C |
 |---|---|---|---|---|---|
-| sg13g2_a21oi_1 | -5.38 % | -4.11 % | +9.25 % | +2.84 % |
-| n2_a21oi_1 | -4.09 % | -2.16 % | -3.80 % | -1.33 % |
+| sg13g2_a21oi_1 | -5.25 % | +6.82 % | -5.09 % | +6.99 % |
+| n2_a21oi_1 | -4.49 % | +0.87 % | -4.23 % | +1.11 % |
 
-Of the ten swept cells, seven pass the path check at both corners. Three miss it at both corners and are left out of the written files, standing on `signoff/pending` with their errors, and each miss lies on the pessimistic side (early paths fast, late paths slow):
+Each per-instance factor is read at the load of its own analysis, the early one at the net's least capacitance and the late one at its largest, as its slews are. Of the ten swept cells, seven pass the path check at both corners. Three miss it at both corners and are left out of the written files, standing on `signoff/pending` with their errors:
 
 | Cell | Worst path | Why |
 |---|---|---|
-| sg13g2_a22oi_1 | B2 and B1 falling with A1 high and A2 low, 18.6 ps: early -14.89 % (27 C), -14.55 % (125 C) | The derated first stage is 53.50 ps against ngspice's 55.18 ps. The inverter after it is 15.75 ps fast, because both inputs together give the first stage's output a slew of 51.5 ps that no single-input table holds, and a derate moves delays only. Without derates the path is already -9.99 % |
-| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +14.55 % (27 C), +16.77 % (125 C) | The late derate is 1, and the path without derates is the same +14.55 %, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (the design review (`doc/design_review.rst`), row R36), not in the derate |
+| sg13g2_a22oi_1 | B2 and A1 falling with A2 and B1 high, 18.6 ps: late +15.86 % (27 C), +16.54 % (125 C); B2 and B1 falling with A1 high and A2 low, 18.6 ps: early -14.60 % (27 C), -14.19 % (125 C) | The late derate is 1, and the path without derates is the same +15.86 %: the first stage drives one inverter, a net of one pin, which the late end of that inverter's range times slow (see Timed paths). The early path's inverter is fast, because both inputs together give the first stage's output a slew that no single-input table holds, and a derate moves delays only |
+| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +21.35 % (27 C), +22.06 % (125 C) | The late derate is 1, and the path without derates is the same, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (the design review (`doc/design_review.rst`), row R36) and the late end of the inverter's range, not in the derate |
 | n2_o21ai_1 | A2 and B1 falling with A1 low, 1.263 ns: early -21.51 % (27 C), -21.65 % (125 C) | Both inputs together switch the arrangement later than the faster input alone, so the early derate is held at 1, and the path without derates is already -21.51 % |
 
-The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them. The run took 11 min 35 s on all eight cores with nothing else running (3033 CPU seconds of user time, 2941 of them in ngspice).
+The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them.
 
 ### Threshold variability
 
@@ -458,24 +455,42 @@ Per arc class (the release reports at 12ed1df), the median error against the kit
 
 ### Pin capacitance
 
-The pins that missed the effective-load check in the release run at 504a25b, and B1 of sg13g2_a21oi_1, before and after the fit. Before, the written value was the threshold charge, largest over the side states, with no range, and only the own points were checked. Shares are of the 5 % or 2 ps bound, and an unseen share below 0 is the margin of the point nearest a range end inside the range (`runs/loads_CORNER.md` of both runs):
+From the effective-load reports of the release run at commit 813e1a2 (`runs/loads_tt_1p20V_27C.md` and `runs/loads_tt_1p20V_125C.md`). The fitted values and early ends are those of the driver's delay alone, and the late ends lie 0.33 to 2.03 fF above the fitted values:
 
-| Pin | Corner | Before: rise, fall (fF) | Before: worst share | After: rise (range), fall (range) (fF) | After: own points | After: unseen points |
-|---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_2 B1 | tt_1p20V_27C | 5.267, 4.718 | 1.46 | 4.899 (4.256 to 5.662), 4.750 (4.329 to 5.226) | 0.93 | -0.33 |
-| sg13g2_a21oi_2 B1 | tt_1p20V_125C | 5.386, 4.821 | 1.59 | 5.119 (4.325 to 6.180), 4.869 (4.381 to 5.497) | 1.18, cell left out | -0.35 |
-| sg13g2_xor2_1 B | tt_1p20V_27C | 5.042, 4.617 | 1.27 | 4.748 (4.158 to 5.354), 4.397 (3.938 to 4.849) | 0.86 | -0.21 |
-| sg13g2_xor2_1 B | tt_1p20V_125C | 5.086, 4.663 | 1.40 | 4.836 (4.154 to 5.545), 4.524 (3.995 to 5.166) | 1.02, cell left out | -0.23 |
-| n2_xor2_1 B | tt_1p20V_27C | 5.461, 5.547 | 1.14 | 5.495 (5.170 to 6.049), 5.157 (4.553 to 5.723) | 0.70 | -0.16 |
-| n2_xor2_1 B | tt_1p20V_125C | 5.540, 5.620 | 1.26 | 5.671 (5.184 to 6.396), 5.273 (4.617 to 5.978) | 0.83 | -0.20 |
-| sg13g2_a21oi_1 B1 | tt_1p20V_27C | 2.810, 2.582 | 0.78 | 2.694 (2.290 to 3.028), 2.617 (2.341 to 2.838) | 0.60 | -0.40 |
-| sg13g2_a21oi_1 B1 | tt_1p20V_125C | 2.864, 2.626 | 0.86 | 2.805 (2.304 to 3.274), 2.683 (2.361 to 2.974) | 0.76 | -0.40 |
+| Pin | Corner | rise_capacitance (range), fF | Span of the delay through the cell, rising (fF) | Own points | Unseen points | Through the cell |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 A | tt_1p20V_27C | 2.765 (2.475 to 3.929) | 2.766 to 4.239 | 0.44 | -0.35 | 0.75 |
+| sg13g2_inv_1 A | tt_1p20V_125C | 2.857 (2.496 to 3.934) | 2.783 to 4.214 | 0.55 | -0.38 | 0.66 |
+| sg13g2_a21oi_1 B1 | tt_1p20V_27C | 2.694 (2.290 to 3.877) | 2.764 to 4.226 | 0.61 | -0.40 | 0.83 |
+| sg13g2_a21oi_1 B1 | tt_1p20V_125C | 2.805 (2.304 to 3.879) | 2.783 to 4.199 | 0.77 | -0.41 | 0.74 |
+| sg13g2_a21oi_2 B1 | tt_1p20V_125C | 5.113 (4.310 to 6.933) | 5.345 to 7.091 | 1.19, cell left out | -0.35 | 0.78 |
+| sg13g2_xor2_1 B | tt_1p20V_125C | 4.837 (4.155 to 5.545) | 4.372 to 6.378 | 1.02, cell left out | -0.23 | 1.04 |
+| n2_xor2_1 B | tt_1p20V_125C | 5.671 (5.184 to 6.396) | 5.844 to 6.943 | 0.83 | -0.20 | 0.85 |
 
-Every other pin of the release passes both parts at both corners. At the unseen points every delay into a pin lies between the delays into its range's ends, with a margin of at least 0.11 of the bound to the nearer end.
+Shares are of the 5 % or 2 ps bound, an unseen share below 0 is the margin of the point nearest a range end inside the range, and a pin passes up to 1. Every pin of the 18 cells passes every part at tt_1p20V_27C, where the largest shares are 0.93 at the own points (B1 of sg13g2_a21oi_2) and 0.90 through the cell (C1 of sg13g2_a221oi_1). At tt_1p20V_125C two pins miss, and their cells are left out of that corner's library and stand on `signoff/pending` with their figures. B1 of sg13g2_a21oi_2 misses at its own points (-9.36 ps, -5.97 % at a driver slew of 1.263 ns and 1 fF), as in the release runs before it, because the fit to the driver's delay balances that point against the opposite error at 18.6 ps. B of sg13g2_xor2_1 misses at its own points (+2.05 ps, +7.10 % at 18.6 ps and 1 fF) and by 1.04 through the cell (+28.99 ps, +5.21 % slow on a net of four pins at 1.263 ns and 23.4 fF). Its late end is the largest capacitance on the driver's delay, which lies above its through fit.
 
 ### Timed paths
 
-The timed paths are within the gate at both corners. In the release run the worst path errors are -4.76 % (complex) and -4.03 % (NAND2-only) at tt_1p20V_27C, and +1.68 % and -2.89 % at tt_1p20V_125C. OpenSTA is 0.4 to 4.8 % fast on most cases and up to 1.7 % slow on the complex chain at 1.263 ns (`runs/paths.md`). Where a stage's load is a pin whose cell switches during the edge, OpenSTA's output slew is still 8 to 28 % below ngspice's (stage 2, the inverter into B1), because the Miller charge slows the tail of the edge while a lumped capacitance cannot. The late range value takes part of that back, as said under Pin capacitance.
+Every chain of the gate is within it at both corners. In the release run the worst path errors are (`runs/paths.md`):
+
+| Corner | Library | Four-stage chain | Fan-out chain |
+|---|---|---|---|
+| tt_1p20V_27C | complex | +6.93 % (1.263 ns, input falling) | -4.78 % (18.6 ps, input rising, 23.4 fF) |
+| tt_1p20V_27C | NAND2-only | -1.20 % (18.6 ps, input rising) | -2.86 % (18.6 ps, input rising, 1 fF) |
+| tt_1p20V_125C | complex | +6.98 % (1.263 ns, input falling) | -3.55 % (18.6 ps, input rising, 23.4 fF) |
+| tt_1p20V_125C | NAND2-only | -0.78 % (18.6 ps, input rising) | -2.17 % (18.6 ps, input rising, 1 fF) |
+
+The four-stage chain, whose nets each carry one pin, is timed slow, because the late end is set for a net of four pins. Its worst stage is the first, sg13g2_a21oi_1 at a 1.263 ns input, whose slow edge into one sg13g2_inv_1 pin sees less of the Miller charge than the late end carries. The fan-out chain is still timed fast on its last stage into 23.4 fF (-19.5 % on that stage at tt_1p20V_27C), where the cell's delay under the real edge, with its slow tail, exceeds its delay under a ramp of the same 20 to 80 % time. Stage slews remain far from ngspice's (up to 39 % below on the fan-out chain's inner nets and 80 % above at stage 3 of the four-stage chain, which takes its slew from the group without `when`), because a ramp of the table's slew stands for an edge whose tail is slower. A path error is about twice the error that each driver and cell pair adds, because every stage belongs to two such pairs.
+
+Three chains that the gate does not time were run with the libraries of the release run after the late end was chosen (`runs/probes/ungated_chains.py`): the fan-out chain with 4 fF on each fan-out inverter, the fan-out chain with one fan-out inverter a net, and sg13g2_inv_1 (A), sg13g2_a21oi_1 (A1), sg13g2_nand2_1 (A), sg13g2_a21oi_1 (B1) and sg13g2_buf_1 with two inverters on each inner net, from a ramp into 1 and 23.4 fF. They are measured and not gated. The worst path errors of the 8 cases of each:
+
+| Chain | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
+|---|---|---|---|---|
+| Fan-out chain, 4 fF on each fan-out inverter | -2.80 % | -0.31 % | +3.31 % | +1.56 % |
+| Fan-out chain, one fan-out inverter a net | -2.09 % | -2.84 % | +2.11 % | -2.21 % |
+| Other stages, two inverters on each inner net | +2.87 % | -1.52 % | +3.37 % | -0.72 % |
+
+Paths whose nets carry one pin each and start at a weak pull-up are timed too slow by more than the 10 % bound, and neither the gate nor the derate path check times them yet (see Open items). sg13g2_a21oi_1 (B1, A1 low, A2 high) into sg13g2_inv_1 into 1 fF, with a falling input of 18.6 ps, is +11.74 % at tt_1p20V_27C and +11.44 % at tt_1p20V_125C. sg13g2_a21oi_1 with B1 and A1 falling together (A2 high), into sg13g2_inv_1 into 1 fF, timed with its per-instance derates, is +12.70 % at tt_1p20V_27C (86.14 ps in ngspice, 97.07 ps in OpenSTA). The NAND2-only chain of the first is within 1.4 %. All four figures come from `urma paths` and `urma derate` on a working copy of commit 813e1a2, in which that chain was added to the gate and the derate path check was given a 1 fF end load, on the libraries and fits that `make libraries`, `make mis` and `make derate` wrote there for the CI sample.
 
 ### Grid refinement
 
@@ -483,7 +498,7 @@ The timed paths are within the gate at both corners. In the release run the wors
 
 ### Second simulations
 
-Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, `pytest -s tests/test_derate.py` at 15e3276 for the derates, and `pytest -s tests/test_vth.py tests/test_variability_runs.py tests/test_spice.py` at e1f7aa0 for the thresholds, the variability decks and the memory read.
+Sign-off compares leakage and energy only roughly and does not compare capacitance, so the project holds them tighter itself, and it does not simulate multiple-input switching at all. These figures are what `pytest -s tests/test_nominal_deck.py tests/test_loads.py` printed at commit de586f8, `pytest -s tests/test_compare.py` at 12ed1df for the fixture, `pytest -s tests/test_mis.py` at 88d6009 for the skew decks, `pytest -s tests/test_derate.py` at 15e3276 for the derates, `pytest -s tests/test_vth.py tests/test_variability_runs.py tests/test_spice.py` at e1f7aa0 for the thresholds, the variability decks and the memory read, and `pytest -s tests/test_loads.py` at 29d80f6 for the delay through a pin's cell.
 
 | Figure | Project | Second simulation | Test bound |
 |---|---|---|---|
@@ -493,6 +508,7 @@ Sign-off compares leakage and energy only roughly and does not compare capacitan
 | sg13g2_xor2_1 A at 174 ps and 23.4 fF, both senses and edges | 262.04, 198.04, 242.01, 195.86 ps | the same within 0.02 ps (four plain copies of the cell) | 0.5 ps |
 | Fitted rise_capacitance of sg13g2_inv_1 A (2.765 fF) at 18.6 ps and 1 fF: into the pin and into the capacitor | 23.83 and 24.69 ps | 23.83 and 24.69 ps (one deck of the test's own, 0.2 ps step) | 0.3 ps |
 | Least end of its fall range (2.417 fF) at 96.6 ps and 3.8 fF: into the pin and into the end | 47.40 and 46.56 ps | 47.43 and 46.62 ps (same deck) | 0.3 ps |
+| Late end of its rise range (3.929 fF) on the heaviest net at 18.6 ps (four pins, 23.4 fF on the first): the delay through the cell, and as the timer takes it with the late end | 158.52 and 152.80 ps | 158.54 and 152.80 ps (two decks of the test's own: the driver into four pins and into a plain capacitor of four times the late end, then a ramp of that capacitor's 20 to 80 % time into the cell) | 0.5 ps |
 | sg13g2_a21oi_1 in the fixture at 27 C, A1 toggling with A2 high and B1 low: Y fall delay and the gate's power | 85.78 ps and 14.889 uW | 85.78 ps and 14.885 uW (plain deck with pulse sources, the kit's netlists, another phase, a 10 ps step and one period's window) | 0.5 ps and 1 % |
 | Same fixture, B1 toggling with A1 and A2 low: the gate's power | 13.283 uW | 10.800 uW by hand: four load inputs at 3.75 fF (our whole-window charge of sg13g2_inv_1 A) times VDD squared times 500 MHz, plus 115 pW of leakage | at least the hand figure and below 1.4 times it |
 | sg13g2_a21oi_1 in a skew deck, A1 then A2 rising 20 ps later with B1 low, 18.6 ps and 3.8 fF: Y fall delay from A2 and output slew | 56.49 and 44.47 ps | 56.51 and 44.40 ps (plain deck with its own PWL sources and a 0.5 ps step) | 0.5 ps |
@@ -531,4 +547,12 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review (`doc/design_review.rst`), row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review (`doc/design_review.rst`), row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review (`doc/design_review.rst`), row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review (`doc/design_review.rst`), row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review (`doc/design_review.rst`), row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
+The late end of a pin capacitance range is one value for every net that the pin is on, and no value that the project has measured holds both kinds of path within 10 %:
+- paths through nets of four pins (the fan-out chain), which need a high late end;
+- paths through nets of one pin that start at a weak pull-up (the cases under Timed paths in Results), which need a low one.
+
+Seven fits of the late end, each over a different set of nets of one and four pins, were each measured in the same working copy of commit 813e1a2. Each left one case outside 10 %: the fan-out chain at -10.44 to -10.68 %, or the derate path check at 1 fF at +10.58 to +11.05 %.
+
+On one net of four pins, the plain capacitor that gives the delay through sg13g2_inv_1 (A, rising, tt_1p20V_27C) runs from 2.90 fF to 3.84 fF. This holds even when that cell is driven by a copy of the driver's edge into a plain capacitor, rather than by a ramp. So the spread comes from the tail that the other pins' Miller charge gives the edge, which one slew in a table cannot describe. The *URMA architecture*'s later CCS step (driver current tables and two-part receiver capacitances) is built for that tail. Until a change lands, these paths are measured and not gated (the design review, row R52).
+
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
