@@ -319,21 +319,27 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, extracts the thresholds and runs the CI sample of threshold variability (`make variability`), runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS. The runs at 0c09566, e1bccc4, f08188b and b7166de had the machine to itself, and the one at 7cb0f6e ran beside the six-worker report run of multiple-input switching. The machine was slower at e1bccc4 and f08188b: the same 6069 transients of multiple-input switching used 1087 and 1068 CPU seconds of ngspice there against 735 at 7cb0f6e. The machine was faster again at b7166de, where the same transients used 839 CPU seconds. At b7166de the tests step and the step of multiple-input switching with its derates are over their budgets and stand on `signoff/pending`, and the library step is within its budget:
+On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS.
+- The runs at 0c09566, e1bccc4, f08188b, b7166de and a6eb4c8 had the machine to itself. The one at 7cb0f6e ran beside the six-worker report run of multiple-input switching.
+- The machine's speed moved between runs. The same 6069 transients of multiple-input switching used 1087 and 1068 CPU seconds of ngspice at e1bccc4 and f08188b, 735 at 7cb0f6e, 839 at b7166de and 381 at a6eb4c8.
+- At a6eb4c8 the tests step is over its budget and stands on `signoff/pending`. Every other step is within its budget.
+- The budgets are those of the *URMA architecture*, section "CI and budgets". Its total of 55 minutes holds 12 minutes for the transient-fault, extracted and second-kit steps, which are not built yet.
 
-| Step | Budget on 2 cores (*URMA architecture*, section "CI and budgets") | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 | Seconds at f08188b | Seconds at b7166de |
-|---|---|---|---|---|---|---|
-| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) | 394 (1006 tests, 345 of pytest) | 236 (1126 tests, 209 of pytest) |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (1308 points in 21 decks a corner) | 1200, and the effective load within the 120 below | 1109 | 976 | 1464 | 1553 | 1018 |
-| Mapping, proof and timing of four libraries | | 3 | 3 | 5 | 5 | 3 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs) | 120, with the effective load | 7 | 10 | 11 | 11 | 9 |
-| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 120 | 22 | 21 | 29 | 30 | 17 |
-| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 480, with the derates and the path check | | 406 | 605 | 597 | 472 |
-| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs) | within the 480 above | | | 86 | 79 | 60 |
-| Thresholds at both corners and the variability of sg13g2_a21oi_1 at tt_1p20V_27C (the two 200-sample seeds, the first 50 samples on every arc; 41 decks, 605 transients) | 660 | | | | | 458 |
-| Sign-off | 120 | 45 | 57 | 79 | 97 | 52 |
-| Error histograms (24 classes) | | 8 | 6 | 9 | 13 | 5 |
-| Total | 3240 (54 min, with 360 for the transient-fault step still to be built) | 1391 | 1702 | 2559 | 2779 | 2330 |
+| Step | Budget on 2 cores (s) | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 | Seconds at f08188b | Seconds at b7166de | Seconds at a6eb4c8 |
+|---|---|---|---|---|---|---|---|
+| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) | 394 (1006 tests, 345 of pytest) | 236 (1126 tests, 209 of pytest) | 220 (1158 tests, 197 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (at a6eb4c8 3436 and 3420 points in 70 decks a corner, 65 and 58 s) | 1080, with the effective load | 1109 | 976 | 1464 | 1553 | 1018 | 640 |
+| Mapping, proof and timing of four libraries | 60, with the timed paths | 3 | 3 | 5 | 5 | 3 | 4 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs; from a6eb4c8 on, 16 decks and 12 OpenSTA runs) | within the 60 above | 7 | 10 | 11 | 11 | 9 | 18 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 60 | 22 | 21 | 29 | 30 | 17 | 10 |
+| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits) | 420, with the derates and the path check | | 406 | 605 | 597 | 472 | 214 |
+| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs) | within the 420 above | | | 86 | 79 | 60 | 33 |
+| Thresholds at both corners and the variability of sg13g2_a21oi_1 at tt_1p20V_27C (the two 200-sample seeds, the first 50 samples on every arc; 41 decks, 605 transients) | 660 | | | | | 458 | 214 |
+| Sign-off | 120, with the histograms | 45 | 57 | 79 | 97 | 52 | 32 |
+| Error histograms (24 classes) | within the 120 above | 8 | 6 | 9 | 13 | 5 | 5 |
+| Total | 3300 (55 min) | 1391 | 1702 | 2559 | 2779 | 2330 | 1390 |
+
+At a6eb4c8 the ngspice processes used 128 and 114 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 27 for the timed paths, 381 for multiple-input switching, 53 for the derates and 399 for the variability sample (the run reports). The whole run used 2417 CPU seconds of user time (`/usr/bin/time -v`).
 
 At b7166de the variability step used 869 CPU seconds of ngspice for its 605 transients and 444 s (its report), and the threshold extraction 5 s. Run alone on a copy of the working tree that became 1113785, on the same two cores with nothing else running, the same step took 589 s and 1128 CPU seconds. At f08188b the step of multiple-input switching used 1068 CPU seconds of ngspice and 591 s (its report), with no interval to bisect in this sample, and the derate step 136 CPU seconds and 76 s. Its tests step ran the 1006 tests in 345 s, against 280 s for the same suite beside the report run of multiple-input switching at 5e5bede an hour earlier. At e1bccc4 the derate step used 137 CPU seconds of ngspice (its report) and ran for 81 s, the step of multiple-input switching 1087 CPU seconds.
 
