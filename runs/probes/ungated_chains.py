@@ -42,12 +42,10 @@ def main() -> None:
     paths.library_chains = ungated
     for name in CORNERS:
         run = paths.run_paths(name, build, workers, progress=lambda text: print(text, flush=True))
-        for library, cases in run.cases.items():
-            for chain in dict.fromkeys(case.chain for case in cases):
-                mine = [case for case in cases if case.chain == chain]
-                worst = paths.worst_path(mine)
-                print(f"{library} {chain} at {name}: worst path error {worst.path_error_pct:+.2f} % "
-                      f"({worst.label}), {len(mine)} cases", flush=True)
+        for library, chain, worst in run.worst_by_chain():
+            count = len(paths.by_chain(run.cases[library])[chain])
+            print(f"{library} {chain} at {name}: worst path error {worst.path_error_pct:+.2f} % "
+                  f"({worst.label}), {count} cases", flush=True)
 
 
 if __name__ == "__main__":
