@@ -28,6 +28,8 @@ libraries: $(VENV)/installed
 downstream: $(VENV)/installed
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
 
+# time the chains with the libraries as urma nominal wrote them, and leave out of them a cell whose stage carries a
+# case past 10 %, so run it before the steps that read the libraries
 paths: $(VENV)/installed
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 
@@ -68,8 +70,8 @@ histograms: $(VENV)/installed
 release: $(VENV)/installed
 	rm -rf build
 	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
-	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
 	$(VENV)/bin/urma compare $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma mis $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma derate $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)

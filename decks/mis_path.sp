@@ -1,4 +1,4 @@
-* URMA path deck of multiple-input switching: ${library} at ${corner}, input slew ${slew_label}
+* URMA path deck of multiple-input switching: ${library} at ${corner}, input slew ${slew_label}, end load ${load_label}
 .lib cornerMOSlv.lib ${models}
 ${includes}
 .temp ${temp}
@@ -11,7 +11,7 @@ ${includes}
 vdd_path vdd 0 'vdd'
 vss_path vss 0 0
 
-* every circuit in one transient, each input making one edge from the operating point before it
+* every circuit of this end load in one transient, each input making one edge from the operating point before it
 ${circuits}
 .control
 set num_threads=1

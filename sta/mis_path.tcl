@@ -5,7 +5,11 @@ read_liberty $::env(URMA_LIBERTY)
 read_verilog $::env(URMA_NETLIST)
 link_design $::env(URMA_TOP)
 set_cmd_units -time ns -capacitance pF -digits 6
-set_load $::env(URMA_LOAD) [all_outputs]
+
+# Load each circuit's output with its own end load
+foreach {index edge load} $::env(URMA_CIRCUITS) {
+  set_load $load [get_ports out_$index]
+}
 
 # Read the derate tables and the per-instance writer
 source $::env(URMA_FACTORS)
@@ -16,6 +20,8 @@ source [file join [file dirname [info script]] report_procs.tcl]
 
 # Arrival at the first cell's output and at the path output of one circuit
 proc report_circuit {slew mode index edge delay} {
+  # print the load that the port holds, so that a port left unloaded shows
+  set load [number [sta::format_capacitance [sta::port_ext_pin_cap [get_ports out_$index] max] 6]]
   set ends [find_timing_paths -${edge}_from [get_ports in_$index] -to [get_ports out_$index] \
     -unconstrained -path_delay $delay]
   if {[llength $ends] != 1} {
@@ -32,7 +38,8 @@ proc report_circuit {slew mode index edge delay} {
     error "the $delay path of circuit $index passes neither c${index}_first/Y nor out_$index once"
   }
   lassign $found first_edge first out_edge out
-  puts "MIS path slew=$slew mode=$mode index=$index delay=$delay first=$first_edge $first out=$out_edge $out"
+  puts "MIS path slew=$slew mode=$mode index=$index load=$load delay=$delay first=$first_edge $first\
+ out=$out_edge $out"
 }
 
 # Time every circuit at each slew, with no derate, the per-cell file and the per-instance file
@@ -51,7 +58,7 @@ foreach slew $::env(URMA_SLEWS) {
       }
       read_sdc $file
     }
-    foreach {index edge} $::env(URMA_CIRCUITS) {
+    foreach {index edge load} $::env(URMA_CIRCUITS) {
       foreach delay {min max} {
         report_circuit $slew $mode $index $edge $delay
       }

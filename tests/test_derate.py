@@ -509,3 +509,40 @@ def test_opensta_reads_written_derates_and_refuses_garbled_tables(tmp_path, case
     else:
         with pytest.raises(DownstreamError):
             derate_run.read_derates(library, sdc, factors_file(tmp_path, case_text), tmp_path)
+
+
+# pending rows of a run
+
+def between_run(*, missed: bool, left_out: bool) -> derate_run.DerateRun:
+    """A run of one swept cell with one derated joint delay between grid points, which misses 5 % or 2 ps or holds,
+    and which the path check leaves out of the derate files or keeps."""
+    from types import SimpleNamespace
+
+    from urma.derate_sweep import Unseen
+
+    cell = "sg13g2_a21oi_1"
+    item = SimpleNamespace(case=SimpleNamespace(cell=cell), delay=100e-12, label=f"{cell}.B1_A1.fall.A2hi.s0.95")
+    run = derate_run.DerateRun("tt_1p20V_27C", [cell], {cell: {}}, {}, {}, (0.3294, 0.0038), (SLEWS, LOADS))
+    run.unseen = [Unseen(item, "late", 1.0, (108e-12 if missed else 103e-12))]
+    if left_out:
+        run.left_out[cell] = "path check: the late path is +11.05 % against ngspice"
+        del run.tables[cell]
+    return run
+
+
+@pytest.mark.parametrize("left_out", [False, True])
+def test_a_cell_is_judged_between_grid_points_whether_or_not_the_path_check_leaves_it_out(left_out):
+    between = derate_run.between_key("sg13g2_a21oi_1", "tt_1p20V_27C")
+    derates = derate_run.derate_key("sg13g2_a21oi_1", "tt_1p20V_27C")
+    missed = between_run(missed=True, left_out=left_out)
+    rows = derate_run.pending_rows(missed)
+    assert between in rows and "1 of 1 derated joint delays" in rows[between]
+    assert (derates in rows) is left_out
+    listed = [between, derates] if left_out else [between]
+    assert derate_run.verdict(missed, listed)[0] == []
+
+    # the row of a cell that misses is never read as stale, and a row of a cell that holds is
+    assert any(between in problem for problem in derate_run.verdict(missed, listed[1:])[0])
+    held = between_run(missed=False, left_out=left_out)
+    assert between not in derate_run.pending_rows(held)
+    assert any(between in problem for problem in derate_run.verdict(held, listed)[0])

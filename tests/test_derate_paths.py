@@ -1,6 +1,8 @@
 """Paths through cells whose inputs switch together: circuits, the gate and OpenSTA's reading of the derates"""
 
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -14,12 +16,14 @@ SERIES = PathCase("sg13g2_a21oi_1", "sg13g2_a21oi_1.A1_A2.fall.B1lo", "A1", "A2"
                   (("B1", False),))
 PARALLEL = PathCase("sg13g2_a21oi_1", "sg13g2_a21oi_1.A1_A2.rise.B1lo", "A1", "A2", False, "rise", "parallel",
                     (("B1", False),))
+# the paths' own end load and the least of the kit's grid, in pF
+LOADS = (paths.LOAD_PF, 0.001)
 
 
 # circuits
 
 def test_each_case_gives_a_joint_circuit_and_one_for_each_pin_alone():
-    found = derate_paths.circuits_of([SERIES, PARALLEL], INPUTS, "sg13g2_inv_1")
+    found = derate_paths.circuits_of([SERIES, PARALLEL], INPUTS, "sg13g2_inv_1", (paths.LOAD_PF,))
     assert [(item.index, item.pins, item.sides, item.held, item.edge, item.first_edge, item.check)
             for item in found] == [
         (1, ("A1", "A2"), (("B1", False),), (), "rise", "fall", "late"),
@@ -36,19 +40,19 @@ def test_each_case_gives_a_joint_circuit_and_one_for_each_pin_alone():
 def test_a_case_that_is_neither_series_nor_parallel_fails():
     broken = PathCase(*[*SERIES.__dict__.values()][:6], "both", SERIES.side)
     with pytest.raises(DeratePathError, match="neither series nor parallel"):
-        derate_paths.circuits_of([broken], INPUTS, "sg13g2_inv_1")
+        derate_paths.circuits_of([broken], INPUTS, "sg13g2_inv_1", LOADS)
 
 
 def test_a_case_whose_pins_do_not_cover_the_cell_fails():
     with pytest.raises(DeratePathError, match="do not match"):
-        derate_paths.circuits_of([SERIES], {"sg13g2_a21oi_1": ("A1", "A2", "B1", "C1")}, "sg13g2_inv_1")
+        derate_paths.circuits_of([SERIES], {"sg13g2_a21oi_1": ("A1", "A2", "B1", "C1")}, "sg13g2_inv_1", LOADS)
 
 
 # the gate
 
 def result(check, error_pct, first=0.05, delay=None):
     circuit = Circuit(1, "sg13g2_a21oi_1", "sg13g2_inv_1", "case", ("A1", "A2"), (("B1", False),), "fall", "rise",
-                      check)
+                      check, paths.LOAD_PF)
     spice = 0.2
     sta = spice * (1 + error_pct / 100)
     times = {(mode, which): (first, sta) for mode in derate_paths.MODES for which in derate_paths.DELAYS}
@@ -85,17 +89,18 @@ def test_the_worst_path_in_either_order_leaves_unreachable_paths_aside():
 
 # OpenSTA's output
 
-def circuits():
-    return derate_paths.circuits_of([SERIES], INPUTS, "sg13g2_inv_1")
+def circuits(loads=(paths.LOAD_PF,)):
+    return derate_paths.circuits_of([SERIES], INPUTS, "sg13g2_inv_1", loads)
 
 
-def sta_text(drop=None, extra=None):
+def sta_text(drop=None, extra=None, loads=(paths.LOAD_PF,), outs=None):
     lines = []
-    for circuit in circuits():
+    for circuit in circuits(loads):
+        out = (outs or {}).get(circuit.load, 0.06)
         for mode in derate_paths.MODES:
             for delay in derate_paths.DELAYS:
-                lines.append(f"MIS path slew=0.0186 mode={mode} index={circuit.index} delay={delay} first=fall "
-                             f"0.040000 out=rise 0.060000")
+                lines.append(f"MIS path slew=0.0186 mode={mode} index={circuit.index} load={circuit.load:.6f} "
+                             f"delay={delay} first=fall 0.040000 out=rise {out:.6f}")
         for edge in ("rise", "fall"):
             for kind in ("early", "late"):
                 lines.append(f"MIS factor slew=0.0186 instance=c{circuit.index}_first edge={edge} kind={kind} "
@@ -112,18 +117,113 @@ def test_every_line_of_a_whole_report_is_read():
 
 
 @pytest.mark.parametrize("text", [
-    sta_text(drop="MIS path slew=0.0186 mode=instance index=2 delay=max first=fall 0.040000 out=rise 0.060000"),
+    sta_text(drop="MIS path slew=0.0186 mode=instance index=2 load=0.010000 delay=max first=fall 0.040000 "
+                  "out=rise 0.060000"),
     sta_text(drop="MIS factor slew=0.0186 instance=c3_first edge=rise kind=late value=1.000000"),
-    sta_text(extra="MIS path slew=0.0186 mode=cell index=1 delay=min first=fall 0.04x out=rise 0.06"),
-    sta_text(extra="MIS path slew=0.0186 mode=cell index=1 delay=min first=fall 0.040000 out=rise 0.060000"),
-    sta_text(extra="MIS path slew=0.0186 mode=cell index=9 delay=min first=fall 0.040000 out=rise 0.060000"),
-    sta_text().replace("index=1 delay=min first=fall", "index=1 delay=min first=rise"),
+    sta_text(extra="MIS path slew=0.0186 mode=cell index=1 load=0.010000 delay=min first=fall 0.04x out=rise 0.06"),
+    sta_text(extra="MIS path slew=0.0186 mode=cell index=1 load=0.010000 delay=min first=fall 0.040000 "
+                   "out=rise 0.060000"),
+    sta_text(extra="MIS path slew=0.0186 mode=cell index=9 load=0.010000 delay=min first=fall 0.040000 "
+                   "out=rise 0.060000"),
+    sta_text().replace("index=1 load=0.010000 delay=min first=fall", "index=1 load=0.010000 delay=min first=rise"),
     sta_text().replace("MIS end", ""),
     "",
 ])
 def test_a_missing_or_garbled_report_fails(text):
     with pytest.raises(DeratePathError):
         derate_paths.parse_sta(text, circuits(), ["0.0186"])
+
+
+# end loads
+
+def test_end_loads_are_the_paths_load_and_the_least_load_of_the_grid():
+    for header in (SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234, 0.3)),
+                   SimpleNamespace(cap_scale=1e-15, load_index=(1.0, 23.4, 300.0))):
+        assert derate_paths.end_loads(header) == pytest.approx(LOADS)
+
+
+def test_each_end_load_gives_every_circuit_again_and_the_first_load_keeps_its_numbers():
+    alone = derate_paths.circuits_of([SERIES, PARALLEL], INPUTS, "sg13g2_inv_1", (paths.LOAD_PF,))
+    both = derate_paths.circuits_of([SERIES, PARALLEL], INPUTS, "sg13g2_inv_1", LOADS)
+    assert both[:6] == alone
+    assert [(item.index, item.load) for item in both[6:]] == [(index, 0.001) for index in range(7, 13)]
+    assert [replace(item, index=0, load=0) for item in both[6:]] == [replace(item, index=0, load=0)
+                                                                      for item in alone]
+    assert both[6].text.endswith("into 1 fF") and both[0].text.endswith("into 10 fF")
+
+
+def spice_values(circuits, arrivals):
+    """Measures of one transient per circuit: the first stage at 40 ps, the path output at its load's arrival."""
+    values = {}
+    for circuit in circuits:
+        for stage, edge in enumerate(circuit.output_edges, 1):
+            values[f"a{stage}_{circuit.index}"] = (0.04 if stage == 1 else arrivals[circuit.load]) * paths.NS
+            values[f"s{stage}_{circuit.index}"] = 0.03 * paths.NS
+            values[f"v{stage}_{circuit.index}"] = 1.2 if edge == "rise" else 0.0
+    return values
+
+
+def test_both_loads_are_read_and_compared_each_as_a_case_of_its_own():
+    found = circuits(LOADS)
+    times = derate_paths.parse_sta(sta_text(loads=LOADS, outs={paths.LOAD_PF: 0.06, 0.001: 0.03}), found,
+                                   ["0.0186"])
+    assert len(times.arrivals) == 6 * 3 * 2 and len(times.factors) == 6 * 4
+    levels = paths.Levels(50, 50, 20, 80, 1.0)
+    results = derate_paths.results_of(found, "tt_1p20V_27C", [0.0186],
+                                      {0.0186: spice_values(found, {paths.LOAD_PF: 0.06, 0.001: 0.025})}, times,
+                                      1.2, levels)
+    for item in results:
+        print(f"{item.text()}: {item.error_pct('instance', item.delay):+.2f} %")
+    assert [(item.circuit.load, round(item.error_pct("instance", item.delay), 6)) for item in results] == [
+        *[(paths.LOAD_PF, 0.0)] * 3, *[(0.001, 20.0)] * 3]
+
+    # the late circuit misses at 1 fF alone, and its reason names the load
+    missed = derate_paths.misses(results, "instance")
+    assert [(item.circuit.index, item.circuit.check) for item, _ in missed] == [(4, "late")]
+    assert missed[0][0].text() == "sg13g2_a21oi_1 A1 and A2 rise with !B1 at tt_1p20V_27C, 18.6 ps, 1 fF"
+
+
+def test_a_case_missing_one_loads_opensta_line_fails():
+    text = sta_text(loads=LOADS, drop="MIS path slew=0.0186 mode=instance index=4 load=0.001000 delay=max "
+                                      "first=fall 0.040000 out=rise 0.060000")
+    with pytest.raises(DeratePathError, match="no max path of circuit 4 .*into 1 fF"):
+        derate_paths.parse_sta(text, circuits(LOADS), ["0.0186"])
+
+
+@pytest.mark.parametrize("garbled, match", [
+    ("load=0.00x100", "does not parse"),
+    ("load=", "does not parse"),
+    # the 10 fF load on a 1 fF circuit, as a port loaded with another circuit's load prints it
+    ("load=0.010000", "load 0.010000 pF, expected 0.001 pF"),
+    ("load=0.000000", "load 0.000000 pF, expected 0.001 pF"),
+])
+def test_a_garbled_or_wrong_load_fails(garbled, match):
+    text = sta_text(loads=LOADS).replace("index=5 load=0.001000 delay=min", f"index=5 {garbled} delay=min")
+    with pytest.raises(DeratePathError, match=match):
+        derate_paths.parse_sta(text, circuits(LOADS), ["0.0186"])
+
+
+def test_a_deck_takes_the_circuits_of_one_end_load(tmp_path):
+    from urma.corners import corner
+
+    netlists = {}
+    for cell, ports in (("sg13g2_a21oi_1", "A1 A2 B1 Y VDD VSS"), ("sg13g2_inv_1", "A Y VDD VSS")):
+        netlists[cell] = tmp_path / f"{cell}.spice"
+        netlists[cell].write_text(f".subckt {cell} {ports}\n.ends {cell}\n")
+    found = circuits(LOADS)
+    outputs = {"sg13g2_a21oi_1": "Y"}
+    levels = paths.Levels(50, 50, 20, 80, 1.0)
+    decks = {load: derate_paths.spice_deck("test", [item for item in found if item.load == load], netlists, outputs,
+                                           ("A", "Y"), corner("tt_1p20V_27C"), levels, 18.6e-12)
+             for load in LOADS}
+    assert [line for line in decks[0.001].splitlines() if line.startswith("cload")] == [
+        f"cload_{index} out_{index} 0 1.000000e-15" for index in (4, 5, 6)]
+    assert [line for line in decks[paths.LOAD_PF].splitlines() if line.startswith("cload")] == [
+        f"cload_{index} out_{index} 0 1.000000e-14" for index in (1, 2, 3)]
+    assert "end load 1 fF" in decks[0.001].splitlines()[0]
+    with pytest.raises(DeratePathError, match="one end load"):
+        derate_paths.spice_deck("test", found, netlists, outputs, ("A", "Y"), corner("tt_1p20V_27C"), levels,
+                                18.6e-12)
 
 
 # R14: OpenSTA selects a cell-delay derate by the input edge of the arc

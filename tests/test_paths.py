@@ -127,7 +127,9 @@ def test_failing_run_is_reported_and_not_passed():
     text = paths_report.report(run, "`urma paths` at commit abc")
     print(run.failures())
     assert not paths.passed(run)
-    assert "| tt_1p20V_27C | test | four-stage | +10.50 | 18.6 ps, input rise, 10 fF | FAIL |" in text
+    assert ("| tt_1p20V_27C | test | four-stage | +10.50 | 18.6 ps, input rise, 10 fF | FAIL, tp_nand2_1 left out |"
+            in text)
+    assert "- tp_nand2_1 (paths:tp_nand2_1/tt_1p20V_27C): left out of the test library at tt_1p20V_27C" in text
     assert paths.passed(PathRun("tt_1p20V_27C", {"test": [path_case(9.9)]}, [], 1, 1.0, 1.0))
 
 
@@ -137,7 +139,7 @@ def test_report_gives_each_chain_its_rows():
     text = paths_report.report(run, "`urma paths` at commit abc")
     print(text)
     assert "| tt_1p20V_27C | test | four-stage | +4.00 | 18.6 ps, input rise, 10 fF | pass |" in text
-    assert "| tt_1p20V_27C | test | fan-out | -12.50 | 18.6 ps, input rise, 23.4 fF | FAIL |" in text
+    assert "| tt_1p20V_27C | test | fan-out | -12.50 | 18.6 ps, input rise, 23.4 fF | FAIL, tp_a21oi_1 left out |" in text
     assert "| tt_1p20V_27C | test | fan-out | 18.6 | fall | 1 | 515.00 | 500.00 | +15.00 | +3.00 |" in text
     assert ("| test | fan-out | tp_a21oi_1 (A2), tp_nand2_1 (A), tp_a21oi_1 (A1), tp_inv_1 (A), tp_a21oi_1 (B1) | "
             "tp_buf_1 | 3 tp_inv_1, each into 1 fF | 1, 23.4 |") in text
@@ -148,17 +150,149 @@ def test_report_gives_each_chain_its_rows():
         paths_report.report(replace(run, chains={"test": (CHAIN,)}), "`urma paths` at commit abc")
 
 
+# cells left out
+
+def stage_case(delays_ps, spice_ps=(40.0, 40.0, 40.0, 80.0)) -> Case:
+    """A four-stage case whose stages OpenSTA times with these delays, against ngspice's."""
+    def arrivals(values):
+        total, found = 0.0, []
+        for value in values:
+            total += value / 1e3
+            found.append(total)
+        return found
+
+    return case(arrivals(delays_ps), arrivals(spice_ps))
+
+
+@pytest.mark.parametrize("first, second", [(5.0, 8.0), (8.0, 5.0)])
+def test_the_stage_with_the_largest_delay_error_on_the_path_side_carries_it(first, second):
+    slow = stage_case((40.0 + first, 40.0, 40.0 + second, 80.0))
+    assert paths.carrying_stage(slow).stage == (1 if first > second else 3)
+
+    # on a fast path the most negative stage carries the error, not a slow one of larger size
+    fast = stage_case((40.0 - first, 40.0 + 9.0, 40.0 - second, 80.0 - 20.0))
+    assert fast.path_error_pct < 0
+    assert paths.carrying_stage(fast).stage == 4
+
+
+@pytest.mark.parametrize("error, cells", [(9.99, []), (10.01, ["tp_nand2_1"]), (-9.99, []),
+                                          (-10.01, ["tp_nand2_1"])])
+def test_a_case_just_past_the_limit_leaves_out_the_cell_of_its_stage(error, cells):
+    run = PathRun("tt_1p20V_27C", {"test": [path_case(2.0), path_case(error)]}, [], 1, 1.0, 1.0,
+                  chains={"test": (CHAIN,)})
+    found = paths.left_out(run)
+    assert [item.cell for item in found] == cells
+    for item in found:
+        assert item.key == "paths:tp_nand2_1/tt_1p20V_27C"
+        assert f"whose path is {error:+.2f} % against ngspice, past 10 %" in item.reason()
+        assert "(stage 4: delay " in item.reason()
+
+
+def test_a_cell_left_out_names_every_case_it_carries_worst_first():
+    cases = [path_case(10.5), path_case(12.0), path_case(11.0)]
+    run = PathRun("tt_1p20V_27C", {"test": cases}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    (item,) = paths.left_out(run)
+    assert [case.path_error_pct for case, _ in item.cases] == pytest.approx([12.0, 11.0, 10.5])
+    assert item.reason().endswith("; 2 more cases past 10 %")
+
+
+def test_a_miss_without_its_chain_fails():
+    run = PathRun("tt_1p20V_27C", {"test": [path_case(10.5)]}, [], 1, 1.0, 1.0)
+    with pytest.raises(PathError, match="no chain to find the stage"):
+        paths.left_out(run)
+
+
+def test_the_pending_list_must_hold_each_cell_left_out_and_no_other():
+    missing = PathRun("tt_1p20V_27C", {"test": [path_case(10.5)]}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    holding = PathRun("tt_1p20V_27C", {"test": [path_case(9.5)]}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    key = "paths:tp_nand2_1/tt_1p20V_27C"
+    problems, listed = paths.verdict([missing], {})
+    assert len(problems) == 1 and problems[0].startswith(f"{key} is left out and not on the pending list")
+    assert paths.verdict([missing], {key: "+10.50 %"}) == ([], [f"{key} left out, listed as pending "
+                                                                  f"({paths.left_out(missing)[0].reason()})"])
+    problems, _ = paths.verdict([holding], {key: "+10.50 %"})
+    assert problems == [f"{key} is on the pending list but no case of this run leaves that cell out"]
+
+    # a row of a corner that the run did not time waits for a run that does, and a garbled row fails
+    other = "paths:tp_nand2_1/tt_1p20V_125C"
+    assert paths.verdict([holding], {other: "+10.2 %"}) == ([], [f"{other} not checked here, since this run did "
+                                                                  "not time tt_1p20V_125C"])
+    problems, _ = paths.verdict([holding], {"paths:tp_nand2_1": "no corner"})
+    assert problems == ["paths:tp_nand2_1 is on the pending list but names no cell and corner"]
+
+
+def test_rows_of_a_cell_left_out_cover_each_configuration_that_lists_it():
+    run = PathRun("tt_1p20V_27C", {"test": [path_case(10.5)]}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    rows = paths.left_out_rows(paths.left_out(run), {"urma": {"tp_nand2_1"}, "other": {"tp_inv_1"}})
+    assert [row.split()[0] for row in rows] == ["urma:liberty:tp_nand2_1/tt_1p20V_27C/present",
+                                                "paths:tp_nand2_1/tt_1p20V_27C"]
+    assert "(see paths:tp_nand2_1/tt_1p20V_27C)" in rows[0]
+
+
+def cell_names(path: Path) -> list[str]:
+    from urma.liberty import read_library
+
+    return [str(group.args[0]).strip('"') for group in read_library(path).get_groups("cell")]
+
+
+def test_a_cell_left_out_is_written_out_of_its_library_and_the_next_run_times_the_copy(tmp_path):
+    written, copy = tmp_path / "lib" / "urma_test.lib", tmp_path / "paths" / "characterised" / "urma_test.lib"
+    written.parent.mkdir()
+    written.write_text(LIBRARY.read_text())
+    cells = cell_names(written)
+    assert "tp_nand2_1" in cells
+
+    paths.keep_characterised(written, copy)
+    assert copy.read_text() == LIBRARY.read_text()
+    run = PathRun("tt_1p20V_27C", {"test": [path_case(10.5)]}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    paths.leave_out(written, paths.left_out(run), "`urma paths` at commit abc")
+    assert cell_names(written) == [cell for cell in cells if cell != "tp_nand2_1"]
+    text = written.read_text()
+    assert ("/* tp_nand2_1 left out by `urma paths` at tt_1p20V_27C (see paths:tp_nand2_1/tt_1p20V_27C); written by "
+            "`urma paths` at commit abc */") in text
+
+    # a later run puts the library back as characterised and times that
+    paths.keep_characterised(written, copy)
+    assert written.read_text() == LIBRARY.read_text()
+
+    # a library with cells left out and no copy cannot be timed
+    written.write_text(text)
+    copy.unlink()
+    with pytest.raises(PathError, match="no copy as characterised"):
+        paths.keep_characterised(written, copy)
+    with pytest.raises(PathError, match="cannot read"):
+        paths.keep_characterised(tmp_path / "nothing.lib", copy)
+
+
+def test_leaving_out_a_cell_that_is_not_there_or_a_garbled_group_fails():
+    from urma.liberty import LibertyError, without_cells
+
+    text = LIBRARY.read_text()
+    with pytest.raises(LibertyError, match="cell tp_nokit_1 is found 0 times"):
+        without_cells(text, ["tp_nokit_1"], "a note")
+    start = text.index("cell (tp_nand2_1)")
+    with pytest.raises(LibertyError, match="does not close"):
+        without_cells(text[:start] + "cell (tp_nand2_1) {\n", ["tp_nand2_1"], "a note")
+    with pytest.raises(LibertyError, match="may not close its comment"):
+        without_cells(text, ["tp_nand2_1"], "a note */ library (x) {")
+
+
 # chains
 
 def test_fanout_loads_come_from_the_load_grid():
     header = SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234, 0.039))
-    present, fanned = paths.library_chains(CELLS, header)
+    present, fanned, single = paths.library_chains(CELLS, header)
     assert present == CHAIN and present.loads == (paths.LOAD_PF,) and present.driver is None
     assert fanned.loads == pytest.approx((0.001, 0.0234))
     assert fanned.fanout_load == pytest.approx(0.001)
     assert (fanned.fanout, fanned.fanout_cell.cell, fanned.driver.cell) == (3, "tp_inv_1", "tp_buf_1")
     assert fanned.variants == (paths.CONSTANTS,) and present.variants == paths.VARIANTS
     assert fanned.transients == [(0.001, "rise"), (0.001, "fall"), (0.0234, "rise"), (0.0234, "fall")]
+    # the two-stage chain ends in the grid's least load and in the four-stage chain's load
+    assert single.name == paths.TWO_STAGE and single.loads == pytest.approx((0.001, paths.LOAD_PF))
+    assert (single.driver, single.fanout, single.variants) == (None, 0, (paths.CONSTANTS,))
+    assert [(stage.cell, stage.pin, dict(stage.sides)) for stage in single.stages] == [
+        ("tp_a21oi_1", "B1", {"A1": False, "A2": True}), ("tp_inv_1", "A", {})]
 
 
 def test_chain_edges_check_the_driver_against_the_kit():
@@ -173,6 +307,9 @@ def test_chain_edges_check_the_driver_against_the_kit():
     assert edges == {"rise": FAN_EDGES, "fall": ["rise", "fall", "rise", "fall", "rise"]}
     with pytest.raises(PathError, match="inverts"):
         paths.chain_edges(replace(fanned, driver=paths.Stage("sg13g2_inv_1", "A")), views)
+    # the a21oi output rises through its series pull-up when B1 falls
+    single = paths.two_stage(paths.KIT_CELLS, (0.001, 0.01))
+    assert paths.chain_edges(single, views) == {"rise": ["fall", "rise"], "fall": ["rise", "fall"]}
     with pytest.raises(PathError, match="do not match the kit"):
         paths.chain_edges(replace(fanned, driver=paths.Stage("sg13g2_buf_1", "A")), views)
 

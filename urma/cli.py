@@ -214,12 +214,15 @@ def downstream(arguments: argparse.Namespace) -> int:
 
 def paths(arguments: argparse.Namespace) -> int:
     from urma import output
-    from urma.paths import LIBRARIES, PathError, run_paths
+    from urma.loads import read_pending
+    from urma.paths import LIBRARIES, PathError, leave_out, left_out, left_out_rows, run_paths, verdict
     from urma.paths_report import report
 
     revision = commit()
     require_libraries(arguments.build, arguments.corner, LIBRARIES, PathError)
     read_kit(arguments.corner)
+    pending = read_pending(ROOT / "signoff" / "pending")
+    configurations = signoff_configurations()
     planned = arguments.build / "reports" / "paths.md"
     for path in output.remove_earlier([planned]):
         print(f"removed the earlier {path}")
@@ -228,18 +231,36 @@ def paths(arguments: argparse.Namespace) -> int:
     for name in arguments.corner:
         print(f"== timed paths at {name}", flush=True)
         runs.append(run_paths(name, arguments.build, arguments.jobs, progress=lambda text: print(text, flush=True)))
-    path = output.write_text(planned, report(runs, generator("paths", arguments.corner, revision)))
+    made_by = generator("paths", arguments.corner, revision)
+    path = output.write_text(planned, report(runs, made_by))
     print(f"report: {path}")
-
-    # an accuracy gate, so a miss fails and never stands on the pending list
-    failures = [failure for run in runs for failure in run.failures()]
-    for failure in failures:
-        print(f"urma paths: {failure}", file=sys.stderr)
     for run in runs:
         for library, chain, worst in run.worst_by_chain():
             print(f"{library} {chain} chain at {run.corner}: worst path error {worst.path_error_pct:+.2f} % "
                   f"({worst.slew * 1e3:g} ps, input {worst.edge}, {worst.load * 1e3:g} fF)")
-    return 1 if failures else 0
+
+    # an accuracy gate: the cell whose stage carries a case past the limit is left out of its library at that
+    # corner, and must stand on the pending list by name with its measured error
+    for run in runs:
+        for failure in run.failures():
+            print(f"timed path: {failure}")
+        items = left_out(run)
+        for library in LIBRARIES:
+            mine = [item for item in items if item.library == library]
+            if mine:
+                leave_out(library_file(arguments.build, run.corner, library), mine, made_by)
+                for item in mine:
+                    print(f"left out: {item.cell} at {run.corner}: {item.reason()}")
+        for row in left_out_rows(items, configurations):
+            print(f"pending row needed: {row}")
+    problems, listed = verdict(runs, pending)
+    for line in listed:
+        print(f"pending: {line}")
+    for line in problems:
+        print(f"urma paths: {line}", file=sys.stderr)
+    if not problems:
+        print("timed paths: every case within the limit, or its cell left out and listed as pending")
+    return 1 if problems else 0
 
 
 def compare(arguments: argparse.Namespace) -> int:
@@ -371,7 +392,7 @@ def derate(arguments: argparse.Namespace) -> int:
                 item = worst(found, mode)
                 print(f"{cell} at {run.corner}: worst joint path error with the per-{mode} derates "
                       f"{item.error_pct(mode, item.delay):+.2f} % ({item.circuit.label}, {item.slew * 1e3:g} ps, "
-                      f"{item.circuit.check})")
+                      f"{item.circuit.load * 1e3:g} fF, {item.circuit.check})")
         problems, listed = verdict(run, pending)
         needed = derate_rows(run)
         for key in listed:

@@ -25,9 +25,12 @@ DELAYS = ("min", "max")
 # the path stages that OpenSTA reports and ngspice measures: the first cell's output and the path output
 STAGES = 2
 
+# half the last place of a load, which OpenSTA prints in pF to six places
+LOAD_DIGIT_PF = 5e-7
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PATH_LINE = re.compile(rf"MIS path slew=(\S+) mode=(\w+) index=(\d+) delay=(min|max) first=(rise|fall) "
-                       rf"({NUMBER}) out=(rise|fall) ({NUMBER})")
+PATH_LINE = re.compile(rf"MIS path slew=(\S+) mode=(\w+) index=(\d+) load=({NUMBER}) delay=(min|max) "
+                       rf"first=(rise|fall) ({NUMBER}) out=(rise|fall) ({NUMBER})")
 FACTOR_LINE = re.compile(rf"MIS factor slew=(\S+) instance=c(\d+)_first edge=(rise|fall) kind=(early|late) "
                          rf"value=({NUMBER})")
 END_LINE = "MIS end"
@@ -39,6 +42,16 @@ class DeratePathError(Exception):
 
 def _other(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
+
+
+def femtofarads(load_pf: float) -> str:
+    return f"{load_pf * 1e3:g} fF"
+
+
+def end_loads(header) -> tuple[float, ...]:
+    """The loads in pF that every circuit is timed into: the paths' own and the least of the kit's grid."""
+    least = header.load_index[0] * header.cap_scale / paths.PF
+    return tuple(dict.fromkeys((paths.LOAD_PF, least)))
 
 
 @dataclass(frozen=True)
@@ -54,6 +67,8 @@ class Circuit:
     first_edge: str
     # early: both inputs together speed the cell up; late: they slow it down; single: one input alone
     check: str
+    # pF on the inverter's output
+    load: float
     # pins held at a level by a port of their own, which a timer sees as a signal that could switch
     held: tuple[tuple[str, bool], ...] = ()
 
@@ -63,6 +78,10 @@ class Circuit:
         ordered = tuple((pin, levels[pin]) for pin in sorted(levels))
         side = arcmodel.when_of(ordered) if ordered else "no side inputs"
         return f"{self.cell} {' and '.join(self.pins)} {self.edge} with {side}"
+
+    @property
+    def text(self) -> str:
+        return f"{self.label} into {femtofarads(self.load)}"
 
     @property
     def output_edges(self) -> tuple[str, str]:
@@ -82,10 +101,11 @@ class PathCase:
     side: tuple[tuple[str, bool], ...]
 
 
-def circuits_of(cases: Sequence[PathCase], inputs: Mapping[str, Sequence[str]], inverter: str) -> list[Circuit]:
-    """Per case, the pair together on the path input and each of its pins alone."""
+def circuits_of(cases: Sequence[PathCase], inputs: Mapping[str, Sequence[str]], inverter: str,
+                loads: Sequence[float]) -> list[Circuit]:
+    """Per end load and case, the pair together on the path input and each of its pins alone."""
     found: list[Circuit] = []
-    for case in cases:
+    for load, case in ((load, case) for load in loads for case in cases):
         edge = "rise" if case.rising else "fall"
         if case.joint not in ("series", "parallel"):
             raise DeratePathError(f"{case.label}: joint switching {case.joint!r} is neither series nor parallel")
@@ -94,14 +114,14 @@ def circuits_of(cases: Sequence[PathCase], inputs: Mapping[str, Sequence[str]], 
             raise DeratePathError(f"{case.label}: pins {named} do not match {list(inputs[case.cell])}")
         check = "late" if case.joint == "series" else "early"
         found.append(Circuit(len(found) + 1, case.cell, inverter, case.label, (case.top, case.bottom), case.side,
-                             edge, case.edge, check))
+                             edge, case.edge, check, load))
 
         # one pin alone, with the other held where the library's single-input arc holds it, by a port of its own
         # so that a timer takes the pair as one that could switch together and applies its derates
         level = case.rising if case.joint == "series" else not case.rising
         for pin, other in ((case.top, case.bottom), (case.bottom, case.top)):
             found.append(Circuit(len(found) + 1, case.cell, inverter, case.label, (pin,), case.side, edge, case.edge,
-                                 "single", ((other, level),)))
+                                 "single", load, ((other, level),)))
     return found
 
 
@@ -151,14 +171,17 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
     for number, line in paths_sta.tagged_lines(text, "MIS", END_LINE, DeratePathError):
         match = PATH_LINE.fullmatch(line)
         if match:
-            slew, mode, index, delay, first_edge, first, out_edge, out = match.groups()
+            slew, mode, index, load, delay, first_edge, first, out_edge, out = match.groups()
             key = (slew, mode, int(index), delay)
             circuit = by_index.get(int(index))
             if circuit is None or mode not in MODES:
                 raise DeratePathError(f"OpenSTA line {number} names no circuit or mode of this run: {line!r}")
+            if abs(float(load) - circuit.load) > LOAD_DIGIT_PF:
+                raise DeratePathError(f"OpenSTA line {number}: load {load} pF, expected {circuit.load:g} pF for "
+                                      f"{circuit.text}")
             if (first_edge, out_edge) != circuit.output_edges:
                 raise DeratePathError(f"OpenSTA line {number}: edges {first_edge} and {out_edge}, expected "
-                                      f"{' and '.join(circuit.output_edges)} for {circuit.label}")
+                                      f"{' and '.join(circuit.output_edges)} for {circuit.text}")
             if key in arrivals:
                 raise DeratePathError(f"OpenSTA line {number}: {key} printed twice")
             arrivals[key] = (float(first), float(out))
@@ -179,12 +202,12 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
             for circuit in circuits:
                 for delay in DELAYS:
                     if (slew, mode, circuit.index, delay) not in arrivals:
-                        raise DeratePathError(f"OpenSTA gives no {delay} path of circuit {circuit.index} at slew "
-                                              f"{slew} with {mode} derates")
+                        raise DeratePathError(f"OpenSTA gives no {delay} path of circuit {circuit.index} "
+                                              f"({circuit.text}) at slew {slew} with {mode} derates")
                 for kind in ("early", "late"):
                     if mode == "instance" and (slew, circuit.index, circuit.edge, kind) not in factors:
                         raise DeratePathError(f"OpenSTA gives no {kind} {circuit.edge} factor of circuit "
-                                              f"{circuit.index} at slew {slew}")
+                                              f"{circuit.index} ({circuit.text}) at slew {slew}")
     extra = {key[0] for key in arrivals} - set(slews)
     if extra:
         raise DeratePathError(f"OpenSTA gives slews that were not asked for: {sorted(extra)}")
@@ -206,9 +229,9 @@ def time_circuits(liberty: Path, netlist: Path, factors: Path, cell_sdc: Path, c
         "URMA_FACTORS": str(Path(factors).resolve()),
         "URMA_CELL_SDC": str(Path(cell_sdc).resolve()),
         "URMA_INSTANCE_SDC": str(workdir),
-        "URMA_CIRCUITS": " ".join(f"{circuit.index} {circuit.edge}" for circuit in circuits),
+        "URMA_CIRCUITS": " ".join(f"{circuit.index} {circuit.edge} {paths_sta.value_text(circuit.load)}"
+                                  for circuit in circuits),
         "URMA_SLEWS": " ".join(texts),
-        "URMA_LOAD": f"{paths.LOAD_PF:.6g}",
     }, workdir, "sta_mis_paths.log", STA_BAD_LINE)
     return parse_sta(text, circuits, texts)
 
@@ -226,10 +249,15 @@ def instance(name: str, cell: str, ports: Sequence[str], nodes: Mapping[str, str
 
 def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str, Path], outputs: Mapping[str, str],
                inverter_pins: tuple[str, str], corner, levels: paths.Levels, slew_seconds: float) -> str:
-    """Every circuit in one transient, each input making its one edge from the operating point before it."""
+    """Every circuit of one end load in one transient, each input making its one edge from the operating point
+    before it."""
+    loads = {circuit.load for circuit in circuits}
+    if len(loads) != 1:
+        raise DeratePathError(f"one deck takes circuits of one end load, not {sorted(loads)} pF")
+    load = loads.pop()
     vdd = corner.vdd
     count = max(len(circuit.pins) for circuit in circuits) * STAGES
-    timing = paths_spice.window(slew_seconds, levels.share, count, paths.LOAD_PF * 1e-12)
+    timing = paths_spice.window(slew_seconds, levels.share, count, load * paths.PF)
     rails = {"VDD": "vdd", "VSS": "vss"}
     blocks, measures = [], []
     for circuit in circuits:
@@ -245,12 +273,13 @@ def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str,
                             paths_spice.subckt_ports(netlists[circuit.cell], circuit.cell), first),
                    instance(f"c{circuit.index}_second", circuit.inverter,
                             paths_spice.subckt_ports(netlists[circuit.inverter], circuit.inverter), second),
-                   f"cload_{circuit.index} {sink} 0 {paths.LOAD_PF * 1e-12:.6e}", ""]
+                   f"cload_{circuit.index} {sink} 0 {load * paths.PF:.6e}", ""]
         measures.append(paths_spice.stage_measures(circuit.index, source, circuit.edge, [middle, sink],
                                                    circuit.output_edges, vdd, levels, timing.tstop))
     return render("mis_path.sp", {
         **paths_spice.deck_values(library, corner, slew_seconds, levels, [
             netlists[cell] for circuit in circuits for cell in (circuit.cell, circuit.inverter)]),
+        "load_label": femtofarads(load),
         "circuits": "\n".join(blocks),
         "tstep": f"{timing.tmax:.6e}",
         "tend": f"{timing.tend:.6e}",
@@ -299,7 +328,7 @@ class Result:
         """Why the path misses in this mode, or None where it passes or cannot be judged."""
         error = self.error_pct(mode, self.delay)
         if not math.isfinite(error):
-            raise DeratePathError(f"{self.circuit.label}: path error {error} is not a number")
+            raise DeratePathError(f"{self.text()}: path error {error} is not a number")
         if self.circuit.check == "single":
             if error < -limit:
                 return f"the late path is {error:+.2f} % against ngspice, faster than -{limit:g} %"
@@ -311,7 +340,7 @@ class Result:
         return None
 
     def text(self) -> str:
-        return f"{self.circuit.label} at {self.corner}, {self.slew * 1e3:g} ps"
+        return f"{self.circuit.label} at {self.corner}, {self.slew * 1e3:g} ps, {femtofarads(self.circuit.load)}"
 
 
 def results_of(circuits: Sequence[Circuit], corner: str, slews: Sequence[float], spice: Mapping[float, Mapping],
@@ -324,7 +353,7 @@ def results_of(circuits: Sequence[Circuit], corner: str, slews: Sequence[float],
                 figures = paths_spice.measured(spice[slew], circuit.index, circuit.output_edges, vdd, levels,
                                                paths.NS)
             except paths.PathError as error:
-                raise DeratePathError(f"{circuit.label} at {text} ns: {error}") from None
+                raise DeratePathError(f"{circuit.text} at {text} ns: {error}") from None
             times = {(mode, delay): sta.arrivals[(text, mode, circuit.index, delay)]
                      for mode in MODES for delay in DELAYS}
             factors = {(circuit.edge, kind): sta.factors[(text, circuit.index, circuit.edge, kind)]

@@ -26,6 +26,8 @@ class DerateRun:
     # the slew and load at which the per-cell file takes its factors
     reference: tuple[float, float]
     grid: tuple[tuple[float, ...], tuple[float, ...]]
+    # pF on the output of every circuit of the path check, each timed on its own
+    end_loads: tuple[float, ...] = ()
     # the bounds over every skew from the fits, which the report sets beside the written factors
     bounds: dict[str, dict[tuple[str, str], Table]] = field(default_factory=dict)
     # each cell's swept cases with their own tables, which the per-instance derates read
@@ -57,10 +59,10 @@ def between_key(cell: str, corner: str) -> str:
 
 
 def pending_rows(run: DerateRun) -> dict[str, str]:
-    """The pending row that each cell left out of the derates needs, and each cell whose tables miss between
-    grid points, with its measured figures."""
+    """The pending row that each cell left out of the derates needs, and each swept cell whose tables miss between
+    grid points, with its measured figures, whether or not the path check left the cell out."""
     rows = {derate_key(cell, run.corner): reason for cell, reason in run.left_out.items()}
-    for cell in run.tables:
+    for cell in run.cells:
         found = [item for item in run.unseen if item.item.case.cell == cell]
         if any(not item.passed for item in found):
             rows[between_key(cell, run.corner)] = unseen_miss(found)
@@ -136,7 +138,7 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
     kept = [cell for cell in cells if cell not in not_swept]
     slews, loads = sweep.grid(header)
     run = DerateRun(corner.name, list(cells), {}, {}, not_swept, (mis.SLEWS[1], mis.LOADS[1]), (slews, loads),
-                    fits_generator=fits.generator)
+                    checks.end_loads(header), fits_generator=fits.generator)
     if not kept:
         run.seconds = time.perf_counter() - start
         return run
@@ -217,32 +219,37 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
         inverter = "sg13g2_inv_1" if library == "complex" else PAIRS["sg13g2_inv_1"]
         circuits = checks.circuits_of([checks.PathCase(case.cell, case.label, case.pair.top, case.pair.bottom,
                                                        case.rising, case.edge, case.joint, case.state)
-                                       for cell in members for case in cases[cell]], setup.inputs, inverter)
+                                       for cell in members for case in cases[cell]], setup.inputs, inverter,
+                                      run.end_loads)
         netlist = output.write_text(folder / "mis_paths.v", checks.verilog(circuits, setup.outputs, inverter_pins))
-        progress(f"  OpenSTA {name}: {len(circuits)} circuits at {len(path_slews)} slews")
+        progress(f"  OpenSTA {name}: {len(circuits)} circuits at {len(path_slews)} slews and "
+                 f"{len(run.end_loads)} end loads")
         times = checks.time_circuits(path, netlist, factors, sdc, circuits, path_slews, folder)
 
-        # ngspice, one deck a slew with every circuit in one transient
+        # ngspice, one deck a slew and end load with its circuits in one transient
         levels = paths.read_levels(path)
         netlists = {}
         for cell in {*members, inverter}:
             netlists[cell] = build / "netlists" / f"{cell}.spice"
             if not netlists[cell].is_file():
                 raise DerateError(f"no flat netlist of {cell}: {netlists[cell]} not found (run urma nominal first)")
-        for slew in path_slews:
-            deck = checks.spice_deck(name, circuits, netlists, setup.outputs, inverter_pins, corner, levels,
+        for slew, load in ((slew, load) for slew in path_slews for load in run.end_loads):
+            loaded = [circuit for circuit in circuits if circuit.load == load]
+            deck = checks.spice_deck(name, loaded, netlists, setup.outputs, inverter_pins, corner, levels,
                                      slew * paths.NS * levels.derate)
-            jobs.append(Job(f"{library}.{value_text(slew)}", deck, folder / "work" / value_text(slew),
-                            checks.deck_names(circuits), kit_files.spiceinit))
+            place = f"{value_text(slew)}.{value_text(load)}"
+            jobs.append(Job(f"{library}.{place}", deck, folder / "work" / place, checks.deck_names(loaded),
+                            kit_files.spiceinit))
         plans.append((library, circuits, times, levels))
     if jobs:
         done = Progress(f"  ngspice paths at {corner.name}", len(jobs), len(jobs), progress, unit="decks")
         run_all(jobs, max(1, min(workers, len(jobs))), lambda job: done.deck_done(1))
     spice = {job.name: job.result for job in jobs}
     for library, circuits, times, levels in plans:
-        run.results += checks.results_of(circuits, corner.name, path_slews,
-                                         {slew: spice[f"{library}.{value_text(slew)}"] for slew in path_slews},
-                                         times, corner.vdd, levels)
+        measured = {slew: {name: value for load in run.end_loads
+                           for name, value in spice[f"{library}.{value_text(slew)}.{value_text(load)}"].items()}
+                    for slew in path_slews}
+        run.results += checks.results_of(circuits, corner.name, path_slews, measured, times, corner.vdd, levels)
 
     # a cell whose path misses with its own derates is left out, with its measured error
     for cell in list(run.tables):
@@ -306,7 +313,8 @@ def path_rows(run: DerateRun) -> list[str]:
                  for mode in ("instance", "cell", "none")]
         note = " (negative first stage, not gated)" if result.unreachable else ""
         rows.append(f"| {run.corner} | {circuit.index} | {circuit.label} | {circuit.check}{note} | "
-                    f"{result.slew * 1e3:g} | {_ps(result.spice.arrival[0])} | {_ps(result.spice.arrival[-1])} | "
+                    f"{result.slew * 1e3:g} | {circuit.load * 1e3:g} | {_ps(result.spice.arrival[0])} | "
+                    f"{_ps(result.spice.arrival[-1])} | "
                     f"{result.factors[(circuit.edge, kind)]:.3f} | {' | '.join(cells)} |")
     return rows
 
@@ -316,9 +324,10 @@ def paths_report(runs: Sequence[DerateRun], generator: str) -> str:
     lines = ["# Paths of the derate check", "", f"Generated by {generator}.", "",
              "Errors are OpenSTA less ngspice over ngspice, on the whole path. An early circuit compares the least "
              "arrival, and a late or single circuit the greatest.", "",
-             "| Corner | Circuit | Path | Check | Input slew (ps) | ngspice first stage (ps) | ngspice path (ps) | "
-             "Per-instance factor | Per-instance (ps) | (%) | Per-cell (ps) | (%) | No derate (ps) | (%) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Corner | Circuit | Path | Check | Input slew (ps) | End load (fF) | ngspice first stage (ps) | "
+             "ngspice path (ps) | Per-instance factor | Per-instance (ps) | (%) | Per-cell (ps) | (%) | "
+             "No derate (ps) | (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         lines += path_rows(run)
     return "\n".join(lines) + "\n"
@@ -327,6 +336,8 @@ def paths_report(runs: Sequence[DerateRun], generator: str) -> str:
 def report(runs: Sequence[DerateRun], generator: str) -> str:
     from urma import derate_paths as checks
 
+    loads = sorted({load for run in runs for load in run.end_loads})
+    end_loads = " and ".join(checks.femtofarads(load) for load in loads)
     lines = [
         "# Derates of multiple-input switching",
         "",
@@ -382,11 +393,11 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
         "## Path check",
         "",
         "Each circuit drives a first cell from one input and a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library) "
-        f"from that cell, with {checks.paths.LOAD_PF * 1e3:g} fF on the inverter's output. In a joint circuit both "
-        "inputs of a swept case are on the path input, and in a single circuit one of them is, with the other "
-        "held where the library's single-input arc holds it by a port of its own, so that OpenSTA takes the pair "
-        "as one that could switch together. OpenSTA times each path with the per-instance derates, "
-        "the per-cell file and no derate, and ngspice simulates the same transistors. An early circuit (the pair "
+        f"from that cell, with {end_loads} on the inverter's output, each load a circuit of its own. In a joint "
+        "circuit both inputs of a swept case are on the path input, and in a single circuit one of them is, with "
+        "the other held where the library's single-input arc holds it by a port of its own, so that OpenSTA takes "
+        "the pair as one that could switch together. OpenSTA times each path with the per-instance derates, the "
+        "per-cell file and no derate, and ngspice simulates the same transistors. An early circuit (the pair "
         "speeds the cell up) compares the least arrival, and a late or single circuit the greatest. Errors are "
         "OpenSTA less ngspice over ngspice, on the whole path.",
         "",
@@ -395,19 +406,20 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
         f"{checks.PATH_LIMIT_PCT:g} %. An early path whose first stage ngspice times below zero cannot be reached "
         "by a factor of zero or more and is listed, not gated.",
         "",
-        "Per corner, cell and kind of circuit the table gives the worst error with each file and how many paths "
-        "miss 10 %: for a single-input path the least error, as it is gated only where it is fast. The misses of the "
-        "per-cell file are measured, not gated, because it holds one factor for every slew and load. Every path "
-        "with its figures is in `build/reports/mis_derate_paths.md`.",
+        "Per corner, cell, end load and kind of circuit the table gives the worst error with each file and how "
+        "many paths miss 10 %: for a single-input path the least error, as it is gated only where it is fast. The "
+        "misses of the per-cell file are measured, not gated, because it holds one factor for every slew and load. "
+        "Every path with its figures is in `build/reports/mis_derate_paths.md`.",
         "",
-        "| Corner | Cell | Check | Paths | Per-instance derates | Misses | Per-cell file | Misses |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Cell | End load (fF) | Check | Paths | Per-instance derates | Misses | Per-cell file | Misses |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
         for cell in dict.fromkeys(result.circuit.cell for result in run.results):
-            for check in ("early", "late", "single"):
-                found = [result for result in run.results
-                         if result.circuit.cell == cell and result.circuit.check == check]
+            for load, check in ((load, check) for load in sorted(run.end_loads)
+                                for check in ("early", "late", "single")):
+                found = [result for result in run.results if result.circuit.cell == cell
+                         and result.circuit.load == load and result.circuit.check == check]
                 if not found or all(result.unreachable for result in found):
                     continue
                 texts = []
@@ -419,7 +431,8 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
                     texts.append(f"{worst.error_pct(mode, worst.delay):+.2f} % ({worst.circuit.label}, "
                                  f"{worst.slew * 1e3:g} ps) | {len(checks.misses(found, mode))}")
                 label = "single (least)" if check == "single" else check
-                lines.append(f"| {run.corner} | {cell} | {label} | {len(found)} | {texts[0]} | {texts[1]} |")
+                lines.append(f"| {run.corner} | {cell} | {load * 1e3:g} | {label} | {len(found)} | {texts[0]} | "
+                             f"{texts[1]} |")
 
     unreachable = [f"- {result.text()}: ngspice first stage {_ps(result.spice.arrival[0])} ps" for run in runs
                    for result in run.results if result.unreachable]

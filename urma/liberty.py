@@ -20,6 +20,37 @@ class LibertyError(Exception):
     pass
 
 
+def without_cells(text: str, cells: Sequence[str], note: str) -> str:
+    """Liberty text without the groups of the named cells, and a comment with the note before the library
+    group."""
+    import re
+
+    lines = text.splitlines()
+    for cell in cells:
+        starts = [index for index, line in enumerate(lines)
+                  if re.fullmatch(rf"\s*cell \(\"?{re.escape(cell)}\"?\) \{{", line)]
+        if len(starts) != 1:
+            raise LibertyError(f"the group of cell {cell} is found {len(starts)} times, not once")
+        depth, end = 0, None
+        for index in range(starts[0], len(lines)):
+            depth += lines[index].count("{") - lines[index].count("}")
+            if depth == 0:
+                end = index
+                break
+            if depth < 0:
+                break
+        if end is None:
+            raise LibertyError(f"the group of cell {cell} does not close")
+        del lines[starts[0]:end + 1]
+    heads = [index for index, line in enumerate(lines) if line.startswith("library (")]
+    if len(heads) != 1:
+        raise LibertyError(f"{len(heads)} library groups, not one")
+    if "*/" in note:
+        raise LibertyError("a note may not close its comment")
+    lines.insert(heads[0], f"/* {note} */")
+    return "\n".join(lines) + "\n"
+
+
 def read_library(path: Path):
     """A Liberty file parsed by liberty-parser."""
     from liberty.parser import parse_liberty

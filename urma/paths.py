@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 import time
 from dataclasses import astuple, dataclass, field
 from pathlib import Path
@@ -31,6 +32,7 @@ EDGES = ("rise", "fall")
 
 FOUR_STAGE = "four-stage"
 FAN_OUT = "fan-out"
+TWO_STAGE = "two-stage"
 FANOUT = 3
 
 CONSTANTS = "constants"
@@ -133,10 +135,19 @@ def fan_out(cells: Cells, fanout_load: float, loads: Sequence[float]) -> Chain:
         driver=Stage(cells.buffer, "A", output="X"))
 
 
+def two_stage(cells: Cells, loads: Sequence[float]) -> Chain:
+    """The weak series pull-up of the a21oi into one inverter pin, each net driving one pin."""
+    return Chain(TWO_STAGE, (
+        Stage(cells.a21oi, "B1", (("A1", False), ("A2", True))),
+        Stage(cells.inverter, "A"),
+    ), tuple(loads))
+
+
 def library_chains(cells: Cells, header: LibertyHeader) -> tuple[Chain, ...]:
-    """Both chains of one library, the fan-out chain loaded from the kit's load grid."""
+    """The chains of one library, the fan-out chain loaded from the kit's load grid, and the two-stage chain
+    ending in the grid's least load and in the four-stage chain's load."""
     grid = [value * header.cap_scale / PF for value in header.load_index]
-    return four_stage(cells), fan_out(cells, grid[0], grid[:2])
+    return four_stage(cells), fan_out(cells, grid[0], grid[:2]), two_stage(cells, (grid[0], LOAD_PF))
 
 
 def fanout_instances(chain: Chain) -> list[tuple[str, str, str]]:
@@ -373,6 +384,147 @@ def passed(runs: PathRun | Sequence[PathRun]) -> bool:
     return all(run.passed for run in runs)
 
 
+# models left out
+
+PENDING_KEY = "paths"
+# the comment that a library with cells left out here holds after its header comments
+LEFT_OUT_NOTE = "left out by `urma paths`"
+
+
+def pending_key(cell: str, corner: str) -> str:
+    return f"{PENDING_KEY}:{cell}/{corner}"
+
+
+def carrying_stage(case: Case) -> StageError:
+    """The stage whose delay error adds most to the path's error, in ps on the side of the path's error."""
+    errors = case.stage_errors()
+    if not errors:
+        raise PathError(f"{case.label}: no stage to carry the path error")
+    sign = 1.0 if case.path_error_pct >= 0 else -1.0
+    return max(errors, key=lambda error: sign * error.delay_ps)
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """A cell left out of its library at one corner, with every case past the limit whose error its stage
+    carries, worst first."""
+    library: str
+    cell: str
+    corner: str
+    cases: tuple[tuple[Case, StageError], ...]
+    limit: float = PATH_LIMIT_PCT
+
+    @property
+    def key(self) -> str:
+        return pending_key(self.cell, self.corner)
+
+    def reason(self) -> str:
+        case, stage = self.cases[0]
+        more = len(self.cases) - 1
+        also = f"; {more} more case{'s' if more > 1 else ''} past {self.limit:g} %" if more else ""
+        return (f"left out of the {self.library} library at {self.corner}: its stage carries the error of the "
+                f"{case.chain} chain at {case.slew * 1e3:g} ps, input {case.edge}, into {case.load * 1e3:g} fF, "
+                f"whose path is {case.path_error_pct:+.2f} % against ngspice, past {self.limit:g} % (stage "
+                f"{stage.stage}: delay {stage.delay_ps:+.2f} ps, {stage.delay_pct:+.2f} %){also}")
+
+
+def left_out(run: PathRun) -> list[LeftOut]:
+    """Per library, the cell of the stage that carries each case past the limit."""
+    found: dict[tuple[str, str], list[tuple[Case, StageError]]] = {}
+    for library, cases in run.cases.items():
+        stages = {chain.name: chain.stages for chain in run.chains.get(library, ())}
+        for case in cases:
+            if abs(case.path_error_pct) <= run.limit:
+                continue
+            if case.chain not in stages:
+                raise PathError(f"{case.label}: no chain to find the stage that carries its error")
+            stage = carrying_stage(case)
+            found.setdefault((library, stages[case.chain][stage.stage - 1].cell), []).append((case, stage))
+    return [LeftOut(library, cell, run.corner, tuple(sorted(items, key=lambda item: -abs(item[0].path_error_pct))),
+                    run.limit) for (library, cell), items in found.items()]
+
+
+def verdict(runs: Sequence[PathRun], pending: Mapping[str, str]) -> tuple[list[str], list[str]]:
+    """Cells left out without their pending row, and rows of cells that no case leaves out at a corner of these
+    runs; and the rows that stand for a cell left out."""
+    problems, listed = [], []
+    found = {item.key: item for run in runs for item in left_out(run)}
+    for key, item in found.items():
+        if key in pending:
+            listed.append(f"{key} left out, listed as pending ({item.reason()})")
+        else:
+            problems.append(f"{key} is left out and not on the pending list ({item.reason()})")
+    corners = {run.corner for run in runs}
+    for key in pending:
+        if not key.startswith(f"{PENDING_KEY}:") or key in found:
+            continue
+        corner = key.rpartition("/")[2]
+        if not re.fullmatch(rf"{PENDING_KEY}:[^/\s]+/[^/\s]+", key):
+            problems.append(f"{key} is on the pending list but names no cell and corner")
+        elif corner in corners:
+            problems.append(f"{key} is on the pending list but no case of this run leaves that cell out")
+        else:
+            listed.append(f"{key} not checked here, since this run did not time {corner or 'its corner'}")
+    return problems, listed
+
+
+def left_out_rows(items: Sequence[LeftOut], configurations: Mapping[str, set[str]]) -> list[str]:
+    """The pending rows that each cell left out needs: its own, and sign-off's part left out in every
+    configuration that lists the cell."""
+    rows = []
+    for item in items:
+        rows += [f"{name}:liberty:{item.cell}/{item.corner}/present    left out of the library at {item.corner} "
+                 f"because its stage misses the timed-path gate (see {item.key})"
+                 for name, members in sorted(configurations.items()) if item.cell in members]
+        rows.append(f"{item.key}    {item.reason()}")
+    return rows
+
+
+def characterised(build: Path, corner_name: str, library: str) -> Path:
+    """The copy of a library as urma nominal wrote it, which the chains are timed with."""
+    return Path(build) / "paths" / corner_name / "characterised" / f"urma_{library}_{corner_name}.lib"
+
+
+def keep_characterised(written: Path, copy: Path) -> None:
+    """Keep the library as urma nominal wrote it, or put it back where an earlier run left cells out of it."""
+    import shutil
+
+    try:
+        text = Path(written).read_text()
+    except OSError as error:
+        raise PathError(f"cannot read {written}: {error.strerror}") from None
+    if LEFT_OUT_NOTE not in text:
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(written, copy)
+    elif copy.is_file():
+        shutil.copyfile(copy, written)
+    else:
+        raise PathError(f"{written} has cells {LEFT_OUT_NOTE} and no copy as characterised at {copy} "
+                        "(run urma nominal again)")
+
+
+def leave_out(written: Path, items: Sequence[LeftOut], generator: str) -> None:
+    """Write the library again without the cells left out, saying which and why."""
+    from urma import output
+    from urma.liberty import LibertyError, read_library, without_cells
+
+    if not items:
+        return
+    cells = [item.cell for item in items]
+    note = "; ".join(f"{item.cell} {LEFT_OUT_NOTE} at {item.corner} (see {item.key})" for item in items)
+    try:
+        text = without_cells(Path(written).read_text(), cells, f"{note}; written by {generator}")
+    except (OSError, LibertyError) as error:
+        raise PathError(f"{written}: {error}") from None
+    output.write_text(written, text)
+    try:
+        present = {str(group.args[0]).strip('"') for group in read_library(written).get_groups("cell")}
+    except LibertyError as error:
+        raise PathError(str(error)) from None
+    if present & set(cells):
+        raise PathError(f"{written} still holds {sorted(present & set(cells))}")
+
+
 def flat_netlists(chain: Chain, build: Path) -> dict[str, Path]:
     found = {}
     for stage in chain.cells:
@@ -406,9 +558,13 @@ def run_paths(corner_name: str, build: Path, workers: int,
     edges: dict[tuple[str, str], dict[str, list[str]]] = {}
     timed: dict[tuple[str, str, str], paths_sta.StaRun] = {}
     for library, found in chains.items():
-        liberty = build / "lib" / corner.name / f"urma_{library}_{corner.name}.lib"
-        if not liberty.is_file():
-            raise PathError(f"no {library} library at {corner.name}: {liberty} not found")
+        written = build / "lib" / corner.name / f"urma_{library}_{corner.name}.lib"
+        if not written.is_file():
+            raise PathError(f"no {library} library at {corner.name}: {written} not found")
+
+        # the chains are timed with the library as urma nominal wrote it, before any cell is left out here
+        liberty = characterised(build, corner.name, library)
+        keep_characterised(written, liberty)
         levels[library] = read_levels(liberty)
         for chain in found:
             edges[(library, chain.name)] = chain_edges(chain, views)

@@ -5,7 +5,7 @@ from __future__ import annotations
 from typing import Sequence
 
 from urma.paths import (FOUR_STAGE, GATE_VARIANT, TIED_STAGE, VARIANTS, Case, Chain, PathError, PathRun, by_chain,
-                        worst_stage)
+                        left_out, worst_stage)
 
 
 def case_text(case: Case) -> str:
@@ -65,18 +65,28 @@ def report(runs: PathRun | Sequence[PathRun], generator: str) -> str:
         *chain_rows(runs),
         "",
         "Every error is OpenSTA less ngspice, so a positive error is pessimistic. The gate is the worst absolute "
-        f"path error over every case of every chain of a library and corner, at most {limit:g} %.",
+        f"path error over every case of every chain of a library and corner, at most {limit:g} %. The chains are "
+        "timed with the libraries as urma nominal wrote them. Where a case misses, the stage whose delay error adds "
+        "most to the path's error carries it, and that stage's cell is left out of the library of its corner and "
+        "stands on the pending list with its measured error.",
         "",
         "## Gate",
         "",
         "| Corner | Library | Chain | Worst path error (%) | Case | Result |",
         "|---|---|---|---|---|---|",
     ]
+    removed = {run.corner: left_out(run) for run in runs}
     for run in runs:
         for library, name, worst in run.worst_by_chain():
-            verdict = "pass" if abs(worst.path_error_pct) <= run.limit else "FAIL"
+            cells = [item.cell for item in removed[run.corner] if item.library == library
+                     and any(case.chain == name for case, _ in item.cases)]
+            verdict = "pass" if abs(worst.path_error_pct) <= run.limit else f"FAIL, {', '.join(cells)} left out"
             lines.append(f"| {run.corner} | {library} | {name} | {worst.path_error_pct:+.2f} | {case_text(worst)} | "
                          f"{verdict} |")
+
+    lines += ["", "## Cells left out", ""]
+    lines += [f"- {item.cell} ({item.key}): {item.reason()}" for run in runs for item in removed[run.corner]] \
+        or ["None."]
 
     lines += ["", "## Path delay", "",
               "| Corner | Library | Chain | Input slew (ps) | Input edge | End load (fF) | OpenSTA (ps) | "

@@ -72,11 +72,11 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `urma nominal [--corner C ...] [--cells ...] [--jobs N]` | Flattens and audits the netlists, characterises every arc, fits and checks every pin capacitance, and writes the libraries, the run report and the effective-load report |
 | `urma netlists` | Flattens the arrangements into `build/netlists/`, audits every device against its kit master and checks each arrangement's logic against its kit cell over every input vector |
 | `urma downstream [--corner C ...]` | Maps `yosys/design.v` with each library, proves the mapped netlist equal to the RTL, and times it in OpenSTA |
-| `urma paths [--corner C ...] [--jobs N]` | Times a fixed four-stage chain and a fixed five-stage chain with three fan-out inverters on every inner net per library in OpenSTA and in ngspice, and fails when a path errors by more than 10 % (the timed-path gate) |
+| `urma paths [--corner C ...] [--jobs N]` | Times three fixed chains per library in OpenSTA and in ngspice (the timed-path gate), leaves out of the library of its corner the cell whose stage carries a path error of more than 10 %, and fails when such a cell lacks its pending row or a row stands for a cell that is not left out |
 | `urma release-report [--corner C ...] [--signoff FOLDER]` | Writes `build/reports/release_CORNER.md`: the nominal run report, and for each complex cell and table kind the entries that sign-off compared with the kit's tables, with their median and largest error, from sign-off's reference CSV, split by whether the kit's table holds the same side state as the project's entry |
 | `urma compare [--corner C ...] [--pairs P ...] [--out FILE] [--jobs N]` | Measures every arc of each pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures (unless corners are named), prints the worst delay, worst output slew, mean and largest power of both arrangements with the NAND2-only arrangement's increase, and writes the report with every arc to `build/reports/comparison.md` |
 | `urma histograms [--signoff FOLDER]` | Reads a sign-off run's report and reference tables and writes the error per arc class to `build/reports/histograms.md` and one histogram per class and source to `build/histograms/` |
-| `make libraries`, `make downstream`, `make paths`, `make signoff` | The same at both corners on the CI sample, as CI runs them |
+| `make libraries`, `make paths`, `make downstream`, `make signoff` | The same at both corners on the CI sample, as CI runs them, in that order, since `make paths` may leave cells out of the libraries that the later steps read |
 | `urma mis [--corner C ...] [--pairs P ...] [--jobs N]` | Sweeps the skew between every pair of inputs that share a series stack, fits each curve, checks the fits at skews that they never saw and the far ends against the library, finds the XOR glitch windows, and writes `build/reports/mis_CORNER.md` and `build/mis/CORNER/fits.json` |
 | `urma derate [--corner C ...] [--pairs P ...] [--jobs N]` | Writes the derates of multiple-input switching from the fits of `urma mis` (`build/sdc/mis_LIBRARY_CORNER.sdc` and `build/sdc/mis_factors_LIBRARY_CORNER.tcl`), times the path check in OpenSTA against ngspice, and writes `build/reports/mis_derates.md` |
 | `python -m urma.mis --check [--cells ...] [--corner C] [--build FOLDER] [--jobs N]` | Checks every skew deck of the cells (default the a21oi_1 pair at tt_1p20V_27C) against the flat netlist's stack order, and the far ends at the first load (see Checking the skew decks); the `mis_stack_swap` fault of sign-off runs it |
@@ -85,13 +85,13 @@ The thresholds, slew derate, units and index grids of both corners are read from
 | `python -m urma.variability --check [--cells ...] [--corner C] [--build FOLDER]` | Draws 100 samples of the first seed and holds each device's sample sigma within 25 % of 1 % of its threshold; the `sigma_as_variance` fault of sign-off runs it |
 | `make vth`, `make variability`, `make variability-report` | The thresholds at both corners; the CI sample of variability; the report run of all six pairs at both temperatures (see Threshold variability) |
 | `make compare`, `make mis`, `make derate`, `make histograms` | The comparison of the a21oi_1 pair at both temperatures, its multiple-input switching and derates at tt_1p20V_27C, and the histograms of the output of `make signoff`, as CI runs them |
-| `make release` | All 18 cells at both corners: libraries with their effective-load check, mapping and timing, timed paths, the comparison, the multiple-input switching and derates of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
+| `make release` | All 18 cells at both corners: libraries with their effective-load check, timed paths, mapping and timing, the comparison, the multiple-input switching and derates of all six pairs, `signoff run signoff/urma-release.toml`, the histograms and the release reports |
 
 Every `urma` command takes `--build FOLDER`, which it reads and writes in place of `build/`. The files that a command reads or writes by default follow that folder, so with `--build FOLDER` the report of `urma compare` goes to `FOLDER/reports/comparison.md`, `urma histograms` reads `FOLDER/signoff/urma` and `urma release-report` reads `FOLDER/signoff/urma-release`. Give `--out` or `--signoff` to use other places. A report file that you give with `--out` must lie in a folder that exists and that you can write in.
 
 ## Checking the skew decks
 
-`python -m urma.mis --check` checks that every skew deck of a cell drives the pin that the flat netlist puts at the top of the stack, and runs the far-skew check at the first load. It reads the single-input arcs from the libraries of `urma nominal`, so make them first (`make libraries` makes those of the CI sample at both corners). Sign-off's fault run calls it with its defaults.
+`python -m urma.mis --check` checks that every skew deck of a cell drives the pin that the flat netlist puts at the top of the stack, and runs the far-skew check at the first load. It reads the single-input arcs from the libraries that `urma nominal` and `urma paths` write, so make them first (`make libraries paths` makes those of the CI sample at both corners). Sign-off's fault run calls it with its defaults, and looks for the line of n2_a21oi_1, because the timed-path gate leaves sg13g2_a21oi_1 out of the libraries of the CI sample.
 
 | Option | What it sets | Default |
 |---|---|---|
@@ -165,7 +165,7 @@ The two delays call for different capacitors. The Miller charge of the cells on 
 | Early end of rise_capacitance_range and fall_capacitance_range | The least capacitor that gives the driver's delay into the pin, over the side states, the driver slews 18.6 ps and 2.51 ns and the loads 1 and 300 fF |
 | Late end of the ranges | The capacitor whose worst error in the delay through the cell over the side states and the driver slews 18.6 ps and 1.263 ns, on the heaviest net of the fit (four copies, 23.4 fF on the first), as a share of the 5 % or 2 ps bound, is least, or the largest capacitor of the driver's delay over the early end's points where that is larger |
 
-OpenSTA takes the largest value of a range for late analysis and the least for early analysis, for the driver's delay and slew alike, and the rise_capacitance and fall_capacitance that Yosys reads lie between them. The late end is fitted on the heaviest net because a late path must not be timed fast, so a net of fewer pins or lighter loads is timed slow by the late end, which is the side on which late analysis errs. On a net of one pin driven by a weak pull-up that slow error is larger than a timed path may carry (see Open items). The early end is the least load on the driver's delay, so an early path is timed fast.
+OpenSTA takes the largest value of a range for late analysis and the least for early analysis, for the driver's delay and slew alike, and the rise_capacitance and fall_capacitance that Yosys reads lie between them. The late end is fitted on the heaviest net because a late path must not be timed fast, so a net of fewer pins or lighter loads is timed slow by the late end, which is the side on which late analysis errs. A late end fitted over the nets of one pin and of four pins together times the heaviest net more than 5 % fast on sg13g2_inv_1 A and sg13g2_a21oi_1 B1, so the effective-load check would leave out those cells and n2_inv_1 at both corners. The heaviest net therefore sets the late end, which leaves out the fewest cells. On a net of one pin driven by a weak pull-up its slow error is larger than a timed path may carry, and the timed-path gate leaves out the cell of that stage (see Timed paths). The early end is the least load on the driver's delay, so an early path is timed fast.
 
 The driver into plain capacitors is simulated from 0.2 to 12 fF in steps of 0.1 fF and from 12.25 to 40 fF in steps of 0.25 fF, and each cell under 16 straight ramps from 3 ps to 1 ns of 20 to 80 % time, both interpolated linearly in the fit. A fit that ends at the edge of what they cover fails the run. The check below drives the written values and the ramps of the slews that they give, so it does not rest on the interpolation.
 
@@ -183,7 +183,7 @@ Sign-off compares pin capacitance with the charge over the whole swing, which ad
 
 ## Timed paths
 
-The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times two fixed chains per library and corner in OpenSTA, and simulates the same transistors in ngspice. Side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design, and are tied to the rails in ngspice.
+The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` and the flat netlists in `build/netlists/`, times three fixed chains per library and corner in OpenSTA, and simulates the same transistors in ngspice. Side inputs are constants (1'b0 and 1'b1) in the netlist that OpenSTA reads, as in a mapped design, and are tied to the rails in ngspice.
 
 | Stage | Four-stage chain, complex library | Switching pin | Side inputs | Fan-out chain, complex library | Switching pin | Side inputs |
 |---|---|---|---|---|---|---|
@@ -193,13 +193,15 @@ The timed-path gate (`urma paths`) reads the libraries in `build/lib/CORNER/` an
 | 4 | sg13g2_nand2_1 | A | B high | sg13g2_inv_1 | A | none |
 | 5 | | | | sg13g2_a21oi_1 | B1 | A1 and A2 low |
 
-| | Four-stage chain | Fan-out chain |
-|---|---|---|
-| Path input | a straight ramp into the port | a straight ramp through sg13g2_buf_1 into the port (`set_driving_cell` in OpenSTA), timed from the port net |
-| Each net between stages | the next stage's pin | the next stage's pin and three sg13g2_inv_1, each with 1 fF on its output (four input pins) |
-| End load | 10 fF | 1 fF and 23.4 fF, each its own case |
+The two-stage chain is sg13g2_a21oi_1, switching B1 with A1 low and A2 high (its series pFETs pull up), into sg13g2_inv_1.
 
-The NAND2-only library runs the same chains with its n2_ cells (n2_buf_1 and n2_inv_1 included). The input ramps are 18.6 ps and 1.263 ns, both input edges are timed, and each case is its own transient from the operating point. OpenSTA times the late path (`-path_delay max`), so it takes the late end of every pin's capacitance range. The worst path delay error over every case of both chains of a library and corner must be within 10 %, the bound for timed paths in the project's *Specification*. This is an accuracy gate, so a miss fails CI and never stands on the pending list, and a chain whose cell is left out of a library at a corner cannot be timed there and fails too. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
+| | Four-stage chain | Fan-out chain | Two-stage chain |
+|---|---|---|---|
+| Path input | a straight ramp into the port | a straight ramp through sg13g2_buf_1 into the port (`set_driving_cell` in OpenSTA), timed from the port net | a straight ramp into the port |
+| Each net between stages | the next stage's pin | the next stage's pin and three sg13g2_inv_1, each with 1 fF on its output (four input pins) | the next stage's pin |
+| End load | 10 fF | 1 fF and 23.4 fF, each its own case | 1 fF and 10 fF, each its own case |
+
+The NAND2-only library runs the same chains with its n2_ cells (n2_buf_1 and n2_inv_1 included). The input ramps are 18.6 ps and 1.263 ns, both input edges are timed, and each case is its own transient from the operating point. OpenSTA times the late path (`-path_delay max`), so it takes the late end of every pin's capacitance range. The worst path delay error over every case of every chain of a library and corner must be within 10 %, the bound for timed paths in the project's *Specification*. This is an accuracy gate, and it never stands on the pending list. Where a case misses, the stage whose delay error adds most to the path's error carries it, and `urma paths` leaves that stage's cell out of the library of its corner. It writes the library again without the cell, with a comment that names it, and keeps the library as `urma nominal` wrote it in `build/paths/CORNER/characterised/`, which it times the chains with, so a later run times them the same way. The run prints the rows that the pending list then needs, `paths:CELL/CORNER` with the measured error and `NAME:liberty:CELL/CORNER/present` for each sign-off configuration that lists the cell. It fails when a cell left out lacks its `paths:` row or a row stands for a cell that it does not leave out, and sign-off fails a cell left out without its `present` row. The steps that read the libraries (mapping, multiple-input switching, derates, sign-off) therefore run after it. A chain whose cell `urma nominal` left out of a library cannot be timed there and fails. The report (`build/reports/paths.md`) also gives each stage's delay and slew error, because stage errors can cancel along a path.
 
 OpenSTA takes the delay of stage 3 of the four-stage chain from the `!A1&!A2` group of B1, the only B1 arc that the constants leave enabled. Its output slew, however, is the largest over every B1 arc, disabled or not, which is the group without `when`. Holding the side inputs as ports with `set_case_analysis` keeps the same delay group, but the output slew can then come from the arcs of the held pins (A1 or A2) too, and the report gives both for that chain. The libraries keep their group without `when`.
 
@@ -303,9 +305,9 @@ The derate of both inputs together is not a bound over every skew. At some skews
 
 ### Checks
 
-At the middle of every cell of the grid (halfway in slew and in the logarithm of load) both inputs of each case switch together again, and the case's own derate, interpolated as OpenSTA's instances take it, times its base delay is compared with that joint delay against 5 % or 2 ps, whichever is larger. Early derates are compared where both inputs speed the cell up and late ones where they slow it down. This is measured and listed, not gated, because the project's *Specification* sets its bound for the derates on the timed path below: a cell that misses stands on `signoff/pending` as `mis:between:CELL/CORNER` with its worst points, and keeps its derates.
+At the middle of every cell of the grid (halfway in slew and in the logarithm of load) both inputs of each case switch together again, and the case's own derate, interpolated as OpenSTA's instances take it, times its base delay is compared with that joint delay against 5 % or 2 ps, whichever is larger. Early derates are compared where both inputs speed the cell up and late ones where they slow it down. This is measured and listed, not gated, because the project's *Specification* sets its bound for the derates on the timed path below: a cell that misses stands on `signoff/pending` as `mis:between:CELL/CORNER` with its worst points, and keeps its derates. A cell that the path check leaves out of the derate files is judged between grid points all the same.
 
-For the path check each swept case gives three circuits: the pair of the first cell on one path input, and each of its pins alone with the other held at the level of the library's single-input arc by a port of its own, so that OpenSTA takes the pair as one that could switch together. The first cell drives a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library), which drives 10 fF, so the first cell sees an inverter's input load (the design review (`doc/design_review.rst`), row R17). OpenSTA times every circuit with the per-instance derates, with the per-cell file and with no derate, at input slews of 18.6 ps and 1.263 ns, and ngspice simulates the same transistors, every circuit of a library and slew in one transient. Errors are OpenSTA less ngspice over ngspice, on the whole path.
+For the path check each swept case gives three circuits: the pair of the first cell on one path input, and each of its pins alone with the other held at the level of the library's single-input arc by a port of its own, so that OpenSTA takes the pair as one that could switch together. The first cell drives a sg13g2_inv_1 (n2_inv_1 in the NAND2-only library), so the first cell sees an inverter's input load (the design review (`doc/design_review.rst`), row R17), and the inverter drives 1 fF (the grid's least load) and 10 fF, each load a circuit of its own. OpenSTA times every circuit with the per-instance derates, with the per-cell file and with no derate, at input slews of 18.6 ps and 1.263 ns, and ngspice simulates the same transistors, every circuit of a library, slew and end load in one transient. Errors are OpenSTA less ngspice over ngspice, on the whole path.
 
 | Circuit | Compared | Gate |
 |---|---|---|
