@@ -245,14 +245,18 @@ def test_a_cell_left_out_is_written_out_of_its_library_and_the_next_run_times_th
     paths.keep_characterised(written, copy)
     assert copy.read_text() == LIBRARY.read_text()
     run = PathRun("tt_1p20V_27C", {"test": [path_case(10.5)]}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
-    paths.leave_out(written, paths.left_out(run), "`urma paths` at commit abc")
+    paths.leave_out(written, copy, paths.left_out(run), "`urma paths` at commit abc")
     assert cell_names(written) == [cell for cell in cells if cell != "tp_nand2_1"]
     text = written.read_text()
     assert ("/* tp_nand2_1 left out by `urma paths` at tt_1p20V_27C (see paths:tp_nand2_1/tt_1p20V_27C); written by "
             "`urma paths` at commit abc */") in text
 
-    # a later run puts the library back as characterised and times that
+    # a later run keeps the copy and the library as they are, and writes the library again from the copy
     paths.keep_characterised(written, copy)
+    assert written.read_text() == text and copy.read_text() == LIBRARY.read_text()
+    paths.leave_out(written, copy, paths.left_out(run), "`urma paths` at commit abc")
+    assert written.read_text() == text
+    paths.leave_out(written, copy, [], "`urma paths` at commit abc")
     assert written.read_text() == LIBRARY.read_text()
 
     # a library with cells left out and no copy cannot be timed
@@ -262,6 +266,8 @@ def test_a_cell_left_out_is_written_out_of_its_library_and_the_next_run_times_th
         paths.keep_characterised(written, copy)
     with pytest.raises(PathError, match="cannot read"):
         paths.keep_characterised(tmp_path / "nothing.lib", copy)
+    with pytest.raises(PathError, match="cannot read"):
+        paths.leave_out(written, copy, [], "`urma paths` at commit abc")
 
 
 def test_leaving_out_a_cell_that_is_not_there_or_a_garbled_group_fails():

@@ -215,7 +215,8 @@ def downstream(arguments: argparse.Namespace) -> int:
 def paths(arguments: argparse.Namespace) -> int:
     from urma import output
     from urma.loads import read_pending
-    from urma.paths import LIBRARIES, PathError, leave_out, left_out, left_out_rows, run_paths, verdict
+    from urma.paths import (LIBRARIES, PathError, characterised, leave_out, left_out, left_out_rows, run_paths,
+                            verdict)
     from urma.paths_report import report
 
     revision = commit()
@@ -247,10 +248,10 @@ def paths(arguments: argparse.Namespace) -> int:
         items = left_out(run)
         for library in LIBRARIES:
             mine = [item for item in items if item.library == library]
-            if mine:
-                leave_out(library_file(arguments.build, run.corner, library), mine, made_by)
-                for item in mine:
-                    print(f"left out: {item.cell} at {run.corner}: {item.reason()}")
+            leave_out(library_file(arguments.build, run.corner, library),
+                      characterised(arguments.build, run.corner, library), mine, made_by)
+            for item in mine:
+                print(f"left out: {item.cell} at {run.corner}: {item.reason()}")
         for row in left_out_rows(items, configurations):
             print(f"pending row needed: {row}")
     problems, listed = verdict(runs, pending)

@@ -486,7 +486,7 @@ def characterised(build: Path, corner_name: str, library: str) -> Path:
 
 
 def keep_characterised(written: Path, copy: Path) -> None:
-    """Keep the library as urma nominal wrote it, or put it back where an earlier run left cells out of it."""
+    """Keep the library as urma nominal wrote it; where an earlier run left cells out of it, that run's copy."""
     import shutil
 
     try:
@@ -496,26 +496,28 @@ def keep_characterised(written: Path, copy: Path) -> None:
     if LEFT_OUT_NOTE not in text:
         copy.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(written, copy)
-    elif copy.is_file():
-        shutil.copyfile(copy, written)
-    else:
+    elif not copy.is_file():
         raise PathError(f"{written} has cells {LEFT_OUT_NOTE} and no copy as characterised at {copy} "
                         "(run urma nominal again)")
 
 
-def leave_out(written: Path, items: Sequence[LeftOut], generator: str) -> None:
-    """Write the library again without the cells left out, saying which and why."""
+def leave_out(written: Path, copy: Path, items: Sequence[LeftOut], generator: str) -> None:
+    """Write the library as characterised without the cells left out, saying which and why; with none left out,
+    as characterised."""
     from urma import output
     from urma.liberty import LibertyError, read_library, without_cells
 
-    if not items:
-        return
-    cells = [item.cell for item in items]
-    note = "; ".join(f"{item.cell} {LEFT_OUT_NOTE} at {item.corner} (see {item.key})" for item in items)
     try:
-        text = without_cells(Path(written).read_text(), cells, f"{note}; written by {generator}")
-    except (OSError, LibertyError) as error:
-        raise PathError(f"{written}: {error}") from None
+        text = Path(copy).read_text()
+    except OSError as error:
+        raise PathError(f"cannot read {copy}: {error.strerror}") from None
+    cells = [item.cell for item in items]
+    if cells:
+        note = "; ".join(f"{item.cell} {LEFT_OUT_NOTE} at {item.corner} (see {item.key})" for item in items)
+        try:
+            text = without_cells(text, cells, f"{note}; written by {generator}")
+        except LibertyError as error:
+            raise PathError(f"{copy}: {error}") from None
     output.write_text(written, text)
     try:
         present = {str(group.args[0]).strip('"') for group in read_library(written).get_groups("cell")}

@@ -555,12 +555,6 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-The late end of a pin capacitance range is one value for every net that the pin is on, and no value that the project has measured holds both kinds of path within 10 %:
-- paths through nets of four pins (the fan-out chain), which need a high late end;
-- paths through nets of one pin that start at a weak pull-up (the cases under Timed paths in Results), which need a low one.
-
-Seven fits of the late end, each over a different set of nets of one and four pins, were written into copies of the CI sample's libraries of that working copy of commit 813e1a2 and timed there by the gate with the two-stage chain and by the derate path check at 1 fF. Each left one case outside 10 %: the fan-out chain at -10.44 to -10.68 %, or the derate path check at +10.58 to +11.05 %.
-
-Over the nets of the fit's points (one and four pins, 1 and 23.4 fF, driver slews of 18.6 ps and 1.263 ns), the plain capacitor that gives the delay through sg13g2_inv_1 (A, rising, tt_1p20V_27C) runs from 2.90 fF to 3.84 fF, the most on the nets of four pins at 23.4 fF. That holds even when the cell is driven by a copy of the driver's edge into a plain capacitor rather than by a ramp (a probe on the same working copy, not committed). So the spread comes from the tail that the other pins' Miller charge gives the edge, which one slew in a table cannot describe. The *URMA architecture*'s later CCS step (driver current tables and two-part receiver capacitances) is built for that tail. Until a change lands, these paths are measured and not gated (the design review, row R52).
+The timed-path gate leaves sg13g2_a21oi_1 out of the complex library at both corners, because its stage carries the two-stage chain's path error past 10 % (see Timed paths under Results): the late end of the sg13g2_inv_1 range that a net of four pins needs times a net of one pin behind the cell's series pull-up slow, and no late end holds both (see Pin capacitance). Its multiple-input switching and derates go with it, and it stands on `signoff/pending` until a method holds that chain (the design review, row R52).
 
 `signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
