@@ -464,7 +464,7 @@ def verdict(runs: Sequence[PathRun], pending: Mapping[str, str]) -> tuple[list[s
         elif corner in corners:
             problems.append(f"{key} is on the pending list but no case of this run leaves that cell out")
         else:
-            listed.append(f"{key} not checked here, since this run did not time {corner or 'its corner'}")
+            listed.append(f"{key} not checked here, since this run did not time {corner}")
     return problems, listed
 
 

@@ -319,7 +319,7 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, maps and times a design with each, runs the timed-path gate, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, extracts the thresholds and runs the CI sample of threshold variability (`make variability`), runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
+`.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, runs the timed-path gate, which leaves sg13g2_a21oi_1 out of them (see Open items), maps and times a design with each, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check (of n2_a21oi_1 alone, since the library leaves sg13g2_a21oi_1 out), extracts the thresholds and runs the CI sample of threshold variability (`make variability`), runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
 On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below and ended in SIGNOFF PASS.
 - The runs at 0c09566, e1bccc4, f08188b, b7166de and a6eb4c8 had the machine to itself. The one at 7cb0f6e ran beside the six-worker report run of multiple-input switching.
@@ -351,22 +351,22 @@ At 0c09566 the ngspice processes of the library step used 957 and 1063 CPU secon
 
 ## Release run
 
-`make release` characterises all 18 cells at both corners with their effective-load check, maps and times a design with each of the four libraries, runs the timed-path gate, compares all six pairs in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
+`make release` characterises all 18 cells at both corners with their effective-load check, runs the timed-path gate, maps and times a design with each of the four libraries, compares all six pairs in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of all six pairs at both corners and writes their derates with the path check, runs `signoff run signoff/urma-release.toml` whole, writes the error histograms from its output, and writes `build/reports/release_CORNER.md`. The configuration includes the locked `signoff/urma-release.limits.toml` and lists every cell.
 
-At commit 813e1a2, on a clean clone with `make release JOBS=7` on the eight cores of the machine and nothing else running, it took 71 min 45 s (4305 s) and ended in SIGNOFF OPEN, with 24,950 CPU seconds of user time and 872 of system time (`/usr/bin/time -v`). Two cells are left out of the tt_1p20V_125C library, because one pin of each misses the effective-load check (see Pin capacitance under Results), and they stand on `signoff/pending` with their errors. Both cells are written at tt_1p20V_27C, where every pin passes.
+At commit bf57299, on a clean clone with `make release JOBS=7` on the eight cores of the machine and nothing else running, the run took 58 min 55 s (3535 s, 21,114 CPU seconds of user time and 310 of system time, `/usr/bin/time -v`) up to the derate step, which wrote its files and reports and then exited 1: the path check's new end load of 1 fF leaves sg13g2_o21ai_1 out of the derate files at tt_1p20V_125C, and the three cells left out of them at both corners now need their `mis:between` rows, and `signoff/pending` held none of these rows yet. With those rows added from the run's own output (the rows that `signoff/pending` now holds), the remaining steps ran by hand in the same clone in 5 min 23 s (1316 CPU seconds of user time): `urma derate` again at both corners, `urma vth`, `signoff run signoff/urma-release.toml`, `urma histograms` and `urma release-report`. Sign-off ended in SIGNOFF OPEN. Two cells are left out of the tt_1p20V_125C library by the effective-load check (see Pin capacitance under Results), sg13g2_a21oi_1 is left out at both corners by the timed-path gate (see Open items), and all stand on `signoff/pending` with their errors.
 
 | Step | Wall seconds on 7 workers | CPU seconds of ngspice |
 |---|---|---|
-| Libraries at tt_1p20V_27C (43,891 points run), with the effective load (14,296 points in 454 decks, 208 s) | 982 | 5159 and 1415 |
-| Libraries at tt_1p20V_125C (45,999 points run), with the effective load (14,340 points in 454 decks, 187 s) | 962 | 5153 and 1272 |
-| Timed paths at both corners (16 decks) | 9 | 28 |
-| Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | | 197 |
-| Multiple-input switching at tt_1p20V_27C and tt_1p20V_125C (58,655 and 53,112 transients; 225 and 198 intervals bisected) | 935 and 803 | 5420 and 4774 |
-| Derates at both corners (5904 and 5550 transients) | 149 and 145 | 598 and 610 |
+| Libraries at tt_1p20V_27C (43,891 points run), with the effective load (14,296 points in 454 decks, 160 s) | 783 | 4158 and 1085 |
+| Libraries at tt_1p20V_125C (45,999 points run), with the effective load (14,340 points in 454 decks, 157 s) | 795 | 4262 and 1060 |
+| Timed paths at both corners (24 decks) | 7 | 24 |
+| Comparison of all six pairs at both temperatures (24 decks, 208 arcs) | | 157 |
+| Multiple-input switching at tt_1p20V_27C and tt_1p20V_125C (55,623 and 50,078 transients; 225 and 198 intervals bisected), without sg13g2_a21oi_1 | 789 and 698 | 4551 and 4147 |
+| Derates at both corners, the second run (5554 and 5200 transients) | 137 and 124 | 602 and 544 |
 
-The rest (virtual environment, mapping and timing of four libraries, thresholds, sign-off, 36 histograms and the release reports) took the remaining time. The multiple-input switching ran the same transients and bisected the same intervals as the report run at bd70fab, since neither its method nor the tables changed, and its reports stay those of that run (`runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md`).
+The rest (virtual environment, mapping and timing of four libraries, thresholds, sign-off, histograms and the release reports) took the remaining time. The reports of multiple-input switching in `runs/` stay those of the report run at bd70fab, which swept sg13g2_a21oi_1 as well, and the release run's own were not copied there.
 
-Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and every part of the effective-load check), `paths.md` (timed paths) and `mis_derates.md` (derates). Compared line by line with the release reports of 12ed1df, the errors against the kit's tables and the points added to the grids are the same, and only the pin capacitances and the CPU seconds differ, because the method of the tables did not change.
+Its reports are in `runs/`: `release_tt_1p20V_27C.md` and `release_tt_1p20V_125C.md` (each complex cell's error against the kit's tables, the error per arc class against the kit and against sign-off's ngspice runs, then the nominal run: grid points added, pin capacitances, the cost and reuse of each cell, the points that ran with a longer window, the cells left out), `loads_tt_1p20V_27C.md` and `loads_tt_1p20V_125C.md` (the fitted capacitances, their ranges and every part of the effective-load check), `paths.md` (timed paths) and `mis_derates.md` (derates). Compared line by line with those of the release run at 813e1a2, the effective-load reports differ only in their first line and their seconds, and the release reports in those and in the entries of sg13g2_a21oi_1, which sign-off no longer compares, so the class counts and medians that held them moved.
 
 ## Results
 
@@ -387,7 +387,7 @@ Every NAND2-only arrangement draws more power, by 22 to 80 % on the mean over it
 
 ### Multiple-input switching
 
-The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit bd70fab; the same extremes as at 7cb0f6e). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
+The extremes of the ratio of the joint delay to the single-input delay of the library, over every arc, slew and load whose fit passed, from `runs/mis_tt_1p20V_27C.md` and `runs/mis_tt_1p20V_125C.md` (commit bd70fab; the same extremes as at 7cb0f6e). That run swept sg13g2_a21oi_1, which the timed-path gate now leaves out of the libraries, so a run at this commit does not sweep it (see Open items). A ratio below zero is a joint delay that is negative: at 2.5074 ns and 1 fF the output crosses 50 % before the earlier input does.
 
 | Pair | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
 |---|---|---|---|---|---|
@@ -405,22 +405,22 @@ Of the far ends, 666 of 1200 at 27 C and 640 of 1128 at 125 C are undecided, bec
 
 ### Derates of multiple-input switching
 
-From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners in the release run at commit 813e1a2, on its own libraries and on the fits of its own `urma mis`). The worst path error of the gated checks with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input:
+From `runs/mis_derates.md` (`urma derate` on all six pairs at both corners in the release run at commit bf57299, on its own libraries and on the fits of its own `urma mis`). sg13g2_a21oi_1 is left out of the libraries (see Open items), so it is not swept and has no derates. The worst path error of the gated checks of n2_a21oi_1 with the per-instance derates, at 18.6 ps and 1.263 ns into an inverter's input that drives 1 or 10 fF:
 
 | Arrangement | Early, 27 C | Late, 27 C | Early, 125 C | Late, 125 C |
-|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | -5.25 % | +6.82 % | -5.09 % | +6.99 % |
-| n2_a21oi_1 | -4.49 % | +0.87 % | -4.23 % | +1.11 % |
+|---|---|---|---|---|
+| n2_a21oi_1 | -4.49 % (10 fF) | +2.38 % (1 fF) | -4.23 % (10 fF) | +2.57 % (1 fF) |
 
-Each per-instance factor is read at the load of its own analysis, the early one at the net's least capacitance and the late one at its largest, as its slews are. Of the ten swept cells, seven pass the path check at both corners. Three miss it at both corners and are left out of the written files, standing on `signoff/pending` with their errors:
+Each per-instance factor is read at the load of its own analysis, the early one at the net's least capacitance and the late one at its largest, as its slews are. Of the swept cells, six of nine pass the path check at tt_1p20V_27C and four of eight at tt_1p20V_125C, where sg13g2_a21oi_2 is left out of the library by the effective-load check. The others are left out of the written files at that corner and stand on `signoff/pending` with their errors:
 
 | Cell | Worst path | Why |
 |---|---|---|
-| sg13g2_a22oi_1 | B2 and A1 falling with A2 and B1 high, 18.6 ps: late +15.86 % (27 C), +16.54 % (125 C); B2 and B1 falling with A1 high and A2 low, 18.6 ps: early -14.60 % (27 C), -14.19 % (125 C) | The late derate is 1, and the path without derates is the same +15.86 %: the first stage drives one inverter, a net of one pin, which the late end of that inverter's range times slow (see Timed paths). The early path's inverter is fast, because both inputs together give the first stage's output a slew that no single-input table holds, and a derate moves delays only |
-| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps: late +21.35 % (27 C), +22.06 % (125 C) | The late derate is 1, and the path without derates is the same, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (the design review (`doc/design_review.rst`), row R36) and the late end of the inverter's range, not in the derate |
-| n2_o21ai_1 | A2 and B1 falling with A1 low, 1.263 ns: early -21.51 % (27 C), -21.65 % (125 C) | Both inputs together switch the arrangement later than the faster input alone, so the early derate is held at 1, and the path without derates is already -21.51 % |
+| sg13g2_a22oi_1 | B2 and A1 falling with A2 and B1 high, 18.6 ps, 1 fF: late +25.11 % (27 C), +25.98 % (125 C); at 10 fF +15.86 % and +16.54 %. B2 and B1 falling with A1 high and A2 low, 18.6 ps, 10 fF: early -14.59 % (27 C), -14.19 % (125 C) | The late derate is 1, and the path without derates is the same: the first stage drives one inverter pin, a net of one pin, which the late end of that inverter's range times slow (see Timed paths). The early path's inverter is fast, because both inputs together give the first stage's output a slew that no single-input table holds, and a derate moves delays only |
+| sg13g2_a221oi_1 | C1 and A1 falling with A2 and B1 high and B2 low, 18.6 ps, 1 fF: late +27.75 % (27 C), +28.75 % (125 C); at 10 fF +21.35 % and +22.06 % | The late derate is 1, and the path without derates is the same, so the miss lies in the single-input delays that OpenSTA takes for late analysis with A1 switching (the design review (`doc/design_review.rst`), row R36) and the late end of the inverter's range, not in the derate |
+| sg13g2_o21ai_1, tt_1p20V_125C only | B1 and A2 rising with A1 low, 18.6 ps, 1 fF: late +10.74 %; B1 and A2 falling with A1 low, 1.263 ns, 1 fF: early -13.56 % | At tt_1p20V_27C the same late path is +9.91 %. Into 10 fF both pass at both corners |
+| n2_o21ai_1 | A2 and B1 falling with A1 low, 1.263 ns: early -21.51 % (27 C, 10 fF), -21.65 % (125 C, 10 fF) | Both inputs together switch the arrangement later than the faster input alone, so the early derate is held at 1, and the path without derates is already -21.51 % |
 
-The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +85.4 % on the early path of sg13g2_a21oi_1 at 1.263 ns and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows. Two early paths at 1.263 ns and 125 C (sg13g2_a21oi_1 with B1 and A1 rising, sg13g2_o21ai_1 with A2 and A1 rising) have a first stage that ngspice times below zero (-7.54 and -8.59 ps), which no early factor of zero or more reaches, and the report lists them.
+The per-cell file, which holds each cell's factors at 329.4 ps and 3.8 fF, misses 10 % on many of the same paths (up to +132.15 % on the early path of sg13g2_a221oi_1 with C1 and A1 rising at 1.263 ns, 1 fF and 125 C), which is why the per-instance derates are the ones to use. Between grid points the derates of several cells miss 5 % or 2 ps at 1.885 ns and small loads, where the joint delay moves fastest with slew and load, and those cells stand on `signoff/pending` as `mis:between` rows, the cells left out of the derate files among them. The early path of sg13g2_o21ai_1 with A2 and A1 rising at 1.263 ns and 125 C has a first stage that ngspice times below zero (-8.59 ps into 10 fF, -6.57 ps into 1 fF), which no early factor of zero or more reaches, and the report lists both.
 
 ### Threshold variability
 
@@ -441,13 +441,12 @@ The CI sample (`make variability`) measured the worst arc of sg13g2_a21oi_1 at 2
 
 ### Error against the kit's tables
 
-Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run. The overall median, 4.35 %, is the figure that sign-off judges against the 25 % that the project's *Specification* allows for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
+Each complex cell against the kit's tables at tt_1p20V_27C, from sign-off's reference CSV of the release run at commit bf57299. sg13g2_a21oi_1 is left out of the library (see Open items), so sign-off compares none of its tables. The overall median, 4.34 %, is the figure that sign-off judges against the 25 % that the project's *Specification* allows for plain netlists, and sign-off's report.json gives the same median and names the same furthest cell (sg13g2_inv_1, at 5.3 %).
 
 The kit's timing group without `when` copies the tables of one side state (on sg13g2_o21ai_1 pin B1 that of !A1&A2), and sign-off compares it with the project's group without `when`, which holds the slowest state at each point, and with each project group of a state for which the kit has no `when` group. The release report therefore splits the entries. An entry counts as the same state where the kit's table that it was compared with holds the state of the project's entry, and as another state elsewhere:
 
 | Cell | Entries | Median error (%) | Largest error (%) | Same state: entries, median, largest (%) | Other state: entries, median, largest (%) |
 |---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 3678 | 4.45 | 22.9 | 3671, 4.43, 22.9 | 7, 18.81, 21.5 |
 | sg13g2_a21oi_2 | 3796 | 5.01 | 26.0 | 3786, 5.01, 26.0 | 10, 17.11, 21.3 |
 | sg13g2_o21ai_1 | 3526 | 4.73 | 63.0 | 2044, 3.61, 23.3 | 1482, 7.27, 63.0 |
 | sg13g2_a22oi_1 | 7040 | 4.86 | 45.0 | 3659, 3.75, 19.1 | 3381, 7.07, 45.0 |
@@ -463,7 +462,7 @@ Per arc class (the release reports at 12ed1df), the median error against the kit
 
 ### Pin capacitance
 
-From the effective-load reports of the release run at commit 813e1a2 (`runs/loads_tt_1p20V_27C.md` and `runs/loads_tt_1p20V_125C.md`). The fitted values and early ends are those of the driver's delay alone, and the late ends lie 0.33 to 2.03 fF above the fitted values:
+From the effective-load reports of the release run at commit bf57299 (`runs/loads_tt_1p20V_27C.md` and `runs/loads_tt_1p20V_125C.md`), whose values and shares are those of the release run at 813e1a2 line for line. sg13g2_a21oi_1 passes the check, and the timed-path gate leaves it out afterwards. The fitted values and early ends are those of the driver's delay alone, and the late ends lie 0.33 to 2.03 fF above the fitted values:
 
 | Pin | Corner | rise_capacitance (range), fF | Span of the delay through the cell, rising (fF) | Own points | Unseen points | Through the cell |
 |---|---|---|---|---|---|---|
@@ -479,26 +478,26 @@ Shares are of the 5 % or 2 ps bound, an unseen share below 0 is the margin of th
 
 ### Timed paths
 
-Every chain of the gate is within it at both corners. In the release run the worst path errors are (`runs/paths.md`):
+From `runs/paths.md` (`urma paths` in the release run at commit bf57299). The worst path error of each chain:
 
-| Corner | Library | Four-stage chain | Fan-out chain |
-|---|---|---|---|
-| tt_1p20V_27C | complex | +6.93 % (1.263 ns, input falling) | -4.78 % (18.6 ps, input rising, 23.4 fF) |
-| tt_1p20V_27C | NAND2-only | -1.20 % (18.6 ps, input rising) | -2.86 % (18.6 ps, input rising, 1 fF) |
-| tt_1p20V_125C | complex | +6.98 % (1.263 ns, input falling) | -3.55 % (18.6 ps, input rising, 23.4 fF) |
-| tt_1p20V_125C | NAND2-only | -0.78 % (18.6 ps, input rising) | -2.17 % (18.6 ps, input rising, 1 fF) |
+| Corner | Library | Four-stage chain | Fan-out chain | Two-stage chain |
+|---|---|---|---|---|
+| tt_1p20V_27C | complex | +6.93 % (1.263 ns, input falling) | -4.78 % (18.6 ps, input rising, 23.4 fF) | +11.74 % (18.6 ps, input falling, 1 fF): sg13g2_a21oi_1 left out |
+| tt_1p20V_27C | NAND2-only | -1.20 % (18.6 ps, input rising) | -2.86 % (18.6 ps, input rising, 1 fF) | +1.00 % (18.6 ps, input rising, 1 fF) |
+| tt_1p20V_125C | complex | +6.98 % (1.263 ns, input falling) | -3.55 % (18.6 ps, input rising, 23.4 fF) | +11.44 % (18.6 ps, input falling, 1 fF): sg13g2_a21oi_1 left out |
+| tt_1p20V_125C | NAND2-only | -0.78 % (18.6 ps, input rising) | -2.17 % (18.6 ps, input rising, 1 fF) | +1.36 % (18.6 ps, input rising, 1 fF) |
+
+The complex two-stage chain also misses at 1.263 ns rising into 10 fF (+10.85 % at tt_1p20V_27C, +11.12 % at tt_1p20V_125C). In each of its misses the first stage carries the error (+7.91 ps, +17.70 % at 18.6 ps and tt_1p20V_27C): the series pull-up of sg13g2_a21oi_1 drives one sg13g2_inv_1 pin, whose late end is set for a net of four pins, so `urma paths` leaves sg13g2_a21oi_1 out of the complex library at both corners and lists it on `signoff/pending`. Every other chain is within 10 % with the libraries as `urma nominal` wrote them.
 
 The four-stage chain, whose nets each carry one pin, is timed slow, because the late end is set for a net of four pins. Its worst stage is the first, sg13g2_a21oi_1 at a 1.263 ns input, whose slow edge into one sg13g2_inv_1 pin sees less of the Miller charge than the late end carries. The fan-out chain is still timed fast on its last stage into 23.4 fF (-19.5 % on that stage at tt_1p20V_27C), where the cell's delay under the real edge, with its slow tail, exceeds its delay under a ramp of the same 20 to 80 % time. Stage slews remain far from ngspice's (up to 39 % below on the fan-out chain's inner nets and 80 % above at stage 3 of the four-stage chain, which takes its slew from the group without `when`), because a ramp of the table's slew stands for an edge whose tail is slower. A path error is about twice the error that each driver and cell pair adds, because every stage belongs to two such pairs.
 
-Three chains that the gate does not time were run with the libraries of the release run after the late end was chosen (`runs/probes/ungated_chains.py`): the fan-out chain with 4 fF on each fan-out inverter, the fan-out chain with one fan-out inverter a net, and sg13g2_inv_1 (A), sg13g2_a21oi_1 (A1), sg13g2_nand2_1 (A), sg13g2_a21oi_1 (B1) and sg13g2_buf_1 with two inverters on each inner net, from a ramp into 1 and 23.4 fF. They are measured and not gated. The worst path errors of the 8 cases of each:
+Three chains that the gate does not time were run with the libraries of the release run at commit 813e1a2, whose pin capacitances are those of bf57299, with sg13g2_a21oi_1 still in them (`runs/probes/ungated_chains.py`): the fan-out chain with 4 fF on each fan-out inverter, the fan-out chain with one fan-out inverter a net, and sg13g2_inv_1 (A), sg13g2_a21oi_1 (A1), sg13g2_nand2_1 (A), sg13g2_a21oi_1 (B1) and sg13g2_buf_1 with two inverters on each inner net, from a ramp into 1 and 23.4 fF. The worst path errors of the 8 cases of each:
 
 | Chain | Complex, 27 C | NAND2-only, 27 C | Complex, 125 C | NAND2-only, 125 C |
 |---|---|---|---|---|
 | Fan-out chain, 4 fF on each fan-out inverter | -2.80 % | -0.31 % | +3.31 % | +1.56 % |
 | Fan-out chain, one fan-out inverter a net | -2.09 % | -2.84 % | +2.11 % | -2.21 % |
 | Other stages, two inverters on each inner net | +2.87 % | -1.52 % | +3.37 % | -0.72 % |
-
-Paths whose nets carry one pin each and start at a weak pull-up are timed too slow by more than the 10 % bound, and neither the gate nor the derate path check times them yet (see Open items). sg13g2_a21oi_1 (B1, A1 low, A2 high) into sg13g2_inv_1 into 1 fF, with a falling input of 18.6 ps, is +11.74 % at tt_1p20V_27C and +11.44 % at tt_1p20V_125C. sg13g2_a21oi_1 with B1 and A1 falling together (A2 high), into sg13g2_inv_1 into 1 fF, timed with its per-instance derates, is +12.70 % at tt_1p20V_27C (86.14 ps in ngspice, 97.07 ps in OpenSTA). The NAND2-only chain of the first is within 1.4 %. All four figures come from `urma paths` and `urma derate` on a working copy of commit 813e1a2, in which that chain was added to the gate and the derate path check was given a 1 fF end load, on the libraries and fits that `make libraries`, `make mis` and `make derate` wrote there for the CI sample.
 
 ### Grid refinement
 
@@ -557,4 +556,4 @@ The machine's speed moved by more than the differences between some of these run
 
 The timed-path gate leaves sg13g2_a21oi_1 out of the complex library at both corners, because its stage carries the two-stage chain's path error past 10 % (see Timed paths under Results): the late end of the sg13g2_inv_1 range that a net of four pins needs times a net of one pin behind the cell's series pull-up slow, and no late end holds both (see Pin capacitance). Its multiple-input switching and derates go with it, and it stands on `signoff/pending` until a method holds that chain (the design review, row R52).
 
-`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the cell that the timed-path gate leaves out at both corners (`paths:`, the design review, row R52) and its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). The `ci:budget` rows give the CI steps that ran over their budgets, with their measured times.
