@@ -50,8 +50,7 @@ def femtofarads(load_pf: float) -> str:
 
 def end_loads(header) -> tuple[float, ...]:
     """The loads in pF that every circuit is timed into: the paths' own and the least of the kit's grid."""
-    least = header.load_index[0] * header.cap_scale / paths.PF
-    return tuple(dict.fromkeys((paths.LOAD_PF, least)))
+    return tuple(dict.fromkeys((paths.LOAD_PF, paths.grid_loads(header)[0])))
 
 
 @dataclass(frozen=True)

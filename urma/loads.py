@@ -328,16 +328,22 @@ def read_pending(path: Path) -> dict[str, str]:
     return rows
 
 
+def present_rows(cell: str, corner: str, configurations: dict[str, set[str]], because: str) -> list[str]:
+    """Sign-off's part left out for a cell that a check leaves out of the library, in every configuration that
+    lists the cell."""
+    return [f"{name}:liberty:{cell}/{corner}/present    left out of the library at {corner} because {because}"
+            for name, members in sorted(configurations.items()) if cell in members]
+
+
 def left_out_rows(run: LoadRun, configurations: dict[str, set[str]]) -> list[str]:
     """The pending rows that a cell left out needs: sign-off's part left out in every configuration that
     lists the cell, and each pin's miss."""
     rows = []
     for cell, results in run.cells_missed().items():
         pins = ", ".join(result.pin for result in results)
-        rows += [f"{name}:liberty:{cell}/{run.corner.name}/present    left out of the library at "
-                 f"{run.corner.name} because {pins} {'misses' if len(results) == 1 else 'miss'} the effective-load "
-                 f"check (see {pending_key(cell, results[0].pin, run.corner.name)})"
-                 for name, members in sorted(configurations.items()) if cell in members]
+        rows += present_rows(cell, run.corner.name, configurations,
+                             f"{pins} {'misses' if len(results) == 1 else 'miss'} the effective-load check (see "
+                             f"{pending_key(cell, results[0].pin, run.corner.name)})")
         rows += [f"{pending_key(cell, result.pin, run.corner.name)}    {result.reason(run.corner.name)}"
                  for result in results]
     return rows

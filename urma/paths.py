@@ -143,10 +143,15 @@ def two_stage(cells: Cells, loads: Sequence[float]) -> Chain:
     ), tuple(loads))
 
 
+def grid_loads(header: LibertyHeader) -> list[float]:
+    """The kit's load index in pF."""
+    return [value * header.cap_scale / PF for value in header.load_index]
+
+
 def library_chains(cells: Cells, header: LibertyHeader) -> tuple[Chain, ...]:
     """The chains of one library, the fan-out chain loaded from the kit's load grid, and the two-stage chain
     ending in the grid's least load and in the four-stage chain's load."""
-    grid = [value * header.cap_scale / PF for value in header.load_index]
+    grid = grid_loads(header)
     return four_stage(cells), fan_out(cells, grid[0], grid[:2]), two_stage(cells, (grid[0], LOAD_PF))
 
 
@@ -471,11 +476,12 @@ def verdict(runs: Sequence[PathRun], pending: Mapping[str, str]) -> tuple[list[s
 def left_out_rows(items: Sequence[LeftOut], configurations: Mapping[str, set[str]]) -> list[str]:
     """The pending rows that each cell left out needs: its own, and sign-off's part left out in every
     configuration that lists the cell."""
+    from urma.loads import present_rows
+
     rows = []
     for item in items:
-        rows += [f"{name}:liberty:{item.cell}/{item.corner}/present    left out of the library at {item.corner} "
-                 f"because its stage misses the timed-path gate (see {item.key})"
-                 for name, members in sorted(configurations.items()) if item.cell in members]
+        rows += present_rows(item.cell, item.corner, dict(configurations),
+                             f"its stage misses the timed-path gate (see {item.key})")
         rows.append(f"{item.key}    {item.reason()}")
     return rows
 
