@@ -7,7 +7,7 @@ CORNERS := tt_1p20V_27C tt_1p20V_125C
 # the CI sample: the a21oi_1 pair and the base cells
 SAMPLE := sg13g2_a21oi_1 sg13g2_buf_1 sg13g2_inv_1 sg13g2_nand2_1 n2_a21oi_1 n2_buf_1 n2_inv_1 n2_nand2_1
 
-.PHONY: run test libraries downstream paths compare mis derate vth variability variability-report signoff histograms \
+.PHONY: run test libraries downstream paths paths-kit compare mis derate vth variability variability-report signoff histograms \
 	release clean
 
 $(VENV)/installed: pyproject.toml
@@ -32,6 +32,12 @@ downstream: $(VENV)/installed
 # case past 10 %, so run it before the steps that read the libraries
 paths: $(VENV)/installed
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+# the kit's own typical library on the gate's chains of one-pin nets and on the derate path check's circuits, against
+# ngspice on the kit's plain netlists and on the netlists that sign-off extracts from every kit layout of the release
+paths-kit: $(VENV)/installed
+	signoff extract signoff/urma-release.toml
+	$(VENV)/bin/urma paths-kit --jobs $(JOBS)
 
 # the CI sample of the comparison: the a21oi_1 pair at both temperatures
 compare: $(VENV)/installed
@@ -71,6 +77,8 @@ release: $(VENV)/installed
 	rm -rf build
 	$(VENV)/bin/urma nominal $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma paths $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	signoff extract signoff/urma-release.toml
+	$(VENV)/bin/urma paths-kit --jobs $(JOBS)
 	$(VENV)/bin/urma downstream $(addprefix --corner ,$(CORNERS))
 	$(VENV)/bin/urma compare $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	$(VENV)/bin/urma mis $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)

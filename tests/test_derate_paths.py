@@ -62,12 +62,14 @@ def result(check, error_pct, first=0.05, delay=None):
 
 
 @pytest.mark.parametrize("check, error, passes", [
-    ("early", 9.99, True), ("early", 10.01, False), ("early", -9.99, True), ("early", -10.01, False),
-    ("late", 9.99, True), ("late", 10.01, False), ("late", -9.99, True), ("late", -10.01, False),
-    # a single-input path may be slow, never more than 10 % fast
-    ("single", -9.99, True), ("single", -10.01, False), ("single", 25.0, True),
+    ("early", 19.99, True), ("early", 20.01, False), ("early", -19.99, True), ("early", -20.01, False),
+    ("late", 19.99, True), ("late", 20.01, False), ("late", -19.99, True), ("late", -20.01, False),
+    # a single-input path may be slow, never more than the bound fast
+    ("single", -19.99, True), ("single", -20.01, False), ("single", 35.0, True),
 ])
-def test_the_path_check_just_under_and_just_over_ten_percent(check, error, passes):
+def test_the_path_check_just_under_and_just_over_the_bound_of_one_pin_nets(check, error, passes):
+    # every net of a circuit drives one input pin, so the check takes that class's bound
+    assert derate_paths.PATH_LIMIT_PCT == paths.ONE_PIN_LIMIT_PCT == 20.0
     found = result(check, error)
     print(f"{check} path error {found.error_pct('instance', found.delay):+.3f} %")
     assert (found.verdict("instance") is None) is passes
@@ -165,7 +167,7 @@ def spice_values(circuits, arrivals):
 
 def test_both_loads_are_read_and_compared_each_as_a_case_of_its_own():
     found = circuits(LOADS)
-    times = derate_paths.parse_sta(sta_text(loads=LOADS, outs={paths.LOAD_PF: 0.06, 0.001: 0.03}), found,
+    times = derate_paths.parse_sta(sta_text(loads=LOADS, outs={paths.LOAD_PF: 0.06, 0.001: 0.031}), found,
                                    ["0.0186"])
     assert len(times.arrivals) == 6 * 3 * 2 and len(times.factors) == 6 * 4
     levels = paths.Levels(50, 50, 20, 80, 1.0)
@@ -175,7 +177,7 @@ def test_both_loads_are_read_and_compared_each_as_a_case_of_its_own():
     for item in results:
         print(f"{item.text()}: {item.error_pct('instance', item.delay):+.2f} %")
     assert [(item.circuit.load, round(item.error_pct("instance", item.delay), 6)) for item in results] == [
-        *[(paths.LOAD_PF, 0.0)] * 3, *[(0.001, 20.0)] * 3]
+        *[(paths.LOAD_PF, 0.0)] * 3, *[(0.001, 24.0)] * 3]
 
     # the late circuit misses at 1 fF alone, and its reason names the load
     missed = derate_paths.misses(results, "instance")

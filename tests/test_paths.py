@@ -19,7 +19,7 @@ LIBRARY = CASES / "path_cells.lib"
 CELLS = paths.Cells("tp_a21oi_1", "tp_nand2_1", "tp_inv_1", "tp_buf_1")
 CHAIN = paths.four_stage(CELLS)
 STAGES = CHAIN.stages
-FAN = paths.fan_out(CELLS, 0.001, (0.001, 0.0234))
+FAN = paths.fan_out(CELLS, 0.001, (0.001, 0.0234), (0.0186,))
 PINS = [f"stage{index}/Y" for index in range(1, 5)]
 FAN_PINS = [f"stage{index}/Y" for index in range(1, 6)]
 FUNCTIONS = {"tp_a21oi_1": "!((A1&A2)|B1)", "tp_inv_1": "!A", "tp_nand2_1": "!(A&B)", "tp_buf_1": "A"}
@@ -116,19 +116,63 @@ def test_worst_stage_over_stages_and_cases_in_either_order():
         assert worst.slew_pct == pytest.approx(-30.0)
 
 
+# the class of one-pin nets
+
+def test_only_a_chain_without_fanout_takes_the_bound_of_one_pin_nets():
+    header = SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234), time_scale=1e-9,
+                             slew_index=(0.0186, 1.263, 2.5074))
+    limits = {chain.name: (chain.one_pin, chain.limit) for chain in paths.library_chains(CELLS, header)}
+    assert limits == {paths.FOUR_STAGE: (True, 20.0), paths.TWO_STAGE: (True, 20.0),
+                      paths.SLOW_INPUT: (True, 20.0), paths.FAN_OUT: (False, 10.0)}
+    assert paths.ONE_PIN_LIMIT_PCT <= 2 * paths.PATH_LIMIT_PCT
+
+
+def one_pin_case(error_pct: float) -> Case:
+    return replace(path_case(error_pct), limit=paths.ONE_PIN_LIMIT_PCT)
+
+
+@pytest.mark.parametrize("error, passes", [(19.99, True), (20.01, False), (-19.99, True), (-20.01, False)])
+def test_gate_at_the_bound_of_one_pin_nets(error, passes):
+    cases = [one_pin_case(2.0), one_pin_case(error)]
+    assert paths.gate(cases) is passes
+    run = PathRun("tt_1p20V_27C", {"test": cases}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
+    assert run.passed is passes
+    assert [item.cell for item in paths.left_out(run)] == ([] if passes else ["tp_nand2_1"])
+
+
+@pytest.mark.parametrize("one_pin, fanned, passes", [(15.0, 9.0, True), (15.0, 10.01, False), (20.5, 3.0, False),
+                                                      (9.0, -10.5, False)])
+def test_each_chain_is_held_to_its_own_bound_in_either_order(one_pin, fanned, passes):
+    # a one-pin case past 10 % passes within its class while a fan-out case past 10 % fails, whichever is larger
+    present, fan = one_pin_case(one_pin), fan_case(fanned)
+    for order in ([present, fan], [fan, present]):
+        run = PathRun("tt_1p20V_27C", {"test": order}, [], 1, 1.0, 1.0, chains={"test": (CHAIN, FAN)})
+        print(run.failures())
+        assert paths.gate(order) is passes and run.passed is passes
+        failing = [case.chain for case in order if not case.passed]
+        assert sorted(failure.split(" chain")[0].split()[-1] for failure in run.failures()) == sorted(failing)
+
+
+def test_a_chain_without_slews_is_refused(tmp_path):
+    chain = replace(paths.two_stage(paths.KIT_CELLS, (0.001,)), slews=())
+    with pytest.raises(PathError, match="no input slew"):
+        paths.time_chains(corner("tt_1p20V_27C"), {"test": (chain,)}, {"test": LIBRARY}, {"test": tmp_path},
+                          tmp_path, 1)
+
+
 def test_no_case_fails_the_gate():
     with pytest.raises(PathError, match="no case"):
         paths.gate([])
 
 
 def test_failing_run_is_reported_and_not_passed():
-    run = PathRun("tt_1p20V_27C", {"test": [path_case(4.0), path_case(10.5)]}, [], 1, 1.0, 1.0,
+    run = PathRun("tt_1p20V_27C", {"test": [one_pin_case(4.0), one_pin_case(20.5)]}, [], 1, 1.0, 1.0,
                   chains={"test": (CHAIN,)})
     text = paths_report.report(run, "`urma paths` at commit abc")
     print(run.failures())
     assert not paths.passed(run)
-    assert ("| tt_1p20V_27C | test | four-stage | +10.50 | 18.6 ps, input rise, 10 fF | FAIL, tp_nand2_1 left out |"
-            in text)
+    assert ("| tt_1p20V_27C | test | four-stage | +20.50 | 18.6 ps, input rise, 10 fF | 20 | FAIL, tp_nand2_1 left "
+            "out |" in text)
     assert "- tp_nand2_1 (paths:tp_nand2_1/tt_1p20V_27C): left out of the test library at tt_1p20V_27C" in text
     assert paths.passed(PathRun("tt_1p20V_27C", {"test": [path_case(9.9)]}, [], 1, 1.0, 1.0))
 
@@ -138,11 +182,12 @@ def test_report_gives_each_chain_its_rows():
     run = PathRun("tt_1p20V_27C", {"test": cases}, [], 2, 1.0, 1.0, chains={"test": (CHAIN, FAN)})
     text = paths_report.report(run, "`urma paths` at commit abc")
     print(text)
-    assert "| tt_1p20V_27C | test | four-stage | +4.00 | 18.6 ps, input rise, 10 fF | pass |" in text
-    assert "| tt_1p20V_27C | test | fan-out | -12.50 | 18.6 ps, input rise, 23.4 fF | FAIL, tp_a21oi_1 left out |" in text
+    assert "| tt_1p20V_27C | test | four-stage | +4.00 | 18.6 ps, input rise, 10 fF | 10 | pass |" in text
+    assert ("| tt_1p20V_27C | test | fan-out | -12.50 | 18.6 ps, input rise, 23.4 fF | 10 | FAIL, tp_a21oi_1 left "
+            "out |" in text)
     assert "| tt_1p20V_27C | test | fan-out | 18.6 | fall | 1 | 515.00 | 500.00 | +15.00 | +3.00 |" in text
     assert ("| test | fan-out | tp_a21oi_1 (A2), tp_nand2_1 (A), tp_a21oi_1 (A1), tp_inv_1 (A), tp_a21oi_1 (B1) | "
-            "tp_buf_1 | 3 tp_inv_1, each into 1 fF | 1, 23.4 |") in text
+            "tp_buf_1 | 3 tp_inv_1, each into 1 fF | 18.6 | 1, 23.4 | 10 |") in text
     assert "| tt_1p20V_27C | test | fan-out | 18.6 | rise | 23.4 | 5 | tp_a21oi_1 | fall |" in text
 
     # a chain the run does not describe
@@ -193,7 +238,7 @@ def test_a_cell_left_out_names_every_case_it_carries_worst_first():
     run = PathRun("tt_1p20V_27C", {"test": cases}, [], 1, 1.0, 1.0, chains={"test": (CHAIN,)})
     (item,) = paths.left_out(run)
     assert [case.path_error_pct for case, _ in item.cases] == pytest.approx([12.0, 11.0, 10.5])
-    assert item.reason().endswith("; 2 more cases past 10 %")
+    assert item.reason().endswith("; 2 more cases past their bound")
 
 
 def test_a_miss_without_its_chain_fails():
@@ -286,9 +331,18 @@ def test_leaving_out_a_cell_that_is_not_there_or_a_garbled_group_fails():
 # chains
 
 def test_fanout_loads_come_from_the_load_grid():
-    header = SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234, 0.039))
-    present, fanned, single = paths.library_chains(CELLS, header)
-    assert present == CHAIN and present.loads == (paths.LOAD_PF,) and present.driver is None
+    header = SimpleNamespace(cap_scale=1e-12, load_index=(0.001, 0.0234, 0.039), time_scale=1e-9,
+                             slew_index=(0.0186, 0.3294, 1.263, 2.5074))
+    present, fanned, single, slow = paths.library_chains(CELLS, header)
+    assert present.stages == CHAIN.stages and present.loads == (paths.LOAD_PF,) and present.driver is None
+    # every chain but the slow-input one from the grid's fastest and second slowest slews
+    for chain in (present, fanned, single):
+        assert chain.slews == pytest.approx((0.0186, 1.263))
+    # the slow-input chain from the grid's two slowest slews, into the least load, 10 fF and the grid's second
+    assert slow.name == paths.SLOW_INPUT and slow.slews == pytest.approx((1.263, 2.5074))
+    assert slow.loads == pytest.approx((0.001, paths.LOAD_PF, 0.0234))
+    assert [(stage.cell, stage.pin, dict(stage.sides)) for stage in slow.stages] == [
+        ("tp_nand2_1", "A", {"B": True}), ("tp_inv_1", "A", {})]
     assert fanned.loads == pytest.approx((0.001, 0.0234))
     assert fanned.fanout_load == pytest.approx(0.001)
     assert (fanned.fanout, fanned.fanout_cell.cell, fanned.driver.cell) == (3, "tp_inv_1", "tp_buf_1")

@@ -30,6 +30,7 @@ TOOLS = {
     "netlists": (),
     "downstream": ("yosys", "sta"),
     "paths": ("ngspice", "sta"),
+    "paths-kit": ("ngspice", "sta"),
     "release-report": (),
     "compare": ("ngspice",),
     "histograms": (),
@@ -262,6 +263,25 @@ def paths(arguments: argparse.Namespace) -> int:
     if not problems:
         print("timed paths: every case within the limit, or its cell left out and listed as pending")
     return 1 if problems else 0
+
+
+def paths_kit(arguments: argparse.Namespace) -> int:
+    from urma import output
+    from urma.paths_kit import derate_rows, report, run_kit_derate_paths, run_kit_paths, summary_rows
+
+    revision = commit()
+    planned = arguments.build / "reports" / "paths_kit.md"
+    for path in output.remove_earlier([planned]):
+        print(f"removed the earlier {path}")
+    print("== the kit's typical library on the gate's chains of one-pin nets", flush=True)
+    run = run_kit_paths(arguments.build, ROOT, arguments.jobs, progress=lambda text: print(text, flush=True))
+    print("\n".join(summary_rows(run)), flush=True)
+    print("== the kit's typical library on the derate path check's circuits, with no derate", flush=True)
+    derates = run_kit_derate_paths(arguments.build, ROOT, arguments.jobs, progress=lambda text: print(text, flush=True))
+    print("\n".join(derate_rows(derates)))
+    text = report(run, derates, f"`urma paths-kit` at commit {revision}")
+    print(f"report: {output.write_text(planned, text)}")
+    return 0
 
 
 def compare(arguments: argparse.Namespace) -> int:
@@ -648,6 +668,8 @@ def parser() -> Parser:
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
         ("paths", paths, "time two fixed chains per library, one with fan-out, in OpenSTA and compare them with "
                          "ngspice"),
+        ("paths-kit", paths_kit, "time the kit's own typical library on the gate's chains of one-pin nets against "
+                                 "ngspice on the kit's plain and extracted netlists"),
         ("release-report", release_report,
          "write the release report of each corner: the nominal run and each complex cell's kit error"),
         ("histograms", histograms, "write the error per arc class against the kit and against sign-off's own "
@@ -665,7 +687,7 @@ def parser() -> Parser:
     ):
         sub = commands.add_parser(name, help=text, description=text)
         top.commands[name] = sub
-        if name not in ("netlists", "histograms"):
+        if name not in ("netlists", "histograms", "paths-kit"):
             default = "all of them" if name == "compare" else DEFAULT_CORNER
             sub.add_argument("--corner", action="append", choices=sorted(CORNERS), metavar="CORNER",
                              help=f"corner to run, one of {corners} (repeat for more; default {default})")

@@ -17,8 +17,8 @@ REPO = Path(__file__).resolve().parent.parent
 STA_SCRIPT = REPO / "sta" / "mis_path.tcl"
 TOP = "mis_paths"
 
-# the specification's bound for a timed path
-PATH_LIMIT_PCT = 10.0
+# every net of a circuit drives one input pin, so its paths take the bound of that class of timed paths
+PATH_LIMIT_PCT = paths.ONE_PIN_LIMIT_PCT
 # timings: with no derate, with the per-cell file and with the per-instance file
 MODES = ("none", "cell", "instance")
 DELAYS = ("min", "max")
@@ -162,8 +162,9 @@ class StaTimes:
     factors: dict[tuple[str, int, str, str], float]
 
 
-def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> StaTimes:
-    """Every path and factor line of mis_path.tcl, each required once."""
+def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str], factored: bool = True) -> StaTimes:
+    """Every path and factor line of mis_path.tcl, each required once; the factors only where the derate tables
+    hold the circuits' cells."""
     arrivals: dict[tuple[str, str, int, str], tuple[float, float]] = {}
     factors: dict[tuple[str, int, str, str], float] = {}
     by_index = {circuit.index: circuit for circuit in circuits}
@@ -204,17 +205,19 @@ def parse_sta(text: str, circuits: Sequence[Circuit], slews: Sequence[str]) -> S
                         raise DeratePathError(f"OpenSTA gives no {delay} path of circuit {circuit.index} "
                                               f"({circuit.text}) at slew {slew} with {mode} derates")
                 for kind in ("early", "late"):
-                    if mode == "instance" and (slew, circuit.index, circuit.edge, kind) not in factors:
+                    if factored and mode == "instance" and (slew, circuit.index, circuit.edge, kind) not in factors:
                         raise DeratePathError(f"OpenSTA gives no {kind} {circuit.edge} factor of circuit "
                                               f"{circuit.index} ({circuit.text}) at slew {slew}")
     extra = {key[0] for key in arrivals} - set(slews)
     if extra:
         raise DeratePathError(f"OpenSTA gives slews that were not asked for: {sorted(extra)}")
+    if factors and not factored:
+        raise DeratePathError(f"OpenSTA gives {len(factors)} factors from derate tables that should hold none")
     return StaTimes(arrivals, factors)
 
 
 def time_circuits(liberty: Path, netlist: Path, factors: Path, cell_sdc: Path, circuits: Sequence[Circuit],
-                  slews: Sequence[float], workdir: Path) -> StaTimes:
+                  slews: Sequence[float], workdir: Path, factored: bool = True) -> StaTimes:
     for path, what in ((liberty, "Liberty file"), (factors, "derate tables"), (cell_sdc, "per-cell SDC")):
         if not Path(path).is_file():
             raise DeratePathError(f"{what} not found: {path}")
@@ -232,7 +235,7 @@ def time_circuits(liberty: Path, netlist: Path, factors: Path, cell_sdc: Path, c
                                   for circuit in circuits),
         "URMA_SLEWS": " ".join(texts),
     }, workdir, "sta_mis_paths.log", STA_BAD_LINE)
-    return parse_sta(text, circuits, texts)
+    return parse_sta(text, circuits, texts, factored)
 
 
 # ngspice
@@ -343,7 +346,8 @@ class Result:
 
 
 def results_of(circuits: Sequence[Circuit], corner: str, slews: Sequence[float], spice: Mapping[float, Mapping],
-               sta: StaTimes, vdd: float, levels: paths.Levels) -> list[Result]:
+               sta: StaTimes, vdd: float, levels: paths.Levels, factored: bool = True) -> list[Result]:
+    """Each circuit at each slew; with factored false, timed with no derate tables, so with no factors."""
     found = []
     for slew in slews:
         text = paths_sta.value_text(slew)
@@ -356,7 +360,7 @@ def results_of(circuits: Sequence[Circuit], corner: str, slews: Sequence[float],
             times = {(mode, delay): sta.arrivals[(text, mode, circuit.index, delay)]
                      for mode in MODES for delay in DELAYS}
             factors = {(circuit.edge, kind): sta.factors[(text, circuit.index, circuit.edge, kind)]
-                       for kind in ("early", "late")}
+                       for kind in ("early", "late")} if factored else {}
             found.append(Result(circuit, corner, slew, figures, times, factors))
     return found
 

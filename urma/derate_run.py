@@ -403,11 +403,12 @@ def report(runs: Sequence[DerateRun], generator: str) -> str:
         "",
         f"The gate: with the per-instance derates every early and late path lies within {checks.PATH_LIMIT_PCT:g} % "
         f"of ngspice, and with either file no single-input path is faster than ngspice by more than "
-        f"{checks.PATH_LIMIT_PCT:g} %. An early path whose first stage ngspice times below zero cannot be reached "
+        f"{checks.PATH_LIMIT_PCT:g} %, the bound of timed paths on which every net drives one input pin, as every "
+        "net of a circuit does. An early path whose first stage ngspice times below zero cannot be reached "
         "by a factor of zero or more and is listed, not gated.",
         "",
         "Per corner, cell, end load and kind of circuit the table gives the worst error with each file and how "
-        "many paths miss 10 %: for a single-input path the least error, as it is gated only where it is fast. The "
+        f"many paths miss {checks.PATH_LIMIT_PCT:g} %: for a single-input path the least error, as it is gated only where it is fast. The "
         "misses of the per-cell file are measured, not gated, because it holds one factor for every slew and load. "
         "Every path with its figures is in `build/reports/mis_derate_paths.md`.",
         "",

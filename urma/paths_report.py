@@ -4,8 +4,8 @@ from __future__ import annotations
 
 from typing import Sequence
 
-from urma.paths import (FOUR_STAGE, GATE_VARIANT, TIED_STAGE, VARIANTS, Case, Chain, PathError, PathRun, by_chain,
-                        left_out, worst_stage)
+from urma.paths import (FOUR_STAGE, GATE_VARIANT, ONE_PIN_CLASS, ONE_PIN_LIMIT_PCT, PATH_LIMIT_PCT, TIED_STAGE,
+                        VARIANTS, Case, Chain, PathError, PathRun, by_chain, left_out, worst_stage)
 
 
 def case_text(case: Case) -> str:
@@ -33,7 +33,9 @@ def chain_rows(runs: Sequence[PathRun]) -> list[str]:
                 fanout = (f"{chain.fanout} {chain.fanout_cell.cell}, each into {chain.fanout_load * 1e3:g} fF"
                           if chain.fanout else "none")
                 loads = ", ".join(f"{load * 1e3:g}" for load in chain.loads)
-                rows.append(f"| {library} | {name} | {stages} | {driver} | {fanout} | {loads} |")
+                slews = ", ".join(f"{slew * 1e3:g}" for slew in chain.slews)
+                rows.append(f"| {library} | {name} | {stages} | {driver} | {fanout} | {slews} | {loads} | "
+                            f"{chain.limit:g} |")
     return rows
 
 
@@ -44,7 +46,6 @@ def report(runs: PathRun | Sequence[PathRun], generator: str) -> str:
     decks = sum(run.decks for run in runs)
     cpu = sum(run.cpu_seconds for run in runs)
     wall = sum(run.wall_seconds for run in runs)
-    limit = runs[0].limit
     lines = [
         "# Timed paths",
         "",
@@ -60,29 +61,31 @@ def report(runs: PathRun | Sequence[PathRun], generator: str) -> str:
         "capacitors in ngspice. Each end load is timed on its own.",
         "",
         "| Library | Chain | Stages (switching pin) | Input port driven by | Fan-out of each inner net | "
-        "End loads (fF) |",
-        "|---|---|---|---|---|---|",
+        "Input slews (ps) | End loads (fF) | Bound (%) |",
+        "|---|---|---|---|---|---|---|---|",
         *chain_rows(runs),
         "",
-        "Every error is OpenSTA less ngspice, so a positive error is pessimistic. The gate is the worst absolute "
-        f"path error over every case of every chain of a library and corner, at most {limit:g} %. The chains are "
+        "Every error is OpenSTA less ngspice, so a positive error is pessimistic. The gate holds the absolute path "
+        f"error of every case of every chain of a library and corner within its chain's bound: {ONE_PIN_LIMIT_PCT:g} % "
+        f"on a chain where {ONE_PIN_CLASS}, the class whose bound the README gives with its measured reason, and "
+        f"{PATH_LIMIT_PCT:g} % on every other chain. The chains are "
         "timed with the libraries as urma nominal wrote them. Where a case misses, the stage whose delay error adds "
         "most to the path's error carries it, and that stage's cell is left out of the library of its corner and "
         "stands on the pending list with its measured error.",
         "",
         "## Gate",
         "",
-        "| Corner | Library | Chain | Worst path error (%) | Case | Result |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Library | Chain | Worst path error (%) | Case | Bound (%) | Result |",
+        "|---|---|---|---|---|---|---|",
     ]
     removed = {run.corner: left_out(run) for run in runs}
     for run in runs:
         for library, name, worst in run.worst_by_chain():
             cells = [item.cell for item in removed[run.corner] if item.library == library
                      and any(case.chain == name for case, _ in item.cases)]
-            verdict = "pass" if abs(worst.path_error_pct) <= run.limit else f"FAIL, {', '.join(cells)} left out"
+            verdict = "pass" if worst.passed else f"FAIL, {', '.join(cells)} left out"
             lines.append(f"| {run.corner} | {library} | {name} | {worst.path_error_pct:+.2f} | {case_text(worst)} | "
-                         f"{verdict} |")
+                         f"{worst.limit:g} | {verdict} |")
 
     lines += ["", "## Cells left out", ""]
     lines += [f"- {item.cell} ({item.key}): {item.reason()}" for run in runs for item in removed[run.corner]] \
