@@ -255,3 +255,30 @@ def test_unequal_rise_and_fall_factors_move_exactly_their_own_output_edges(tmp_p
         plain, derated = arrivals[("plain", edge, out, delay)], arrivals[("derated", edge, out, delay)]
         print(f"input {edge}, output {out}, {kind}: {plain:.6f} ns, derated {derated:.6f} ns, factor {value}")
         assert derated == pytest.approx(value * plain, rel=1e-5)
+
+
+def unfactored_text(**options) -> str:
+    """mis_path.tcl's output for derate tables that hold no cell: paths, and no factor lines."""
+    return "\n".join(line for line in sta_text(**options).splitlines() if not line.startswith("MIS factor"))
+
+
+def test_a_timing_with_no_derate_tables_is_read_without_factors():
+    found = circuits()
+    times = derate_paths.parse_sta(unfactored_text(), found, ["0.0186"], factored=False)
+    assert len(times.arrivals) == 3 * 3 * 2 and times.factors == {}
+    levels = paths.Levels(50, 50, 20, 80, 1.0)
+    results = derate_paths.results_of(found, "tt_1p20V_27C", [0.0186], {0.0186: spice_values(found, {
+        paths.LOAD_PF: 0.05})}, times, 1.2, levels, factored=False)
+    assert [round(item.error_pct("none", item.delay), 6) for item in results] == [20.0] * 3
+    assert all(item.factors == {} for item in results)
+
+    # the tables must hold the cells when the factors are required, and none when they are not
+    with pytest.raises(DeratePathError, match="factor of circuit"):
+        derate_paths.parse_sta(unfactored_text(), found, ["0.0186"])
+    with pytest.raises(DeratePathError, match="should hold none"):
+        derate_paths.parse_sta(sta_text(), found, ["0.0186"], factored=False)
+    # a path line missing is still a failure
+    with pytest.raises(DeratePathError, match="no max path of circuit 2"):
+        derate_paths.parse_sta(unfactored_text(drop="MIS path slew=0.0186 mode=none index=2 load=0.010000 "
+                                                     "delay=max first=fall 0.040000 out=rise 0.060000"),
+                               found, ["0.0186"], factored=False)

@@ -729,3 +729,31 @@ def test_missing_library_fails(tmp_path):
     with pytest.raises(PathError, match="not found"):
         paths_sta.time_chain(tmp_path / "absent.lib", tmp_path / "path.v", CHAIN, paths.CONSTANTS,
                              cases[paths.CONSTANTS], [0.1], tmp_path)
+
+
+# a second simulation
+
+def test_the_path_deck_agrees_with_a_plain_single_edge(tmp_path):
+    from urma import kit, netlist
+    from urma.spice import Job, run
+
+    files = kit.kit_paths()
+    chain = paths.slow_input(paths.KIT_CELLS, (0.001,), (1.263,))
+    netlists = netlist.build_netlists(["sg13g2_nand2_1", "sg13g2_inv_1"], CASES.parent.parent.parent / "cells",
+                                      files.spice, tmp_path / "netlists")
+    views = kit.read_cell_views(files.liberty, files.spice, ["sg13g2_nand2_1", "sg13g2_inv_1"])
+    edges = paths.chain_edges(chain, views)
+    assert edges == {"rise": ["fall", "rise"], "fall": ["rise", "fall"]}
+
+    # the project's deck of both edges, and a plain deck with the falling one alone
+    levels = paths.read_levels(files.liberty)
+    deck = paths_spice.path_deck("kit", chain, netlists, corner("tt_1p20V_27C"), levels, 1.263e-9, edges)
+    found = run(Job("path", deck, tmp_path / "path", paths_spice.deck_names(chain), files.spiceinit))
+    figures = paths_spice.measured(found.result, 1, edges["fall"], 1.2, levels, 1e-12)
+    second = run(Job("second", (CASES / "slow_input_edge.sp").read_text(), tmp_path / "second", ["first", "path"],
+                     files.spiceinit))
+    first, whole = second.result["first"] * 1e12, second.result["path"] * 1e12
+    print(f"stage 1 {figures.arrival[0]:.2f} ps in the path deck, {first:.2f} ps alone; "
+          f"path {figures.arrival[1]:.2f} ps in the path deck, {whole:.2f} ps alone")
+    assert figures.arrival[0] == pytest.approx(first, abs=0.5)
+    assert figures.arrival[1] == pytest.approx(whole, abs=0.5)

@@ -666,8 +666,8 @@ def parser() -> Parser:
                              "and write Liberty"),
         ("netlists", netlists, "flatten and audit the cell netlists"),
         ("downstream", downstream, "map a small design with each library, prove it, and time it in OpenSTA"),
-        ("paths", paths, "time two fixed chains per library, one with fan-out, in OpenSTA and compare them with "
-                         "ngspice"),
+        ("paths", paths, "time four fixed chains per library, one with fan-out, in OpenSTA and compare them with "
+                         "ngspice, each within its chain's bound"),
         ("paths-kit", paths_kit, "time the kit's own typical library on the gate's chains of one-pin nets against "
                                  "ngspice on the kit's plain and extracted netlists"),
         ("release-report", release_report,

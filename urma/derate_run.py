@@ -201,7 +201,7 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
 
     # trial files, which the path check reads as they will be written
     time_ns, cap_pf = header.time_scale / 1e-9, header.cap_scale / 1e-12
-    path_slews = [value * header.time_scale / paths.NS for value in (header.slew_index[0], header.slew_index[-2])]
+    path_slews = paths.path_slews(header)
     views = kit.read_cell_views(kit_files.liberty, kit_files.spice, ["sg13g2_inv_1"])
     inverter_pins = (views["sg13g2_inv_1"].inputs[0], views["sg13g2_inv_1"].output)
     plans, jobs = [], []

@@ -179,13 +179,18 @@ def grid_slews(header: LibertyHeader) -> list[float]:
     return [value * header.time_scale / NS for value in header.slew_index]
 
 
+def path_slews(header: LibertyHeader) -> tuple[float, float]:
+    """The input slews in ns of the paths that do not name their own: the grid's fastest and second slowest."""
+    slews = grid_slews(header)
+    return slews[0], slews[-2]
+
+
 def library_chains(cells: Cells, header: LibertyHeader) -> tuple[Chain, ...]:
     """The chains of one library, from the grid's fastest and second slowest slews: the fan-out chain loaded from
     the kit's load grid, and the two-stage chain ending in the grid's least load and in the four-stage chain's
     load; and the slow-input chain from the grid's two slowest slews into the least load, the four-stage chain's
     load and the grid's second load."""
-    grid, slews = grid_loads(header), grid_slews(header)
-    ramps = (slews[0], slews[-2])
+    grid, slews, ramps = grid_loads(header), grid_slews(header), path_slews(header)
     return (four_stage(cells, ramps), fan_out(cells, grid[0], grid[:2], ramps),
             two_stage(cells, (grid[0], LOAD_PF), ramps),
             slow_input(cells, (grid[0], LOAD_PF, grid[1]), tuple(slews[-2:])))

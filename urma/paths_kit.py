@@ -116,7 +116,7 @@ def run_kit_derate_paths(build: Path, root: Path, workers: int,
     sdc = output.write_text(folder / "none.sdc", sdc_text(name, [], made_by))
     factors = output.write_text(folder / "none.tcl", factors_tcl(name, {}, made_by, header.time_scale / 1e-9,
                                                                   header.cap_scale / 1e-12))
-    slews = [value * header.time_scale / paths.NS for value in (header.slew_index[0], header.slew_index[-2])]
+    slews = paths.path_slews(header)
     progress(f"  OpenSTA kit library: {len(circuits)} circuits at {len(slews)} slews")
     try:
         times = checks.time_circuits(kit_files.liberty, netlist, factors, sdc, circuits, slews, folder,
