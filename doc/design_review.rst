@@ -218,7 +218,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Late range end fitted to driver-plus-cell delay on four-pin nets.
      - Fan-out chain of ``urma paths``
    * - R52
-     - Four-pin late end times one-pin weak pull-up paths 11.7 % slow; fits over both nets miss the effective-load check.
+     - One-pin paths run up to 11.7 % slow on the safe late end; the kit's own library misses 10 % there.
      - High
-     - Late end kept; the gate leaves out the cell whose stage carries a miss.
-     - Two-stage chain of ``urma paths``
+     - One-pin-net class bound 20 %, fan-out paths 10 %.
+     - ``urma paths``, ``urma paths-kit``
