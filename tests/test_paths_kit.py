@@ -1,7 +1,6 @@
 """The kit's own library on timed paths of one-pin nets: the chains, the sums and the report"""
 
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 

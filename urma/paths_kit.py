@@ -5,7 +5,7 @@ from __future__ import annotations
 import time
 from dataclasses import dataclass
 from pathlib import Path
-from typing import TYPE_CHECKING, Callable, Mapping, Sequence
+from typing import TYPE_CHECKING, Callable, Sequence
 
 from urma import kit
 from urma.corners import Corner
@@ -45,7 +45,7 @@ def run_kit_paths(build: Path, root: Path, workers: int, progress: Callable[[str
     missing = [cell for cell in cells if not (extracted / f"{cell}.spice").is_file()]
     if missing:
         raise PathError(f"no extracted netlist of {', '.join(missing)} in {extracted} (run "
-                        f"`signoff extract signoff/urma.toml {' '.join(cells)}`)")
+                        f"`signoff extract signoff/urma-release.toml`, as make paths-kit does)")
     folder = build / "paths_kit"
     try:
         netlist.build_netlists(cells, Path(root) / "cells", kit_files.spice, folder / "plain")
@@ -102,7 +102,7 @@ def run_kit_derate_paths(build: Path, root: Path, workers: int,
     missing = [cell for cell in [*cells, inverter] if not (extracted / f"{cell}.spice").is_file()]
     if missing:
         raise PathError(f"no extracted netlist of {', '.join(missing)} in {extracted} (run "
-                        f"`signoff extract signoff/urma-release.toml {' '.join([*cells, inverter])}`)")
+                        f"`signoff extract signoff/urma-release.toml`, as make paths-kit does)")
 
     # OpenSTA with derate files that hold no cell, so that every timing has a factor of 1
     circuits = checks.circuits_of([checks.PathCase(case.cell, case.label, case.pair.top, case.pair.bottom,

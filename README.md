@@ -331,28 +331,28 @@ This is an accuracy gate. A cell that misses it is left out of both written file
 
 `.ci/run` installs what it needs, runs `make test`, builds both libraries of the CI sample (the a21oi_1 pair and the base cells) at both corners with their effective-load check, runs the timed-path gate, maps and times a design with each, compares the a21oi_1 pair in the fixture of the reference study (*Impact of Process Variability and Transient Faults on Different Transistor Arrangements*) at both temperatures, sweeps the multiple-input switching of the a21oi_1 pair at tt_1p20V_27C and writes its derates with their path check, extracts the thresholds and runs the CI sample of threshold variability (`make variability`), runs `signoff run signoff/urma.toml` whole, writes the error histograms from its output, and prints `signoff/pending`. It fails when any of these fails. The other five pairs are built and compared in the release run, and their XOR arcs are held in CI by the unit tests of the Liberty writer and by a second simulation of one XOR point.
 
-On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below. It ended in SIGNOFF PASS up to a6eb4c8 and in SIGNOFF OPEN at 9edfa51, which exits 0.
-- The runs at 0c09566, e1bccc4, f08188b, b7166de, a6eb4c8 and 9edfa51 had the machine to itself. The one at 7cb0f6e ran beside the six-worker report run of multiple-input switching.
+On a clean clone, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, `.ci/run` took the times below. It ended in SIGNOFF PASS up to a6eb4c8, in SIGNOFF OPEN at 9edfa51, which exits 0, and in SIGNOFF PASS at 6ce9ff5.
+- The runs at 0c09566, e1bccc4, f08188b, b7166de, a6eb4c8, 9edfa51 and 6ce9ff5 had the machine to itself. The one at 7cb0f6e ran beside the six-worker report run of multiple-input switching.
 - The machine's speed moved between runs. The same 6069 transients of multiple-input switching used 1087 and 1068 CPU seconds of ngspice at e1bccc4 and f08188b, 735 at 7cb0f6e, 839 at b7166de and 381 at a6eb4c8.
-- At 9edfa51 every step is within its budget. At a6eb4c8 the tests step was over its budget (220 s against 180 s).
+- At 6ce9ff5 the tests step was over its budget (193 s against 180 s) and stands on `signoff/pending` as `ci:budget_tests`; the library step ran the same points in 581 s against 525 s at 9edfa51, so the machine was about a tenth slower. At 9edfa51 every step was within its budget. At a6eb4c8 the tests step was over its budget (220 s against 180 s).
 - At 9edfa51 the timed-path gate left sg13g2_a21oi_1 out of the CI sample's libraries, so the multiple-input switching and derates of that run swept n2_a21oi_1 alone, and sign-off ended in SIGNOFF OPEN on the `present` rows of that cell.
 - The budgets are those of the *URMA architecture*, section "CI and budgets". Its total of 55 minutes holds 12 minutes for the transient-fault, extracted and second-kit steps, which are not built yet.
 
-| Step | Budget on 2 cores (s) | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 | Seconds at f08188b | Seconds at b7166de | Seconds at a6eb4c8 | Seconds at 9edfa51 |
-|---|---|---|---|---|---|---|---|---|
-| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) | 394 (1006 tests, 345 of pytest) | 236 (1126 tests, 209 of pytest) | 220 (1158 tests, 197 of pytest) | 172 (1181 tests, 157 of pytest) |
-| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (at a6eb4c8 3436 and 3420 points in 70 decks a corner, 65 and 58 s) | 1080, with the effective load | 1109 | 976 | 1464 | 1553 | 1018 | 640 | 525 |
-| Mapping, proof and timing of four libraries | 60, with the timed paths | 3 | 3 | 5 | 5 | 3 | 4 | 3 |
-| Timed paths at both corners (8 decks and 8 OpenSTA runs; from a6eb4c8 on, 16 decks and 12 OpenSTA runs; at 9edfa51, with the two-stage chain, 24 decks and 16 OpenSTA runs) | within the 60 above | 7 | 10 | 11 | 11 | 9 | 18 | 15 |
-| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 60 | 22 | 21 | 29 | 30 | 17 | 10 | 9 |
-| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits; at 9edfa51 n2_a21oi_1 alone, 108 decks and 3037 transients) | 420, with the derates and the path check | | 406 | 605 | 597 | 472 | 214 | 118 |
-| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs; at 9edfa51 n2_a21oi_1 alone, 358 transients in 82 decks, with 1 and 10 fF end loads) | within the 420 above | | | 86 | 79 | 60 | 33 | 20 |
-| Thresholds at both corners and the variability of sg13g2_a21oi_1 at tt_1p20V_27C (the two 200-sample seeds, the first 50 samples on every arc; 41 decks, 605 transients) | 660 | | | | | 458 | 214 | 175 |
-| Sign-off | 120, with the histograms | 45 | 57 | 79 | 97 | 52 | 32 | 22 |
-| Error histograms (24 classes) | within the 120 above | 8 | 6 | 9 | 13 | 5 | 5 | 4 |
-| Total | 3300 (55 min) | 1391 | 1702 | 2559 | 2779 | 2330 | 1390 | 1063 |
+| Step | Budget on 2 cores (s) | Seconds at 0c09566 | Seconds at 7cb0f6e | Seconds at e1bccc4 | Seconds at f08188b | Seconds at b7166de | Seconds at a6eb4c8 | Seconds at 9edfa51 | Seconds at 6ce9ff5 |
+|---|---|---|---|---|---|---|---|---|---|
+| Virtual environment and `make test` | 180 | 197 (646 tests, 164 of pytest) | 223 (783 tests, 185 of pytest) | 271 (909 tests, 231 of pytest) | 394 (1006 tests, 345 of pytest) | 236 (1126 tests, 209 of pytest) | 220 (1158 tests, 197 of pytest) | 172 (1181 tests, 157 of pytest) | 193 (1204 tests, 177 of pytest) |
+| Libraries at both corners (6989 and 7491 points run, 2245 and 2061 reused) with the effective load of every input pin (at a6eb4c8 3436 and 3420 points in 70 decks a corner, 65 and 58 s) | 1080, with the effective load | 1109 | 976 | 1464 | 1553 | 1018 | 640 | 525 | 581 |
+| Mapping, proof and timing of four libraries | 60, with the timed paths | 3 | 3 | 5 | 5 | 3 | 4 | 3 | 4 |
+| Timed paths at both corners (8 decks and 8 OpenSTA runs; from a6eb4c8 on, 16 decks and 12 OpenSTA runs; at 9edfa51, with the two-stage chain, 24 decks and 16 OpenSTA runs; from 6ce9ff5 on, with the slow-input chain, 32 decks and 20 OpenSTA runs) | within the 60 above | 7 | 10 | 11 | 11 | 9 | 18 | 15 | 20 |
+| Comparison of the a21oi_1 pair at both temperatures (4 decks, 20 arcs) | 60 | 22 | 21 | 29 | 30 | 17 | 10 | 9 | 10 |
+| Multiple-input switching of the a21oi_1 pair at tt_1p20V_27C (216 decks, 6069 transients, 216 fits; at 9edfa51 n2_a21oi_1 alone, 108 decks and 3037 transients; at 6ce9ff5 the pair again) | 420, with the derates and the path check | | 406 | 605 | 597 | 472 | 214 | 118 | 208 |
+| Derates of the a21oi_1 pair at tt_1p20V_27C and their path check (712 transients in 160 decks, 4 path decks, 2 OpenSTA path runs; at 9edfa51 n2_a21oi_1 alone, 358 transients in 82 decks, with 1 and 10 fF end loads; at 6ce9ff5 the pair, 716 transients in 164 decks and 4 path decks) | within the 420 above | | | 86 | 79 | 60 | 33 | 20 | 34 |
+| Thresholds at both corners and the variability of sg13g2_a21oi_1 at tt_1p20V_27C (the two 200-sample seeds, the first 50 samples on every arc; 41 decks, 605 transients) | 660 | | | | | 458 | 214 | 175 | 194 |
+| Sign-off | 120, with the histograms | 45 | 57 | 79 | 97 | 52 | 32 | 22 | 33 |
+| Error histograms (24 classes) | within the 120 above | 8 | 6 | 9 | 13 | 5 | 5 | 4 | 5 |
+| Total | 3300 (55 min) | 1391 | 1702 | 2559 | 2779 | 2330 | 1390 | 1063 | 1282 |
 
-At 9edfa51 the ngspice processes used 108 and 101 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 24 for the timed paths, 209 for multiple-input switching, 29 for the derates and 330 for the variability sample (the run reports), and the whole run 1901 CPU seconds of user time (`/usr/bin/time -v`). At a6eb4c8 the ngspice processes used 128 and 114 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 27 for the timed paths, 381 for multiple-input switching, 53 for the derates and 399 for the variability sample (the run reports). The whole run used 2417 CPU seconds of user time (`/usr/bin/time -v`).
+At 6ce9ff5 the ngspice processes used 113 and 110 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 32 for the timed paths, 369 for multiple-input switching, 55 for the derates and 365 for the variability sample (the run reports), and the whole run 2239 CPU seconds of user time (`/usr/bin/time -v`). At 9edfa51 the ngspice processes used 108 and 101 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 24 for the timed paths, 209 for multiple-input switching, 29 for the derates and 330 for the variability sample (the run reports), and the whole run 1901 CPU seconds of user time (`/usr/bin/time -v`). At a6eb4c8 the ngspice processes used 128 and 114 CPU seconds for the effective load at tt_1p20V_27C and tt_1p20V_125C, 27 for the timed paths, 381 for multiple-input switching, 53 for the derates and 399 for the variability sample (the run reports). The whole run used 2417 CPU seconds of user time (`/usr/bin/time -v`).
 
 At b7166de the variability step used 869 CPU seconds of ngspice for its 605 transients and 444 s (its report), and the threshold extraction 5 s. Run alone on a copy of the working tree that became 1113785, on the same two cores with nothing else running, the same step took 589 s and 1128 CPU seconds. At f08188b the step of multiple-input switching used 1068 CPU seconds of ngspice and 591 s (its report), with no interval to bisect in this sample, and the derate step 136 CPU seconds and 76 s. Its tests step ran the 1006 tests in 345 s, against 280 s for the same suite beside the report run of multiple-input switching at 5e5bede an hour earlier. At e1bccc4 the derate step used 137 CPU seconds of ngspice (its report) and ran for 81 s, the step of multiple-input switching 1087 CPU seconds.
 
@@ -577,4 +577,4 @@ The machine's speed moved by more than the differences between some of these run
 
 ## Open items
 
-`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check's 20 % and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). No case of the timed-path gate is past its chain's bound, so the list holds no `paths:` row; the timed paths whose nets each drive one input pin are held to the class bound of 20 % on the kit's measured miss (see Timed paths, and the design review, row R52). No CI step stands over its budget at 9edfa51, so the list holds no `ci:budget` row.
+`signoff/pending` lists every part of the project's *Specification* that is not built yet: the report run of variability, transient faults and their fault, and the next release. It also lists the CI sample of variability, which is smaller than the specification's (`ci:variability_sample`, the design review, row R42), and the test case of the variability decks that misses its bound (`tests:variability:zero_sources`). Beyond those, it lists what the release runs measured and missed, each row with its figures: the two pins that miss the effective-load check at tt_1p20V_125C and the two cells that they leave out of that corner's library and therefore out of its multiple-input switching, the curves of multiple-input switching whose fits miss at skews that they never saw (`mis:unseen`, the design review, row R40), the far ends of sg13g2_a221oi_1 that lie more than 10 % from their own pin's arc (`mis:far`, the design review, row R28), the cells whose derates miss the path check's 20 % and are left out of the derate files (`mis:derate`, the design review, row R39), and the cells whose derates miss 5 % or 2 ps between grid points (`mis:between`, the design review, row R38). No case of the timed-path gate is past its chain's bound, so the list holds no `paths:` row; the timed paths whose nets each drive one input pin are held to the class bound of 20 % on the kit's measured miss (see Timed paths, and the design review, row R52). The tests step of CI stood over its budget at 6ce9ff5 (`ci:budget_tests`).
