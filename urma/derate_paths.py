@@ -11,7 +11,7 @@ from typing import Mapping, Sequence
 from urma import arcs as arcmodel
 from urma import paths, paths_spice, paths_sta
 from urma.downstream import STA_BAD_LINE, run_tool
-from urma.spice import render
+from urma.spice import Job, render
 
 REPO = Path(__file__).resolve().parent.parent
 STA_SCRIPT = REPO / "sta" / "mis_path.tcl"
@@ -288,6 +288,29 @@ def spice_deck(library: str, circuits: Sequence[Circuit], netlists: Mapping[str,
         "tmax": f"{timing.tmax:.6e}",
         "measures": "\n".join(measures),
     })
+
+
+def path_jobs(tag: str, title: str, circuits: Sequence[Circuit], netlists: Mapping[str, Path],
+              outputs: Mapping[str, str], inverter_pins: tuple[str, str], corner, levels: paths.Levels,
+              slews: Sequence[float], loads: Sequence[float], workdir: Path, spiceinit: Path) -> list[Job]:
+    """One ngspice job a slew and end load, with that load's circuits in one transient, named TAG.SLEW.LOAD."""
+    jobs = []
+    for slew in slews:
+        for load in loads:
+            loaded = [circuit for circuit in circuits if circuit.load == load]
+            deck = spice_deck(title, loaded, netlists, outputs, inverter_pins, corner, levels,
+                              slew * paths.NS * levels.derate)
+            place = f"{paths_sta.value_text(slew)}.{paths_sta.value_text(load)}"
+            jobs.append(Job(f"{tag}.{place}", deck, Path(workdir) / place, deck_names(loaded), spiceinit))
+    return jobs
+
+
+def by_slew(values: Mapping[str, Mapping[str, float]], tag: str, slews: Sequence[float],
+            loads: Sequence[float]) -> dict[float, dict[str, float]]:
+    """The measures of the jobs of path_jobs, merged over the end loads of each slew."""
+    return {slew: {name: value for load in loads
+                   for name, value in values[f"{tag}.{paths_sta.value_text(slew)}.{paths_sta.value_text(load)}"].items()}
+            for slew in slews}
 
 
 def deck_names(circuits: Sequence[Circuit]) -> list[str]:

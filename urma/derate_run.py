@@ -113,10 +113,9 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
     from urma import derate_paths as checks
     from urma import derate_sweep as sweep
     from urma import kit, mis, output, paths
-    from urma.paths_sta import value_text
     from urma.cells import PAIRS, library_of
     from urma.corners import corner as find_corner
-    from urma.spice import Job, Progress, run_all
+    from urma.spice import Progress, run_all
 
     start = time.perf_counter()
     corner = find_corner(corner_name)
@@ -233,22 +232,15 @@ def run_derate(corner_name: str, cells: Sequence[str], build: Path, workers: int
             netlists[cell] = build / "netlists" / f"{cell}.spice"
             if not netlists[cell].is_file():
                 raise DerateError(f"no flat netlist of {cell}: {netlists[cell]} not found (run urma nominal first)")
-        for slew, load in ((slew, load) for slew in path_slews for load in run.end_loads):
-            loaded = [circuit for circuit in circuits if circuit.load == load]
-            deck = checks.spice_deck(name, loaded, netlists, setup.outputs, inverter_pins, corner, levels,
-                                     slew * paths.NS * levels.derate)
-            place = f"{value_text(slew)}.{value_text(load)}"
-            jobs.append(Job(f"{library}.{place}", deck, folder / "work" / place, checks.deck_names(loaded),
-                            kit_files.spiceinit))
+        jobs += checks.path_jobs(library, name, circuits, netlists, setup.outputs, inverter_pins, corner, levels,
+                                 path_slews, run.end_loads, folder / "work", kit_files.spiceinit)
         plans.append((library, circuits, times, levels))
     if jobs:
         done = Progress(f"  ngspice paths at {corner.name}", len(jobs), len(jobs), progress, unit="decks")
         run_all(jobs, max(1, min(workers, len(jobs))), lambda job: done.deck_done(1))
     spice = {job.name: job.result for job in jobs}
     for library, circuits, times, levels in plans:
-        measured = {slew: {name: value for load in run.end_loads
-                           for name, value in spice[f"{library}.{value_text(slew)}.{value_text(load)}"].items()}
-                    for slew in path_slews}
+        measured = checks.by_slew(spice, library, path_slews, run.end_loads)
         run.results += checks.results_of(circuits, corner.name, path_slews, measured, times, corner.vdd, levels)
 
     # a cell whose path misses with its own derates is left out, with its measured error

@@ -391,7 +391,8 @@ def worst_stage(cases: Sequence[Case], kind: str = "delay") -> tuple[Case, Stage
 
 def gate(cases: Sequence[Case]) -> bool:
     """True where every case of every chain is within the bound of its chain."""
-    worst_path(cases)
+    if not cases:
+        raise PathError("no case to judge")
     return all(case.passed for case in cases)
 
 

@@ -78,8 +78,7 @@ def run_kit_derate_paths(build: Path, root: Path, workers: int,
     from urma import mis, output, paths
     from urma.cells import STUDIED
     from urma.derate import factors_tcl, sdc_text
-    from urma.paths_sta import value_text
-    from urma.spice import Job, Progress, run_all
+    from urma.spice import Progress, run_all
 
     start = time.perf_counter()
     build = Path(build)
@@ -131,22 +130,15 @@ def run_kit_derate_paths(build: Path, root: Path, workers: int,
     loads = sorted({circuit.load for circuit in circuits})
     jobs = []
     for kind, found in netlists.items():
-        for slew in slews:
-            for load in loads:
-                loaded = [circuit for circuit in circuits if circuit.load == load]
-                deck = checks.spice_deck(f"{name} ({NETLIST_TEXT[kind]})", loaded, found, setup.outputs,
-                                         (setup.inputs[inverter][0], setup.outputs[inverter]), corner, levels,
-                                         slew * paths.NS * levels.derate)
-                place = f"{kind}.{value_text(slew)}.{value_text(load)}"
-                jobs.append(Job(place, deck, folder / "work" / place, checks.deck_names(loaded), kit_files.spiceinit))
+        jobs += checks.path_jobs(kind, f"{name} ({NETLIST_TEXT[kind]})", circuits, found, setup.outputs,
+                                 (setup.inputs[inverter][0], setup.outputs[inverter]), corner, levels, slews, loads,
+                                 folder / "work" / kind, kit_files.spiceinit)
     done = Progress(f"  ngspice derate paths at {corner.name}", len(jobs), len(jobs), progress, unit="decks")
     finished = run_all(jobs, max(1, min(workers, len(jobs))), lambda job: done.deck_done(1))
     spice = {job.name: job.result for job in finished}
     results = {}
     for kind in netlists:
-        measured = {slew: {key: value for load in loads
-                           for key, value in spice[f"{kind}.{value_text(slew)}.{value_text(load)}"].items()}
-                    for slew in slews}
+        measured = checks.by_slew(spice, kind, slews, loads)
         try:
             results[kind] = checks.results_of(circuits, corner.name, slews, measured, times, corner.vdd, levels,
                                               factored=False)
